@@ -1,0 +1,42 @@
+# ocotillo-clock
+
+CONFIG := signoff/ocotillo.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all build test signoff sim loop osc pump clkdiv plots clean
+
+all: build test
+
+# check every netlist parses
+build:
+	$(PYTHON) bench/netcheck.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# one bench at one corner: make sim BENCH=osc CORNER=ss_hot
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+osc:
+	signoff sim $(CONFIG) osc --corner $(CORNER)
+
+pump:
+	signoff sim $(CONFIG) pump --corner $(CORNER)
+
+clkdiv:
+	signoff sim $(CONFIG) clkdiv --corner $(CORNER)
+
+# plots from the runs left in build/ by signoff
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

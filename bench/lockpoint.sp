@@ -1,0 +1,31 @@
+* Oscillator lock point
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/ip/coil.spice
+.option method=trap
+
+vdd vdd 0 {vdd}
+vctrl vctrl 0 @VCTRL@
+vbon bon 0 {vdd}
+vhold hold 0 0
+vpd pd 0 0
+
+* bias, oscillator, coil and first divider as its load
+xbias vdd 0 pd ib_cp ib_vco ib_cml ib_c2c ib_cmp ib_clk vmid vth_hi vth_lo bias
+xvco vdd 0 vctrl tp tn ib_vco hold @BANK_NODES@ vco
+xcoil tp tn 0 coil
+xcml vdd 0 tp tn d2p d2n ib_cml cml_div2
+xc2c vdd 0 d2p d2n d2 ib_c2c cml2cmos
+cw_d2 d2 0 5f
+.ic v(tp)=1.2 v(tn)=0.6
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(tp) v(tn)
+tran 5p @STOP@ 0 5p
+let vdiff = v(tp) - v(tn)
+wrdata @OUT@ vdiff
+.endc
+.end

@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and calculation only, with the reviewers given the requirements and
+the plan and nothing else. Each finding below was shown with a failing case, and the plan carries its fix. The last
+column names the run that covers it, or the pending key of the part that will cover it once built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Band search by counting clk_cnt over 32 to 512 reference cycles cannot resolve one band (0.77%), so cold
+       start at tt keeps a wrong MSB and ends in cal_fail.
+     - serious
+     - Closed-loop search: each bit applies the trial code under hold, waits 1 us, releases from vmid for 1 us and
+       reads vc_mid. Counting is kept for lock detection. band_track centres a search that ends one unit off.
+     - Pending ``logic`` (cold start over at least 50 start phases with the band plan scaled 0.93 to 1.07) and
+       ``model`` (cold start at each corner). vc_mid exists in vcmon now.
+   * - R2
+     - Closed-loop bandwidth is 1.46 fc, not 1.25 fc, and a band-indexed icp table raised the gain at ff_cold,
+       giving 5.4 to 5.9 MHz.
+     - serious
+     - No band-indexed icp table. Icp 440 uA, C1 16 pF, C2 0.8 pF, R1 17.6 kohm, 3.1 MHz nominal.
+     - Pending ``ocotillo:spec:bandwidth`` and ``ocotillo:spec:phase_margin`` (model). The lpf and cp carry the
+       values now.
+   * - R3
+     - The varactor's C-V slope shifts about 0.11 V at ss and ff, so Kvco at the window ends falls to about half
+       its mean, giving 50.5 deg at ff_cold and 1.76 MHz at ss_hot.
+     - serious
+     - Distributed-bias varactor slices, Kvco at the window ends within 0.85 to 1.15 of the middle value.
+     - osc bench prints kvco_ratio_min and kvco_ratio_max at every corner.
+   * - R4
+     - A binary bank toggles several units on a carry, and their switching overlaps by about 250 ns, so a step
+       such as 15 to 16 gives a 368 MHz excursion.
+     - serious
+     - Thermometer bank of 40 units, decoded from band[5:0] in the logic, so a tracking step toggles one unit.
+     - vco has 40 thermometer units. Pending ``model`` (one-unit step transient feeding the ramp rows).
+   * - R5
+     - A 0.3 us gate RC does not ramp the capacitance, because a switch moves its capacitance within about 0.15 V
+       of overdrive. A one-unit step is abrupt, 590 ps at ss_hot against 500 ps.
+     - serious
+     - Each unit's gate is driven by a current-limited slew, so its capacitance moves over at least 1 us.
+     - vco slew drivers. Pending ``ocotillo:spec:ramp_phase_error`` (model fed by the measured step).
+   * - R6
+     - A TSPC divide-by-2 has one stage more on its rising edge, 25 to 36 ps at tt and up to 91 ps at ss, against
+       31 ps for the whole duty row.
+     - serious
+     - Duty-cycle corrector in clk_buf, an integrator of clk_core against VDD/2 that sets the first inverter's
+       bias.
+     - clkdiv bench, 8 mismatch samples at every corner.
+   * - R7
+     - At ss_hot the MIM unit is 16% larger and the varactor span 5% smaller, so a 19 fF unit gives 28.3% overlap.
+     - serious
+     - Units of about 15 fF, 40 of them, about 40% overlap at ss_hot.
+     - osc bench row band_overlap at every corner.
+   * - R8
+     - Relock needs at least 30 us because lock_detect waited 8 windows of 256 cycles.
+     - moderate
+     - Lock after 2 windows of 128 cycles. Relock stays a stretch row.
+     - Pending ``logic`` and ``model`` (relock_us).
+   * - R9
+     - Pump switches, varactors and vcmon add 0.15 to 0.45 pF on vctrl that C2 left out, so phase margin at
+       ff_cold fell to 54 to 56 deg.
+     - moderate
+     - C2 is 0.8 pF in all on vctrl. The drawn MIM is C2 less the measured parasitic.
+     - pump bench prints cvctrl_pf. lpf sized from it.
+   * - R10
+     - The loop bench repeated the model run and left too little time for 400,000 points of the transistor loop.
+     - moderate
+     - The loop bench measures only the lock point and the transistor run, and records its CPU time.
+     - loop bench prints loop_cpu_s, recorded in the README.

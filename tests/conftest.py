@@ -1,0 +1,6 @@
+# Test path set-up
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
