@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/ip/coil.spice
-.option method=trap
+.option method=trap chgtol=1e-16
 
 vdd vdd 0 {vdd}
 vctrl vctrl 0 @VCTRL@
@@ -17,6 +17,10 @@ xcoil tp tn 0 coil
 xcml vdd 0 tp tn d2p d2n ib_cml cml_div2
 xc2c vdd 0 d2p d2n d2 ib_c2c cml2cmos
 cw_d2 d2 0 5f
+
+* tank wires as in pll_core
+cw_tp tp 0 10f
+cw_tn tn 0 10f
 .ic v(tp)=1.2 v(tn)=0.6
 
 .control

@@ -20,7 +20,7 @@ BENCH = os.path.join(ROOT, "bench")
 TARGET_HZ = 3.2e9
 BANDS = 40
 STEP_ERROR = 300e-12
-RUN_AFTER_STEP = 1.5e-6
+RUN_AFTER_STEP = 1.2e-6
 LOCK_WINDOW = 30
 LOCK_BOUND = 50e-12
 SETTLE_BOUND = 15e-12
@@ -152,7 +152,51 @@ def loop_deck(corner, band, vctrl, ref_delay, hold_end, stop, out):
     return fill("loop_tran.sp", values)
 
 
+def behavioural_deck(corner, kvco, vlock, ref_delay, stop, out, varactor):
+    values = corner.common()
+    period = 10e-9
+    first_fb = ref_delay + 25e-12 + STEP_ERROR
+    values.update({
+        "KVCO": f"{kvco:.6e}",
+        "VLOCK": f"{vlock:.4f}",
+        "FTARGET": f"{TARGET_HZ:.6e}",
+        "PHASE0": f"{-(first_fb / period) % 1.0:.6f}",
+        "CVARACTOR": f"{varactor:.4e}",
+        "FILTER_IC": f"v(xlpf.zero)={vlock:.4f}",
+        "REF_DELAY": f"{ref_delay:.6e}",
+        "STOP": f"{stop:.6e}",
+        "MAXSTEP": "20p",
+        "OUT": out,
+    })
+    return fill("loop_behav.sp", values)
+
+
+def behavioural_main(kvco, vlock, varactor):
+    """Settling run with the oscillator and dividers as a phase integrator fitted at the lock point."""
+    corner = Corner()
+    level = corner.vdd / 2
+    ref_edge = 5e-9
+    out = os.path.join(corner.workdir, "behavioural.txt")
+    deck = behavioural_deck(corner, kvco, vlock, ref_edge - 25e-12, ref_edge + RUN_AFTER_STEP, out, varactor)
+    seconds = run_deck("behavioural", deck, corner.workdir)
+    wave = read_wrdata(out)
+    t = wave["time"]
+    times, errors = phase_errors(t, wave["v(ref)"], wave["v(fb)"], level)
+    state = lock_state(t, wave["v(ref)"], wave["v(fb)"], level, LOCK_WINDOW, LOCK_BOUND)
+    settled = settle_time(times, errors - state["final_error"], SETTLE_BOUND, ref_edge - 1e-9)
+    print(f"behavioural_initial_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"behavioural_phase_error_ps = {state['final_error'] * 1e12:.2f}")
+    print(f"behavioural_settle_us = {settled * 1e6:.3f}" if settled is not None else "behavioural_settle_us = 999")
+    print(f"behavioural_cpu_s = {seconds:.0f}")
+    print(f"behavioural_locked = {state['locked']}")
+    return times, errors
+
+
 def main():
+    if len(sys.argv) > 1 and sys.argv[1] == "--behavioural":
+        kvco, vlock, varactor = (float(value) for value in sys.argv[2:5])
+        behavioural_main(kvco, vlock, varactor)
+        return
     corner = Corner()
     level = corner.vdd / 2
     band, kvco, vctrl = lock_point(corner)

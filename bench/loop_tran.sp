@@ -3,7 +3,7 @@
 .include @NETLIST@
 .include @ROOT@/ip/coil.spice
 .include @ROOT@/ip/pll_core.spice
-.option method=trap
+.option method=trap chgtol=1e-16
 
 vdd vdd 0 {vdd}
 vbon bon 0 {vdd}

@@ -38,12 +38,11 @@ def main():
     output = result.stdout + result.stderr
     problems = [line for line in output.splitlines()
                 if "rror" in line or "nable to find definition" in line or "could not find" in line]
-    devices = sum(1 for line in output.splitlines() if line.strip().lower().startswith("m.xpll"))
     if result.returncode != 0 or problems:
         print("netcheck: ngspice reported problems:")
         print("\n".join(problems[:20]) or output[-2000:])
         return 1
-    print(f"netcheck: pll_core parses, {devices} MOSFETs")
+    print(f"netcheck: pll_core and its {len(CELLS) - 1} cells parse with the tt models")
     return 0
 
 

@@ -1,0 +1,47 @@
+* Closed loop with behavioural oscillator and dividers
+.include @HEADER@
+.include @NETLIST@
+.option method=trap chgtol=1e-16
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vhold hold 0 0
+vicp0 icp0 0 {vdd}
+vicp1 icp1 0 0
+
+* reference, 50 ps edges through 50 ohm
+vref refsrc 0 pulse(0 {vdd} @REF_DELAY@ 50p 50p 4.95n 10n)
+rref refsrc ref 50
+
+* detector, pump, filter, bias and monitor on transistors
+xbias vdd 0 pd ib_cp ib_vco ib_cml ib_c2c ib_cmp ib_clk vmid vth_hi vth_lo bias
+xpfd vdd 0 ref fb hold up upb dn dnb pfd
+xcp vdd 0 up upb dn dnb vctrl ib_cp icp0 icp1 cp
+xlpf vctrl 0 lpf
+xvcmon vdd 0 vctrl hold vmid vth_hi vth_lo ib_cmp vc_hi vc_mid vc_lo vcmon
+cw_up up 0 4f
+cw_upb upb 0 4f
+cw_dn dn 0 4f
+cw_dnb dnb 0 4f
+cw_vctrl vctrl 0 15f
+
+* oscillator and divide-by-32 as a phase integrator fitted at the lock point
+* the integrator holds only the deviation from the target, in oscillator cycles, to keep its precision
+bdev 0 dev i=@KVCO@*(v(vctrl)-@VLOCK@)
+cdev dev 0 1
+rdev dev 0 1e15
+bfb fbsrc 0 v={vdd}/2*(1+tanh(40*sin(2*3.141592653589793*(time*@FTARGET@/32+v(dev)/32+@PHASE0@))))
+rfb fbsrc fb 500
+cvaractor vctrl 0 @CVARACTOR@
+
+.ic v(vctrl)=@VLOCK@ @FILTER_IC@ v(dev)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(fb) v(vctrl) i(vdd)
+tran 5p @STOP@ 0 @MAXSTEP@
+wrdata @OUT@ v(ref) v(fb) v(vctrl) i(vdd)
+.endc
+.end

@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+# Datasheet plots from sign-off runs
+
+import glob
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+
+from waves import read_wrdata  # noqa: E402
+
+OUT = os.path.join(ROOT, "doc", "plots")
+
+
+def newest(pattern):
+    paths = glob.glob(os.path.join(ROOT, "build", "signoff", "*", "spec", pattern))
+    if not paths:
+        raise SystemExit(f"plots: no run matches {pattern}; run the sign-off or the bench first")
+    return max(paths, key=os.path.getmtime)
+
+
+def lock_transient(corner="tt"):
+    folder = os.path.dirname(newest(f"loop/{corner}/loop.txt"))
+    wave = read_wrdata(os.path.join(folder, "loop.txt"))
+    errors = read_wrdata(os.path.join(folder, "phase_error.txt"))
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    top.plot(wave["time"] * 1e6, wave["v(xpll.vctrl)"], linewidth=0.6)
+    top.set_ylabel("vctrl (V)")
+    top.set_title(f"Transistor loop at {corner}, 300 ps phase step (schematic, loop bench)")
+    bottom.plot(errors["time"] * 1e6, errors["error"] * 1e12, ".-", markersize=2, linewidth=0.6)
+    bottom.set_ylabel("fb - ref (ps)")
+    bottom.set_xlabel("time (us)")
+    for axis in (top, bottom):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    path = os.path.join(OUT, f"lock_transient_{corner}.png")
+    figure.savefig(path, dpi=90)
+    print(f"plots: wrote {path} from {folder}")
+
+
+def tuning_curves():
+    path = newest("osc/tt/bands.txt")
+    table = read_wrdata(path)
+    figure, axis = plt.subplots(figsize=(6.4, 4.8))
+    bands = sorted({int(code) for code in table["band"]})
+    for band in bands:
+        rows = table["band"] == band
+        axis.plot(table["vctrl"][rows], table["freq"][rows] / 1e9, linewidth=0.7)
+    axis.axhspan(3.12, 3.28, color="grey", alpha=0.2)
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("Oscillator bands at tt (schematic, osc bench)")
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    out = os.path.join(OUT, "tuning_curves_tt.png")
+    figure.savefig(out, dpi=90)
+    print(f"plots: wrote {out} from {path}")
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    lock_transient()
+    tuning_curves()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,135 @@
+# Pump bench arithmetic
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import pump_post
+from waves import MeasureError
+
+POST = Path(__file__).resolve().parent.parent / "bench" / "pump_post.py"
+FREF = 100e6
+VDD = 1.8
+
+
+def clock(time, delay, width=None):
+    """Square wave with 50 ps linear edges, rising 50% point at delay + n / FREF."""
+    period = 1 / FREF
+    width = period / 2 if width is None else width
+    phase = np.mod(time - delay + 25e-12, period)
+    rise = np.clip(phase / 50e-12, 0, 1)
+    fall = np.clip((phase - width) / 50e-12, 0, 1)
+    return VDD * (rise - fall)
+
+
+def write_case(path, errors, ripples, kvco=57.0, cycles=40):
+    time = np.arange(0, cycles / FREF, 5e-12)
+    columns = {"time": time}
+    for index, (error, ripple) in enumerate(zip(errors, ripples), start=1):
+        columns[f"ref{index}"] = clock(time, 1.025e-9)
+        # feedback falls 80 ps early, so a falling-edge measurement gives a wrong answer
+        columns[f"fb{index}"] = clock(time, 1.025e-9 + error, width=5e-9 - 80e-12 - error)
+        columns[f"vc{index}"] = 0.9 + 2e-4 * time / time[-1] + ripple * np.cos(2 * math.pi * FREF * time + 0.3)
+        columns[f"lead{index}"] = np.zeros_like(time)
+    columns["kvco"] = np.full_like(time, kvco)
+    columns["vdd"] = np.full_like(time, VDD)
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, data, header=" ".join(names), comments=" ", fmt="%.9e")
+    return path
+
+
+def expected_spur(ripple, kvco=57e6):
+    return 20 * math.log10(kvco * ripple / FREF / 2)
+
+
+def test_known_phase_errors_and_signs(tmp_path):
+    print("checking signed phase errors at the three lock points")
+    path = write_case(tmp_path / "wave.txt", [12e-12, -25e-12, 5e-12], [1e-5, 1e-5, 1e-5])
+    figures = pump_post.measure(path)
+    assert figures["spe_lo_ps"] == pytest.approx(12, abs=0.2)
+    assert figures["spe_mid_ps"] == pytest.approx(-25, abs=0.2)
+    assert figures["spe_hi_ps"] == pytest.approx(5, abs=0.2)
+    assert figures["spe_ps"] == pytest.approx(25, abs=0.2)
+
+
+def test_worst_phase_error_in_either_order(tmp_path):
+    print("checking the worst phase error with the large value first and last")
+    first = pump_post.measure(write_case(tmp_path / "a.txt", [-30e-12, 4e-12, 9e-12], [1e-5] * 3))
+    last = pump_post.measure(write_case(tmp_path / "b.txt", [9e-12, 4e-12, -30e-12], [1e-5] * 3))
+    assert first["spe_ps"] == pytest.approx(30, abs=0.2)
+    assert last["spe_ps"] == pytest.approx(30, abs=0.2)
+
+
+def test_known_spur(tmp_path):
+    print("checking the spur of a 1 mV ripple")
+    figures = pump_post.measure(write_case(tmp_path / "wave.txt", [0, 0, 0], [1e-3, 1e-3, 1e-3]))
+    assert figures["ripple_mid_uv"] == pytest.approx(1000, rel=0.02)
+    assert figures["spur_mid_dbc"] == pytest.approx(expected_spur(1e-3), abs=0.2)
+    assert figures["spur_mid_dbc"] == pytest.approx(-70.9, abs=0.2)
+
+
+def test_worst_spur_in_either_order(tmp_path):
+    print("checking the worst spur with the large ripple first and last")
+    first = pump_post.measure(write_case(tmp_path / "a.txt", [0, 0, 0], [2e-5, 1e-6, 5e-6]))
+    last = pump_post.measure(write_case(tmp_path / "b.txt", [0, 0, 0], [5e-6, 1e-6, 2e-5]))
+    assert first["spur_dbc"] == pytest.approx(expected_spur(2e-5), abs=0.2)
+    assert last["spur_dbc"] == pytest.approx(expected_spur(2e-5), abs=0.2)
+
+
+def test_spur_follows_oscillator_gain(tmp_path):
+    print("checking that the spur scales with Kvco")
+    low = pump_post.measure(write_case(tmp_path / "a.txt", [0, 0, 0], [1e-5] * 3, kvco=28.5))
+    high = pump_post.measure(write_case(tmp_path / "b.txt", [0, 0, 0], [1e-5] * 3, kvco=57.0))
+    assert high["spur_dbc"] - low["spur_dbc"] == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def test_missing_file_fails(tmp_path):
+    print("checking a missing waveform file")
+    with pytest.raises(MeasureError):
+        pump_post.measure(tmp_path / "absent.txt")
+    result = subprocess.run([sys.executable, str(POST), str(tmp_path / "absent.txt")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "spe_ps" not in result.stdout
+
+
+def test_garbled_file_fails(tmp_path):
+    print("checking a garbled waveform file")
+    path = write_case(tmp_path / "wave.txt", [0, 0, 0], [1e-5] * 3)
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace("e", "x", 3)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        pump_post.measure(path)
+    result = subprocess.run([sys.executable, str(POST), str(path)], capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_missing_column_fails(tmp_path):
+    print("checking a waveform without the third lock point")
+    path = tmp_path / "wave.txt"
+    time = np.arange(0, 40 / FREF, 5e-12)
+    data = np.column_stack([time, clock(time, 1e-9), clock(time, 1e-9)])
+    np.savetxt(path, data, header="time ref1 fb1", comments=" ")
+    with pytest.raises(MeasureError):
+        pump_post.measure(path)
+
+
+def test_unlocked_feedback_fails(tmp_path):
+    print("checking a feedback clock with no edges")
+    path = write_case(tmp_path / "wave.txt", [0, 0, 0], [1e-5] * 3)
+    text = path.read_text().splitlines()
+    header = text[0].split()
+    column = header.index("fb2")
+    rows = []
+    for line in text[1:]:
+        fields = line.split()
+        fields[column] = "0.0"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join([text[0]] + rows) + "\n")
+    with pytest.raises(MeasureError):
+        pump_post.measure(path)

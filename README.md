@@ -1,0 +1,69 @@
+# ocotillo-clock
+
+ocotillo-clock is the core clock generator of a SKY130 system on chip. It is an integer-N charge-pump PLL that
+multiplies a 100 MHz reference by 32 in a 3.2 GHz LC oscillator and delivers an 800 MHz core clock, from 1.8 V
+(1.71 to 1.89 V) over -40 to 125 C. Its charge pump is the zero-offset design: the up and down switches are
+symmetric-load current-steering cells, and a self-biased replica with a small amplifier holds the two currents
+equal across the control range, so the loop locks with near-zero static phase error and no trim.
+
+```
+ ref 100M ──►┌─────┐ up,upb ┌──────┐ vctrl ┌─────┐        ┌────────────────┐
+             │ pfd │───────►│  cp  │──────►│ lpf │───┬───►│ vco  + coil    │── 3.2G diff
+ fb  100M ──►└─────┘ dn,dnb └──────┘       └─────┘   │    │ bank[39:0]     │
+    ▲                          ▲ icp[1:0]            │    └────────────────┘
+    │                          │                     ▼           │
+    │                     ┌──────┐  vmid       ┌────────┐        ▼
+    │                     │ bias │───────────► │ vcmon  │   cml_div2 ─► cml2cmos ─► 1.6G
+    │                     └──────┘ ib_...      └────────┘                              │
+    │                                  vc_hi, vc_mid, vc_lo                  tspc_div2 (x1)
+    │                                                                              │ 800M
+    │       tspc_div2 x3 (400M, 200M, 100M) ◄────────────────────────────────────┤
+    │                 │                                               clk_buf ─► clk_core
+    └─────────────────┤ fb                                            (duty corrector)
+                      └─► tspc_div2 (x1) ─► clk_cnt 50M ─► control logic
+```
+
+Every analog block is a hand-written SPICE subcircuit on the SKY130 PDK in `ip/`, and `ip/pll_core.spice` wires
+them together. The coil is a pi model (`ip/coil.spice`) outside every drawn block.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs the `signoff` command, ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, as on the chip design
+machine. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+
+Set up the Python packages and run the measurement tests:
+
+```
+python3 -m pip install -r requirements.txt && make test
+```
+
+Run the closed transistor loop at the typical corner (about RUN_MINUTES minutes):
+
+```
+make loop CORNER=tt
+```
+
+| Target | What it runs |
+|---|---|
+| `make build` | Parses every netlist with the PDK models |
+| `make test` | pytest for the measurement code in `bench/` |
+| `make sim BENCH=osc CORNER=ss_hot` | One bench at one corner (`osc`, `pump`, `clkdiv`, `loop`) |
+| `make signoff` | `signoff run signoff/ocotillo.toml`, every bench at every corner |
+| `make plots` | The plots in `doc/plots/` from the runs left in `build/` |
+
+`.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| ip/ | One SPICE subcircuit a block, the coil model and pll_core |
+| bench/ | ngspice decks and the scripts that measure and print figures |
+| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| doc/ | Datasheet, design review table, design notes and plots |
+| tests/ | pytest for the measurement code |
