@@ -10,6 +10,8 @@ vdd vdd 0 {vdd}
 vpd pd 0 0
 vhold hold 0 0
 xbias vdd 0 pd ib_cp ib_vco ib_cml ib_c2c ib_cmp ib_clk vmid vth_hi vth_lo bias
+
+* unused bias outputs into diode-like loads
 vsink ib_sink 0 0.6
 rcp ib_cp ib_sink 1k
 rc2c ib_c2c ib_sink 1k
@@ -80,8 +82,8 @@ cdivn divn 0 5f
 .ic v(tp)={cm0} v(tn)={cm0}
 ikick tn tp pulse(0 20m 0 10p 10p 40p 1)
 
-* Each point is its own 5 ns transient from a kick, and the post script takes the frequency
-* over the last 3 ns. A first run finds the tank common mode, which then seeds every start so
+* Each point is its own 4 ns transient from a kick, and the post script takes the frequency
+* over the last 2 ns. A first run finds the tank common mode, which then seeds every start so
 * that the varactor gate bias is not disturbed. The frequency is then within 0.2 MHz of its
 * final value after 2 ns, and the error is nearly the same in every run. Every band runs at
 * both window ends, and the band whose centre lies nearest 3.2 GHz runs again at 50 mV either
@@ -94,7 +96,7 @@ set wr_vecnames
 save v(tp) v(tn) v(vctrl) v(bandid)
 
 * settle the common-mode seed
-tran 5.5p 5n 2n 5.5p
+tran 5.5p 4n 2n 5.5p
 meas tran cm avg v(tp)
 let supply = v(vctrl)[0] / 0.5
 set vsup = "$&supply"
@@ -110,13 +112,13 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   set fsum = 0
   foreach ratio 0.277778 0.722222
     alter vctrl dc = $vsup * $ratio
-    tran 5.5p 5n 2n 5.5p
+    tran 5.5p 4n 2n 5.5p
     wrdata osc_end_{$b}_{$ratio}.txt v(tp) v(tn) v(vctrl) v(bandid)
     let tfirst = 0
     let tlast = 0
     meas tran tfirst when v(tp)=v(tn) rise=1
-    meas tran tlast when v(tp)=v(tn) rise=8
-    let total = $fsum + 7 / (tlast - tfirst)
+    meas tran tlast when v(tp)=v(tn) rise=5
+    let total = $fsum + 4 / (tlast - tfirst)
     set fsum = "$&total"
   end
   let distance = abs($fsum / 2 - 3.2e9)
@@ -135,7 +137,7 @@ end
 alter vbandid dc = $kvco_band
 foreach ratio 0.25 0.305556 0.472222 0.527778 0.694444 0.75
   alter vctrl dc = $vsup * $ratio
-  tran 5.5p 5n 2n 5.5p
+  tran 5.5p 4n 2n 5.5p
   wrdata osc_kvco_{$ratio}.txt v(tp) v(tn) v(vctrl) v(bandid)
 end
 .endc

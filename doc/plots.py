@@ -9,7 +9,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
@@ -45,21 +44,20 @@ def lock_transient(corner="tt"):
     print(f"plots: wrote {path} from {folder}")
 
 
-def tuning_curves():
-    path = newest("osc/tt/bands.txt")
+def tuning_curves(corner="tt", vdd=1.8):
+    path = newest(f"osc/{corner}/osc_bands.txt")
     table = read_wrdata(path)
+    window = (0.5 * vdd / 1.8, 1.3 * vdd / 1.8)
     figure, axis = plt.subplots(figsize=(6.4, 4.8))
-    bands = sorted({int(code) for code in table["band"]})
-    for band in bands:
-        rows = table["band"] == band
-        axis.plot(table["vctrl"][rows], table["freq"][rows] / 1e9, linewidth=0.7)
+    for band, low, high in zip(table["band"], table["f_low_ghz"], table["f_high_ghz"]):
+        axis.plot(window, (low, high), linewidth=0.7, color="tab:blue" if int(band) % 2 else "tab:orange")
     axis.axhspan(3.12, 3.28, color="grey", alpha=0.2)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Oscillator bands at tt (schematic, osc bench)")
+    axis.set_title(f"Oscillator bands 0 to 39 at {corner}, window ends joined (schematic, osc bench)")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
-    out = os.path.join(OUT, "tuning_curves_tt.png")
+    out = os.path.join(OUT, f"tuning_curves_{corner}.png")
     figure.savefig(out, dpi=90)
     print(f"plots: wrote {out} from {path}")
 

@@ -8,38 +8,73 @@ xtail tail ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 p
 xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, shunts tail noise at twice the carrier
 
 * cross-coupled pairs
-xpp tp tn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=30 $ lvt at its shortest length, sized with the NMOS for a 0.65 V tank common mode
+xpp tp tn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=30 $ lvt at its shortest length for headroom
 xpn tn tp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=30
-xnp tp tn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 $ startup gain about 3 at ss_hot
+xnp tp tn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 $ with the PMOS pair, holds the tank common mode near 0.65 V
 xnn tn tp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12
 
 * fixed tank capacitance
-xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9 $ places band 0 near 3.6 GHz
+xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6 $ places band 0 near 3.5 GHz at tt
 
 * varactor bias ladder
-xrl1 vss vb1 vss sky130_fd_pr__res_high_po_1p41 l=37.4 $ 16 kohm in all, low tap impedance for fast settling
-xrl2 vb1 vdd vss sky130_fd_pr__res_high_po_1p41 l=29.6
+xrl1 vss vb1 vss sky130_fd_pr__res_high_po_1p41 l=27.7 $ 16 kohm in all, low tap impedance for fast settling
+xrl2 vb1 vb2 vss sky130_fd_pr__res_high_po_1p41 l=10.4
+xrl3 vb2 vb3 vss sky130_fd_pr__res_high_po_1p41 l=14.2
+xrl4 vb3 vdd vss sky130_fd_pr__res_high_po_1p41 l=12.3
+
+* well level shift
+* The two top slices have their wells one lvt Vgs below vctrl, which acts as a gate bias
+* above vdd and keeps Kvco up at vc_hi. vctrl sees only the follower's gate.
+xfp fd ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=0.5 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ 20 uA
+xfd fd fd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfs vw fd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfol vdd vctrl vw vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.65 V below vctrl
+xcvw vw vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ returns the wells' current at twice the carrier
 
 * varactor slices
 * The gates are AC-coupled to the tank and biased apart, so the slices' C-V slopes overlap
-* and flatten Kvco across the window. The wells sit on vctrl, so frequency rises with vctrl.
-xcc1p tp vg1p sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ about 3x the varactor
-xvar1p vg1p vctrl vss sky130_fd_pr__cap_var_lvt w=15 l=0.5 vm=3 $ slice 1, biased at vb1
+* and flatten Kvco across the window and its shift over the corners. Frequency rises with vctrl.
+xcc1p tp vg1p sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6 $ about 4x the varactor, so most of the swing reaches the gate
+xvar1p vg1p vctrl vss sky130_fd_pr__cap_var_lvt w=20 l=0.5 vm=1 $ gate at vb1, well at vctrl
 xrv1p vg1p vb1 vss sky130_fd_pr__res_high_po_0p35 l=5.5 $ 6 kohm, costs under 5% of tank Q
-xcc1n tn vg1n sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
-xvar1n vg1n vctrl vss sky130_fd_pr__cap_var_lvt w=15 l=0.5 vm=3
+xcc1n tn vg1n sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xvar1n vg1n vctrl vss sky130_fd_pr__cap_var_lvt w=20 l=0.5 vm=1
 xrv1n vg1n vb1 vss sky130_fd_pr__res_high_po_0p35 l=5.5
-xcc2p tp vg2p sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 $ about 3x the varactor
-xvar2p vg2p vctrl vss sky130_fd_pr__cap_var_lvt w=13.5 l=0.5 vm=2 $ slice 2, biased at vdd
-xrv2p vg2p vdd vss sky130_fd_pr__res_high_po_0p35 l=5.5
-xcc2n tn vg2n sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
-xvar2n vg2n vctrl vss sky130_fd_pr__cap_var_lvt w=13.5 l=0.5 vm=2
-xrv2n vg2n vdd vss sky130_fd_pr__res_high_po_0p35 l=5.5
+xcc2p tp vg2p sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xvar2p vg2p vctrl vss sky130_fd_pr__cap_var_lvt w=18 l=0.5 vm=1 $ gate at vb2, well at vctrl
+xrv2p vg2p vb2 vss sky130_fd_pr__res_high_po_0p35 l=5.5
+xcc2n tn vg2n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xvar2n vg2n vctrl vss sky130_fd_pr__cap_var_lvt w=18 l=0.5 vm=1
+xrv2n vg2n vb2 vss sky130_fd_pr__res_high_po_0p35 l=5.5
+xcc3p tp vg3p sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xvar3p vg3p vctrl vss sky130_fd_pr__cap_var_lvt w=12 l=0.5 vm=1 $ gate at vb3, well at vctrl
+xrv3p vg3p vb3 vss sky130_fd_pr__res_high_po_0p35 l=5.5
+xcc3n tn vg3n sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xvar3n vg3n vctrl vss sky130_fd_pr__cap_var_lvt w=12 l=0.5 vm=1
+xrv3n vg3n vb3 vss sky130_fd_pr__res_high_po_0p35 l=5.5
+xcc4p tp vg4p sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xvar4p vg4p vctrl vss sky130_fd_pr__cap_var_lvt w=12 l=0.5 vm=1 $ gate at vdd, well at vctrl
+xrv4p vg4p vdd vss sky130_fd_pr__res_high_po_0p35 l=5.5
+xcc4n tn vg4n sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xvar4n vg4n vctrl vss sky130_fd_pr__cap_var_lvt w=12 l=0.5 vm=1
+xrv4n vg4n vdd vss sky130_fd_pr__res_high_po_0p35 l=5.5
+xcc5p tp vg5p sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+xvar5p vg5p vw vss sky130_fd_pr__cap_var_lvt w=16 l=0.5 vm=1 $ gate at vb3, well at vw
+xrv5p vg5p vb3 vss sky130_fd_pr__res_high_po_0p35 l=5.5
+xcc5n tn vg5n sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+xvar5n vg5n vw vss sky130_fd_pr__cap_var_lvt w=16 l=0.5 vm=1
+xrv5n vg5n vb3 vss sky130_fd_pr__res_high_po_0p35 l=5.5
+xcc6p tp vg6p sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xvar6p vg6p vw vss sky130_fd_pr__cap_var_lvt w=18 l=0.5 vm=1 $ gate at vdd, well at vw
+xrv6p vg6p vdd vss sky130_fd_pr__res_high_po_0p35 l=5.5
+xcc6n tn vg6n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xvar6n vg6n vw vss sky130_fd_pr__cap_var_lvt w=18 l=0.5 vm=1
+xrv6n vg6n vdd vss sky130_fd_pr__res_high_po_0p35 l=5.5
 
 * slew bias
-* While hold is high the boost branch adds 30 uA to the 0.6 uA slew reference, so a unit
+* While hold is high the boost branch adds 30 uA to the 0.3 uA slew reference, so a unit
 * settles in under 0.2 us for the band search. Otherwise a unit moves over several us.
-xslref nslew ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=5.0 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about 0.6 uA
+xslref nslew ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=5.0 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ about 0.3 uA
 xboost boost ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 30 uA
 xbpass boost hold nslew vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnslew nslew nslew vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=15 $ 15x a unit's current source
@@ -56,10 +91,10 @@ xcu0n tn b0 sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
 xsw0 a0 vdd b0 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 $ about 80 ohm on
 xra0 a0 s0 vss sky130_fd_pr__res_high_po_0p35 l=60 $ 56 kohm, far above the 1.3 kohm of the unit capacitor
 xrb0 b0 s0 vss sky130_fd_pr__res_high_po_0p35 l=60
-xpc0 u0 pslew vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 40 nA
+xpc0 u0 pslew vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 20 nA
 xpi0 s0 bank0 u0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xni0 s0 bank0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnc0 d0 nslew vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 40 nA
+xnc0 d0 nslew vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 20 nA
 * unit 1
 xcu1p tp a1 sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
 xcu1n tn b1 sky130_fd_pr__cap_mim_m3_1 w=3.52 l=3.52
@@ -456,6 +491,7 @@ cw_tp tp vss 15f $ tank rails along the bank
 cw_tn tn vss 15f
 cw_tail tail vss 5f
 cw_vctrl vctrl vss 10f $ varactor wells and their junction
+cw_vw vw vss 5f
 cw_nslew nslew vss 10f $ gate line to 40 units
 cw_pslew pslew vss 10f
 .ends vco

@@ -6,4 +6,4 @@ The first cut used sky130_fd_pr__pfet_01v8 at L = 1 um for the comparator loads,
 
 ## Fix
 
-Every analog PMOS in vcmon is now sky130_fd_pr__pfet_01v8_lvt (threshold about 0.44 V at L = 1 um). Only the output inverters, the hysteresis switches and the preset switch keep the standard device. The trip points now sit within 1 mV of their thresholds for the rising edge at tt, ss_hot and ff_cold.
+Every analog PMOS in vcmon is now sky130_fd_pr__pfet_01v8_lvt (threshold about 0.44 V at L = 1 um). Only the output inverters, the hold inverter and the hysteresis switches keep the standard device. The rising trip points now sit within 1.5 mV of their thresholds at tt, ss_hot and ff_cold, with 10 mV of hysteresis.

@@ -1,0 +1,70 @@
+# ocotillo-clock datasheet
+
+ocotillo-clock is an integer-N charge-pump PLL for the core clock of a SKY130 system on chip. A 100 MHz reference
+is multiplied by 32 in a complementary LC oscillator at 3.2 GHz, and the core clock (800 MHz) is taken after the
+CML divide-by-2 and the first TSPC divide-by-2 through a buffer with a duty-cycle corrector. Three more TSPC stages
+give the 100 MHz feedback clock, and a fifth gives clk_cnt (50 MHz) for the control logic's counter.
+
+The charge pump is the zero-offset design. Its up and down switches are current-steering pairs that send the
+current either to vctrl or to a dump node held at vctrl by a follower, and a replica of one up and one down branch,
+both on, is held at vctrl by a small amplifier that sets the PMOS source current. The up and down currents are
+therefore equal at whatever control voltage the loop settles on, with no trim.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V supply and ground |
+| ref | in | 100 MHz reference, CMOS levels |
+| clk_core | out | 800 MHz core clock, drives 0.5 pF |
+| fb | out | 100 MHz feedback clock, also the detector's input |
+| clk_cnt | out | fb/2 for the control logic's counter |
+| bank0 to bank39 | in | Oscillator bank, thermometer code. Band b sets bank0 to bankb, and a unit that is on lowers the frequency |
+| icp0, icp1 | in | Pump current 440 uA times 0.75, 1.0, 1.25 or 1.5 for codes 0 to 3 (code 1 in normal use) |
+| hold | in | Holds the detector in reset, ties vctrl to vmid and lets the bank settle fast |
+| pd | in | Powers the bias, and with it every analog block, down |
+| vc_hi, vc_mid, vc_lo | out | vctrl above 1.3 V, above 0.9 V, below 0.5 V (ratiometric to vdd, 10 mV hysteresis) |
+
+## Operating conditions
+
+| Corner | Process | vdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss_hot | slow | 1.71 V | 125 C | high |
+| ff_cold | fast | 1.89 V | -40 C | low |
+
+## Results
+
+RESULTS
+
+## Blocks
+
+| Cell | Function | MOSFETs |
+|---|---|---|
+| bias | Beta-multiplier with start-up, pump reference (a fraction of vdd over a res_high_po resistor), ladder for vmid and the monitor thresholds | 27 |
+| pfd | Tri-state NAND detector with a reset delay, both-on pulse 150 to 250 ps, complementary outputs skewed to the pump's switch gates | 75 |
+| cp | Zero-offset pump, current-steering up and down pairs, replica with its amplifier, dump follower | 46 |
+| lpf | R1 17.6 kohm res_high_po with C1 16 pF, C2 MIM on vctrl | 0 |
+| vcmon | Three comparators with hysteresis and the hold preset switch | 40 |
+| vco | Complementary cross-coupled core with PMOS tail, 40-unit thermometer bank with slewed drivers, six varactor slices on distributed bias | 216 |
+| coil | Pi model, 2.0 nH, Q of 10 at 3.2 GHz, 50 fF at each end | model |
+| cml_div2 | CML divide-by-2 on nfet_01v8_lvt with resistive loads | 13 |
+| cml2cmos | CML to rail-to-rail converter | 14 |
+| tspc_div2 | TSPC divide-by-2, five instances | 11 |
+| clk_buf | Core clock buffer with an integrating duty-cycle corrector | 14 |
+
+Every MOSFET carries junction areas, and every net inside a block carries an estimated wire load until the block is
+drawn. Design notes on each block are in `doc/notes/`.
+
+## Loop
+
+| Value | Setting |
+|---|---|
+| Pump current | 440 uA at code 1 |
+| R1, C1, C2 | 17.6 kohm, 16 pF, 0.8 pF in all on vctrl |
+| Oscillator gain | about 50 MHz/V at 3.2 GHz (loop bench at tt) |
+| Division | 32 |
+| Control window | 0.5 to 1.3 V (vc_lo to vc_hi) |
+
+The loop is a type-II, third-order loop with a crossover of about 2 MHz, a zero at 565 kHz and a closed-loop
+bandwidth of about 3 MHz. The loop model that judges bandwidth and phase margin in every band is not built yet.
