@@ -2,8 +2,9 @@
 * Tighten the step control, because the default trtol moves the static phase error by up to 20 ps.
 .option method=trap trtol=1
 
-* oscillator gain at 3.2 GHz, from the oscillator bench of each corner
-.param kvco = {vdd < 1.75 ? 50e6 : (vdd > 1.85 ? 62e6 : 57e6)}
+* oscillator gain at 3.2 GHz and mid-window, typed in from the osc bench of each corner (schematic)
+* Benches share no results, so the value is picked by the corner's supply.
+.param kvco = {vdd < 1.75 ? 48.3e6 : (vdd > 1.85 ? 61.8e6 : 56.8e6)}
 .param fref = 100e6
 .param f0 = 3.2e9
 .param tedge = 1.025n

@@ -41,14 +41,19 @@ The pump has no pd input. When the bias cell powers down, ib_cp falls to 0 V, ev
 
 ## Pump bench results
 
-The bench closes the loop around the detector, pump, filter, bias and vcmon at vc_lo, vmid and vc_hi, with the oscillator and divider as a phase integrator. A negative error means that fb leads ref.
+The bench closes the loop around the detector, pump, filter, bias and vcmon at vc_lo, vmid and vc_hi, with the oscillator and divider as a phase integrator. A negative error means that fb leads ref. The figures below are with the dn drivers of the detector crossing near 1.3 V (see the note on pump switching charge).
 
-| Corner | spe at vc_lo (ps) | vmid (ps) | vc_hi (ps) | spur_dbc | cvctrl_pf | cp_mw |
-|---|---|---|---|---|---|---|
-| tt | -10.7 | -22.2 | -22.4 | -71.9 | 0.031 | 1.73 |
-| ss_hot | -20.5 | -24.4 | -22.4 | -73.0 | 0.035 | 1.30 |
-| ff_cold | -9.9 | -24.5 | -28.5 | -66.6 | 0.027 | 2.27 |
+| Corner | spe at vc_lo (ps) | vmid (ps) | vc_hi (ps) | spur_dbc | cp_mw |
+|---|---|---|---|---|---|
+| tt | -2.8 | -12.2 | -15.8 | -70.4 | 1.73 |
+| ff_cold | +1.8 | -11.8 | -19.3 | -69.3 | 2.26 |
 
-With 8 mismatch samples at tt, spe_ps ranges from 21.1 to 33.0 ps, so one sample misses the specification's 30 ps, and spur_dbc ranges from -73.6 to -66.3 dBc. The mismatch spread (about 4 to 8 ps sigma per point) scales with the both-on time of the detector, which is about 500 ps in this version.
+| Corner, 8 mismatch samples | spe_ps | spur_dbc |
+|---|---|---|
+| tt | 10.9 to 25.1 | -70.7 to -68.4 |
+| ss_hot | 7.9 to 32.9 | -72.6 to -70.6 |
+| ff_cold | 12.6 to 28.0 | -65.7 to -62.5 |
 
-Most of the systematic error comes from the detector drive. With ideal complementary pulses the pump alone leaves +2.9, +0.1 and -1.7 fC a cycle at the three points, and with the detector in front of it the same open-loop test leaves +5 to +7 fC.
+Before that change the nominal errors were -10.7, -22.2 and -22.4 ps at tt, and the tt samples ranged from 17.2 to 31.6 ps. At ss_hot one sample still misses the 30 ps limit, at vc_lo (-32.9 ps), where the sample spread is largest (sigma 11.9 ps against 6.9 ps at vmid). The nominal run at ss_hot was not repeated after the change.
+
+Most of the systematic error comes from the detector drive. With ideal complementary pulses the pump alone leaves +2.9, +0.1 and -1.7 fC a cycle at the three points. With the detector in front of it, the same open-loop test left +6.3 to +9.4 fC before the dn drivers changed and leaves +3.7 to +5.1 fC now (tt).
