@@ -4,7 +4,7 @@ CONFIG := signoff/ocotillo.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test signoff sim loop osc pump clkdiv plots clean
+.PHONY: all build test signoff sim loop osc pump clkdiv bank plots results clean
 
 all: build test
 
@@ -34,9 +34,16 @@ pump:
 clkdiv:
 	signoff sim $(CONFIG) clkdiv --corner $(CORNER)
 
+bank:
+	signoff sim $(CONFIG) bank --corner $(CORNER)
+
 # plots from the runs left in build/ by signoff
 plots:
 	$(PYTHON) doc/plots.py
+
+# datasheet table from the last whole sign-off run
+results:
+	$(PYTHON) doc/results.py
 
 clean:
 	rm -rf build

@@ -51,7 +51,10 @@ cl_core clk_core 0 0.5p
 set num_threads=1
 save v(vdd) v(clk_core) v(clk800) v(fb) v(xbuf.vb) i(vicml) i(vic2c) i(vidiv1) i(vidivs) i(vibuf) i(vsup)
 echo "clkdiv: transient to 560 ns"
-tran 6.25p 560n
+tran 6.25p 560n 480n
+set wr_singlescale
+set wr_vecnames
+wrdata clkdiv_wave.txt v(clk_core) v(clk800) v(fb) v(vdd)
 
 * set levels from the supply
 let vsup = v(vdd)[0]
@@ -61,56 +64,7 @@ let level = vsup/2
 let v20 = 0.2*vsup
 let v80 = 0.8*vsup
 let failed = 0
-echo "clkdiv: measuring over 520 to 560 ns"
-
-* duty of clk_core over 30 cycles
-let ncycle = 30
-let highsum = 0
-let k = 1
-while k <= ncycle
-  let tr = -1
-  let tf = -1
-  meas tran tr when v(clk_core)=$&level rise=$&k td=$&tbegin
-  meas tran tf when v(clk_core)=$&level fall=1 td=$&tr
-  if tr < 0 or tf < tr
-    let failed = 1
-  end
-  let highsum = highsum + tf - tr
-  if k = 1
-    let tfirst = tr
-  end
-  let k = k + 1
-end
-let tlast = -1
-meas tran tlast when v(clk_core)=$&level rise=$&k td=$&tbegin
-if tlast < 0
-  let failed = 1
-end
-let duty_pct = 100*highsum/(tlast - tfirst)
-
-* duty of the first divider output
-let highsum = 0
-let k = 1
-while k <= 8
-  let tr = -1
-  let tf = -1
-  meas tran tr when v(clk800)=$&level rise=$&k td=$&tbegin
-  meas tran tf when v(clk800)=$&level fall=1 td=$&tr
-  if tr < 0 or tf < tr
-    let failed = 1
-  end
-  let highsum = highsum + tf - tr
-  if k = 1
-    let tfirst = tr
-  end
-  let k = k + 1
-end
-let tlast = -1
-meas tran tlast when v(clk800)=$&level rise=9 td=$&tbegin
-if tlast < 0
-  let failed = 1
-end
-let div_duty_pct = 100*highsum/(tlast - tfirst)
+echo "clkdiv: measuring edges and power over 520 to 560 ns"
 
 * edges of clk_core, 20 to 80%, each timed from a mid-level crossing before it
 let tmidfall = -1
@@ -126,21 +80,6 @@ if tmidfall < 0 or tmidrise < 0 or trise <= 0 or tfall <= 0
 end
 let rise_ps = trise*1e12
 let fall_ps = tfall*1e12
-
-* feedback clock must be 100 MHz
-let tfb1 = -1
-let tfb4 = -1
-meas tran tfb1 when v(fb)=$&level rise=1 td=$&tbegin
-meas tran tfb4 when v(fb)=$&level rise=4 td=$&tbegin
-if tfb1 < 0 or tfb4 <= tfb1
-  let failed = 1
-  let tfb4 = tfb1 + 1
-end
-let fb_mhz = 3/(tfb4 - tfb1)/1e6
-if fb_mhz < 99.9 or fb_mhz > 100.1
-  echo "clkdiv: fb is not 100 MHz"
-  let failed = 1
-end
 
 * corrector settling, bias change over the last 60 ns
 let vb500 = -1
@@ -166,12 +105,11 @@ let total_mw = -1000*vsup*isup
 
 * report
 if failed = 0
-  print duty_pct div_duty_pct rise_ps fall_ps fb_mhz settle_mv
+  print rise_ps fall_ps settle_mv
   print cml_mw c2c_mw div1_mw divs_mw buf_mw chain_mw total_mw
   echo "clkdiv: done"
 else
-  echo "clkdiv: a measurement failed, no duty_pct"
-  print div_duty_pct fb_mhz
+  echo "clkdiv: an edge measurement failed"
 end
 .endc
 .end

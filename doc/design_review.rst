@@ -75,3 +75,42 @@ column names the run that covers it, or the pending key of the part that will co
      - moderate
      - The loop bench measures only the lock point and the transistor run, and records its CPU time.
      - loop bench prints loop_cpu_s, recorded in the README.
+
+A second review of the plan and the specification, again by reading only, added four cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The search applies a trial code under hold for 1 us, but a slew-limited unit may take longer than that to
+       move. Going from trial 32 to trial 16 leaves about 26 units still on when vc_mid is read, so code 16 reads
+       as too slow and the search ends about 95 MHz fast.
+     - serious
+     - The vco's slew limiter is bypassed while hold is high (a boost current into the shared slew bias), and kept
+       for tracking steps with hold low.
+     - bank bench rows bank_hold_settle (at most 0.5 us with hold high) and bank_track_window (at least 1 us with
+       hold low) at every corner. The search model must use the measured settling: pending ``model``.
+   * - S2
+     - A window of 128 reference cycles resolves 50 MHz at the oscillator, so a loop pinned at a rail and slipping
+       about one cycle a window (25 MHz slow) never shows a count difference of 2 and stays reported as locked.
+     - serious
+     - Once locked, lock_detect carries the count difference across windows and drops lock when it has moved by 2.
+     - Pending ``logic_lock_slip``, with the case in the logic bench.
+   * - S3
+     - The lock status, the sequencer and the registers are clocked by ref, so when ref stops the status stays
+       locked for the whole outage while vctrl falls to ground.
+     - serious
+     - A watchdog clocked by clk_cnt clears the lock status asynchronously when ref stops toggling for a few cycles.
+     - Pending ``logic_reference_loss``, with the status checked during the outage in the logic bench.
+   * - S4
+     - The drawn detector and pump are judged alone, while the pump and loop benches use the schematics, so a
+       40 ps up and down pulse difference from unequal wiring passes every row and adds 40 ps of static phase error.
+     - serious
+     - The pump bench and the closed-loop deck run with both extracted netlists substituted together at every corner.
+     - Pending ``layout_in_loop``.

@@ -1,0 +1,49 @@
+# Results table tests
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
+
+from results import ResultsError, corner_values, read_figures, worst  # noqa: E402
+
+
+def test_worst_of_a_maximum_is_the_largest_in_either_order():
+    assert worst([12.0, 31.0], None, 30) == 31.0
+    assert worst([31.0, 12.0], None, 30) == 31.0
+
+
+def test_worst_of_a_minimum_is_the_smallest_in_either_order():
+    assert worst([3.3, 3.1], 3.28, None) == 3.1
+    assert worst([3.1, 3.3], 3.28, None) == 3.1
+
+
+def test_worst_of_a_window_is_farthest_from_its_middle():
+    assert worst([50.4, 48.0, 51.0], 47.5, 52.5) == 48.0
+    assert worst([51.0, 48.0, 50.4], 47.5, 52.5) == 48.0
+
+
+def test_no_values_is_none():
+    assert worst([], None, 30) is None
+
+
+def test_row_without_limit_fails():
+    with pytest.raises(ResultsError):
+        worst([1.0], None, None)
+
+
+def test_figures_are_read_and_garbage_skipped(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("spe_ps = 21.5\nnoise here\nspur_dbc = -70\nspe_ps = nonsense\n")
+    assert read_figures(str(log)) == {"spe_ps": 21.5, "spur_dbc": -70.0}
+
+
+def test_samples_are_gathered_per_corner(tmp_path):
+    for folder, value in (("tt_sample_1", 10.0), ("tt_sample_2", 25.0), ("ss_hot_sample_1", 40.0)):
+        path = tmp_path / "spec" / "pump" / folder
+        path.mkdir(parents=True)
+        (path / "post.log").write_text(f"spe_ps = {value}\n")
+    assert sorted(corner_values(str(tmp_path), "pump", "spe_ps", "tt")) == [10.0, 25.0]
+    assert corner_values(str(tmp_path), "pump", "spe_ps", "ff_cold") == []
