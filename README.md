@@ -28,7 +28,13 @@ them together. The coil is a pi model (`ip/coil.spice`) outside every drawn bloc
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (hand-written netlists with estimated wire loads), simulated by the benches of
+`signoff/ocotillo.toml` in one whole `signoff run` at the three locked corners, with 8 fixed-seed mismatch samples
+where the row asks for them. `doc/results.md` (made by `doc/results.py` from that run) gives every row at every
+corner. The rows of the loop model, the control logic and its flow are not built yet and are listed in
+`signoff/pending`.
+
+README_TABLE
 
 ## Running it
 
