@@ -34,7 +34,30 @@ where the row asks for them. `doc/results.md` (made by `doc/results.py` from tha
 corner. The rows of the loop model, the control logic and its flow are not built yet and are listed in
 `signoff/pending`.
 
-README_TABLE
+| Figure | tt | ss_hot | ff_cold | Limit | Run |
+|---|---|---|---|---|---|
+| Lowest / highest frequency in the window (GHz) | 2.878 / 3.482 | 2.732 / 3.348 | 3.011 / 3.584 | 3.12 / 3.28 covered | osc bench |
+| Worst overlap of adjacent bands (%) | 63.8 | 46.1 | 74.4 | at least 30 | osc bench |
+| Static phase error, worst of 8 mismatch samples (ps) | 22.5 | 22.1 | 29.0 | at most 30 | pump bench |
+| Reference spur, worst of 8 samples (dBc) | -68.7 | -71.0 | -63.3 | at most -40 | pump bench |
+| Core clock duty, worst of 8 samples (%) | 50.93 | 51.09 | 50.94 | 47.5 to 52.5 | clkdiv bench |
+| Transistor loop locked after a 300 ps step | yes | yes | yes | locked | loop bench |
+| Loop phase error at the detector inputs in lock (ps) | -19.7 | -33.9 | -12.6 | | loop bench |
+| Settling of the 300 ps step to within 15 ps (us) | 0.51 | 0.63 | 0.47 | | loop bench |
+| Power of the locked loop and core clock buffer (mW) | 15.9 | 13.7 | 19.2 | at most 35 at tt | loop bench |
+
+The whole transistor loop (about 500 MOSFETs) is judged at every corner, started from the band and control
+voltage that the bench's own lock-point runs predict, with the reference leading the first feedback edge by
+300 ps. It counts as locked when the feedback and reference edge counts agree and every phase error stays within
+50 ps over the last 30 reference cycles. The loop's static error is larger than the pump bench's because the
+detector sees the divider's own edges there; the static phase error row is judged on the pump bench, as the
+specification sets.
+
+The transistor loop run at tt took 40 (2407 s, 42.5 minutes for the whole bench) minutes of CPU in the run above, where the three corners ran side by side
+(a separate run of the ss_hot corner took 26 minutes). This is over the 30 minutes for which the specification allows one whole
+transistor run a corner, and the two-run split (a settling run with the oscillator and dividers as a fitted phase
+integrator, `bench/loop_behav.sp`, plus ten reference cycles on transistors) is not wired into the bench yet. It is
+listed in `signoff/pending`.
 
 ## Running it
 
@@ -48,7 +71,7 @@ Set up the Python packages and run the measurement tests:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-Run the closed transistor loop at the typical corner (about RUN_MINUTES minutes):
+Run the closed transistor loop at the typical corner (25 to 40 minutes of CPU):
 
 ```
 make loop CORNER=tt

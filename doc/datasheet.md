@@ -35,7 +35,37 @@ therefore equal at whatever control voltage the loop settles on, with no trim.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic, simulated by the benches of `signoff/ocotillo.toml` in one whole
+`signoff run` (`.ci/run` in a fresh clone) at the three corners. Rows with mismatch take the worst of 8 fixed-seed
+samples. The full table of rows, with the corner of each value, is in `results.md`, which `doc/results.py` makes
+from that run.
+
+| Figure | tt | ss_hot | ff_cold | Limit | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency in the window (GHz) | 2.878 | 2.732 | 3.011 | at most 3.12 | osc |
+| Highest frequency in the window (GHz) | 3.482 | 3.348 | 3.584 | at least 3.28 | osc |
+| Worst overlap of adjacent bands (%) | 63.8 | 46.1 | 74.4 | at least 30 | osc |
+| Kvco at vc_lo over Kvco at vmid | 0.937 | 0.831 | 0.892 | 0.85 to 1.15 (plan) | osc |
+| Static phase error (ps) | 22.5 | 22.1 | 29.0 | at most 30 | pump |
+| Reference spur (dBc) | -68.7 | -71.0 | -63.3 | at most -40 | pump |
+| Core clock duty (%) | 50.93 | 51.09 | 50.94 | 47.5 to 52.5 | clkdiv |
+| Bank unit turn-on window, hold low (us) | 1.94 | 1.92 | 1.80 | at least 1.0 | bank |
+| Bank unit settling, hold high (us) | 0.12 | 0.20 | 0.07 | at most 0.5 | bank |
+| Loop locked after a 300 ps step | yes | yes | yes | locked | loop |
+| Loop phase error in lock (ps) | -19.7 | -33.9 | -12.6 | | loop |
+| Power, locked loop and core clock buffer (mW) | 15.9 | 13.7 | 19.2 | at most 35 at tt | loop |
+
+The static phase error is the worst over lock points at vc_lo, vmid and vc_hi, with the oscillator and divider as a
+phase integrator of the oscillator gain measured at the corner. The loop's own phase error, measured at the
+detector's inputs in the whole transistor loop, is larger because the detector sees the divider's edges there.
+
+Jitter, bandwidth, phase margin, the temperature ramps, relock and the model's agreement with the transistors need
+the loop model, which is not built yet. The control logic and its flow are not built yet either. Each of these
+stands in `signoff/pending` with its reason.
+
+![Lock transient at tt](plots/lock_transient_tt.png)
+
+![Oscillator bands at tt](plots/tuning_curves_tt.png)
 
 ## Blocks
 
@@ -43,7 +73,7 @@ RESULTS
 |---|---|---|
 | bias | Beta-multiplier with start-up, pump reference (a fraction of vdd over a res_high_po resistor), ladder for vmid and the monitor thresholds | 27 |
 | pfd | Tri-state NAND detector with a reset delay, both-on pulse 150 to 250 ps, complementary outputs skewed to the pump's switch gates | 75 |
-| cp | Zero-offset pump, current-steering up and down pairs, replica with its amplifier, dump follower | 46 |
+| cp | Zero-offset pump, current-steering up and down pairs, replica with its amplifier, dump follower | 48 |
 | lpf | R1 17.6 kohm res_high_po with C1 16 pF, C2 MIM on vctrl | 0 |
 | vcmon | Three comparators with hysteresis and the hold preset switch | 40 |
 | vco | Complementary cross-coupled core with PMOS tail, 40-unit thermometer bank with slewed drivers, six varactor slices on distributed bias | 216 |

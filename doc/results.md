@@ -7,9 +7,9 @@ Worst value at each corner over its runs (mismatch samples where the row has the
 | coverage_low | at most 3.12 GHz | 2.878 | 2.732 | 3.011 | schematic, osc bench |
 | coverage_high | at least 3.28 GHz | 3.482 | 3.348 | 3.584 | schematic, osc bench |
 | band_overlap | at least 30 % | 63.8 | 46.1 | 74.4 | schematic, osc bench |
-| static_phase_error | at most 30 ps | 25.06 (8 samples) | 32.91 (8 samples) | 28.12 (8 samples) | schematic, pump bench |
-| reference_spur | at most -40 dBc | -68.51 (8 samples) | -70.86 (8 samples) | -62.45 (8 samples) | schematic, pump bench |
-| core_clock_duty | 47.5 to 52.5 % | 50.93 (8 samples) | 51.09 (8 samples) | 50.29 | schematic, clkdiv bench |
+| static_phase_error | at most 30 ps | 22.47 (8 samples) | 22.1 (8 samples) | 29.03 (8 samples) | schematic, pump bench |
+| reference_spur | at most -40 dBc | -68.73 (8 samples) | -71.01 (8 samples) | -63.29 (8 samples) | schematic, pump bench |
+| core_clock_duty | 47.5 to 52.5 % | 50.93 (8 samples) | 51.09 (8 samples) | 50.94 (8 samples) | schematic, clkdiv bench |
 | jitter | at most 1.5 ps | not run | not run | not run | not built yet |
 | jitter_stretch | at most 1.2 ps | not run | not run | not run | not built yet, stretch |
 | bandwidth | 2.0 to 5.0 MHz | not run | not run | not run | not built yet |
@@ -17,10 +17,10 @@ Worst value at each corner over its runs (mismatch samples where the row has the
 | ramp_phase_error | at most 500 ps | not run | not run | not run | not built yet |
 | ramp_lock_held | at least 1 | not run | not run | not run | not built yet |
 | relock_time | at most 15 us | not run | not run | not run | not built yet, stretch |
-| lock_typical | at least 1 | not run |  |  | loop bench gave no value in this run |
-| lock_corners | at least 1 | not run | not run | not run | loop bench gave no value in this run |
+| lock_typical | at least 1 | 1 |  |  | schematic, loop bench |
+| lock_corners | at least 1 | 1 | 1 | 1 | schematic, loop bench |
 | model_agreement | at most 20 % | not run | not run | not run | loop bench gave no value in this run |
-| power | at most 35 mW | not run |  |  | loop bench gave no value in this run |
+| power | at most 35 mW | 15.91 |  |  | schematic, loop bench |
 | logic_failures | at most 0 | not run |  |  | not built yet |
 | logic_cases | at least 5 | not run |  |  | not built yet |
 | reset_unknowns | at most 0 | not run |  |  | not built yet |
@@ -29,5 +29,5 @@ Worst value at each corner over its runs (mismatch samples where the row has the
 | hold_slack_slow | at least 0 ns | not run |  |  | not built yet |
 | setup_slack_fast | at least 0 ns | not run |  |  | not built yet |
 | hold_slack_fast | at least 0 ns | not run |  |  | not built yet |
-| bank_track_window | at least 1.0 us | not run | not run | not run | bank bench gave no value in this run |
-| bank_hold_settle | at most 0.5 us | not run | not run | not run | bank bench gave no value in this run |
+| bank_track_window | at least 1.0 us | 1.936 | 1.925 | 1.797 | schematic, bank bench |
+| bank_hold_settle | at most 0.5 us | 0.1179 | 0.2007 | 0.0654 | schematic, bank bench |
