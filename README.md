@@ -49,12 +49,12 @@ corner. The rows of the loop model, the control logic and its flow are not built
 The whole transistor loop (about 500 MOSFETs) is judged at every corner, started from the band and control
 voltage that the bench's own lock-point runs predict, with the reference leading the first feedback edge by
 300 ps. It counts as locked when the feedback and reference edge counts agree and every phase error stays within
-50 ps over the last 30 reference cycles. The loop's static error is larger than the pump bench's because the
-detector sees the divider's own edges there; the static phase error row is judged on the pump bench, as the
-specification sets.
+50 ps over the last 30 reference cycles. The loop's error is measured where the detector sees the divider's own
+edges, and at ss_hot it is larger than the pump bench's. The difference has not been traced. The static phase error
+row is judged on the pump bench, as the specification sets.
 
-The transistor loop run at tt took 40 (2407 s, 42.5 minutes for the whole bench) minutes of CPU in the run above, where the three corners ran side by side
-(a separate run of the ss_hot corner took 26 minutes). This is over the 30 minutes for which the specification allows one whole
+The transistor loop run at tt took 40 minutes of CPU (2407 s, and 42.5 minutes for the whole bench) in the run
+above, where the three corners ran side by side. A separate run of the ss_hot corner took 26 minutes. This is over the 30 minutes for which the specification allows one whole
 transistor run a corner, and the two-run split (a settling run with the oscillator and dividers as a fitted phase
 integrator, `bench/loop_behav.sp`, plus ten reference cycles on transistors) is not wired into the bench yet. It is
 listed in `signoff/pending`.

@@ -56,8 +56,9 @@ from that run.
 | Power, locked loop and core clock buffer (mW) | 15.9 | 13.7 | 19.2 | at most 35 at tt | loop |
 
 The static phase error is the worst over lock points at vc_lo, vmid and vc_hi, with the oscillator and divider as a
-phase integrator of the oscillator gain measured at the corner. The loop's own phase error, measured at the
-detector's inputs in the whole transistor loop, is larger because the detector sees the divider's edges there.
+phase integrator of the oscillator gain measured at the corner. The loop's own phase error is measured at the
+detector's inputs in the whole transistor loop, where the detector sees the divider's edges. It differs from the
+pump bench's figure, and the difference has not been traced.
 
 Jitter, bandwidth, phase margin, the temperature ramps, relock and the model's agreement with the transistors need
 the loop model, which is not built yet. The control logic and its flow are not built yet either. Each of these
