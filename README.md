@@ -54,7 +54,7 @@ edges, and at ss_hot it is larger than the pump bench's. The difference has not 
 row is judged on the pump bench, as the specification sets.
 
 The transistor loop run at tt took 40 minutes of CPU (2407 s, and 42.5 minutes for the whole bench) in the run
-above, where the three corners ran side by side. A separate run of the ss_hot corner took 26 minutes. This is over the 30 minutes for which the specification allows one whole
+above, where the three corners ran side by side. A separate run of `bench/loop.py` at ss_hot, outside sign-off on the same netlists, took 26 minutes. This is over the 30 minutes for which the specification allows one whole
 transistor run a corner, and the two-run split (a settling run with the oscillator and dividers as a fitted phase
 integrator, `bench/loop_behav.sp`, plus ten reference cycles on transistors) is not wired into the bench yet. It is
 listed in `signoff/pending`.

@@ -93,7 +93,7 @@ drawn. Design notes on each block are in `doc/notes/`.
 |---|---|
 | Pump current | 440 uA at code 1 |
 | R1, C1, C2 | 17.6 kohm, 16 pF, 0.8 pF in all on vctrl |
-| Oscillator gain | about 50 MHz/V at 3.2 GHz (loop bench at tt) |
+| Oscillator gain | 53.5 MHz/V at the tt lock point, 56.8 MHz/V at mid-window (loop and osc benches, schematic, CI run) |
 | Division | 32 |
 | Control window | 0.5 to 1.3 V (vc_lo to vc_hi) |
 
