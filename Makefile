@@ -4,7 +4,7 @@ CONFIG := signoff/ocotillo.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test signoff sim loop osc pump clkdiv bank plots results clean
+.PHONY: all build test signoff sim loop loop-whole osc pump clkdiv bank plots results clean
 
 all: build test
 
@@ -24,6 +24,10 @@ sim:
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the whole transistor loop until the step has settled, 40 to 50 minutes of CPU a corner
+loop-whole:
+	signoff sim bench/loop_whole.toml loop --corner $(CORNER)
 
 osc:
 	signoff sim $(CONFIG) osc --corner $(CORNER)

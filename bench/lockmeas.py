@@ -79,3 +79,52 @@ def mean_power(time, supply_current, vdd, start, stop):
         raise MeasureError("no samples in the power window")
     energy = np.trapezoid(-current[inside] * vdd, time[inside])
     return float(energy / (time[inside][-1] - time[inside][0]))
+
+
+def edge_counts(time, ref, fb, level, start):
+    """Rising edges of ref and of fb after start."""
+    ref_edges = crossings(time, ref, level, "rise")
+    fb_edges = crossings(time, fb, level, "rise")
+    return int(np.count_nonzero(ref_edges >= start)), int(np.count_nonzero(fb_edges >= start))
+
+
+def correction_sign(first_error, last_error, integral_change):
+    """1 when the loop acts against the error: it shrinks, and the filter's integral moves as fb late asks."""
+    if first_error == 0:
+        raise MeasureError("no starting phase error to correct")
+    shrinks = abs(last_error) < abs(first_error) and (first_error - last_error) * first_error > 0
+    # fb late (positive) needs a faster oscillator, so the integral must rise
+    pushes = integral_change * first_error > 0
+    return int(shrinks and pushes)
+
+
+def ramp_capacitance(time, voltage, current, marks, rise, fall):
+    """Capacitance on a voltage source from its current (ngspice's sign) over a rising and a falling ramp."""
+    # Each window runs between whole oscillator cycles, so that the tank's own current averages out,
+    # and the falling ramp cancels a steady leakage.
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    charges, steps = [], []
+    for start, stop in (rise, fall):
+        inside = marks[(marks >= start) & (marks <= stop)]
+        if len(inside) < 2:
+            raise MeasureError(f"fewer than two marks between {start:g} and {stop:g} s")
+        between = time[(time > inside[0]) & (time < inside[-1])]
+        grid = np.concatenate(([inside[0]], between, [inside[-1]]))
+        charges.append(np.trapezoid(np.interp(grid, time, current), grid))
+        steps.append(np.interp(inside[-1], time, voltage) - np.interp(inside[0], time, voltage))
+    swing = steps[0] - steps[1]
+    if swing <= 0:
+        raise MeasureError("the ramps do not rise and then fall")
+    return float(-(charges[0] - charges[1]) / swing)
+
+
+def track_mismatch(first, second, count):
+    """Largest difference between two phase-error tracks over their first count cycles."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if count < 1 or len(first) < count or len(second) < count:
+        raise MeasureError(f"a track has fewer than {count} cycles")
+    return float(np.max(np.abs(first[:count] - second[:count])))

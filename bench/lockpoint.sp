@@ -5,7 +5,7 @@
 .option method=trap chgtol=1e-16
 
 vdd vdd 0 {vdd}
-vctrl vctrl 0 @VCTRL@
+vctrl vctrl 0 @VCTRL_WAVE@
 vbon bon 0 {vdd}
 vhold hold 0 0
 vpd pd 0 0
@@ -27,9 +27,9 @@ cw_tn tn 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tp) v(tn)
+save v(tp) v(tn) v(vctrl) i(vctrl)
 tran 5p @STOP@ 0 5p
 let vdiff = v(tp) - v(tn)
-wrdata @OUT@ vdiff
+wrdata @OUT@ vdiff v(vctrl) i(vctrl)
 .endc
 .end

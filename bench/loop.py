@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-# Closed-loop transistor bench
+# Closed-loop bench
 
+import math
 import os
 import re
 import resource
@@ -11,22 +12,28 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from lockmeas import lock_state, mean_power, phase_errors, settle_time  # noqa: E402
-from waves import MeasureError, crossings, mean_frequency, read_wrdata  # noqa: E402
+from lockmeas import (correction_sign, edge_counts, lock_state, mean_power, phase_errors,  # noqa: E402
+                      ramp_capacitance, settle_time, track_mismatch)
+from waves import MeasureError, crossings, mean_frequency, read_wrdata, transition_time  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "bench")
 
 TARGET_HZ = 3.2e9
+DIVISION = 32
+REF_PERIOD = 10e-9
 BANDS = 40
 STEP_ERROR = 300e-12
+CYCLES = 10
 RUN_AFTER_STEP = 1.2e-6
+SETTLING_REF_EDGE = 10e-9
 LOCK_WINDOW = 30
 LOCK_BOUND = 50e-12
 SETTLE_BOUND = 15e-12
-PROBE_STOP = 40e-9
-FIRST_EDGE_AFTER = 20e-9
+PROBE_STOP = 21e-9
+FIRST_EDGE_AFTER = 10e-9
 MAX_STEP = 6.25e-12
+RAMP_MV = 40
 
 
 def log(message):
@@ -48,24 +55,49 @@ def fill(template, values):
     return text
 
 
-def run_deck(name, text, workdir):
+def start_deck(name, text, workdir):
     deck = os.path.join(workdir, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)
     logfile = os.path.join(workdir, f"{name}.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "-o", logfile, deck], cwd=workdir,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    process = subprocess.Popen(["ngspice", "-b", "-o", logfile, deck], cwd=workdir,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    return name, process, logfile
+
+
+def finish_deck(job):
+    """Wait for one ngspice run, check its log and return its CPU seconds."""
+    name, process, logfile = job
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
     with open(logfile, errors="replace") as handle:
         output = handle.read()
     errors = [line for line in output.splitlines()
               if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line
               or "Timestep too small" in line]
-    if result.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed on {name}: rc {result.returncode}: {errors[:3]}")
+    if process.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed on {name}: rc {process.returncode}: {errors[:3]}")
+    log(f"{name} took {seconds:.0f} s")
     return seconds
+
+
+def run_decks(decks, workdir):
+    """Run independent decks side by side, one ngspice process each, and return their CPU seconds."""
+    jobs = [start_deck(name, text, workdir) for name, text in decks]
+    results, failure = [], None
+    for job in jobs:
+        try:
+            results.append(finish_deck(job))
+        except MeasureError as problem:
+            failure = failure or problem
+    if failure:
+        raise failure
+    return results
+
+
+def run_deck(name, text, workdir):
+    return run_decks([(name, text)], workdir)[0]
 
 
 class Corner:
@@ -86,13 +118,37 @@ class Corner:
         return {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT}
 
 
-def oscillator_frequency(corner, band, vctrl):
-    out = os.path.join(corner.workdir, f"lp_b{band}_v{vctrl:.3f}.txt")
+def oscillator_deck(corner, name, band, wave, stop):
     values = corner.common()
-    values.update({"VCTRL": f"{vctrl:.4f}", "BANK_NODES": bank_nodes(band), "STOP": "14n", "OUT": out})
-    run_deck(f"lp_b{band}_v{vctrl:.3f}", fill("lockpoint.sp", values), corner.workdir)
-    wave = read_wrdata(out)
-    return mean_frequency(wave["time"], wave["vdiff"], 0.0, start=6e-9)
+    out = os.path.join(corner.workdir, f"{name}.txt")
+    values.update({"VCTRL_WAVE": wave, "BANK_NODES": bank_nodes(band), "STOP": stop, "OUT": out})
+    return name, fill("lockpoint.sp", values)
+
+
+def oscillator_frequencies(corner, points):
+    """Frequency of each (band, vctrl) point, the points run side by side."""
+    decks = [oscillator_deck(corner, f"lp_b{band}_v{vctrl:.3f}", band, f"dc {vctrl:.4f}", "14n")
+             for band, vctrl in points]
+    run_decks(decks, corner.workdir)
+    frequencies = []
+    for name, _ in decks:
+        wave = read_wrdata(os.path.join(corner.workdir, f"{name}.txt"))
+        frequencies.append(mean_frequency(wave["time"], wave["vdiff"], 0.0, start=6e-9))
+    return frequencies
+
+
+def varactor_deck(corner, band, vctrl):
+    top = vctrl + RAMP_MV / 1000
+    triangle = f"pwl(0 {vctrl:.4f} 8n {vctrl:.4f} 16n {top:.4f} 24n {vctrl:.4f})"
+    return oscillator_deck(corner, "varactor", band, triangle, "24n")
+
+
+def varactor_capacitance(corner):
+    """Capacitance that the oscillator puts on vctrl, from a slow triangle with the tank running."""
+    wave = read_wrdata(os.path.join(corner.workdir, "varactor.txt"))
+    marks = crossings(wave["time"], wave["vdiff"], 0.0, "rise")
+    return ramp_capacitance(wave["time"], wave["v(vctrl)"], wave["i(vctrl)"], marks,
+                            (8.5e-9, 15.5e-9), (16.5e-9, 23.5e-9))
 
 
 def lock_point(corner):
@@ -100,40 +156,51 @@ def lock_point(corner):
     vmid = corner.vdd / 2
     measured = {}
 
+    def measure(bands):
+        bands = [band for band in bands if band not in measured]
+        for band, value in zip(bands, oscillator_frequencies(corner, [(band, vmid) for band in bands])):
+            measured[band] = value
+            log(f"band {band} at vmid: {value / 1e9:.4f} GHz")
+
     def frequency(band):
-        if band not in measured:
-            measured[band] = oscillator_frequency(corner, band, vmid)
-            log(f"band {band} at vmid: {measured[band] / 1e9:.4f} GHz")
+        measure([band])
         return measured[band]
 
     # locate by two bands and the slope between them
     first, second = 12, 28
+    measure([first, second])
     slope = (frequency(first) - frequency(second)) / (second - first)
     if slope <= 0:
         raise MeasureError("frequency does not fall with band code")
     band = int(round(first + (frequency(first) - TARGET_HZ) / slope))
-    band = min(max(band, 0), BANDS - 1)
+    band = min(max(band, 0), BANDS - 2)
 
     # walk to the bracketing pair
     for _ in range(6):
+        measure([band, band + 1])
         if frequency(band) < TARGET_HZ and band > 0:
             band -= 1
-        elif band < BANDS - 1 and frequency(band + 1) >= TARGET_HZ:
+        elif band < BANDS - 2 and frequency(band + 1) >= TARGET_HZ:
             band += 1
         else:
             break
-    candidates = [b for b in (band, band + 1) if b < BANDS]
-    band = min(candidates, key=lambda b: abs(frequency(b) - TARGET_HZ))
+    band = min((band, band + 1), key=lambda b: abs(frequency(b) - TARGET_HZ))
 
     # slope at vmid
-    upper = oscillator_frequency(corner, band, vmid + 0.1)
-    lower = oscillator_frequency(corner, band, vmid - 0.1)
+    upper, lower = oscillator_frequencies(corner, [(band, vmid + 0.1), (band, vmid - 0.1)])
     kvco = (upper - lower) / 0.2
     if kvco <= 0:
         raise MeasureError("oscillator gain is not positive")
     vctrl = vmid + (TARGET_HZ - frequency(band)) / kvco
     log(f"lock point: band {band}, Kvco {kvco / 1e6:.1f} MHz/V, vctrl {vctrl:.3f} V")
     return band, kvco, vctrl
+
+
+def edge_steepness(rise_time, frequency):
+    """Factor k of vdd/2 (1 + tanh(k sin(2 pi f t))) whose 20 to 80% rise takes rise_time."""
+    if rise_time <= 0 or frequency <= 0:
+        raise MeasureError("rise time and frequency must be positive")
+    return 2 * math.atanh(0.6) / (2 * math.pi * frequency * rise_time)
 
 
 def loop_deck(corner, band, vctrl, ref_delay, hold_end, stop, out):
@@ -152,18 +219,20 @@ def loop_deck(corner, band, vctrl, ref_delay, hold_end, stop, out):
     return fill("loop_tran.sp", values)
 
 
-def behavioural_deck(corner, kvco, vlock, ref_delay, stop, out, varactor):
+def behavioural_deck(corner, fit, ref_delay, stop, out):
     values = corner.common()
-    period = 10e-9
     first_fb = ref_delay + 25e-12 + STEP_ERROR
     values.update({
-        "KVCO": f"{kvco:.6e}",
-        "VLOCK": f"{vlock:.4f}",
+        "KVCO": f"{fit['kvco']:.6e}",
+        "VLOCK": f"{fit['vctrl']:.4f}",
         "FTARGET": f"{TARGET_HZ:.6e}",
-        "PHASE0": f"{-(first_fb / period) % 1.0:.6f}",
-        "CVARACTOR": f"{varactor:.4e}",
-        "FILTER_IC": f"v(xlpf.zero)={vlock:.4f}",
+        "PHASE0": f"{-(first_fb / REF_PERIOD) % 1.0:.6f}",
+        "STEEPNESS": f"{fit['steepness']:.3f}",
+        "CVARACTOR": f"{fit['varactor']:.4e}",
+        "FILTER_IC": f"v(xlpf.zero)={fit['vctrl']:.4f}",
         "REF_DELAY": f"{ref_delay:.6e}",
+        "HOLD_END": f"{first_fb - 3e-9:.6e}",
+        "HOLD_FALL": f"{first_fb - 3e-9 + 100e-12:.6e}",
         "STOP": f"{stop:.6e}",
         "MAXSTEP": "20p",
         "OUT": out,
@@ -171,91 +240,187 @@ def behavioural_deck(corner, kvco, vlock, ref_delay, stop, out, varactor):
     return fill("loop_behav.sp", values)
 
 
-def behavioural_main(kvco, vlock, varactor):
-    """Settling run with the oscillator and dividers as a phase integrator fitted at the lock point."""
-    corner = Corner()
+def probe_deck(corner, band, vctrl):
+    out = os.path.join(corner.workdir, "probe.txt")
+    return "probe", loop_deck(corner, band, vctrl, 1.0, PROBE_STOP, PROBE_STOP, out)
+
+
+def probe_edge(corner):
+    """First feedback edge after start-up, with the detector held and ref quiet, and the edge's rise time."""
+    wave = read_wrdata(os.path.join(corner.workdir, "probe.txt"))
+    edges = crossings(wave["time"], wave["v(fb)"], corner.vdd / 2, "rise")
+    edges = edges[edges > FIRST_EDGE_AFTER]
+    if len(edges) == 0:
+        raise MeasureError("no feedback edge after start-up in the probe run")
+    rise = transition_time(wave["time"], wave["v(fb)"], 0.2 * corner.vdd, 0.8 * corner.vdd, "rise",
+                           start=FIRST_EDGE_AFTER)
+    log(f"first feedback edge after start-up at {edges[0] * 1e9:.3f} ns, 20-80% rise {rise * 1e12:.1f} ps")
+    return float(edges[0]), rise
+
+
+def cycles_deck(corner, band, vctrl, target_edge):
+    ref_edge = target_edge - STEP_ERROR
+    stop = ref_edge + (CYCLES - 0.5) * REF_PERIOD
+    out = os.path.join(corner.workdir, "cycles.txt")
+    return "cycles", loop_deck(corner, band, vctrl, ref_edge - 25e-12, target_edge - 3e-9, stop, out)
+
+
+def cycles_figures(corner, target_edge):
+    """Edge counts, correction and power of the ten transistor cycles, ref leading the first fb edge by the step."""
     level = corner.vdd / 2
-    ref_edge = 5e-9
-    out = os.path.join(corner.workdir, "behavioural.txt")
-    deck = behavioural_deck(corner, kvco, vlock, ref_edge - 25e-12, ref_edge + RUN_AFTER_STEP, out, varactor)
-    seconds = run_deck("behavioural", deck, corner.workdir)
+    ref_edge = target_edge - STEP_ERROR
+    wave = read_wrdata(os.path.join(corner.workdir, "cycles.txt"))
+    t = wave["time"]
+
+    start = ref_edge - REF_PERIOD / 2
+    ref_count, fb_count = edge_counts(t, wave["v(ref)"], wave["v(fb)"], level, start)
+    times, errors = phase_errors(t, wave["v(ref)"], wave["v(fb)"], level)
+    times, errors = times[times >= start], errors[times >= start]
+    if len(errors) < CYCLES:
+        raise MeasureError(f"only {len(errors)} phase errors in the ten-cycle run")
+    zero = wave["v(xpll.xlpf.zero)"]
+    integral_change = float(np.interp(t[-1], t, zero) - np.interp(ref_edge, t, zero))
+    window_start = t[-1] - 5 * REF_PERIOD
+    write_track(os.path.join(corner.workdir, "cycles_error.txt"), times, errors)
+    return {
+        "ref_count": ref_count,
+        "fb_count": fb_count,
+        "count_ok": int(ref_count == CYCLES and fb_count == CYCLES),
+        "errors": errors,
+        "first_error": float(errors[0]),
+        "last_error": float(errors[-1]),
+        "integral_change": integral_change,
+        "correction_ok": correction_sign(errors[0], errors[-1], integral_change),
+        "power": mean_power(t, wave["i(vdd)"], corner.vdd, window_start, t[-1]),
+        "core_hz": mean_frequency(t, wave["v(clk_core)"], level, start=window_start),
+    }
+
+
+def settling_deck(corner, fit):
+    out = os.path.join(corner.workdir, "settling.txt")
+    ref_edge = SETTLING_REF_EDGE
+    return "settling", behavioural_deck(corner, fit, ref_edge - 25e-12, ref_edge + RUN_AFTER_STEP, out)
+
+
+def settling_figures(corner):
+    """Lock, settled phase error and settling time of the 300 ps step with the oscillator and dividers fitted."""
+    level = corner.vdd / 2
+    ref_edge = SETTLING_REF_EDGE
+    wave = read_wrdata(os.path.join(corner.workdir, "settling.txt"))
+    t = wave["time"]
+    times, errors = phase_errors(t, wave["v(ref)"], wave["v(fb)"], level)
+    state = lock_state(t, wave["v(ref)"], wave["v(fb)"], level, LOCK_WINDOW, LOCK_BOUND)
+    settled = settle_time(times, errors - state["final_error"], SETTLE_BOUND, ref_edge - 1e-9)
+    rise = transition_time(t, wave["v(fb)"], 0.2 * corner.vdd, 0.8 * corner.vdd, "rise", start=ref_edge)
+    write_track(os.path.join(corner.workdir, "phase_error.txt"), times, errors)
+    return {
+        "errors": errors[times >= ref_edge - 1e-9],
+        "initial_error": float(errors[times >= ref_edge - 1e-9][0]),
+        "state": state,
+        "settled": settled,
+        "fb_rise": rise,
+    }
+
+
+def write_track(path, times, errors):
+    with open(path, "w") as handle:
+        handle.write("time error\n")
+        for when, error in zip(times, errors):
+            handle.write(f"{when:.6e} {error:.6e}\n")
+
+
+def split_main(corner):
+    band, kvco, vctrl = lock_point(corner)
+
+    # varactor load and start-up probe side by side
+    run_decks([varactor_deck(corner, band, vctrl), probe_deck(corner, band, vctrl)], corner.workdir)
+    varactor = varactor_capacitance(corner)
+    log(f"varactor load on vctrl {varactor * 1e15:.0f} fF")
+    target_edge, fb_rise = probe_edge(corner)
+
+    # ten transistor cycles from the lock point, and the settling run on the fitted oscillator and dividers
+    fit = {"kvco": kvco, "vctrl": vctrl, "varactor": varactor,
+           "steepness": edge_steepness(fb_rise, TARGET_HZ / DIVISION)}
+    cycles_cpu, settling_cpu = run_decks([cycles_deck(corner, band, vctrl, target_edge),
+                                          settling_deck(corner, fit)], corner.workdir)
+    cycles = cycles_figures(corner, target_edge)
+    log(f"ten cycles: ref {cycles['ref_count']}, fb {cycles['fb_count']} edges, error "
+        f"{cycles['first_error'] * 1e12:.1f} to {cycles['last_error'] * 1e12:.1f} ps")
+    settling = settling_figures(corner)
+    state = settling["state"]
+    mismatch = track_mismatch(cycles["errors"], settling["errors"], CYCLES)
+
+    print(f"band = {band}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"vctrl_predicted = {vctrl:.4f}")
+    print(f"varactor_ff = {varactor * 1e15:.1f}")
+    print(f"fb_rise_ps = {fb_rise * 1e12:.1f}")
+    print(f"cycles_ref_edges = {cycles['ref_count']}")
+    print(f"cycles_fb_edges = {cycles['fb_count']}")
+    print(f"cycles_first_error_ps = {cycles['first_error'] * 1e12:.1f}")
+    print(f"cycles_last_error_ps = {cycles['last_error'] * 1e12:.1f}")
+    print(f"cycles_integral_mv = {cycles['integral_change'] * 1e3:.2f}")
+    print(f"cycles_count_ok = {cycles['count_ok']}")
+    print(f"cycles_correction_ok = {cycles['correction_ok']}")
+    print(f"core_clock_mhz = {cycles['core_hz'] / 1e6:.3f}")
+    print(f"power_mw = {cycles['power'] * 1e3:.2f}")
+    print(f"cycles_cpu_s = {cycles_cpu:.0f}")
+    print(f"cycles_fit_mismatch_ps = {mismatch * 1e12:.1f}")
+    print(f"settling_fb_rise_ps = {settling['fb_rise'] * 1e12:.1f}")
+    print(f"settling_initial_error_ps = {settling['initial_error'] * 1e12:.1f}")
+    print(f"settling_phase_error_ps = {state['final_error'] * 1e12:.2f}")
+    print(f"settling_peak_final_error_ps = {state['peak_final_error'] * 1e12:.2f}")
+    settled = settling["settled"]
+    print(f"settling_settle_us = {settled * 1e6:.3f}" if settled is not None else "settling_settle_us = 999")
+    print(f"settling_locked = {state['locked']}")
+    print(f"settling_cpu_s = {settling_cpu:.0f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+
+    # locked needs both runs
+    print(f"locked = {int(state['locked'] and cycles['count_ok'] and cycles['correction_ok'])}")
+
+
+def whole_main(corner):
+    """The whole transistor loop from the lock point until the step has settled (40 to 50 minutes of CPU)."""
+    level = corner.vdd / 2
+    band, kvco, vctrl = lock_point(corner)
+    run_deck(*probe_deck(corner, band, vctrl), corner.workdir)
+    target_edge, _ = probe_edge(corner)
+    ref_edge = target_edge - STEP_ERROR
+    out = os.path.join(corner.workdir, "loop.txt")
+    deck = loop_deck(corner, band, vctrl, ref_edge - 25e-12, target_edge - 3e-9, ref_edge + RUN_AFTER_STEP, out)
+    seconds = run_deck("loop", deck, corner.workdir)
+
     wave = read_wrdata(out)
     t = wave["time"]
     times, errors = phase_errors(t, wave["v(ref)"], wave["v(fb)"], level)
     state = lock_state(t, wave["v(ref)"], wave["v(fb)"], level, LOCK_WINDOW, LOCK_BOUND)
     settled = settle_time(times, errors - state["final_error"], SETTLE_BOUND, ref_edge - 1e-9)
-    print(f"behavioural_initial_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"behavioural_phase_error_ps = {state['final_error'] * 1e12:.2f}")
-    print(f"behavioural_settle_us = {settled * 1e6:.3f}" if settled is not None else "behavioural_settle_us = 999")
-    print(f"behavioural_cpu_s = {seconds:.0f}")
-    print(f"behavioural_locked = {state['locked']}")
-    return times, errors
-
-
-def main():
-    if len(sys.argv) > 1 and sys.argv[1] == "--behavioural":
-        kvco, vlock, varactor = (float(value) for value in sys.argv[2:5])
-        behavioural_main(kvco, vlock, varactor)
-        return
-    corner = Corner()
-    level = corner.vdd / 2
-    band, kvco, vctrl = lock_point(corner)
-
-    # probe the start-up with the detector held, ref quiet
-    probe_out = os.path.join(corner.workdir, "probe.txt")
-    deck = loop_deck(corner, band, vctrl, 1.0, PROBE_STOP, PROBE_STOP, probe_out)
-    run_deck("probe", deck, corner.workdir)
-    probe = read_wrdata(probe_out)
-    fb_edges = crossings(probe["time"], probe["v(fb)"], level, "rise")
-    fb_edges = fb_edges[fb_edges > FIRST_EDGE_AFTER]
-    if len(fb_edges) == 0:
-        raise MeasureError("no feedback edge after start-up in the probe run")
-    target_edge = fb_edges[0]
-    log(f"first feedback edge after start-up at {target_edge * 1e9:.3f} ns")
-
-    # whole run: ref leads that edge by the step
-    ref_edge = target_edge - STEP_ERROR
-    hold_end = target_edge - 3e-9
-    stop = ref_edge + RUN_AFTER_STEP
-    loop_out = os.path.join(corner.workdir, "loop.txt")
-    deck = loop_deck(corner, band, vctrl, ref_edge - 25e-12, hold_end, stop, loop_out)
-    run_seconds = run_deck("loop", deck, corner.workdir)
-    log(f"transistor loop took {run_seconds:.0f} s")
-
-    wave = read_wrdata(loop_out)
-    t = wave["time"]
-    times, errors = phase_errors(t, wave["v(ref)"], wave["v(fb)"], level)
-    after = times >= ref_edge - 1e-9
-    initial = errors[after][0]
-    state = lock_state(t, wave["v(ref)"], wave["v(fb)"], level, LOCK_WINDOW, LOCK_BOUND)
-    settled = settle_time(times, errors - state["final_error"], SETTLE_BOUND, ref_edge - 1e-9)
-    window_start = t[-1] - LOCK_WINDOW * 10e-9
-    power = mean_power(t, wave["i(vdd)"], corner.vdd, window_start, t[-1])
-    fb_hz = mean_frequency(t, wave["v(fb)"], level, start=window_start)
-    core_hz = mean_frequency(t, wave["v(clk_core)"], level, start=window_start)
-    vctrl_final = float(np.mean(wave["v(xpll.vctrl)"][t >= window_start]))
-
-    # save the phase error track for plots
-    with open(os.path.join(corner.workdir, "phase_error.txt"), "w") as handle:
-        handle.write("time error\n")
-        for when, error in zip(times, errors):
-            handle.write(f"{when:.6e} {error:.6e}\n")
+    window_start = t[-1] - LOCK_WINDOW * REF_PERIOD
+    write_track(os.path.join(corner.workdir, "phase_error.txt"), times, errors)
 
     print(f"band = {band}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"vctrl_predicted = {vctrl:.4f}")
-    print(f"vctrl_final = {vctrl_final:.4f}")
-    print(f"initial_error_ps = {initial * 1e12:.1f}")
+    print(f"vctrl_final = {float(np.mean(wave['v(xpll.vctrl)'][t >= window_start])):.4f}")
+    print(f"initial_error_ps = {errors[times >= ref_edge - 1e-9][0] * 1e12:.1f}")
     print(f"phase_error_ps = {state['final_error'] * 1e12:.2f}")
     print(f"peak_final_error_ps = {state['peak_final_error'] * 1e12:.2f}")
     print(f"settle_us = {settled * 1e6:.3f}" if settled is not None else "settle_us = 999")
-    print(f"fb_mhz = {fb_hz / 1e6:.4f}")
-    print(f"core_clock_mhz = {core_hz / 1e6:.3f}")
-    print(f"power_mw = {power * 1e3:.2f}")
-    print(f"loop_cpu_s = {run_seconds:.0f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"power_mw = {mean_power(t, wave['i(vdd)'], corner.vdd, window_start, t[-1]) * 1e3:.2f}")
+    print(f"loop_cpu_s = {seconds:.0f}")
     print(f"locked = {state['locked']}")
+
+
+def main():
+    corner = Corner()
+    if sys.argv[1:] == ["--whole"]:
+        whole_main(corner)
+    elif sys.argv[1:]:
+        raise MeasureError(f"unknown arguments {sys.argv[1:]}")
+    else:
+        split_main(corner)
 
 
 if __name__ == "__main__":

@@ -5,13 +5,16 @@
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
-vhold hold 0 0
 vicp0 icp0 0 {vdd}
 vicp1 icp1 0 0
 
 * reference, 50 ps edges through 50 ohm
 vref refsrc 0 pulse(0 {vdd} @REF_DELAY@ 50p 50p 4.95n 10n)
 rref refsrc ref 50
+
+* hold from the start, released between feedback edges as in the transistor run
+* The detector's flip-flops can power up set, so the start needs the reset that hold gives.
+vhold hold 0 pwl(0 {vdd} @HOLD_END@ {vdd} @HOLD_FALL@ 0)
 
 * detector, pump, filter, bias and monitor on transistors
 xbias vdd 0 pd ib_cp ib_vco ib_cml ib_c2c ib_cmp ib_clk vmid vth_hi vth_lo bias
@@ -26,12 +29,16 @@ cw_dnb dnb 0 4f
 cw_vctrl vctrl 0 15f
 
 * oscillator and divide-by-32 as a phase integrator fitted at the lock point
-* the integrator holds only the deviation from the target, in oscillator cycles, to keep its precision
+* The integrator holds only the deviation from the target, in oscillator cycles, to keep its precision.
 bdev 0 dev i=@KVCO@*(v(vctrl)-@VLOCK@)
 cdev dev 0 1
 rdev dev 0 1e15
-bfb fbsrc 0 v={vdd}/2*(1+tanh(40*sin(2*3.141592653589793*(time*@FTARGET@/32+v(dev)/32+@PHASE0@))))
-rfb fbsrc fb 500
+
+* feedback edge fitted to the last divider's edge at the detector input
+bfb fbsrc 0 v={vdd}/2*(1+tanh(@STEEPNESS@*sin(2*3.141592653589793*(time*@FTARGET@/32+v(dev)/32+@PHASE0@))))
+rfb fbsrc fb 50
+
+* varactor and follower load on vctrl, measured with the tank running
 cvaractor vctrl 0 @CVARACTOR@
 
 .ic v(vctrl)=@VLOCK@ @FILTER_IC@ v(dev)=0
@@ -40,8 +47,8 @@ cvaractor vctrl 0 @CVARACTOR@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(vctrl) i(vdd)
+save v(ref) v(fb) v(vctrl) v(xlpf.zero) i(vdd)
 tran 5p @STOP@ 0 @MAXSTEP@
-wrdata @OUT@ v(ref) v(fb) v(vctrl) i(vdd)
+wrdata @OUT@ v(ref) v(fb) v(vctrl) v(xlpf.zero) i(vdd)
 .endc
 .end

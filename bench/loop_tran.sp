@@ -35,8 +35,8 @@ clo vc_lo 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fb) v(xpll.vctrl) i(vdd) v(clk_core)
+save v(ref) v(fb) v(xpll.vctrl) v(xpll.xlpf.zero) i(vdd) v(clk_core)
 tran 5p @STOP@ 0 @MAXSTEP@
-wrdata @OUT@ v(ref) v(fb) v(xpll.vctrl) i(vdd) v(clk_core)
+wrdata @OUT@ v(ref) v(fb) v(xpll.vctrl) v(xpll.xlpf.zero) i(vdd) v(clk_core)
 .endc
 .end

@@ -85,3 +85,19 @@ def finite(name, number):
     if number is None or not math.isfinite(number):
         raise MeasureError(f"{name} is not a finite number")
     return number
+
+
+def transition_time(time, value, low, high, edge="rise", start=0.0):
+    """Median time from the low level to the high level (rise) or back (fall) over the edges after start."""
+    first, second = (low, high) if edge == "rise" else (high, low)
+    begins = crossings(time, value, first, edge)
+    ends = crossings(time, value, second, edge)
+    ends = ends[ends >= start]
+    spans = []
+    for end in ends:
+        before = begins[begins < end]
+        if len(before):
+            spans.append(end - before[-1])
+    if not spans:
+        raise MeasureError(f"no whole {edge} edge after {start:g} s")
+    return float(np.median(spans))

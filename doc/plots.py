@@ -26,16 +26,30 @@ def newest(pattern):
 
 
 def lock_transient(corner="tt"):
-    folder = os.path.dirname(newest(f"loop/{corner}/loop.txt"))
-    wave = read_wrdata(os.path.join(folder, "loop.txt"))
-    errors = read_wrdata(os.path.join(folder, "phase_error.txt"))
+    folder = os.path.dirname(newest(f"loop/{corner}/settling.txt"))
+    settling = read_wrdata(os.path.join(folder, "settling.txt"))
+    cycles = read_wrdata(os.path.join(folder, "cycles.txt"))
+    settling_errors = read_wrdata(os.path.join(folder, "phase_error.txt"))
+    cycles_errors = read_wrdata(os.path.join(folder, "cycles_error.txt"))
+
+    # align both runs on their first reference edge after the step
+    settling_start = settling_errors["time"][0]
+    cycles_start = cycles_errors["time"][0]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
-    top.plot(wave["time"] * 1e6, wave["v(xpll.vctrl)"], linewidth=0.6)
+    top.plot((settling["time"] - settling_start) * 1e6, settling["v(vctrl)"], linewidth=0.6,
+             label="settling run, fitted oscillator and dividers")
+    shown = cycles["time"] >= cycles_start - 10e-9
+    top.plot((cycles["time"][shown] - cycles_start) * 1e6, cycles["v(xpll.vctrl)"][shown], linewidth=0.6,
+             label="ten cycles, every block on transistors")
     top.set_ylabel("vctrl (V)")
-    top.set_title(f"Transistor loop at {corner}, 300 ps phase step (schematic, loop bench)")
-    bottom.plot(errors["time"] * 1e6, errors["error"] * 1e12, ".-", markersize=2, linewidth=0.6)
+    top.set_title(f"Loop at {corner} after a 300 ps phase step (schematic, loop bench)", fontsize=10)
+    top.legend(fontsize=7, loc="upper right")
+    bottom.plot((settling_errors["time"] - settling_start) * 1e6, settling_errors["error"] * 1e12, ".-",
+                markersize=2, linewidth=0.6)
+    bottom.plot((cycles_errors["time"] - cycles_start) * 1e6, cycles_errors["error"] * 1e12, "o",
+                markersize=3, fillstyle="none")
     bottom.set_ylabel("fb - ref (ps)")
-    bottom.set_xlabel("time (us)")
+    bottom.set_xlabel("time after the step (us)")
     for axis in (top, bottom):
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()

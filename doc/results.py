@@ -9,6 +9,10 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["tt", "ss_hot", "ff_cold"]
+RUNS = {
+    "loop.locked": "settling run on the fitted oscillator and dividers, and ten cycles on transistors",
+    "loop.power_mw": "ten cycles on transistors",
+}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -106,6 +110,8 @@ def table(config, build):
                 cells.append(f"{value:.4g}{samples}")
         if measured:
             source = f"schematic, {bench} bench"
+            if row["figure"] in RUNS:
+                source += f" ({RUNS[row['figure']]})"
         elif bench in benches:
             source = f"{bench} bench gave no value in this run"
         else:

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from lockmeas import lock_state, mean_power, phase_errors, settle_time
+from lockmeas import (correction_sign, edge_counts, lock_state, mean_power, phase_errors, ramp_capacitance,
+                      settle_time, track_mismatch)
 from waves import MeasureError
 
 PERIOD = 10e-9
@@ -97,3 +98,95 @@ def test_power_window_must_hold_samples():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasureError):
         mean_power(time, -np.ones_like(time), 1.8, 2e-6, 3e-6)
+
+
+def test_ten_cycles_count_ten_edges_each():
+    time, ref = clock(100e-9, lambda k: 0.0)
+    _, fb = clock(100e-9, lambda k: 300e-12)
+    assert edge_counts(time, ref, fb, 0.5, 0.0) == (10, 10)
+
+
+def test_a_missed_fb_edge_shows_in_the_count():
+    time, ref = clock(100e-9, lambda k: 0.0)
+    _, fb = clock(100e-9, lambda k: 300e-12)
+    fb[(time > 40e-9) & (time < 50e-9)] = 0.0
+    assert edge_counts(time, ref, fb, 0.5, 0.0) == (10, 9)
+
+
+def test_late_fb_corrected_by_a_rising_integral():
+    assert correction_sign(300e-12, 180e-12, 0.02) == 1
+
+
+def test_early_fb_corrected_by_a_falling_integral():
+    assert correction_sign(-300e-12, -180e-12, -0.02) == 1
+
+
+def test_integral_of_the_wrong_sign_is_no_correction():
+    assert correction_sign(300e-12, 180e-12, -0.02) == 0
+    assert correction_sign(-300e-12, -180e-12, 0.02) == 0
+
+
+def test_growing_error_is_no_correction():
+    assert correction_sign(300e-12, 420e-12, 0.02) == 0
+    assert correction_sign(-300e-12, -420e-12, -0.02) == 0
+
+
+def test_overshoot_past_zero_is_no_correction_when_larger():
+    assert correction_sign(100e-12, -150e-12, 0.02) == 0
+
+
+def test_zero_starting_error_fails():
+    with pytest.raises(MeasureError):
+        correction_sign(0.0, 10e-12, 0.02)
+
+
+def triangle_load(capacitance, leakage=0.0):
+    """Source voltage with a 40 mV triangle from 8 to 24 ns, the current a capacitor draws, a 3.2 GHz tank
+    current on top, and the tank's rising crossings."""
+    time = np.arange(0.0, 24e-9, 1e-12)
+    slope = 0.04 / 8e-9
+    voltage = 0.9 + np.where(time < 8e-9, 0.0, np.where(time < 16e-9, slope * (time - 8e-9),
+                                                         0.04 - slope * (time - 16e-9)))
+    current = -capacitance * np.gradient(voltage, time) + leakage + 50e-6 * np.sin(2 * np.pi * 3.2e9 * time)
+    marks = (np.arange(0, 80) + 0.0) / 3.2e9
+    return time, voltage, current, marks
+
+
+def test_ramp_capacitance_of_200_ff():
+    time, voltage, current, marks = triangle_load(200e-15)
+    found = ramp_capacitance(time, voltage, current, marks, (8.5e-9, 15.5e-9), (16.5e-9, 23.5e-9))
+    assert found == pytest.approx(200e-15, rel=0.03)
+
+
+def test_ramp_capacitance_of_400_ff_with_leakage():
+    time, voltage, current, marks = triangle_load(400e-15, leakage=0.5e-6)
+    found = ramp_capacitance(time, voltage, current, marks, (8.5e-9, 15.5e-9), (16.5e-9, 23.5e-9))
+    assert found == pytest.approx(400e-15, rel=0.03)
+
+
+def test_ramp_windows_in_the_wrong_order_fail():
+    time, voltage, current, marks = triangle_load(200e-15)
+    with pytest.raises(MeasureError):
+        ramp_capacitance(time, voltage, current, marks, (16.5e-9, 23.5e-9), (8.5e-9, 15.5e-9))
+
+
+def test_ramp_window_without_marks_fails():
+    time, voltage, current, _ = triangle_load(200e-15)
+    with pytest.raises(MeasureError):
+        ramp_capacitance(time, voltage, current, np.array([1e-9]), (8.5e-9, 15.5e-9), (16.5e-9, 23.5e-9))
+
+
+def test_track_mismatch_is_the_largest_gap():
+    transistor = [300e-12, 280e-12, 250e-12]
+    fitted = [300e-12, 290e-12, 230e-12, 100e-12]
+    assert track_mismatch(transistor, fitted, 3) == pytest.approx(20e-12)
+    assert track_mismatch(fitted, transistor, 3) == pytest.approx(20e-12)
+
+
+def test_track_mismatch_sees_a_sign_error():
+    assert track_mismatch([300e-12, 200e-12], [-300e-12, -200e-12], 2) == pytest.approx(600e-12)
+
+
+def test_short_track_fails():
+    with pytest.raises(MeasureError):
+        track_mismatch([300e-12], [300e-12, 200e-12], 2)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from waves import MeasureError, crossings, duty_cycle, mean_frequency, read_wrdata
+from waves import MeasureError, crossings, duty_cycle, mean_frequency, read_wrdata, transition_time
 
 
 def square(frequency, duty, stop, step=1e-12, delay=0.0):
@@ -72,3 +72,34 @@ def test_short_row_fails(tmp_path):
     path.write_text(" time v(a)\n 0.0 1.0\n 1e-9\n")
     with pytest.raises(MeasureError):
         read_wrdata(str(path))
+
+
+def trapezoid(rise, fall, stop=40e-9, step=1e-12):
+    """10 ns period, high from 2 ns, with linear edges of the given 0 to 100% times."""
+    time = np.arange(0.0, stop, step)
+    phase = time % 10e-9
+    up = np.clip((phase - 2e-9) / rise, 0.0, 1.0)
+    down = np.clip((phase - 7e-9) / fall, 0.0, 1.0)
+    return time, up - down
+
+
+def test_transition_time_of_a_slow_rise():
+    time, value = trapezoid(100e-12, 20e-12)
+    assert transition_time(time, value, 0.2, 0.8, "rise") == pytest.approx(60e-12, abs=2e-12)
+
+
+def test_transition_time_does_not_swap_edges():
+    time, value = trapezoid(100e-12, 20e-12)
+    assert transition_time(time, value, 0.2, 0.8, "fall") == pytest.approx(12e-12, abs=2e-12)
+
+
+def test_transition_time_skips_edges_before_start():
+    time, value = trapezoid(100e-12, 20e-12)
+    slow = np.where(time < 10e-9, np.clip((time - 2e-9) / 400e-12, 0, 1), value)
+    assert transition_time(time, slow, 0.2, 0.8, "rise", start=10e-9) == pytest.approx(60e-12, abs=2e-12)
+
+
+def test_transition_time_without_edges_fails():
+    time = np.linspace(0, 10e-9, 100)
+    with pytest.raises(MeasureError):
+        transition_time(time, np.zeros_like(time), 0.2, 0.8)
