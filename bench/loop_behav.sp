@@ -30,7 +30,9 @@ cw_vctrl vctrl 0 15f
 
 * oscillator and divide-by-32 as a phase integrator fitted at the lock point
 * The integrator holds only the deviation from the target, in oscillator cycles, to keep its precision.
-bdev 0 dev i=@KVCO@*(v(vctrl)-@VLOCK@)
+* It starts when hold falls, because the first feedback edge is placed by the transistor probe run,
+* whose edge time already contains the drift while hold ties vctrl to vmid.
+bdev 0 dev i=@KVCO@*(v(vctrl)-@VLOCK@)*(v(hold) < {vdd}/2 ? 1 : 0)
 cdev dev 0 1
 rdev dev 0 1e15
 

@@ -73,8 +73,8 @@ column names the run that covers it, or the pending key of the part that will co
    * - R10
      - The loop bench repeated the model run and left too little time for 400,000 points of the transistor loop.
      - moderate
-     - The loop bench measures only the lock point and the transistor run, and records its CPU time.
-     - loop bench prints loop_cpu_s, recorded in the README.
+     - The loop bench measures only the lock point and its own runs, and records their CPU time.
+     - loop bench prints cycles_cpu_s, settling_cpu_s and bench_cpu_s, recorded in the README.
 
 A second review of the plan and the specification, again by reading only, added four cases.
 
@@ -114,3 +114,32 @@ A second review of the plan and the specification, again by reading only, added 
      - serious
      - The pump bench and the closed-loop deck run with both extracted netlists substituted together at every corner.
      - Pending ``layout_in_loop``.
+
+The first transistor loop was reviewed in the same way, and its CI run was repeated in a fresh clone. The two
+findings below concern the loop bench. The other findings of that review are not entered here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F8
+     - The whole transistor loop took 40 to 51 minutes of CPU a corner in a whole sign-off run, over the 30
+       minutes that one run a corner may take, and at ff_cold it passed the bench's 60-minute limit, so
+       lock_corners gave no value.
+     - serious
+     - Two runs in the loop bench: a settling run with the oscillator and dividers as a phase integrator fitted at
+       the corner, and ten reference cycles on every transistor from the same lock point. The whole run is kept as
+       ``make loop-whole``.
+     - loop bench at every corner (lock_typical, lock_corners, power); CI time in the README.
+   * - G2
+     - Ten transistor cycles started in lock read only part of their starting error, so a settled error cannot be
+       read from them, and a -34 ps error could pass a 30 ps row.
+     - moderate
+     - The ten cycles show the edge count, the sign of the correction and the power only. The settled error comes
+       from the settling run, and the static phase error row from the pump bench.
+     - loop bench figures cycles_count_ok and cycles_correction_ok; settling_phase_error_ps.

@@ -41,23 +41,37 @@ corner. The rows of the loop model, the control logic and its flow are not built
 | Static phase error, worst of 8 mismatch samples (ps) | 22.5 | 22.1 | 29.0 | at most 30 | pump bench |
 | Reference spur, worst of 8 samples (dBc) | -68.7 | -71.0 | -63.3 | at most -40 | pump bench |
 | Core clock duty, worst of 8 samples (%) | 50.93 | 51.09 | 50.94 | 47.5 to 52.5 | clkdiv bench |
-| Transistor loop locked after a 300 ps step | yes | yes | yes | locked | loop bench |
-| Loop phase error at the detector inputs in lock (ps) | -19.7 | -33.9 | -12.6 | | loop bench |
-| Settling of the 300 ps step to within 15 ps (us) | 0.51 | 0.63 | 0.47 | | loop bench |
-| Power of the locked loop and core clock buffer (mW) | 15.9 | 13.7 | 19.2 | at most 35 at tt | loop bench |
+| Loop locked after a 300 ps step | yes | yes | yes | locked | loop bench, both runs |
+| Settled phase error at the detector inputs (ps) | @PE_TT@ | @PE_SS@ | @PE_FF@ | | loop bench, settling run |
+| Settling of the 300 ps step to within 15 ps (us) | @ST_TT@ | @ST_SS@ | @ST_FF@ | | loop bench, settling run |
+| Phase error after ten transistor cycles (ps, from 300) | @TE_TT@ | @TE_SS@ | @TE_FF@ | | loop bench, ten cycles |
+| Power of the loop and core clock buffer (mW) | @PW_TT@ | @PW_SS@ | @PW_FF@ | at most 35 at tt | loop bench, ten cycles |
 
-The whole transistor loop (about 500 MOSFETs) is judged at every corner, started from the band and control
-voltage that the bench's own lock-point runs predict, with the reference leading the first feedback edge by
-300 ps. It counts as locked when the feedback and reference edge counts agree and every phase error stays within
-50 ps over the last 30 reference cycles. The loop's error is measured where the detector sees the divider's own
-edges, and at ss_hot it is larger than the pump bench's. The difference has not been traced. The static phase error
-row is judged on the pump bench, as the specification sets.
+The loop is judged at every corner by two runs, because the whole transistor loop took 40 to 51 minutes of CPU a
+corner and the specification allows one run to take at most 30. Both start from the band and control voltage that
+the bench's own oscillator runs predict, with the reference leading the first feedback edge by 300 ps. The settling
+run has the detector, pump, filter, bias and monitor on transistors and the oscillator and dividers as a phase
+integrator fitted at that corner: its gain and lock voltage from the oscillator runs, its feedback edge from the
+transistor divider's edge, and the varactor load on vctrl as measured with the tank running. It runs 1.2 us, and
+locks when every phase error stays within 50 ps over the last 30 reference cycles. Ten reference cycles on every
+transistor (about 500 MOSFETs) then must show ten feedback edges for ten reference edges and a correction of the
+right sign, and they give the power. Over those ten cycles the settling run stays within @FIT@ ps of the transistors.
+The row `locked` is 1 only when both runs pass.
 
-The transistor loop run at tt took 40 minutes of CPU (2407 s, and 42.5 minutes for the whole bench) in the run
-above, where the three corners ran side by side. A separate run of `bench/loop.py` at ss_hot, outside sign-off on the same netlists, took 26 minutes. This is over the 30 minutes for which the specification allows one whole
-transistor run a corner, and the two-run split (a settling run with the oscillator and dividers as a fitted phase
-integrator, `bench/loop_behav.sp`, plus ten reference cycles on transistors) is not wired into the bench yet. It is
-listed in `signoff/pending`.
+The settled error is measured where the detector sees the feedback edge, and at ss_hot it is larger than the pump
+bench's figure, because the feedback edge is slower than the reference edge at the detector's input. The static
+phase error row is judged on the pump bench, as the specification sets. The whole transistor run is kept as
+`make loop-whole CORNER=tt`. Its last record, on the same netlists as this release of the blocks, is a settled
+phase error of -19.7 ps at tt, -33.9 ps at ss_hot and -12.6 ps at ff_cold, and 0.51, 0.63 and 0.47 us to settle,
+from the first sign-off run of the transistor loop.
+
+A whole `.ci/run` in a fresh clone took @CI_MIN@ minutes on 8 cores and @CPU_MIN@ minutes of CPU. Sign-off starts
+the benches in the order of their rows, so the loop bench starts last, and its two runs at each corner go side by
+side to use the free cores.
+
+| Bench | Runs | CPU a run (s) |
+|---|---|---|
+@BENCH_TABLE@
 
 ## Running it
 
@@ -71,7 +85,7 @@ Set up the Python packages and run the measurement tests:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-Run the closed transistor loop at the typical corner (25 to 40 minutes of CPU):
+Run the loop bench at the typical corner (about 13 minutes of CPU, 8 minutes on two cores):
 
 ```
 make loop CORNER=tt
@@ -82,6 +96,7 @@ make loop CORNER=tt
 | `make build` | Parses every netlist with the PDK models |
 | `make test` | pytest for the measurement code in `bench/` |
 | `make sim BENCH=osc CORNER=ss_hot` | One bench at one corner (`osc`, `pump`, `clkdiv`, `loop`) |
+| `make loop-whole CORNER=tt` | The whole transistor loop until the step has settled, 40 to 50 minutes of CPU |
 | `make signoff` | `signoff run signoff/ocotillo.toml`, every bench at every corner |
 | `make plots` | The plots in `doc/plots/` from the runs left in `build/` |
 
