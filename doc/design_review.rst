@@ -115,8 +115,8 @@ A second review of the plan and the specification, again by reading only, added 
      - The pump bench and the closed-loop deck run with both extracted netlists substituted together at every corner.
      - Pending ``layout_in_loop``.
 
-The first transistor loop was reviewed in the same way, and its CI run was repeated in a fresh clone. The two
-findings below concern the loop bench. The other findings of that review are not entered here yet.
+The first transistor loop was reviewed in the same way, and its CI run was repeated in a fresh clone. The three
+findings below concern the loop and its benches. The other findings of that review are not entered here yet.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,16 @@ findings below concern the loop bench. The other findings of that review are not
      - Severity
      - Fix
      - Covered by
+   * - F1
+     - The detector's fb input is driven by the last divider's small output inverter, which also clocks the
+       clk_cnt stage and carries the fb wire, so fb reaches the detector with 67 to 86 ps edges against about 30 ps
+       on ref. The loop settles with fb early by 9.5 to 22.6 ps more than the pump bench shows, because that bench
+       feeds both inputs through equal 500 ohm sources.
+     - serious
+     - Matched drivers and loads on the detector's two inputs, and a pump bench that feeds fb through a real
+       tspc_div2. Not made yet.
+     - Pending ``detector_input_match``. The loop bench's settling run already takes the divider's edge and
+       prints settling_phase_error_ps at every corner.
    * - F8
      - The whole transistor loop took 40 to 51 minutes of CPU a corner in a whole sign-off run, over the 30
        minutes that one run a corner may take, and at ff_cold it passed the bench's 60-minute limit, so

@@ -29,8 +29,8 @@ them together. The coil is a pi model (`ip/coil.spice`) outside every drawn bloc
 ## Results
 
 All figures come from the schematic (hand-written netlists with estimated wire loads), simulated by the benches of
-`signoff/ocotillo.toml` in one whole `signoff run` at the three locked corners, with 8 fixed-seed mismatch samples
-where the row asks for them. `doc/results.md` (made by `doc/results.py` from that run) gives every row at every
+`signoff/ocotillo.toml` in one whole `signoff run` at the three locked corners (the CI run of commit 1ac87bc in a
+fresh clone), with 8 fixed-seed mismatch samples where the row asks for them. `doc/results.md` (made by `doc/results.py` from that run) gives every row at every
 corner. The rows of the loop model, the control logic and its flow are not built yet and are listed in
 `signoff/pending`.
 
@@ -42,10 +42,10 @@ corner. The rows of the loop model, the control logic and its flow are not built
 | Reference spur, worst of 8 samples (dBc) | -68.7 | -71.0 | -63.3 | at most -40 | pump bench |
 | Core clock duty, worst of 8 samples (%) | 50.93 | 51.09 | 50.94 | 47.5 to 52.5 | clkdiv bench |
 | Loop locked after a 300 ps step | yes | yes | yes | locked | loop bench, both runs |
-| Settled phase error at the detector inputs (ps) | @PE_TT@ | @PE_SS@ | @PE_FF@ | | loop bench, settling run |
-| Settling of the 300 ps step to within 15 ps (us) | @ST_TT@ | @ST_SS@ | @ST_FF@ | | loop bench, settling run |
-| Phase error after ten transistor cycles (ps, from 300) | @TE_TT@ | @TE_SS@ | @TE_FF@ | | loop bench, ten cycles |
-| Power of the loop and core clock buffer (mW) | @PW_TT@ | @PW_SS@ | @PW_FF@ | at most 35 at tt | loop bench, ten cycles |
+| Settled phase error at the detector inputs (ps) | -15.9 | -31.0 | -11.4 | | loop bench, settling run |
+| Settling of the 300 ps step to within 15 ps (us) | 0.58 | 0.69 | 0.49 | | loop bench, settling run |
+| Phase error after ten transistor cycles (ps, from 300) | 82 | 108 | 47 | | loop bench, ten cycles |
+| Power of the loop and core clock buffer (mW) | 15.95 | 13.76 | 19.22 | at most 35 at tt | loop bench, ten cycles |
 
 The loop is judged at every corner by two runs, because the whole transistor loop took 40 to 51 minutes of CPU a
 corner and the specification allows one run to take at most 30. Both start from the band and control voltage that
@@ -55,23 +55,29 @@ integrator fitted at that corner: its gain and lock voltage from the oscillator 
 transistor divider's edge, and the varactor load on vctrl as measured with the tank running. It runs 1.2 us, and
 locks when every phase error stays within 50 ps over the last 30 reference cycles. Ten reference cycles on every
 transistor (about 500 MOSFETs) then must show ten feedback edges for ten reference edges and a correction of the
-right sign, and they give the power. Over those ten cycles the settling run stays within @FIT@ ps of the transistors.
+right sign, and they give the power. Over those ten cycles the settling run stays within 15 to 27 ps of the transistors.
 The row `locked` is 1 only when both runs pass.
 
 The settled error is measured where the detector sees the feedback edge, and at ss_hot it is larger than the pump
-bench's figure, because the feedback edge is slower than the reference edge at the detector's input. The static
-phase error row is judged on the pump bench, as the specification sets. The whole transistor run is kept as
+bench's figure. The design review traces this to the feedback edge, which is slower than the reference edge at the
+detector's input (finding F1), and that repair is not made yet. The static phase error row is judged on the pump
+bench, as the specification sets. The whole transistor run is kept as
 `make loop-whole CORNER=tt`. Its last record, on the same netlists as this release of the blocks, is a settled
 phase error of -19.7 ps at tt, -33.9 ps at ss_hot and -12.6 ps at ff_cold, and 0.51, 0.63 and 0.47 us to settle,
 from the first sign-off run of the transistor loop.
 
-A whole `.ci/run` in a fresh clone took @CI_MIN@ minutes on 8 cores and @CPU_MIN@ minutes of CPU. Sign-off starts
-the benches in the order of their rows, so the loop bench starts last, and its two runs at each corner go side by
-side to use the free cores.
+That CI run, in a fresh clone with an empty HOME, took 33 minutes on 8 cores and 219 minutes of CPU. Sign-off
+started the loop bench last, after the oscillator, pump and divider benches, so the loop's independent runs at each
+corner go side by side in pairs on the cores that are free by then. The time of each run below is its wall time in
+that CI run, where every run but the loop's held one core.
 
-| Bench | Runs | CPU a run (s) |
+| Bench | Runs | Time a run (s) |
 |---|---|---|
-@BENCH_TABLE@
+| loop | 3 | 516 (736 to 859 s of CPU on two processes) |
+| osc | 3 | 513 |
+| pump | 24 | 216 |
+| clkdiv | 24 | 175 |
+| bank | 3 | 9 |
 
 ## Running it
 

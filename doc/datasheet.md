@@ -52,22 +52,23 @@ from that run.
 | Bank unit turn-on window, hold low (us) | 1.94 | 1.92 | 1.80 | at least 1.0 | bank |
 | Bank unit settling, hold high (us) | 0.12 | 0.20 | 0.07 | at most 0.5 | bank |
 | Loop locked after a 300 ps step | yes | yes | yes | locked | loop, both runs |
-| Settled phase error at the detector inputs (ps) | @PE_TT@ | @PE_SS@ | @PE_FF@ | | loop, settling run |
-| Power, loop and core clock buffer (mW) | @PW_TT@ | @PW_SS@ | @PW_FF@ | at most 35 at tt | loop, ten cycles |
+| Settled phase error at the detector inputs (ps) | -15.9 | -31.0 | -11.4 | | loop, settling run |
+| Power, loop and core clock buffer (mW) | 15.95 | 13.76 | 19.22 | at most 35 at tt | loop, ten cycles |
 
 The static phase error is the worst over lock points at vc_lo, vmid and vc_hi, with the oscillator and divider as a
 phase integrator of the oscillator gain measured at the corner. The loop bench judges lock by two runs from the
 same lock point and 300 ps step. The settling run has the oscillator and dividers as a phase integrator fitted at
 the corner, and the detector, pump, filter, bias and monitor on transistors. Ten reference cycles with every block
 on transistors show the right edge count, a correction of the right sign and the power. The settled phase error is
-measured at the detector's inputs, where the feedback edge is slower than the reference edge, so it differs from
-the pump bench's figure.
+measured at the detector's inputs, where the feedback edge is slower than the reference edge, and it differs from
+the pump bench's figure. The design review traces this to the detector's input drivers (finding F1), whose repair
+is listed in `signoff/pending`.
 
 Jitter, bandwidth, phase margin, the temperature ramps, relock and the model's agreement with the transistors need
 the loop model, which is not built yet. The control logic and its flow are not built yet either. Each of these
 stands in `signoff/pending` with its reason.
 
-![Loop at tt after a 300 ps step, settling run and ten transistor cycles](plots/lock_transient_tt.png)
+![Loop at tt after a 300 ps step, settling run and ten transistor cycles, from the CI run of commit 1ac87bc](plots/lock_transient_tt.png)
 
 ![Oscillator bands at tt](plots/tuning_curves_tt.png)
 

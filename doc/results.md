@@ -17,10 +17,10 @@ Worst value at each corner over its runs (mismatch samples where the row has the
 | ramp_phase_error | at most 500 ps | not run | not run | not run | not built yet |
 | ramp_lock_held | at least 1 | not run | not run | not run | not built yet |
 | relock_time | at most 15 us | not run | not run | not run | not built yet, stretch |
-| lock_typical | at least 1 | 1 |  |  | schematic, loop bench |
-| lock_corners | at least 1 | 1 | 1 | 1 | schematic, loop bench |
+| lock_typical | at least 1 | 1 |  |  | schematic, loop bench (settling run on the fitted oscillator and dividers, and ten cycles on transistors) |
+| lock_corners | at least 1 | 1 | 1 | 1 | schematic, loop bench (settling run on the fitted oscillator and dividers, and ten cycles on transistors) |
 | model_agreement | at most 20 % | not run | not run | not run | loop bench gave no value in this run |
-| power | at most 35 mW | 15.91 |  |  | schematic, loop bench |
+| power | at most 35 mW | 15.95 |  |  | schematic, loop bench (ten cycles on transistors) |
 | logic_failures | at most 0 | not run |  |  | not built yet |
 | logic_cases | at least 5 | not run |  |  | not built yet |
 | reset_unknowns | at most 0 | not run |  |  | not built yet |

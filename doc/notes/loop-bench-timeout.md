@@ -28,10 +28,15 @@ count and a correction of the right sign. Independent runs go side by side in pa
 last to start in a sign-off run and most cores are free by then. The whole transistor run is kept as
 `make loop-whole`.
 
-| Loop bench, one corner alone (`make loop`) | CPU | Wall |
-|---|---|---|
-| Whole transistor run, tt, before | 2407 s for the run alone | 40 minutes |
-| Split, ss_hot | 720 s in all (ten cycles 308 s, settling 194 s) | about 8 minutes |
+| Loop bench at each corner | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Whole transistor run, CPU in two earlier CI runs | 40 and 51 minutes | 47 minutes (second run) | 47 minutes, then stopped at 60 |
+| Two runs, CPU of the whole bench (CI run of commit 1ac87bc) | 823 s | 736 s | 859 s |
+| Of which ten transistor cycles | 344 s | 317 s | 355 s |
+| Of which settling run | 213 s | 197 s | 207 s |
 
-Over the first ten cycles the settling run stays within 15 ps of the transistor cycles at ss_hot (the bench prints
-this as cycles_fit_mismatch_ps).
+The whole CI run then took 33 minutes on 8 cores.
+
+Over the first ten cycles the settling run stays within 27, 15 and 20 ps of the transistor cycles at tt, ss_hot
+and ff_cold (cycles_fit_mismatch_ps). At tt and ff_cold the transistors correct about 2 to 3 ps a cycle more
+slowly than the fit, as an oscillator that starts slightly slow would.
