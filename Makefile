@@ -25,7 +25,7 @@ sim:
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# the whole transistor loop until the step has settled, 40 to 50 minutes of CPU a corner
+# the whole transistor loop until the step has settled, about 50 minutes of CPU
 loop-whole:
 	signoff sim bench/loop_whole.toml loop --corner $(CORNER)
 

@@ -382,7 +382,7 @@ def split_main(corner):
 
 
 def whole_main(corner):
-    """The whole transistor loop from the lock point until the step has settled (40 to 50 minutes of CPU)."""
+    """The whole transistor loop from the lock point until the step has settled (about 50 minutes of CPU)."""
     level = corner.vdd / 2
     band, kvco, vctrl = lock_point(corner)
     run_deck(*probe_deck(corner, band, vctrl), corner.workdir)

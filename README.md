@@ -55,21 +55,25 @@ integrator fitted at that corner: its gain and lock voltage from the oscillator 
 transistor divider's edge, and the varactor load on vctrl as measured with the tank running. It runs 1.2 us, and
 locks when every phase error stays within 50 ps over the last 30 reference cycles. Ten reference cycles on every
 transistor (about 500 MOSFETs) then must show ten feedback edges for ten reference edges and a correction of the
-right sign, and they give the power. Over those ten cycles the settling run stays within 15 to 27 ps of the transistors.
-The row `locked` is 1 only when both runs pass.
+right sign, and they give the power. Over those ten cycles the settling run stays within 15 to 27 ps of the
+transistors. The row `locked` is 1 only when both runs pass.
 
 The settled error is measured where the detector sees the feedback edge, and at ss_hot it is larger than the pump
 bench's figure. The design review traces this to the feedback edge, which is slower than the reference edge at the
 detector's input (finding F1), and that repair is not made yet. The static phase error row is judged on the pump
-bench, as the specification sets. The whole transistor run is kept as
-`make loop-whole CORNER=tt`. Its last record, on the same netlists as this release of the blocks, is a settled
-phase error of -19.7 ps at tt, -33.9 ps at ss_hot and -12.6 ps at ff_cold, and 0.51, 0.63 and 0.47 us to settle,
-from the first sign-off run of the transistor loop.
+bench, as the specification sets.
 
-That CI run, in a fresh clone with an empty HOME, took 33 minutes on 8 cores and 219 minutes of CPU. Sign-off
-started the loop bench last, after the oscillator, pump and divider benches, so the loop's independent runs at each
-corner go side by side in pairs on the cores that are free by then. The time of each run below is its wall time in
-that CI run, where every run but the loop's held one core.
+The whole transistor run is kept as `make loop-whole CORNER=tt`. Run alone on commit 1ac87bc, it took 3045 s of CPU
+at tt and locked with a settled phase error of -19.7 ps, 0.50 us to settle and 15.9 mW, against -15.9 ps and 0.58
+us from the settling run. It settled at vctrl 0.806 V, where the oscillator runs had predicted 0.768 V, which fits
+the slightly slower correction of the ten transistor cycles against the settling run. The first sign-off run of the
+transistor loop, on the same block netlists, recorded -33.9 ps and 0.63 us at ss_hot and -12.6 ps and 0.47 us at
+ff_cold for the whole run. Those two corners were not run whole again.
+
+The CI run of commit 1ac87bc, in a fresh clone with an empty HOME, took 33 minutes on 8 cores and 219 minutes of
+CPU. Sign-off started the loop bench last, after the oscillator, pump and divider benches, so the loop's
+independent runs at each corner go side by side in pairs on the cores that are free by then. The time of each run
+below is its wall time in that run, where every run but the loop's held one core.
 
 | Bench | Runs | Time a run (s) |
 |---|---|---|
@@ -91,7 +95,7 @@ Set up the Python packages and run the measurement tests:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-Run the loop bench at the typical corner (about 13 minutes of CPU, 8 minutes on two cores):
+Run the loop bench at the typical corner (about 14 minutes of CPU, 9 minutes on two cores):
 
 ```
 make loop CORNER=tt
@@ -102,7 +106,7 @@ make loop CORNER=tt
 | `make build` | Parses every netlist with the PDK models |
 | `make test` | pytest for the measurement code in `bench/` |
 | `make sim BENCH=osc CORNER=ss_hot` | One bench at one corner (`osc`, `pump`, `clkdiv`, `loop`) |
-| `make loop-whole CORNER=tt` | The whole transistor loop until the step has settled, 40 to 50 minutes of CPU |
+| `make loop-whole CORNER=tt` | The whole transistor loop until the step has settled, about 50 minutes of CPU |
 | `make signoff` | `signoff run signoff/ocotillo.toml`, every bench at every corner |
 | `make plots` | The plots in `doc/plots/` from the runs left in `build/` |
 

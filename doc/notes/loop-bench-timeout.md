@@ -37,6 +37,10 @@ last to start in a sign-off run and most cores are free by then. The whole trans
 
 The whole CI run then took 33 minutes on 8 cores.
 
+The whole run is over 30 minutes even alone: `make loop-whole CORNER=tt` on commit 1ac87bc took 3045 s of CPU.
+
 Over the first ten cycles the settling run stays within 27, 15 and 20 ps of the transistor cycles at tt, ss_hot
 and ff_cold (cycles_fit_mismatch_ps). At tt and ff_cold the transistors correct about 2 to 3 ps a cycle more
-slowly than the fit, as an oscillator that starts slightly slow would.
+slowly than the fit, as an oscillator that starts slightly slow would. The whole run at tt settled at vctrl
+0.806 V, where the lock point predicts 0.768 V, so the transistor oscillator does start about 2 MHz slow. Its
+settled phase error, -19.7 ps, lies 3.9 ps from the settling run's.
