@@ -36,7 +36,7 @@ therefore equal at whatever control voltage the loop settles on, with no trim.
 ## Results
 
 Every figure below comes from the schematic, simulated by the benches of `signoff/ocotillo.toml` in one whole
-`signoff run` (`.ci/run` in a fresh clone) at the three corners. Rows with mismatch take the worst of 8 fixed-seed
+`signoff run` (`.ci/run` of commit 1ac87bc in a fresh clone) at the three corners. Rows with mismatch take the worst of 8 fixed-seed
 samples. The full table of rows, with the corner of each value, is in `results.md`, which `doc/results.py` makes
 from that run.
 
