@@ -3,14 +3,22 @@
 CONFIG := signoff/ocotillo.toml
 CORNER ?= tt
 PYTHON ?= python3
+RTL := $(sort $(wildcard rtl/*.sv))
+LOGIC_PARAMS ?= tests/cases/model_params_nominal.json
+LOGIC_BUILD ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build)/logic
 
-.PHONY: all build test signoff sim loop loop-whole osc pump clkdiv bank plots results clean
+.PHONY: all build lint test signoff sim loop loop-whole osc pump clkdiv bank logic logic-bench reset-test plots results clean
 
 all: build test
 
-# check every netlist parses
-build:
+# check every netlist parses and lint the logic
+build: lint
 	$(PYTHON) bench/netcheck.py
+
+# any Verilator or Yosys warning fails; waivers sit in the source beside the line they cover
+lint:
+	verilator --lint-only -Wall --top-module pll_ctrl $(RTL)
+	yosys -q -e '.*' -p 'read_slang $(RTL) --top pll_ctrl; hierarchy -check -top pll_ctrl; proc; opt; synth -top pll_ctrl; check -assert'
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -40,6 +48,19 @@ clkdiv:
 
 bank:
 	signoff sim $(CONFIG) bank --corner $(CORNER)
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+# every cocotb case against the nominal model, then the reset test
+logic-bench: reset-test
+	$(PYTHON) tb/run.py --params $(LOGIC_PARAMS) --build $(LOGIC_BUILD) --results $(LOGIC_BUILD)/results.json --summary
+
+# count outputs left x or z by reset in Icarus
+reset-test:
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -o $(LOGIC_BUILD)/reset_test.vvp -s reset_test tb/reset_test.sv $(RTL)
+	vvp -n $(LOGIC_BUILD)/reset_test.vvp
 
 # plots from the runs left in build/ by signoff
 plots:
