@@ -1,0 +1,182 @@
+# Loop model step and equations
+
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+sys.path.insert(0, os.path.dirname(__file__))
+
+from model_cases import simple_params  # noqa: E402
+from plant import (Plant, comparator, filter_step, icp_scale, oscillator_frequency, pump_charge,  # noqa: E402
+                   pump_currents_a)
+
+
+def euler_filter(vctrl, zero, current, duration, r1, c1, c2, steps=200000):
+    """Reference solution of the filter by small forward steps."""
+    dt = duration / steps
+    integral = 0.0
+    for _ in range(steps):
+        through = (vctrl - zero) / r1
+        integral += vctrl * dt
+        vctrl += (current - through) / c2 * dt
+        zero += through / c1 * dt
+    return vctrl, zero, integral
+
+
+def test_filter_step_matches_small_steps():
+    print("filter step against a fine forward-Euler run")
+    exact = filter_step(0.9, 0.85, 440e-6, 300e-12, 17.6e3, 16e-12, 0.8e-12)
+    reference = euler_filter(0.9, 0.85, 440e-6, 300e-12, 17.6e3, 16e-12, 0.8e-12)
+    for got, want in zip(exact, reference):
+        assert got == pytest.approx(want, rel=1e-4)
+
+
+def test_filter_step_charge_is_conserved_and_relaxes():
+    print("filter relaxes to the shared voltage with no current")
+    vctrl, zero, _ = filter_step(1.0, 0.8, 0.0, 1e-6, 17.6e3, 16e-12, 0.8e-12)
+    shared = (16e-12 * 0.8 + 0.8e-12 * 1.0) / 16.8e-12
+    assert vctrl == pytest.approx(shared, abs=1e-9)
+    assert zero == pytest.approx(shared, abs=1e-9)
+
+
+def test_filter_step_current_sign():
+    print("a positive current raises vctrl by about I t / C2 at first")
+    vctrl, _, _ = filter_step(0.9, 0.9, 440e-6, 100e-12, 17.6e3, 16e-12, 0.8e-12)
+    assert vctrl - 0.9 == pytest.approx(440e-6 * 100e-12 / 0.8e-12, rel=0.02)
+
+
+def test_pump_charge_signs_and_offset():
+    print("pump charge for fb late, early and in phase")
+    assert pump_charge(100e-12, 440e-6, 400e-6, 1e-15) == pytest.approx(44e-15 + 1e-15)
+    assert pump_charge(-100e-12, 440e-6, 400e-6, 1e-15) == pytest.approx(-40e-15 + 1e-15)
+    assert pump_charge(0.0, 440e-6, 400e-6, -2e-15) == pytest.approx(-2e-15)
+
+
+def test_icp_codes():
+    print("icp codes 0 to 3 give 0.75 to 1.5 of code 1")
+    assert [icp_scale(code) for code in range(4)] == [0.75, 1.0, 1.25, 1.5]
+    with pytest.raises(ValueError):
+        icp_scale(4)
+
+
+def test_pump_currents_fall_to_zero_at_their_rails():
+    print("down current vanishes at ground, up current at vdd")
+    pump = simple_params()["pump"]
+    up, down = pump_currents_a(pump, 0.0, 1.8)
+    assert down == 0.0 and up == pytest.approx(440e-6)
+    up, down = pump_currents_a(pump, 1.8, 1.8)
+    assert up == 0.0 and down == pytest.approx(440e-6)
+
+
+def test_oscillator_frequency_and_gain():
+    print("3.2 GHz in band 20 at vmid, Kvco as built in")
+    params = simple_params(kvco_hz_per_v=57e6)
+    frequency, gain = oscillator_frequency(params["oscillator"], 21, 0.9, 27.0)
+    assert frequency == pytest.approx(3.2e9, rel=1e-9)
+    assert gain == pytest.approx(57e6, rel=1e-6)
+    lower, _ = oscillator_frequency(params["oscillator"], 22, 0.9, 27.0)
+    assert lower < frequency
+
+
+def test_comparator_hysteresis():
+    print("comparator holds its state inside the hysteresis")
+    assert comparator(False, 1.304, 1.3, 0.01) is False
+    assert comparator(False, 1.306, 1.3, 0.01) is True
+    assert comparator(True, 1.296, 1.3, 0.01) is True
+    assert comparator(True, 1.294, 1.3, 0.01) is False
+
+
+def settle(plant, cycles, band=20):
+    return [plant.step(band, False, True, 27.0) for _ in range(cycles)]
+
+
+def test_locked_plant_stays_locked():
+    print("a plant started in lock keeps one fb edge a cycle and no error")
+    plant = Plant(simple_params(), 20, 0.9, 27.0)
+    reports = settle(plant, 50)
+    assert all(len(report["fb_edges_s"]) == 1 for report in reports)
+    assert max(abs(report["phase_error_s"]) for report in reports) < 1e-13
+
+
+def test_phase_step_is_corrected_with_the_right_sign():
+    print("fb late by 300 ps: vctrl rises, error shrinks below 15 ps")
+    plant = Plant(simple_params(), 20, 0.9, 27.0, phase_error_s=300e-12)
+    reports = settle(plant, 200)
+    assert reports[0]["phase_error_s"] == pytest.approx(300e-12, abs=1e-12)
+    assert reports[1]["vctrl_v"] > 0.9
+    assert abs(reports[-1]["phase_error_s"]) < 15e-12
+    plant = Plant(simple_params(), 20, 0.9, 27.0, phase_error_s=-300e-12)
+    reports = settle(plant, 200)
+    assert reports[0]["phase_error_s"] == pytest.approx(-300e-12, abs=1e-12)
+    assert reports[1]["vctrl_v"] < 0.9
+
+
+def test_frequency_offset_is_taken_up_by_vctrl():
+    print("an oscillator 2 MHz slow settles with vctrl raised by 2 MHz / Kvco")
+    plant = Plant(simple_params(), 20, 0.9, 27.0, freq_offset_hz=-2e6)
+    reports = settle(plant, 1500)
+    assert reports[-1]["vctrl_v"] - 0.9 == pytest.approx(2e6 / 57e6, rel=0.05)
+    assert abs(reports[-1]["phase_error_s"]) < 2e-12
+
+
+def test_offset_charge_gives_static_error():
+    print("a positive offset charge is cancelled by fb early by Q / Icp")
+    plant = Plant(simple_params(offset_c=4.4e-15), 20, 0.9, 27.0)
+    reports = settle(plant, 1500)
+    assert reports[-1]["phase_error_s"] == pytest.approx(-10e-12, rel=0.05)
+
+
+def test_hold_presets_vctrl_and_stops_the_detector():
+    print("hold ties vctrl to vmid and reports no phase error")
+    plant = Plant(simple_params(), 20, 1.2, 27.0)
+    reports = [plant.step(20, True, True, 27.0) for _ in range(200)]
+    assert reports[-1]["vctrl_v"] == pytest.approx(0.9, abs=2e-3)
+    assert reports[-1]["phase_error_s"] is None
+    assert sum(len(report["fb_edges_s"]) for report in reports) >= 190
+
+
+def test_no_reference_steps_on_fb_edges_with_dn_held():
+    print("with no reference each step ends on an fb edge and vctrl falls")
+    plant = Plant(simple_params(), 20, 0.9, 27.0)
+    settle(plant, 5)
+    previous = plant.vctrl_v
+    reports = [plant.step(20, False, False, 27.0) for _ in range(20)]
+    assert all(len(report["fb_edges_s"]) == 1 for report in reports)
+    assert all(report["phase_error_s"] is None for report in reports)
+    assert reports[-1]["vctrl_v"] < previous - 0.3
+    periods = [second["time_s"] - first["time_s"] for first, second in zip(reports, reports[1:])]
+    assert min(periods) > 1.0e-8
+
+
+def test_bank_step_follows_the_track_profile():
+    print("one unit on moves over the 2 us track profile and lowers the frequency")
+    plant = Plant(simple_params(), 20, 0.9, 27.0)
+    start = plant.step(20, False, True, 27.0)["freq_hz"]
+    reports = [plant.step(21, False, True, 27.0) for _ in range(300)]
+    assert not reports[10]["band_settled"]
+    assert reports[-1]["band_settled"]
+    assert plant.units[21] == 1.0
+    assert abs(reports[-1]["phase_error_s"]) < 20e-12
+    held = Plant(simple_params(), 20, 0.9, 27.0)
+    reports = [held.step(21, True, True, 27.0) for _ in range(25)]
+    assert reports[-1]["band_settled"]
+    assert reports[-1]["freq_hz"] < start
+
+
+def test_pinned_vctrl_slips():
+    print("a loop pinned at a rail with a slow oscillator slips cycles")
+    plant = Plant(simple_params(), 20, 1.7, 27.0, freq_offset_hz=-200e6, vctrl_pin_v=0.5)
+    reports = settle(plant, 200)
+    assert sum(len(report["fb_edges_s"]) for report in reports) < 195
+    assert all(report["vctrl_v"] == 0.5 for report in reports)
+    assert reports[-1]["vc_lo"] is False or reports[-1]["vc_lo"] is True
+
+
+def test_band_outside_bank_fails():
+    print("a band beyond the bank raises")
+    plant = Plant(simple_params(), 20, 0.9, 27.0)
+    with pytest.raises(ValueError):
+        plant.step(40, False, True, 27.0)
