@@ -1,0 +1,363 @@
+# Control logic closed around the loop model
+
+import copy
+import json
+import os
+import statistics
+
+import cocotb
+
+from closed_loop import (ADDR_SHIFT, CAL_FAIL_BIT, ClosedLoop, HOLD_BIT, LOCKED_BIT, PD_BIT, PERIOD_S,
+                         BenchError, cpu_seconds)
+from measure import first_lock_s, lock_drops, peak_phase_error_s, relock_time_s
+from model.params import load_params
+from model.plant import Plant, oscillator_frequency
+
+TARGET_HZ = 3.2e9
+WINDOW = 128
+LOCK_LIMIT = 10000
+RAMP_CYCLES = int(os.environ.get("LOGIC_RAMP_CYCLES", "1000000"))
+RAMP_LIMIT_PS = 500.0
+OUTAGE_S = 20e-6
+SLIP_HZ = 25e6
+SEARCH_RUNS = 50
+
+
+def parameters():
+    return load_params(os.environ["LOGIC_PARAMS"])
+
+
+def record_case(dut, name, passed, figures, started):
+    """Add one case's figures to the results file and log them."""
+    figures = dict(figures, passed=passed, cpu_s=round(cpu_seconds() - started, 1))
+    path = os.environ["LOGIC_RESULTS"]
+    results = {}
+    if os.path.exists(path):
+        with open(path) as handle:
+            results = json.load(handle)
+    results[name] = figures
+    with open(path + ".tmp", "w") as handle:
+        json.dump(results, handle, indent=1)
+    os.replace(path + ".tmp", path)
+    dut._log.info("%s: %s", name, ", ".join(f"{key} = {value}" for key, value in figures.items()))
+
+
+def finish(dut, name, misses, figures, started):
+    record_case(dut, name, not misses, figures, started)
+    assert not misses, f"{name}: " + "; ".join(misses)
+
+
+def locked_or_failed(state):
+    return bool(state & (LOCKED_BIT | CAL_FAIL_BIT))
+
+
+async def cold_start(loop, limit=LOCK_LIMIT):
+    """Reset the logic and run until it claims lock or gives up; return the time taken."""
+    await loop.start()
+    began = loop.time_s
+    await loop.run(limit, stop=locked_or_failed)
+    return loop.time_s - began
+
+
+def tie_scales(params, temp_c, count):
+    """Band plan scales that put 3.2 GHz exactly at a band's vmid frequency."""
+    vmid = params["monitor"]["vmid_v"]
+    scales = []
+    for band in range(40):
+        frequency = oscillator_frequency(params["oscillator"], band + 1, vmid, temp_c)[0]
+        scale = TARGET_HZ / frequency
+        if 0.93 <= scale <= 1.07:
+            scales.append(scale)
+    if len(scales) < count:
+        raise BenchError(f"only {len(scales)} bands tie inside the 0.93 to 1.07 scale")
+    step = len(scales) / count
+    return [scales[int(index * step)] for index in range(count)]
+
+
+@cocotb.test()
+async def test_cold_start(dut):
+    started = cpu_seconds()
+    params = parameters()
+    loop = ClosedLoop(dut, params, temp_c=params["temp_c"])
+    dut._log.info("cold start at %.0f C", params["temp_c"])
+    lock_s = await cold_start(loop)
+    misses = []
+    if not loop.is_locked:
+        misses.append(f"no lock within {lock_s * 1e6:.1f} us (cal_fail {int(loop.cal_fail)})")
+
+    # hold lock for 20 windows
+    loop.record = True
+    held_from = loop.time_s
+    await loop.run(20 * WINDOW)
+    drops = lock_drops(loop.times, loop.locked, held_from, loop.time_s)
+    settled = [error for error in loop.errors[-WINDOW:] if error is not None]
+    vctrl = loop.last["vctrl_v"]
+    monitor = params["monitor"]
+    if drops:
+        misses.append(f"lock dropped {len(drops)} times in 20 windows after lock")
+    if not monitor["vc_lo_v"] < vctrl < monitor["vc_hi_v"]:
+        misses.append(f"vctrl {vctrl:.3f} V outside the window")
+    if loop.cal_fail:
+        misses.append("cal_fail set")
+    finish(dut, "cold_start", misses, {
+        "lock_us": round(lock_s * 1e6, 2),
+        "band": loop.band,
+        "vctrl_v": round(vctrl, 3),
+        "settled_phase_error_ps": round(statistics.fmean(settled) * 1e12, 1),
+        "drops_after_lock": len(drops),
+    }, started)
+
+
+@cocotb.test()
+async def test_band_search(dut):
+    started = cpu_seconds()
+    params = parameters()
+    temp = params["temp_c"]
+    ties = tie_scales(params, temp, 5)
+    runs = []
+    for scale in ties:
+        runs += [scale * (1 + 1e-5), scale * (1 - 1e-5)]
+    spread = SEARCH_RUNS - len(runs)
+    runs += [0.93 + 0.14 * index / (spread - 1) for index in range(spread)]
+
+    locked_runs = 0
+    worst_s = 0.0
+    misses = []
+    bands = []
+    for index, scale in enumerate(runs):
+        phase_s = ((index * 0.382) % 1.0 - 0.5) * PERIOD_S
+        loop = ClosedLoop(dut, params, temp_c=temp, freq_scale=scale, phase_error_s=phase_s)
+        loop_s = await cold_start(loop)
+        if loop.is_locked:
+            locked_runs += 1
+            worst_s = max(worst_s, loop_s)
+            bands.append(loop.band)
+        else:
+            misses.append(f"scale {scale:.5f} phase {phase_s * 1e9:+.2f} ns: no lock (band {loop.band}, "
+                          f"cal_fail {int(loop.cal_fail)})")
+        dut._log.info("run %d: scale %.5f, start phase %+.2f ns, band %d, %s after %.1f us", index, scale,
+                      phase_s * 1e9, loop.band, "locked" if loop.is_locked else "not locked", loop_s * 1e6)
+    finish(dut, "band_search", misses, {
+        "runs": len(runs),
+        "locked_runs": locked_runs,
+        "tie_pairs": len(ties),
+        "worst_lock_us": round(worst_s * 1e6, 2),
+        "lowest_band": min(bands) if bands else -1,
+        "highest_band": max(bands) if bands else -1,
+    }, started)
+
+
+@cocotb.test()
+async def test_cal_fail(dut):
+    started = cpu_seconds()
+    params = parameters()
+    misses = []
+    figures = {}
+    for scale in (0.85, 1.20):
+        loop = ClosedLoop(dut, params, temp_c=params["temp_c"], freq_scale=scale)
+        loop.record = True
+        dut._log.info("target outside the bank, band plan scaled by %.2f", scale)
+        loop_s = await cold_start(loop)
+        await loop.run(20 * WINDOW)
+        claims = sum(loop.locked)
+        name = f"scale_{scale:.2f}".replace(".", "p")
+        figures[f"{name}_cal_fail_us"] = round(loop_s * 1e6, 2)
+        figures[f"{name}_lock_claims"] = claims
+        figures[f"{name}_band"] = loop.band
+        if not loop.cal_fail:
+            misses.append(f"scale {scale}: cal_fail not set after {loop.time_s * 1e6:.1f} us")
+        if claims:
+            misses.append(f"scale {scale}: lock claimed in {claims} cycles")
+    finish(dut, "cal_fail", misses, figures, started)
+
+
+async def ramp(dut, name, start_c, end_c):
+    started = cpu_seconds()
+    params = parameters()
+    loop = ClosedLoop(dut, params, temp_c=start_c)
+    dut._log.info("banded at %.0f C", start_c)
+    lock_s = await cold_start(loop)
+    misses = []
+    if not loop.is_locked:
+        misses.append(f"no lock at {start_c:.0f} C within {lock_s * 1e6:.1f} us")
+    await loop.run(2 * WINDOW)
+    start_band = loop.band
+
+    dut._log.info("ramping to %.0f C over %d reference cycles", end_c, RAMP_CYCLES)
+    loop.record = True
+    ramp_from = loop.time_s
+    slope = (end_c - start_c) / RAMP_CYCLES
+    chunk = RAMP_CYCLES // 10
+    for part in range(10):
+        await loop.run(chunk, temp_slope_c=slope)
+        dut._log.info("%3d%%: %.1f C, band %d, vctrl %.3f V, locked %d", 10 * (part + 1), loop.temp_c,
+                      loop.band, loop.last["vctrl_v"], int(loop.is_locked))
+    peak = peak_phase_error_s(loop.times, loop.errors, ramp_from, loop.time_s)
+    drops = lock_drops(loop.times, loop.locked, ramp_from, loop.time_s)
+    held = loop.locked[0] and not drops
+    if not held:
+        misses.append(f"lock lost {len(drops)} times during the ramp" if drops else "not locked at the ramp start")
+    if abs(peak) * 1e12 > RAMP_LIMIT_PS:
+        misses.append(f"peak phase error {peak * 1e12:.0f} ps over {RAMP_LIMIT_PS:.0f} ps")
+    finish(dut, name, misses, {
+        "ramp_cycles": RAMP_CYCLES,
+        "peak_phase_error_ps": round(abs(peak) * 1e12, 1),
+        "lock_held": int(held),
+        "band_start": start_band,
+        "band_end": loop.band,
+    }, started)
+
+
+@cocotb.test()
+async def test_ramp_cold(dut):
+    await ramp(dut, "ramp_cold", -40.0, 125.0)
+
+
+@cocotb.test()
+async def test_ramp_hot(dut):
+    await ramp(dut, "ramp_hot", 125.0, -40.0)
+
+
+@cocotb.test()
+async def test_relock(dut):
+    started = cpu_seconds()
+    params = parameters()
+    loop = ClosedLoop(dut, params, temp_c=params["temp_c"])
+    lock_s = await cold_start(loop)
+    misses = []
+    if not loop.is_locked:
+        misses.append(f"no lock within {lock_s * 1e6:.1f} us")
+    loop.record = True
+    await loop.run(3 * WINDOW)
+
+    # stop the reference; the model steps on its own feedback edges with dn held on
+    dut._log.info("reference stopped at %.2f us", loop.time_s * 1e6)
+    stopped = loop.time_s
+    while loop.time_s - stopped < OUTAGE_S:
+        await loop.run(1, ref_present=False)
+    back = loop.time_s
+    drops = lock_drops(loop.times, loop.locked, stopped, back)
+    outage_locked = loop.locked[-1]
+    dut._log.info("reference back at %.2f us, vctrl %.3f V", back * 1e6, loop.last["vctrl_v"])
+    if not drops:
+        misses.append("lock held through the reference outage")
+    elif outage_locked:
+        misses.append("lock claimed again while the reference was absent")
+
+    await loop.run(LOCK_LIMIT, stop=locked_or_failed)
+    await loop.run(2)
+    relock = relock_time_s(loop.times, loop.locked, back) if drops else None
+    if relock is None:
+        misses.append(f"no relock within {(loop.time_s - back) * 1e6:.1f} us of the return")
+    if loop.cal_fail:
+        misses.append("cal_fail set on relock")
+    finish(dut, "relock", misses, {
+        "drop_after_stop_ns": round((drops[0] - stopped) * 1e9, 1) if drops else -1,
+        "relock_us": round(relock * 1e6, 2) if relock is not None else round((loop.time_s - back) * 1e6, 2),
+        "relocked": int(relock is not None),
+        "band": loop.band,
+    }, started)
+
+
+@cocotb.test()
+async def test_lock_slip(dut):
+    started = cpu_seconds()
+    params = parameters()
+    temp = params["temp_c"]
+    loop = ClosedLoop(dut, params, temp_c=temp)
+    lock_s = await cold_start(loop)
+    misses = []
+    if not loop.is_locked:
+        misses.append(f"no lock within {lock_s * 1e6:.1f} us")
+    await loop.run(3 * WINDOW)
+
+    # pin vctrl just inside vc_hi with the oscillator 25 MHz slow
+    pin = params["monitor"]["vc_hi_v"] - 0.02
+    probe = Plant(params, loop.band, pin, temp, vctrl_pin_v=pin)
+    offset = TARGET_HZ - SLIP_HZ - probe.frequency_hz(pin, temp)[0]
+    loop.replace_plant(vctrl_pin_v=pin, freq_offset_hz=offset)
+    dut._log.info("vctrl pinned at %.2f V, oscillator %.0f MHz slow, %.2f feedback cycles a window", pin,
+                  SLIP_HZ / 1e6, SLIP_HZ / 32 * WINDOW * PERIOD_S)
+    loop.record = True
+    pinned = loop.time_s
+    await loop.run(40 * WINDOW)
+    drops = lock_drops(loop.times, loop.locked, pinned, loop.time_s)
+    if not drops:
+        misses.append("lock held for 40 windows while slipping")
+    reclaimed = first_lock_s(loop.times, loop.locked, drops[0]) if drops else None
+    if reclaimed is not None:
+        misses.append(f"lock claimed again at {(reclaimed - pinned) * 1e6:.1f} us while pinned")
+    finish(dut, "lock_slip", misses, {
+        "drop_us": round((drops[0] - pinned) * 1e6, 2) if drops else -1,
+        "windows_to_drop": round((drops[0] - pinned) / (WINDOW * PERIOD_S), 1) if drops else -1,
+        "claims_after_drop": int(reclaimed is not None),
+    }, started)
+
+
+@cocotb.test()
+async def test_edge_after_ref(dut):
+    started = cpu_seconds()
+    params = copy.deepcopy(parameters())
+    pump = params["pump"]
+    pump["offset_c"] = [-3e-15] * len(pump["offset_c"])
+    loop = ClosedLoop(dut, params, temp_c=params["temp_c"])
+    dut._log.info("pump offset set to -3 fC a cycle, so the feedback edge settles just after ref")
+    lock_s = await cold_start(loop)
+    misses = []
+    if not loop.is_locked:
+        misses.append(f"no lock within {lock_s * 1e6:.1f} us")
+    loop.record = True
+    held_from = loop.time_s
+    await loop.run(20 * WINDOW)
+    drops = lock_drops(loop.times, loop.locked, held_from, loop.time_s)
+    settled = [error for error in loop.errors[-WINDOW:] if error is not None]
+    after_ps = statistics.fmean(settled) * 1e12
+    if not 0 < after_ps < 50:
+        misses.append(f"feedback edge {after_ps:+.1f} ps from ref, not just after it")
+    if drops:
+        misses.append(f"lock dropped {len(drops)} times with clk_cnt edges just after ref")
+    finish(dut, "edge_after_ref", misses, {
+        "fb_after_ref_ps": round(after_ps, 1),
+        "drops": len(drops),
+    }, started)
+
+
+@cocotb.test()
+async def test_registers(dut):
+    started = cpu_seconds()
+    params = parameters()
+    loop = ClosedLoop(dut, params, temp_c=params["temp_c"])
+    await loop.start()
+    misses = []
+
+    async def read(address):
+        loop.write = address << ADDR_SHIFT
+        await loop.run(1)
+        return dut.reg_rdata.value.to_unsigned()
+
+    # reset values
+    expected = {0: 0x05, 1: 0x00, 2: 0x00, 3: 0x00}
+    for address, value in expected.items():
+        got = await read(address)
+        if got != value:
+            misses.append(f"register {address} reads {got:#04x} after reset, not {value:#04x}")
+
+    # disable powers down and holds
+    loop.write_register(0, 0x04)
+    await loop.run(3)
+    if not loop.state & PD_BIT or not loop.state & HOLD_BIT:
+        misses.append(f"enable low leaves pd {int(bool(loop.state & PD_BIT))}, hold {int(loop.hold)}")
+
+    # band override with icp code 2
+    loop.write_register(1, 20)
+    await loop.run(1)
+    loop.write_register(0, 0x0B)
+    await loop.run(700)
+    icp = (loop.state >> 6) & 3
+    if loop.band != 20 or icp != 2 or loop.hold:
+        misses.append(f"override gives band {loop.band}, icp {icp}, hold {int(loop.hold)}")
+    for address, value in {0: 0x0B, 1: 20, 3: 20}.items():
+        got = await read(address)
+        if got != value:
+            misses.append(f"register {address} reads {got:#04x}, not {value:#04x}")
+    finish(dut, "registers", misses, {"band": loop.band, "icp": icp}, started)
