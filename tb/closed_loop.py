@@ -1,5 +1,6 @@
 # Closed loop of the control logic and the loop model
 
+import copy
 import math
 import time
 
@@ -22,17 +23,23 @@ CAL_FAIL_BIT = 1 << 11
 UNKNOWN_BIT = 1 << 14
 BANK_BAD_BIT = 1 << 15
 
-# command word of the harness
+# batch header and step entries of the harness
+BATCH_STEPS = 32
+RESET_BIT = 1 << 6
+ADDR_SHIFT = 7
+WDATA_SHIFT = 9
+WE_BIT = 1 << 17
+TOGGLE_BIT = 1 << 18
+HEADER_BITS = 64
+ENTRY_BITS = 128
 EDGES_SHIFT = 84
 REF_BIT = 1 << 86
 VC_HI_BIT = 1 << 87
 VC_MID_BIT = 1 << 88
 VC_LO_BIT = 1 << 89
-TOGGLE_BIT = 1 << 90
-RESET_BIT = 1 << 91
-ADDR_SHIFT = 92
-WDATA_SHIFT = 94
-WE_BIT = 1 << 102
+
+
+ATOMIC = (bool, int, float, str, type(None))
 
 
 class BenchError(RuntimeError):
@@ -55,6 +62,8 @@ class ClosedLoop:
         self.params = params
         self.temp_c = temp_c
         self.plant = Plant(params, 0, params["monitor"]["vmid_v"], temp_c, **plant_options)
+        self.shared = {}
+        self.share(params)
         self.toggle = 0
         self.reset_n = 0
         self.write = 0
@@ -67,10 +76,27 @@ class ClosedLoop:
         self.locked = []
         self.steps = 0
 
+    def share(self, value):
+        """List the parameter containers that a copy of the plant may share."""
+        if isinstance(value, (dict, list)):
+            self.shared[id(value)] = value
+            for item in value.values() if isinstance(value, dict) else value:
+                self.share(item)
+
+    def snapshot(self):
+        """Copy of the plant's state, sharing the parameters."""
+        clone = copy.copy(self.plant)
+        for name, value in vars(self.plant).items():
+            if not isinstance(value, ATOMIC) and id(value) not in self.shared:
+                setattr(clone, name, copy.deepcopy(value, dict(self.shared)))
+        return clone
+
     # plant swaps, for faults that appear in lock
     def replace_plant(self, **plant_options):
         """Carry on with a new plant at the present band and control voltage."""
         band = self.state & BAND_MASK
+        error = self.last["phase_error_s"] if self.last else None
+        plant_options.setdefault("phase_error_s", error or 0.0)
         self.plant = Plant(self.params, band, self.plant.vctrl_v, self.temp_c, **plant_options)
 
     async def start(self, reset_cycles=4):
@@ -88,70 +114,93 @@ class ClosedLoop:
         self.write = WE_BIT | (address << ADDR_SHIFT) | (data << WDATA_SHIFT)
 
     async def run(self, cycles, ref_present=True, temp_slope_c=0.0, stop=None, check=True):
-        """Step the loop; stop early when stop(state) is true. Returns the number of steps run."""
+        """Step the loop; stop early when stop(state) is true. Returns the number of steps run.
+
+        The model is stepped for a batch of cycles with the outputs of the logic at its start. The
+        harness stops the batch after any step that changes the outputs, and the model is then put
+        back and stepped again up to that point, so every step sees the outputs it would see alone.
+        """
         dut = self.dut
-        command_handle = dut.command
+        batch_handle = dut.batch
         state_handle = dut.state_word
+        played_handle = dut.played
         tick = ValueChange(dut.tick)
-        step = self.plant.step
         record = self.record
         times, errors, locked = self.times, self.errors, self.locked
-        temp = self.temp_c
         ran = 0
-        for ran in range(1, cycles + 1):
+        while ran < cycles:
             state = state_handle.value
             if state & (BANK_BAD_BIT | UNKNOWN_BIT):
                 if check:
                     raise BenchError(f"outputs unknown or bank not a thermometer code at {self.time_s * 1e6:.3f} us")
                 state = PD_BIT | HOLD_BIT
-            hold = bool(state & HOLD_BIT) or bool(state & PD_BIT) or not self.reset_n
-            result = step(state & BAND_MASK, hold, ref_present, temp, (state >> ICP_SHIFT) & 3)
-            start = result["time_s"]
-            edges = result["fb_edges_s"]
+            band = state & BAND_MASK
+            icp = (state >> ICP_SHIFT) & 3
+            hold = bool(state & (HOLD_BIT | PD_BIT)) or not self.reset_n
+            powered = not state & PD_BIT
+            count = min(BATCH_STEPS, cycles - ran) if ref_present and self.reset_n and not self.write else 1
+            saved = self.snapshot() if count > 1 else None
+
+            # step the model and pack one entry a step
+            step = self.plant.step
+            temp = self.temp_c
             now = self.time_s
-            if ref_present or hold:
-                duration = PERIOD_S
-            else:
-                duration = edges[-1] - start
-            command = femtoseconds(duration)
-            if state & PD_BIT:
-                edges = ()
-            if edges:
-                command |= femtoseconds(edges[0] - start) << 28
-                if len(edges) > 1:
-                    command |= femtoseconds(edges[1] - start) << 56
-                if len(edges) > 2:
-                    raise BenchError(f"{len(edges)} feedback edges in one step at {now * 1e6:.3f} us")
-                command |= len(edges) << EDGES_SHIFT
-            if ref_present:
-                command |= REF_BIT
-            if result["vc_hi"]:
-                command |= VC_HI_BIT
-            if result["vc_mid"]:
-                command |= VC_MID_BIT
-            if result["vc_lo"]:
-                command |= VC_LO_BIT
-            if self.reset_n:
-                command |= RESET_BIT
+            payload = 0
+            steps = []
+            for index in range(count):
+                result = step(band, hold, ref_present, temp, icp)
+                start = result["time_s"]
+                edges = result["fb_edges_s"] if powered else ()
+                duration = PERIOD_S if ref_present or hold else result["fb_edges_s"][-1] - start
+                entry = femtoseconds(duration)
+                if edges:
+                    if len(edges) > 2:
+                        raise BenchError(f"{len(edges)} feedback edges in one step at {now * 1e6:.3f} us")
+                    entry |= femtoseconds(edges[0] - start) << 28
+                    if len(edges) > 1:
+                        entry |= femtoseconds(edges[1] - start) << 56
+                    entry |= len(edges) << EDGES_SHIFT
+                if ref_present:
+                    entry |= REF_BIT
+                if result["vc_hi"]:
+                    entry |= VC_HI_BIT
+                if result["vc_mid"]:
+                    entry |= VC_MID_BIT
+                if result["vc_lo"]:
+                    entry |= VC_LO_BIT
+                payload |= entry << (HEADER_BITS + ENTRY_BITS * index)
+                steps.append((now, result))
+                now += duration
+                temp += temp_slope_c
+
+            # play the batch back through the logic
             self.toggle ^= 1
-            if self.toggle:
-                command |= TOGGLE_BIT
-            command |= self.write
+            header = count | self.write | (TOGGLE_BIT if self.toggle else 0) | (RESET_BIT if self.reset_n else 0)
             self.write = 0
-            if record:
-                times.append(now)
-                errors.append(result["phase_error_s"])
-                locked.append(bool(state & LOCKED_BIT))
-            command_handle.value = Immediate(command)
+            batch_handle.value = Immediate(payload | header)
             await tick
-            temp += temp_slope_c
-            self.time_s = now + duration
-            self.state = state
-            self.last = result
-            if stop is not None and stop(state_handle.value):
+            played = played_handle.value
+            if not 1 <= played <= count:
+                raise BenchError(f"harness played {played} of {count} steps")
+            if played < count:
+                self.plant = saved
+                step = saved.step
+                temp = self.temp_c
+                for index in range(played):
+                    step(band, hold, ref_present, temp, icp)
+                    temp += temp_slope_c
+            if record:
+                for start, result in steps[:played]:
+                    times.append(start)
+                    errors.append(result["phase_error_s"])
+                    locked.append(bool(state & LOCKED_BIT))
+            self.temp_c += played * temp_slope_c
+            self.time_s = steps[played][0] if played < count else now
+            self.last = steps[played - 1][1]
+            ran += played
+            self.state = state_handle.value
+            if stop is not None and stop(self.state):
                 break
-        self.temp_c = temp
-        self.state = state_handle.value
         self.steps += ran
         return ran
 

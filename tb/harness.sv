@@ -4,9 +4,14 @@
 
 module harness;
 
-  // The bench writes one command a step: edge times in femtoseconds from the start of the step
-  logic [127:0] command = '0;
-  logic         tick = 1'b0;
+  // The bench writes up to 32 steps at once: a header, then one entry a step holding the edge
+  // times in femtoseconds from the start of that step. Playback stops early after any step that
+  // changes the outputs, so the bench can step the model again with the new outputs.
+  localparam int unsigned Steps = 32;
+
+  logic [64 + 128 * Steps - 1:0] batch = '0;
+  logic                          tick = 1'b0;
+  int                            played = 0;
 
   logic        ref_clk = 1'b0;
   logic        cnt_clk = 1'b0;
@@ -52,36 +57,50 @@ module harness;
 
   always_comb state_word = {16'b0, state};
 
-  real  step_ns, first_ns, second_ns;
-  int   edges;
-  event start;
+  real          step_ns, first_ns, second_ns;
+  int           edges, length;
+  logic [127:0] entry;
+  logic [15:0]  state_at_start;
+  event         start;
 
-  always @(command) begin
-    step_ns   = command[27:0] * 1.0e-6;
-    first_ns  = command[55:28] * 1.0e-6;
-    second_ns = command[83:56] * 1.0e-6;
-    edges     = int'(command[85:84]);
-    vc_hi     = command[87];
-    vc_mid    = command[88];
-    vc_lo     = command[89];
-    rst_n     = command[91];
-    -> start;
+  always @(batch) begin
+    length         = int'(batch[5:0]);
+    rst_n          = batch[6];
+    state_at_start = state;
+    played         = 0;
+    for (int i = 0; i < length; i++) begin
+      entry     = batch[64 + 128 * i +: 128];
+      step_ns   = entry[27:0] * 1.0e-6;
+      first_ns  = entry[55:28] * 1.0e-6;
+      second_ns = entry[83:56] * 1.0e-6;
+      edges     = int'(entry[85:84]);
+      vc_hi     = entry[87];
+      vc_mid    = entry[88];
+      vc_lo     = entry[89];
+      -> start;
+      #(step_ns);
+      played = i + 1;
+      if (state != state_at_start) break;
+    end
+
+    // Hand back after the loop waits again, so that the next batch is seen
+    tick <= ~tick;
   end
 
   // Reference pulse
   always @(start) begin
-    if (command[86]) begin
+    if (entry[86]) begin
       ref_clk = 1'b1;
       #(5.0) ref_clk = 1'b0;
     end
   end
 
-  // Register access, changed away from the ref edge
-  always @(start) begin
+  // Register access from the header, changed away from the ref edge
+  always @(batch) begin
     #(5.0);
-    reg_addr  = command[93:92];
-    reg_wdata = command[101:94];
-    reg_we    = command[102];
+    reg_addr  = batch[8:7];
+    reg_wdata = batch[16:9];
+    reg_we    = batch[17];
   end
 
   // clk_cnt toggles on each feedback edge
@@ -92,11 +111,6 @@ module harness;
         #(second_ns - first_ns) cnt_clk = ~cnt_clk;
       end
     end
-  end
-
-  // Hand back to the bench at the end of the step
-  always @(start) begin
-    #(step_ns) tick = ~tick;
   end
 
 endmodule
