@@ -102,6 +102,9 @@ class ClosedLoop:
     async def start(self, reset_cycles=4):
         """Hold the logic in reset for a few cycles, then release it."""
         await Timer(1, "ns")
+
+        # Start clk_cnt low, so that a case's figures do not depend on the cases run before it
+        self.dut.cnt_clk.value = Immediate(0)
         self.reset_n = 0
         await self.run(reset_cycles, check=False)
         self.reset_n = 1

@@ -2,6 +2,7 @@
 
 import copy
 import json
+import math
 import os
 import statistics
 
@@ -253,7 +254,7 @@ async def test_relock(dut):
         misses.append("cal_fail set on relock")
     finish(dut, "relock", misses, {
         "drop_after_stop_ns": round((drops[0] - stopped) * 1e9, 1) if drops else -1,
-        "relock_us": round(relock * 1e6, 2) if relock is not None else round((loop.time_s - back) * 1e6, 2),
+        "relock_us": round(relock * 1e6, 2) if relock is not None else math.inf,
         "relocked": int(relock is not None),
         "band": loop.band,
     }, started)
