@@ -15,7 +15,7 @@ all: build test
 build: lint
 	$(PYTHON) bench/netcheck.py
 
-# any Verilator or Yosys warning fails; waivers sit in the source beside the line they cover
+# lint the logic, failing on any Verilator or Yosys warning
 lint:
 	verilator --lint-only -Wall --top-module pll_ctrl $(RTL)
 	yosys -q -e '.*' -p 'read_slang $(RTL) --top pll_ctrl; hierarchy -check -top pll_ctrl; proc; opt; synth -top pll_ctrl; check -assert'

@@ -83,6 +83,67 @@ below is its wall time in that run, where every run but the loop's held one core
 | clkdiv | 24 | 175 |
 | bank | 3 | 9 |
 
+## Control logic
+
+The control logic is `pll_ctrl` in `rtl/`, synthesisable SystemVerilog clocked by the reference. Only the clk_cnt counter and the reference watchdog run on clk_cnt, and every crossing goes through a two-flop synchroniser or a Gray count. After reset the logic powers the loop up, waits 5 us for the bias with hold high, and searches the band with the loop closed. For each of the six bits the trial code is applied under hold for 1 us, the loop is released from vmid for 1 us, and vc_mid is read. vctrl above vmid means that the band is too slow, and because a bank unit lowers the frequency the bit is cleared. Trial codes above 39 count as too slow and take no time. The search ends in about 12 us, and the loop is then released.
+
+Lock is claimed after two windows of 128 reference cycles in which the clk_cnt count differs from 64 by at most 1 and neither vc_hi nor vc_lo was seen. If lock has not come 4096 cycles (41 us) after release, cal_fail is set and lock is never claimed until the logic is restarted. Once locked, the count difference is carried from window to window, and lock drops when it has moved by 2, so a loop that slips about one feedback cycle a window is reported. The reference advances its own 2-bit Gray count, and a watchdog on clk_cnt clears the lock status at once when that count has not moved for 8 clk_cnt cycles. Sampling ref itself would not work, because in lock every clk_cnt edge falls at the same point of the reference cycle.
+
+From release, band tracking moves the band by one unit when vc_hi or vc_lo has stood for 16 cycles, and then waits 10 us. vc_hi means the band is slow, so the band goes down by one unit. Tracking ignores the first 1 us after release, while the loop settles from an arbitrary phase and vctrl can touch a rail (see the design note on band tracking after release). When lock drops, the search is repeated over band - 2 to band + 1 and falls back to the full search when it ends on that window's edge.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| ref_clk_i | in | 1 | 100 MHz reference, the logic's clock |
+| rst_ni | in | 1 | Asynchronous reset, active low |
+| cnt_clk_i | in | 1 | clk_cnt (fb/2) |
+| vc_hi_i, vc_mid_i, vc_lo_i | in | 1 each | Comparator outputs of vcmon, synchronised inside |
+| reg_addr_i | in | 2 | Register address |
+| reg_wdata_i | in | 8 | Write data |
+| reg_we_i | in | 1 | Write enable, sampled on ref_clk_i |
+| reg_rdata_o | out | 8 | Read data at reg_addr_i, combinational |
+| bank_o | out | 40 | Oscillator bank: band b turns on units 0 to b |
+| hold_o | out | 1 | Holds the detector in reset and presets vctrl to vmid |
+| pd_o | out | 1 | Powers the analog blocks down |
+| icp_o | out | 2 | Pump current code |
+| locked_o | out | 1 | Lock status |
+| cal_fail_o | out | 1 | The search or the lock wait failed |
+
+| Address | Field | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|
+| 0 | enable | 0 | 1 | RW | Runs the loop. Low powers it down, and setting it again restarts the sequence |
+| 0 | override | 1 | 0 | RW | Uses the band in register 1 instead of the search, with tracking off |
+| 0 | icp | 3:2 | 1 | RW | Pump current of 0.75, 1.0, 1.25 or 1.5 times 440 uA |
+| 1 | band | 5:0 | 0 | RW | Band used under override, limited to 39 |
+| 2 | locked | 0 | 0 | RO | Lock status |
+| 2 | cal_fail | 1 | 0 | RO | Calibration failed, cleared when the sequence restarts |
+| 3 | band | 5:0 | 0 | RO | Present band |
+
+Bits not listed read as 0 and ignore writes. The override takes effect when the sequence next starts.
+
+### Logic bench
+
+`make build` lints `rtl/` with Verilator (`--lint-only -Wall`) and synthesises it with Yosys, and any warning fails. `make logic-bench` runs the Icarus reset test, which counts output bits left x or z during and after reset at every register address, and then every cocotb case in `tb/test_pll_ctrl.py` against the nominal loop model (`tests/cases/model_params_nominal.json`). The model is stepped once a reference cycle, and clk_cnt toggles at each feedback edge that it returns, so in lock the clk_cnt edges fall where the model puts them, within a few ps of the ref edges. A small Verilog harness (`tb/harness.sv`) plays up to 32 steps back through the logic between wake-ups of Python and stops after any step that changes the logic's outputs, so every step sees the outputs that it would see alone. A failing case is printed as a failure and does not stop the others.
+
+| Case | What is checked | Result on the nominal model | CPU (s) |
+|---|---|---|---|
+| cold_start | Locks from reset at 27 C and holds lock for 20 windows with vctrl inside the window | Lock after 21.93 us in band 16 at 1.057 V, settled phase error -10.7 ps, no drop | 0.5 |
+| band_search | 50 runs with the band plan scaled 0.93 to 1.07, each from its own start phase, five of them pairs placed just above and just below a tie between two bands | 50 of 50 lock, in bands 1 to 32, the slowest after 21.93 us | 12.9 |
+| cal_fail | Band plan scaled by 0.85 and by 1.20, which puts 3.2 GHz outside the bank | cal_fail after 59.04 and 54.04 us at bands 0 and 39, lock never claimed | 1.9 |
+| ramp_cold | Banded at -40 C, then 10 ms (1,000,000 reference cycles) to 125 C | Peak phase error 62.5 ps, lock held, band 20 to 16 | 102.7 |
+| ramp_hot | Banded at 125 C, then 10 ms to -40 C | Peak phase error 56.4 ps, lock held, band 16 to 18 | 95.5 |
+| relock | The reference stops for 20 us, with the model stepping on its own feedback edges and dn held on, then returns | Lock status cleared 212.8 ns after the stop, relock 8.89 us after the return | 0.7 |
+| lock_slip | After lock, vctrl is pinned 20 mV below vc_hi with the oscillator 25 MHz slow (one feedback cycle a window) | Lock dropped after 4 windows (5.12 us) and was not claimed again | 0.6 |
+| edge_after_ref | Pump offset of -3 fC, so the feedback edge settles just after ref, held for 20 windows | Feedback edge 6.8 ps after ref, no drop | 0.4 |
+| registers | Reset values, power-down with enable low, band override with icp code 2 | All as in the register table | 0.0 |
+
+The bench prints `failures`, `cases` and `reset_x` for sign-off. `make -s logic-bench` took 216 s of CPU in all, on a machine shared with other runs. The planted fault in `tests/faults/` makes the watchdog sample ref itself, and on a patched copy five of the seven cases run there failed (the two ramps were not run on it). The nominal model holds the oscillator table flat above 27 C, so the hot half of each ramp sees no drift in this bench. The model bench runs the ramps and relock at each corner through the same cases:
+
+```
+python3 tb/run.py --params FILE.json --cases ramp_cold,ramp_hot,relock --build DIR --results OUT.json
+```
+
+It writes each case's figures with `ramp_error_ps`, `ramp_lock_held` and `relock_us` (infinite when lock did not return), and exits non-zero only when a case could not run.
+
 ## Running it
 
 The project needs the `signoff` command, ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, as on the chip design
