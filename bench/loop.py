@@ -322,6 +322,38 @@ def settling_figures(corner):
     }
 
 
+def model_comparison(corner, fit, settling):
+    """Largest difference between the model's and the settling run's tracks after the step, in % of the step."""
+    import importlib.util
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "model", "bench.py"))
+    model_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(model_bench)
+    from compare import model_track, step_mismatch, step_params
+
+    # pump and filter at the lock voltage, with the settling run's varactor load
+    vctrl = fit["vctrl"]
+    run_decks([model_bench.pump_deck(corner, [vctrl], "cmp_pump"),
+               model_bench.behavioural_filter_deck(corner, vctrl, fit["varactor"])], corner.workdir)
+    pump = model_bench.pump_table(corner, "cmp_pump", 1)
+    (r1, c1, c2), = model_bench.filter_table(corner, "cmp_filter_ac", [vctrl])
+    values = {"kvco_hz_per_v": fit["kvco"], "lock_v": vctrl, "up_a": pump["up_a"][0], "dn_a": pump["dn_a"][0],
+              "offset_c": pump["offset_c"][0], "r1_ohm": r1, "c1_f": c1, "c2_f": c2}
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not math.isfinite(temp):
+        raise MeasureError("SIGNOFF_TEMP is not set")
+
+    # the model from the settling run's first error
+    measured = [float(error) for error in settling["errors"]]
+    track = model_track(step_params(values, corner.vdd, temp), vctrl, measured[0], len(measured))
+    write_track(os.path.join(corner.workdir, "model_error.txt"),
+                [index * REF_PERIOD for index in range(len(track))], track)
+    try:
+        return 100 * step_mismatch(track, measured, STEP_ERROR)
+    except ValueError as problem:
+        raise MeasureError(f"model comparison: {problem}") from None
+
+
 def write_track(path, times, errors):
     with open(path, "w") as handle:
         handle.write("time error\n")
@@ -374,6 +406,7 @@ def split_main(corner):
     print(f"settling_settle_us = {settled * 1e6:.3f}" if settled is not None else "settling_settle_us = 999")
     print(f"settling_locked = {state['locked']}")
     print(f"settling_cpu_s = {settling_cpu:.0f}")
+    print(f"step_mismatch_pct = {model_comparison(corner, fit, settling):.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 

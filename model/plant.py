@@ -202,14 +202,13 @@ class Plant:
 
     def advance(self, current_a, duration_s):
         """Move the filter by a constant current and return the oscillator cycles made meanwhile."""
-        start_v = self.vctrl_v
         if self.vctrl_pin_v is not None or self.frozen:
-            integral = start_v * duration_s
+            integral = self.vctrl_v * duration_s
         else:
             self.vctrl_v, self.zero_v, integral = filter_step(self.vctrl_v, self.zero_v, current_a, duration_s,
                                                               self.r1_ohm, self.c1_f, self.c2_f)
             self.clamp()
-        return self.base_hz * duration_s + self.gain_hz_per_v * (integral - start_v * duration_s) \
+        return self.base_hz * duration_s + self.gain_hz_per_v * (integral - self.base_v * duration_s) \
             + self.ramp_hz_per_s * (self.elapsed_s * duration_s + 0.5 * duration_s * duration_s)
 
     def clamp(self):
@@ -228,7 +227,7 @@ class Plant:
         for _ in range(NEWTON_STEPS):
             duration = min(max(duration, 0.0), limit_s)
             cycles = self.advance(current_a, duration)
-            rate = self.base_hz + self.gain_hz_per_v * (self.vctrl_v - saved[0]) \
+            rate = self.base_hz + self.gain_hz_per_v * (self.vctrl_v - self.base_v) \
                 + self.ramp_hz_per_s * (self.elapsed_s + duration)
             self.vctrl_v, self.zero_v = saved
             change = (cycles - self.cycles_left) / max(rate, 1.0)
@@ -269,6 +268,7 @@ class Plant:
         edges = []
 
         # oscillator at the start, and the drift of bank and hold shift over one period
+        self.base_v = self.vctrl_v
         self.base_hz, self.gain_hz_per_v = self.frequency_hz(self.vctrl_v, temp_c)
         self.move_bank(band, hold, self.period_s)
         self.move_hold_shift(hold, self.period_s)

@@ -180,3 +180,17 @@ def test_band_outside_bank_fails():
     plant = Plant(simple_params(), 20, 0.9, 27.0)
     with pytest.raises(ValueError):
         plant.step(40, False, True, 27.0)
+
+
+def test_first_correction_matches_the_filter_response():
+    print("fb late by 100 ps: the next error falls by Kvco / f0 Icp e h(T)")
+    params = simple_params()
+    plant = Plant(params, 20, 0.9, 27.0, phase_error_s=100e-12)
+    first = plant.step(20, False, True, 27.0)["phase_error_s"]
+    second = plant.step(20, False, True, 27.0)["phase_error_s"]
+    r1, c1, c2 = 17.6e3, 16e-12, 0.8e-12
+    tau_zero, tau_pole = r1 * c1, r1 * c1 * c2 / (c1 + c2)
+    period = 10e-9
+    response = (period + (tau_zero - tau_pole) * (1 - math.exp(-period / tau_pole))) / (c1 + c2)
+    expected = 57e6 / 3.2e9 * 440e-6 * first * response
+    assert first - second == pytest.approx(expected, rel=0.05)

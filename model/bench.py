@@ -1,0 +1,629 @@
+#!/usr/bin/env python3
+# Loop model bench
+
+import json
+import math
+import os
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+
+from fit import (FitError, filter_values, holding_bands, inverse_square_table, kvco_referred,  # noqa: E402
+                 pump_currents, step_profile)
+from linear import loop_figures, worst_figures  # noqa: E402
+from loop import Corner, fill, finish_deck, start_deck  # noqa: E402
+from osc_post import run_point  # noqa: E402
+from params import ParamsError, write_params  # noqa: E402
+from waves import MeasureError, crossings, read_wrdata  # noqa: E402
+
+BANDS = 40
+TARGET_HZ = 3.2e9
+DIVISION = 32
+FREF_HZ = 100e6
+ICP_CODE = 1
+PROCESSES = int(os.environ.get("MODEL_BENCH_PROCESSES", "3"))
+TEMPERATURES = (-40.0, 125.0)
+SPAN_BANDS = (0, 13, 26, 39)
+CURVE_BAND = 20
+CURVE_FRACTIONS = (0.05, 0.15, 0.2778, 0.35, 0.4167, 0.5, 0.5833, 0.65, 0.7222, 0.8, 0.9, 0.95)
+KVCO_STEP_V = 0.05
+PUMP_FRACTIONS = (0.15, 0.2778, 0.5, 0.7222, 0.85)
+PUMP_SEGMENT_S = 80e-9
+PUMP_OFFSET_S = 200e-12
+FILTER_FREQUENCIES = (1e5, 1e6, 1e7, 1e8)
+BANK_DRIVE_OHM = "1k"
+HOLD_RISE_S = 30e-9
+HOLD_STEP_S = 80e-9
+HOLD_STOP_S = 300e-9
+BANK_MAX_STEP = "10p"
+TRACK_STEP_S = 0.2e-6
+TRACK_STOP_S = 8e-6
+TURN_ON_WINDOW = (0.8, 0.55)
+CASES = "ramp_cold,ramp_hot,relock"
+
+
+def log(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def window_voltages(vdd):
+    """vc_lo, vmid and vc_hi, ratiometric to vdd."""
+    return vdd * 0.5 / 1.8, vdd * 0.9 / 1.8, vdd * 1.3 / 1.8
+
+
+# deck text
+def bank_sources(vdd, band, stepping=None):
+    """One source a bank bit through the logic's drive resistance; band b turns on units 0 to b."""
+    lines, nodes = [], []
+    for unit in range(BANDS):
+        level = vdd if unit <= band else 0.0
+        if unit == stepping:
+            nodes.append("bstep")
+            continue
+        lines.append(f"vbank{unit} drive{unit} 0 dc {level:.4f}")
+        lines.append(f"rbank{unit} drive{unit} bank{unit} {BANK_DRIVE_OHM}")
+        nodes.append(f"bank{unit}")
+    return "\n".join(lines), " ".join(nodes)
+
+
+def oscillator_deck(corner, name, temp_c, points):
+    """One ngspice run that steps the bank and vctrl through points, a 4 ns transient each."""
+    vdd = corner.vdd
+    sources, nodes = bank_sources(vdd, -1)
+    state = [0.0] * BANDS
+    lines = []
+    for index, (band, vctrl) in enumerate(points):
+        for unit in range(BANDS):
+            level = vdd if unit <= band else 0.0
+            if state[unit] != level:
+                lines.append(f"alter vbank{unit} dc = {level:.4f}")
+                state[unit] = level
+        lines.append(f"alter vbandid dc = {band}")
+        lines.append(f"alter vctrl dc = {vctrl:.5f}")
+        lines.append("tran 5.5p 4n 2n 5.5p")
+        lines.append(f"wrdata {name}_{index:03d}.txt v(tp) v(tn) v(vctrl) v(bandid)")
+    values = corner.common()
+    values.update({"TEMP": f"{temp_c:g}", "VMID": f"{vdd / 2:.4f}", "BANK_SOURCES": sources,
+                   "BANK_NODES": nodes, "POINTS": "\n".join(lines)})
+    return name, fill("../model/decks/osc_points.sp", values)
+
+
+def oscillator_results(corner, name, points):
+    """(band, vctrl, frequency) of each point of an oscillator deck."""
+    results = []
+    for index, (band, vctrl) in enumerate(points):
+        measured_band, measured_v, frequency = run_point(os.path.join(corner.workdir, f"{name}_{index:03d}.txt"))
+        if measured_band != band or abs(measured_v - vctrl) > 1e-3:
+            raise MeasureError(f"{name} point {index} ran band {measured_band} at {measured_v:.3f} V, "
+                               f"not band {band} at {vctrl:.3f} V")
+        results.append((band, vctrl, frequency))
+    return results
+
+
+def table_points(vdd):
+    """Bands across the bank at vmid, and the varactor curve in one band."""
+    vmid = vdd / 2
+    points = [(band, vmid) for band in SPAN_BANDS]
+    points += [(CURVE_BAND, round(vdd * fraction, 4)) for fraction in CURVE_FRACTIONS]
+    return points
+
+
+def window_points(vdd, bands):
+    """Window ends and Kvco pairs at vc_lo, vmid and vc_hi for each band."""
+    points = []
+    for band in bands:
+        for centre in window_voltages(vdd):
+            points += [(band, round(centre, 4)), (band, round(centre - KVCO_STEP_V, 4)),
+                       (band, round(centre + KVCO_STEP_V, 4))]
+    return points
+
+
+def pump_deck(corner, voltages=None, name="pump_charge"):
+    """Three detector and pump pairs with fb late, early and in phase, vctrl stepped through the table."""
+    vdd = corner.vdd
+    voltages = voltages or [vdd * fraction for fraction in PUMP_FRACTIONS]
+    wave = ["0", f"{voltages[0]:.4f}"]
+    for index, vctrl in enumerate(voltages[1:], start=1):
+        start = index * PUMP_SEGMENT_S + 6e-9
+        wave += [f"{start:.4e}", wave[-1], f"{start + 1e-9:.4e}", f"{vctrl:.4f}"]
+    stop = len(voltages) * PUMP_SEGMENT_S
+    # fb's first edge must come before ref's in the early pair, or the detector pairs each fb edge with
+    # the ref edge before it
+    ref_delay = 2e-9
+    values = corner.common()
+    values.update({
+        "REF_DELAY": f"{ref_delay:.4e}",
+        "LATE_DELAY": f"{ref_delay + PUMP_OFFSET_S:.4e}",
+        "EARLY_DELAY": f"{ref_delay - PUMP_OFFSET_S:.4e}",
+        "VCTRL_WAVE": "pwl(" + " ".join(wave) + ")",
+        "STOP": f"{stop:.4e}",
+        "MAXSTEP": "50p",
+        "OUT": os.path.join(corner.workdir, f"{name}.txt"),
+    })
+    return name, fill("../model/decks/pump_charge.sp", values)
+
+
+def cycle_charges(time, current, vctrl, segment_s, count):
+    """Charge into vctrl over the last two reference cycles of each segment, a cycle, and the segment's vctrl."""
+    time = np.asarray(time)
+    results = []
+    for index in range(count):
+        end = (index + 1) * segment_s - 4e-9
+        start = end - 20e-9
+        inside = (time >= start) & (time <= end)
+        if np.count_nonzero(inside) < 20:
+            raise MeasureError(f"too few samples in pump segment {index}")
+        grid = np.concatenate(([start], time[inside], [end]))
+        charge = np.trapezoid(np.interp(grid, time, current), grid) / 2
+        results.append((float(np.interp(end, time, vctrl)), float(charge)))
+    return results
+
+
+def pump_table(corner, name="pump_charge", count=len(PUMP_FRACTIONS)):
+    """Up and down current and offset charge against vctrl from the pump deck."""
+    wave = read_wrdata(os.path.join(corner.workdir, f"{name}.txt"))
+    for column in ("time", "i(vvc1)", "i(vvc2)", "i(vvc3)", "v(vc1)"):
+        if column not in wave:
+            raise MeasureError(f"pump deck: no column {column}")
+    # the pump drives current into each vctrl source, which ngspice counts as positive
+    late = cycle_charges(wave["time"], wave["i(vvc1)"], wave["v(vc1)"], PUMP_SEGMENT_S, count)
+    early = cycle_charges(wave["time"], wave["i(vvc2)"], wave["v(vc1)"], PUMP_SEGMENT_S, count)
+    zero = cycle_charges(wave["time"], wave["i(vvc3)"], wave["v(vc1)"], PUMP_SEGMENT_S, count)
+    table = {"vctrl_v": [], "up_a": [], "dn_a": [], "offset_c": []}
+    for (vctrl, q_late), (_, q_early), (_, q_zero) in zip(late, early, zero):
+        up, down, offset = pump_currents(q_late, q_early, q_zero, PUMP_OFFSET_S)
+        table["vctrl_v"].append(round(vctrl, 4))
+        table["up_a"].append(up)
+        table["dn_a"].append(down)
+        table["offset_c"].append(offset)
+        log(f"pump at {vctrl:.3f} V: up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA, offset {offset * 1e15:+.2f} fC")
+    return table
+
+
+def filter_deck(corner, band):
+    vdd = corner.vdd
+    sources, nodes = bank_sources(vdd, band)
+    values = corner.common()
+    values.update({"VMID": f"{vdd / 2:.4f}", "BANK_SOURCES": sources, "BANK_NODES": nodes,
+                   "POINTS": ac_points(window_voltages(vdd), "filter_ac")})
+    return "filter_ac", fill("../model/decks/filter_ac.sp", values)
+
+
+def ac_points(voltages, name):
+    """One ac point at a time for each vctrl, echoed to a file."""
+    lines = []
+    for index, vctrl in enumerate(voltages):
+        lines.append(f"alter vctrl dc = {vctrl:.4f}")
+        for frequency in FILTER_FREQUENCIES:
+            lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
+            lines.append("let yr = real(-i(vctrl))")
+            lines.append("let yi = imag(-i(vctrl))")
+            lines.append(f"echo \"filter {index} {frequency:g} $&yr $&yi\" >> {name}.txt")
+    return "\n".join(lines)
+
+
+def behavioural_filter_deck(corner, vctrl, varactor_f, name="cmp_filter_ac"):
+    """Filter deck with the settling run's varactor capacitor in place of the oscillator."""
+    values = corner.common()
+    values.update({"VCTRL": f"{vctrl:.4f}", "CVARACTOR": f"{varactor_f:.4e}", "POINTS": ac_points([vctrl], name)})
+    return name, fill("../model/decks/filter_behav_ac.sp", values)
+
+
+def filter_table(corner, name="filter_ac", voltages=None):
+    """R1, C1 and C2 in all on vctrl at each control voltage of a filter deck."""
+    voltages = voltages or window_voltages(corner.vdd)
+    path = os.path.join(corner.workdir, f"{name}.txt")
+    if not os.path.isfile(path):
+        raise MeasureError("filter deck wrote no results")
+    rows = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if len(fields) != 5 or fields[0] != "filter":
+                raise MeasureError(f"{name}.txt:{number}: unexpected line {line.strip()!r}")
+            try:
+                index, frequency, real, imag = int(fields[1]), float(fields[2]), float(fields[3]), float(fields[4])
+            except ValueError:
+                raise MeasureError(f"{name}.txt:{number}: not numbers") from None
+            rows.setdefault(index, []).append((frequency, complex(real, imag)))
+    if sorted(rows) != list(range(len(voltages))) or any(len(points) != len(FILTER_FREQUENCIES)
+                                                         for points in rows.values()):
+        raise MeasureError("filter deck did not give every point")
+    fits = []
+    for index in sorted(rows):
+        frequencies, admittances = zip(*rows[index])
+        fits.append(filter_values(list(frequencies), list(admittances)))
+    for (r1, c1, c2), vctrl in zip(fits, voltages):
+        log(f"filter at {vctrl:.3f} V: R1 {r1 / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+    return fits
+
+
+def bank_deck(corner, name, band, hold_wave, step_at_s, stop_s):
+    """One bank unit switched on with the tank running, frequency against time."""
+    vdd = corner.vdd
+    sources, nodes = bank_sources(vdd, band, stepping=band + 1)
+    step_wave = f"pwl(0 0 {step_at_s:.4e} 0 {step_at_s + 1e-9:.4e} {vdd:.4f})"
+    values = corner.common()
+    values.update({"VMID": f"{vdd / 2:.4f}", "BANK_SOURCES": sources + f"\nvstepsrc stepsrc 0 {step_wave}\n"
+                   f"rstep stepsrc bstep {BANK_DRIVE_OHM}", "BANK_NODES": nodes, "HOLD_WAVE": hold_wave,
+                   "STOP": f"{stop_s:.4e}", "MAXSTEP": BANK_MAX_STEP, "OUT": os.path.join(corner.workdir, f"{name}.txt")})
+    return name, fill("../model/decks/bank_tank.sp", values)
+
+
+def slew_deck(corner, band):
+    """One bank unit switched on with hold low and the tank stopped, every node written."""
+    vdd = corner.vdd
+    sources, nodes = bank_sources(vdd, band, stepping=band + 1)
+    step_wave = f"pwl(0 0 {TRACK_STEP_S:.4e} 0 {TRACK_STEP_S + 1e-9:.4e} {vdd:.4f})"
+    values = corner.common()
+    values.update({"VMID": f"{vdd / 2:.4f}", "BANK_SOURCES": sources + f"\nvstepsrc stepsrc 0 {step_wave}\n"
+                   f"rstep stepsrc bstep {BANK_DRIVE_OHM}", "BANK_NODES": nodes, "STOP": f"{TRACK_STOP_S:.4e}",
+                   "OUT": os.path.join(corner.workdir, "bank_slew.txt")})
+    return "bank_slew", fill("../model/decks/bank_slew.sp", values)
+
+
+def switch_bias(wave, vdd, step_s):
+    """The oscillator node that falls from vdd to ground after the step: the switching unit's bias."""
+    time = wave["time"]
+    before = time < step_s
+    if not np.any(before):
+        raise MeasureError("no samples before the bank step")
+    found = [name for name, values in sorted(wave.items())
+             if name.startswith("xvco.") and np.min(values[before]) > 0.9 * vdd and values[-1] < 0.2 * vdd]
+    if not found:
+        raise MeasureError("no oscillator node falls from vdd to ground after the bank step")
+    return wave[found[0]]
+
+
+def turn_on_profile(time, bias, vdd, step_s, window=TURN_ON_WINDOW):
+    """Unit fraction against time, the switch bias crossing its turn-on window from the first to the second level."""
+    start, stop = window[0] * vdd, window[1] * vdd
+    fraction = np.clip((start - bias) / (start - stop), 0.0, 1.0)
+    after = time >= step_s
+    times = time[after] - step_s
+    fractions = np.maximum.accumulate(fraction[after])
+    if fractions[-1] < 1.0:
+        raise MeasureError("the unit does not finish turning on inside the run")
+    end = int(np.argmax(fractions >= 1.0))
+    keep = [0]
+    for index in range(1, end + 1):
+        if fractions[index] > fractions[keep[-1]]:
+            keep.append(index)
+    result_times = [0.0] + [float(times[index]) for index in keep[1:]]
+    result_fractions = [0.0] + [float(fractions[index]) for index in keep[1:]]
+    result_fractions[-1] = 1.0
+    return {"time_s": result_times, "fraction": result_fractions}
+
+
+def slew_profile(corner):
+    wave = read_wrdata(os.path.join(corner.workdir, "bank_slew.txt"))
+    bias = switch_bias(wave, corner.vdd, TRACK_STEP_S)
+    profile = turn_on_profile(wave["time"], bias, corner.vdd, TRACK_STEP_S)
+    times, fractions = profile["time_s"], profile["fraction"]
+    first = times[next(index for index, value in enumerate(fractions) if value > 0)]
+    log(f"track: the unit starts turning on {first * 1e6:.2f} us after its code and is on at {times[-1] * 1e6:.2f} us")
+    return profile
+
+
+def frequency_track(time, difference, window_cycles=32):
+    """Frequency against time from the tank's rising zero crossings, one value a window of cycles."""
+    edges = crossings(time, difference, 0.0, "rise")
+    if len(edges) < 2 * window_cycles:
+        raise MeasureError("too few oscillator cycles for a frequency track")
+    times, values = [], []
+    for start in range(0, len(edges) - window_cycles, window_cycles):
+        first, last = edges[start], edges[start + window_cycles]
+        times.append(0.5 * (first + last))
+        values.append(window_cycles / (last - first))
+    return np.array(times), np.array(values)
+
+
+def mean_between(times, values, start, stop):
+    inside = (times >= start) & (times <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no frequency samples between {start * 1e9:.0f} and {stop * 1e9:.0f} ns")
+    return float(np.mean(values[inside]))
+
+
+def run_queue(jobs, workdir, follow=None, processes=PROCESSES):
+    """Run decks from a queue, at most processes at once; follow(name) may queue more when one ends."""
+    queue = list(jobs)
+    running = {}
+    seconds = {}
+    failure = None
+    while queue or running:
+        while queue and len(running) < processes and failure is None:
+            name, text = queue.pop(0)
+            job = start_deck(name, text, workdir)
+            running[job[1].pid] = job
+        if not running:
+            break
+        # wait for any one of them without reaping the others
+        pid = os.waitid(os.P_ALL, 0, os.WEXITED | os.WNOWAIT).si_pid
+        job = running.pop(pid, None)
+        if job is None:
+            raise MeasureError(f"unknown child process {pid} ended")
+        try:
+            seconds[job[0]] = finish_deck(job)
+            if follow and failure is None:
+                queue += follow(job[0])
+        except (MeasureError, FitError) as problem:
+            failure = failure or problem
+    if failure:
+        raise failure
+    return seconds
+
+
+def bank_profile(corner, name, step_at_s, settled_from_s):
+    """Unit fraction against time after the code change, and the frequencies before and after."""
+    wave = read_wrdata(os.path.join(corner.workdir, f"{name}.txt"))
+    times, frequencies = frequency_track(wave["time"], wave["vdiff"])
+    before = mean_between(times, frequencies, step_at_s - 30e-9, step_at_s)
+    after = mean_between(times, frequencies, settled_from_s, times[-1])
+    profile = step_profile(list(times), list(frequencies), step_at_s, before, after)
+    log(f"{name}: {before / 1e9:.4f} to {after / 1e9:.4f} GHz, "
+        f"{profile['time_s'][-2] * 1e9:.0f} ns to the last sample below the settled value")
+    return profile, times, frequencies, before, after
+
+
+class Bench:
+    def __init__(self, corner):
+        self.corner = corner
+        self.vdd = corner.vdd
+        try:
+            self.temp_c = float(os.environ["SIGNOFF_TEMP"])
+        except (KeyError, ValueError):
+            raise MeasureError("SIGNOFF_TEMP is not set") from None
+        self.temps = sorted({self.temp_c, *TEMPERATURES})
+        self.table = {}
+        self.candidates = []
+        self.window = []
+
+    def oscillator_name(self, temp_c):
+        return f"osc_t{int(round(temp_c + 100))}"
+
+    def jobs(self):
+        """Every deck that needs nothing measured first, the longest first."""
+        jobs = [pump_deck(self.corner)]
+        jobs.append(oscillator_deck(self.corner, self.oscillator_name(self.temp_c), self.temp_c, table_points(self.vdd)))
+        jobs.append(bank_deck(self.corner, "bank_hold", CURVE_BAND, f"pwl(0 0 {HOLD_RISE_S:.4e} 0 "
+                              f"{HOLD_RISE_S + 100e-12:.4e} {self.vdd:.4f})", HOLD_STEP_S, HOLD_STOP_S))
+        jobs.append(slew_deck(self.corner, CURVE_BAND))
+        for temp in self.temps:
+            if temp != self.temp_c:
+                jobs.append(oscillator_deck(self.corner, self.oscillator_name(temp), temp, table_points(self.vdd)))
+        jobs.append(filter_deck(self.corner, CURVE_BAND))
+        return jobs
+
+    def follow(self, name):
+        """Queue the window decks once the corner's oscillator table is known."""
+        if name != self.oscillator_name(self.temp_c):
+            return []
+        row, unit, grid = self.fit_table(self.temp_c)
+        low, _, high = window_voltages(self.vdd)
+        predicted = {}
+        for band in range(BANDS):
+            ends = []
+            for vctrl in (low, high):
+                value = float(np.interp(vctrl, grid, row)) + band * unit
+                ends.append(value ** -0.5)
+            predicted[band] = tuple(ends)
+        try:
+            holding = holding_bands(predicted)
+        except FitError:
+            holding = [min(range(BANDS), key=lambda band: abs(sum(predicted[band]) / 2 - TARGET_HZ))]
+        self.candidates = sorted({min(max(band + shift, 0), BANDS - 1) for band in holding for shift in (-1, 0, 1)})
+        log(f"bands predicted to hold {TARGET_HZ / 1e9:.1f} GHz: {holding}; measuring {self.candidates}")
+        halves = [self.candidates[0::2], self.candidates[1::2]]
+        jobs = []
+        for index, bands in enumerate(halves):
+            if bands:
+                points = window_points(self.vdd, bands)
+                self.window.append((f"window{index}", points))
+                jobs.append(oscillator_deck(self.corner, f"window{index}", self.temp_c, points))
+        return jobs
+
+    def fit_table(self, temp_c):
+        if temp_c not in self.table:
+            name = self.oscillator_name(temp_c)
+            points = oscillator_results(self.corner, name, table_points(self.vdd))
+            grid = sorted({vctrl for _, vctrl, _ in points})
+            row, unit = inverse_square_table(points, grid)
+            self.table[temp_c] = (row, unit, grid)
+        return self.table[temp_c]
+
+    def window_table(self):
+        """Window ends and Kvco of each measured band, and the bands that hold 3.2 GHz."""
+        measured = []
+        for name, points in self.window:
+            measured += oscillator_results(self.corner, name, points)
+        low, middle, high = (round(v, 4) for v in window_voltages(self.vdd))
+        ends, gains = {}, {}
+        for band in self.candidates:
+            own = {vctrl: frequency for other, vctrl, frequency in measured if other == band}
+            ends[band] = (own[low], own[high])
+            gains[band] = [kvco_referred([(round(centre - KVCO_STEP_V, 4), own[round(centre - KVCO_STEP_V, 4)]),
+                                          (round(centre + KVCO_STEP_V, 4), own[round(centre + KVCO_STEP_V, 4)])])
+                           for centre in (low, middle, high)]
+            log(f"band {band}: {ends[band][0] / 1e9:.4f} to {ends[band][1] / 1e9:.4f} GHz, Kvco "
+                + ", ".join(f"{gain / 1e6:.1f}" for gain in gains[band]) + " MHz/V")
+        holding = holding_bands(ends)
+        if holding[0] == self.candidates[0] and holding[0] > 0 or holding[-1] == self.candidates[-1] and holding[-1] < BANDS - 1:
+            raise MeasureError(f"bands {holding} hold the target up to the edge of the measured set {self.candidates}")
+        return {band: gains[band] for band in holding}
+
+    def bank_section(self):
+        """Unit profiles with hold low and high, and the frequency shift under hold."""
+        hold_profile, times, frequencies, before, _ = bank_profile(self.corner, "bank_hold", HOLD_STEP_S,
+                                                                   HOLD_STOP_S - 40e-9)
+        released = mean_between(times, frequencies, HOLD_RISE_S - 25e-9, HOLD_RISE_S)
+        shift = before / released - 1
+        # time constant of the shift from the first samples after hold rises
+        rising = (times > HOLD_RISE_S) & (times < HOLD_STEP_S)
+        settle = HOLD_STEP_S - HOLD_RISE_S
+        if abs(before - released) > 0.2e6:
+            reached = np.nonzero(rising & (np.abs(frequencies - released) >= 0.63 * abs(before - released)))[0]
+            if len(reached):
+                settle = max(float(times[reached[0]] - HOLD_RISE_S), 1e-9)
+        log(f"hold shift {shift * 1e6:+.0f} ppm ({(before - released) / 1e6:+.2f} MHz), settling {settle * 1e9:.0f} ns")
+        track_profile = slew_profile(self.corner)
+        return {"track": track_profile, "hold": hold_profile, "hold_shift_ratio": shift, "hold_settle_s": settle,
+                "hold_release_s": track_profile["time_s"][-1]}
+
+
+def loop_points(params, gains):
+    """Loop figures at vc_lo, vmid and vc_hi in every band that holds 3.2 GHz."""
+    pump = params["pump"]
+    filters = params["filter_by_window"]
+    points = []
+    for band, band_gains in sorted(gains.items()):
+        for label, vctrl, gain, (r1, c1, c2) in zip(("vc_lo", "vmid", "vc_hi"), window_voltages(params["vdd_v"]),
+                                                    band_gains, filters):
+            up = float(np.interp(vctrl, pump["vctrl_v"], pump["up_a"]))
+            down = float(np.interp(vctrl, pump["vctrl_v"], pump["dn_a"]))
+            icp = 0.5 * (up + down)
+            figures = loop_figures(icp, r1, c1, c2, gain, DIVISION, FREF_HZ)
+            figures.update({"band": band, "label": label, "icp_a": icp, "r1_ohm": r1, "c1_f": c1, "c2_f": c2,
+                            "kvco_hz_per_v": gain})
+            log(f"band {band} at {label}: Icp {icp * 1e6:.0f} uA, Kvco {gain / 1e6:.1f} MHz/V, bandwidth "
+                f"{figures['bandwidth_hz'] / 1e6:.2f} MHz, phase margin {figures['phase_margin_deg']:.1f} deg")
+            points.append(figures)
+    return points
+
+
+def noise_figures(corner, points):
+    """Integrated jitter from the noise sources at the corner, worst over the window points."""
+    try:
+        from jitter import integrated_jitter, plot_phase_noise
+        from noise import measure_noise
+    except ImportError as problem:
+        raise MeasureError(f"the noise functions are not there: {problem}") from None
+    sources = measure_noise(corner, corner.workdir)
+    samples = [{"icp_a": point["icp_a"], "r1_ohm": point["r1_ohm"], "c1_f": point["c1_f"], "c2_f": point["c2_f"],
+                "kvco_hz_per_v": point["kvco_hz_per_v"], "n": DIVISION, "fref_hz": FREF_HZ} for point in points]
+    loop = dict(samples[len(samples) // 2], samples=samples)
+    result = integrated_jitter(sources, loop)
+    if "jitter_s" not in result or not math.isfinite(result["jitter_s"]) or result["jitter_s"] <= 0:
+        raise MeasureError("the jitter estimate gave no finite jitter_s")
+    plot_phase_noise(result, os.path.join(corner.workdir, "phase_noise.png"))
+    return result
+
+
+def logic_figures(corner, params_path):
+    """Temperature ramps and relock from the logic bench closed around the model."""
+    runner = os.path.join(ROOT, "tb", "run.py")
+    if not os.path.isfile(runner):
+        raise MeasureError("tb/run.py is not there, so the ramp and relock cases cannot run")
+    results = os.path.join(corner.workdir, "logic_cases.json")
+    if os.path.exists(results):
+        os.remove(results)
+    command = [sys.executable, runner, "--params", params_path, "--cases", CASES,
+               "--build", os.path.join(corner.workdir, "tb_build"), "--results", results]
+    log("running " + " ".join(command[1:]))
+    finished = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL)
+    if finished.returncode != 0:
+        raise MeasureError(f"tb/run.py exited with {finished.returncode}")
+    try:
+        with open(results) as handle:
+            figures = json.load(handle)
+        values = {key: float(figures[key]) for key in ("ramp_error_ps", "ramp_lock_held", "relock_us")}
+    except (OSError, ValueError, KeyError, TypeError) as problem:
+        raise MeasureError(f"logic results unreadable: {problem}") from None
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"logic result {key} is not finite")
+    return values
+
+
+def main():
+    corner = Corner()
+    bench = Bench(corner)
+    failures = []
+
+    # block decks at the corner
+    seconds = run_queue(bench.jobs(), corner.workdir, bench.follow)
+    log(f"decks took {sum(seconds.values()):.0f} s of CPU")
+
+    # parameters
+    gains = bench.window_table()
+    temps, rows, units = [], [], []
+    grid = bench.fit_table(bench.temp_c)[2]
+    for temp in bench.temps:
+        row, unit, own_grid = bench.fit_table(temp)
+        if own_grid != grid:
+            raise MeasureError(f"oscillator runs at {temp:g} C used other control voltages")
+        temps.append(temp)
+        rows.append(row)
+        units.append(unit)
+    filters = filter_table(corner)
+    monitor_levels = window_voltages(corner.vdd)
+    params = {
+        "source": (f"model bench at {corner.name} (schematic, {bench.temp_c:g} C, {corner.vdd:g} V), oscillator also at "
+                   + ", ".join(f"{t:g}" for t in bench.temps) + " C; model/bench.py"),
+        "corner": corner.name,
+        "vdd_v": corner.vdd,
+        "temp_c": bench.temp_c,
+        "fref_hz": FREF_HZ,
+        "division": DIVISION,
+        "oscillator": {"temps_c": temps, "vctrl_v": grid, "band0_s2": rows, "unit_s2": units,
+                       "kvco_hz_per_v": {str(band): values for band, values in gains.items()}},
+        "pump": pump_table(corner),
+        "filter": {"r1_ohm": filters[1][0], "c1_f": filters[1][1], "c2_f": filters[1][2], "preset_ohm": 1.5e3},
+        "monitor": {"vmid_v": monitor_levels[1], "vc_lo_v": monitor_levels[0], "vc_mid_v": monitor_levels[1],
+                    "vc_hi_v": monitor_levels[2], "hysteresis_v": 0.01},
+        "bank": bench.bank_section(),
+    }
+    params_path = os.path.join(corner.workdir, f"model_params_{corner.name}.json")
+    try:
+        write_params(params_path, params)
+    except ParamsError as problem:
+        raise MeasureError(f"parameters do not fit the schema: {problem}") from None
+    log(f"wrote {params_path}")
+
+    # bandwidth and phase margin
+    points = loop_points(dict(params, filter_by_window=filters), gains)
+    widest, weakest = worst_figures(points)
+    bandwidths = [point["bandwidth_hz"] for point in points]
+    print(f"holding_bands = {len(gains)}")
+    print(f"bw_low_mhz = {min(bandwidths) / 1e6:.3f}")
+    print(f"bw_high_mhz = {max(bandwidths) / 1e6:.3f}")
+    print(f"bw_mhz = {widest['bandwidth_hz'] / 1e6:.3f}")
+    print(f"pm_deg = {weakest['phase_margin_deg']:.2f}")
+    print(f"icp_vmid_ua = {float(np.interp(monitor_levels[1], params['pump']['vctrl_v'], params['pump']['up_a'])) * 1e6:.1f}")
+    print(f"c2_pf = {params['filter']['c2_f'] * 1e12:.3f}")
+    print(f"hold_shift_mhz = {params['bank']['hold_shift_ratio'] * TARGET_HZ / 1e6:.2f}")
+
+    # jitter from the noise sources
+    try:
+        result = noise_figures(corner, points)
+        print(f"jitter_ps = {result['jitter_s'] * 1e12:.4f}")
+    except (MeasureError, FitError, ValueError) as problem:
+        failures.append(f"jitter: {problem}")
+
+    # ramps and relock around the logic
+    try:
+        for key, value in logic_figures(corner, params_path).items():
+            print(f"{key} = {value:g}")
+    except MeasureError as problem:
+        failures.append(f"logic cases: {problem}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    for failure in failures:
+        log(f"failed: {failure}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, FitError, ParamsError) as problem:
+        log(f"failed: {problem}")
+        sys.exit(1)

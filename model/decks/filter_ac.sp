@@ -1,0 +1,31 @@
+* Filter and control-voltage load for the loop model
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/ip/coil.spice
+.option noopiter
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vlow low 0 0
+vhigh high 0 {vdd}
+vctrl vctrl 0 dc @VMID@ ac 1
+@BANK_SOURCES@
+
+* idle pump, filter, monitor and oscillator on vctrl
+xbias vdd 0 pd ib_cp ib_vco ib_cml ib_c2c ib_cmp ib_clk vmid vth_hi vth_lo bias
+xcp vdd 0 low high low high vctrl ib_cp high low cp
+xlpf vctrl 0 lpf
+xvcmon vdd 0 vctrl low vmid vth_hi vth_lo ib_cmp vc_hi vc_mid vc_lo vcmon
+xvco vdd 0 vctrl tp tn ib_vco low @BANK_NODES@ vco
+xcoil tp tn 0 coil
+cw_vctrl vctrl 0 15f
+cw_tp tp 0 10f
+cw_tn tn 0 10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+@POINTS@
+.endc
+.end

@@ -1,0 +1,57 @@
+# Model against the settling run
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+
+from compare import linear_oscillator, model_track, step_mismatch, step_params  # noqa: E402
+from plant import oscillator_frequency  # noqa: E402
+
+FIT = {"kvco_hz_per_v": 55e6, "lock_v": 0.8, "up_a": 440e-6, "dn_a": 440e-6, "offset_c": 0.0,
+       "r1_ohm": 17.6e3, "c1_f": 16e-12, "c2_f": 0.8e-12}
+
+
+def test_step_mismatch_of_known_tracks():
+    print("tracks 30 ps apart at most, against a 300 ps step, give 10%")
+    measured = [300e-12 * 0.9 ** k for k in range(20)]
+    model = list(measured)
+    model[5] += 30e-12
+    model[7] -= 12e-12
+    assert step_mismatch(model, measured, 300e-12) == pytest.approx(0.10)
+    assert step_mismatch(measured, model, 300e-12) == pytest.approx(0.10)
+
+
+def test_step_mismatch_bad_inputs():
+    print("short, missing or non-finite tracks fail")
+    with pytest.raises(ValueError):
+        step_mismatch([0.0] * 5, [0.0] * 5, 300e-12)
+    with pytest.raises(ValueError):
+        step_mismatch([None] * 20, [0.0] * 20, 300e-12)
+    with pytest.raises(ValueError):
+        step_mismatch([float("nan")] * 20, [0.0] * 20, 300e-12)
+    with pytest.raises(ValueError):
+        step_mismatch([0.0] * 20, [0.0] * 20, 0.0)
+
+
+def test_linear_oscillator_gain():
+    print("the table gives 3.2 GHz at the lock voltage and the fitted Kvco")
+    table = linear_oscillator(55e6, 0.8, 27.0)
+    frequency, gain = oscillator_frequency(table, 1, 0.8 + 0.005, 27.0)
+    assert frequency == pytest.approx(3.2e9 + 55e6 * 0.005, rel=1e-6)
+    assert gain == pytest.approx(55e6, rel=0.01)
+
+
+def test_model_track_settles_from_the_step():
+    print("the model's track starts at the step and settles under 5 ps within 1.2 us")
+    params = step_params(FIT, 1.8, 27.0)
+    track = model_track(params, 0.8, 300e-12, 120)
+    assert track[0] == pytest.approx(300e-12, abs=2e-12)
+    assert track[1] < track[0]
+    assert abs(track[-1]) < 5e-12
+    with pytest.raises(ValueError):
+        step_params(dict(FIT, kvco_hz_per_v=float("nan")), 1.8, 27.0)
+    with pytest.raises(ValueError):
+        step_params({key: value for key, value in FIT.items() if key != "r1_ohm"}, 1.8, 27.0)
