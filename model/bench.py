@@ -7,6 +7,8 @@ import os
 import resource
 import subprocess
 import sys
+import threading
+import time
 
 import numpy as np
 
@@ -345,11 +347,15 @@ def run_queue(jobs, workdir, follow=None, processes=PROCESSES):
             running[job[1].pid] = job
         if not running:
             break
-        # wait for any one of them without reaping the others
-        pid = os.waitid(os.P_ALL, 0, os.WEXITED | os.WNOWAIT).si_pid
-        job = running.pop(pid, None)
-        if job is None:
-            raise MeasureError(f"unknown child process {pid} ended")
+        # wait for one of ours to end without reaping it, since other threads have children too
+        job = None
+        while job is None:
+            for pid in list(running):
+                if os.waitid(os.P_PID, pid, os.WEXITED | os.WNOHANG | os.WNOWAIT) is not None:
+                    job = running.pop(pid)
+                    break
+            else:
+                time.sleep(0.2)
         try:
             seconds[job[0]] = finish_deck(job)
             if follow and failure is None:
@@ -498,26 +504,48 @@ def loop_points(params, gains):
     return points
 
 
-def noise_figures(corner, points):
-    """Integrated jitter from the noise sources at the corner, worst over the window points."""
-    try:
-        from jitter import integrated_jitter, plot_phase_noise
-        from noise import measure_noise
-    except ImportError as problem:
-        raise MeasureError(f"the noise functions are not there: {problem}") from None
-    sources = measure_noise(corner, corner.workdir)
-    samples = [{"icp_a": point["icp_a"], "r1_ohm": point["r1_ohm"], "c1_f": point["c1_f"], "c2_f": point["c2_f"],
-                "kvco_hz_per_v": point["kvco_hz_per_v"], "n": DIVISION, "fref_hz": FREF_HZ} for point in points]
-    loop = dict(samples[len(samples) // 2], samples=samples)
-    result = integrated_jitter(sources, loop)
-    if "jitter_s" not in result or not math.isfinite(result["jitter_s"]) or result["jitter_s"] <= 0:
-        raise MeasureError("the jitter estimate gave no finite jitter_s")
-    plot_phase_noise(result, os.path.join(corner.workdir, "phase_noise.png"))
-    return result
+class NoiseRun(threading.Thread):
+    """The noise decks at the corner, run beside the block decks in one more process."""
+
+    def __init__(self, corner):
+        super().__init__(daemon=True)
+        self.corner = corner
+        self.sources = None
+        self.failure = None
+        try:
+            from jitter import integrated_jitter, plot_phase_noise
+            from noise import measure_noise
+            self.measure = measure_noise
+            self.integrate = integrated_jitter
+            self.plot = plot_phase_noise
+        except ImportError as problem:
+            self.failure = MeasureError(f"the noise functions are not there: {problem}")
+
+    def run(self):
+        if self.failure is None:
+            try:
+                self.sources = self.measure(self.corner, self.corner.workdir)
+            except Exception as problem:  # noqa: BLE001 - reported as the bench's failure
+                self.failure = MeasureError(f"noise decks: {type(problem).__name__}: {problem}")
+
+    def jitter(self, points):
+        """Integrated jitter, worst over the window points."""
+        self.join()
+        if self.failure is not None:
+            raise self.failure
+        samples = [{"icp_a": point["icp_a"], "r1_ohm": point["r1_ohm"], "c1_f": point["c1_f"],
+                    "c2_f": point["c2_f"], "kvco_hz_per_v": point["kvco_hz_per_v"], "n": DIVISION,
+                    "fref_hz": FREF_HZ} for point in points]
+        loop = dict(samples[len(samples) // 2], samples=samples)
+        result = self.integrate(self.sources, loop)
+        if "jitter_s" not in result or not math.isfinite(result["jitter_s"]) or result["jitter_s"] <= 0:
+            raise MeasureError("the jitter estimate gave no finite jitter_s")
+        self.plot(result, os.path.join(self.corner.workdir, "phase_noise.png"))
+        return result
 
 
-def logic_figures(corner, params_path):
-    """Temperature ramps and relock from the logic bench closed around the model."""
+def start_logic(corner, params_path):
+    """Start the ramp and relock cases of the logic bench closed around the model."""
     runner = os.path.join(ROOT, "tb", "run.py")
     if not os.path.isfile(runner):
         raise MeasureError("tb/run.py is not there, so the ramp and relock cases cannot run")
@@ -527,9 +555,13 @@ def logic_figures(corner, params_path):
     command = [sys.executable, runner, "--params", params_path, "--cases", CASES,
                "--build", os.path.join(corner.workdir, "tb_build"), "--results", results]
     log("running " + " ".join(command[1:]))
-    finished = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL)
-    if finished.returncode != 0:
-        raise MeasureError(f"tb/run.py exited with {finished.returncode}")
+    return subprocess.Popen(command, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=sys.stderr), results
+
+
+def logic_figures(process, results):
+    """Temperature ramps and relock from the logic bench's results."""
+    if process.wait() != 0:
+        raise MeasureError(f"tb/run.py exited with {process.returncode}")
     try:
         with open(results) as handle:
             figures = json.load(handle)
@@ -547,8 +579,10 @@ def main():
     bench = Bench(corner)
     failures = []
 
-    # block decks at the corner
-    seconds = run_queue(bench.jobs(), corner.workdir, bench.follow)
+    # noise decks beside the block decks
+    noise = NoiseRun(corner)
+    noise.start()
+    seconds = run_queue(bench.jobs(), corner.workdir, bench.follow, max(PROCESSES - 1, 1))
     log(f"decks took {sum(seconds.values()):.0f} s of CPU")
 
     # parameters
@@ -586,6 +620,11 @@ def main():
     except ParamsError as problem:
         raise MeasureError(f"parameters do not fit the schema: {problem}") from None
     log(f"wrote {params_path}")
+    try:
+        logic = start_logic(corner, params_path)
+    except MeasureError as problem:
+        logic = None
+        failures.append(f"logic cases: {problem}")
 
     # bandwidth and phase margin
     points = loop_points(dict(params, filter_by_window=filters), gains)
@@ -602,17 +641,20 @@ def main():
 
     # jitter from the noise sources
     try:
-        result = noise_figures(corner, points)
+        result = noise.jitter(points)
         print(f"jitter_ps = {result['jitter_s'] * 1e12:.4f}")
+        for name, value in sorted(result.get("source_jitter_s", {}).items()):
+            print(f"jitter_{name}_ps = {value * 1e12:.4f}")
     except (MeasureError, FitError, ValueError) as problem:
         failures.append(f"jitter: {problem}")
 
     # ramps and relock around the logic
-    try:
-        for key, value in logic_figures(corner, params_path).items():
-            print(f"{key} = {value:g}")
-    except MeasureError as problem:
-        failures.append(f"logic cases: {problem}")
+    if logic is not None:
+        try:
+            for key, value in logic_figures(*logic).items():
+                print(f"{key} = {value:g}")
+        except MeasureError as problem:
+            failures.append(f"logic cases: {problem}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")

@@ -1,0 +1,68 @@
+# Loop model
+
+The loop model in `model/` is a sampled model of the PLL with one step per reference cycle, so the pump's sampling is kept. Its parameters come from transistor decks that the model bench runs at the corner under test, and the control logic's cocotb bench closes its loops around it.
+
+## The step
+
+`Plant.step()` in `model/plant.py` advances the loop from one reference edge to the next. The detector is a tri-state state machine (idle, up, down) driven by the reference edge at the start of the step and by each feedback edge that falls inside it. While up or down is asserted, the pump's measured current at the present vctrl flows into the filter, and when a pulse ends the both-on reset lands the pump's measured offset charge. The filter (R1 in series with C1, C2 across) is advanced exactly over each interval of constant current (`filter_step`), and the oscillator's cycles are integrated over the same interval from f(band, vctrl, T), so a feedback edge that falls during a pulse already sees the pulse's effect on vctrl. Each feedback edge is found by Newton iteration on that integral.
+
+The oscillator is held as 1/f^2 = band0(vctrl, T) + units x unit(T), which is L times the tank capacitance. Each bank unit is a fraction from 0 to 1 that follows its measured profile after its code changes, with hold low or high. With hold high, the detector is held in reset, vctrl is tied to vmid through the preset switch and C1 charges through R1, and the frequency carries the measured shift under hold. With no reference, each step runs to the model's own next feedback edge with dn held on, so clk_cnt keeps running while the loop falls away.
+
+| Step input | Meaning |
+|---|---|
+| band | Band code 0 to 39; band b turns on units 0 to b |
+| hold | Detector held in reset and vctrl preset to vmid |
+| ref_present | Reference edge at the start of the step |
+| temp_c | Temperature for this step (the ramps sweep it) |
+| icp_code | icp[1:0]; codes 0 to 3 give 0.75 to 1.5 of the code 1 current |
+
+| Step output | Meaning |
+|---|---|
+| time_s | Start of the step |
+| fb_edges_s | Feedback rising edges inside the step |
+| phase_error_s | Nearest feedback edge minus the reference edge, positive when fb is late; None without a reference edge |
+| vctrl_v, freq_hz | Control voltage and oscillator frequency at the end of the step |
+| vc_hi, vc_mid, vc_lo | Comparator outputs with their hysteresis |
+| band_settled | No bank unit is still moving |
+
+The constructor also takes `freq_scale`, `freq_offset_hz`, `vctrl_pin_v` and `phase_error_s` (the first feedback edge's offset from the first reference edge).
+
+## Parameters
+
+`model/params.py` reads and checks a parameter file, and the schema is in the docstring of `load_params`. The model bench writes one file a corner (`model_params_CORNER.json` in its run folder). `tests/cases/model_params_nominal.json` is the nominal set that the logic bench uses, made by `model/nominal.py` from oscillator bench runs at tt, and its `source` key names them.
+
+| Parameter | Deck of the model bench |
+|---|---|
+| 1/f^2 against vctrl in band 20 (12 points), bands 0, 13, 26 and 39 at vmid | `osc_points.sp`, one run at the corner's temperature and one each at -40 and 125 C |
+| Window ends and Kvco (pairs 50 mV either side of vc_lo, vmid and vc_hi) in the bands next to 3.2 GHz | `osc_points.sp` at the corner's temperature |
+| Up and down current and the both-on offset charge at five control voltages | `pump_charge.sp`: bias, detector and pump, fb 200 ps late, 200 ps early and in phase |
+| R1, C1 and C2 in all on vctrl at vc_lo, vmid and vc_hi | `filter_ac.sp`: AC admittance of the filter, idle pump, monitor and oscillator |
+| Unit profile with hold high, and the frequency shift under hold | `bank_tank.sp`: one unit switched on with the tank running, frequency against time |
+| Unit profile with hold low | `bank_slew.sp`: the switch bias of one unit against time, mapped through the turn-on window (80% to 55% of vdd) |
+
+The hold-low profile comes from a run without the tank, because a tank-running transient over the 2 to 4 us that a unit takes with hold low would cost about 30 minutes of CPU a corner. The oscillator's tank swing speeds the slew up (design review F5), so this profile is slower than the true one, and the ramp figures are optimistic by that much. This is listed in `signoff/pending`.
+
+## Figures
+
+| Figure | How it is found |
+|---|---|
+| bw_mhz | Closed-loop -3 dB bandwidth of the sampled loop at vc_lo, vmid and vc_hi in every band that holds 3.2 GHz inside the window, the one furthest from the 2 to 5 MHz window's centre on a log scale |
+| bw_low_mhz, bw_high_mhz | Lowest and highest of those bandwidths |
+| pm_deg | Smallest phase margin over the same points |
+| jitter_ps | Integrated jitter from 10 kHz to 40 MHz, worst over vc_lo, vmid and vc_hi, an estimate from .noise and the oscillator's impulse sensitivity with the reference taken as noiseless (`model/noise.py`, `model/jitter.py`) |
+| ramp_error_ps, ramp_lock_held | Peak phase error and lock over the two 10 ms ramps across -40 to 125 C, from `tb/run.py` with the corner's parameter file |
+| relock_us | Relock after the reference returns, band search included, from `tb/run.py` |
+
+The open loop is L(z) = Icp Kvco / f0 x sum over k of h(kT) z^-k, where h(t) = (t + (tau_z - tau_p)(1 - exp(-t / tau_p))) / (C1 + C2) is the integral of vctrl after a unit charge, so the sampling and its delay are kept. Icp is the mean of the up and down currents at the point.
+
+The loop bench compares the model with the settling run on the 300 ps phase step and prints `step_mismatch_pct`, the largest difference between the two phase-error tracks as a share of the step. For that run the model takes the loop bench's own fitted Kvco, lock voltage and varactor load, and a short pump deck and filter deck at the lock voltage.
+
+## Running it
+
+Run the model bench at one corner (about 10 minutes on three cores, longer under load):
+
+```
+signoff sim signoff/ocotillo.toml model --corner ss_hot
+```
+
+The bench fails, and says why, if a deck fails, if the noise functions are missing, or if `tb/run.py` cannot run its cases. `MODEL_BENCH_PROCESSES` sets how many ngspice processes it runs side by side (three by default).
