@@ -2,7 +2,6 @@
 
 import copy
 import json
-import math
 import os
 import statistics
 
@@ -245,16 +244,17 @@ async def test_relock(dut):
     elif outage_locked:
         misses.append("lock claimed again while the reference was absent")
 
-    await loop.run(LOCK_LIMIT, stop=locked_or_failed)
+    await loop.run(LOCK_LIMIT, stop=lambda state: state & LOCKED_BIT)
     await loop.run(2)
     relock = relock_time_s(loop.times, loop.locked, back) if drops else None
+    watched = loop.time_s - back
     if relock is None:
-        misses.append(f"no relock within {(loop.time_s - back) * 1e6:.1f} us of the return")
+        misses.append(f"no relock within {watched * 1e6:.1f} us of the return")
     if loop.cal_fail:
         misses.append("cal_fail set on relock")
     finish(dut, "relock", misses, {
         "drop_after_stop_ns": round((drops[0] - stopped) * 1e9, 1) if drops else -1,
-        "relock_us": round(relock * 1e6, 2) if relock is not None else math.inf,
+        "relock_us": round((relock if relock is not None else watched) * 1e6, 2),
         "relocked": int(relock is not None),
         "band": loop.band,
     }, started)
