@@ -133,7 +133,10 @@ class ClosedLoop:
         ran = 0
         while ran < cycles:
             state = state_handle.value
-            if state & (BANK_BAD_BIT | UNKNOWN_BIT):
+            if not self.reset_n:
+                # Reset gives band 0 under power-down, which the outputs only show after the first step
+                state = PD_BIT | HOLD_BIT
+            elif state & (BANK_BAD_BIT | UNKNOWN_BIT):
                 if check:
                     raise BenchError(f"outputs unknown or bank not a thermometer code at {self.time_s * 1e6:.3f} us")
                 state = PD_BIT | HOLD_BIT

@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ["cold_start", "band_search", "cal_fail", "ramp_cold", "ramp_hot", "relock", "lock_slip",
+CASES = ["cold_start", "band_search", "cal_fail", "ramp_cold", "ramp_hot", "relock", "relock_far", "lock_slip",
          "edge_after_ref", "registers"]
 RAMPS = ["ramp_cold", "ramp_hot"]
 

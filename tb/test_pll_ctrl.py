@@ -261,6 +261,47 @@ async def test_relock(dut):
 
 
 @cocotb.test()
+async def test_relock_far(dut):
+    started = cpu_seconds()
+    params = parameters()
+    loop = ClosedLoop(dut, params, temp_c=params["temp_c"])
+    lock_s = await cold_start(loop)
+    misses = []
+    if not loop.is_locked:
+        misses.append(f"no lock within {lock_s * 1e6:.1f} us")
+    loop.record = True
+    await loop.run(3 * WINDOW)
+    held = loop.band
+
+    # move the band plan 3 % up while the reference is away, beyond band - 2 to band + 1
+    stopped = loop.time_s
+    while loop.time_s - stopped < OUTAGE_S:
+        await loop.run(1, ref_present=False)
+    loop.replace_plant(freq_scale=1.03)
+    back = loop.time_s
+    dut._log.info("reference back with the band plan 3 %% faster, band %d held", held)
+    await loop.run(LOCK_LIMIT, stop=lambda state: state & LOCKED_BIT)
+    await loop.run(2)
+    drops = lock_drops(loop.times, loop.locked, stopped, back)
+    relock = relock_time_s(loop.times, loop.locked, back) if drops else None
+    watched = loop.time_s - back
+    if not drops:
+        misses.append("lock held through the reference outage")
+    if relock is None:
+        misses.append(f"no relock within {watched * 1e6:.1f} us of the return")
+    if abs(loop.band - held) < 3:
+        misses.append(f"band moved from {held} to {loop.band} only, so the full search was not needed")
+    if loop.cal_fail:
+        misses.append("cal_fail set on relock")
+    finish(dut, "relock_far", misses, {
+        "relock_us": round((relock if relock is not None else watched) * 1e6, 2),
+        "relocked": int(relock is not None),
+        "band_before": held,
+        "band_after": loop.band,
+    }, started)
+
+
+@cocotb.test()
 async def test_lock_slip(dut):
     started = cpu_seconds()
     params = parameters()
