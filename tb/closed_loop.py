@@ -1,7 +1,6 @@
 # Closed loop of the control logic and the loop model
 
 import copy
-import math
 import time
 
 from cocotb.handle import Immediate
@@ -47,10 +46,10 @@ class BenchError(RuntimeError):
 
 
 def femtoseconds(duration_s):
-    """Delay of one command field, refusing what the field cannot hold."""
+    """Delay of one batch entry field, refusing what the field cannot hold."""
     value = round(duration_s * FEMTO)
     if not 0 <= value <= FIELD:
-        raise BenchError(f"edge at {duration_s * 1e9:.3f} ns from the step start does not fit a command field")
+        raise BenchError(f"edge at {duration_s * 1e9:.3f} ns from the step start does not fit a batch entry")
     return value
 
 
@@ -74,7 +73,6 @@ class ClosedLoop:
         self.times = []
         self.errors = []
         self.locked = []
-        self.steps = 0
 
     def share(self, value):
         """List the parameter containers that a copy of the plant may share."""
@@ -207,7 +205,6 @@ class ClosedLoop:
             self.state = state_handle.value
             if stop is not None and stop(self.state):
                 break
-        self.steps += ran
         return ran
 
     # status of the logic after the last step
@@ -231,7 +228,3 @@ class ClosedLoop:
 def cpu_seconds():
     """CPU time of this process, the simulator and Python together."""
     return time.process_time()
-
-
-def microseconds(seconds):
-    return seconds * 1e6 if seconds is not None and math.isfinite(seconds) else seconds
