@@ -8,6 +8,7 @@ module band_search #(
   input  logic       rst_ni,
 
   input  logic       start_i,
+  input  logic       abort_i,
   input  logic       relock_i,
   input  logic [5:0] held_band_i,
   input  logic       vc_mid_i,
@@ -161,6 +162,10 @@ module band_search #(
 
       default: state_d = Idle;
     endcase
+
+    if (abort_i) begin
+      state_d = Idle;
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin

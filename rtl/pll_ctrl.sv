@@ -211,6 +211,7 @@ module pll_ctrl #(
     .clk_i      (ref_clk_i),
     .rst_ni     (rst_ni),
     .start_i    (search_start),
+    .abort_i    (!enable),
     .relock_i   (relock_d),
     .held_band_i(band_q),
     .vc_mid_i   (vc_mid),

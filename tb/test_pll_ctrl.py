@@ -396,10 +396,32 @@ async def test_registers(dut):
     loop.write_register(0, 0x0B)
     await loop.run(700)
     icp = (loop.state >> 6) & 3
-    if loop.band != 20 or icp != 2 or loop.hold:
-        misses.append(f"override gives band {loop.band}, icp {icp}, hold {int(loop.hold)}")
+    override_band = loop.band
+    if override_band != 20 or icp != 2 or loop.hold:
+        misses.append(f"override gives band {override_band}, icp {icp}, hold {int(loop.hold)}")
     for address, value in {0: 0x0B, 1: 20, 3: 20}.items():
         got = await read(address)
         if got != value:
             misses.append(f"register {address} reads {got:#04x}, not {value:#04x}")
-    finish(dut, "registers", misses, {"band": loop.band, "icp": icp}, started)
+    # restart in the middle of a search
+    loop.write_register(0, 0x04)
+    await loop.run(3)
+    loop.write_register(0, 0x05)
+    await loop.run(800)
+    searching = loop.hold
+    loop.write_register(0, 0x04)
+    await loop.run(10)
+    loop.write_register(0, 0x05)
+    restart_s = loop.time_s
+    await loop.run(LOCK_LIMIT, stop=locked_or_failed)
+    restart_lock_s = loop.time_s - restart_s
+    if not searching:
+        misses.append("the loop was not under search when enable fell")
+    if not loop.is_locked:
+        misses.append(f"no lock within {restart_lock_s * 1e6:.1f} us of a restart during the search, cal_fail {int(loop.cal_fail)}, band {loop.band}")
+    finish(dut, "registers", misses, {
+        "override_band": override_band,
+        "icp": icp,
+        "restart_lock_us": round(restart_lock_s * 1e6, 2),
+        "restart_band": loop.band,
+    }, started)

@@ -89,7 +89,7 @@ The control logic is `pll_ctrl` in `rtl/`, synthesisable SystemVerilog clocked b
 
 Lock is claimed after two windows of 128 reference cycles in which the clk_cnt count differs from 64 by at most 1 and neither vc_hi nor vc_lo was seen. If lock has not come 4096 cycles (41 us) after release, cal_fail is set and lock is never claimed until the logic is restarted. Once locked, the count difference is carried from window to window, and lock drops when it has moved by 2, so a loop that slips about one feedback cycle a window is reported. The reference advances its own 2-bit Gray count, and a watchdog on clk_cnt clears the lock status at once when that count has not moved for 8 clk_cnt cycles. Sampling ref itself would not work, because in lock every clk_cnt edge falls at the same point of the reference cycle.
 
-From release, band tracking moves the band by one unit when vc_hi or vc_lo has stood for 16 cycles, and then waits 10 us. vc_hi means the band is slow, so the band goes down by one unit. Tracking ignores the first 1 us after release, while the loop settles from an arbitrary phase and vctrl can touch a rail (see the design note on band tracking after release). When lock drops, the search is repeated over band - 2 to band + 1 and falls back to the full search when it ends on that window's edge.
+From release, band tracking moves the band by one unit when vc_hi or vc_lo has stood for 16 cycles, and then waits 10 us. vc_hi means the band is slow, so the band goes down by one unit. Tracking ignores the first 1 us after release, while the loop settles from an arbitrary phase and vctrl can touch a rail (see the design note on band tracking after release). When lock drops, the search is repeated over band - 2 to band + 1 and falls back to the full search when it ends on that window's edge. Clearing enable stops any search under way, so the sequence always restarts from the bias wait (see the design note on a restart during the band search).
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
@@ -122,7 +122,7 @@ Bits not listed read as 0 and ignore writes. The override takes effect when the 
 
 ### Logic bench
 
-`make build` lints `rtl/` with Verilator (`--lint-only -Wall`) and synthesises it with Yosys, and any warning fails. `make logic-bench` runs the Icarus reset test, which counts output bits left x or z during and after reset at every register address, and then every cocotb case in `tb/test_pll_ctrl.py` against the nominal loop model (`tests/cases/model_params_nominal.json`). The model is stepped once a reference cycle, and clk_cnt toggles at each feedback edge that it returns, so in lock the clk_cnt edges fall where the model puts them, within a few ps of the ref edges. A small Verilog harness (`tb/harness.sv`) plays up to 32 steps back through the logic between wake-ups of Python and stops after any step that changes the logic's outputs, so every step sees the outputs that it would see alone. A failing case is printed as a failure and does not stop the others.
+`make build` lints `rtl/` with Verilator (`--lint-only -Wall`) and synthesises it with Yosys, and any warning fails (`make lint` runs this step alone). `make logic-bench` runs the Icarus reset test, which counts output bits left x or z during and after reset at every register address, and then every cocotb case in `tb/test_pll_ctrl.py` against the nominal loop model (`tests/cases/model_params_nominal.json`). The model is stepped once a reference cycle, and clk_cnt toggles at each feedback edge that it returns, so in lock the clk_cnt edges fall where the model puts them, within a few ps of the ref edges. A small Verilog harness (`tb/harness.sv`) plays up to 32 steps back through the logic between wake-ups of Python and stops after any step that changes the logic's outputs, so every step sees the outputs that it would see alone. A failing case is printed as a failure and does not stop the others.
 
 | Case | What is checked | Result on the nominal model | CPU (s) |
 |---|---|---|---|
@@ -135,7 +135,7 @@ Bits not listed read as 0 and ignore writes. The override takes effect when the 
 | relock_far | As relock, with the band plan made 3% faster while the reference is away, so the search around the held band ends on its edge and falls back to the full search | Relock 20.96 us after the return, band 16 to 22 | 1.1 |
 | lock_slip | After lock, vctrl is pinned 20 mV below vc_hi with the oscillator 25 MHz slow (one feedback cycle a window) | Lock dropped after 5 windows (6.40 us) and was not claimed again | 1.0 |
 | edge_after_ref | Pump offset of -3 fC, so the feedback edge settles just after ref, held for 20 windows | Feedback edge 6.8 ps after ref, no drop | 0.5 |
-| registers | Reset values, power-down with enable low, band override with icp code 2 | All as in the register table | 0.1 |
+| registers | Reset values, power-down with enable low, band override with icp code 2, and a restart 300 cycles into a search | All as in the register table, lock 21.95 us after the restart in band 16 | 0.3 |
 
 The bench prints `failures`, `cases` and `reset_x` for sign-off. `make -s logic-bench` took 217 s of CPU in all, on a machine shared with other runs. The planted fault in `tests/faults/` makes the watchdog sample ref itself, and on a patched copy six of the eight cases run there failed (the two ramps were not run on it). Only cal_fail and registers, which never reach lock, passed. The nominal model holds the oscillator table flat above 27 C, so the hot half of each ramp sees no drift in this bench. The model bench runs the ramps and relock at each corner through the same cases:
 
