@@ -144,6 +144,7 @@ class Plant:
         self.hold_shift = 0.0
         self.units = [1.0 if unit <= band else 0.0 for unit in range(BANK_UNITS)]
         self.band = band
+        self.band_at_start = band
         self.moving = {}
 
         # first fb edge placed phase_error_s from the first ref edge, at t = 0
@@ -270,9 +271,13 @@ class Plant:
         # oscillator at the start, and the drift of bank and hold shift over one period
         self.base_v = self.vctrl_v
         self.base_hz, self.gain_hz_per_v = self.frequency_hz(self.vctrl_v, temp_c)
+        shift = self.hold_shift
         self.move_bank(band, hold, self.period_s)
         self.move_hold_shift(hold, self.period_s)
-        self.ramp_hz_per_s = (self.frequency_hz(self.vctrl_v, temp_c)[0] - self.base_hz) / self.period_s
+        self.ramp_hz_per_s = 0.0
+        if self.moving or band != self.band_at_start or abs(self.hold_shift - shift) > 1e-12:
+            self.ramp_hz_per_s = (self.frequency_hz(self.vctrl_v, temp_c)[0] - self.base_hz) / self.period_s
+        self.band_at_start = band
         self.elapsed_s = 0.0
 
         if hold:
@@ -343,7 +348,8 @@ class Plant:
         self.vc_hi = comparator(self.vc_hi, self.vctrl_v, monitor["vc_hi_v"], hysteresis)
         self.vc_mid = comparator(self.vc_mid, self.vctrl_v, monitor["vc_mid_v"], hysteresis)
         self.vc_lo = not comparator(not self.vc_lo, self.vctrl_v, monitor["vc_lo_v"], hysteresis)
-        frequency = self.frequency_hz(self.vctrl_v, temp_c)[0]
+        frequency = self.base_hz + self.gain_hz_per_v * (self.vctrl_v - self.base_v) \
+            + self.ramp_hz_per_s * self.period_s
         return {
             "time_s": start,
             "fb_edges_s": edges,
