@@ -34,7 +34,7 @@ PROCESSES = int(os.environ.get("MODEL_BENCH_PROCESSES", "3"))
 TEMPERATURES = (-40.0, 125.0)
 SPAN_BANDS = (0, 13, 26, 39)
 CURVE_BAND = 20
-CURVE_FRACTIONS = (0.05, 0.15, 0.2778, 0.35, 0.4167, 0.5, 0.5833, 0.65, 0.7222, 0.8, 0.9, 0.95)
+CURVE_FRACTIONS = (0.05, 0.15, 0.2778, 0.4167, 0.5, 0.5833, 0.7222, 0.85, 0.95)
 KVCO_STEP_V = 0.05
 PUMP_FRACTIONS = (0.15, 0.2778, 0.5, 0.7222, 0.85)
 PUMP_SEGMENT_S = 80e-9
@@ -48,7 +48,7 @@ BANK_MAX_STEP = "10p"
 TRACK_STEP_S = 0.2e-6
 TRACK_STOP_S = 8e-6
 TURN_ON_WINDOW = (0.8, 0.55)
-CASES = "ramp_cold,ramp_hot,relock"
+CASE_GROUPS = ("ramp_cold,relock", "ramp_hot")
 
 
 def log(message):
@@ -545,33 +545,52 @@ class NoiseRun(threading.Thread):
 
 
 def start_logic(corner, params_path):
-    """Start the ramp and relock cases of the logic bench closed around the model."""
+    """Start the ramp and relock cases of the logic bench around the model, the two ramps side by side."""
     runner = os.path.join(ROOT, "tb", "run.py")
     if not os.path.isfile(runner):
         raise MeasureError("tb/run.py is not there, so the ramp and relock cases cannot run")
-    results = os.path.join(corner.workdir, "logic_cases.json")
-    if os.path.exists(results):
-        os.remove(results)
-    command = [sys.executable, runner, "--params", params_path, "--cases", CASES,
-               "--build", os.path.join(corner.workdir, "tb_build"), "--results", results]
-    log("running " + " ".join(command[1:]))
-    return subprocess.Popen(command, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=sys.stderr), results
+    runs = []
+    for index, cases in enumerate(CASE_GROUPS):
+        results = os.path.join(corner.workdir, f"logic_cases{index}.json")
+        if os.path.exists(results):
+            os.remove(results)
+        command = [sys.executable, runner, "--params", params_path, "--cases", cases,
+                   "--build", os.path.join(corner.workdir, f"tb_build{index}"), "--results", results]
+        log("running " + " ".join(command[1:]))
+        runs.append((subprocess.Popen(command, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=sys.stderr), results))
+    return runs
 
 
-def logic_figures(process, results):
+def combine_logic(parts):
+    """Worst ramp error, lock held only if held in every ramp, and the relock time, from the runs' results."""
+    errors, held, relock = [], [], []
+    for figures in parts:
+        for key, value in figures.items():
+            if key in ("ramp_error_ps", "ramp_lock_held", "relock_us"):
+                try:
+                    number = float(value)
+                except (TypeError, ValueError):
+                    raise MeasureError(f"logic result {key} is not a number") from None
+                if not math.isfinite(number):
+                    raise MeasureError(f"logic result {key} is not finite")
+                {"ramp_error_ps": errors, "ramp_lock_held": held, "relock_us": relock}[key].append(number)
+    if len(errors) != 2 or len(held) != 2 or len(relock) != 1:
+        raise MeasureError("the logic runs did not give both ramps and the relock")
+    return {"ramp_error_ps": max(errors), "ramp_lock_held": min(held), "relock_us": relock[0]}
+
+
+def logic_figures(runs):
     """Temperature ramps and relock from the logic bench's results."""
-    if process.wait() != 0:
-        raise MeasureError(f"tb/run.py exited with {process.returncode}")
-    try:
-        with open(results) as handle:
-            figures = json.load(handle)
-        values = {key: float(figures[key]) for key in ("ramp_error_ps", "ramp_lock_held", "relock_us")}
-    except (OSError, ValueError, KeyError, TypeError) as problem:
-        raise MeasureError(f"logic results unreadable: {problem}") from None
-    for key, value in values.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"logic result {key} is not finite")
-    return values
+    parts = []
+    for process, results in runs:
+        if process.wait() != 0:
+            raise MeasureError(f"tb/run.py exited with {process.returncode}")
+        try:
+            with open(results) as handle:
+                parts.append(json.load(handle))
+        except (OSError, ValueError) as problem:
+            raise MeasureError(f"logic results unreadable: {problem}") from None
+    return combine_logic(parts)
 
 
 def main():
@@ -582,7 +601,8 @@ def main():
     # noise decks beside the block decks
     noise = NoiseRun(corner)
     noise.start()
-    seconds = run_queue(bench.jobs(), corner.workdir, bench.follow, max(PROCESSES - 1, 1))
+    slots = PROCESSES if noise.failure else max(PROCESSES - 1, 1)
+    seconds = run_queue(bench.jobs(), corner.workdir, bench.follow, slots)
     log(f"decks took {sum(seconds.values()):.0f} s of CPU")
 
     # parameters
@@ -651,7 +671,7 @@ def main():
     # ramps and relock around the logic
     if logic is not None:
         try:
-            for key, value in logic_figures(*logic).items():
+            for key, value in logic_figures(logic).items():
                 print(f"{key} = {value:g}")
         except MeasureError as problem:
             failures.append(f"logic cases: {problem}")

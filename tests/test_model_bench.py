@@ -109,3 +109,18 @@ def test_window_points_pairs():
     points = model_bench.window_points(1.8, [14, 15])
     assert len(points) == 18
     assert (14, 0.5) in points and (14, 0.45) in points and (15, 1.35) in points
+
+
+def test_combine_logic_takes_the_worst_ramp_in_either_order():
+    print("worst ramp error and lock from two runs, in either order; a missing ramp fails")
+    cold = {"ramp_error_ps": 120.0, "ramp_lock_held": 1, "relock_us": 6.6}
+    hot = {"ramp_error_ps": 180.0, "ramp_lock_held": 0}
+    for parts in ([cold, hot], [hot, cold]):
+        figures = model_bench.combine_logic(parts)
+        assert figures == {"ramp_error_ps": 180.0, "ramp_lock_held": 0, "relock_us": 6.6}
+    with pytest.raises(MeasureError):
+        model_bench.combine_logic([cold])
+    with pytest.raises(MeasureError):
+        model_bench.combine_logic([cold, dict(hot, ramp_error_ps="lots")])
+    with pytest.raises(MeasureError):
+        model_bench.combine_logic([cold, dict(hot, ramp_error_ps=float("nan"))])
