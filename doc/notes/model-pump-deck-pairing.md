@@ -1,0 +1,16 @@
+# Pump charge deck and the detector's first edge
+
+## Cause
+
+The model's pump deck runs three detector and pump pairs side by side, with fb 1 ns late, 1 ns early and in phase, and takes the up and down currents from the differences of their charge a cycle. In the first run the early fb was made by delaying fb by 9 ns, so its first edge came after ref's first edge. The tri-state detector pairs edges by order and not by distance, so it took ref as leading by 9 ns on every cycle, and the early pair drove up pulses instead of down pulses. The fit gave a down current of -3313 uA and stopped.
+
+The late pair also showed a tail after each 1 ns up pulse, about -28 uA decaying over 5 ns, which took about 190 fC a cycle back from vctrl. A 1 ns error is far outside the loop's working range, so it is not a fair measure of the small-signal current.
+
+## Fix
+
+Every fb source is now a plain delay of ref by -200, 0 or +200 ps, with ref's first edge at 2 ns, so the early pair's first fb edge comes first. The offset is 200 ps, close to the 300 ps step of the loop bench.
+
+| tt, vctrl 0.27 V | up (uA) | down (uA) | offset (fC) |
+|---|---|---|---|
+| before (1 ns, early fb delayed by 9 ns) | 288 | -3313 | -3.1 |
+| after (200 ps, each fb before or after ref by 200 ps) | 295 | 378 | -3.1 |
