@@ -4,7 +4,7 @@ CONFIG := signoff/ocotillo.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test signoff sim loop loop-whole osc pump clkdiv bank plots results clean
+.PHONY: all build test signoff sim loop loop-whole osc pump clkdiv bank noise noise-plot plots results clean
 
 all: build test
 
@@ -40,6 +40,13 @@ clkdiv:
 
 bank:
 	signoff sim $(CONFIG) bank --corner $(CORNER)
+
+# noise sources and jitter on the plan's loop values, about 2.5 minutes of CPU a corner
+noise:
+	signoff sim model/noise_dev.toml noise --corner $(CORNER)
+
+noise-plot:
+	$(PYTHON) model/noise_plot.py $(CORNER)
 
 # plots from the runs left in build/ by signoff
 plots:
