@@ -7,7 +7,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC_PARAMS ?= tests/cases/model_params_nominal.json
 LOGIC_BUILD ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build)/logic
 
-.PHONY: all build lint test signoff sim loop loop-whole osc pump clkdiv bank logic logic-bench reset-test plots results clean
+.PHONY: all build lint test signoff sim loop loop-whole osc pump clkdiv bank logic logic-bench reset-test noise noise-plot plots results clean
 
 all: build test
 
@@ -61,6 +61,13 @@ reset-test:
 	mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -o $(LOGIC_BUILD)/reset_test.vvp -s reset_test tb/reset_test.sv $(RTL)
 	vvp -n $(LOGIC_BUILD)/reset_test.vvp
+
+# noise sources and jitter on the plan's loop values, about 2.5 minutes of CPU a corner
+noise:
+	signoff sim model/noise_dev.toml noise --corner $(CORNER)
+
+noise-plot:
+	$(PYTHON) model/noise_plot.py $(CORNER)
 
 # plots from the runs left in build/ by signoff
 plots:
