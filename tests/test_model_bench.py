@@ -124,3 +124,30 @@ def test_combine_logic_takes_the_worst_ramp_in_either_order():
         model_bench.combine_logic([cold, dict(hot, ramp_error_ps="lots")])
     with pytest.raises(MeasureError):
         model_bench.combine_logic([cold, dict(hot, ramp_error_ps=float("nan"))])
+
+
+def test_noise_run_passes_every_window_point(tmp_path):
+    print("the jitter estimate gets each window point as a loop sample, and a failed noise run fails")
+    run = model_bench.NoiseRun(FakeCorner(tmp_path))
+    seen = {}
+
+    def integrate(sources, loop):
+        seen["loop"] = loop
+        return {"jitter_s": 0.9e-12, "source_jitter_s": {}}
+
+    run.measure = lambda corner, workdir: {"sources": {}}
+    run.integrate = integrate
+    run.plot = lambda result, path: None
+    run.start()
+    points = [{"icp_a": 440e-6 + index * 1e-6, "r1_ohm": 17.6e3, "c1_f": 16e-12, "c2_f": 0.8e-12,
+               "kvco_hz_per_v": 55e6} for index in range(3)]
+    assert run.jitter(points)["jitter_s"] == pytest.approx(0.9e-12)
+    samples = seen["loop"]["samples"]
+    assert [sample["icp_a"] for sample in samples] == pytest.approx([440e-6, 441e-6, 442e-6])
+    assert all(sample["n"] == 32 and sample["fref_hz"] == 100e6 for sample in samples)
+
+    failing = model_bench.NoiseRun(FakeCorner(tmp_path))
+    failing.measure = lambda corner, workdir: (_ for _ in ()).throw(RuntimeError("deck failed"))
+    failing.start()
+    with pytest.raises(MeasureError):
+        failing.jitter(points)
