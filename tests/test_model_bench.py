@@ -109,3 +109,45 @@ def test_window_points_pairs():
     points = model_bench.window_points(1.8, [14, 15])
     assert len(points) == 18
     assert (14, 0.5) in points and (14, 0.45) in points and (15, 1.35) in points
+
+
+def test_combine_logic_takes_the_worst_ramp_in_either_order():
+    print("worst ramp error and lock from two runs, in either order; a missing ramp fails")
+    cold = {"ramp_error_ps": 120.0, "ramp_lock_held": 1, "relock_us": 6.6}
+    hot = {"ramp_error_ps": 180.0, "ramp_lock_held": 0}
+    for parts in ([cold, hot], [hot, cold]):
+        figures = model_bench.combine_logic(parts)
+        assert figures == {"ramp_error_ps": 180.0, "ramp_lock_held": 0, "relock_us": 6.6}
+    with pytest.raises(MeasureError):
+        model_bench.combine_logic([cold])
+    with pytest.raises(MeasureError):
+        model_bench.combine_logic([cold, dict(hot, ramp_error_ps="lots")])
+    with pytest.raises(MeasureError):
+        model_bench.combine_logic([cold, dict(hot, ramp_error_ps=float("nan"))])
+
+
+def test_noise_run_passes_every_window_point(tmp_path):
+    print("the jitter estimate gets each window point as a loop sample, and a failed noise run fails")
+    run = model_bench.NoiseRun(FakeCorner(tmp_path))
+    seen = {}
+
+    def integrate(sources, loop):
+        seen["loop"] = loop
+        return {"jitter_s": 0.9e-12, "source_jitter_s": {}}
+
+    run.measure = lambda corner, workdir: {"sources": {}}
+    run.integrate = integrate
+    run.plot = lambda result, path: None
+    run.start()
+    points = [{"icp_a": 440e-6 + index * 1e-6, "r1_ohm": 17.6e3, "c1_f": 16e-12, "c2_f": 0.8e-12,
+               "kvco_hz_per_v": 55e6} for index in range(3)]
+    assert run.jitter(points)["jitter_s"] == pytest.approx(0.9e-12)
+    samples = seen["loop"]["samples"]
+    assert [sample["icp_a"] for sample in samples] == pytest.approx([440e-6, 441e-6, 442e-6])
+    assert all(sample["n"] == 32 and sample["fref_hz"] == 100e6 for sample in samples)
+
+    failing = model_bench.NoiseRun(FakeCorner(tmp_path))
+    failing.measure = lambda corner, workdir: (_ for _ in ()).throw(RuntimeError("deck failed"))
+    failing.start()
+    with pytest.raises(MeasureError):
+        failing.jitter(points)
