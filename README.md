@@ -126,18 +126,18 @@ Bits not listed read as 0 and ignore writes. The override takes effect when the 
 
 | Case | What is checked | Result on the nominal model | CPU (s) |
 |---|---|---|---|
-| cold_start | Locks from reset at 27 C and holds lock for 20 windows with vctrl inside the window | Lock after 21.93 us in band 16 at 1.051 V, settled phase error -10.7 ps, no drop | 0.5 |
-| band_search | 50 runs with the band plan scaled 0.93 to 1.07, each from its own start phase, five of them pairs placed just above and just below a tie between two bands | 50 of 50 lock, in bands 1 to 32, the slowest after 23.21 us | 11.2 |
-| cal_fail | Band plan scaled by 0.85 and by 1.20, which puts 3.2 GHz outside the bank | cal_fail after 59.04 and 54.04 us at bands 0 and 39, lock never claimed | 1.7 |
-| ramp_cold | Banded at -40 C, then 10 ms (1,000,000 reference cycles) to 125 C | Peak phase error 62.7 ps, lock held, band 20 to 16 | 104.0 |
-| ramp_hot | Banded at 125 C, then 10 ms to -40 C | Peak phase error 34.8 ps, lock held, band 16 to 18 | 106.1 |
-| relock | The reference stops for 20 us, with the model stepping on its own feedback edges and dn held on, then returns | Lock status cleared 222.9 ns after the stop, relock 8.89 us after the return | 0.8 |
-| relock_far | As relock, with the band plan made 3% faster while the reference is away, so the search around the held band ends on its edge and falls back to the full search | Relock 20.96 us after the return, band 16 to 22 | 0.9 |
-| lock_slip | After lock, vctrl is pinned 20 mV below vc_hi with the oscillator 25 MHz slow (one feedback cycle a window) | Lock dropped after 5 windows (6.40 us) and was not claimed again | 0.6 |
-| edge_after_ref | Pump offset of -3 fC, so the feedback edge settles just after ref, held for 20 windows | Feedback edge 6.8 ps after ref, no drop | 0.4 |
-| registers | Reset values, power-down with enable low, band override with icp code 2, and a restart 300 cycles into a search | All as in the register table, lock 21.95 us after the restart in band 16 | 0.3 |
+| cold_start | Locks from reset at 27 C and holds lock for 20 windows with vctrl inside the window | Lock after 21.93 us in band 16 at 1.047 V, settled phase error -6.9 ps, no drop | 0.5 |
+| band_search | 50 runs with the band plan scaled 0.93 to 1.07, each from its own start phase, five of them pairs placed just above and just below a tie between two bands | 50 of 50 lock, in bands 0 to 31, the slowest after 21.93 us | 10.4 |
+| cal_fail | Band plan scaled by 0.85 and by 1.20, which puts 3.2 GHz outside the bank | cal_fail after 59.04 and 54.04 us at bands 0 and 39, lock never claimed | 1.6 |
+| ramp_cold | Banded at -40 C, then 10 ms (1,000,000 reference cycles) to 125 C | Peak phase error 102.7 ps, lock held, band 19 to 12 | 89.4 |
+| ramp_hot | Banded at 125 C, then 10 ms to -40 C | Peak phase error 101.5 ps, lock held, band 11 to 18 | 100.7 |
+| relock | The reference stops for 20 us, with the model stepping on its own feedback edges and dn held on, then returns | Lock status cleared 215.1 ns after the stop, relock 6.61 us after the return | 0.8 |
+| relock_far | As relock, with the band plan made 3% faster while the reference is away, so the search around the held band ends on its edge and falls back to the full search | Relock 19.68 us after the return, band 16 to 22 | 1.4 |
+| lock_slip | After lock, vctrl is pinned 20 mV below vc_hi with the oscillator 25 MHz slow (one feedback cycle a window) | Lock dropped after 4 windows (5.12 us) and was not claimed again | 0.9 |
+| edge_after_ref | Pump offset of -3 fC, so the feedback edge settles just after ref, held for 20 windows | Feedback edge 6.7 ps after ref, no drop | 0.5 |
+| registers | Reset values, power-down with enable low, band override with icp code 2, and a restart 300 cycles into a search | All as in the register table, lock 19.67 us after the restart in band 15 | 0.4 |
 
-The bench prints `failures`, `cases` and `reset_x` for sign-off. `make -s logic-bench` took 227 s of CPU in all, on a machine shared with other runs. The planted fault in `tests/faults/` makes the watchdog sample ref itself, and on a patched copy six of the eight cases run there failed (the two ramps were not run on it). Only cal_fail and registers, which never reach lock, passed. The nominal model holds the oscillator table flat above 27 C, so the hot half of each ramp sees no drift in this bench. The model bench runs the ramps and relock at each corner through the same cases:
+The bench prints `failures`, `cases` and `reset_x` for sign-off. `make -s logic-bench` took 207 s of CPU in all, on a machine shared with other runs. The planted fault in `tests/faults/` makes the watchdog sample ref itself, and on a patched copy six of the eight cases run there failed (the two ramps were not run on it). Only cal_fail and registers, which never reach lock, passed. The model bench runs the ramps and relock at each corner through the same cases:
 
 ```
 python3 tb/run.py --params FILE.json --cases ramp_cold,ramp_hot,relock --build DIR --results OUT.json

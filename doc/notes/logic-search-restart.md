@@ -8,7 +8,7 @@ Clearing enable sends the sequencer to power-down, but band_search kept its own 
 
 band_search returns to idle whenever enable is low, so every start begins a fresh search.
 
-| Restart 300 cycles into the search, nominal model at tt | Before | After |
+| Restart 300 cycles into the search, first nominal model set at tt | Before | After |
 |---|---|---|
 | Band at the end | 7 | 16 |
 | Result | cal_fail after 49.96 us | Lock after 21.95 us |
