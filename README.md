@@ -137,7 +137,7 @@ Bits not listed read as 0 and ignore writes. The override takes effect when the 
 | edge_after_ref | Pump offset of -3 fC, so the feedback edge settles just after ref, held for 20 windows | Feedback edge 6.7 ps after ref, no drop | 0.5 |
 | registers | Reset values, power-down with enable low, band override with icp code 2, and a restart 300 cycles into a search | All as in the register table, lock 19.67 us after the restart in band 15 | 0.4 |
 
-The bench prints `failures`, `cases` and `reset_x` for sign-off. `make -s logic-bench` took 207 s of CPU in all, on a machine shared with other runs. The planted fault in `tests/faults/` makes the watchdog sample ref itself, and on a patched copy six of the eight cases run there failed (the two ramps were not run on it). Only cal_fail and registers, which never reach lock, passed. The model bench runs the ramps and relock at each corner through the same cases:
+The bench prints `failures`, `cases` and `reset_x` for sign-off. `make -s logic-bench` took 207 s of CPU in all, on a machine shared with other runs. The planted fault in `tests/faults/` makes the watchdog sample ref itself, and on a patched copy seven of the cases were run (not band_search and the two ramps). All of them failed except cal_fail, which never reaches lock. The model bench runs the ramps and relock at each corner through the same cases:
 
 ```
 python3 tb/run.py --params FILE.json --cases ramp_cold,ramp_hot,relock --build DIR --results OUT.json
