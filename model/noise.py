@@ -31,9 +31,14 @@ KICK_SPACING_CYCLES = 7
 KICK_SETTLE = 1.2e-9
 KICK_WIDTH = 8e-12
 TANK_CHARGE = 60e-15
-TAIL_CHARGE = 150e-15
-TAIL_EVERY = 3
-KICKS = 16
+KICKS = 12
+
+# The tail sees the tank at twice the carrier, and its kicks showed a second harmonic under a third of the DC
+# term, so the tail is given its DC term alone. It comes from a sustained step of the tail current, because a
+# kick's step read 1.2 ns later missed part of the slow response of the bank and varactor bias nodes.
+TAIL_STEP = 150e-6
+TAIL_STEP_SETTLE = 2.5e-9
+TAIL_STEP_WINDOW = 2.5e-9
 ISF_STEP = "3.125p"
 TANK_HARMONICS = 3
 BIAS_POINTS = 8
@@ -130,54 +135,65 @@ def group_noise(devices, groups):
 # Impulse sensitivity
 
 def kick_schedule(period_s):
-    """Kick times, nodes and charges, at phases spread by the golden ratio."""
+    """Tank kick times and charges at phases spread by the golden ratio, and the time of the tail step."""
     kicks = []
     for number in range(KICKS):
-        node = "tail" if number % TAIL_EVERY == TAIL_EVERY - 1 else "tank"
         phase = (number * GOLDEN) % 1.0
         when = KICK_START + (number * KICK_SPACING_CYCLES + phase) * period_s
-        kicks.append({"time_s": when, "node": node,
-                      "charge_c": TAIL_CHARGE if node == "tail" else TANK_CHARGE})
-    return kicks
+        kicks.append({"time_s": when, "node": "tank", "charge_c": TANK_CHARGE})
+    step = KICK_START + KICKS * KICK_SPACING_CYCLES * period_s
+    return kicks, step
 
 
-def kick_waves(kicks):
-    """PWL lists of the tank and tail kick currents, each a triangle of the kick's charge."""
-    waves = {"tank": ["0 0"], "tail": ["0 0"]}
+def kick_waves(kicks, step_s):
+    """PWL lists of the tank kicks, each a triangle of the kick's charge, and of the tail current step."""
+    points = ["0 0"]
     for kick in kicks:
         peak = 2 * kick["charge_c"] / KICK_WIDTH
         centre = kick["time_s"]
-        waves[kick["node"]].append(f"{centre - KICK_WIDTH / 2:.6e} 0 {centre:.6e} {peak:.6e} "
-                                   f"{centre + KICK_WIDTH / 2:.6e} 0")
-    return {node: " ".join(points) for node, points in waves.items()}
+        points.append(f"{centre - KICK_WIDTH / 2:.6e} 0 {centre:.6e} {peak:.6e} {centre + KICK_WIDTH / 2:.6e} 0")
+    tail = f"0 0 {step_s:.6e} 0 {step_s + KICK_WIDTH:.6e} {TAIL_STEP:.6e}"
+    return {"tank": " ".join(points), "tail": tail}
 
 
-def kick_steps(time, vdiff, kick_times, settle_s, start_s):
+def kick_steps(time, vdiff, kick_times, settle_s, start_s, step_s=None, step_settle_s=0.0):
     """Phase in cycles after a rising crossing at which each kick lands, the step (s) it moves later crossings
-    by, and the period. Crossings inside settle_s after a kick are left out while the amplitude recovers."""
+    by, the period, and the change of period after a sustained current step at step_s. Crossings inside
+    settle_s after a kick, or step_settle_s after the step, are left out while the oscillator recovers."""
     edges = crossings(time, vdiff, 0.0, "rise")
     kick_times = np.asarray(kick_times, dtype=float)
     if len(kick_times) == 0 or np.any(np.diff(kick_times) <= settle_s):
         raise MeasureError("kicks must be spaced further apart than the settling time")
     index = np.arange(len(edges), dtype=float)
-    bounds = np.concatenate(([start_s], kick_times, [np.inf]))
+    last = np.inf if step_s is None else step_s
+    bounds = np.concatenate(([start_s], kick_times, [last]))
     window = np.full(len(edges), -1)
     for number in range(len(bounds) - 1):
         low = bounds[number] + (settle_s if number else 0.0)
         chosen = (edges > low) & (edges < bounds[number + 1])
-        if np.count_nonzero(chosen) < 3:
-            raise MeasureError(f"fewer than three crossings in the window after kick {number}")
+        if np.count_nonzero(chosen) < 2:
+            raise MeasureError(f"fewer than two crossings in the window after kick {number}")
         window[chosen] = number
+    windows = len(bounds) - 1
+    after = np.zeros(len(edges), dtype=bool)
+    if step_s is not None:
+        after = edges > step_s + step_settle_s
+        if np.count_nonzero(after) < 4:
+            raise MeasureError("fewer than four crossings after the current step")
+        window[after] = windows
+        windows += 1
 
-    # one smooth drift for the whole run and an offset for each window
+    # one smooth drift for the whole run, an offset for each window, and a period change after the step
     used = window >= 0
     scale = max(index[used].max(), 1.0)
     columns = [(index[used] / scale) ** power for power in (1, 2, 3)]
-    for number in range(len(bounds) - 1):
+    for number in range(windows):
         columns.append((window[used] == number).astype(float))
-    design = np.array(columns).T
-    solution, *_ = np.linalg.lstsq(design, edges[used], rcond=None)
-    drift, offsets = solution[:3], solution[3:]
+    if step_s is not None:
+        columns.append(np.where(after[used], index[used] - index[after][0], 0.0))
+    solution, *_ = np.linalg.lstsq(np.array(columns).T, edges[used], rcond=None)
+    drift, offsets = solution[:3], solution[3:3 + windows]
+    period_change = float(solution[-1]) if step_s is not None else 0.0
 
     def trajectory(number, position):
         return offsets[number] + sum(drift[power - 1] * (position / scale) ** power for power in (1, 2, 3))
@@ -189,12 +205,12 @@ def kick_steps(time, vdiff, kick_times, settle_s, start_s):
         position = float(np.interp(kick, trajectory(number, grid), grid))
         phases.append(position % 1.0)
         steps.append(offsets[number + 1] - offsets[number])
-    return np.array(phases), np.array(steps), period
+    return np.array(phases), np.array(steps), period, period_change
 
 
-def fourier_fit(phases, values, harmonics, even_only=False):
+def fourier_fit(phases, values, harmonics):
     """Least-squares Fourier coefficients [c0, a1, b1, ...] of values against phase in cycles."""
-    orders = [order for order in range(1, harmonics + 1) if not even_only or order % 2 == 0]
+    orders = list(range(1, harmonics + 1))
     if len(phases) < 1 + 2 * len(orders):
         raise MeasureError(f"{len(phases)} kicks are too few for {len(orders)} harmonics")
     columns = [np.ones(len(phases))]
@@ -214,20 +230,20 @@ def fourier_value(fit, phases):
     return value
 
 
-def impulse_sensitivity(wave, kicks):
-    """Phase shift per charge (rad/C) against phase for the tank and the tail, fitted from the kicks."""
+def impulse_sensitivity(wave, kicks, step_s):
+    """Phase shift per charge (rad/C) against phase for the tank, fitted from the kicks, and for the tail,
+    its DC term from the frequency step that a sustained tail current causes."""
     times = [kick["time_s"] for kick in kicks]
-    phases, steps, period = kick_steps(wave["time"], wave["vdiff"], times, KICK_SETTLE, KICK_START - 2e-9)
+    phases, steps, period, period_change = kick_steps(wave["time"], wave["vdiff"], times, KICK_SETTLE,
+                                                      KICK_START - 2e-9, step_s, TAIL_STEP_SETTLE)
     shifts = -2 * np.pi * steps / period
-    result = {"period_s": period, "kicks": []}
-    for node, harmonics, even in (("tank", TANK_HARMONICS, False), ("tail", 2, True)):
-        chosen = np.array([kick["node"] == node for kick in kicks])
-        charges = np.array([kick["charge_c"] for kick in kicks])[chosen]
-        sensitivity = shifts[chosen] / charges
-        result[node] = fourier_fit(phases[chosen], sensitivity, harmonics, even)
-        result["kicks"] += [{"node": node, "phase": float(p), "rad_per_c": float(s)}
-                            for p, s in zip(phases[chosen], sensitivity)]
-    return result
+    sensitivity = shifts / np.array([kick["charge_c"] for kick in kicks])
+    tail = -2 * np.pi * period_change / period ** 2 / TAIL_STEP
+    return {"period_s": period,
+            "tank": fourier_fit(phases, sensitivity, TANK_HARMONICS),
+            "tail": {"orders": [], "coefficients": [tail]},
+            "tail_hz_per_a": tail / (2 * np.pi),
+            "kicks": [{"phase": float(p), "rad_per_c": float(s)} for p, s in zip(phases, sensitivity)]}
 
 
 def bias_points(wave, count, before_s):
@@ -273,9 +289,9 @@ def probe_band(corner, workdir):
     return band, estimate
 
 
-def isf_deck(corner, workdir, band, kicks, stop_s):
+def isf_deck(corner, workdir, band, kicks, step_s, stop_s):
     values = corner.common()
-    waves = kick_waves(kicks)
+    waves = kick_waves(kicks, step_s)
     values.update({"VCTRL": f"{corner.vdd / 2:.4f}", "BANK_NODES": bank_nodes(band),
                    "KICK_TANK": waves["tank"], "KICK_TAIL": waves["tail"], "STEP": ISF_STEP,
                    "STOP": f"{stop_s:.4e}", "OUT": os.path.join(workdir, "noise_isf.txt")})
@@ -381,18 +397,26 @@ def log_interp(frequency, known_frequency, known_value):
 
 
 def free_running(sources):
-    """L(f) in dBc/Hz of the free-running oscillator, its value at 1 MHz and the 1/f^3 corner."""
+    """L(f) in dBc/Hz of the free-running oscillator, its value at 1 MHz, and the 1/f^3 corners of the whole
+    oscillator and of its tank alone."""
     offsets = np.array(sources["oscillator_tank"]["frequency_hz"])
     names = [name for name, source in sources.items() if source["enters"] == "oscillator"]
     total = sum(np.array(sources[name]["density_rad2_per_hz"]) for name in names)
     white = sum(sources[name]["white_rad2_per_s"] for name in names)
-    flicker = total * (2 * np.pi * offsets) ** 2 - white
-    above = np.nonzero(flicker > white)[0]
-    corner = float(offsets[above[-1]]) if len(above) else float(offsets[0])
     level = 10 * np.log10(total / 2)
+    tank = sources["oscillator_tank"]
     return {"frequency_hz": offsets.tolist(), "l_dbc_hz": level.tolist(),
             "l_1mhz_dbc_hz": float(np.interp(6.0, np.log10(offsets), level)),
-            "flicker_corner_hz": corner}
+            "flicker_corner_hz": flicker_corner(offsets, total, white),
+            "tank_flicker_corner_hz": flicker_corner(offsets, np.array(tank["density_rad2_per_hz"]),
+                                                     tank["white_rad2_per_s"])}
+
+
+def flicker_corner(offsets, density, white):
+    """Highest offset at which the flicker part of a phase noise density exceeds its white part."""
+    flicker = density * (2 * np.pi * offsets) ** 2 - white
+    above = np.nonzero(flicker > white)[0]
+    return float(offsets[above[-1]]) if len(above) else float(offsets[0])
 
 
 # Pump
@@ -544,17 +568,16 @@ def measure_noise(corner, workdir):
     referred to the input. The reference is taken as noiseless."""
     os.makedirs(workdir, exist_ok=True)
     band, estimate = probe_band(corner, workdir)
-    period = 1 / estimate
-    kicks = kick_schedule(period)
-    stop = kicks[-1]["time_s"] + KICK_SETTLE + 4 * period
+    kicks, step = kick_schedule(1 / estimate)
+    stop = step + TAIL_STEP_SETTLE + TAIL_STEP_WINDOW
 
     # one ngspice process at a time
-    run_decks([isf_deck(corner, workdir, band, kicks, stop)], workdir)
+    run_decks([isf_deck(corner, workdir, band, kicks, step, stop)], workdir)
     run_decks([edge_deck(corner, workdir)], workdir)
     run_decks([static_deck(corner, workdir)], workdir)
 
     wave = read_wrdata(os.path.join(workdir, "noise_isf.txt"))
-    isf = impulse_sensitivity(wave, kicks)
+    isf = impulse_sensitivity(wave, kicks, step)
     frequency = 1 / isf["period_s"]
     points = bias_points(wave, BIAS_POINTS, kicks[0]["time_s"] - 50e-12)
     run_decks([oscillator_noise_deck(corner, workdir, band, points, frequency)], workdir)
@@ -609,6 +632,8 @@ def main():
     print(f"band = {result['band']}")
     print(f"l_1mhz_dbc_hz = {free['l_1mhz_dbc_hz']:.1f}")
     print(f"flicker_corner_khz = {free['flicker_corner_hz'] / 1e3:.1f}")
+    print(f"tank_flicker_corner_khz = {free['tank_flicker_corner_hz'] / 1e3:.1f}")
+    print(f"tail_mhz_per_ma = {result['isf']['tail_hz_per_a'] / 1e9:.2f}")
     print(f"both_on_ps = {result['both_on_s'] * 1e12:.1f}")
     print(f"edge_rms_fs = {result['edges']['edge_rms_s'] * 1e15:.1f}")
     for name, value in jitter["source_jitter_s"].items():

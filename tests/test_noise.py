@@ -9,8 +9,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 
-from noise import (both_on_time, device_name, device_noise, edge_jitter, fourier_fit, fourier_value,  # noqa: E402
-                   group_noise, kick_steps, printed_trips, pump_sources, read_raw)
+from noise import (both_on_time, device_name, device_noise, edge_jitter, flicker_corner, fourier_fit,  # noqa: E402
+                   fourier_value, group_noise, kick_steps, printed_trips, pump_sources, read_raw)
 from waves import MeasureError  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -30,13 +30,23 @@ def test_kick_step_sign_and_size():
     print("a phase advance of 0.02 rad must read as crossings 0.995 ps earlier")
     kicks = [10e-9 + 0.1 / FREQUENCY, 14.0625e-9 + 0.6 / FREQUENCY]
     time, wave = stepped_sine([(kicks[0], 0.02), (kicks[1], -0.01)], drift=0.5)
-    phases, steps, period = kick_steps(time, wave, kicks, 1.4e-9, 2e-9)
+    phases, steps, period, _ = kick_steps(time, wave, kicks, 1.4e-9, 2e-9)
     drift = [0.5 * (kick / 30e-9) ** 2 / (2 * np.pi) for kick in kicks]
     assert period == pytest.approx(1 / FREQUENCY, rel=1e-3)
     assert steps[0] == pytest.approx(-0.02 / (2 * np.pi * FREQUENCY), rel=0.02)
     assert steps[1] == pytest.approx(0.01 / (2 * np.pi * FREQUENCY), rel=0.03)
     assert phases[0] == pytest.approx(0.1 + drift[0], abs=0.003)
     assert phases[1] == pytest.approx(0.6 + 0.02 / (2 * np.pi) + drift[1], abs=0.003)
+
+
+def test_period_change_after_a_current_step():
+    print("the frequency rises by 0.1% at 20 ns; the period must read 0.1% shorter")
+    time = np.arange(0.0, 30e-9, 1e-12)
+    step = 20e-9
+    phase = 2 * np.pi * FREQUENCY * (time + 1e-3 * np.maximum(time - step, 0.0))
+    wave = np.sin(phase + 0.01 * (time >= 10e-9))
+    _, _, period, change = kick_steps(time, wave, [10e-9], 1.4e-9, 2e-9, step, 1e-9)
+    assert change / period == pytest.approx(-1e-3 / (1 + 1e-3), rel=0.02)
 
 
 def test_kicks_too_close_fail():
@@ -143,3 +153,10 @@ def test_pump_noise_weights_white_by_duty_and_flicker_by_its_square(tmp_path):
     density = sources["pump"]["density_a2_per_hz"]
     assert density[0] == pytest.approx(0.02 * 9e-24 + 0.02 ** 2 * 16e-24, rel=1e-3)
     assert density[1] == pytest.approx(0.02 * 9e-24, rel=1e-3)
+
+
+def test_flicker_corner_of_a_known_spectrum():
+    print("white 100 rad^2/s with a flicker part equal to it at 1 MHz")
+    offsets = np.logspace(4, 8, 401)
+    density = (100.0 + 100.0 * 1e6 / offsets) / (2 * np.pi * offsets) ** 2
+    assert flicker_corner(offsets, density, 100.0) == pytest.approx(1e6, rel=0.03)
