@@ -41,6 +41,8 @@ TAIL_STEP_SETTLE = 2.5e-9
 TAIL_STEP_WINDOW = 2.5e-9
 ISF_STEP = "3.125p"
 TANK_HARMONICS = 3
+# Each device's noise is read at eight points of the cycle and weighted by the ISF there, rather than by an
+# effective ISF, because the pair's noise peaks near the zero crossings where the tank ISF is largest.
 BIAS_POINTS = 8
 FLICKER_HZ = (1e4, 1e8)
 FLICKER_PER_DECADE = 2
@@ -51,7 +53,7 @@ DIVIDER_STAGES = 4
 EDGE_STOP = "12.5n"
 JITTER_LOW_HZ = 10e3
 
-PAIR_DEVICES = ("xvco.xpp.", "xvco.xpn.")
+PAIR_DEVICES = ("xvco.xpp", "xvco.xpn")
 
 
 def log(message):
@@ -306,8 +308,8 @@ def oscillator_noise_deck(corner, workdir, band, points, frequency_hz):
                   f"alter vtail dc={point['tail']:.5f}"]
         for sense, source, harmonic in (("tp", "vtp", 1), ("tail", "vtail", 2)):
             base = os.path.join(workdir, f"noise_osc_{sense}_{number}")
-            lines += [f"noise v(sense_{sense}) {source} dec {FLICKER_PER_DECADE} {low:.0e} {high:.0e} 1", "setplot previous",
-                      f"write {base}_lf.raw",
+            lines += [f"noise v(sense_{sense}) {source} dec {FLICKER_PER_DECADE} {low:.0e} {high:.0e} 1",
+                      "setplot previous", f"write {base}_lf.raw",
                       f"noise v(sense_{sense}) {source} lin 2 {harmonic * frequency_hz:.6e} "
                       f"{1.01 * harmonic * frequency_hz:.6e} 1", "setplot previous", f"write {base}_hf.raw"]
     values = corner.common()
@@ -317,7 +319,9 @@ def oscillator_noise_deck(corner, workdir, band, points, frequency_hz):
 
 def oscillator_sources(isf, points, workdir, frequency_hz):
     """Free-running phase noise (rad^2/Hz) of the tank, tail and oscillator bias, from the ISF and the
-    device noise at each bias point."""
+    device noise at each bias point. White noise is uncorrelated from point to point, so a device adds the
+    mean of ISF^2 times its density. A device's flicker is the same slow current scaled at each point, so it
+    adds the square of the mean of ISF times its amplitude."""
     phases = np.array([point["phase"] for point in points])
     tank = fourier_value(isf["tank"], phases)
     opposite = fourier_value(isf["tank"], (phases + 0.5) % 1.0)
@@ -353,7 +357,7 @@ def oscillator_sources(isf, points, workdir, frequency_hz):
 
     difference = tank - opposite
 
-    # tn's devices mirror tp's half a cycle later, so the tank counts twice; the coil drives both ends at once
+    # The tank counts twice because tn's devices mirror tp's half a cycle later. The coil drives both ends at once.
     white["oscillator_tank"] = 2 * weighted_white("tp", "tank", tank) + weighted_white("tp", "coil", difference)
     flicker["oscillator_tank"] = 2 * weighted_flicker("tp", "tank", tank)
     white["oscillator_tail"] = weighted_white("tail", "tail", tail)

@@ -9,8 +9,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 
-from noise import (both_on_time, device_name, device_noise, edge_jitter, flicker_corner, fourier_fit,  # noqa: E402
-                   fourier_value, group_noise, kick_steps, printed_trips, pump_sources, read_raw)
+from noise import (PAIR_DEVICES, both_on_time, device_name, device_noise, edge_jitter, flicker_corner,  # noqa: E402
+                   fourier_fit, fourier_value, group_noise, kick_steps, printed_trips, pump_sources, read_raw)
 from waves import MeasureError  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -80,6 +80,9 @@ def test_device_names():
     assert device_name("onoise_r.xvco.xrv1p.x0.rbody") == "xvco.xrv1p.x0.rbody"
     groups = group_noise({"xcoil.rsp": 1, "xvco.xnp": 2}, [("coil", ("xcoil.",)), ("tank", ("",))])
     assert groups == {"coil": {"xcoil.rsp": 1}, "tank": {"xvco.xnp": 2}}
+    names = [device_name("onoise.m.xvco.xpp.msky130_fd_pr__pfet_01v8_lvt"), "xvco.xtail"]
+    groups = group_noise(dict.fromkeys(names, 1), [("pair", PAIR_DEVICES), ("tail", ("",))])
+    assert groups == {"pair": {"xvco.xpp": 1}, "tail": {"xvco.xtail": 1}}
 
 
 @pytest.mark.parametrize("name", ["noise_spectrum_cut.txt", "noise_spectrum_garbled.txt", "missing.txt"])
