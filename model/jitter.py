@@ -17,12 +17,11 @@ POINTS_PER_DECADE = 200
 LOOP_KEYS = ("icp_a", "r1_ohm", "c1_f", "c2_f", "kvco_hz_per_v", "n", "fref_hz")
 MERGED = {"bias_oscillator": "bias", "bias_pump": "bias"}
 
-# The loop is taken as continuous. The detector samples at 100 MHz, which adds about half a reference
-# period of delay (about 4 degrees at a 2 to 3 MHz crossover) and folds pump and input noise above 50 MHz
-# into the band. Both change the shaped noise by a few percent near the crossover and not at all in
-# the oscillator-dominated region above it.
-SAMPLING_NOTE = ("continuous type-II third-order loop; the 100 MHz sampling adds about half a reference period of "
-                 "delay near the crossover and folds noise above 50 MHz, outside the 10 kHz to 40 MHz band")
+# The loop is taken as continuous. The detector samples at 100 MHz, which acts near the crossover like a
+# delay of about half a reference period (3 to 4 degrees of phase margin), and folds pump and input noise
+# from above 50 MHz, outside the band. That delay, added to the open loop, raised the tt estimate by 3%.
+SAMPLING_NOTE = ("continuous type-II third-order loop; the 100 MHz sampling acts like about half a reference period "
+                 "of delay near the crossover (3% more jitter at tt) and folds noise from above 50 MHz")
 
 
 def check_loop(loop):

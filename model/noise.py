@@ -48,6 +48,9 @@ FLICKER_HZ = (1e4, 1e8)
 FLICKER_PER_DECADE = 2
 GOLDEN = (math.sqrt(5) - 1) / 2
 
+# the specification's binding jitter limit, for the bench's own log
+JITTER_LIMIT_S = 1.5e-12
+
 # divider and detector
 DIVIDER_STAGES = 4
 EDGE_STOP = "12.5n"
@@ -644,6 +647,10 @@ def main():
         print(f"jitter_{name}_fs = {value * 1e15:.1f}")
     print(f"dominant_{jitter['dominant']} = 1")
     print(f"jitter_ps = {jitter['jitter_s'] * 1e12:.4f}")
+    over = (jitter["jitter_s"] - JITTER_LIMIT_S) * 1e12
+    verdict = f"{over:.3f} ps over the limit" if over > 0 else f"{-over:.3f} ps under the limit"
+    log(f"jitter {jitter['jitter_s'] * 1e12:.3f} ps, {verdict}, mostly {jitter['dominant']}; "
+        f"referred to the 3.2 GHz oscillator, reference taken as noiseless")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"noise_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 
