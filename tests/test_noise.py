@@ -10,7 +10,8 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 
 from noise import (PAIR_DEVICES, both_on_time, device_name, device_noise, edge_jitter, flicker_corner,  # noqa: E402
-                   fourier_fit, fourier_value, group_noise, kick_steps, printed_trips, pump_sources, read_raw)
+                   fourier_fit, fourier_value, group_noise, kick_steps, oscillator_sources, printed_trips,
+                   pump_sources, read_raw)
 from waves import MeasureError  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -163,3 +164,46 @@ def test_flicker_corner_of_a_known_spectrum():
     offsets = np.logspace(4, 8, 401)
     density = (100.0 + 100.0 * 1e6 / offsets) / (2 * np.pi * offsets) ** 2
     assert flicker_corner(offsets, density, 100.0) == pytest.approx(1e6, rel=0.03)
+
+
+def write_spectrum(path, frequency, devices):
+    """An ASCII noise spectrum with per-device totals and flicker parts, in A/sqrt(Hz) through 1 ohm."""
+    rows = [("frequency", frequency)]
+    for name, (total, flicker) in devices.items():
+        rows += [(f"onoise.m.{name}.msky130_fd_pr__nfet_01v8", total),
+                 (f"onoise.m.{name}.msky130_fd_pr__nfet_01v8.1overf", flicker)]
+    lines = ["Title: x", "Plotname: Noise Spectral Density Curves", "Flags: real", f"No. Variables: {len(rows)}",
+             f"No. Points: {len(frequency)}", "Variables:"]
+    lines += [f"\t{number}\t{name}\tvoltage-density" for number, (name, _) in enumerate(rows)]
+    lines.append("Values:")
+    for point in range(len(frequency)):
+        lines.append(f" {point}\t{rows[0][1][point]:.9e}")
+        lines += [f"\t{values[point]:.9e}" for _, values in rows[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_oscillator_sources_weight_noise_by_the_sensitivity(tmp_path):
+    print("a tank device of 1e-22 A^2/Hz white and 1e-20 at 1 MHz flicker, under a flat ISF of 1e11 rad/C")
+    isf = {"tank": {"orders": [], "coefficients": [1e11]}, "tail": {"orders": [], "coefficients": [-4e11]}}
+    points = [{"phase": number / 8} for number in range(8)]
+    low = np.logspace(4, 8, 9)
+    flicker = np.sqrt(1e-20 * 1e6 / low)
+    for number in range(8):
+        base = tmp_path / f"noise_osc_tp_{number}"
+        write_spectrum(tmp_path / f"{base.name}_lf.raw", low, {"xvco.xnp": (flicker, flicker)})
+        write_spectrum(tmp_path / f"{base.name}_hf.raw", np.array([3.2e9, 3.232e9]),
+                       {"xvco.xnp": (np.full(2, 1e-11), np.zeros(2))})
+        base = tmp_path / f"noise_osc_tail_{number}"
+        write_spectrum(tmp_path / f"{base.name}_lf.raw", low, {"xbias.xcore1": (flicker, flicker)})
+        write_spectrum(tmp_path / f"{base.name}_hf.raw", np.array([6.4e9, 6.464e9]),
+                       {"xbias.xcore1": (np.zeros(2), np.zeros(2))})
+    sources = oscillator_sources(isf, points, str(tmp_path), 3.2e9)
+
+    # the tank counts twice, once for each side
+    assert sources["oscillator_tank"]["white_rad2_per_s"] == pytest.approx(2 * 1e22 * 1e-22, rel=1e-6)
+    assert sources["oscillator_tank"]["flicker_rad2_per_s_at_1mhz"] == pytest.approx(2 * 1e22 * 1e-20, rel=1e-3)
+    assert sources["bias_oscillator"]["flicker_rad2_per_s_at_1mhz"] == pytest.approx(16e22 * 1e-20, rel=1e-3)
+    frequency = np.array(sources["oscillator_tank"]["frequency_hz"])
+    density = np.array(sources["oscillator_tank"]["density_rad2_per_hz"])
+    at_1mhz = float(np.interp(6.0, np.log10(frequency), density))
+    assert at_1mhz == pytest.approx((2.0 + 200.0) / (2 * np.pi * 1e6) ** 2, rel=0.01)
