@@ -31,8 +31,24 @@ them together. The coil is a pi model (`ip/coil.spice`) outside every drawn bloc
 All figures come from the schematic (hand-written netlists with estimated wire loads), simulated by the benches of
 `signoff/ocotillo.toml` in one whole `signoff run` at the three locked corners (the CI run of commit 1ac87bc in a
 fresh clone), with 8 fixed-seed mismatch samples where the row asks for them. `doc/results.md` (made by `doc/results.py` from that run) gives every row at every
-corner. The rows of the loop model, the control logic and its flow are not built yet and are listed in
-`signoff/pending`.
+corner. Rows that are not met yet, with their reasons, are listed in `signoff/pending`.
+
+The loop model (`doc/model.md`) was run by `signoff sim signoff/ocotillo.toml model` at each corner, outside the CI
+run above, on the schematic. Its parameters come from the model bench's own decks at that corner, and the ramps and
+relock from the logic bench closed around it.
+
+| Figure (model) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Closed-loop bandwidth, worst over the bands that hold 3.2 GHz at vc_lo, vmid and vc_hi (MHz) | 2.78 | 2.05 | 3.61 | 2 to 5 |
+| Bandwidth range over those points (MHz) | 2.78 to 3.18 | 2.05 to 2.60 | 3.01 to 3.61 | |
+| Smallest phase margin (deg) | 61.4 | 62.8 | 58.5 | at least 55 |
+| Peak phase error over the two 10 ms temperature ramps (ps) | 102.7 | 181.2 | 51.3 | at most 500 |
+| Lock held through both ramps | yes | yes | yes | yes |
+| Relock after the reference returns (us) | 6.61 | 8.89 | 8.89 | at most 15 (stretch) |
+| Model against the settling run after the 300 ps step (% of the step) | 6.1 | SS_CMP | FF_CMP | at most 20 |
+
+The ramps take a hold-low unit profile measured without the tank swing, which is optimistic (see
+`signoff/pending`). The jitter estimate did not run to the end in these runs (see `signoff/pending`).
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
