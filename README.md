@@ -45,7 +45,7 @@ relock from the logic bench closed around it.
 | Peak phase error over the two 10 ms temperature ramps (ps) | 102.7 | 181.2 | 51.3 | at most 500 |
 | Lock held through both ramps | yes | yes | yes | yes |
 | Relock after the reference returns (us) | 6.61 | 8.89 | 8.89 | at most 15 (stretch) |
-| Model against the settling run after the 300 ps step (% of the step) | 6.1 | SS_CMP | FF_CMP | at most 20 |
+| Model against the settling run after the 300 ps step (% of the step) | 6.1 | 8.7 | 4.0 | at most 20 |
 
 The ramps take a hold-low unit profile measured without the tank swing, which is optimistic (see
 `signoff/pending`). The jitter estimate did not run to the end in these runs (see `signoff/pending`).
@@ -121,7 +121,7 @@ make loop CORNER=tt
 |---|---|
 | `make build` | Parses every netlist with the PDK models |
 | `make test` | pytest for the measurement code in `bench/` |
-| `make sim BENCH=osc CORNER=ss_hot` | One bench at one corner (`osc`, `pump`, `clkdiv`, `loop`) |
+| `make sim BENCH=osc CORNER=ss_hot` | One bench at one corner (`model`, `osc`, `pump`, `clkdiv`, `loop`) |
 | `make loop-whole CORNER=tt` | The whole transistor loop until the step has settled, about 50 minutes of CPU |
 | `make signoff` | `signoff run signoff/ocotillo.toml`, every bench at every corner |
 | `make plots` | The plots in `doc/plots/` from the runs left in `build/` |
