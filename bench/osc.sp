@@ -23,48 +23,53 @@ rclk ib_clk ib_sink 1k
 vctrl vctrl 0 {vdd*vcr}
 
 * bank code: band b turns on units 0 to b
+* Each bit comes from a logic output through its own resistance.
+.subckt bank_bit out vss on=0
+vs drive vss {vdd*on}
+rs drive out 1k
+.ends bank_bit
 .param band=0
 vbandid bandid 0 {band}
-vbank0 bank0 0 {vdd*(0<=band)}
-vbank1 bank1 0 {vdd*(1<=band)}
-vbank2 bank2 0 {vdd*(2<=band)}
-vbank3 bank3 0 {vdd*(3<=band)}
-vbank4 bank4 0 {vdd*(4<=band)}
-vbank5 bank5 0 {vdd*(5<=band)}
-vbank6 bank6 0 {vdd*(6<=band)}
-vbank7 bank7 0 {vdd*(7<=band)}
-vbank8 bank8 0 {vdd*(8<=band)}
-vbank9 bank9 0 {vdd*(9<=band)}
-vbank10 bank10 0 {vdd*(10<=band)}
-vbank11 bank11 0 {vdd*(11<=band)}
-vbank12 bank12 0 {vdd*(12<=band)}
-vbank13 bank13 0 {vdd*(13<=band)}
-vbank14 bank14 0 {vdd*(14<=band)}
-vbank15 bank15 0 {vdd*(15<=band)}
-vbank16 bank16 0 {vdd*(16<=band)}
-vbank17 bank17 0 {vdd*(17<=band)}
-vbank18 bank18 0 {vdd*(18<=band)}
-vbank19 bank19 0 {vdd*(19<=band)}
-vbank20 bank20 0 {vdd*(20<=band)}
-vbank21 bank21 0 {vdd*(21<=band)}
-vbank22 bank22 0 {vdd*(22<=band)}
-vbank23 bank23 0 {vdd*(23<=band)}
-vbank24 bank24 0 {vdd*(24<=band)}
-vbank25 bank25 0 {vdd*(25<=band)}
-vbank26 bank26 0 {vdd*(26<=band)}
-vbank27 bank27 0 {vdd*(27<=band)}
-vbank28 bank28 0 {vdd*(28<=band)}
-vbank29 bank29 0 {vdd*(29<=band)}
-vbank30 bank30 0 {vdd*(30<=band)}
-vbank31 bank31 0 {vdd*(31<=band)}
-vbank32 bank32 0 {vdd*(32<=band)}
-vbank33 bank33 0 {vdd*(33<=band)}
-vbank34 bank34 0 {vdd*(34<=band)}
-vbank35 bank35 0 {vdd*(35<=band)}
-vbank36 bank36 0 {vdd*(36<=band)}
-vbank37 bank37 0 {vdd*(37<=band)}
-vbank38 bank38 0 {vdd*(38<=band)}
-vbank39 bank39 0 {vdd*(39<=band)}
+xbank0 bank0 0 bank_bit on={0<=band}
+xbank1 bank1 0 bank_bit on={1<=band}
+xbank2 bank2 0 bank_bit on={2<=band}
+xbank3 bank3 0 bank_bit on={3<=band}
+xbank4 bank4 0 bank_bit on={4<=band}
+xbank5 bank5 0 bank_bit on={5<=band}
+xbank6 bank6 0 bank_bit on={6<=band}
+xbank7 bank7 0 bank_bit on={7<=band}
+xbank8 bank8 0 bank_bit on={8<=band}
+xbank9 bank9 0 bank_bit on={9<=band}
+xbank10 bank10 0 bank_bit on={10<=band}
+xbank11 bank11 0 bank_bit on={11<=band}
+xbank12 bank12 0 bank_bit on={12<=band}
+xbank13 bank13 0 bank_bit on={13<=band}
+xbank14 bank14 0 bank_bit on={14<=band}
+xbank15 bank15 0 bank_bit on={15<=band}
+xbank16 bank16 0 bank_bit on={16<=band}
+xbank17 bank17 0 bank_bit on={17<=band}
+xbank18 bank18 0 bank_bit on={18<=band}
+xbank19 bank19 0 bank_bit on={19<=band}
+xbank20 bank20 0 bank_bit on={20<=band}
+xbank21 bank21 0 bank_bit on={21<=band}
+xbank22 bank22 0 bank_bit on={22<=band}
+xbank23 bank23 0 bank_bit on={23<=band}
+xbank24 bank24 0 bank_bit on={24<=band}
+xbank25 bank25 0 bank_bit on={25<=band}
+xbank26 bank26 0 bank_bit on={26<=band}
+xbank27 bank27 0 bank_bit on={27<=band}
+xbank28 bank28 0 bank_bit on={28<=band}
+xbank29 bank29 0 bank_bit on={29<=band}
+xbank30 bank30 0 bank_bit on={30<=band}
+xbank31 bank31 0 bank_bit on={31<=band}
+xbank32 bank32 0 bank_bit on={32<=band}
+xbank33 bank33 0 bank_bit on={33<=band}
+xbank34 bank34 0 bank_bit on={34<=band}
+xbank35 bank35 0 bank_bit on={35<=band}
+xbank36 bank36 0 bank_bit on={36<=band}
+xbank37 bank37 0 bank_bit on={37<=band}
+xbank38 bank38 0 bank_bit on={38<=band}
+xbank39 bank39 0 bank_bit on={39<=band}
 
 * oscillator with its coil, loaded by the first divider
 xvco vdd 0 vctrl tp tn ib_vco hold
@@ -107,7 +112,7 @@ reset
 set nearest = 1e12
 set kvco_band = 0
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
-  alter vbank{$b} dc = $vsup
+  alter v.xbank{$b}.vs dc = $vsup
   alter vbandid dc = $b
   set fsum = 0
   foreach ratio 0.277778 0.722222
@@ -131,7 +136,7 @@ end
 * Kvco points in the chosen band
 foreach b 39 38 37 36 35 34 33 32 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1
   if $b > $kvco_band
-    alter vbank{$b} dc = 0
+    alter v.xbank{$b}.vs dc = 0
   end
 end
 alter vbandid dc = $kvco_band
