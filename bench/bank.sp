@@ -31,14 +31,14 @@ let settled_on = 0.1 * vsup
 let settled_off = 0.9 * vsup
 
 * switch turn-on window, tracking
-meas tran on_hi when v(xvco.s1)=hi fall=1
-meas tran on_lo when v(xvco.s1)=lo fall=1
-meas tran off_lo when v(xvco.s1)=lo rise=1
-meas tran off_hi when v(xvco.s1)=hi rise=1
+meas tran on_hi when v(xvco.xu1.s)=hi fall=1
+meas tran on_lo when v(xvco.xu1.s)=lo fall=1
+meas tran off_lo when v(xvco.xu1.s)=lo rise=1
+meas tran off_hi when v(xvco.xu1.s)=hi rise=1
 
 * settling under hold
-meas tran hold_on when v(xvco.s2)=settled_on fall=1
-meas tran hold_off when v(xvco.s2)=settled_off rise=1
+meas tran hold_on when v(xvco.xu2.s)=settled_on fall=1
+meas tran hold_off when v(xvco.xu2.s)=settled_off rise=1
 
 let window_on = on_lo - on_hi
 let window_off = off_hi - off_lo
