@@ -1,53 +1,91 @@
-* Bank unit slew under hold and in tracking
+* Bank under hold and one-unit steps
+.include ../ip/coil.spice
 .option method=trap
 
+* supplies and references
 vdd vdd 0 {vdd}
 vpd pd 0 0
-vctrl vctrl 0 {vdd/2}
-vbon bon 0 {vdd}
-
-* unit 1 steps with hold low, unit 2 with hold high
-vbank1 bank1 0 pwl(0 0 0.2u 0 0.201u {vdd} 8u {vdd} 8.001u 0)
-vbank2 bank2 0 pwl(0 0 16.1u 0 16.101u {vdd} 17u {vdd} 17.001u 0)
-vhold hold 0 pwl(0 0 16u 0 16.001u {vdd})
-
-* bias and oscillator, the tank left without its coil so that it does not oscillate
 xbias vdd 0 pd ib_cp ib_vco ib_cml ib_c2c ib_cmp ib_clk vmid vth_hi vth_lo bias
-xvco vdd 0 vctrl tp tn ib_vco hold bon bank1 bank2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vco
-rl_cp ib_cp 0 20k
-rl_cml ib_cml 0 20k
-rl_c2c ib_c2c 0 20k
-rl_cmp ib_cmp 0 40k
-rl_clk ib_clk 0 40k
 
+* unused bias outputs into diode-like loads
+vsink ib_sink 0 0.6
+rcp ib_cp ib_sink 1k
+rc2c ib_c2c ib_sink 1k
+rcmp ib_cmp ib_sink 1k
+rclk ib_clk ib_sink 1k
+
+* control voltage at vmid, where hold ties it
+vctrl vctrl 0 {vdd/2}
+
+* logic outputs through their drive resistance
+* Unit 0 is on and unit 1 steps. hold falls at 45 ns and rises again at 95 ns, then unit 1
+* turns on at 100 ns and off at 250 ns under hold.
+vholdsrc holdsrc 0 pwl(0 {vdd} 45n {vdd} 45.1n 0 95n 0 95.1n {vdd})
+rhold holdsrc hold 1k
+vstepsrc stepsrc 0 pwl(0 0 100n 0 100.1n {vdd} 250n {vdd} 250.1n 0)
+rstep stepsrc bank1 1k
+vonsrc onsrc 0 {vdd}
+ron onsrc bank0 1k
+voffsrc offsrc 0 0
+roff offsrc boff 1k
+
+* oscillator with its coil, loaded by the first divider
+xvco vdd 0 vctrl tp tn ib_vco hold bank0 bank1
++ boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff
++ boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff vco
+xcoil tp tn 0 coil
+xdiv vdd 0 tp tn divp divn ib_cml cml_div2
+cw_tp tp 0 10f
+cw_tn tn 0 10f
+cdivp divp 0 5f
+cdivn divn 0 5f
+
+* start at the running common mode with a differential kick
+.ic v(tp)=0.65 v(tn)=0.65
+ikick tn tp pulse(0 20m 0 10p 10p 40p 1)
+
+* The first run keeps the tank running and gives the hold shift, the band step and the
+* hold settling (bank_post.py). The track window needs tens of us of slew, which the tank
+* can't afford, so the second run opens the coil and steps unit 1 with hold low. The tank
+* swing speeds the slew a little, so this window reads about 10% long at tt.
 .control
 set num_threads=1
-echo "bank: transient to 18 us"
-tran 10n 18u 0 20n
-let vsup = v(vdd)[0]
-let hi = 0.8 * vsup
-let lo = 0.55 * vsup
-let settled_on = 0.1 * vsup
-let settled_off = 0.9 * vsup
+set wr_singlescale
+set wr_vecnames
+* tank running
+echo "bank: tank running, hold high, low, high, then a unit step each way"
+save v(vdd) v(tp) v(tn) v(hold) v(bank1) v(xvco.xu1.s) v(xvco.xu2.s)
+tran 12.5p 420n 0 12.5p
+let supply = v(vdd)[0]
+set vsup = "$&supply"
+wrdata bank_tank.txt v(tp) v(tn) v(hold) v(bank1) v(xvco.xu1.s) v(xvco.xu2.s)
 
-* switch turn-on window, tracking
+* tank stopped, slow slew with hold low
+echo "bank: coil open, unit 1 on at 0.2 us and off at 8 us with hold low"
+alter r.xcoil.rsp = 1e9
+alter r.xcoil.rsn = 1e9
+alter @vholdsrc[pwl] = [ 0 0 1e-6 0 ]
+alter @vstepsrc[pwl] = [ 0 0 0.2e-6 0 0.2001e-6 $vsup 8e-6 $vsup 8.0001e-6 0 ]
+save v(xvco.xu1.s)
+tran 10n 14u 0 20n
+let hi = 0.8 * $vsup
+let lo = 0.55 * $vsup
+let on_hi = 0
+let on_lo = 0
+let off_lo = 0
+let off_hi = 0
 meas tran on_hi when v(xvco.xu1.s)=hi fall=1
 meas tran on_lo when v(xvco.xu1.s)=lo fall=1
 meas tran off_lo when v(xvco.xu1.s)=lo rise=1
 meas tran off_hi when v(xvco.xu1.s)=hi rise=1
-
-* settling under hold
-meas tran hold_on when v(xvco.xu2.s)=settled_on fall=1
-meas tran hold_off when v(xvco.xu2.s)=settled_off rise=1
-
+if on_hi le 0.2e-6 or on_lo le on_hi or off_lo le 8e-6 or off_hi le off_lo
+  echo "bank: the unit's switch bias did not cross its turn-on window both ways"
+  quit 1
+end
 let window_on = on_lo - on_hi
 let window_off = off_hi - off_lo
 let track_window_us = 1e6 * (window_on lt window_off ? window_on : window_off)
-let settle_on = hold_on - 16.1e-6
-let settle_off = hold_off - 17e-6
-let hold_settle_us = 1e6 * (settle_on gt settle_off ? settle_on : settle_off)
-print window_on window_off settle_on settle_off
+print window_on window_off
 echo "track_window_us = $&track_window_us"
-echo "hold_settle_us = $&hold_settle_us"
 .endc
 .end
