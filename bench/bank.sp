@@ -32,7 +32,7 @@ roff offsrc boff 1k
 * oscillator with its coil, loaded by the first divider
 xvco vdd 0 vctrl tp tn ib_vco hold bank0 bank1
 + boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff
-+ boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff vco
++ boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff boff pd vco
 xcoil tp tn 0 coil
 xdiv vdd 0 tp tn divp divn ib_cml cml_div2
 cw_tp tp 0 10f

@@ -74,7 +74,7 @@ xbank39 bank39 0 bank_bit on={39<=band}
 * oscillator with its coil, loaded by the first divider
 xvco vdd 0 vctrl tp tn ib_vco hold
 + bank0 bank1 bank2 bank3 bank4 bank5 bank6 bank7 bank8 bank9 bank10 bank11 bank12 bank13 bank14 bank15 bank16 bank17 bank18 bank19
-+ bank20 bank21 bank22 bank23 bank24 bank25 bank26 bank27 bank28 bank29 bank30 bank31 bank32 bank33 bank34 bank35 bank36 bank37 bank38 bank39 vco
++ bank20 bank21 bank22 bank23 bank24 bank25 bank26 bank27 bank28 bank29 bank30 bank31 bank32 bank33 bank34 bank35 bank36 bank37 bank38 bank39 pd vco
 xcoil tp tn 0 coil
 xdiv vdd 0 tp tn divp divn ib_cml cml_div2
 cw_tp tp 0 10f

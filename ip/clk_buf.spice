@@ -1,5 +1,9 @@
 * Core clock buffer with duty corrector
-.subckt clk_buf vdd vss in out ib_clk
+.subckt clk_buf vdd vss in out ib_clk pd
+
+* power-down inverter
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input inverter
 xp0 a0 in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -24,7 +28,8 @@ xn3 out a3 vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=4 ad=3.8 as=3.8 pd=32 
 * low-pass of out and VDD/2 reference
 xrf out lp vss sky130_fd_pr__res_high_po_0p35 l=20 $ 10 ns with 0.5 pF
 xcf lp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrh1 vdd half vss sky130_fd_pr__res_high_po_0p35 l=100
+xhtop htop pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ about 100 ohm against 100 kohm, half moves by under 0.1 mV
+xrh1 htop half vss sky130_fd_pr__res_high_po_0p35 l=100
 xrh2 half vss vss sky130_fd_pr__res_high_po_0p35 l=100
 xch half vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -36,6 +41,13 @@ xni2 vb half tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xpm1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpm2 vb d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xci vb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+
+* power-down ties
+* The integrator stops with its tail, so vb would float and leave the driver chain at its
+* threshold. vb goes to vdd, which holds out low, and the divider and mirror are cut.
+xpdvb vb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdd1 d1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdt tail pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire estimates
 cw_a0 a0 vss 1f

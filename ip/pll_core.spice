@@ -13,12 +13,12 @@ xvcmon vdd vss vctrl hold vmid vth_hi vth_lo ib_cmp vc_hi vc_mid vc_lo vcmon
 
 * oscillator and coil
 xvco vdd vss vctrl tp tn ib_vco hold
-+ bank0 bank1 bank2 bank3 bank4 bank5 bank6 bank7 bank8 bank9 bank10 bank11 bank12 bank13 bank14 bank15 bank16 bank17 bank18 bank19 bank20 bank21 bank22 bank23 bank24 bank25 bank26 bank27 bank28 bank29 bank30 bank31 bank32 bank33 bank34 bank35 bank36 bank37 bank38 bank39 vco
++ bank0 bank1 bank2 bank3 bank4 bank5 bank6 bank7 bank8 bank9 bank10 bank11 bank12 bank13 bank14 bank15 bank16 bank17 bank18 bank19 bank20 bank21 bank22 bank23 bank24 bank25 bank26 bank27 bank28 bank29 bank30 bank31 bank32 bank33 bank34 bank35 bank36 bank37 bank38 bank39 pd vco
 xcoil tp tn vss coil
 
 * dividers
 xcml vdd vss tp tn clk1g6p clk1g6n ib_cml cml_div2
-xc2c vdd vss clk1g6p clk1g6n clk1g6 ib_c2c cml2cmos
+xc2c vdd vss clk1g6p clk1g6n clk1g6 ib_c2c pd cml2cmos
 xdiv800 vdd vss clk1g6 clk800 tspc_div2
 xdiv400 vdd vss clk800 clk400 tspc_div2
 xdiv200 vdd vss clk400 clk200 tspc_div2
@@ -26,7 +26,7 @@ xdiv100 vdd vss clk200 fb tspc_div2
 xdiv50 vdd vss fb clk_cnt tspc_div2
 
 * core clock buffer
-xbuf vdd vss clk800 clk_core ib_clk clk_buf
+xbuf vdd vss clk800 clk_core ib_clk pd clk_buf
 
 * wire estimates between blocks
 cw_up up vss 4f

@@ -17,12 +17,17 @@ xnc d nslew vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42
 .ends vco_bank_unit
 
 .subckt vco vdd vss vctrl tp tn ib_vco hold
-+ bank0 bank1 bank2 bank3 bank4 bank5 bank6 bank7 bank8 bank9 bank10 bank11 bank12 bank13 bank14 bank15 bank16 bank17 bank18 bank19 bank20 bank21 bank22 bank23 bank24 bank25 bank26 bank27 bank28 bank29 bank30 bank31 bank32 bank33 bank34 bank35 bank36 bank37 bank38 bank39
++ bank0 bank1 bank2 bank3 bank4 bank5 bank6 bank7 bank8 bank9 bank10 bank11 bank12 bank13 bank14 bank15 bank16 bank17 bank18 bank19 bank20 bank21 bank22 bank23 bank24 bank25 bank26 bank27 bank28 bank29 bank30 bank31 bank32 bank33 bank34 bank35 bank36 bank37 bank38 bank39 pd
+
+* power-down inverter
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tail mirror
 xdiode ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ takes the 30 uA that bias sinks
 xtail tail ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100 $ 100x, 3 mA; lvt for headroom at 1.71 V
 xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, shunts tail noise at twice the carrier
+xpdib ib_vco pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds every mirror of ib_vco off in power-down
 
 * cross-coupled pairs
 xpp tp tn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=30 $ lvt at its shortest length for headroom
@@ -34,7 +39,8 @@ xnn tn tp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6 $ places band 0 near 3.5 GHz at tt
 
 * varactor bias ladder
-xrl1 vss vb1 vss sky130_fd_pr__res_high_po_1p41 l=27.7 $ 16 kohm in all, low tap impedance for fast settling
+xrl1 foot vb1 vss sky130_fd_pr__res_high_po_1p41 l=27.7 $ 16 kohm in all, low tap impedance for fast settling
+xladn foot pdb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9 $ about 40 ohm, moves vb1 by under 2 mV
 xrl2 vb1 vb2 vss sky130_fd_pr__res_high_po_1p41 l=10.4
 xrl3 vb2 vb3 vss sky130_fd_pr__res_high_po_1p41 l=14.2
 xrl4 vb3 vdd vss sky130_fd_pr__res_high_po_1p41 l=12.3
@@ -47,6 +53,9 @@ xfd fd fd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xfs vw fd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfol vdd vctrl vw vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.65 V below vctrl
 xcvw vw vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ returns the wells' current at twice the carrier
+xpdvw vw pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ to vdd, so the follower carries nothing whatever vctrl does
+xpdfd fd pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdvc vctrl pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nothing else drives vctrl in power-down
 
 * varactor slices
 * The gates are AC-coupled to the tank and biased apart, so the slices' C-V slopes overlap
@@ -91,12 +100,17 @@ xrv6n vg6n vdd vss sky130_fd_pr__res_high_po_0p35 l=5.5
 * slew bias
 * While hold is high the boost branch adds 30 uA to the 0.3 uA slew reference, so a unit
 * settles in under 0.2 us for the band search. Otherwise a unit moves over several us.
+* In power-down both diodes are cut and nslew is pulled to vdd, so every unit's sources
+* are fully on and its switch bias sits at the rail that its bank bit selects.
 xslref nslew ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=5.0 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ about 0.3 uA
 xboost boost ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 30 uA
 xbpass boost hold nslew vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnslew nslew nslew vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=15 $ 15x a unit's current source
+xnslew ndio ndio vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=15 $ 15x a unit's current source
+xncut nslew pdb ndio vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 10 mV at the boosted 30 uA
 xnmir pslew nslew vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=15
-xpslew pslew pslew vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=15
+xpslew pdio pdio vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=15
+xpcut pslew pd pdio vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 15 mV at the boosted 30 uA
+xpdns nslew pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bank units
 xu0 vdd vss tp tn bank0 pslew nslew vco_bank_unit
@@ -148,4 +162,5 @@ cw_vctrl vctrl vss 10f $ varactor wells and their junction
 cw_vw vw vss 5f
 cw_nslew nslew vss 10f $ gate line to 40 units
 cw_pslew pslew vss 10f
+cw_pdb pdb vss 10f $ power-down line across the oscillator
 .ends vco
