@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Bank hold shift, unit step and hold settling
+# Bank hold shift and unit step
 
 import os
 import sys
@@ -72,15 +72,10 @@ def largest_period_jump(edges, start, stop):
     return float(np.max(np.abs(np.diff(periods))))
 
 
-def settle_time(time, bias, vdd, start, edge):
-    """Time from start until a unit's switch bias is within 10% of vdd of its final rail."""
+def settle_time(time, bias, vdd, start):
+    """Time from start until a unit's switch bias falls within 10% of vdd of ground."""
     time = np.asarray(time)
-    bias = np.asarray(bias)
-    after = time >= start
-    if edge == "fall":
-        done = after & (bias <= 0.1 * vdd)
-    else:
-        done = after & (bias >= 0.9 * vdd)
+    done = (time >= start) & (np.asarray(bias) <= 0.1 * vdd)
     if not np.any(done):
         raise MeasureError(f"the unit's switch bias does not settle after {start * 1e9:.1f} ns")
     return float(time[np.argmax(done)] - start)
@@ -105,29 +100,30 @@ def measure(data):
     hold_fall = one_edge(logic_edges(time, data["v(hold)"], vdd, "fall"), "hold fall")
     hold_rise = one_edge(logic_edges(time, data["v(hold)"], vdd, "rise"), "hold rise")
     step_on = one_edge(logic_edges(time, data["v(bank1)"], vdd, "rise"), "step on")
-    step_off = one_edge(logic_edges(time, data["v(bank1)"], vdd, "fall"), "step off")
-    if not hold_fall < hold_rise < step_on < step_off:
+    end = float(time[-1])
+    if not hold_fall < hold_rise < step_on < end - WINDOW_S:
         raise MeasureError("hold and step edges out of order")
 
     edges = fine_crossings(time, data["v(tp)"] - data["v(tn)"])
     f_hold = frequency(edges, hold_fall - WINDOW_S, hold_fall)
     f_released = frequency(edges, hold_rise - WINDOW_S, hold_rise)
-    f_on = frequency(edges, step_off - WINDOW_S, step_off)
+    settle = settle_time(time, data["v(xvco.xu1.s)"], vdd, step_on)
+    if step_on + settle > end - WINDOW_S:
+        raise MeasureError(f"unit 1 settles {settle * 1e9:.1f} ns after its step, inside the last window")
+    f_on = frequency(edges, end - WINDOW_S, end)
     band = f_hold - f_on
     if band <= 0:
         raise MeasureError(f"turning a unit on moved the frequency by {band / 1e6:+.2f} MHz, not down")
 
-    settle_on = settle_time(time, data["v(xvco.xu1.s)"], vdd, step_on, "fall")
-    settle_off = settle_time(time, data["v(xvco.xu1.s)"], vdd, step_off, "rise")
     off_bias = data["v(xvco.xu2.s)"]
     return {
         "hold_shift_bands": abs(f_hold - f_released) / band,
         "hold_shift_mhz": (f_hold - f_released) / 1e6,
         "band_step_mhz": band / 1e6,
         "step_period_change_fs": (1.0 / f_on - 1.0 / f_hold) * 1e15,
-        "step_period_jump_fs": largest_period_jump(edges, step_on, step_off) * 1e15,
+        "step_period_jump_fs": largest_period_jump(edges, step_on, end - WINDOW_S) * 1e15,
         "quiet_period_jump_fs": largest_period_jump(edges, hold_fall - WINDOW_S, hold_fall) * 1e15,
-        "hold_settle_us": max(settle_on, settle_off) * 1e6,
+        "tank_settle_on_us": settle * 1e6,
         "off_bias_hold_v": float(np.mean(off_bias[(time >= hold_fall - WINDOW_S) & (time <= hold_fall)])),
         "off_bias_released_v": float(np.mean(off_bias[(time >= hold_rise - WINDOW_S) & (time <= hold_rise)])),
         "f_hold_ghz": f_hold / 1e9,

@@ -15,7 +15,7 @@ SCRIPT = os.path.join(HERE, "..", "bench", "bank_post.py")
 VDD = 1.8
 STEP_S = 12.5e-12
 F_HOLD = 3.44e9
-HOLD_FALL, HOLD_RISE, STEP_ON, STEP_OFF, STOP = 45e-9, 95e-9, 100e-9, 250e-9, 420e-9
+HOLD_FALL, HOLD_RISE, STEP_ON, STOP = 40e-9, 80e-9, 85e-9, 385e-9
 
 
 def ramp(time, start, length, begin, end):
@@ -23,18 +23,17 @@ def ramp(time, start, length, begin, end):
     return begin + (end - begin) * np.clip((time - start) / length, 0.0, 1.0)
 
 
-def tank_run(shift=4.5e6, band=18e6, kick_s=0.0, fall_s=100e-9, rise_s=150e-9):
-    """Waveforms of a tank run whose bank has known shift, band step, phase kick and slews."""
-    time = np.arange(0.0, STOP, STEP_S)
+def tank_run(shift=4.5e6, band=18e6, kick_s=0.0, fall_s=100e-9):
+    """Waveforms of a tank run whose bank has known shift, band step, phase kick and slew."""
+    time = np.arange(0.0, STOP + STEP_S / 2, STEP_S)
     released = (time >= HOLD_FALL) & (time < HOLD_RISE)
     frequency = F_HOLD - shift * released
     frequency = frequency - band * ramp(time, STEP_ON + 20e-9, 60e-9, 0.0, 1.0)
-    frequency = frequency + band * ramp(time, STEP_OFF + 20e-9, 60e-9, 0.0, 1.0)
     phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(frequency[:-1] * STEP_S)]) + 0.4
     phase = phase + 2 * np.pi * F_HOLD * kick_s * (time >= STEP_ON + 40e-9)
     hold = VDD * ((time < HOLD_FALL) | (time >= HOLD_RISE))
-    step = VDD * ((time >= STEP_ON) & (time < STEP_OFF))
-    bias = np.where(time < STEP_OFF, ramp(time, STEP_ON, fall_s, VDD, 0.0), ramp(time, STEP_OFF, rise_s, 0.0, VDD))
+    step = VDD * (time >= STEP_ON)
+    bias = ramp(time, STEP_ON, fall_s, VDD, 0.0)
     return {"time": time, "v(tp)": 0.65 + 0.48 * np.sin(phase), "v(tn)": 0.65 - 0.48 * np.sin(phase),
             "v(hold)": hold, "v(bank1)": step, "v(xvco.xu1.s)": bias, "v(xvco.xu2.s)": np.full_like(time, VDD)}
 
@@ -84,13 +83,9 @@ def test_period_jump_sees_a_phase_kick_in_the_step_only():
     assert kicked["quiet_period_jump_fs"] < 5
 
 
-def test_hold_settle_takes_the_slower_direction_either_way():
-    slow_off = bank_post.measure(tank_run(fall_s=100e-9, rise_s=150e-9))
-    slow_on = bank_post.measure(tank_run(fall_s=150e-9, rise_s=100e-9))
-    assert slow_off["hold_settle_us"] == pytest.approx(0.135, abs=0.001)
-    assert slow_on["hold_settle_us"] == pytest.approx(0.135, abs=0.001)
-    fast = bank_post.measure(tank_run(fall_s=50e-9, rise_s=100e-9))
-    assert fast["hold_settle_us"] == pytest.approx(0.09, abs=0.001)
+def test_tank_settle_time():
+    assert bank_post.measure(tank_run(fall_s=100e-9))["tank_settle_on_us"] == pytest.approx(0.09, abs=0.001)
+    assert bank_post.measure(tank_run(fall_s=200e-9))["tank_settle_on_us"] == pytest.approx(0.18, abs=0.001)
 
 
 def test_a_unit_that_raises_the_frequency_fails():
@@ -98,9 +93,14 @@ def test_a_unit_that_raises_the_frequency_fails():
         bank_post.measure(tank_run(band=-18e6))
 
 
+def test_a_unit_that_settles_inside_the_last_window_fails():
+    with pytest.raises(MeasureError):
+        bank_post.measure(tank_run(fall_s=310e-9))
+
+
 def test_a_unit_that_never_settles_fails():
     with pytest.raises(MeasureError):
-        bank_post.measure(tank_run(rise_s=2e-6))
+        bank_post.measure(tank_run(fall_s=2e-6))
 
 
 def test_missing_column_fails():
