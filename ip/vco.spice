@@ -40,7 +40,7 @@ xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6 $ places band 0 near 3.5 GH
 
 * varactor bias ladder
 xrl1 foot vb1 vss sky130_fd_pr__res_high_po_1p41 l=27.7 $ 16 kohm in all, low tap impedance for fast settling
-xladn foot pdb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9 $ about 40 ohm, moves vb1 by under 2 mV
+xladn foot pdb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9 $ about 40 ohm, under 5 mV at the foot
 xrl2 vb1 vb2 vss sky130_fd_pr__res_high_po_1p41 l=10.4
 xrl3 vb2 vb3 vss sky130_fd_pr__res_high_po_1p41 l=14.2
 xrl4 vb3 vdd vss sky130_fd_pr__res_high_po_1p41 l=12.3

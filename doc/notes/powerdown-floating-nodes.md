@@ -1,0 +1,31 @@
+# Floating nodes in power-down
+
+## Cause
+
+Only the bias generator had a pd input. With pd high it stops every mirror, and the blocks that it feeds were left with nodes that nothing drove. An operating point of `pll_core` at tt with pd high and every bank bit low drew 1.17 mA, and 276 of the 395 nodes of the oscillator, dividers, converter, buffer, monitor and filter sat between 20% and 80% of vdd.
+
+- The input bias vb of clk_buf comes from its integrator, which stops with its tail. vb settled at 0.88 V, so the whole driver chain into the 0.5 pF load sat near its threshold and carried most of the current.
+- The mid node of cml2cmos sat between two nearly-off mirrors at 0.37 V.
+- The varactor ladder of the oscillator (16 kohm) kept its 112 uA, and its well follower output vw followed vctrl, which nothing drives in power-down.
+- Every bank unit's switch bias and its two plates floated at 0.81 V, because both slew mirrors stop with ib_vco.
+
+## Fix
+
+pd is now a port of vco, cml2cmos and clk_buf, wired in `pll_core`. Each block makes its own pdb.
+
+- vco: ib_vco is pulled to vdd, the ladder has an NMOS foot switch, vw is pulled to vdd and fd and vctrl to ground. The slew mirrors' diodes are cut and nslew is pulled to vdd, so every unit's current sources are fully on and its switch bias sits at the rail that its bank bit selects.
+- cml2cmos: the loads a and b go to vdd and mid and c to ground, so the output is held low.
+- clk_buf: vb and the mirror node d1 go to vdd, the tail to ground, and the VDD/2 divider has a PMOS head switch. clk_core is held low.
+
+The power-down bench (`bench/powerdown.sp`) runs the whole core for 1 us with pd high and reads the supply current and every node at the end. An operating point of the whole core does not converge cleanly from a tank at 0 V (the varactor models go out of range while the solver steps), so the run starts the tank at 0.3 V.
+
+| pd high | Supply current | Mid-rail nodes of the counted blocks |
+|---|---|---|
+| tt, before (operating point) | 1172 uA | 276 of 395 |
+| tt, after | 0.12 uA | 4 of 402 |
+| ss_hot, after | 2.2 uA | 8 |
+| ff_cold, after | 92 uA | 8 |
+
+The nodes left between 20% and 80% of vdd are the sources of pairs whose tail is off (the oscillator's tail at 0.5 V, the converter's tail, and the latch tails of cml_div2 at ss_hot), which drive no gate, and the tail nodes of the vcmon comparators. vcmon keeps its port list, because the pump and loop benches instantiate it as it is, so its hs, ms, ho, mo, lo and ls nodes are not tied.
+
+Most of the 92 uA at ff_cold is not in these blocks. Each tspc_div2 stage draws about 17 uA there, because with its clock stopped low the latch node d floats to 1.19 V and its output inverter conducts. The bias ladder (vmid, vth_hi and vth_lo at 1.30 V) and the bias amplifier tail also float. Both are in blocks that this fix did not change.
