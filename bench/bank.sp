@@ -66,6 +66,8 @@ let supply = v(vdd)[0]
 set vsup = "$&supply"
 
 * tank stopped, slow slew with hold low, then fast slew with hold high
+* The open tank latches when the run starts, which can move the switch biases briefly, so
+* each crossing is sought only after its own step.
 echo "bank: coil open, unit 1 on at 0.2 us and off at 8 us with hold low, unit 2 on at 14.1 us and off at 15 us with hold high"
 alter r.xcoil.rsp = 1e9
 alter r.xcoil.rsn = 1e9
@@ -84,12 +86,13 @@ let off_lo = 0
 let off_hi = 0
 let hold_on = 0
 let hold_off = 0
-meas tran on_hi when v(xvco.xu1.s)=hi fall=1
-meas tran on_lo when v(xvco.xu1.s)=lo fall=1
-meas tran off_lo when v(xvco.xu1.s)=lo rise=1
-meas tran off_hi when v(xvco.xu1.s)=hi rise=1
-meas tran hold_on when v(xvco.xu2.s)=settled_on fall=1
-meas tran hold_off when v(xvco.xu2.s)=settled_off rise=1
+meas tran on_hi when v(xvco.xu1.s)=hi fall=1 td=0.2u
+meas tran on_lo when v(xvco.xu1.s)=lo fall=1 td=0.2u
+meas tran off_lo when v(xvco.xu1.s)=lo rise=1 td=8u
+meas tran off_hi when v(xvco.xu1.s)=hi rise=1 td=8u
+meas tran hold_on when v(xvco.xu2.s)=settled_on fall=1 td=14.1u
+meas tran hold_off when v(xvco.xu2.s)=settled_off rise=1 td=15u
+print on_hi on_lo off_lo off_hi hold_on hold_off
 if on_hi le 0.2e-6 or on_lo le on_hi or off_lo le 8e-6 or off_hi le off_lo
   echo "bank: unit 1's switch bias did not cross its turn-on window both ways"
   quit 1

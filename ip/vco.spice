@@ -108,8 +108,8 @@ xbpass boost hold nslew vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29
 xnslew ndio ndio vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=15 $ 15x a unit's current source
 xncut nslew pdb ndio vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 10 mV at the boosted 30 uA
 xnmir pslew nslew vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=15
-xpslew pdio pdio vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=15
-xpcut pslew pd pdio vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 15 mV at the boosted 30 uA
+xpslew pslew pslew phead vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=15
+xpcut phead pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 15 mV at the boosted 30 uA; a switch in the drain would sit a diode drop below vdd and barely conduct when cold
 xpdns nslew pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bank units

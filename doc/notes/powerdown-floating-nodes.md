@@ -13,7 +13,7 @@ Only the bias generator had a pd input. With pd high it stops every mirror, and 
 
 pd is now a port of vco, cml2cmos and clk_buf, wired in `pll_core`. Each block makes its own pdb.
 
-- vco: ib_vco is pulled to vdd, the ladder has an NMOS foot switch, vw is pulled to vdd and fd and vctrl to ground. The slew mirrors' diodes are cut and nslew is pulled to vdd, so every unit's current sources are fully on and its switch bias sits at the rail that its bank bit selects.
+- vco: ib_vco is pulled to vdd, the ladder has an NMOS foot switch, vw is pulled to vdd and fd and vctrl to ground. The slew mirrors' diodes are cut and nslew is pulled to vdd, so every unit's current sources are fully on and its switch bias sits at the rail that its bank bit selects. The PMOS diode's cut switch sits in its source. In its drain, the switch's own source sat a diode drop below vdd and barely conducted at ff_cold, which pulled pslew down and halved the bank's turn-off window to 0.96 us (the row asks for 1.0 us).
 - cml2cmos: the loads a and b go to vdd and mid and c to ground, so the output is held low.
 - clk_buf: vb and the mirror node d1 go to vdd, the tail to ground, and the VDD/2 divider has a PMOS head switch. clk_core is held low.
 
@@ -22,10 +22,10 @@ The power-down bench (`bench/powerdown.sp`) runs the whole core for 1 us with pd
 | pd high | Supply current | Mid-rail nodes of the counted blocks |
 |---|---|---|
 | tt, before (operating point) | 1172 uA | 276 of 395 |
-| tt, after | 0.12 uA | 4 of 402 |
-| ss_hot, after | 2.2 uA | 8 |
-| ff_cold, after | 92 uA | 8 |
+| tt, after | 0.12 uA | 5 of 402 |
+| ss_hot, after | 2.2 uA | 9 |
+| ff_cold, after | 92 uA | 9 |
 
-The nodes left between 20% and 80% of vdd are the sources of pairs whose tail is off (the oscillator's tail at 0.5 V, the converter's tail, and the latch tails of cml_div2 at ss_hot), which drive no gate, and the tail nodes of the vcmon comparators. vcmon keeps its port list, because the pump and loop benches instantiate it as it is, so its hs, ms, ho, mo, lo and ls nodes are not tied.
+The nodes left between 20% and 80% of vdd are the sources of devices whose current is cut (the oscillator's tail at 0.5 V, the source of the slew PMOS diode at 0.7 to 0.8 V, the converter's tail, and the latch tails of cml_div2 at ss_hot), which drive no gate, and the nodes of the vcmon comparators. vcmon keeps its port list, because the pump and loop benches instantiate it as it is, so its hs, ms, ho, mo, lo and ls nodes are not tied.
 
 Most of the 92 uA at ff_cold is not in these blocks. Each tspc_div2 stage draws about 17 uA there, because with its clock stopped low the latch node d floats to 1.19 V and its output inverter conducts. The bias ladder (vmid, vth_hi and vth_lo at 1.30 V) and the bias amplifier tail also float. Both are in blocks that this fix did not change.
