@@ -4,7 +4,7 @@ CONFIG := signoff/ocotillo.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test signoff sim loop loop-whole osc pump clkdiv bank plots results clean
+.PHONY: all build test signoff sim loop loop-whole osc pump clkdiv bank powerdown plots results clean
 
 all: build test
 
@@ -40,6 +40,9 @@ clkdiv:
 
 bank:
 	signoff sim $(CONFIG) bank --corner $(CORNER)
+
+powerdown:
+	signoff sim $(CONFIG) powerdown --corner $(CORNER)
 
 # plots from the runs left in build/ by signoff
 plots:

@@ -137,6 +137,22 @@ findings below concern the loop and its benches. The other findings of that revi
        tspc_div2. Not made yet.
      - Pending ``detector_input_match``. The loop bench's settling run already takes the divider's edge and
        prints settling_phase_error_ps at every corner.
+   * - F4
+     - The bank was listed as running about 20 MHz (1.5 bands) faster with hold high than with hold low, which
+       could bias a search bit by one band.
+     - serious
+     - Measured with the tank running, the shift is at most 0.011 band at the three corners and the off units'
+       switch bias stays at vdd, so the oscillator was left as it is (design note on the bank frequency under
+       hold).
+     - bank bench row bank_hold_shift (at most 0.25 band) at every corner.
+   * - F7
+     - Only bias had a pd input, so with pd high the core drew 1.17 mA at tt and nodes such as the mid node of
+       cml2cmos and the input bias of clk_buf floated near a threshold.
+     - moderate
+     - pd ports on vco, cml2cmos and clk_buf with ties on their floating nodes. vcmon, tspc_div2 and the bias
+       ladder are still untied.
+     - powerdown bench row powerdown_current (at most 100 uA) at every corner, with pd_mid_nodes printed; pending
+       ``powerdown_floating_nodes``.
    * - F8
      - The whole transistor loop took 40 to 51 minutes of CPU a corner in a whole sign-off run, over the 30
        minutes that one run a corner may take, and at ff_cold it passed the bench's 60-minute limit, so
@@ -153,3 +169,8 @@ findings below concern the loop and its benches. The other findings of that revi
      - The ten cycles show the edge count, the sign of the correction and the power only. The settled error comes
        from the settling run, and the static phase error row from the pump bench.
      - loop bench figures cycles_count_ok and cycles_correction_ok; settling_phase_error_ps.
+   * - G6
+     - A hold-shift row on a bank bench without the tank reads near zero whether or not the off units sag.
+     - moderate
+     - The bank bench runs the oscillator with its coil and the first divider, hold high against hold low.
+     - bank bench row bank_hold_shift.

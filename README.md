@@ -83,6 +83,10 @@ below is its wall time in that run, where every run but the loop's held one core
 | clkdiv | 24 | 175 |
 | bank | 3 | 9 |
 
+Since that run the bank bench runs the oscillator with its tank for 385 ns, and a powerdown bench was added. Run
+one at a time with `signoff sim` on the shared 8-core machine, the bank bench took 214 to 336 s of CPU a corner and
+the powerdown bench 9 to 58 s. They have not been timed in a CI run.
+
 ## Running it
 
 The project needs the `signoff` command, ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, as on the chip design
