@@ -66,8 +66,8 @@ let supply = v(vdd)[0]
 set vsup = "$&supply"
 
 * tank stopped, slow slew with hold low, then fast slew with hold high
-* The open tank latches when the run starts, which can move the switch biases briefly, so
-* each crossing is sought only after its own step.
+* Each crossing is sought only after its own step, so that any movement of the switch biases
+* as the open tank latches at the start is not taken for one.
 echo "bank: coil open, unit 1 on at 0.2 us and off at 8 us with hold low, unit 2 on at 14.1 us and off at 15 us with hold high"
 alter r.xcoil.rsp = 1e9
 alter r.xcoil.rsn = 1e9
