@@ -28,7 +28,7 @@ xn3 out a3 vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=4 ad=3.8 as=3.8 pd=32 
 * low-pass of out and VDD/2 reference
 xrf out lp vss sky130_fd_pr__res_high_po_0p35 l=20 $ 10 ns with 0.5 pF
 xcf lp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xhtop htop pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ about 100 ohm against 100 kohm, half moves by under 0.1 mV
+xhtop htop pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ about 100 ohm in 200 kohm, half moves by about 0.5 mV
 xrh1 htop half vss sky130_fd_pr__res_high_po_0p35 l=100
 xrh2 half vss vss sky130_fd_pr__res_high_po_0p35 l=100
 xch half vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
