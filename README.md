@@ -84,7 +84,7 @@ below is its wall time in that run, where every run but the loop's held one core
 | bank | 3 | 9 |
 
 Since that run the bank bench runs the oscillator with its tank for 385 ns, and a powerdown bench was added. Run
-one at a time with `signoff sim` on the shared 8-core machine, the bank bench took 214 to 336 s of CPU a corner and
+one at a time with `signoff sim` on the shared 8-core machine, the bank bench took 258 to 269 s of CPU a corner and
 the powerdown bench 9 to 58 s. They have not been timed in a CI run.
 
 ## Running it
