@@ -7,7 +7,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC_PARAMS ?= tests/cases/model_params_nominal.json
 LOGIC_BUILD ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build)/logic
 
-.PHONY: all build lint test signoff sim loop loop-whole osc pump clkdiv bank logic logic-bench reset-test noise noise-plot plots results clean
+.PHONY: all build lint test signoff sim loop loop-whole osc pump clkdiv bank logic logic-bench reset-test noise noise-plot powerdown plots results clean
 
 all: build test
 
@@ -68,6 +68,8 @@ noise:
 
 noise-plot:
 	$(PYTHON) model/noise_plot.py $(CORNER)
+powerdown:
+	signoff sim $(CONFIG) powerdown --corner $(CORNER)
 
 # plots from the runs left in build/ by signoff
 plots:

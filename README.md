@@ -99,6 +99,9 @@ below is its wall time in that run, where every run but the loop's held one core
 | clkdiv | 24 | 175 |
 | bank | 3 | 9 |
 
+Since that run the bank bench runs the oscillator with its tank for 385 ns, and a powerdown bench was added. Run
+one at a time with `signoff sim` on the shared 8-core machine, the bank bench took 258 to 269 s of CPU a corner and
+the powerdown bench 9 to 58 s. They have not been timed in a CI run.
 ## Control logic
 
 The control logic is `pll_ctrl` in `rtl/`, synthesisable SystemVerilog clocked by the reference. Only the clk_cnt counter and the reference watchdog run on clk_cnt, and every crossing goes through a two-flop synchroniser or a Gray count. After reset the logic powers the loop up, waits 5 us for the bias with hold high, and searches the band with the loop closed. For each of the six bits the trial code is applied under hold for 1 us, the loop is released from vmid for 1 us, and vc_mid is read. vctrl above vmid means that the band is too slow, and because a bank unit lowers the frequency the bit is cleared. Trial codes above 39 count as too slow and take no time. The search ends in about 12 us, and the loop is then released.
