@@ -25,7 +25,17 @@ xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 
 * tail mirror
 xdiode ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ takes the 30 uA that bias sinks
-xtail tail ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100 $ 100x, 3 mA; lvt for headroom at 1.71 V
+xtail tail tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100 $ 100x, 3 mA; lvt for headroom at 1.71 V
+
+* tail gate low-pass
+* The mirror multiplies the bias core's flicker by 150 into the tail, and the tail current pulls the
+* frequency, so the gate is filtered near 85 kHz. Hold shorts the resistor, so the tail settles fast
+* at power-up and during the band search, and the filter only acts once the loop is released.
+xrtail ib_vco tailg vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 190 kohm
+xctailg tailg vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF
+xholdp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xholdn holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xshort tailg holdb ib_vco vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm under hold
 xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, shunts tail noise at twice the carrier
 xpdib ib_vco pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds every mirror of ib_vco off in power-down
 
@@ -158,6 +168,7 @@ xu39 vdd vss tp tn bank39 pslew nslew vco_bank_unit
 cw_tp tp vss 15f $ tank rails along the bank
 cw_tn tn vss 15f
 cw_tail tail vss 5f
+cw_tailg tailg vss 2f
 cw_vctrl vctrl vss 10f $ varactor wells and their junction
 cw_vw vw vss 5f
 cw_nslew nslew vss 10f $ gate line to 40 units

@@ -12,10 +12,10 @@ vpd pd 0 0
 
 * bias, oscillator, coil and first divider as its load
 xbias vdd 0 pd ib_cp ib_vco ib_cml ib_c2c ib_cmp ib_clk vmid vth_hi vth_lo bias
-xvco vdd 0 vctrl tp tn ib_vco hold @BANK_NODES@ vco
+xvco vdd 0 vctrl tp tn ib_vco hold @BANK_NODES@ 0 vco
 xcoil tp tn 0 coil
 xcml vdd 0 tp tn d2p d2n ib_cml cml_div2
-xc2c vdd 0 d2p d2n d2 ib_c2c cml2cmos
+xc2c vdd 0 d2p d2n d2 ib_c2c 0 cml2cmos
 cw_d2 d2 0 5f
 
 * tank wires as in pll_core

@@ -11,7 +11,7 @@ vhold hold 0 0
 
 * bias and oscillator, the tank left without its coil so that it does not oscillate
 xbias vdd 0 pd ib_cp ib_vco ib_cml ib_c2c ib_cmp ib_clk vmid vth_hi vth_lo bias
-xvco vdd 0 vctrl tp tn ib_vco hold @BANK_NODES@ vco
+xvco vdd 0 vctrl tp tn ib_vco hold @BANK_NODES@ 0 vco
 rl_cp ib_cp 0 20k
 rl_cml ib_cml 0 20k
 rl_c2c ib_c2c 0 20k

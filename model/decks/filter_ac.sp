@@ -16,7 +16,7 @@ xbias vdd 0 pd ib_cp ib_vco ib_cml ib_c2c ib_cmp ib_clk vmid vth_hi vth_lo bias
 xcp vdd 0 low high low high vctrl ib_cp high low cp
 xlpf vctrl 0 lpf
 xvcmon vdd 0 vctrl low vmid vth_hi vth_lo ib_cmp vc_hi vc_mid vc_lo vcmon
-xvco vdd 0 vctrl tp tn ib_vco low @BANK_NODES@ vco
+xvco vdd 0 vctrl tp tn ib_vco low @BANK_NODES@ 0 vco
 xcoil tp tn 0 coil
 cw_vctrl vctrl 0 15f
 cw_tp tp 0 10f

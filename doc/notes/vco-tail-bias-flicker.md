@@ -18,13 +18,14 @@ The figures come from `make noise CORNER=...` on the schematic, with the plan's 
 
 ## Fix
 
-The fix belongs in the oscillator and is not made yet. A low-pass between the mirror's diode and the tail gate removes the bias flicker above its corner while the loop removes what lies below the crossover. It was tried in a scratch copy of the oscillator netlist, run through the same bench, with a res_high_po_0p35 of l=200 (about 190 kohm) in series with the tail gate and a 70 by 70 um MIM (about 10 pF) from the gate to vdd, which puts the corner near 85 kHz.
+A low-pass between the mirror's diode and the tail gate removes the bias flicker above its corner, while the loop removes what lies below the crossover. The oscillator now has a res_high_po_0p35 of l=200 (about 190 kohm) in series with the tail gate and a 70 by 70 um MIM (about 10 pF) from the gate to vdd, which puts the corner near 85 kHz. It was first tried in a scratch copy of the oscillator netlist through the same bench, and then run on the committed netlist (`make noise CORNER=tt`).
 
 | Corner | Tail gate | Free-running L(1 MHz) (dBc/Hz) | Bias share (ps) | Total (ps) |
 |---|---|---|---|---|
-| tt | as drawn | -91.3 | 1.50 | 1.52 |
-| tt | low-pass | -112.5 | 0.18 | 0.24 |
-| ff_cold | as drawn | -88.3 | 2.13 | 2.16 |
-| ff_cold | low-pass | -108.2 | 0.33 | 0.36 |
+| tt | as first drawn | -91.3 | 1.50 | 1.52 |
+| tt | low-pass, scratch copy | -112.5 | 0.18 | 0.24 |
+| tt | low-pass, committed | -112.5 | 0.18 | 0.24 |
+| ff_cold | as first drawn | -88.3 | 2.13 | 2.16 |
+| ff_cold | low-pass, scratch copy | -108.2 | 0.33 | 0.36 |
 
-The filter costs about 4,900 um2 of MIM and slows the tail bias to a time constant of about 1.9 us after power-up, which the start-up sequencer's bias settling must cover. A smaller mirror ratio with a quieter, longer reference device would also help, at the cost of the tail's headroom.
+The filter alone would slow the tail bias to a time constant of about 1.9 us, so the tail current would still be settling when the band search starts 5 us after power-up and would pull the search's first bits. A PMOS switch across the resistor, on while hold is high, keeps the tail as fast as before at power-up and during the search, and the filter acts only once the loop is released. Its charge injection at release is a small step on a 10 pF node, which the loop takes as it takes the release itself. The filter costs about 4,900 um2 of MIM.
