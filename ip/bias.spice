@@ -33,16 +33,16 @@ xladn foot pdb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 p
 
 * pump reference, vth_lo over rref
 xotatail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ 20 uA
-xotain1 mir vrs tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xotain2 vbr vth_lo tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xotald1 mir mir vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xotald2 vbr mir vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xotain1 mir vrs tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xotain2 vbr vth_lo tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xotald1 mir mir vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ long loads and input pair for gain, offset under 1 mV
+xotald2 vbr mir vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xccomp vbr vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ dominant pole of the reference loop
-xpass vrs vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 44 uA at a large overdrive for headroom
+xpass vrs vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 44 uA with vbr close to the load diodes, which nulls the systematic offset
 xrref vrs vss vss sky130_fd_pr__res_high_po_0p69 l=22.39 $ 11.4 kohm, same body as R1
 
 * outputs
-xocp ib_cp vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xpass
+xocp ib_cp vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of xpass
 xovco ib_vco vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ 1.5x core
 xocml ib_cml vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 xoc2c ib_c2c vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
