@@ -7,7 +7,7 @@ import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ["bias", "pfd", "cp", "lpf", "vco", "cml_div2", "cml2cmos", "tspc_div2", "clk_buf", "vcmon", "coil", "pll_core"]
+CELLS = ["bias", "pfd_tap", "fb_drv", "pfd", "cp", "lpf", "vco", "cml_div2", "cml2cmos", "tspc_div2", "clk_buf", "vcmon", "coil", "pll_core"]
 
 
 def main():

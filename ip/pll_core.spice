@@ -5,8 +5,12 @@
 * bias and references
 xbias vdd vss pd ib_cp ib_vco ib_cml ib_c2c ib_cmp ib_clk vmid vth_hi vth_lo bias
 
+* detector inputs, the same buffer on ref and fb
+xreftap vdd vss ref refd pfd_tap
+xfbtap vdd vss fb fbd pfd_tap
+
 * detector, pump, filter
-xpfd vdd vss ref fb hold up upb dn dnb pfd
+xpfd vdd vss refd fbd hold up upb dn dnb pfd
 xcp vdd vss up upb dn dnb vctrl ib_cp icp0 icp1 cp
 xlpf vctrl vss lpf
 xvcmon vdd vss vctrl hold vmid vth_hi vth_lo ib_cmp vc_hi vc_mid vc_lo vcmon
@@ -22,7 +26,8 @@ xc2c vdd vss clk1g6p clk1g6n clk1g6 ib_c2c cml2cmos
 xdiv800 vdd vss clk1g6 clk800 tspc_div2
 xdiv400 vdd vss clk800 clk400 tspc_div2
 xdiv200 vdd vss clk400 clk200 tspc_div2
-xdiv100 vdd vss clk200 fb tspc_div2
+xdiv100 vdd vss clk200 fbdiv tspc_div2
+xfbdrv vdd vss fbdiv fb fb_drv
 xdiv50 vdd vss fb clk_cnt tspc_div2
 
 * core clock buffer
@@ -40,7 +45,11 @@ cw_clk1g6p clk1g6p vss 3f
 cw_clk1g6n clk1g6n vss 3f
 cw_clk1g6 clk1g6 vss 3f
 cw_clk800 clk800 vss 8f
+cw_fbdiv fbdiv vss 2f
 cw_fb fb vss 10f
+cw_ref ref vss 5f
+cw_refd refd vss 2f
+cw_fbd fbd vss 2f
 cw_vmid vmid vss 10f
 cw_ib_vco ib_vco vss 10f
 .ends pll_core
