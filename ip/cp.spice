@@ -13,21 +13,21 @@ xpass1 ib_cp icp1 gate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xoff1 gate1 icp1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * down cell
-xdnon vctrl dn tailn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 $ gate area close to the PMOS switch for even detector loads
-xdnoff dump dnb tailn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
+xdnon vctrl dn tailn vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=10.4 as=10.4 pd=75.4 ps=75.4 $ gate area close to the PMOS switch for even detector loads
+xdnoff dump dnb tailn vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=10.4 as=10.4 pd=75.4 ps=75.4
 xdn3 tailn ib_cp vss vss sky130_fd_pr__nfet_01v8 w=54 l=2 nf=6 ad=15.7 as=15.7 pd=112 ps=112 $ three units of 110 uA, l=2 for matching to the replica tail
 xdn0 tailn gate0 vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=2 ad=5.22 as=5.22 pd=37.2 ps=37.2
 xdn1 tailn gate1 vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=4 ad=10.4 as=10.4 pd=74.3 ps=74.3
 
 * up cell
-xupsrc tailp vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=32 ad=92.8 as=92.8 pd=660 ps=660 $ area for matching to xrsrc, vdsat still fits at vc_hi
-xupon vctrl upb tailp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
-xupoff dump up tailp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+xupsrc tailp vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=32 ad=92.8 as=92.8 pd=660 ps=660 $ area for matching to xrsrc, 30 mV above vdsat at vc_hi (ss_hot)
+xupon vctrl upb tailp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=6.96 as=6.96 pd=51.4 ps=51.4 $ wide so xupsrc stays saturated at vc_hi (ss_hot)
+xupoff dump up tailp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=6.96 as=6.96 pd=51.4 ps=51.4
 
 * replica of one up and one down branch, both on
 xrsrc rtailp vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=32 ad=92.8 as=92.8 pd=660 ps=660
-xrup rep vss rtailp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
-xrdn rep vdd rtailn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
+xrup rep vss rtailp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=6.96 as=6.96 pd=51.4 ps=51.4
+xrdn rep vdd rtailn vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=10.4 as=10.4 pd=75.4 ps=75.4
 xr3 rtailn ib_cp vss vss sky130_fd_pr__nfet_01v8 w=54 l=2 nf=6 ad=15.7 as=15.7 pd=112 ps=112
 xr0 rtailn gate0 vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=2 ad=5.22 as=5.22 pd=37.2 ps=37.2
 xr1 rtailn gate1 vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=4 ad=10.4 as=10.4 pd=74.3 ps=74.3
@@ -53,19 +53,26 @@ xrapl3 rmq rmq vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xrapf rmn rmq vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Clamp vbpc high when ib_cp stops, because nothing else holds the PMOS sources off in power-down.
 xclamp vbpc ib_cp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.1 uA while ib_cp runs
-xcbp vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dominant pole, and holds vbpc through the switch edges
+xcbp vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds vbpc through the switch edges
+
+* Compensate the replica loop with a Miller capacitor from rep to vbpc.
+* Without it rep, a high-impedance node, rang at about 45 MHz after a 50 mV step of vctrl.
+xrz rep repz vss sky130_fd_pr__res_high_po_0p35 l=0.875 $ about 1 kohm, near 1/gm of xrsrc
+xcm repz vbpc sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
 
 * dump buffer, same amplifier as a follower
-xdan1 dmn vctrl dtn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdan2 dump dump dtn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Long pairs and loads hold dump within 5 mV of vctrl over the window, because the charge that the
+* switch tails share with dump at each edge tracks that offset.
+xdan1 dmn vctrl dtn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xdan2 dump dump dtn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xdantail dtn ib_cp vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=2 ad=1.04 as=1.04 pd=8.38 ps=8.38
-xdanl1 dmn dmn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdanl2 dump dmn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdap1 dmp vctrl dtp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xdap2 dump dump dtp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xdanl1 dmn dmn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xdanl2 dump dmn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xdap1 dmp vctrl dtp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+xdap2 dump dump dtp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 xdaptail dtp vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xdapl1 dmp dmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdapl2 dump dmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdapl1 dmp dmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdapl2 dump dmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds dump while one side is steered away
 
 * wire loads
@@ -74,4 +81,5 @@ cw_tailp tailp vss 4f
 cw_dump dump vss 4f
 cw_vctrl vctrl vss 3f $ switch drains to the filter
 cw_rep rep vss 3f
+cw_repz repz vss 1f
 .ends cp
