@@ -16,9 +16,16 @@ rref refsrc ref 50
 * The detector's flip-flops can power up set, so the start needs the reset that hold gives.
 vhold hold 0 pwl(0 {vdd} @HOLD_END@ {vdd} @HOLD_FALL@ 0)
 
+* detector inputs as in the core
+cw_ref ref 0 5f
+xreftap vdd 0 ref refd pfd_tap
+xfbtap vdd 0 fb fbd pfd_tap
+cw_refd refd 0 2f
+cw_fbd fbd 0 2f
+
 * detector, pump, filter, bias and monitor on transistors
 xbias vdd 0 pd ib_cp ib_vco ib_cml ib_c2c ib_cmp ib_clk vmid vth_hi vth_lo bias
-xpfd vdd 0 ref fb hold up upb dn dnb pfd
+xpfd vdd 0 refd fbd hold up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb vctrl ib_cp icp0 icp1 cp
 xlpf vctrl 0 lpf
 xvcmon vdd 0 vctrl hold vmid vth_hi vth_lo ib_cmp vc_hi vc_mid vc_lo vcmon
@@ -36,9 +43,12 @@ bdev 0 dev i=@KVCO@*(v(vctrl)-@VLOCK@)*(v(hold) < {vdd}/2 ? 1 : 0)
 cdev dev 0 1
 rdev dev 0 1e15
 
-* feedback edge fitted to the last divider's edge at the detector input
+* feedback edge fitted to the fb pin's edge, loaded as in the core
 bfb fbsrc 0 v={vdd}/2*(1+tanh(@STEEPNESS@*sin(2*3.141592653589793*(time*@FTARGET@/32+v(dev)/32+@PHASE0@))))
 rfb fbsrc fb 50
+cw_fb fb 0 10f
+xcnt vdd 0 fb clk_cnt tspc_div2
+ccnt clk_cnt 0 5f
 
 * varactor and follower load on vctrl, measured with the tank running
 cvaractor vctrl 0 @CVARACTOR@

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -10,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waves import MeasureError, crossings, finite, read_wrdata  # noqa: E402
 
 POINTS = (("lo", "1"), ("mid", "2"), ("hi", "3"))
-CYCLES = 20
+CYCLES = 10
 
 
 def pair_edges(reference, feedback, period):
@@ -64,6 +65,34 @@ def spur_dbc(amplitude, kvco, fref):
     return 20 * math.log10(beta / 2)
 
 
+def read_balance(path):
+    """Pre-run figures that ngspice printed as name = value lines: start error, charge slope, balance point."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no pre-run file {path}")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+            if not match:
+                raise MeasureError(f"{path}: unparsed line {line.strip()!r}")
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{path}: {match.group(1)} is not a number") from None
+    figures = {}
+    for label, index in POINTS:
+        for name in (f"slope{index}", f"balance{index}"):
+            if name not in values or not math.isfinite(values[name]):
+                raise MeasureError(f"{path}: no {name}")
+        # a slope that is not positive means the pre-run's charge did not follow the phase
+        if values[f"slope{index}"] <= 0:
+            raise MeasureError(f"lock point {label}: pre-run charge slope {values[f'slope{index}']:.3g} is not positive")
+        figures[f"start_{label}_ps"] = values[f"balance{index}"] * 1e12
+    return figures
+
+
 def worst_magnitude(values):
     return max(abs(value) for value in values)
 
@@ -102,8 +131,10 @@ def measure(path):
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = argv[1] if len(argv) > 1 else os.path.join(folder, "pump_wave.txt")
+    balance = argv[2] if len(argv) > 2 else os.path.join(os.path.dirname(path), "pump_balance.txt")
     try:
-        figures = measure(path)
+        figures = read_balance(balance)
+        figures.update(measure(path))
         for name, value in figures.items():
             print(f"{name} = {finite(name, value):.4g}")
     except MeasureError as error:

@@ -43,6 +43,14 @@ def write_case(path, errors, ripples, kvco=57.0, cycles=40):
     return path
 
 
+def write_balance(path, slopes=(8.8e-4, 8.6e-4, 7.9e-4), balances=(3e-12, -4e-12, -11e-12)):
+    lines = [f"ea{index} = 4.9e-11" for index in (1, 2, 3)]
+    lines += [f"slope{index} = {value:.6e}" for index, value in enumerate(slopes, start=1)]
+    lines += [f"balance{index} = {value:.6e}" for index, value in enumerate(balances, start=1)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def expected_spur(ripple, kvco=57e6):
     return 20 * math.log10(kvco * ripple / FREF / 2)
 
@@ -88,11 +96,54 @@ def test_spur_follows_oscillator_gain(tmp_path):
     assert high["spur_dbc"] - low["spur_dbc"] == pytest.approx(20 * math.log10(2), abs=0.1)
 
 
+def test_pre_run_balance_read(tmp_path):
+    print("checking the pre-run's balance points and their signs")
+    figures = pump_post.read_balance(write_balance(tmp_path / "balance.txt"))
+    assert figures["start_lo_ps"] == pytest.approx(3.0)
+    assert figures["start_mid_ps"] == pytest.approx(-4.0)
+    assert figures["start_hi_ps"] == pytest.approx(-11.0)
+
+
+def test_pre_run_bad_slope_fails(tmp_path):
+    print("checking a pre-run whose charge does not follow the phase")
+    for slopes in ((8.8e-4, -1e-5, 7.9e-4), (8.8e-4, 8.6e-4, 0.0)):
+        with pytest.raises(MeasureError):
+            pump_post.read_balance(write_balance(tmp_path / "balance.txt", slopes=slopes))
+
+
+def test_pre_run_missing_or_garbled_fails(tmp_path):
+    print("checking a missing, short and garbled pre-run file")
+    with pytest.raises(MeasureError):
+        pump_post.read_balance(tmp_path / "absent.txt")
+    path = write_balance(tmp_path / "balance.txt")
+    path.write_text(path.read_text().replace("balance3 = ", "balance3 = x"))
+    with pytest.raises(MeasureError):
+        pump_post.read_balance(path)
+    path.write_text("slope1 = 1e-3\n")
+    with pytest.raises(MeasureError):
+        pump_post.read_balance(path)
+    path.write_text("slope1 1e-3\n")
+    with pytest.raises(MeasureError):
+        pump_post.read_balance(path)
+
+
+def test_script_prints_figures(tmp_path):
+    print("checking the script end to end")
+    wave = write_case(tmp_path / "wave.txt", [12e-12, -25e-12, 5e-12], [1e-5] * 3)
+    balance = write_balance(tmp_path / "balance.txt")
+    result = subprocess.run([sys.executable, str(POST), str(wave), str(balance)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "spe_ps = 25" in result.stdout
+    assert "start_hi_ps = -11" in result.stdout
+
+
 def test_missing_file_fails(tmp_path):
     print("checking a missing waveform file")
     with pytest.raises(MeasureError):
         pump_post.measure(tmp_path / "absent.txt")
-    result = subprocess.run([sys.executable, str(POST), str(tmp_path / "absent.txt")], capture_output=True, text=True)
+    balance = write_balance(tmp_path / "balance.txt")
+    result = subprocess.run([sys.executable, str(POST), str(tmp_path / "absent.txt"), str(balance)],
+                            capture_output=True, text=True)
     assert result.returncode != 0
     assert "spe_ps" not in result.stdout
 
@@ -105,8 +156,10 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         pump_post.measure(path)
-    result = subprocess.run([sys.executable, str(POST), str(path)], capture_output=True, text=True)
+    balance = write_balance(tmp_path / "balance.txt")
+    result = subprocess.run([sys.executable, str(POST), str(path), str(balance)], capture_output=True, text=True)
     assert result.returncode != 0
+    assert "spe_ps" not in result.stdout
 
 
 def test_missing_column_fails(tmp_path):

@@ -15,4 +15,4 @@ The pairs go to 8/2 and 16/2 um and the mirror loads to 8/4 and 4/4 um. The tail
 | ss_hot, after | +2.2 | +1.3 | -0.5 | -2.5 | -4.6 |
 | ff_cold, after | +2.8 | +1.3 | -0.7 | -2.7 | -4.7 |
 
-The phase error hardly moved (tt, no mismatch, pre-run balance points from +6.7, -12.6 and -17.1 ps to +2.0, -10.8 and -16.6 ps), so the dump offset is not what sets the slope. The slope and the -11 ps at vmid remain untraced.
+The phase error hardly moved. At tt without mismatch the pump bench read +3.6, -11.0 and -18.1 ps at vc_lo, vmid and vc_hi before and +2.6, -10.8 and -17.5 ps after (the earlier vc_lo figure was still drifting), so the dump offset is not what sets the slope. The slope and the -11 ps at vmid remain untraced.
