@@ -58,10 +58,11 @@ transistor (about 500 MOSFETs) then must show ten feedback edges for ten referen
 right sign, and they give the power. Over those ten cycles the settling run stays within 15 to 27 ps of the
 transistors. The row `locked` is 1 only when both runs pass.
 
-The settled error is measured where the detector sees the feedback edge, and at ss_hot it is larger than the pump
-bench's figure. The design review traces this to the feedback edge, which is slower than the reference edge at the
-detector's input (finding F1), and that repair is not made yet. The static phase error row is judged on the pump
-bench, as the specification sets.
+The figures in the table above predate the repair of the detector inputs (finding F1). The detector now sees
+both clocks through the same buffer (pfd_tap) hung on the ref and fb pins, and the fb pin has its own driver
+(fb_drv), so the static phase error is measured at the pins. The pump bench feeds fb through a real divider and
+those drivers, and ref through 50 ohm with 50 ps edges, which is the reference that every figure assumes. The
+static phase error row is judged on the pump bench, as the specification sets.
 
 The whole transistor run is kept as `make loop-whole CORNER=tt`. Run alone on commit 1ac87bc, it took 3045 s of CPU
 at tt and locked with a settled phase error of -19.7 ps, 0.50 us to settle and 15.9 mW, against -15.9 ps and 0.58
