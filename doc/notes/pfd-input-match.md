@@ -18,3 +18,7 @@ The pump bench now feeds fb through a real tspc_div2 and the same drivers and lo
 | ff_cold, matched inputs, revised pump | +11.6 | -5.8 | -19.0 |
 
 The remaining error comes from the pump and detector themselves and runs from positive at vc_lo to about -18 ps at vc_hi at every corner. Its cause has not been found. The dump follower's offset has the same slope, but removing most of it moved the error by about 1 ps (see the note on the dump follower offset).
+
+## Mismatch
+
+With 8 mismatch samples (`signoff sim signoff/ocotillo.toml pump --corner ff_cold`) the worst static phase error at ff_cold is 15.0 to 25.0 ps, against 17.8 to 29.0 ps before these changes, and the spur is -69.1 to -68.3 dBc. At ss_hot the first 3 samples read 11.4, 20.0 and 26.5 ps. The set at tt was not rerun.
