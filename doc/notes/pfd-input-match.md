@@ -22,3 +22,7 @@ The remaining error comes from the pump and detector themselves and runs from po
 ## Mismatch
 
 With 8 mismatch samples (`signoff sim signoff/ocotillo.toml pump --corner ff_cold`) the worst static phase error at ff_cold is 15.0 to 25.0 ps, against 17.8 to 29.0 ps before these changes, and the spur is -69.1 to -68.3 dBc. At ss_hot the first 3 samples read 11.4, 20.0 and 26.5 ps. The set at tt was not rerun.
+
+## Whole transistor loop
+
+`make loop-whole CORNER=tt` on these circuits locked and settled at -3.6 ps (peak -4.7 ps over the last 30 cycles) with vctrl at 0.806 V, 0.44 us after the 300 ps step, at 16.0 mW. It took 4099 s of CPU beside other runs. Before the repair the same run settled at -19.7 ps. The pump bench at tt gives +7.4 ps at vc_lo and -9.0 ps at vmid, which puts about -5 ps at 0.806 V, so the two agree within about 1.5 ps. The run printed no model comparison, so its configuration reports the model agreement row as not measured.
