@@ -69,7 +69,8 @@ at tt and locked with a settled phase error of -19.7 ps, 0.50 us to settle and 1
 us from the settling run. It settled at vctrl 0.806 V, where the oscillator runs had predicted 0.768 V, which fits
 the slightly slower correction of the ten transistor cycles against the settling run. The first sign-off run of the
 transistor loop, on the same block netlists, recorded -33.9 ps and 0.63 us at ss_hot and -12.6 ps and 0.47 us at
-ff_cold for the whole run. Those two corners were not run whole again.
+ff_cold for the whole run. Those two corners were not run whole again. After the repair of the detector inputs the whole run at tt took 4099 s of CPU beside other
+runs, locked, and settled at -3.6 ps with vctrl at 0.806 V, 0.44 us after the step, at 16.0 mW.
 
 The CI run of commit 1ac87bc, in a fresh clone with an empty HOME, took 33 minutes on 8 cores and 219 minutes of
 CPU. Sign-off started the loop bench last, after the oscillator, pump and divider benches, so the loop's
