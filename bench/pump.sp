@@ -13,9 +13,10 @@
 .param vlock3 = {vdd*1.3/1.8}
 
 * 200 MHz clock timing
-* tclk is the first clock edge, early enough that fb leads ref by about 10 ps at tt.
+* tclk is the first clock edge, early enough that fb leads ref by about 10 ps at the corner.
+* Its lead over ref, the divider and driver delay, was read from a first pre-run at each corner.
 * The pre-run finds each lock point's skew from it, and closed starts the phase integrators.
-.param tclk = {tedge - 168p}
+.param tclk = {tedge - (vdd < 1.75 ? 218p : (vdd > 1.85 ? 133p : 168p))}
 .param steep = 31.5
 .param skew1 = 0
 .param skew2 = 0
