@@ -21,7 +21,7 @@ The remaining error comes from the pump and detector themselves and runs from po
 
 ## Mismatch
 
-With 8 mismatch samples (`signoff sim signoff/ocotillo.toml pump --corner ff_cold`) the worst static phase error at ff_cold is 15.0 to 25.0 ps, against 17.8 to 29.0 ps before these changes, and the spur is -69.1 to -68.3 dBc. At ss_hot the first 3 samples read 11.4, 20.0 and 26.5 ps. The set at tt was not rerun.
+With 8 mismatch samples (`signoff sim signoff/ocotillo.toml pump --corner ff_cold`) the worst static phase error at ff_cold is 15.0 to 25.0 ps, against 17.8 to 29.0 ps before these changes, and the spur is -69.1 to -68.3 dBc. At ss_hot (`--corner ss_hot`) it is 11.4 to 28.7 ps, which leaves 1.3 ps to the limit, and the spur is -71.3 to -69.7 dBc. The set at tt was not rerun.
 
 ## Whole transistor loop
 
