@@ -4,7 +4,7 @@ CONFIG := signoff/ocotillo.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test signoff sim loop loop-whole osc pump clkdiv bank plots results clean
+.PHONY: all build test signoff sim loop loop-whole osc pump clkdiv bank crossings plots results clean
 
 all: build test
 
@@ -40,6 +40,10 @@ clkdiv:
 
 bank:
 	signoff sim $(CONFIG) bank --corner $(CORNER)
+
+# each block's shortest bench at the corner crossings, about 40 minutes of CPU; rewrites doc/crossings.md
+crossings:
+	$(PYTHON) bench/crossings.py
 
 # plots from the runs left in build/ by signoff
 plots:
