@@ -93,6 +93,22 @@ LINE = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+)(?P<at>(?: \S+=\S+)*): (?P<re
 PAIR = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*)=(?P<value>\S+)$")
 
 
+def parse_span(name, text):
+    """Least and greatest value of a figure, printed as one number or as LOW..HIGH."""
+    parts = text.split("..")
+    if len(parts) > 2:
+        raise RecordError(f"{name} is not a number or a range: {text}")
+    try:
+        values = [float(part) for part in parts]
+    except ValueError:
+        raise RecordError(f"{name} is not a number: {text}") from None
+    if any(value != value or value in (float("inf"), float("-inf")) for value in values):
+        raise RecordError(f"{name} is not finite")
+    if values[0] > values[-1]:
+        raise RecordError(f"{name} range runs downwards: {text}")
+    return values[0], values[-1]
+
+
 def parse_output(text, bench, corner):
     """Figures from the lines that signoff sim prints for one bench run."""
     figures = {}
@@ -106,13 +122,7 @@ def parse_output(text, bench, corner):
             pair = PAIR.match(item.strip())
             if not pair:
                 raise RecordError(match["rest"].strip())
-            try:
-                value = float(pair["value"])
-            except ValueError:
-                raise RecordError(f"{pair['name']} is not a number: {pair['value']}") from None
-            if value != value or value in (float("inf"), float("-inf")):
-                raise RecordError(f"{pair['name']} is not finite")
-            figures[pair["name"]] = value
+            figures[pair["name"]] = parse_span(pair["name"], pair["value"])
     if not found or not figures:
         raise RecordError(f"no figures line for {bench} at {corner}")
     return figures
@@ -144,11 +154,11 @@ def read_limits(config):
 
 
 def judge(run, limits):
-    """Each figure of a run with its limits and verdict: (name, value, [(limit, met)])."""
+    """Each figure of a run with its limits and verdict: (name, span, [(limit, met)])."""
     result = []
-    for name, value in run.figures.items():
-        checks = [(limit, limit.met(value)) for limit in limits.get(f"{run.bench}.{name}", [])]
-        result.append((name, value, checks))
+    for name, span in run.figures.items():
+        checks = [(limit, all(limit.met(value) for value in span)) for limit in limits.get(f"{run.bench}.{name}", [])]
+        result.append((name, span, checks))
     return result
 
 
@@ -179,8 +189,11 @@ def simulate(bench, crossing, config, out):
     return run
 
 
-def number(value):
-    return f"{value:.4g}"
+def number(span):
+    low, high = span
+    if low == high:
+        return f"{low:.4g}"
+    return f"{low:.4g} to {high:.4g}"
 
 
 def results_table(runs, limits, crossings, benches):
@@ -209,7 +222,7 @@ def results_table(runs, limits, crossings, benches):
                     cells.append("no value")
                 else:
                     value = run.figures[name]
-                    verdicts = [limit.met(value) for limit in bound]
+                    verdicts = [all(limit.met(end) for end in value) for limit in bound]
                     if not verdicts:
                         cells.append(number(value))
                     elif all(verdicts):

@@ -17,15 +17,26 @@ def case(name):
 
 def test_figures_of_a_moved_corner():
     figures = parse_output(case("crossings_pump_output.txt"), "pump", "ss_hot")
-    assert figures["spe_ps"] == 7.576
-    assert figures["spe_hi_ps"] == -7.576
-    assert figures["spur_dbc"] == -70.85
+    assert figures["spe_ps"] == (7.576, 7.576)
+    assert figures["spe_hi_ps"] == (-7.576, -7.576)
+    assert figures["spur_dbc"] == (-70.85, -70.85)
     assert len(figures) == 7
 
 
 def test_figures_of_two_moved_values():
     figures = parse_output(case("crossings_bank_output.txt"), "bank", "ff_cold")
-    assert figures == {"window_on": 1.0871e-06, "track_window_us": 0.97315, "hold_settle_us": 0.0885}
+    assert figures == {"window_on": (1.0871e-06,) * 2, "track_window_us": (0.97315,) * 2, "hold_settle_us": (0.0885,) * 2}
+
+
+def test_figure_printed_as_a_range():
+    figures = parse_output(case("crossings_osc_output.txt"), "osc", "ss_hot")
+    assert figures["tfirst"] == (2.0104e-09, 2.3448e-09)
+    assert figures["kvco_ratio_max"] == (1.255, 1.255)
+
+
+def test_downward_range_raises():
+    with pytest.raises(RecordError, match="downwards"):
+        parse_output(case("crossings_range_output.txt"), "osc", "tt")
 
 
 def test_line_of_another_bench_or_corner_is_not_taken():
@@ -84,8 +95,8 @@ def test_table_marks_met_missed_and_failed():
     fast = Crossing("fast_hot_low", "ff_cold", {"temp": "125", "vdd": "1.71"}, "")
     limits = {"bank.track_window_us": [Limit("bank.track_window_us", 1.0, None, "us", "row window")]}
     runs = [
-        Run("bank", slow, figures={"track_window_us": 1.93}, cpu_s=9.4),
-        Run("bank", fast, figures={"track_window_us": 0.97}, cpu_s=8.6),
+        Run("bank", slow, figures={"track_window_us": (1.93, 1.93)}, cpu_s=9.4),
+        Run("bank", fast, figures={"track_window_us": (0.97, 0.97)}, cpu_s=8.6),
         Run("osc", slow, failure="the measure tlast found nothing", cpu_s=3.0),
     ]
     table = results_table(runs, limits, [slow, fast], [("bank", "bias, vco"), ("osc", "vco")])
@@ -110,3 +121,13 @@ def test_record_without_markers_raises(tmp_path):
     path.write_text("# Record\n")
     with pytest.raises(RecordError):
         write_record(str(path), "table")
+
+
+def test_range_is_judged_at_both_ends():
+    slow = Crossing("slow_cold", "ss_hot", {}, "")
+    limits = {"osc.kvco_ratio": [Limit("osc.kvco_ratio", 0.85, 1.15, "", "plan")]}
+    for span, verdict in (((1.0, 1.2), "missed"), ((0.8, 1.0), "missed"), ((0.9, 1.1), "met")):
+        run = Run("osc", slow, figures={"kvco_ratio": span})
+        table = results_table([run], limits, [slow], [("osc", "vco")])
+        row = table.split("| kvco_ratio |")[1].splitlines()[0]
+        assert verdict in row, (span, row)
