@@ -41,7 +41,7 @@ clkdiv:
 bank:
 	signoff sim $(CONFIG) bank --corner $(CORNER)
 
-# each block's shortest bench at the corner crossings, about 40 minutes of CPU; rewrites doc/crossings.md
+# each block's shortest bench at the corner crossings, about 55 minutes of CPU; rewrites doc/crossings.md
 crossings:
 	$(PYTHON) bench/crossings.py
 
