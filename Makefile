@@ -7,7 +7,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC_PARAMS ?= tests/cases/model_params_nominal.json
 LOGIC_BUILD ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build)/logic
 
-.PHONY: all build lint test signoff sim loop loop-whole osc pump clkdiv bank logic logic-bench reset-test noise noise-plot powerdown plots results clean
+.PHONY: all build lint test signoff sim loop loop-whole osc pump clkdiv bank logic logic-bench reset-test noise noise-plot powerdown crossings plots results clean
 
 all: build test
 
@@ -68,8 +68,13 @@ noise:
 
 noise-plot:
 	$(PYTHON) model/noise_plot.py $(CORNER)
+
 powerdown:
 	signoff sim $(CONFIG) powerdown --corner $(CORNER)
+
+# each block's shortest bench at the corner crossings, about 55 minutes of CPU; rewrites doc/crossings.md
+crossings:
+	$(PYTHON) bench/crossings.py
 
 # plots from the runs left in build/ by signoff
 plots:
