@@ -65,6 +65,24 @@ def start_deck(name, text, workdir):
     return name, process, logfile
 
 
+def log_errors(output):
+    """Error lines of an ngspice log, less the kit varactor's cosh overflows met before the operating point."""
+    lines = output.splitlines()
+    solved = next((index for index, line in enumerate(lines)
+                   if line.startswith("Initial Transient Solution") or line.strip() == "No. of Data Rows :"), None)
+    errors = []
+    for index, line in enumerate(lines):
+        if not (re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line
+                or "Timestep too small" in line):
+            continue
+        # Newton steps towards the operating point can overflow the varactor model's cosh, and the
+        # step is then retried, so such a line counts only once the operating point is found.
+        if "out of range for cosh" in line and solved is not None and index < solved:
+            continue
+        errors.append(line)
+    return errors
+
+
 def finish_deck(job):
     """Wait for one ngspice run, check its log and return its CPU seconds."""
     name, process, logfile = job
@@ -73,9 +91,7 @@ def finish_deck(job):
     seconds = usage.ru_utime + usage.ru_stime
     with open(logfile, errors="replace") as handle:
         output = handle.read()
-    errors = [line for line in output.splitlines()
-              if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line
-              or "Timestep too small" in line]
+    errors = log_errors(output)
     if process.returncode != 0 or errors:
         raise MeasureError(f"ngspice failed on {name}: rc {process.returncode}: {errors[:3]}")
     log(f"{name} took {seconds:.0f} s")

@@ -20,15 +20,15 @@ column names the run that covers it, or the pending key of the part that will co
      - serious
      - Closed-loop search: each bit applies the trial code under hold, waits 1 us, releases from vmid for 1 us and
        reads vc_mid. Counting is kept for lock detection. band_track centres a search that ends one unit off.
-     - Pending ``logic`` (cold start over at least 50 start phases with the band plan scaled 0.93 to 1.07) and
-       ``model`` (cold start at each corner). vc_mid exists in vcmon now.
+     - Logic bench cases cold_start and band_search (50 start phases with the band plan scaled 0.93 to 1.07,
+       ties in both orders), closed around the model.
    * - R2
      - Closed-loop bandwidth is 1.46 fc, not 1.25 fc, and a band-indexed icp table raised the gain at ff_cold,
        giving 5.4 to 5.9 MHz.
      - serious
      - No band-indexed icp table. Icp 440 uA, C1 16 pF, C2 0.8 pF, R1 17.6 kohm, 3.1 MHz nominal.
-     - Pending ``ocotillo:spec:bandwidth`` and ``ocotillo:spec:phase_margin`` (model). The lpf and cp carry the
-       values now.
+     - Model rows bandwidth and phase_margin at every corner, judged at vc_lo, vmid and vc_hi in each band
+       that holds 3.2 GHz.
    * - R3
      - The varactor's C-V slope shifts about 0.11 V at ss and ff, so Kvco at the window ends falls to about half
        its mean, giving 50.5 deg at ff_cold and 1.76 MHz at ss_hot.
@@ -40,13 +40,13 @@ column names the run that covers it, or the pending key of the part that will co
        such as 15 to 16 gives a 368 MHz excursion.
      - serious
      - Thermometer bank of 40 units, decoded from band[5:0] in the logic, so a tracking step toggles one unit.
-     - vco has 40 thermometer units. Pending ``model`` (one-unit step transient feeding the ramp rows).
+     - vco has 40 thermometer units. Model ramp rows, fed by the one-unit step measured in the model bench.
    * - R5
      - A 0.3 us gate RC does not ramp the capacitance, because a switch moves its capacitance within about 0.15 V
        of overdrive. A one-unit step is abrupt, 590 ps at ss_hot against 500 ps.
      - serious
      - Each unit's gate is driven by a current-limited slew, so its capacitance moves over at least 1 us.
-     - vco slew drivers. Pending ``ocotillo:spec:ramp_phase_error`` (model fed by the measured step).
+     - vco slew drivers. Model ramp_phase_error at every corner, fed by the measured step.
    * - R6
      - A TSPC divide-by-2 has one stage more on its rising edge, 25 to 36 ps at tt and up to 91 ps at ss, against
        31 ps for the whole duty row.
@@ -63,7 +63,7 @@ column names the run that covers it, or the pending key of the part that will co
      - Relock needs at least 30 us because lock_detect waited 8 windows of 256 cycles.
      - moderate
      - Lock after 2 windows of 128 cycles. Relock stays a stretch row.
-     - Pending ``logic`` and ``model`` (relock_us).
+     - Model relock_us at every corner; logic bench relock case.
    * - R9
      - Pump switches, varactors and vcmon add 0.15 to 0.45 pF on vctrl that C2 left out, so phase margin at
        ff_cold fell to 54 to 56 deg.
@@ -95,19 +95,19 @@ A second review of the plan and the specification, again by reading only, added 
      - The vco's slew limiter is bypassed while hold is high (a boost current into the shared slew bias), and kept
        for tracking steps with hold low.
      - bank bench rows bank_hold_settle (at most 0.5 us with hold high) and bank_track_window (at least 1 us with
-       hold low) at every corner. The search model must use the measured settling: pending ``model``.
+       hold low) at every corner. The model takes the unit's settling from its own bank decks.
    * - S2
      - A window of 128 reference cycles resolves 50 MHz at the oscillator, so a loop pinned at a rail and slipping
        about one cycle a window (25 MHz slow) never shows a count difference of 2 and stays reported as locked.
      - serious
      - Once locked, lock_detect carries the count difference across windows and drops lock when it has moved by 2.
-     - Pending ``logic_lock_slip``, with the case in the logic bench.
+     - Logic bench case lock_slip.
    * - S3
      - The lock status, the sequencer and the registers are clocked by ref, so when ref stops the status stays
        locked for the whole outage while vctrl falls to ground.
      - serious
      - A watchdog clocked by clk_cnt clears the lock status asynchronously when ref stops toggling for a few cycles.
-     - Pending ``logic_reference_loss``, with the status checked during the outage in the logic bench.
+     - Logic bench case relock, with the status checked during the outage.
    * - S4
      - The drawn detector and pump are judged alone, while the pump and loop benches use the schematics, so a
        40 ps up and down pulse difference from unequal wiring passes every row and adds 40 ps of static phase error.
@@ -115,8 +115,8 @@ A second review of the plan and the specification, again by reading only, added 
      - The pump bench and the closed-loop deck run with both extracted netlists substituted together at every corner.
      - Pending ``layout_in_loop``.
 
-The first transistor loop was reviewed in the same way, and its CI run was repeated in a fresh clone. The three
-findings below concern the loop and its benches. The other findings of that review are not entered here yet.
+The first transistor loop was reviewed in the same way, and its CI run was repeated in a fresh clone. One short
+transient of three tspc_div2 stages and the detector was run at each corner to size the first finding.
 
 .. list-table::
    :header-rows: 1
@@ -133,24 +133,53 @@ findings below concern the loop and its benches. The other findings of that revi
        on ref. The loop settles with fb early by 9.5 to 22.6 ps more than the pump bench shows, because that bench
        feeds both inputs through equal 500 ohm sources.
      - serious
-     - Matched drivers and loads on the detector's two inputs, and a pump bench that feeds fb through a real
-       tspc_div2. Not made yet.
-     - Pending ``detector_input_match``. The loop bench's settling run already takes the divider's edge and
-       prints settling_phase_error_ps at every corner.
+     - ref and fb each reach the detector through the same buffer (pfd_tap) hung on the pin, and the fb pin has its
+       own driver (fb_drv) for the clk_cnt stage and the wire. The pump bench feeds fb through a real tspc_div2 and
+       those drivers, with ref through 50 ohm and 50 ps edges. The nominal error still runs from about +7 ps at
+       vc_lo to -20 ps at vc_hi (design note on the detector input match).
+     - pump bench static_phase_error at every corner with 8 samples; the whole transistor run at tt settles at
+       -3.6 ps (was -19.7 ps); pending ``detector_input_match`` for the 5 ps nominal aim.
+   * - F2
+     - At ss_hot and vc_hi the pump's PMOS source sits in triode, 313 mV across it against a Vdsat of 320 mV.
+     - moderate
+     - Pump switches 1.5 times wider, which leaves the source 32 mV above Vdsat there (design note on the pump
+       source headroom). Doubling them left about 25 fC a cycle on vctrl at vc_lo and was withdrawn.
+     - Up and down current against vctrl in the model bench's pump deck at every corner; bandwidth row.
+   * - F3
+     - The pump reference amplifier in bias has an 18 mV offset at ss_hot, so Icp falls 3.7% beyond the
+       ratiometric change.
+     - moderate
+     - New input pair, loads and pass device: the offset is -0.3, -0.6 and +0.4 mV at tt, ss_hot and ff_cold
+       (design note on the bias reference offset).
+     - Model bench pump deck (icp_vmid_ua) and bandwidth row at every corner.
    * - F4
      - The bank was listed as running about 20 MHz (1.5 bands) faster with hold high than with hold low, which
        could bias a search bit by one band.
      - serious
      - Measured with the tank running, the shift is at most 0.011 band at the three corners and the off units'
-       switch bias stays at vdd, so the oscillator was left as it is (design note on the bank frequency under
-       hold).
-     - bank bench row bank_hold_shift (at most 0.25 band) at every corner.
+       switch bias stays at vdd, so the bank was left as it is (design note on the bank frequency under hold).
+     - bank bench row bank_hold_shift (at most 0.25 band) at every corner; logic bench band_search case over 50
+       start phases with the band plan scaled 0.93 to 1.07.
+   * - F5
+     - The bank bench ran the units without the tank swing, so its track window is optimistic for the ramp.
+     - moderate
+     - The bank bench runs the hold shift and a one-unit step with the tank running. The track window and the
+       model's hold-low unit profile still come from runs with the tank stopped, because a tank-running slew of 2
+       to 4 us costs about 30 minutes of CPU a corner.
+     - Model ramp_phase_error and ramp_lock_held at every corner; pending ``model_track_without_tank``.
+   * - F6
+     - The pump's replica loop had 6.3 pF of gate on vbpc beside 1.8 pF of MIM, and neither its stability nor its
+       recovery from power-down had been simulated. Simulated, it rang at about 45 MHz with 81 to 104% overshoot.
+     - moderate
+     - A 1 pF Miller capacitor with about 1 kohm from rep to vbpc (design note on the replica loop compensation).
+       Overshoot is now 0.13 to 1.5%, and vbpc recovers within 0.47 to 0.58 us of pd falling.
+     - replica bench rows replica_overshoot (at most 25%) and replica_pd_recovery (at most 2 us) at every corner.
    * - F7
      - Only bias had a pd input, so with pd high the core drew 1.17 mA at tt and nodes such as the mid node of
        cml2cmos and the input bias of clk_buf floated near a threshold.
      - moderate
-     - pd ports on vco, cml2cmos and clk_buf with ties on their floating nodes. vcmon, tspc_div2 and the bias
-       ladder are still untied.
+     - pd ports on vco, cml2cmos and clk_buf with ties on their floating nodes. vcmon, tspc_div2, the bias ladder
+       and the pump's tail and dump nodes are still untied.
      - powerdown bench row powerdown_current (at most 100 uA) at every corner, with pd_mid_nodes printed; pending
        ``powerdown_floating_nodes``.
    * - F8
@@ -162,13 +191,53 @@ findings below concern the loop and its benches. The other findings of that revi
        the corner, and ten reference cycles on every transistor from the same lock point. The whole run is kept as
        ``make loop-whole``.
      - loop bench at every corner (lock_typical, lock_corners, power); CI time in the README.
+
+The revised plan (detector inputs, control logic, model, benches and layout) was reviewed once more by reading and
+calculation, with two throwaway models of the sampled loop and of one band-search bit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - In lock every clk_cnt edge falls at the same point of the ref cycle, so a watchdog that samples ref with
+       clk_cnt sees no toggle and clears lock 160 ns after every lock.
+     - serious
+     - ref advances a 2-bit Gray count in its own domain, and the watchdog on clk_cnt fires when that count, seen
+       through a synchroniser, has not moved for 8 cycles.
+     - logic bench cases edge_after_ref and relock; the planted watchdog fault.
    * - G2
      - Ten transistor cycles started in lock read only part of their starting error, so a settled error cannot be
        read from them, and a -34 ps error could pass a 30 ps row.
      - moderate
-     - The ten cycles show the edge count, the sign of the correction and the power only. The settled error comes
-       from the settling run, and the static phase error row from the pump bench.
-     - loop bench figures cycles_count_ok and cycles_correction_ok; settling_phase_error_ps.
+     - The ten cycles show the edge count, the sign of the correction and the power only. The static phase error
+       comes from the pump bench, and the whole transistor run records the loop's own settled error.
+     - loop bench figures cycles_count_ok and cycles_correction_ok; pump bench static_phase_error; whole run at tt.
+   * - G3
+     - The benches summed to 291 CPU minutes before the faults, which rerun a fault's row at every corner, so CI
+       would take about 70 minutes.
+     - moderate
+     - Pump lock points start at the measured balance point, and the model bench runs its decks side by side.
+       The pump bench still takes about 3.5 minutes of CPU a sample and the model bench about 22 a corner.
+     - CI wall time and each bench's time in the README; pending ``pump_bench_runtime``.
+   * - G4
+     - A full relock search with two lock windows takes 14.56 us, and at ss_hot some targets need a tracking step
+       first, over the 15 us stretch row.
+     - moderate, stretch row
+     - Relock first searches band - 2 to band + 1 around the held band and falls back to the full search at an
+       edge, and the first lock window starts at release.
+     - Model relock_us at every corner; logic bench cases relock and relock_far.
+   * - G5
+     - A model stepped once a reference cycle makes no fb or clk_cnt edges while ref is stopped, so the watchdog
+       never counts.
+     - moderate
+     - With no reference the model steps on its own feedback edges with dn held on.
+     - logic bench relock case, with the lock status checked during the outage.
    * - G6
      - A hold-shift row on a bank bench without the tank reads near zero whether or not the off units sag.
      - moderate

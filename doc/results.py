@@ -13,6 +13,10 @@ RUNS = {
     "loop.locked": "settling run on the fitted oscillator and dividers, and ten cycles on transistors",
     "loop.power_mw": "ten cycles on transistors",
 }
+SOURCES = {
+    "model": "model, with parameters from the model bench's schematic decks at the corner",
+    "logic": "logic bench, RTL in Icarus around the nominal model",
+}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -109,7 +113,7 @@ def table(config, build):
                 samples = f" ({len(values)} samples)" if len(values) > 1 else ""
                 cells.append(f"{value:.4g}{samples}")
         if measured:
-            source = f"schematic, {bench} bench"
+            source = SOURCES.get(bench, f"schematic, {bench} bench")
             if row["figure"] in RUNS:
                 source += f" ({RUNS[row['figure']]})"
         elif bench in benches:

@@ -277,8 +277,11 @@ def switch_bias(wave, vdd, step_s):
     before = time < step_s
     if not np.any(before):
         raise MeasureError("no samples before the bank step")
+    # Take the unit's slewed bias (s), because with the tank stopped the core is a latch whose flip
+    # couples into the switch's own drain and source through the unit capacitors.
     found = [name for name, values in sorted(wave.items())
-             if name.startswith("xvco.") and np.min(values[before]) > 0.9 * vdd and values[-1] < 0.2 * vdd]
+             if name.startswith("xvco.") and name.endswith(".s")
+             and np.min(values[before]) > 0.9 * vdd and values[-1] < 0.2 * vdd]
     if not found:
         raise MeasureError("no oscillator node falls from vdd to ground after the bank step")
     return wave[found[0]]

@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+import loop
 from loop import edge_steepness
 from waves import MeasureError, transition_time
 
@@ -26,3 +27,23 @@ def test_fitted_edge_rises_in_35_ps():
 def test_zero_rise_time_fails():
     with pytest.raises(MeasureError):
         edge_steepness(0.0, 100e6)
+
+
+def test_log_errors_drops_cosh_overflow_before_the_operating_point():
+    log = "Error: -718.256 out of range for cosh\nNote: Starting dynamic gmin stepping\nInitial Transient Solution\nok"
+    assert loop.log_errors(log) == []
+
+
+def test_log_errors_keeps_cosh_overflow_after_the_operating_point():
+    log = "Initial Transient Solution\nError: -718.256 out of range for cosh\n"
+    assert loop.log_errors(log) == ["Error: -718.256 out of range for cosh"]
+
+
+def test_log_errors_keeps_cosh_overflow_when_no_solution_is_reached():
+    log = "Error: -718.256 out of range for cosh\nNote: Starting dynamic gmin stepping\n"
+    assert loop.log_errors(log) == ["Error: -718.256 out of range for cosh"]
+
+
+def test_log_errors_keeps_every_other_error():
+    log = "Error: unknown subckt\nInitial Transient Solution\nTimestep too small\n"
+    assert loop.log_errors(log) == ["Error: unknown subckt", "Timestep too small"]

@@ -62,10 +62,13 @@ def test_turn_on_profile_of_a_linear_slew():
 
 
 def test_switch_bias_is_found_by_its_swing():
-    print("the node that falls from vdd to ground is picked, a rising one is not")
+    print("the unit bias s that falls from vdd to ground is picked, not a rising node or the kicked drain")
     time = np.arange(0, 5e-6, 10e-9)
     falling = np.where(time < 1e-6, 1.8, 0.05)
-    wave = {"time": time, "xvco.tp": np.full_like(time, 0.65), "xvco.rise": 1.8 - falling, "xvco.s21": falling}
+    kicked = np.where(time < 1e-6, 1.8, 0.05)
+    kicked[(time > 0.2e-6) & (time < 0.3e-6)] = 1.4
+    wave = {"time": time, "xvco.tp": np.full_like(time, 0.65), "xvco.rise": 1.8 - falling,
+            "xvco.xu21.a": kicked, "xvco.xu21.s": falling}
     assert model_bench.switch_bias(wave, 1.8, 0.2e-6) is falling
     with pytest.raises(MeasureError):
         model_bench.switch_bias({"time": time, "xvco.tp": np.full_like(time, 0.65)}, 1.8, 0.2e-6)
