@@ -96,12 +96,18 @@ module lock_detect #(
   );
 
   // Read the clk_cnt count in the ref domain
+  // The count is sampled on the falling edge of ref. In lock every clk_cnt edge falls on a rising
+  // ref edge, and a sample there would read the old or the new count from window to window, which
+  // moves the carried difference by one each way and can drop lock at zero phase error.
   logic [CountWidth-1:0] cnt_gray_seen, cnt_seen;
+  logic                  ref_clk_n;
+
+  assign ref_clk_n = ~ref_clk_i;
 
   synchroniser #(
     .Width(CountWidth)
   ) u_count_sync (
-    .clk_i (ref_clk_i),
+    .clk_i (ref_clk_n),
     .rst_ni(rst_ni),
     .d_i   (cnt_gray_q),
     .q_o   (cnt_gray_seen)

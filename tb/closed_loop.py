@@ -160,9 +160,12 @@ class ClosedLoop:
                 if edges:
                     if len(edges) > 2:
                         raise BenchError(f"{len(edges)} feedback edges in one step at {now * 1e6:.3f} us")
-                    entry |= femtoseconds(edges[0] - start) << 28
+                    # An edge that rounds onto the step's end would fire with the next step's start, which
+                    # the harness's edge process is not waiting for, and clk_cnt would miss a toggle.
+                    last = entry - 1
+                    entry |= min(femtoseconds(edges[0] - start), last) << 28
                     if len(edges) > 1:
-                        entry |= femtoseconds(edges[1] - start) << 56
+                        entry |= min(femtoseconds(edges[1] - start), last) << 56
                     entry |= len(edges) << EDGES_SHIFT
                 if ref_present:
                     entry |= REF_BIT
