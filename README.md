@@ -168,17 +168,18 @@ It writes each case's figures with `ramp_error_ps`, `ramp_lock_held` and `relock
 
 ## Running it
 
-The project needs the `signoff` command, ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, as on the chip design
-machine. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs the `signoff` command, ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, Verilator
+and Yosys with `read_slang`, as on the chip design machine. `signoff` is the project's sign-off: its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
+`signoff/pending`.
 
-Set up the Python packages and run the measurement tests:
+Set up the Python packages (numpy, pytest, matplotlib and cocotb) and run the measurement tests:
 
 ```
 python3 -m pip install -r requirements.txt && make test
 ```
 
-Run the loop bench at the typical corner (about 14 minutes of CPU, 9 minutes on two cores):
+Run the loop bench at the typical corner (about 15 minutes of CPU, 10 minutes on two cores):
 
 ```
 make loop CORNER=tt
@@ -186,10 +187,13 @@ make loop CORNER=tt
 
 | Target | What it runs |
 |---|---|
-| `make build` | Parses every netlist with the PDK models |
-| `make test` | pytest for the measurement code in `bench/` |
-| `make sim BENCH=osc CORNER=ss_hot` | One bench at one corner (`model`, `osc`, `pump`, `clkdiv`, `loop`) |
-| `make loop-whole CORNER=tt` | The whole transistor loop until the step has settled, about 50 minutes of CPU |
+| `make build` | Lints the logic with Verilator and Yosys, and parses every netlist with the PDK models |
+| `make test` | pytest for the measurement code in `bench/`, `model/` and `tb/` |
+| `make sim BENCH=osc CORNER=ss_hot` | One bench at one corner (`model`, `loop`, `osc`, `pump`, `clkdiv`, `bank`, `replica`, `powerdown`) |
+| `make logic-bench` | The Icarus reset test and every cocotb case against the nominal model |
+| `make noise CORNER=tt` | The noise sources and jitter estimate alone, on the plan's loop values |
+| `make loop-whole CORNER=tt` | The whole transistor loop until the step has settled, about 70 minutes of CPU |
+| `make crossings` | Each block's shortest bench at the corner crossings, about 55 minutes of CPU; rewrites `doc/crossings.md` |
 | `make signoff` | `signoff run signoff/ocotillo.toml`, every bench at every corner |
 | `make plots` | The plots in `doc/plots/` from the runs left in `build/` |
 
@@ -201,6 +205,8 @@ make loop CORNER=tt
 |---|---|
 | ip/ | One SPICE subcircuit a block, the coil model and pll_core |
 | bench/ | ngspice decks and the scripts that measure and print figures |
+| model/ | The sampled loop model, its parameter decks, the noise estimate and the model bench |
+| rtl/, tb/ | Control logic in SystemVerilog, its cocotb bench, harness and Icarus reset test |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | Datasheet, design review table, design notes and plots |
-| tests/ | pytest for the measurement code |
+| doc/ | Datasheet, design review table, design notes, crossings record and plots |
+| tests/ | pytest for the measurement code; cases/ and faults/ |

@@ -1,6 +1,6 @@
 # Corner crossings
 
-The sign-off corners move process, supply, temperature and the passives together. ss_hot is slow transistors at 1.71 V and 125 C with high resistors and capacitors, and ff_cold is fast transistors at 1.89 V and -40 C with low ones. Some blocks are worst where these move apart, so every block's shortest bench is also run once at the crossings that the specification's ranges allow. These runs are outside CI. They use the sign-off benches unchanged, without mismatch (samples 0), on the schematics with estimated wire loads. The results below come from the circuits of commit 8258b65, which the recorded commit carries unchanged in `ip/` and in the bench decks.
+The sign-off corners move process, supply, temperature and the passives together. ss_hot is slow transistors at 1.71 V and 125 C with high resistors and capacitors, and ff_cold is fast transistors at 1.89 V and -40 C with low ones. Some blocks are worst where these move apart, so every block's shortest bench is also run once at the crossings that the specification's ranges allow. These runs are outside CI. They use the sign-off benches unchanged, without mismatch (samples 0), on the schematics with estimated wire loads. The results below come from the circuits of commit 8258b65, which the recorded commit carries unchanged in `ip/` and in the bench decks. Since then the detector inputs, pump, bias, oscillator tail and power-down ties have changed, and the replica and power-down benches were added. The crossings have not been run again on those circuits, which `signoff/pending` lists as `crossings_rerun`.
 
 ## Crossings
 
