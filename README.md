@@ -28,82 +28,71 @@ them together. The coil is a pi model (`ip/coil.spice`) outside every drawn bloc
 
 ## Results
 
-All figures come from the schematic (hand-written netlists with estimated wire loads), simulated by the benches of
-`signoff/ocotillo.toml` in one whole `signoff run` at the three locked corners (the CI run of commit 1ac87bc in a
-fresh clone), with 8 fixed-seed mismatch samples where the row asks for them. `doc/results.md` (made by `doc/results.py` from that run) gives every row at every
-corner. Rows that are not met yet, with their reasons, are listed in `signoff/pending`.
+Transistor figures come from the schematic (hand-written netlists with estimated wire loads). Model figures come
+from the sampled loop model, whose parameters the model bench measures on the schematic at the same corner, with
+the ramps and relock from the control logic in Icarus closed around it. `doc/results.md`, made by `doc/results.py`
+from a whole `signoff run`, gives every row at every corner with its source, and the datasheet repeats them.
+Rows that are not met yet, with their reasons, are listed in `signoff/pending`.
 
-The loop model (`doc/model.md`) was run by `signoff sim signoff/ocotillo.toml model` at each corner, outside the CI
-run above, on the schematic. Its parameters come from the model bench's own decks at that corner, and the ramps and
-relock from the logic bench closed around it.
-
-| Figure (model) | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| Closed-loop bandwidth, worst over the bands that hold 3.2 GHz at vc_lo, vmid and vc_hi (MHz) | 2.78 | 2.05 | 3.61 | 2 to 5 |
-| Bandwidth range over those points (MHz) | 2.78 to 3.18 | 2.05 to 2.60 | 3.01 to 3.61 | |
-| Smallest phase margin (deg) | 61.4 | 62.8 | 58.5 | at least 55 |
-| Peak phase error over the two 10 ms temperature ramps (ps) | 102.7 | 181.2 | 51.3 | at most 500 |
-| Lock held through both ramps | yes | yes | yes | yes |
-| Relock after the reference returns (us) | 6.61 | 8.89 | 8.89 | at most 15 (stretch) |
-| Model against the settling run after the 300 ps step (% of the step) | 6.1 | 8.7 | 4.0 | at most 20 |
-
-The ramps take a hold-low unit profile measured without the tank swing, which is optimistic (see
-`signoff/pending`). The jitter estimate did not run to the end in these runs (see `signoff/pending`).
+The oscillator, pump and divider figures below come from the CI run of commit aadf4e6 in a fresh clone, with 8
+fixed-seed mismatch samples where the row asks for them. The model and loop figures come from `signoff sim` runs of
+the same netlists at each corner (commits 9466513 and aadf4e6), outside that CI run.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
 | Lowest / highest frequency in the window (GHz) | 2.878 / 3.482 | 2.732 / 3.348 | 3.011 / 3.584 | 3.12 / 3.28 covered | osc bench |
-| Worst overlap of adjacent bands (%) | 63.8 | 46.1 | 74.4 | at least 30 | osc bench |
-| Static phase error, worst of 8 mismatch samples (ps) | 22.5 | 22.1 | 29.0 | at most 30 | pump bench |
-| Reference spur, worst of 8 samples (dBc) | -68.7 | -71.0 | -63.3 | at most -40 | pump bench |
-| Core clock duty, worst of 8 samples (%) | 50.93 | 51.09 | 50.94 | 47.5 to 52.5 | clkdiv bench |
-| Loop locked after a 300 ps step | yes | yes | yes | locked | loop bench, both runs |
-| Settled phase error at the detector inputs (ps) | -15.9 | -31.0 | -11.4 | | loop bench, settling run |
-| Settling of the 300 ps step to within 15 ps (us) | 0.58 | 0.69 | 0.49 | | loop bench, settling run |
-| Phase error after ten transistor cycles (ps, from 300) | 82 | 108 | 47 | | loop bench, ten cycles |
-| Power of the loop and core clock buffer (mW) | 15.95 | 13.76 | 19.22 | at most 35 at tt | loop bench, ten cycles |
+| Worst overlap of adjacent bands (%) | 63.9 | 46.2 | 74.4 | at least 30 | osc bench |
+| Static phase error, worst of 8 mismatch samples (ps) | 24.9 | 28.7 | 25.0 | at most 30 | pump bench |
+| Reference spur, worst of 8 samples (dBc) | -69.0 | -69.7 | -68.3 | at most -40 | pump bench |
+| Core clock duty, worst of 8 samples (%) | 50.71 | 50.62 | 50.72 | 47.5 to 52.5 | clkdiv bench |
+| Integrated jitter, 10 kHz to 40 MHz (ps, estimate) | 0.24 | 0.25 | 0.30 | at most 1.5 (1.2 stretch) | model bench, noise estimate |
+| Closed-loop bandwidth, worst point (MHz) | 2.78 | 2.03 | 3.72 | 2 to 5 | model bench |
+| Smallest phase margin (deg) | 61.4 | 61.5 | 57.4 | at least 55 | model bench |
+| Peak phase error over both 10 ms ramps (ps) | 102.7 | 118.1 | 47.1 | at most 500 | model bench, logic around the model |
+| Relock after the reference returns (us) | 6.61 | 8.89 | 8.89 | at most 15 (stretch) | model bench, logic around the model |
+| Loop locked after a 300 ps step | yes | | | locked | loop bench, both runs |
+| Model against the settling run after the step (% of the step) | 7.5 | | | at most 20 | loop bench |
+| Power of the loop and core clock buffer (mW) | 16.09 | | | at most 35 at tt | loop bench, ten cycles |
 
-The loop is judged at every corner by two runs, because the whole transistor loop took 40 to 51 minutes of CPU a
+The tt jitter comes from `make noise CORNER=tt`, whose decks the model bench runs as they are. Jitter is an estimate
+from .noise and the oscillator's impulse sensitivity, integrated with each source shaped by the loop, with the
+reference taken as noiseless; it is never the jitter of a noiseless transient run. The ramps at ss_hot and ff_cold
+passed in the logic bench with that corner's parameter set after the bench and lock detector repairs of the design
+note on lock lost at zero phase error. The loop bench at ss_hot and ff_cold was run on these netlists only in the CI run of
+commit aadf4e6, whose loop, model, bank, replica and power-down figures are not recorded here yet.
+
+The loop is judged at every corner by two runs, because the whole transistor loop takes 50 to 70 minutes of CPU a
 corner and the specification allows one run to take at most 30. Both start from the band and control voltage that
 the bench's own oscillator runs predict, with the reference leading the first feedback edge by 300 ps. The settling
 run has the detector, pump, filter, bias and monitor on transistors and the oscillator and dividers as a phase
-integrator fitted at that corner: its gain and lock voltage from the oscillator runs, its feedback edge from the
-transistor divider's edge, and the varactor load on vctrl as measured with the tank running. It runs 1.2 us, and
-locks when every phase error stays within 50 ps over the last 30 reference cycles. Ten reference cycles on every
-transistor (about 500 MOSFETs) then must show ten feedback edges for ten reference edges and a correction of the
-right sign, and they give the power. Over those ten cycles the settling run stays within 15 to 27 ps of the
-transistors. The row `locked` is 1 only when both runs pass.
+integrator fitted at that corner. It runs 1.2 us, and locks when every phase error stays within 50 ps over the last
+30 reference cycles. Ten reference cycles on every transistor must show ten feedback edges for ten reference edges
+and a correction of the right sign, and they give the power. The row `locked` is 1 only when both runs pass.
 
-The figures in the table above predate the repair of the detector inputs (finding F1). The detector now sees
-both clocks through the same buffer (pfd_tap) hung on the ref and fb pins, and the fb pin has its own driver
-(fb_drv), so the static phase error is measured at the pins. The pump bench feeds fb through a real divider and
-those drivers, and ref through 50 ohm with 50 ps edges, which is the reference that every figure assumes. The
-static phase error row is judged on the pump bench, as the specification sets.
+The detector sees ref and fb through the same buffer (pfd_tap), hung on each pin, and the fb pin has its own driver
+(fb_drv) for the clk_cnt stage and its wire. The pump bench feeds fb through a real divider and those drivers, and
+ref through 50 ohm with 50 ps edges, which is the reference that every figure assumes. The whole transistor run
+(`make loop-whole CORNER=tt`) after this repair took 4099 s of CPU beside other runs, locked, and settled at -3.6 ps
+with vctrl at 0.806 V, 0.44 us after the step, at 16.0 mW. Before it, the same run settled at -19.7 ps.
 
-The whole transistor run is kept as `make loop-whole CORNER=tt`. Run alone on commit 1ac87bc, it took 3045 s of CPU
-at tt and locked with a settled phase error of -19.7 ps, 0.50 us to settle and 15.9 mW, against -15.9 ps and 0.58
-us from the settling run. It settled at vctrl 0.806 V, where the oscillator runs had predicted 0.768 V, which fits
-the slightly slower correction of the ten transistor cycles against the settling run. The first sign-off run of the
-transistor loop, on the same block netlists, recorded -33.9 ps and 0.63 us at ss_hot and -12.6 ps and 0.47 us at
-ff_cold for the whole run. Those two corners were not run whole again. After the repair of the detector inputs the whole run at tt took 4099 s of CPU beside other
-runs, locked, and settled at -3.6 ps with vctrl at 0.806 V, 0.44 us after the step, at 16.0 mW.
+The CI run of commit aadf4e6 in a fresh clone with an empty HOME started the oscillator and pump benches first and
+the model, loop, logic and bank benches about 35 minutes in, because sign-off starts benches in the order of the
+rows of the limits file. At 50 minutes the model and loop benches were still running, so CI now takes well over the
+30 minutes it aims at (the earlier CI run of commit 1ac87bc took 33). Its total time is not recorded yet. Each
+bench's CPU time a run, measured alone or beside other runs with `signoff sim`:
 
-The CI run of commit 1ac87bc, in a fresh clone with an empty HOME, took 33 minutes on 8 cores and 219 minutes of
-CPU. Sign-off started the loop bench last, after the oscillator, pump and divider benches, so the loop's
-independent runs at each corner go side by side in pairs on the cores that are free by then. The time of each run
-below is its wall time in that run, where every run but the loop's held one core.
-
-| Bench | Runs | Time a run (s) |
+| Bench | Runs | CPU a run (s) |
 |---|---|---|
-| loop | 3 | 516 (736 to 859 s of CPU on two processes) |
-| osc | 3 | 513 |
-| pump | 24 | 216 |
-| clkdiv | 24 | 175 |
-| bank | 3 | 9 |
+| model | 3 | 1320 to 1720, on up to three processes |
+| loop | 3 | 800 to 940, on two processes |
+| osc | 3 | 380 to 620 |
+| pump | 24 | 205 to 230 |
+| clkdiv | 24 | 175 to 210 |
+| bank | 3 | 258 to 269 |
+| logic | 1 | 215 |
+| replica | 3 | 60 to 65 |
+| powerdown | 3 | 9 to 58 |
 
-Since that run the bank bench runs the oscillator with its tank for 385 ns, and a powerdown bench was added. Run
-one at a time with `signoff sim` on the shared 8-core machine, the bank bench took 258 to 269 s of CPU a corner and
-the powerdown bench 9 to 58 s. They have not been timed in a CI run.
 ## Control logic
 
 The control logic is `pll_ctrl` in `rtl/`, synthesisable SystemVerilog clocked by the reference. Only the clk_cnt counter and the reference watchdog run on clk_cnt, and every crossing goes through a two-flop synchroniser or a Gray count. After reset the logic powers the loop up, waits 5 us for the bias with hold high, and searches the band with the loop closed. For each of the six bits the trial code is applied under hold for 1 us, the loop is released from vmid for 1 us, and vc_mid is read. vctrl above vmid means that the band is too slow, and because a bank unit lowers the frequency the bit is cleared. Trial codes above 39 count as too slow and take no time. The search ends in about 12 us, and the loop is then released.

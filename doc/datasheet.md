@@ -15,14 +15,14 @@ therefore equal at whatever control voltage the loop settles on, with no trim.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.8 V supply and ground |
-| ref | in | 100 MHz reference, CMOS levels |
+| ref | in | 100 MHz reference, CMOS levels. The figures assume 50 ps edges through 50 ohm |
 | clk_core | out | 800 MHz core clock, drives 0.5 pF |
-| fb | out | 100 MHz feedback clock, also the detector's input |
+| fb | out | 100 MHz feedback clock, driven by its own buffer; the detector sees it through a buffer matched to the one on ref |
 | clk_cnt | out | fb/2 for the control logic's counter |
 | bank0 to bank39 | in | Oscillator bank, thermometer code. Band b sets bank0 to bankb, and a unit that is on lowers the frequency |
 | icp0, icp1 | in | Pump current 440 uA times 0.75, 1.0, 1.25 or 1.5 for codes 0 to 3 (code 1 in normal use) |
 | hold | in | Holds the detector in reset, ties vctrl to vmid and lets the bank settle fast |
-| pd | in | Powers the bias, and with it every analog block, down |
+| pd | in | Powers the analog blocks down and ties their floating nodes (oscillator, converter, core clock buffer) |
 | vc_hi, vc_mid, vc_lo | out | vctrl above 1.3 V, above 0.9 V, below 0.5 V (ratiometric to vdd, 10 mV hysteresis) |
 
 ## Operating conditions
@@ -35,40 +35,51 @@ therefore equal at whatever control voltage the loop settles on, with no trim.
 
 ## Results
 
-Every figure below comes from the schematic, simulated by the benches of `signoff/ocotillo.toml` in one whole
-`signoff run` (`.ci/run` of commit 1ac87bc in a fresh clone) at the three corners. Rows with mismatch take the worst of 8 fixed-seed
-samples. The full table of rows, with the corner of each value, is in `results.md`, which `doc/results.py` makes
-from that run.
+The oscillator, pump and divider figures below come from the CI run of commit aadf4e6 in a fresh clone, and the
+model and loop figures from `signoff sim` runs of the same netlists at each corner. Rows with mismatch take the
+worst of 8 fixed-seed samples. Transistor figures
+come from the schematic with estimated wire loads. Model figures come from the sampled loop model, whose parameters
+the model bench measures on the schematic at that corner, and the ramps and relock come from the control logic in
+Icarus closed around it. `doc/results.py` makes the full table of rows, with the source of each, in `results.md` from
+a whole sign-off run. The loop bench at ss_hot and ff_cold, and the bank, replica and power-down rows at every
+corner, are not recorded here yet for these netlists.
 
-| Figure | tt | ss_hot | ff_cold | Limit | Bench |
+| Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest frequency in the window (GHz) | 2.878 | 2.732 | 3.011 | at most 3.12 | osc |
-| Highest frequency in the window (GHz) | 3.482 | 3.348 | 3.584 | at least 3.28 | osc |
-| Worst overlap of adjacent bands (%) | 63.8 | 46.1 | 74.4 | at least 30 | osc |
-| Kvco at vc_lo over Kvco at vmid | 0.937 | 0.831 | 0.892 | 0.85 to 1.15 (plan) | osc |
-| Static phase error (ps) | 22.5 | 22.1 | 29.0 | at most 30 | pump |
-| Reference spur (dBc) | -68.7 | -71.0 | -63.3 | at most -40 | pump |
-| Core clock duty (%) | 50.93 | 51.09 | 50.94 | 47.5 to 52.5 | clkdiv |
-| Bank unit turn-on window, hold low (us) | 1.94 | 1.92 | 1.80 | at least 1.0 | bank |
-| Bank unit settling, hold high (us) | 0.12 | 0.20 | 0.07 | at most 0.5 | bank |
-| Loop locked after a 300 ps step | yes | yes | yes | locked | loop, both runs |
-| Settled phase error at the detector inputs (ps) | -15.9 | -31.0 | -11.4 | | loop, settling run |
-| Power, loop and core clock buffer (mW) | 15.95 | 13.76 | 19.22 | at most 35 at tt | loop, ten cycles |
+| Lowest / highest frequency in the window (GHz) | 2.878 / 3.482 | 2.732 / 3.348 | 3.011 / 3.584 | 3.12 / 3.28 covered | osc bench |
+| Worst overlap of adjacent bands (%) | 63.9 | 46.2 | 74.4 | at least 30 | osc bench |
+| Static phase error, worst of 8 mismatch samples (ps) | 24.9 | 28.7 | 25.0 | at most 30 | pump bench |
+| Reference spur, worst of 8 samples (dBc) | -69.0 | -69.7 | -68.3 | at most -40 | pump bench |
+| Core clock duty, worst of 8 samples (%) | 50.71 | 50.62 | 50.72 | 47.5 to 52.5 | clkdiv bench |
+| Integrated jitter, 10 kHz to 40 MHz (ps, estimate) | 0.24 | 0.25 | 0.30 | at most 1.5 (1.2 stretch) | model bench, noise estimate |
+| Closed-loop bandwidth, worst point (MHz) | 2.78 | 2.03 | 3.72 | 2 to 5 | model bench |
+| Smallest phase margin (deg) | 61.4 | 61.5 | 57.4 | at least 55 | model bench |
+| Peak phase error over both 10 ms ramps (ps) | 102.7 | 118.1 | 47.1 | at most 500 | model bench, logic around the model |
+| Relock after the reference returns (us) | 6.61 | 8.89 | 8.89 | at most 15 (stretch) | model bench, logic around the model |
+| Loop locked after a 300 ps step | yes | | | locked | loop bench, both runs |
+| Model against the settling run after the step (% of the step) | 7.5 | | | at most 20 | loop bench |
+| Power of the loop and core clock buffer (mW) | 16.09 | | | at most 35 at tt | loop bench, ten cycles |
 
-The static phase error is the worst over lock points at vc_lo, vmid and vc_hi, with the oscillator and divider as a
-phase integrator of the oscillator gain measured at the corner. The loop bench judges lock by two runs from the
-same lock point and 300 ps step. The settling run has the oscillator and dividers as a phase integrator fitted at
-the corner, and the detector, pump, filter, bias and monitor on transistors. Ten reference cycles with every block
-on transistors show the right edge count, a correction of the right sign and the power. The settled phase error is
-measured at the detector's inputs, where the feedback edge is slower than the reference edge, and it differs from
-the pump bench's figure. The design review traces this to the detector's input drivers (finding F1), whose repair
-is listed in `signoff/pending`.
+The static phase error is measured at the ref and fb pins, the worst over lock points at vc_lo, vmid and vc_hi, with
+fb from a real divider stage and its drivers and the oscillator as a phase integrator of the gain measured at the
+corner. The nominal error runs from about +7 ps at vc_lo to about -20 ps at vc_hi at every corner, so mismatch has
+less room than the 5 ps nominal that was aimed at (see `signoff/pending`).
 
-Jitter, bandwidth, phase margin, the temperature ramps, relock and the model's agreement with the transistors need
-the loop model, which is not built yet. The control logic and its flow are not built yet either. Each of these
-stands in `signoff/pending` with its reason.
+Jitter is an estimate, not the jitter of a simulated run: ngspice has no periodic noise analysis and its devices are
+silent in transient. The oscillator's noise comes from its impulse sensitivity (12 charge kicks in one transient)
+and .noise at 8 bias points over the cycle, and the pump, R1, bias, divider and detector from .noise at their bias
+points. Each source is shaped by the loop and integrated from 10 kHz to 40 MHz. The reference is taken as
+noiseless. The bias generator's flicker, mirrored into the oscillator tail, is still the largest source after the
+tail gate's low-pass.
 
-![Loop at tt after a 300 ps step, settling run and ten transistor cycles, from the CI run of commit 1ac87bc](plots/lock_transient_tt.png)
+The loop is judged at every corner by two runs from the same lock point and 300 ps step. The settling run has the
+oscillator and dividers as a phase integrator fitted at the corner, and the detector, pump, filter, bias and monitor
+on transistors. Ten reference cycles with every block on transistors show the right edge count, a correction of the
+right sign and the power. The model is compared with the settling run's phase-error track after the step.
+
+![Phase noise at tt by source, estimated from .noise and the impulse sensitivity on the plan's loop values (make noise CORNER=tt, schematic)](plots/phase_noise_tt.png)
+
+![Loop at tt after a 300 ps step, settling run and ten transistor cycles, from the CI run of commit 1ac87bc (before the detector input repair)](plots/lock_transient_tt.png)
 
 ![Oscillator bands at tt](plots/tuning_curves_tt.png)
 
@@ -77,19 +88,21 @@ stands in `signoff/pending` with its reason.
 | Cell | Function | MOSFETs |
 |---|---|---|
 | bias | Beta-multiplier with start-up, pump reference (a fraction of vdd over a res_high_po resistor), ladder for vmid and the monitor thresholds | 27 |
+| pfd_tap | Detector input buffer, one on ref and one on fb, each hung on its pin | 4 |
+| fb_drv | Driver of the fb pin, which also clocks the clk_cnt stage | 4 |
 | pfd | Tri-state NAND detector with a reset delay, both-on pulse 150 to 250 ps, complementary outputs skewed to the pump's switch gates | 75 |
-| cp | Zero-offset pump, current-steering up and down pairs, replica with its amplifier, dump follower | 48 |
+| cp | Zero-offset pump, current-steering up and down pairs, replica with its compensated amplifier, dump follower | 48 |
 | lpf | R1 17.6 kohm res_high_po with C1 16 pF, C2 MIM on vctrl | 0 |
 | vcmon | Three comparators with hysteresis and the hold preset switch | 40 |
-| vco | Complementary cross-coupled core with PMOS tail, 40-unit thermometer bank with slewed drivers, six varactor slices on distributed bias | 216 |
+| vco | Complementary cross-coupled core with a PMOS tail whose gate is low-passed, 40 thermometer bank units with slewed drivers, six varactor slices on distributed bias | 229 |
 | coil | Pi model, 2.0 nH, Q of 10 at 3.2 GHz, 50 fF at each end | model |
 | cml_div2 | CML divide-by-2 on nfet_01v8_lvt with resistive loads | 13 |
-| cml2cmos | CML to rail-to-rail converter | 14 |
+| cml2cmos | CML to rail-to-rail converter | 20 |
 | tspc_div2 | TSPC divide-by-2, five instances | 11 |
-| clk_buf | Core clock buffer with an integrating duty-cycle corrector | 14 |
+| clk_buf | Core clock buffer with an integrating duty-cycle corrector | 20 |
 
 Every MOSFET carries junction areas, and every net inside a block carries an estimated wire load until the block is
-drawn. Design notes on each block are in `doc/notes/`.
+drawn. Design notes on each block are in `doc/notes/`, and the crossings of the corners in `doc/crossings.md`.
 
 ## Loop
 
@@ -97,9 +110,15 @@ drawn. Design notes on each block are in `doc/notes/`.
 |---|---|
 | Pump current | 440 uA at code 1 |
 | R1, C1, C2 | 17.6 kohm, 16 pF, 0.8 pF in all on vctrl |
-| Oscillator gain | 53.5 MHz/V at the tt lock point, 56.8 MHz/V at mid-window (loop and osc benches, schematic, CI run) |
 | Division | 32 |
 | Control window | 0.5 to 1.3 V (vc_lo to vc_hi) |
 
-The loop is a type-II, third-order loop with a crossover of about 2 MHz, a zero at 565 kHz and a closed-loop
-bandwidth of about 3 MHz. The loop model that judges bandwidth and phase margin in every band is not built yet.
+The loop is a type-II, third-order loop. The model bench judges bandwidth and phase margin from the sampled open
+loop in every band that holds 3.2 GHz, at vc_lo, vmid and vc_hi, with the pump current, Kvco and filter measured at
+the corner.
+
+## Control logic
+
+`pll_ctrl` (README, Control logic) starts the loop, searches the band with the loop closed, detects lock and loss of
+lock, and tracks temperature one bank unit at a time. It is clocked by ref, and only its clk_cnt counter and the
+reference watchdog run on clk_cnt.
