@@ -34,9 +34,9 @@ the ramps and relock from the control logic in Icarus closed around it. `doc/res
 from a whole `signoff run`, gives every row at every corner with its source, and the datasheet repeats them.
 Rows that are not met yet, with their reasons, are listed in `signoff/pending`.
 
-The oscillator, pump and divider figures below come from the CI run of commit aadf4e6 in a fresh clone, with 8
-fixed-seed mismatch samples where the row asks for them. The model and loop figures come from `signoff sim` runs of
-the same netlists at each corner (commits 9466513 and aadf4e6), outside that CI run.
+Every figure below comes from the CI run of commit aadf4e6 in a fresh clone with an empty HOME, with 8 fixed-seed
+mismatch samples where the row asks for them. The supply current with pd high misses its row at ss_hot, and the
+cause is listed in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
@@ -45,21 +45,23 @@ the same netlists at each corner (commits 9466513 and aadf4e6), outside that CI 
 | Static phase error, worst of 8 mismatch samples (ps) | 24.9 | 28.7 | 25.0 | at most 30 | pump bench |
 | Reference spur, worst of 8 samples (dBc) | -69.0 | -69.7 | -68.3 | at most -40 | pump bench |
 | Core clock duty, worst of 8 samples (%) | 50.71 | 50.62 | 50.72 | 47.5 to 52.5 | clkdiv bench |
-| Integrated jitter, 10 kHz to 40 MHz (ps, estimate) | 0.24 | 0.25 | 0.30 | at most 1.5 (1.2 stretch) | model bench, noise estimate |
-| Closed-loop bandwidth, worst point (MHz) | 2.78 | 2.03 | 3.72 | 2 to 5 | model bench |
-| Smallest phase margin (deg) | 61.4 | 61.5 | 57.4 | at least 55 | model bench |
-| Peak phase error over both 10 ms ramps (ps) | 102.7 | 118.1 | 47.1 | at most 500 | model bench, logic around the model |
+| Integrated jitter, 10 kHz to 40 MHz (ps, estimate) | 0.240 | 0.249 | 0.297 | at most 1.5 (1.2 stretch) | model bench, noise estimate |
+| Closed-loop bandwidth, worst point (MHz) | 2.84 | 2.03 | 3.72 | 2 to 5 | model bench |
+| Smallest phase margin (deg) | 60.3 | 61.5 | 57.4 | at least 55 | model bench |
+| Peak phase error over both 10 ms ramps (ps) | 65.5 | 118.1 | 47.1 | at most 500 | model bench, logic around the model |
+| Lock held through both ramps | yes | yes | yes | yes | model bench, logic around the model |
 | Relock after the reference returns (us) | 6.61 | 8.89 | 8.89 | at most 15 (stretch) | model bench, logic around the model |
-| Loop locked after a 300 ps step | yes | | | locked | loop bench, both runs |
-| Model against the settling run after the step (% of the step) | 7.5 | | | at most 20 | loop bench |
+| Loop locked after a 300 ps step | yes | yes | yes | locked | loop bench, both runs |
+| Model against the settling run after the step (% of the step) | 7.5 | 5.1 | 6.6 | at most 20 | loop bench |
 | Power of the loop and core clock buffer (mW) | 16.09 | | | at most 35 at tt | loop bench, ten cycles |
+| Logic bench failures / cases / unknown outputs after reset | 0 / 10 / 0 | | | 0 / at least 5 / 0 | logic bench |
+| Bank track window / hold settling (us) | 1.93 / 0.10 | 1.92 / 0.18 | 1.79 / 0.06 | at least 1.0 / at most 0.5 | bank bench |
+| Bank shift under hold (bands) | 0.007 | 0.005 | 0.013 | at most 0.25 | bank bench, tank running |
+| Replica overshoot (%) / pd recovery (us) | 0.13 / 0.47 | 0.28 / 0.58 | 1.52 / 0.48 | at most 25 / at most 2 | replica bench |
+| Supply current with pd high (uA) | 0.11 | 101.3 | 90.7 | at most 100 | powerdown bench, missed at ss_hot |
 
-The tt jitter comes from `make noise CORNER=tt`, whose decks the model bench runs as they are. Jitter is an estimate
-from .noise and the oscillator's impulse sensitivity, integrated with each source shaped by the loop, with the
-reference taken as noiseless; it is never the jitter of a noiseless transient run. The ramps at ss_hot and ff_cold
-passed in the logic bench with that corner's parameter set after the bench and lock detector repairs of the design
-note on lock lost at zero phase error. The loop bench at ss_hot and ff_cold was run on these netlists only in the CI run of
-commit aadf4e6, whose loop, model, bank, replica and power-down figures are not recorded here yet.
+Jitter is an estimate from .noise and the oscillator's impulse sensitivity, integrated with each source shaped by
+the loop, with the reference taken as noiseless. It is never the jitter of a noiseless transient run.
 
 The loop is judged at every corner by two runs, because the whole transistor loop takes 50 to 70 minutes of CPU a
 corner and the specification allows one run to take at most 30. Both start from the band and control voltage that
@@ -75,16 +77,15 @@ ref through 50 ohm with 50 ps edges, which is the reference that every figure as
 (`make loop-whole CORNER=tt`) after this repair took 4099 s of CPU beside other runs, locked, and settled at -3.6 ps
 with vctrl at 0.806 V, 0.44 us after the step, at 16.0 mW. Before it, the same run settled at -19.7 ps.
 
-The CI run of commit aadf4e6 in a fresh clone with an empty HOME started the oscillator and pump benches first and
-the model, loop, logic and bank benches about 35 minutes in, because sign-off starts benches in the order of the
-rows of the limits file. At 50 minutes the model and loop benches were still running, so CI now takes well over the
-30 minutes it aims at (the earlier CI run of commit 1ac87bc took 33). Its total time is not recorded yet. Each
-bench's CPU time a run, measured alone or beside other runs with `signoff sim`:
+The CI run of commit aadf4e6 started the oscillator and pump benches first and the model, loop, logic and bank
+benches about 35 minutes in, because sign-off starts benches in the order of the rows of the limits file. Its spec
+check alone took 57 minutes on 8 cores, before the planted faults, so CI is well over the 30 minutes it aims at (the
+CI run of commit 1ac87bc took 33). Each bench's CPU time a run, measured alone or beside other runs:
 
 | Bench | Runs | CPU a run (s) |
 |---|---|---|
-| model | 3 | 1320 to 1720, on up to three processes |
-| loop | 3 | 800 to 940, on two processes |
+| model | 3 | 1830 to 2130 in the CI run, on up to three processes |
+| loop | 3 | 1450 to 1600 in the CI run, on two processes |
 | osc | 3 | 380 to 620 |
 | pump | 24 | 205 to 230 |
 | clkdiv | 24 | 175 to 210 |

@@ -6,28 +6,32 @@ Worst value at each corner over its runs (mismatch samples where the row has the
 |---|---|---|---|---|---|
 | coverage_low | at most 3.12 GHz | 2.878 | 2.732 | 3.011 | schematic, osc bench |
 | coverage_high | at least 3.28 GHz | 3.482 | 3.348 | 3.584 | schematic, osc bench |
-| band_overlap | at least 30 % | 63.8 | 46.1 | 74.4 | schematic, osc bench |
-| static_phase_error | at most 30 ps | 22.47 (8 samples) | 22.1 (8 samples) | 29.03 (8 samples) | schematic, pump bench |
-| reference_spur | at most -40 dBc | -68.73 (8 samples) | -71.01 (8 samples) | -63.29 (8 samples) | schematic, pump bench |
-| core_clock_duty | 47.5 to 52.5 % | 50.93 (8 samples) | 51.09 (8 samples) | 50.94 (8 samples) | schematic, clkdiv bench |
-| jitter | at most 1.5 ps | not run | not run | not run | not built yet |
-| jitter_stretch | at most 1.2 ps | not run | not run | not run | not built yet, stretch |
-| bandwidth | 2.0 to 5.0 MHz | not run | not run | not run | not built yet |
-| phase_margin | at least 55 deg | not run | not run | not run | not built yet |
-| ramp_phase_error | at most 500 ps | not run | not run | not run | not built yet |
-| ramp_lock_held | at least 1 | not run | not run | not run | not built yet |
-| relock_time | at most 15 us | not run | not run | not run | not built yet, stretch |
+| band_overlap | at least 30 % | 63.9 | 46.2 | 74.4 | schematic, osc bench |
+| static_phase_error | at most 30 ps | 24.91 (8 samples) | 28.72 (8 samples) | 24.99 (8 samples) | schematic, pump bench |
+| reference_spur | at most -40 dBc | -69.02 (8 samples) | -69.67 (8 samples) | -68.32 (8 samples) | schematic, pump bench |
+| core_clock_duty | 47.5 to 52.5 % | 50.71 (8 samples) | 50.62 (8 samples) | 50.72 (8 samples) | schematic, clkdiv bench |
+| jitter | at most 1.5 ps | 0.2399 | 0.2488 | 0.297 | model, with parameters from the model bench's schematic decks at the corner |
+| jitter_stretch | at most 1.2 ps | 0.2399 | 0.2488 | 0.297 | model, with parameters from the model bench's schematic decks at the corner, stretch |
+| bandwidth | 2.0 to 5.0 MHz | 2.839 | 2.029 | 3.716 | model, with parameters from the model bench's schematic decks at the corner |
+| phase_margin | at least 55 deg | 60.25 | 61.5 | 57.36 | model, with parameters from the model bench's schematic decks at the corner |
+| ramp_phase_error | at most 500 ps | 65.5 | 118.1 | 47.1 | model, with parameters from the model bench's schematic decks at the corner |
+| ramp_lock_held | at least 1 | 1 | 1 | 1 | model, with parameters from the model bench's schematic decks at the corner |
+| relock_time | at most 15 us | 6.61 | 8.89 | 8.89 | model, with parameters from the model bench's schematic decks at the corner, stretch |
 | lock_typical | at least 1 | 1 |  |  | schematic, loop bench (settling run on the fitted oscillator and dividers, and ten cycles on transistors) |
 | lock_corners | at least 1 | 1 | 1 | 1 | schematic, loop bench (settling run on the fitted oscillator and dividers, and ten cycles on transistors) |
-| model_agreement | at most 20 % | not run | not run | not run | loop bench gave no value in this run |
-| power | at most 35 mW | 15.95 |  |  | schematic, loop bench (ten cycles on transistors) |
-| logic_failures | at most 0 | not run |  |  | not built yet |
-| logic_cases | at least 5 | not run |  |  | not built yet |
-| reset_unknowns | at most 0 | not run |  |  | not built yet |
+| model_agreement | at most 20 % | 7.53 | 5.12 | 6.55 | schematic, loop bench |
+| power | at most 35 mW | 16.09 |  |  | schematic, loop bench (ten cycles on transistors) |
+| logic_failures | at most 0 | 0 |  |  | logic bench, RTL in Icarus around the nominal model |
+| logic_cases | at least 5 | 10 |  |  | logic bench, RTL in Icarus around the nominal model |
+| reset_unknowns | at most 0 | 0 |  |  | logic bench, RTL in Icarus around the nominal model |
 | route_violations | at most 0 | not run |  |  | not built yet |
 | setup_slack_slow | at least 0 ns | not run |  |  | not built yet |
 | hold_slack_slow | at least 0 ns | not run |  |  | not built yet |
 | setup_slack_fast | at least 0 ns | not run |  |  | not built yet |
 | hold_slack_fast | at least 0 ns | not run |  |  | not built yet |
-| bank_track_window | at least 1.0 us | 1.936 | 1.925 | 1.797 | schematic, bank bench |
-| bank_hold_settle | at most 0.5 us | 0.1179 | 0.2007 | 0.0654 | schematic, bank bench |
+| bank_track_window | at least 1.0 us | 1.931 | 1.915 | 1.793 | schematic, bank bench |
+| bank_hold_settle | at most 0.5 us | 0.1024 | 0.1777 | 0.05516 | schematic, bank bench |
+| bank_hold_shift | at most 0.25 bands | 0.007198 | 0.005223 | 0.01339 | schematic, bank bench |
+| powerdown_current | at most 100 uA | 0.1129 | 101.3 | 90.67 | schematic, powerdown bench |
+| replica_overshoot | at most 25 % | 0.1264 | 0.2774 | 1.516 | schematic, replica bench |
+| replica_pd_recovery | at most 2.0 us | 0.4716 | 0.5849 | 0.4824 | schematic, replica bench |
