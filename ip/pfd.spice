@@ -110,14 +110,4 @@ xdin dni dnn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 xdbp dnb dni vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ make before break on the NMOS switch pair
 xdbn dnb dni vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Estimate wire loads
-cw_refb refb vss 1f $ input inverter to edge gate
-cw_fbb fbb vss 1f $ input inverter to edge gate
-cw_a a vss 2f $ edge gate to latch, output and reset gates
-cw_b b vss 2f $ edge gate to latch, output and reset gates
-cw_upn upn vss 2f $ output gate to buffers and edge gate
-cw_dnn dnn vss 2f $ output gate to buffers and edge gate
-cw_rst rst vss 2f $ reset gate between the two halves
-cw_rreq rreq vss 1f $ detector to hold gate
-cw_rstd rstd vss 3f $ delayed reset to both halves
 .ends pfd
