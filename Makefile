@@ -7,13 +7,20 @@ RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC_PARAMS ?= tests/cases/model_params_nominal.json
 LOGIC_BUILD ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build)/logic
 
-.PHONY: all build lint test signoff sim loop loop-whole osc pump clkdiv bank logic logic-bench reset-test noise noise-plot powerdown crossings plots results clean
+.PHONY: all build gds lint test signoff sim loop loop-whole osc pump clkdiv bank logic logic-bench reset-test noise noise-plot powerdown crossings plots results clean
 
 all: build test
 
-# check every netlist parses and lint the logic
-build: lint
+# check every netlist parses, lint the logic and draw the layouts
+build: lint gds
 	$(PYTHON) bench/netcheck.py
+
+# draw the detector and the pump into build/gds with KLayout's Python
+gds:
+	@test -n "$(PYTHON_EXE)" || { echo "gds: PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) -c "import klayout.db"
+	$(PYTHON_EXE) layout/pfd.py
+	$(PYTHON_EXE) layout/cp.py
 
 # lint the logic, failing on any Verilator or Yosys warning
 lint:
