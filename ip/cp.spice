@@ -75,11 +75,4 @@ xdapl1 dmp dmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 xdapl2 dump dmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds dump while one side is steered away
 
-* wire loads
-cw_tailn tailn vss 4f
-cw_tailp tailp vss 4f
-cw_dump dump vss 4f
-cw_vctrl vctrl vss 3f $ switch drains to the filter
-cw_rep rep vss 3f
-cw_repz repz vss 1f
 .ends cp
