@@ -12,23 +12,29 @@ import devices as dev  # noqa: E402
 PTAP = (0.0, 0.41)
 NTAP = (21.0, 21.41)
 N_DIFF = 1.3
-P_DIFF = 16.8
+P_DIFF = 17.0
 TRACK0 = 5.0
 PITCH = 0.7
-TRACK_WIDTH = 0.4
 LINE = 0.6
 LINE_WIDTH = 0.2
-RES_BASE = 7.5
+RES_Y = -1.0
+
+# Rows alternate between met3 and met1, so that no two neighbouring tracks share a layer.
+# Side by side on met3 at 0.3 um, the long reset nets coupled about 0.1 fF per um to each other.
+TRACK_METAL = ("met3", "met1")
+TRACK_WIDTH = {"met3": 0.4, "met1": 0.32}
 
 # Track rows. The dn half is the mirror of the up half, so each row carries an up net on the
 # left and its dn twin on the right, and the centre uses the rows left free between them.
+# Where a column holds a PMOS and an NMOS with different drain nets, the NMOS net's row must lie
+# below the PMOS net's row so that their two risers do not meet.
 HALF_ROWS = {
     "ref": 0, "refb": 1, "up": 2, "upb": 3, "upnt": 4, "upi": 5, "asn": 6, "a": 7,
-    "esn": 8, "csn": 9, "c": 10, "e": 11, "upn": 12, "usn1": 13, "usn2": 14, "rstd": 15,
+    "esn": 8, "csn": 9, "c": 10, "e": 11, "usn1": 12, "usn2": 13, "rstd": 14, "upn": 15,
 }
 CENTRE_ROWS = {
-    "rst": 0, "rsn1": 1, "rsn2": 2, "rsn3": 3, "rsn4": 4, "rsn5": 5, "b": 6, "rsn6": 7,
-    "a": 8, "f": 9, "qsp": 10, "c": 11, "rdel": 12, "rreq": 13, "hold": 14, "rstd": 15,
+    "rsn1": 0, "rsn4": 1, "rsn2": 2, "rsn5": 3, "rsn3": 4, "rsn6": 5, "b": 6, "rst": 7,
+    "a": 8, "f": 9, "rdel": 10, "c": 11, "rreq": 12, "hold": 13, "rstd": 14, "qsp": 15,
 }
 TWIN = {
     "ref": "fb", "refb": "fbb", "up": "dn", "upb": "dnb", "upnt": "dnnt", "upi": "dni",
@@ -37,8 +43,8 @@ TWIN = {
 }
 
 
-def half_devices(side):
-    """Transistors of one half in placement order, outside in: (kind, w, l, s, g, d).
+def half_columns(side):
+    """Columns of one half, outside in, each a PMOS over an NMOS: (kind, w, l, s, g, d[, nf]).
 
     The output buffers differ in width between the halves but keep equal finger counts, so the
     two halves have the same footprint."""
@@ -46,65 +52,45 @@ def half_devices(side):
     out_n = 2.75 if side == "up" else 2.0
     return [
         # output buffers
-        ("p", out, 0.15, "vdd", "upnt", "up"),
-        ("n", out_n, 0.15, "vss", "upnt", "up", 2),
-        ("p", out, 0.15, "vdd", "upi", "upb"),
-        ("n", out_n, 0.15, "vss", "upi", "upb", 2),
-        ("p", 3, 0.15, "vdd", "upn", "upi"),
-        ("n", 1.5, 0.15, "vss", "upn", "upi"),
-        ("p", 3, 0.15, "upn", "vss", "upnt"),
-        ("n", 1, 0.15, "upn", "vdd", "upnt"),
+        (("p", out, 0.15, "vdd", "upnt", "up", 3), ("n", out_n, 0.15, "vss", "upnt", "up", 2)),
+        (("p", out, 0.15, "vdd", "upi", "upb", 3), ("n", out_n, 0.15, "vss", "upi", "upb", 2)),
+        (("p", 3, 0.15, "vdd", "upn", "upi"), ("n", 1.5, 0.15, "vss", "upn", "upi")),
+        (("p", 3, 0.15, "upn", "vss", "upnt"), None),
+        (None, ("n", 1, 0.15, "upn", "vdd", "upnt")),
         # input inverter
-        ("p", 3, 0.15, "vdd", "ref", "refb"),
-        ("n", 1.5, 0.15, "vss", "ref", "refb"),
+        (("p", 3, 0.15, "vdd", "ref", "refb"), ("n", 1.5, 0.15, "vss", "ref", "refb")),
         # edge gate
-        ("p", 3, 0.15, "vdd", "refb", "a"),
-        ("p", 1, 0.15, "vdd", "upn", "a"),
-        ("n", 2, 0.15, "asn", "refb", "a"),
-        ("n", 2, 0.15, "vss", "upn", "asn"),
+        (("p", 3, 0.15, "vdd", "refb", "a"), ("n", 2, 0.15, "asn", "refb", "a")),
+        (("p", 1, 0.15, "vdd", "upn", "a"), ("n", 2, 0.15, "vss", "upn", "asn")),
         # latch
-        ("p", 1, 0.15, "vdd", "a", "c"),
-        ("p", 1, 0.15, "vdd", "e", "c"),
-        ("n", 2, 0.15, "csn", "a", "c"),
-        ("n", 2, 0.15, "vss", "e", "csn"),
-        ("p", 1, 0.15, "vdd", "c", "e"),
-        ("p", 1, 0.15, "vdd", "rstd", "e"),
-        ("n", 1, 0.15, "esn", "c", "e"),
-        ("n", 1, 0.15, "vss", "rstd", "esn"),
+        (("p", 1, 0.15, "vdd", "a", "c"), ("n", 2, 0.15, "csn", "a", "c")),
+        (("p", 1, 0.15, "vdd", "e", "c"), ("n", 2, 0.15, "vss", "e", "csn")),
+        (("p", 1, 0.15, "vdd", "c", "e"), ("n", 1, 0.15, "esn", "c", "e")),
+        (("p", 1, 0.15, "vdd", "rstd", "e"), ("n", 1, 0.15, "vss", "rstd", "esn")),
         # output gate
-        ("p", 1, 0.15, "vdd", "a", "upn"),
-        ("p", 1, 0.15, "vdd", "c", "upn"),
-        ("p", 4, 0.15, "vdd", "rstd", "upn"),
-        ("n", 4, 0.15, "usn1", "a", "upn"),
-        ("n", 4, 0.15, "usn2", "c", "usn1"),
-        ("n", 4, 0.15, "vss", "rstd", "usn2"),
+        (("p", 1, 0.15, "vdd", "a", "upn"), ("n", 4, 0.15, "usn1", "a", "upn")),
+        (("p", 1, 0.15, "vdd", "c", "upn"), ("n", 4, 0.15, "usn2", "c", "usn1")),
+        (("p", 4, 0.15, "vdd", "rstd", "upn"), ("n", 4, 0.15, "vss", "rstd", "usn2")),
     ]
 
 
 # Reset gate, delay and hold gate, left to right about the axis
-CENTRE_DEVICES = [
+CENTRE_COLUMNS = [
     ("jog", "a", 7, 8),
     ("jog", "c", 10, 11),
-    ("p", 1, 0.15, "vdd", "a", "rst"),
-    ("p", 1, 0.15, "vdd", "c", "rst"),
-    ("n", 2, 0.15, "rsn1", "c", "rst"),
-    ("n", 2, 0.15, "rsn2", "a", "rsn1"),
-    ("n", 2, 0.15, "rsn3", "b", "rsn2"),
-    ("n", 2, 0.15, "vss", "f", "rsn3"),
-    ("p", 2, 0.15, "vdd", "rdel", "rreq"),
-    ("n", 1, 0.15, "vss", "rdel", "rreq"),
-    ("p", 4, 0.15, "vdd", "hold", "qsp"),
-    ("p", 4, 0.15, "qsp", "rreq", "rstd"),
-    ("n", 4, 0.15, "vss", "rreq", "rstd"),
-    ("n", 1, 0.15, "vss", "hold", "rstd"),
-    ("n", 0.75, 0.5, "vss", "rdel", "vss"),
+    (("p", 1, 0.15, "vdd", "c", "rst"), ("n", 2, 0.15, "rsn1", "c", "rst")),
+    (("p", 1, 0.15, "vdd", "a", "rst"), ("n", 2, 0.15, "rsn2", "a", "rsn1")),
+    (None, ("n", 2, 0.15, "rsn3", "b", "rsn2")),
+    (None, ("n", 2, 0.15, "vss", "f", "rsn3")),
+    (("p", 2, 0.15, "vdd", "rdel", "rreq"), ("n", 1, 0.15, "vss", "rdel", "rreq")),
+    (("p", 4, 0.15, "vdd", "hold", "qsp"), ("n", 1, 0.15, "vss", "hold", "rstd")),
+    (("p", 4, 0.15, "qsp", "rreq", "rstd"), ("n", 4, 0.15, "vss", "rreq", "rstd")),
+    (None, ("n", 0.75, 0.5, "vss", "rdel", "vss")),
     ("res", 2.5, "rst", "rdel"),
-    ("n", 2, 0.15, "vss", "c", "rsn6"),
-    ("n", 2, 0.15, "rsn6", "a", "rsn5"),
-    ("n", 2, 0.15, "rsn5", "b", "rsn4"),
-    ("n", 2, 0.15, "rsn4", "f", "rst"),
-    ("p", 1, 0.15, "vdd", "f", "rst"),
-    ("p", 1, 0.15, "vdd", "b", "rst"),
+    (None, ("n", 2, 0.15, "vss", "c", "rsn6")),
+    (None, ("n", 2, 0.15, "rsn6", "a", "rsn5")),
+    (("p", 1, 0.15, "vdd", "b", "rst"), ("n", 2, 0.15, "rsn5", "b", "rsn4")),
+    (("p", 1, 0.15, "vdd", "f", "rst"), ("n", 2, 0.15, "rsn4", "f", "rst")),
     ("jog", "f", 10, 9),
     ("jog", "b", 7, 6),
 ]
@@ -118,6 +104,10 @@ def row_y(row):
     return TRACK0 + row * PITCH
 
 
+def row_metal(row):
+    return TRACK_METAL[row % 2]
+
+
 def rail_y(net):
     return (PTAP[0] + PTAP[1]) / 2 if net == "vss" else (NTAP[0] + NTAP[1]) / 2
 
@@ -126,51 +116,88 @@ def pad(cell, metal, x, y, half=0.2):
     dev.rect(cell, metal, x - half, y - half, x + half, y + half)
 
 
-def line(cell, x, y_from, y_to, to_track):
-    """Met2 riser from a met1 terminal to a rail (via1) or a met3 track (via2)."""
+def land(cell, x, y, metal):
+    """Via from a met2 riser down to met1 or up to met3."""
+    if metal == "met3":
+        pad(cell, "met2", x, y)
+        dev.rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    else:
+        dev.via(cell, x, y, "met1", "met2")
+
+
+def line(cell, x, y_from, y_to, metal):
+    """Met2 riser from a met1 terminal to a met1 rail or a track on the given metal."""
     dev.rect(cell, "met2", x - LINE_WIDTH / 2, min(y_from, y_to), x + LINE_WIDTH / 2, max(y_from, y_to))
     dev.via(cell, x, y_from, "met1", "met2")
-    if to_track:
-        pad(cell, "met2", x, y_to)
-        dev.rect(cell, "via2", x - 0.1, y_to - 0.1, x + 0.1, y_to + 0.1)
-    else:
-        dev.via(cell, x, y_to, "met1", "met2")
+    land(cell, x, y_to, metal)
 
 
-def place_transistor(cell, x0, spec):
-    """Draw one transistor in its slot from x0; return the slot end and its terminal risers."""
-    kind, w, l, s_net, g_net, d_net = spec[:6]
-    nf = spec[6] if len(spec) > 6 else fingers(kind, w)
-    y = N_DIFF if kind == "n" else P_DIFF
-    s_x, g_x = x0, x0 + LINE
-    fet = dev.mosfet(cell, "nfet_01v8" if kind == "n" else "pfet_01v8", g_x + 0.45, y, w, l, nf=nf, gate="top")
-    d_x = dev.snap(fet["box"].right + 0.35)
+def place_column(cell, x0, column):
+    """Draw a PMOS over an NMOS from x0, both with their gate and one strap towards the channel.
+
+    The strap facing the channel is brought left to the riser at x0, the far one right to a
+    riser beyond the wider device. For the NMOS these are source and drain, for the PMOS drain
+    and source. Returns the column end and the terminal risers."""
+    fets = []
+    for spec in column:
+        if spec is None:
+            continue
+        kind, w, l, s_net, g_net, d_net = spec[:6]
+        nf = spec[6] if len(spec) > 6 else fingers(kind, w)
+        if kind == "n":
+            fet = dev.mosfet(cell, "nfet_01v8", x0 + LINE + 0.45, N_DIFF, w, l, nf=nf, gate="top")
+            near, far = s_net, d_net
+        else:
+            fet = dev.mosfet(cell, "pfet_01v8", x0 + LINE + 0.45, P_DIFF, w, l, nf=nf, gate="bottom")
+            near, far = d_net, s_net
+        fets.append((fet, near, g_net, far))
+    far_x = dev.snap(max(fet["box"].right for fet, _, _, _ in fets) + 0.35)
 
     # extend the straps to their risers
-    s_box, d_box = fet["s"], fet["d"]
-    dev.rect(cell, "met1", s_x - 0.16, s_box.bottom, s_box.right, s_box.top)
-    dev.rect(cell, "met1", d_box.left, d_box.bottom, d_x + 0.16, d_box.top)
+    risers = []
+    for fet, near, g_net, far in fets:
+        low, high = fet["s"], fet["d"]
+        dev.rect(cell, "met1", x0 - 0.16, low.bottom, low.right, low.top)
+        dev.rect(cell, "met1", high.left, high.bottom, far_x + 0.16, high.top)
+        risers += [(near, x0, low.center().y), (g_net, x0 + LINE, fet["g"][0].center().y),
+                   (far, far_x, high.center().y)]
+    return far_x + LINE, risers
 
-    risers = [(s_net, s_x, s_box.center().y), (g_net, g_x, fet["g"][0].center().y), (d_net, d_x, d_box.center().y)]
-    return d_x + LINE, risers
+
+def place_resistor(layout, top, x0, l, left_net, right_net):
+    """Draw the delay resistor lying below the substrate rail, its heads brought to two risers."""
+    cell = layout.create_cell("pfd_rdel")
+    low, high = dev.res_high_po(cell, 0, -l / 2, l)
+    centre = x0 + LINE / 2
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(centre, RES_Y))))
+
+    # heads lie at x = centre +- (l/2 + 1.04) once turned, met1 brought in to the risers
+    head = l / 2 + 0.055
+    dev.rect(top, "met1", x0 - 0.16, RES_Y - 0.125, centre - head, RES_Y + 0.125)
+    dev.rect(top, "met1", centre + head, RES_Y - 0.125, x0 + LINE + 0.16, RES_Y + 0.125)
+    return x0 + 2 * LINE, [(left_net, x0, RES_Y), (right_net, x0 + LINE, RES_Y)]
 
 
-def place_resistor(cell, x0, l, low_net, high_net):
-    """Draw the delay resistor upright in the track channel between its own two risers."""
-    x = x0 + LINE
-    low, high = dev.res_high_po(cell, x, RES_BASE, l)
-    dev.rect(cell, "met1", x0 - 0.16, low.center().y - 0.17, x + 0.125, low.center().y + 0.17)
-    dev.rect(cell, "met1", x - 0.125, high.center().y - 0.17, x + LINE + 0.16, high.center().y + 0.17)
-    risers = [(low_net, x0, low.center().y), (high_net, x + LINE, high.center().y)]
-    return x + 2 * LINE, risers
+def riser_span(net, y, rows):
+    end = rail_y(net) if net in ("vdd", "vss") else row_y(rows[net])
+    return min(y, end), max(y, end)
 
 
 def draw_risers(cell, risers, rows):
+    """Draw each riser, after checking that risers of different nets sharing a column stay apart."""
+    columns = {}
+    for net, x, y in risers:
+        columns.setdefault(round(x, 3), []).append((net,) + riser_span(net, y, rows))
+    for x, spans in columns.items():
+        for k, (net_a, low_a, high_a) in enumerate(spans):
+            for net_b, low_b, high_b in spans[k + 1:]:
+                if net_a != net_b and low_b < high_a + 0.54 and low_a < high_b + 0.54:
+                    raise RuntimeError("risers of %s and %s meet at x = %.3f" % (net_a, net_b, x))
     for net, x, y in risers:
         if net in ("vdd", "vss"):
-            line(cell, x, y, rail_y(net), False)
+            line(cell, x, y, rail_y(net), "met1")
         else:
-            line(cell, x, y, row_y(rows[net]), True)
+            line(cell, x, y, row_y(rows[net]), row_metal(rows[net]))
 
 
 def track_spans(risers, rows):
@@ -187,8 +214,8 @@ def draw_half(layout, name, side, x_start):
     cell = layout.create_cell(name)
     x = x_start
     risers = []
-    for spec in half_devices(side):
-        x, more = place_transistor(cell, x, spec)
+    for column in half_columns(side):
+        x, more = place_column(cell, x, column)
         risers += more
     draw_risers(cell, risers, HALF_ROWS)
     return cell, risers, x
@@ -199,7 +226,7 @@ def check_rows(spans_by_row):
     for row, spans in spans_by_row.items():
         spans = sorted(spans, key=lambda item: item[1])
         for (net_a, _, high_a), (net_b, low_b, _) in zip(spans, spans[1:]):
-            if low_b - high_a < 2 * 0.2 + 0.3 - 1e-9:
+            if low_b - high_a < 2 * 0.3 + 0.3 - 1e-9:
                 raise RuntimeError("row %d: %s and %s overlap" % (row, net_a, net_b))
 
 
@@ -214,16 +241,16 @@ def build(path):
     x = half_end
     centre = []
     jogs = []
-    for spec in CENTRE_DEVICES:
+    for spec in CENTRE_COLUMNS:
         if spec[0] == "jog":
             _, net, row_from, row_to = spec
             jogs.append((net, x, row_from, row_to))
             x += LINE
         elif spec[0] == "res":
-            x, more = place_resistor(top, x, spec[1], spec[2], spec[3])
+            x, more = place_resistor(layout, top, x, spec[1], spec[2], spec[3])
             centre += more
         else:
-            x, more = place_transistor(top, x, spec)
+            x, more = place_column(top, x, spec)
             centre += more
     # the dn half's first riser sits one pitch after the last centre one, as the up half's last does before the first
     width = dev.snap(x + half_end - LINE)
@@ -239,8 +266,7 @@ def build(path):
         dev.rect(top, "met2", jx - LINE_WIDTH / 2, min(row_y(row_from), row_y(row_to)), jx + LINE_WIDTH / 2,
                  max(row_y(row_from), row_y(row_to)))
         for row in (row_from, row_to):
-            pad(top, "met2", jx, row_y(row))
-            dev.rect(top, "via2", jx - 0.1, row_y(row) - 0.1, jx + 0.1, row_y(row) + 0.1)
+            land(top, jx, row_y(row), row_metal(row))
 
     # tracks: up half nets end at the jogs, their twins mirror them, rstd runs across
     jog_x = {net: jx for net, jx, _, _ in jogs}
@@ -267,7 +293,9 @@ def build(path):
     for row, spans in rows.items():
         for net, low, high in spans:
             y = row_y(row)
-            dev.rect(top, "met3", low - 0.2, y - TRACK_WIDTH / 2, high + 0.2, y + TRACK_WIDTH / 2)
+            reach = max(0.2, (0.6 - (high - low)) / 2)
+            metal = row_metal(row)
+            dev.rect(top, metal, low - reach, y - TRACK_WIDTH[metal] / 2, high + reach, y + TRACK_WIDTH[metal] / 2)
 
     # rails, taps and well
     vss = dev.tap(top, "ptap", 0.3, PTAP[0], width - 0.3, PTAP[1])
@@ -279,10 +307,11 @@ def build(path):
     dev.label(top, "vdd", "met1", vdd.center().x, vdd.center().y)
     for net in ("ref", "up", "upb"):
         low, high = up_spans[net]
-        dev.label(top, net, "met3", low, row_y(HALF_ROWS[net]))
-        dev.label(top, TWIN[net], "met3", width - low, row_y(HALF_ROWS[net]))
+        row = HALF_ROWS[net]
+        dev.label(top, net, row_metal(row), low, row_y(row))
+        dev.label(top, TWIN[net], row_metal(row), width - low, row_y(row))
     low, high = centre_spans["hold"]
-    dev.label(top, "hold", "met3", low, row_y(CENTRE_ROWS["hold"]))
+    dev.label(top, "hold", row_metal(CENTRE_ROWS["hold"]), low, row_y(CENTRE_ROWS["hold"]))
 
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)
