@@ -59,7 +59,7 @@ def cut_positions(start, stop, size, space, margin):
         raise ValueError("no room for a contact between %.3f and %.3f" % (start, stop))
     count = int((room - size + 1e-9) // (size + space)) + 1
     used = count * size + (count - 1) * space
-    first = start + margin + (room - used) / 2 + size / 2
+    first = snap(start + margin + (room - used) / 2 + size / 2)
     return [snap(first + k * (size + space)) for k in range(count)]
 
 
