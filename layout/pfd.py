@@ -10,9 +10,9 @@ import devices as dev  # noqa: E402
 
 # Rows and rails
 PTAP = (0.0, 0.41)
-NTAP = (21.0, 21.41)
+NTAP = (18.9, 19.31)
 N_DIFF = 1.3
-P_DIFF = 17.0
+P_DIFF = 14.9
 TRACK0 = 5.0
 PITCH = 0.7
 LINE = 0.6
@@ -24,17 +24,20 @@ RES_Y = -1.0
 TRACK_METAL = ("met3", "met1")
 TRACK_WIDTH = {"met3": 0.4, "met1": 0.32}
 
-# Track rows. The dn half is the mirror of the up half, so each row carries an up net on the
-# left and its dn twin on the right, and the centre uses the rows left free between them.
+# Track rows, counted up from the NMOS side. The dn half is the mirror of the up half, so each row
+# carries up nets on the left and their dn twins on the right, and the centre uses the rows left
+# free between them. Short nets share rows, and those of the NMOS stacks take the rows nearest the
+# NMOS to keep their risers short.
 # Where a column holds a PMOS and an NMOS with different drain nets, the NMOS net's row must lie
 # below the PMOS net's row so that their two risers do not meet.
 HALF_ROWS = {
-    "ref": 0, "refb": 1, "up": 2, "upb": 3, "upnt": 4, "upi": 5, "asn": 6, "a": 7,
-    "esn": 8, "csn": 9, "c": 10, "e": 11, "usn1": 12, "usn2": 13, "rstd": 14, "upn": 15,
+    "upb": 0, "ref": 0, "asn": 0, "esn": 0, "usn2": 0,
+    "up": 1, "upi": 1, "refb": 1, "csn": 1, "usn1": 1,
+    "upnt": 2, "e": 2, "c": 5, "upn": 7, "a": 9, "rstd": 11,
 }
 CENTRE_ROWS = {
-    "rsn1": 0, "rsn4": 1, "rsn2": 2, "rsn5": 3, "rsn3": 4, "rsn6": 5, "b": 6, "rst": 7,
-    "a": 8, "f": 9, "rdel": 10, "c": 11, "rreq": 12, "hold": 13, "rstd": 14, "qsp": 15,
+    "rsn1": 0, "rsn4": 0, "rsn2": 1, "rsn5": 1, "rsn3": 2, "rsn6": 2, "rdel": 3, "f": 4,
+    "rreq": 5, "c": 6, "hold": 7, "b": 8, "rst": 9, "a": 10, "rstd": 11, "qsp": 12,
 }
 TWIN = {
     "ref": "fb", "refb": "fbb", "up": "dn", "upb": "dnb", "upnt": "dnnt", "upi": "dni",
@@ -76,8 +79,8 @@ def half_columns(side):
 
 # Reset gate, delay and hold gate, left to right about the axis
 CENTRE_COLUMNS = [
-    ("jog", "a", 7, 8),
-    ("jog", "c", 10, 11),
+    ("jog", "a", 9, 10),
+    ("jog", "c", 5, 6),
     (("p", 1, 0.15, "vdd", "c", "rst"), ("n", 2, 0.15, "rsn1", "c", "rst")),
     (("p", 1, 0.15, "vdd", "a", "rst"), ("n", 2, 0.15, "rsn2", "a", "rsn1")),
     (None, ("n", 2, 0.15, "rsn3", "b", "rsn2")),
@@ -91,8 +94,8 @@ CENTRE_COLUMNS = [
     (None, ("n", 2, 0.15, "rsn6", "a", "rsn5")),
     (("p", 1, 0.15, "vdd", "b", "rst"), ("n", 2, 0.15, "rsn5", "b", "rsn4")),
     (("p", 1, 0.15, "vdd", "f", "rst"), ("n", 2, 0.15, "rsn4", "f", "rst")),
-    ("jog", "f", 10, 9),
-    ("jog", "b", 7, 6),
+    ("jog", "f", 5, 4),
+    ("jog", "b", 9, 8),
 ]
 
 
