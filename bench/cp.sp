@@ -6,6 +6,9 @@
 .param vc2 = {vdd*0.9/1.8}
 .param vc3 = {vdd*1.3/1.8}
 
+* The bias cell is a stimulus here, so it is taken as a schematic and the pump alone is drawn.
+.include $ROOT/ip/bias.spice
+
 vdd vdd 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}

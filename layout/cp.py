@@ -233,7 +233,15 @@ stack = [
 ]
 # channel k lies above row k; channel 6 lies below the last row
 extra = {0: {"vdd"}, 2: {"vdd", "vss"}, 3: {"repz"}, 4: {"vss"}, 6: {"vdd"}}
-wide = {"vctrl": 1.0, "vdd": 0.6, "vss": 0.6}
+wide = {"vctrl": 1.0, "vdd": 0.6, "vss": 0.6, "tailp": 0.2, "rtailp": 0.2, "tailn": 0.2, "rtailn": 0.2}
+
+# Keep the switch tails apart from their neighbours, because every femtofarad on tailp shifts
+# the pump's net charge by about 0.04 fC at vc_lo (ss_hot).
+isolate = {"tailp": 1.2, "rtailp": 1.2, "tailn": 1.2, "rtailn": 1.2}
+
+
+def slot(net):
+    return PITCH + max(0, wide.get(net, TRACK) - TRACK) + isolate.get(net, 0)
 
 channels = []
 for k in range(len(stack) + 1):
@@ -249,7 +257,7 @@ for k in range(len(stack) + 1):
 # Heights of channels from their tracks, with the wide ones counted once more
 heights = []
 for order in channels:
-    heights.append(1.2 + sum(PITCH + max(0, wide.get(n, TRACK) - TRACK) for n in order))
+    heights.append(1.2 + sum(slot(n) for n in order))
 
 # Place rows and channels, centred on x = 0 except rows 2 and 3, kept left for the capacitors
 centres = {"r1": 0, "r2": -70, "r3": -70, "r4": -55, "r5": -55, "r6": 55}
@@ -260,9 +268,9 @@ for k, (name, row, mirrored, dummy_side) in enumerate(stack):
     ys = {}
     level = y - 0.6
     for net in channels[k]:
-        level -= PITCH / 2 + max(0, wide.get(net, TRACK) - TRACK) / 2
+        level -= slot(net) / 2
         ys[net] = snap(level)
-        level -= PITCH / 2 + max(0, wide.get(net, TRACK) - TRACK) / 2
+        level -= slot(net) / 2
     track_y.append((y - heights[k], y, ys))
     y -= heights[k]
     height = row_height(row)
@@ -380,17 +388,19 @@ def plate_to_track(k, net, x, y_edge, metal):
     extend(k, net, x)
 
 
-cbp_bottom, cbp_top = dev.cap_mim(top, -6, -49, 30, 30)          # xcbp: vbpc over vdd
+# Heights below are given from the bottom of the source row's channel
+base = track_y[1][0] + 17.46
+cbp_bottom, cbp_top = dev.cap_mim(top, -6, base - 49, 30, 30)          # xcbp: vbpc over vdd
 plate_to_track(1, "vbpc", 9, cbp_top.top, "met4")
 rect(top, "met3", -7.8, track_of(2, "vdd") - 0.4, cbp_bottom.left, track_of(2, "vdd") + 0.4)
 via(top, -7.2, track_of(2, "vdd"), "met2", "met3")
 extend(2, "vdd", -7.2)
 
-cm_bottom, cm_top = dev.cap_mim(top, 30, -40.6, 22.4, 22.4)      # xcm: repz over vbpc
+cm_bottom, cm_top = dev.cap_mim(top, 30, base - 40.6, 22.4, 22.4)      # xcm: repz over vbpc
 plate_to_track(1, "vbpc", 41, cm_bottom.top, "met3")
 plate_to_track(3, "repz", 41, cm_top.bottom, "met4")
 
-dump_bottom, dump_top = dev.cap_mim(top, 58.5, -39, 20, 20)      # xcdump: dump over vss
+dump_bottom, dump_top = dev.cap_mim(top, 58.5, base - 39, 20, 20)      # xcdump: dump over vss
 plate_to_track(4, "vss", 68, dump_bottom.bottom, "met3")
 y_dump = track_of(2, "dump")
 rect(top, "met4", dump_top.right - 1, y_dump - 0.5, 80.6, y_dump + 0.5)
@@ -398,9 +408,9 @@ via(top, 80.5, y_dump, "met2", "met4")
 extend(2, "dump", 80.5)
 
 # Miller resistor between the switch rows' channels
-res_y = -37.6
+res_y = base - 37.6
 res_x = next(x for x in [snap(-52.0 + 0.25 * j) for j in range(20)]
-             if free(2, x, track_of(2, "rep") - 0.2, -32.7, "rep") and free(3, x, -40.3, track_of(3, "repz") + 0.2, "repz"))
+             if free(2, x, track_of(2, "rep") - 0.2, track_y[2][0], "rep") and free(3, x, track_y[3][1], track_of(3, "repz") + 0.2, "repz"))
 lower, upper = dev.res_high_po(top, res_x, res_y, 0.875)
 connect(2, "rep", res_x, upper.top)
 connect(3, "repz", res_x, lower.bottom)
