@@ -7,15 +7,13 @@
 
 vdd vdd 0 {vdd}
 
-* ref and fb in phase, each through 50 ohm and its own detector input buffer
+* ref and fb in phase, each through 50 ohm with 50 ps edges
+* The detector input buffer (pfd_tap) is not drawn, so the pins are driven directly and the row
+* rests on the drawn detector alone.
 vref refsrc 0 pulse(0 {vdd} {tfirst} 50p 50p {period/2-50p} {period})
 vfb fbsrc 0 pulse(0 {vdd} {tfirst} 50p 50p {period/2-50p} {period})
-rref refsrc ref 50
-rfb fbsrc fb 50
-cw_ref ref 0 5f
-cw_fb fb 0 5f
-xreftap vdd 0 ref refd pfd_tap
-xfbtap vdd 0 fb fbd pfd_tap
+rref refsrc refd 50
+rfb fbsrc fbd 50
 cw_refd refd 0 2f
 cw_fbd fbd 0 2f
 

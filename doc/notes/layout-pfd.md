@@ -1,0 +1,50 @@
+# Drawn phase-frequency detector
+
+## Layout
+
+The detector is drawn by `layout/pfd.py` on the device functions of `layout/devices.py`, and `make gds` writes `build/gds/pfd.gds`. The cell is 132.3 by 21.25 um (2810.7 um2). Each column holds a PMOS over an NMOS that share a gate net, with the gates and one strap of each device facing a routing channel between them. Every terminal rises on its own met2 column to a rail or to a horizontal track in the channel. The tracks alternate between met3 and met1 from row to row, so that no two neighbouring tracks share a layer. The up half is drawn once and the dn half is its mirror image about the centre line, with the dn buffer widths and the same finger counts. The reset gate, the delay and the hold gate sit in the centre, where a, b, c and f each step one row up or down so that the two halves can share rows. The delay resistor lies under the substrate rail.
+
+You can check it with `signoff run signoff/pfd.toml`, which runs DRC (KLayout's deck and Magic's full rules), LVS, extraction and the pulse bench at the three corners. The run takes about 75 s of CPU.
+
+## Pulse row
+
+The bench drives ref and fb in phase through 50 ohm with 50 ps edges and loads up, upb, dn and dnb with the pump's four switches (biased from 44 uA as in the pump) and the 4 fF wires of the PLL core. It measures cycles 3 to 6. The row takes each width at the 50% crossings. The handover width, taken where each output crosses its complement, is printed beside it for comparison.
+
+| Corner | Run | up width (ps) | dn width (ps) | pulse_skew_ps | up handover (ps) | dn handover (ps) | Handover skew (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | schematic | 172.8 | 216.6 | 43.8 | 183.6 | 181.7 | 1.9 |
+| ss_hot | schematic | 204.8 | 268.2 | 63.4 | 223.2 | 219.9 | 3.3 |
+| ff_cold | schematic | 146.4 | 180.4 | 34.0 | 153.2 | 152.1 | 1.0 |
+| tt | extracted | 331.2 | 388.3 | 57.1 | 336.8 | 336.0 | 0.8 |
+| ss_hot | extracted | 391.7 | 474.8 | 83.0 | 404.9 | 402.7 | 2.2 |
+| ff_cold | extracted | 278.1 | 323.0 | 44.9 | 283.6 | 283.6 | 0.1 |
+
+The schematic rows come from `signoff sim signoff/pfd.toml pfd --corner CORNER --schematic` and the extracted rows from the same command without `--schematic`. Each run takes 14 to 23 s of CPU. The schematic no longer carries estimated wire loads, so its widths are those of the bare transistors.
+
+The row (at most 5 ps) is missed at every corner, on the schematic too. The dn and dnb buffers have strong pull-ups so that the NMOS switch pair makes before it breaks (see the notes "Pump switching charge" and "PFD outputs against the pump switch gates"). The dn pulse therefore rises 7 to 22 ps early and falls 27 to 60 ps late against up at mid-supply, and the 50% widths differ by 34 to 83 ps. The layout keeps the handover widths equal within 2.2 ps, which is the balance that the pump was designed for.
+
+Note that the extracted both-on pulse is 284 to 405 ps against the 150 to 250 ps planned. The reset nets (a, b, c, f, rst, rstd, upn, dnn) carry 15 to 24 fF of wiring each, against the 2 to 3 fF estimated in the schematic, and every gate of the reset loop is slowed by it.
+
+## Wiring load
+
+Each step below was checked for DRC and LVS and extracted, and the tt row was run on the extraction.
+
+| Layout | Size (um) | a (fF) | rstd (fF) | up width, tt (ps) | pulse_skew_ps, tt | Handover skew, tt (ps) |
+|---|---|---|---|---|---|---|
+| One device per column, all tracks on met3 | 230.2 x 21.8 | 27.6 | 30.4 | 378.6 | 66.0 | 6.2 |
+| PMOS over NMOS in shared columns | 132.9 x 21.8 | 24.6 | 26.4 | 372.5 | 62.7 | 4.7 |
+| Tracks alternating met1 and met3, gates facing the channel | 132.3 x 23.4 | 22.4 | 23.9 | 358.3 | 59.1 | 0.5 |
+| Stack nets nearest the NMOS, shared rows (13 instead of 16) | 132.3 x 21.25 | 20.1 | 23.5 | 331.2 | 57.1 | 0.8 |
+
+Side by side on met3 at 0.3 um, the long reset tracks coupled about 0.1 fF per um to each other (4.3 fF from a to rst alone), and that was the largest single term. Most of what remains is the met2 risers, which cross the channel at a 0.6 um pitch. A layout with gates wired locally on li and met1, rather than through a shared channel, would be needed to come near the estimated loads.
+
+## DRC and LVS failures
+
+| Check | Seen | Cause | Fix |
+|---|---|---|---|
+| Magic licon.9 + psdm.5a | 3 errors on a PMOS test cell | The gate contact sat 0.19 um from the p diffusion, which needs 0.235 um | The gate bar starts 0.155 um from the diffusion |
+| KLayout via2.5, Magic via2.4a | 12 and 100 errors on a via stack | A 0.32 um met2 pad does not enclose via2 by 0.085 um | Met2 pads are 0.4 um |
+| LVS | 58 nets against 44 | The dn buffer NMOS (2 um) was drawn with one finger and the up one (2.75 um) with two, so the mirrored risers missed their tracks | Both halves take the finger counts of the up half |
+| KLayout m3.4_a, Magic met3.2 | 14 and 2 errors | The same misplaced risers | As above |
+| KLayout m3.6, Magic met3.6 | 7 and 21 errors | A net with one riser column got a 0.4 by 0.4 um track, under the 0.24 um2 minimum | Every track is at least 0.6 um long |
+| KLayout licon.2 and ct.2, Magic mcon.2 | 8, 8 and 16 errors after the PMOS row moved | Each contact centre was rounded to the grid on its own, so two rounded apart by 5 nm | The first contact is rounded and the rest step by whole pitches |
