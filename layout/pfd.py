@@ -28,8 +28,8 @@ TRACK_WIDTH = {"met3": 0.4, "met1": 0.32}
 # carries up nets on the left and their dn twins on the right, and the centre uses the rows left
 # free between them. Short nets share rows, and those of the NMOS stacks take the rows nearest the
 # NMOS to keep their risers short.
-# Where a column holds a PMOS and an NMOS with different drain nets, the NMOS net's row must lie
-# below the PMOS net's row so that their two risers do not meet.
+# Where a PMOS and the NMOS below it put different nets on one riser column, the NMOS net's row
+# must lie at least two rows below the PMOS net's row so that the two risers stay apart.
 HALF_ROWS = {
     "upb": 0, "ref": 0, "asn": 0, "esn": 0, "usn2": 0,
     "up": 1, "upi": 1, "refb": 1, "csn": 1, "usn1": 1,
@@ -170,7 +170,7 @@ def place_column(cell, x0, column):
 def place_resistor(layout, top, x0, l, left_net, right_net):
     """Draw the delay resistor lying below the substrate rail, its heads brought to two risers."""
     cell = layout.create_cell("pfd_rdel")
-    low, high = dev.res_high_po(cell, 0, -l / 2, l)
+    dev.res_high_po(cell, 0, -l / 2, l)
     centre = x0 + LINE / 2
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(centre, RES_Y))))
 
@@ -255,7 +255,7 @@ def build(path):
         else:
             x, more = place_column(top, x, spec)
             centre += more
-    # the dn half's first riser sits one pitch after the last centre one, as the up half's last does before the first
+    # leave one riser pitch between the centre and the dn half, as on the up side
     width = dev.snap(x + half_end - LINE)
 
     # dn half, drawn with its own sizes and mirrored about the axis
