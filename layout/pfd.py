@@ -29,7 +29,7 @@ TRACK_WIDTH = {"met3": 0.4, "met1": 0.32}
 # free between them. Short nets share rows, and those of the NMOS stacks take the rows nearest the
 # NMOS to keep their risers short.
 # Where a PMOS and the NMOS below it put different nets on one riser column, the NMOS net's row
-# must lie at least two rows below the PMOS net's row so that the two risers stay apart.
+# must lie below the PMOS net's row so that the two risers stay apart.
 HALF_ROWS = {
     "upb": 0, "ref": 0, "asn": 0, "esn": 0, "usn2": 0,
     "up": 1, "upi": 1, "refb": 1, "csn": 1, "usn1": 1,
