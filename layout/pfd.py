@@ -31,8 +31,8 @@ TRACK_WIDTH = {"met3": 0.4, "met1": 0.32}
 # Where a PMOS and the NMOS below it put different nets on one riser column, the NMOS net's row
 # must lie below the PMOS net's row so that the two risers stay apart.
 HALF_ROWS = {
-    "upb": 0, "ref": 0, "asn": 0, "esn": 0, "usn2": 0,
-    "up": 1, "upi": 1, "refb": 1, "csn": 1, "usn1": 1,
+    "up": 0, "upb": 0, "ref": 0, "asn": 0, "csn": 0, "esn": 0, "usn2": 0,
+    "upi": 1, "refb": 1, "usn1": 1,
     "upnt": 2, "e": 2, "c": 5, "upn": 7, "a": 9, "rstd": 11,
 }
 CENTRE_ROWS = {
@@ -138,33 +138,36 @@ def line(cell, x, y_from, y_to, metal):
 def place_column(cell, x0, column):
     """Draw a PMOS over an NMOS from x0, both with their gate and one strap towards the channel.
 
-    The strap facing the channel is brought left to the riser at x0, the far one right to a
-    riser beyond the wider device. For the NMOS these are source and drain, for the PMOS drain
-    and source. Returns the column end and the terminal risers."""
+    The risers run over the devices: the gate's at x0, the near strap's over the first stripe
+    and the far strap's over the last drain stripe of the longer device, kept one riser pitch
+    from the first. For the NMOS the near strap is the source, for the PMOS the drain. Returns
+    the column end and the terminal risers."""
     fets = []
+    x_device = x0 + 0.305
+    near_x = x_device + dev.SD / 2
     for spec in column:
         if spec is None:
             continue
         kind, w, l, s_net, g_net, d_net = spec[:6]
         nf = spec[6] if len(spec) > 6 else fingers(kind, w)
         if kind == "n":
-            fet = dev.mosfet(cell, "nfet_01v8", x0 + LINE + 0.45, N_DIFF, w, l, nf=nf, gate="top")
+            fet = dev.mosfet(cell, "nfet_01v8", x_device, N_DIFF, w, l, nf=nf, gate="top")
             near, far = s_net, d_net
         else:
-            fet = dev.mosfet(cell, "pfet_01v8", x0 + LINE + 0.45, P_DIFF, w, l, nf=nf, gate="bottom")
+            fet = dev.mosfet(cell, "pfet_01v8", x_device, P_DIFF, w, l, nf=nf, gate="bottom")
             near, far = d_net, s_net
         fets.append((fet, near, g_net, far))
-    far_x = dev.snap(max(fet["box"].right for fet, _, _, _ in fets) + 0.35)
+    far_x = dev.snap(max([near_x + 0.54] + [fet["d"].right - 0.13 for fet, _, _, _ in fets]))
 
-    # extend the straps to their risers
+    # extend the far straps to their riser
     risers = []
     for fet, near, g_net, far in fets:
         low, high = fet["s"], fet["d"]
-        dev.rect(cell, "met1", x0 - 0.16, low.bottom, low.right, low.top)
         dev.rect(cell, "met1", high.left, high.bottom, far_x + 0.16, high.top)
-        risers += [(near, x0, low.center().y), (g_net, x0 + LINE, fet["g"][0].center().y),
+        risers += [(g_net, x0, fet["g"][0].center().y), (near, near_x, low.center().y),
                    (far, far_x, high.center().y)]
-    return far_x + LINE, risers
+    end = max(fet["box"].right for fet, _, _, _ in fets)
+    return dev.snap(max(far_x + LINE, end + 0.5)), risers
 
 
 def place_resistor(layout, top, x0, l, left_net, right_net):
