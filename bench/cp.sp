@@ -111,6 +111,11 @@ if vecmax(abs(charges)) >= big
   let failed = 1
 end
 
+* ngspice gives exactly zero for a window outside the run
+if vecmin(abs(charges)) = 0
+  let failed = 1
+end
+
 * supply current of the pump, which must be running, or a dead pump reads as balanced
 let icp = big
 meas tran icp avg i(vddcp) from=91n to=101n
