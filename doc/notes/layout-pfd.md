@@ -37,7 +37,7 @@ Each step below was checked for DRC and LVS and extracted, and the tt row was ru
 | Stack nets nearest the NMOS, shared rows (13 instead of 16) | 132.3 x 21.25 | 20.1 | 23.5 | 331.2 | 57.1 | 0.8 |
 | Risers over the devices | 82.1 x 21.25 | 18.4 | 22.1 | 318.0 | 58.7 | 0.6 |
 
-Side by side on met3 at 0.3 um, the long reset tracks coupled about 0.1 fF per um to each other (4.3 fF from a to rst alone), and that was the largest single term. Most of what remains is the met2 risers, which cross the channel side by side at 0.45 to 0.6 um. Halving the row pitch with the layers still alternating was also tried, and gave no gain, because same-layer tracks then sat 0.3 um apart again. A layout with gates wired locally on li and met1, rather than through a shared channel, would be needed to come near the estimated loads.
+Side by side on met3 at 0.3 um, the long reset tracks coupled about 0.1 fF per um to each other (4.3 fF from a to rst alone), and that was the largest single term. Most of what remains is the met2 risers, which cross the channel side by side at 0.45 to 0.6 um. Halving the row pitch, with the layers still alternating, was also tried on the 132 um cell. It narrowed the tt pulse by under 2% and left 4.9 ps of handover skew, because same-layer tracks then sat 0.3 um apart again, so it was dropped. A layout with gates wired locally on li and met1, rather than through a shared channel, would be needed to come near the estimated loads.
 
 ## DRC and LVS failures
 
