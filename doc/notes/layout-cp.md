@@ -1,0 +1,48 @@
+# Pump layout
+
+The pump is drawn by `layout/cp.py` on the shared device module and written to `build/gds/cp.gds` by `make gds`. The cell is 256.5 by 106.2 um (27,249 um2 as signoff reports it). It passes the kit's KLayout deck and Magic's full rules with no error, and netgen matches it to `ip/cp.spice` (62 devices and 32 nets after parallel units are merged).
+
+## Floorplan
+
+The devices sit in six rows. Between the rows are routing channels, with one met2 track for each net and met1 stubs that drop from the device straps onto the tracks. A net that appears in more than one channel is joined by a met3 trunk at the left edge of the cell.
+
+| Row | Devices | Arrangement |
+|---|---|---|
+| 1 | xupsrc, xrsrc | 32 units of two 10 um fingers in ABBA order, a dummy at each end |
+| 2 | xupoff, xupon, xrup | In a row with a dummy at each end, drains facing the switch channel |
+| 3 | xdnoff, xdnon, xrdn | Under their up partners, drains facing the same channel |
+| 4 | xdn3, xdn0, xdn1 and xr3, xr0, xr1 | 12 units of two 9 um fingers, output and replica interleaved, a dummy at each end |
+| 5 | Amplifier NMOS, code gates, xdio | Pairs and mirrors split in two and placed ABBA |
+| 6 | Amplifier PMOS, code inverters, xclamp | As row 5, placed beside it |
+
+The switch channel between rows 2 and 3 holds vctrl, dump and rep. vctrl is a 1 um track, and the up and dn switch drains reach it from above and below. Every dummy has its gate, source and drain shorted to its rail by a met1 cover, so LVS drops it.
+
+The three MIM capacitors stand to the right of the switch rows, with the plates as the schematic orders them (xcbp top on vbpc, xcm top on repz, xcdump top on dump). Note that the schematic names repz first for xcm, so its top plate is on repz and its bottom plate on vbpc. The Miller resistor xrz stands between the switch channel and the tail channel.
+
+Taps are placed inside every row at both ends and after every three to eight units, so each diffusion is within 15 um of a tap.
+
+## Net charge
+
+The row `cp.net_charge_fc` (at most 4 fC) was run on the schematic with `signoff sim signoff/cp.toml cp --corner CORNER --schematic`, and on the extracted layout with `signoff run signoff/cp.toml -j 2`. The extracted figures were repeated with `signoff sim signoff/cp.toml cp --corner CORNER` and agreed. Both schematic and layout are without the estimated wire loads.
+
+| Corner | Schematic, vc_lo / vmid / vc_hi (fC) | Extracted, vc_lo / vmid / vc_hi (fC) | Row, schematic | Row, extracted |
+|---|---|---|---|---|
+| tt | -0.56 / +0.05 / +1.34 | -1.02 / +1.13 / +0.64 | 1.34 | 1.13 |
+| ss_hot | -3.54 / -0.20 / +0.07 | -3.83 / -0.78 / +0.42 | 3.54 | 3.83 |
+| ff_cold | +0.82 / +3.61 / +2.96 | +0.92 / +3.60 / +3.04 | 3.61 | 3.60 |
+
+The margin at ss_hot is 0.17 fC. The first drawing read 4.06 fC there (see the note on the pump tail wiring). Mismatch is not simulated in this row.
+
+The charge bench takes the bias cell in as a schematic stimulus. When bias was listed as an undrawn cell of the configuration, signoff judged the whole row as a schematic figure, so the row could not be met on the layout.
+
+## DRC and LVS failures met
+
+| Check | Cause | Fix |
+|---|---|---|
+| m1.2 (KLayout), met1.2 (Magic) | The resistor's stubs were placed without looking at the stubs already in the channel | The resistor's column is chosen clear of every stub |
+| via.1a_b, via.2 (KLayout), via1 spacing (Magic) | Two stubs of one net landed within 0.5 um, and their via1 cuts overlapped | A stub that lands next to another of its net joins that via by a met1 bridge |
+| LU.2, LU.3 (Magic) | The rows were tapped only at their left ends, up to 200 um from some diffusion | Tap rooms inside every row |
+| nwell.2a | The nwell of the last tap reached past the row's nwell | The row's nwell covers its end tap |
+| Placement check of the script | Gate pads of the two amplifier rows fell on one x with their tracks in crossed order, and no offset of the lower row cleared them | The two amplifier rows are placed side by side |
+
+LVS matched on the first run.
