@@ -40,7 +40,7 @@ At the slow and cold crossing (ss, 1.71 V, -40 C), which the locked corners do n
 | ss, 1.71 V, -40 C | +0.45 / +2.99 / +3.37 | +0.40 / +5.11 / +5.97 |
 | ff, 1.89 V, 125 C | not run | -2.15 / +2.33 / +1.33 |
 
-At that crossing the charge at vmid and vc_hi follows the capacitance on tailn by about +0.07 fC a femtofarad (36 fF added to the schematic moved them by +2.4 and +2.9 fC), and the extraction puts 38 fF on tailn. About 12 fF of it is coupling inside the dn switches, whose source and drain columns run 0.18 um apart. The layout alone cannot bring tailn low enough, so the crossing needs a change to the pump.
+At that crossing the charge at vmid and vc_hi follows the capacitance on tailn by about +0.07 fC a femtofarad (36 fF added to the schematic moved them by +2.4 and +2.9 fC), and the extraction puts 38 fF on tailn. About 12 fF of it is coupling inside the dn switches, whose source and drain columns run 0.18 um apart. By that slope, removing all of the other 26 fF would only just bring vc_hi to 4 fC, so the crossing needs a change to the pump. No such change was tried.
 
 The charge bench takes the bias cell in as a schematic stimulus. When bias was listed as an undrawn cell of the configuration, signoff judged the whole row as a schematic figure, so the row could not be met on the layout.
 
