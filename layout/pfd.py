@@ -36,8 +36,8 @@ HALF_ROWS = {
     "upnt": 2, "e": 2, "c": 5, "upn": 7, "a": 9, "rstd": 11,
 }
 CENTRE_ROWS = {
-    "rsn1": 0, "rsn4": 0, "rsn2": 1, "rsn5": 1, "rsn3": 2, "rsn6": 2, "rdel": 3, "f": 4,
-    "rreq": 5, "c": 6, "hold": 7, "b": 8, "rst": 9, "a": 10, "rstd": 11, "qsp": 12,
+    "rsn1": 0, "rsn4": 0, "rdel": 0, "rsn2": 1, "rsn5": 1, "rsn3": 2, "rsn6": 2, "f": 4,
+    "hold": 5, "c": 6, "rreq": 7, "b": 8, "rst": 9, "a": 10, "rstd": 11, "qsp": 12,
 }
 TWIN = {
     "ref": "fb", "refb": "fbb", "up": "dn", "upb": "dnb", "upnt": "dnnt", "upi": "dni",
@@ -85,11 +85,11 @@ CENTRE_COLUMNS = [
     (("p", 1, 0.15, "vdd", "a", "rst"), ("n", 2, 0.15, "rsn2", "a", "rsn1")),
     (None, ("n", 2, 0.15, "rsn3", "b", "rsn2")),
     (None, ("n", 2, 0.15, "vss", "f", "rsn3")),
-    (("p", 2, 0.15, "vdd", "rdel", "rreq"), ("n", 1, 0.15, "vss", "rdel", "rreq")),
-    (("p", 4, 0.15, "vdd", "hold", "qsp"), ("n", 1, 0.15, "vss", "hold", "rstd")),
-    (("p", 4, 0.15, "qsp", "rreq", "rstd"), ("n", 4, 0.15, "vss", "rreq", "rstd")),
-    (None, ("n", 0.75, 0.5, "vss", "rdel", "vss")),
     ("res", 2.5, "rst", "rdel"),
+    (None, ("n", 0.75, 0.5, "vss", "rdel", "vss")),
+    (("p", 2, 0.15, "vdd", "rdel", "rreq"), ("n", 1, 0.15, "vss", "rdel", "rreq")),
+    (("p", 4, 0.15, "qsp", "rreq", "rstd"), ("n", 4, 0.15, "vss", "rreq", "rstd")),
+    (("p", 4, 0.15, "vdd", "hold", "qsp"), ("n", 1, 0.15, "vss", "hold", "rstd")),
     (None, ("n", 2, 0.15, "vss", "c", "rsn6")),
     (None, ("n", 2, 0.15, "rsn6", "a", "rsn5")),
     (("p", 1, 0.15, "vdd", "b", "rst"), ("n", 2, 0.15, "rsn5", "b", "rsn4")),
