@@ -18,7 +18,7 @@ STUB = 0.26        # met1 stub width
 layout, top = dev.new_layout(CELL)
 
 
-# Devices of a row: (name, kind, d, g, s, w, l, nf), dummies named with a leading "dummy"
+# Build row entries: name, kind, d, g, s, w, l, nf of one drawn unit; dummies named "dummy..."
 def pmos_lvt(name, d, g, s, w, l, nf=1):
     return (name, "pfet_01v8_lvt", d, g, s, w, l, nf)
 
@@ -121,21 +121,8 @@ row6 = interleave(ranl1, ranl2, 2) + interleave(rap1, rap2, 2) + [
 ]
 
 
-def unit_counts(row):
-    counts = {}
-    for device in row:
-        counts[device[0]] = counts.get(device[0], 0) + 1
-    return counts
-
-
-def unit_width(device, count):
-    """Width and fingers of one drawn unit; the row lists each unit with its own size."""
-    return device[5], device[7]
-
-
 # Draw every unit in its own cell, placed in a row; mirrored rows face their gates and drains down
 terminals = []   # (net, box, side, kind) where kind is "pad" or "strap"
-dummies = []
 row_boxes = {}
 cell_count = [0]
 
@@ -155,17 +142,15 @@ def with_taps(row, every):
 
 
 def place_row(row, y, mirrored, x_centre, name):
-    counts = unit_counts([d for d in row if d != "tap"])
     drawn = []
     for device in row:
         if device == "tap":
             drawn.append((device, None, {"box": db.DBox(0, 0, TAP_ROOM, 1)}))
             continue
         unit_name, kind, d, g, s, w, l, nf = device
-        width, fingers = unit_width(device, counts[unit_name] if not unit_name.startswith("dummy") else 1)
         cell_count[0] += 1
         sub = layout.create_cell("%s_%s_%d" % (CELL, unit_name, cell_count[0]))
-        parts = dev.mosfet(sub, kind, 0, 0, width, l, fingers)
+        parts = dev.mosfet(sub, kind, 0, 0, w, l, nf)
         drawn.append((device, sub, parts))
     total = sum(parts["box"].width() for _, _, parts in drawn) + GAP * (len(drawn) - 1)
     x = snap(x_centre - total / 2)
@@ -184,9 +169,7 @@ def place_row(row, y, mirrored, x_centre, name):
         unit_name, kind, d, g, s = device[:5]
         up_side, down_side = ("down", "up") if mirrored else ("up", "down")
         placed_box = trans * box
-        if unit_name.startswith("dummy"):
-            dummies.append((d, placed_box, down_side if d == "vss" and not mirrored else None))
-        else:
+        if not unit_name.startswith("dummy"):
             for pad in parts["g"]:
                 terminals.append((g, trans * pad, up_side, "pad"))
             terminals.append((d, trans * parts["d"], up_side, "strap"))
@@ -202,8 +185,7 @@ def row_height(row):
     for device in row:
         if device == "tap":
             continue
-        width, fingers = unit_width(device, 1)
-        height = max(height, snap(width / fingers) + 1.565)
+        height = max(height, snap(device[5] / device[7]) + 1.565)
     return height
 
 
@@ -213,16 +195,14 @@ def facing(row, mirrored, side):
     for device in row:
         if device == "tap" or device[0].startswith("dummy"):
             continue
-        unit_name, kind, d, g, s = device[:5]
-        if unit_name.startswith("dummy"):
-            continue
+        d, g, s = device[2:5]
         up = {g, d} if not mirrored else {s}
         down = {s} if not mirrored else {g, d}
         nets |= up if side == "up" else down
     return nets
 
 
-# Stack rows and channels from the top; each row: (name, devices, mirrored, dummy side)
+# Stack rows from the top, each with its mirroring and the side its dummies are tied on
 stack = [
     ("r1", with_taps(row1, 4), True, "up"),
     ("r2", with_taps(row2, 3), True, "down"),
@@ -231,7 +211,7 @@ stack = [
     ("r5", with_taps(row5, 8), True, "up"),
     ("r6", with_taps(row6, 6), False, "down"),
 ]
-# channel k lies above row k; channel 6 lies below the last row
+# Add rail and cap tracks; channel k lies above row k, and the last one below the last row
 extra = {0: {"vdd"}, 2: {"vdd", "vss"}, 3: {"repz"}, 4: {"vss"}, 6: {"vdd"}}
 wide = {"vctrl": 1.0, "vdd": 0.6, "vss": 0.6, "tailp": 0.2, "rtailp": 0.2, "tailn": 0.2, "rtailn": 0.2}
 
@@ -243,6 +223,8 @@ isolate = {"tailp": 1.2, "rtailp": 1.2, "tailn": 1.2, "rtailn": 1.2}
 def slot(net):
     return PITCH + max(0, wide.get(net, TRACK) - TRACK) + isolate.get(net, 0)
 
+
+# Order each channel's tracks: nets from the row above first, shared nets, then the row below
 channels = []
 for k in range(len(stack) + 1):
     above = stack[k - 1] if k > 0 else None
@@ -254,17 +236,17 @@ for k in range(len(stack) + 1):
     order += sorted(n for n in nets if n not in order and n not in from_below) + sorted(from_below - from_above)
     channels.append(order)
 
-# Heights of channels from their tracks, with the wide ones counted once more
+# Size the channels
 heights = []
 for order in channels:
     heights.append(1.2 + sum(slot(n) for n in order))
 
-# Place rows and channels, centred on x = 0 except rows 2 and 3, kept left for the capacitors
+# Place rows and channels; rows 2 to 4 sit left of the capacitors, rows 5 and 6 side by side
 centres = {"r1": 0, "r2": -70, "r3": -70, "r4": -55, "r5": -55, "r6": 55}
 track_y = []
 y = 0.0
 for k, (name, row, mirrored, dummy_side) in enumerate(stack):
-    # channel above this row
+    # track heights of the channel above this row
     ys = {}
     level = y - 0.6
     for net in channels[k]:
@@ -285,7 +267,7 @@ for net in channels[-1]:
 track_y.append((y - heights[-1], y, ys))
 
 
-# Channel of a terminal: the one below a row for "down", above it for "up"
+# Find a terminal's channel, below its row for "down" and above it for "up"
 row_index = {name: k for k, (name, *_) in enumerate(stack)}
 
 
@@ -303,7 +285,6 @@ def free(k, x, y_low, y_high, net):
         if other == net:
             continue
         if abs(ox - x) < 0.5 and y_low < oy_high + 0.15 and oy_low < y_high + 0.15:
-            free.last = (ox, oy_low, oy_high, other)
             return False
     return True
 
@@ -332,7 +313,7 @@ def reach(k, net, box, side, kind):
     if kind == "pad":
         x = snap(box.center().x)
         if not free(k, x, y_low - 0.16, y_high + 0.16, net):
-            raise RuntimeError("gate pad of %s at x %.2f y %.2f..%.2f meets %s" % (net, x, y_low, y_high, free.last))
+            raise RuntimeError("gate pad of %s at x %.2f meets another net's stub" % (net, x))
         connect(k, net, x, edge)
         return
     candidates = [snap(box.left + STUB / 2 + 0.02 + 0.25 * j) for j in range(int((box.width() - STUB) / 0.25) + 1)]
@@ -353,16 +334,18 @@ def row_of(box):
     raise RuntimeError("terminal outside every row")
 
 
-# Gate pads first, since they cannot move, then the straps
+# Connect the gate pads first, since they cannot move, then the straps
 for net, box, side, kind in sorted(terminals, key=lambda t: t[3] != "pad"):
     reach(channel_of(row_of(box), side), net, box, side, kind)
 
 # Short each dummy with a met1 cover and take it to its rail
-for net, box, side in dummies:
-    rect(top, "met1", box.left, box.bottom, box.right, box.top)
 for name, row, mirrored, dummy_side in stack:
     for device, placed_box in row_boxes[name]:
-        if device != "tap" and device[0].startswith("dummy"):
+        if device[0].startswith("dummy"):
+            rect(top, "met1", placed_box.left, placed_box.bottom, placed_box.right, placed_box.top)
+for name, row, mirrored, dummy_side in stack:
+    for device, placed_box in row_boxes[name]:
+        if device[0].startswith("dummy"):
             k = channel_of(name, dummy_side)
             edge = placed_box.bottom if dummy_side == "down" else placed_box.top
             x = snap(placed_box.center().x)
@@ -378,7 +361,7 @@ def extend(k, net, x):
     span[0], span[1] = min(span[0], x), max(span[1], x)
 
 
-# MIM capacitors right of the switch rows, top plate first as in the schematic
+# Place the MIM capacitors right of the switch rows, top plate first as in the schematic
 def plate_to_track(k, net, x, y_edge, metal):
     """Tab from a plate edge on met3 or met4 to a channel track, with the via stack on the track."""
     y_track = track_of(k, net)
@@ -388,7 +371,7 @@ def plate_to_track(k, net, x, y_edge, metal):
     extend(k, net, x)
 
 
-# Heights below are given from the bottom of the source row's channel
+# Measure heights from the bottom of the source row's channel
 base = track_y[1][0] + 17.46
 cbp_bottom, cbp_top = dev.cap_mim(top, -6, base - 49, 30, 30)          # xcbp: vbpc over vdd
 plate_to_track(1, "vbpc", 9, cbp_top.top, "met4")
@@ -407,7 +390,7 @@ rect(top, "met4", dump_top.right - 1, y_dump - 0.5, 80.6, y_dump + 0.5)
 via(top, 80.5, y_dump, "met2", "met4")
 extend(2, "dump", 80.5)
 
-# Miller resistor between the switch rows' channels
+# Place the Miller resistor between the switch channel and the tail channel
 res_y = base - 37.6
 res_x = next(x for x in [snap(-52.0 + 0.25 * j) for j in range(20)]
              if free(2, x, track_of(2, "rep") - 0.2, track_y[2][0], "rep") and free(3, x, track_y[3][1], track_of(3, "repz") + 0.2, "repz"))
@@ -415,7 +398,7 @@ lower, upper = dev.res_high_po(top, res_x, res_y, 0.875)
 connect(2, "rep", res_x, upper.top)
 connect(3, "repz", res_x, lower.bottom)
 
-# Taps in their rooms, tied to the rail's track on the row's rail side
+# Draw the taps in their rooms, tied to the rail's track on the row's rail side
 rails = {"r1": "vdd", "r2": "vdd", "r3": "vss", "r4": "vss", "r5": "vss", "r6": "vdd"}
 taps = []
 for name, x in row_taps:
@@ -434,7 +417,7 @@ for name, x in row_taps:
         rect(top, "met1", strip.left, low, strip.right, strip.top)
         connect(channel_of(name, side), rails[name], snap(cx), low)
 
-# Wells over the PMOS rows and their taps
+# Cover the PMOS rows and their taps with nwell
 def cover(names, margin):
     boxes = [b for name in names for _, b in row_boxes[name]]
     return (min(b.left for b in boxes) - margin - TAP_ROOM, min(b.bottom for b in boxes) - margin,
@@ -444,7 +427,7 @@ def cover(names, margin):
 rect(top, "nwell", *cover(["r1", "r2"], 0.6))
 rect(top, "nwell", *cover(["r6"], 0.6))
 
-# Trunks on met3 left of the rows for nets in more than one channel and for the rails
+# Join the nets of several channels by met3 trunks left of the rows
 channels_of = {}
 for (k, net) in track_span:
     channels_of.setdefault(net, set()).add(k)
@@ -460,13 +443,13 @@ for (k, net), span in track_span.items():
 for net, x in trunk_x.items():
     rect(top, "met3", x - 0.25, min(trunk_ys[net]) - 0.25, x + 0.25, max(trunk_ys[net]) + 0.25)
 
-# Tracks
+# Draw the tracks
 for (k, net), (x_low, x_high) in track_span.items():
     half = wide.get(net, TRACK) / 2
     y = track_of(k, net)
     rect(top, "met2", x_low - 0.16, y - half, x_high + 0.16, y + half)
 
-# Port labels on the trunks and on the switch channel's tracks
+# Label the ports on the trunks and the switch channel's tracks
 for net in ("vdd", "vss", "ib_cp"):
     label(top, net, "met3", trunk_x[net], max(trunk_ys[net]))
 for net in ("up", "upb", "dn", "dnb", "vctrl"):
