@@ -17,7 +17,6 @@ TRACK0 = 5.0
 PITCH = 0.7
 LINE = 0.6
 LINE_WIDTH = 0.2
-RES_Y = -1.0
 
 # Rows alternate between met3 and met1, so that no two neighbouring tracks share a layer.
 # Side by side on met3 at 0.3 um, the long reset nets coupled about 0.1 fF per um to each other.
@@ -107,6 +106,11 @@ def row_y(row):
     return TRACK0 + row * PITCH
 
 
+# The delay resistor lies across the channel on a met3 row, where its met1 heads clear the met1
+# rows on either side. Its nets are the slowest in the reset loop, about 3 to 7 ps per fF.
+RES_Y = TRACK0 + 2 * PITCH
+
+
 def row_metal(row):
     return TRACK_METAL[row % 2]
 
@@ -171,7 +175,7 @@ def place_column(cell, x0, column):
 
 
 def place_resistor(layout, top, x0, l, left_net, right_net):
-    """Draw the delay resistor lying below the substrate rail, its heads brought to two risers."""
+    """Draw the delay resistor lying in the channel, its heads brought to two risers."""
     cell = layout.create_cell("pfd_rdel")
     dev.res_high_po(cell, 0, -l / 2, l)
     centre = x0 + LINE / 2
