@@ -76,23 +76,24 @@ def half_columns(side):
     ]
 
 
-# Reset gate, delay and hold gate, left to right about the axis
+# Reset gate, delay and hold gate, left to right about the axis. The reset PMOS and the output
+# ends of the two NMOS stacks sit innermost, around the delay, to keep rst short.
 CENTRE_COLUMNS = [
     ("jog", "a", 9, 10),
     ("jog", "c", 5, 6),
-    (("p", 1, 0.15, "vdd", "c", "rst"), ("n", 2, 0.15, "rsn1", "c", "rst")),
-    (("p", 1, 0.15, "vdd", "a", "rst"), ("n", 2, 0.15, "rsn2", "a", "rsn1")),
     (None, ("n", 2, 0.15, "rsn3", "b", "rsn2")),
     (None, ("n", 2, 0.15, "vss", "f", "rsn3")),
+    (("p", 1, 0.15, "vdd", "c", "rst"), ("n", 2, 0.15, "rsn1", "c", "rst")),
+    (("p", 1, 0.15, "vdd", "a", "rst"), ("n", 2, 0.15, "rsn2", "a", "rsn1")),
     ("res", 2.5, "rst", "rdel"),
     (None, ("n", 0.75, 0.5, "vss", "rdel", "vss")),
     (("p", 2, 0.15, "vdd", "rdel", "rreq"), ("n", 1, 0.15, "vss", "rdel", "rreq")),
     (("p", 4, 0.15, "qsp", "rreq", "rstd"), ("n", 4, 0.15, "vss", "rreq", "rstd")),
     (("p", 4, 0.15, "vdd", "hold", "qsp"), ("n", 1, 0.15, "vss", "hold", "rstd")),
-    (None, ("n", 2, 0.15, "vss", "c", "rsn6")),
-    (None, ("n", 2, 0.15, "rsn6", "a", "rsn5")),
     (("p", 1, 0.15, "vdd", "b", "rst"), ("n", 2, 0.15, "rsn5", "b", "rsn4")),
     (("p", 1, 0.15, "vdd", "f", "rst"), ("n", 2, 0.15, "rsn4", "f", "rst")),
+    (None, ("n", 2, 0.15, "vss", "c", "rsn6")),
+    (None, ("n", 2, 0.15, "rsn6", "a", "rsn5")),
     ("jog", "f", 5, 4),
     ("jog", "b", 9, 8),
 ]
