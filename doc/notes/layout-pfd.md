@@ -2,9 +2,9 @@
 
 ## Layout
 
-The detector is drawn by `layout/pfd.py` on the device functions of `layout/devices.py`, and `make gds` writes `build/gds/pfd.gds`. The cell is 82.1 by 21.25 um (1744.4 um2). Each column holds a PMOS over an NMOS that share a gate net, with the gates and one strap of each device facing a routing channel between them. Every terminal rises on a met2 column, running over the devices, to a rail or to a horizontal track in the channel. The tracks alternate between met3 and met1 from row to row, so that no two neighbouring tracks share a layer. The up half is drawn once and the dn half is its mirror image about the centre line, with the dn buffer widths and the same finger counts. The reset gate, the delay and the hold gate sit in the centre, where a, b, c and f each step one row up or down so that the two halves can share rows. The delay resistor lies under the substrate rail.
+The detector is drawn by `layout/pfd.py` on the device functions of `layout/devices.py`, and `make gds` writes `build/gds/pfd.gds`. The cell is 82.1 by 19.7 um (1620.4 um2). Each column holds a PMOS over an NMOS that share a gate net, with the gates and one strap of each device facing a routing channel between them. Every terminal rises on a met2 column, running over the devices, to a rail or to a horizontal track in the channel. The tracks alternate between met3 and met1 from row to row, so that no two neighbouring tracks share a layer. The up half is drawn once and the dn half is its mirror image about the centre line, with the dn buffer widths and the same finger counts. The reset gate, the delay and the hold gate sit in the centre, where a, b, c and f each step one row up or down so that the two halves can share rows. The delay resistor lies across the channel between the tracks of its two nets.
 
-You can check it with `signoff run signoff/pfd.toml`, which runs DRC (KLayout's deck and Magic's full rules), LVS, extraction and the pulse bench at the three corners. The run takes about 74 s of CPU. `python3 doc/layout_plot.py pfd` draws the cell's picture into `doc/layout_pfd.png`.
+You can check it with `signoff run signoff/pfd.toml`, which runs DRC (KLayout's deck and Magic's full rules), LVS, extraction and the pulse bench at the three corners. The run takes about 75 s of CPU. `python3 doc/layout_plot.py pfd` draws the cell's picture into `doc/layout_pfd.png`.
 
 ## Pulse row
 
@@ -15,29 +15,30 @@ The bench drives ref and fb in phase through 50 ohm with 50 ps edges and loads u
 | tt | schematic | 172.8 | 216.6 | 43.8 | 183.6 | 181.7 | 1.9 |
 | ss_hot | schematic | 204.8 | 268.2 | 63.4 | 223.2 | 219.9 | 3.3 |
 | ff_cold | schematic | 146.4 | 180.4 | 34.0 | 153.2 | 152.1 | 1.0 |
-| tt | extracted | 318.0 | 376.7 | 58.7 | 324.3 | 324.8 | 0.6 |
-| ss_hot | extracted | 374.5 | 459.4 | 84.9 | 388.5 | 387.9 | 0.6 |
-| ff_cold | extracted | 267.7 | 313.8 | 46.1 | 273.6 | 274.7 | 1.1 |
+| tt | extracted | 287.4 | 346.0 | 58.6 | 293.8 | 294.0 | 0.3 |
+| ss_hot | extracted | 336.0 | 420.6 | 84.6 | 350.3 | 348.8 | 1.5 |
+| ff_cold | extracted | 243.4 | 289.5 | 46.1 | 249.4 | 250.4 | 1.0 |
 
-The schematic rows come from `signoff sim signoff/pfd.toml pfd --corner CORNER --schematic` and the extracted rows from the same command without `--schematic`. Each run takes 15 to 26 s of CPU. The schematic no longer carries estimated wire loads, so its widths are those of the bare transistors.
+The schematic rows come from `signoff sim signoff/pfd.toml pfd --corner CORNER --schematic` and the extracted rows from the same command without `--schematic`. Each run takes 15 to 23 s of CPU. The schematic no longer carries estimated wire loads, so its widths are those of the bare transistors.
 
-The row (at most 5 ps) is missed at every corner, on the schematic too. The dn and dnb buffers have strong pull-ups so that the NMOS switch pair makes before it breaks (see the notes "Pump switching charge" and "PFD outputs against the pump switch gates"). The dn pulse therefore rises 7 to 25 ps early and falls 27 to 61 ps late against up at mid-supply, and the 50% widths differ by 34 to 85 ps. The layout keeps the handover widths equal within 1.1 ps, which is the balance that the pump was designed for.
+The row (at most 5 ps) is missed at every corner, on the schematic too. The dn and dnb buffers have strong pull-ups so that the NMOS switch pair makes before it breaks (see the notes "Pump switching charge" and "PFD outputs against the pump switch gates"). The dn pulse therefore rises 7 to 24 ps early and falls 27 to 61 ps late against up at mid-supply, and the 50% widths differ by 34 to 85 ps. The layout keeps the handover widths equal within 1.6 ps, which is the balance that the pump was designed for.
 
-Note that the extracted both-on pulse is 274 to 388 ps against the 150 to 250 ps planned. The reset nets (a, b, c, f, rst, rstd, upn, dnn) carry 13 to 22 fF of wiring each, against the 2 to 3 fF estimated in the schematic, and every gate of the reset loop is slowed by it.
+Note that the extracted both-on pulse is 249 to 350 ps against the 150 to 250 ps planned. Lumping the extracted capacitance of groups of nets onto the schematic at tt shows where it comes from. The edge gate and latch nets (110 fF in all) move the pulse by under 2 ps, and the output nets (98 fF) shorten it. The reset path holds nearly all of the growth: about 6.6 ps per fF on rdel, 4.6 on rreq, 2.7 on rst and 1 on rstd.
 
 ## Wiring load
 
 Each step below was checked for DRC and LVS and extracted, and the tt row was run on the extraction.
 
-| Layout | Size (um) | a (fF) | rstd (fF) | up width, tt (ps) | pulse_skew_ps, tt | Handover skew, tt (ps) |
+| Layout | Size (um) | rst (fF) | rstd (fF) | up width, tt (ps) | pulse_skew_ps, tt | Handover skew, tt (ps) |
 |---|---|---|---|---|---|---|
-| One device per column, all tracks on met3 | 230.2 x 21.8 | 27.6 | 30.4 | 378.6 | 66.0 | 6.2 |
-| PMOS over NMOS in shared columns | 132.9 x 21.8 | 24.6 | 26.4 | 372.5 | 62.7 | 4.7 |
-| Tracks alternating met1 and met3, gates facing the channel | 132.3 x 23.4 | 22.4 | 23.9 | 358.3 | 59.1 | 0.5 |
-| Stack nets nearest the NMOS, shared rows (13 instead of 16) | 132.3 x 21.25 | 20.1 | 23.5 | 331.2 | 57.1 | 0.8 |
-| Risers over the devices | 82.1 x 21.25 | 18.4 | 22.1 | 318.0 | 58.7 | 0.6 |
+| One device per column, all tracks on met3 | 230.2 x 21.8 | 16.4 | 30.4 | 378.6 | 66.0 | 6.2 |
+| PMOS over NMOS in shared columns | 132.9 x 21.8 | 17.4 | 26.4 | 372.5 | 62.7 | 4.7 |
+| Tracks alternating met1 and met3, gates facing the channel | 132.3 x 23.4 | 16.5 | 23.9 | 358.3 | 59.1 | 0.5 |
+| Stack nets nearest the NMOS, shared rows (13 instead of 16) | 132.3 x 21.25 | 15.0 | 23.5 | 331.2 | 57.1 | 0.8 |
+| Risers over the devices | 82.1 x 21.25 | 13.1 | 22.1 | 318.0 | 58.7 | 0.6 |
+| Delay chain beside its resistor, resistor in the channel, rst drivers innermost | 82.1 x 19.7 | 11.8 | 22.0 | 287.4 | 58.6 | 0.3 |
 
-Side by side on met3 at 0.3 um, the long reset tracks coupled about 0.1 fF per um to each other (4.3 fF from a to rst alone), and that was the largest single term. Most of what remains is the met2 risers, which cross the channel side by side at 0.45 to 0.6 um. Halving the row pitch, with the layers still alternating, was also tried on the 132 um cell. It narrowed the tt pulse by under 2% and left 4.9 ps of handover skew, because same-layer tracks then sat 0.3 um apart again, so it was dropped. A layout with gates wired locally on li and met1, rather than through a shared channel, would be needed to come near the estimated loads.
+Side by side on met3 at 0.3 um, the long reset tracks coupled about 0.1 fF per um to each other (4.3 fF from a to rst alone), and that was the largest single term at first. Most of what remains is the met2 risers, which cross the channel side by side at 0.45 to 0.6 um. Halving the row pitch, with the layers still alternating, was also tried on the 132 um cell. It narrowed the tt pulse by under 2% and left 4.9 ps of handover skew, because same-layer tracks then sat 0.3 um apart again, so it was dropped. To come near the planned pulse, the reset path (rst, rdel, rreq and rstd) would need gates wired locally on li and met1 rather than through the shared channel, or a shorter delay in the schematic.
 
 ## DRC and LVS failures
 
@@ -49,3 +50,4 @@ Side by side on met3 at 0.3 um, the long reset tracks coupled about 0.1 fF per u
 | KLayout m3.4_a, Magic met3.2 | 14 and 2 errors | The same misplaced risers | As above |
 | KLayout m3.6, Magic met3.6 | 7 and 21 errors | A net with one riser column got a 0.4 by 0.4 um track, under the 0.24 um2 minimum | Every track is at least 0.6 um long |
 | KLayout licon.2 and ct.2, Magic mcon.2 | 8, 8 and 16 errors after the PMOS row moved | Each contact centre was rounded to the grid on its own, so two rounded apart by 5 nm | The first contact is rounded and the rest step by whole pitches |
+| KLayout m1.2, Magic met1.2 | 2 and 22 errors in the half-pitch trial | The top met1 row came within 0.015 um of the PMOS straps | The trial was dropped |
