@@ -147,9 +147,9 @@ end
 
 compose upx values uy3-ux3 uy4-ux4 uy5-ux5 uy6-ux6
 compose dnx values dy3-dx3 dy4-dx4 dy5-dx5 dy6-dx6
-let up_pair_width_ps = mean(upx)*1e12
-let dn_pair_width_ps = mean(dnx)*1e12
-let pair_skew_ps = 1e12*vecmax(abs(upx - dnx))
+let up_handover_ps = mean(upx)*1e12
+let dn_handover_ps = mean(dnx)*1e12
+let handover_skew_ps = 1e12*vecmax(abs(upx - dnx))
 
 let up_width_ps = mean(upw)
 let dn_width_ps = mean(dnw)
@@ -157,7 +157,7 @@ let pulse_skew_ps = vecmax(abs(upw - dnw))
 if failed = 0
   print up_width_ps dn_width_ps
   print pulse_skew_ps
-  print up_pair_width_ps dn_pair_width_ps pair_skew_ps
+  print up_handover_ps dn_handover_ps handover_skew_ps
   echo "pfd: done"
 else
   echo "pfd: a crossing measurement failed"

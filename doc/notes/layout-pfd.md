@@ -8,7 +8,7 @@ You can check it with `signoff run signoff/pfd.toml`, which runs DRC (KLayout's 
 
 ## Pulse row
 
-The bench drives ref and fb in phase through 50 ohm with 50 ps edges and loads up, upb, dn and dnb with the pump's four switches (biased from 44 uA as in the pump) and the 4 fF wires of the PLL core. It measures cycles 3 to 6. The row takes each width at the 50% crossings. The handover width, taken where each output crosses its complement, is printed beside it for comparison.
+The bench drives ref and fb in phase through 50 ohm with 50 ps edges and loads up, upb, dn and dnb with the pump's four switches (biased from 44 uA as in the pump) and the 4 fF wires of the PLL core. It measures cycles 3 to 6. The row takes each width at the 50% crossings. The handover width, taken where each output crosses its complement, is printed beside it for comparison (up_handover_ps, dn_handover_ps and handover_skew_ps).
 
 | Corner | Run | up width (ps) | dn width (ps) | pulse_skew_ps | up handover (ps) | dn handover (ps) | Handover skew (ps) |
 |---|---|---|---|---|---|---|---|
