@@ -4,7 +4,7 @@
 
 The detector is drawn by `layout/pfd.py` on the device functions of `layout/devices.py`, and `make gds` writes `build/gds/pfd.gds`. The cell is 82.1 by 19.7 um (1620.4 um2). Each column holds a PMOS over an NMOS that share a gate net, with the gates and one strap of each device facing a routing channel between them. Every terminal rises on a met2 column, running over the devices, to a rail or to a horizontal track in the channel. The tracks alternate between met3 and met1 from row to row, so that no two neighbouring tracks share a layer. The up half is drawn once and the dn half is its mirror image about the centre line, with the dn buffer widths and the same finger counts. The reset gate, the delay and the hold gate sit in the centre, where a, b, c and f each step one row up or down so that the two halves can share rows. The delay resistor lies across the channel between the tracks of its two nets.
 
-You can check it with `signoff run signoff/pfd.toml`, which runs DRC (KLayout's deck and Magic's full rules), LVS, extraction and the pulse bench at the three corners. The run takes about 75 s of CPU. `python3 doc/layout_plot.py pfd` draws the cell's picture into `doc/layout_pfd.png`.
+You can check it with `signoff run signoff/pfd.toml`, which runs DRC (KLayout's deck and Magic's full rules), LVS, extraction and the pulse bench at the three corners. The run takes about 85 s of CPU, and it also plants a latch drain on the wrong node to show that LVS catches it. `python3 doc/layout_plot.py pfd` draws the cell's picture into `doc/layout_pfd.png`.
 
 ## Pulse row
 
