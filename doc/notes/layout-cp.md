@@ -44,6 +44,17 @@ At that crossing the charge at vmid and vc_hi follows the capacitance on tailn b
 
 The charge bench takes the bias cell in as a schematic stimulus. When bias was listed as an undrawn cell of the configuration, signoff judged the whole row as a schematic figure, so the row could not be met on the layout.
 
+## Replica loop on the layout
+
+The replica bench (`bench/replica.sp`) was run once on the extracted pump, with bias, pfd, lpf and vcmon as schematics, from a configuration kept outside `signoff/` (`signoff sim CONFIG replica --corner CORNER`). The extraction adds 354 fF of wiring to vbpc beside its 0.9 pF MIM.
+
+| Corner | Overshoot (%) | Recovery after pd (us) | rep less vctrl (mV) |
+|---|---|---|---|
+| tt, schematic | 0.12 | 0.47 | -2.5 |
+| tt, extracted | 2.5 | 0.51 | -2.7 |
+| ss_hot, extracted | 0.83 | 0.62 | -3.0 |
+| ff_cold, extracted | 6.2 | 0.45 | -2.5 |
+
 ## DRC and LVS failures met
 
 | Check | Cause | Fix |
