@@ -46,7 +46,7 @@ The charge bench takes the bias cell in as a schematic stimulus. When bias was l
 
 ## Replica loop on the layout
 
-The replica bench (`bench/replica.sp`) was run once on the extracted pump, with bias, pfd, lpf and vcmon as schematics, from a configuration kept outside `signoff/` (`signoff sim CONFIG replica --corner CORNER`). The extraction adds 354 fF of wiring to vbpc beside its 0.9 pF MIM.
+The replica bench (`bench/replica.sp`) was run once on the extracted pump, with bias, pfd, lpf and vcmon as schematics, from a configuration kept outside `signoff/` (`signoff sim CONFIG replica --corner CORNER`). The extraction adds 354 fF of wiring to vbpc beside its 1.8 pF MIM.
 
 | Corner | Overshoot (%) | Recovery after pd (us) | rep less vctrl (mV) |
 |---|---|---|---|
