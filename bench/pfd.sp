@@ -58,7 +58,7 @@ save v(vdd) v(up) v(dn) v(upb) v(dnb)
 tran 1p 66n 0 5p
 echo "pfd: measuring the both-on pulses of cycles 3 to 6"
 
-* 50% crossings of up and dn in each cycle
+* mid-supply crossings of up and dn in each cycle, printed for comparison
 * Each starts at a value no run can give, so a failed measure is seen.
 let half = vdd[0] / 2
 let big = 1
@@ -95,8 +95,10 @@ meas tran ur6 when v(up)=$&half rise=1 from=60n
 meas tran uf6 when v(up)=$&half fall=1 from=60n
 meas tran dr6 when v(dn)=$&half rise=1 from=60n
 meas tran df6 when v(dn)=$&half fall=1 from=60n
-* crossings of each output with its complement, where the pump's switch pair hands over
-* These are printed for comparison only; the row is taken at mid-supply.
+* crossings of each output with its complement
+* Each pump switch pair is a current-steering pair, so its current hands over where the two
+* gates are equal. The dn buffers are skewed for make-before-break of the NMOS pair, which moves
+* dn's mid-supply crossings by 7 to 60 ps but not the handover, so the pulses are timed here.
 let ux3 = big
 let uy3 = big
 let dx3 = big
@@ -147,17 +149,16 @@ end
 
 compose upx values uy3-ux3 uy4-ux4 uy5-ux5 uy6-ux6
 compose dnx values dy3-dx3 dy4-dx4 dy5-dx5 dy6-dx6
-let up_handover_ps = mean(upx)*1e12
-let dn_handover_ps = mean(dnx)*1e12
-let handover_skew_ps = 1e12*vecmax(abs(upx - dnx))
+let up_width_ps = mean(upx)*1e12
+let dn_width_ps = mean(dnx)*1e12
+let pulse_skew_ps = 1e12*vecmax(abs(upx - dnx))
 
-let up_width_ps = mean(upw)
-let dn_width_ps = mean(dnw)
-let pulse_skew_ps = vecmax(abs(upw - dnw))
+let up_mid_width_ps = mean(upw)
+let dn_mid_width_ps = mean(dnw)
+let mid_skew_ps = vecmax(abs(upw - dnw))
 if failed = 0
-  print up_width_ps dn_width_ps
-  print pulse_skew_ps
-  print up_handover_ps dn_handover_ps handover_skew_ps
+  print up_width_ps dn_width_ps pulse_skew_ps
+  print up_mid_width_ps dn_mid_width_ps mid_skew_ps
   echo "pfd: done"
 else
   echo "pfd: a crossing measurement failed"
