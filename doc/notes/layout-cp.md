@@ -23,24 +23,24 @@ Taps are placed inside every row at both ends and after every three to eight uni
 
 ## Net charge
 
-The row `cp.net_charge_fc` (at most 4 fC) was run on the schematic with `signoff sim signoff/cp.toml cp --corner CORNER --schematic`, and on the extracted layout with `signoff run signoff/cp.toml -j 2`. The extracted figures were repeated with `signoff sim signoff/cp.toml cp --corner CORNER` and agreed. Both schematic and layout are without the estimated wire loads.
+The row `cp.net_charge_fc` (at most 4 fC) was run on the schematic with `signoff sim signoff/cp.toml cp --corner CORNER --schematic`, and on the extracted layout with `signoff run signoff/cp.toml -j 2`. The extracted figures were repeated with `signoff sim signoff/cp.toml cp --corner CORNER` for the crossings. Both schematic and layout are without the estimated wire loads, and every run uses the bench's 10 ps step (see the note on the charge bench time step).
 
 | Corner | Schematic, vc_lo / vmid / vc_hi (fC) | Extracted, vc_lo / vmid / vc_hi (fC) | Row, schematic | Row, extracted |
 |---|---|---|---|---|
-| tt | -0.56 / +0.05 / +1.34 | -1.02 / +1.13 / +0.64 | 1.34 | 1.13 |
-| ss_hot | -3.54 / -0.20 / +0.07 | -3.83 / -0.78 / +0.42 | 3.54 | 3.83 |
-| ff_cold | +0.82 / +3.61 / +2.96 | +0.92 / +3.60 / +3.04 | 3.61 | 3.60 |
+| tt | -0.76 / +1.30 / +0.73 | -0.86 / +1.23 / +0.75 | 1.30 | 1.23 |
+| ss_hot | -3.16 / -0.55 / -0.06 | -3.58 / -0.46 / +0.77 | 3.16 | 3.58 |
+| ff_cold | +0.96 / +3.76 / +3.21 | +1.23 / +3.75 / +3.23 | 3.76 | 3.75 |
 
-The margin at ss_hot is 0.17 fC. The first drawing read 4.06 fC there (see the note on the pump tail wiring). Mismatch is not simulated in this row.
+The margin is 0.42 fC at ss_hot and 0.25 fC at ff_cold, where the schematic itself has only 0.24 fC. Mismatch is not simulated in this row. One corner takes about 1.3 minutes of CPU on the schematic and 5 minutes on the layout, extraction included, and the whole configuration took 15 CPU minutes (10.7 minutes on 2 cores).
 
-At the slow and cold crossing (ss, 1.71 V, -40 C), which the locked corners do not include, the row is missed on the layout. The figures below were run with `signoff sim signoff/cp.toml cp --corner ss_hot --at temp=-40` (add `--schematic` for the schematic), and the fast and hot crossing with `--corner ff_cold --at temp=125`.
+At the slow and cold crossing (ss, 1.71 V, -40 C), which the locked corners do not include, the row is missed on the layout. The crossings were run with `signoff sim signoff/cp.toml cp --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125` (add `--schematic` for the schematic).
 
 | Crossing | Schematic (fC) | Extracted (fC) |
 |---|---|---|
-| ss, 1.71 V, -40 C | +0.45 / +2.99 / +3.37 | +0.40 / +5.11 / +5.97 |
-| ff, 1.89 V, 125 C | not run | -2.15 / +2.33 / +1.33 |
+| ss, 1.71 V, -40 C | +0.37 / +3.28 / +3.75 | +0.61 / +5.57 / +6.73 |
+| ff, 1.89 V, 125 C | not run | -1.98 / +2.33 / +1.58 |
 
-At that crossing the charge at vmid and vc_hi follows the capacitance on tailn by about +0.07 fC a femtofarad (36 fF added to the schematic moved them by +2.4 and +2.9 fC), and the extraction puts 38 fF on tailn. About 12 fF of it is coupling inside the dn switches, whose source and drain columns run 0.18 um apart. By that slope, removing all of the other 26 fF would only just bring vc_hi to 4 fC, so the crossing needs a change to the pump. No such change was tried.
+At that crossing the charge at vmid and vc_hi follows the capacitance on tailn. 36 fF added to tailn on the schematic moved them by +2.4 and +2.9 fC, and the extraction puts 38 fF on tailn. About 12 fF of it is coupling inside the dn switches, whose source and drain met1 columns run 0.18 um apart. No change to the pump or the device drawing was tried for it.
 
 The charge bench takes the bias cell in as a schematic stimulus. When bias was listed as an undrawn cell of the configuration, signoff judged the whole row as a schematic figure, so the row could not be met on the layout.
 
