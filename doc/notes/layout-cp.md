@@ -23,7 +23,7 @@ Taps are placed inside every row at both ends and after every three to eight uni
 
 ## Net charge
 
-The row `cp.net_charge_fc` (at most 4 fC) was run on the schematic with `signoff sim signoff/cp.toml cp --corner CORNER --schematic`, and on the extracted layout with `signoff run signoff/cp.toml -j 2`. The extracted figures were repeated with `signoff sim signoff/cp.toml cp --corner CORNER` for the crossings. Both schematic and layout are without the estimated wire loads, and every run uses the bench's 10 ps step (see the note on the charge bench time step).
+The row `cp.net_charge_fc` (at most 4 fC) was run on the schematic with `signoff sim signoff/cp.toml cp --corner CORNER --schematic`, and on the extracted layout with `signoff run signoff/cp.toml -j 2`. Both schematic and layout are without the estimated wire loads, and every run uses the bench's 10 ps step (see the note on the charge bench time step).
 
 | Corner | Schematic, vc_lo / vmid / vc_hi (fC) | Extracted, vc_lo / vmid / vc_hi (fC) | Row, schematic | Row, extracted |
 |---|---|---|---|---|
