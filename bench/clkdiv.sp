@@ -28,11 +28,11 @@ rl_cmp ib_cmp 0 40k
 * chain as in pll_core
 xcml vdd_cml 0 tp tn clk1g6p clk1g6n ib_cml cml_div2
 xc2c vdd_c2c 0 clk1g6p clk1g6n clk1g6 ib_c2c low cml2cmos
-xdiv800 vdd_div1 0 clk1g6 clk800 tspc_div2
-xdiv400 vdd_divs 0 clk800 clk400 tspc_div2
-xdiv200 vdd_divs 0 clk400 clk200 tspc_div2
-xdiv100 vdd_divs 0 clk200 fb tspc_div2
-xdiv50 vdd_divs 0 fb clk_cnt tspc_div2
+xdiv800 vdd_div1 0 clk1g6 clk800 low tspc_div2
+xdiv400 vdd_divs 0 clk800 clk400 low tspc_div2
+xdiv200 vdd_divs 0 clk400 clk200 low tspc_div2
+xdiv100 vdd_divs 0 clk200 fb low tspc_div2
+xdiv50 vdd_divs 0 fb clk_cnt low tspc_div2
 xbuf vdd_buf 0 clk800 clk_core ib_clk low clk_buf
 
 * wire estimates and loads

@@ -47,7 +47,7 @@ rdev dev 0 1e15
 bfb fbsrc 0 v={vdd}/2*(1+tanh(@STEEPNESS@*sin(2*3.141592653589793*(time*@FTARGET@/32+v(dev)/32+@PHASE0@))))
 rfb fbsrc fb 50
 cw_fb fb 0 10f
-xcnt vdd 0 fb clk_cnt tspc_div2
+xcnt vdd 0 fb clk_cnt 0 tspc_div2
 ccnt clk_cnt 0 5f
 
 * varactor and follower load on vctrl, measured with the tank running

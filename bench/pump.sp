@@ -53,11 +53,11 @@ blead1 0 lead1 i = {closed*kvco/f0}*(v(vc1)-{vlock1})
 clead1 lead1 0 1n
 bclk1 clksrc1 0 v = {vdd/2}*(1+tanh({steep}*sin(6.283185307*(2*{fref}*(time+1e-9*v(lead1))-2*{fref}*({tclk}+{skew1}+(time > 39.6n ? {probe*(1-closed)} : 0))))))
 rclk1 clksrc1 clk1 100
-xdiv1 vdd 0 clk1 fbdiv1 tspc_div2
+xdiv1 vdd 0 clk1 fbdiv1 0 tspc_div2
 cw_fbdiv1 fbdiv1 0 2f
 xfbdrv1 vdd 0 fbdiv1 fb1 fb_drv
 cw_fb1 fb1 0 10f
-xcnt1 vdd 0 fb1 cnt1 tspc_div2
+xcnt1 vdd 0 fb1 cnt1 0 tspc_div2
 ccnt1 cnt1 0 5f
 xfbtap1 vdd 0 fb1 fbd1 pfd_tap
 cw_fbd1 fbd1 0 2f
@@ -82,11 +82,11 @@ blead2 0 lead2 i = {closed*kvco/f0}*(v(vc2)-{vlock2})
 clead2 lead2 0 1n
 bclk2 clksrc2 0 v = {vdd/2}*(1+tanh({steep}*sin(6.283185307*(2*{fref}*(time+1e-9*v(lead2))-2*{fref}*({tclk}+{skew2}+(time > 39.6n ? {probe*(1-closed)} : 0))))))
 rclk2 clksrc2 clk2 100
-xdiv2 vdd 0 clk2 fbdiv2 tspc_div2
+xdiv2 vdd 0 clk2 fbdiv2 0 tspc_div2
 cw_fbdiv2 fbdiv2 0 2f
 xfbdrv2 vdd 0 fbdiv2 fb2 fb_drv
 cw_fb2 fb2 0 10f
-xcnt2 vdd 0 fb2 cnt2 tspc_div2
+xcnt2 vdd 0 fb2 cnt2 0 tspc_div2
 ccnt2 cnt2 0 5f
 xfbtap2 vdd 0 fb2 fbd2 pfd_tap
 cw_fbd2 fbd2 0 2f
@@ -112,11 +112,11 @@ blead3 0 lead3 i = {closed*kvco/f0}*(v(vc3)-{vlock3})
 clead3 lead3 0 1n
 bclk3 clksrc3 0 v = {vdd/2}*(1+tanh({steep}*sin(6.283185307*(2*{fref}*(time+1e-9*v(lead3))-2*{fref}*({tclk}+{skew3}+(time > 39.6n ? {probe*(1-closed)} : 0))))))
 rclk3 clksrc3 clk3 100
-xdiv3 vdd 0 clk3 fbdiv3 tspc_div2
+xdiv3 vdd 0 clk3 fbdiv3 0 tspc_div2
 cw_fbdiv3 fbdiv3 0 2f
 xfbdrv3 vdd 0 fbdiv3 fb3 fb_drv
 cw_fb3 fb3 0 10f
-xcnt3 vdd 0 fb3 cnt3 tspc_div2
+xcnt3 vdd 0 fb3 cnt3 0 tspc_div2
 ccnt3 cnt3 0 5f
 xfbtap3 vdd 0 fb3 fbd3 pfd_tap
 cw_fbd3 fbd3 0 2f

@@ -23,12 +23,12 @@ xcoil tp tn vss coil
 * dividers
 xcml vdd vss tp tn clk1g6p clk1g6n ib_cml cml_div2
 xc2c vdd vss clk1g6p clk1g6n clk1g6 ib_c2c pd cml2cmos
-xdiv800 vdd vss clk1g6 clk800 tspc_div2
-xdiv400 vdd vss clk800 clk400 tspc_div2
-xdiv200 vdd vss clk400 clk200 tspc_div2
-xdiv100 vdd vss clk200 fbdiv tspc_div2
+xdiv800 vdd vss clk1g6 clk800 pd tspc_div2
+xdiv400 vdd vss clk800 clk400 pd tspc_div2
+xdiv200 vdd vss clk400 clk200 pd tspc_div2
+xdiv100 vdd vss clk200 fbdiv pd tspc_div2
 xfbdrv vdd vss fbdiv fb fb_drv
-xdiv50 vdd vss fb clk_cnt tspc_div2
+xdiv50 vdd vss fb clk_cnt pd tspc_div2
 
 * core clock buffer
 xbuf vdd vss clk800 clk_core ib_clk pd clk_buf

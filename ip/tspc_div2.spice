@@ -1,5 +1,11 @@
 * TSPC divide-by-2
-.subckt tspc_div2 vdd vss clk q
+.subckt tspc_div2 vdd vss clk q pd
+
+* power-down: with the clock stopped low, d is held only by its charge; pulling it high makes q
+* low, so the next stage's clock is low too and the whole chain rests static
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdd d pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, off in use: 0.3 fF on d
 
 * input latch, transparent while clk is low
 xp1 s1 d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -15,9 +15,9 @@ vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 * last two divider stages, the counter stage and the detector with its pump
 vclk clksrc 0 pulse(0 {vdd} 1n 50p 50p 1.2n 2.5n)
 rclk clksrc clk400 50
-xdiv200 vdd 0 clk400 clk200 tspc_div2
-xdiv100 vdd 0 clk200 fb tspc_div2
-xdiv50 vdd 0 fb clk_cnt tspc_div2
+xdiv200 vdd 0 clk400 clk200 0 tspc_div2
+xdiv100 vdd 0 clk200 fb 0 tspc_div2
+xdiv50 vdd 0 fb clk_cnt 0 tspc_div2
 cw_fb fb 0 10f
 vref refsrc 0 pulse(0 {vdd} 3n 50p 50p 4.95n 10n)
 rref refsrc ref 50

@@ -27,9 +27,9 @@ hcp sense_cp 0 vcp 1
 
 * Divider output inverter held at its trip point, loaded as fb is. The clock is held low, which
 * leaves the inner node d to the held source alone.
-xdiv vdd 0 0 fb tspc_div2
+xdiv vdd 0 0 fb 0 tspc_div2
 vdiv xdiv.d 0 dc 0.9 ac 1
-xcnt vdd 0 fb clk_cnt tspc_div2
+xcnt vdd 0 fb clk_cnt 0 tspc_div2
 xload vdd 0 0 fb hold lup lupb ldn ldnb pfd
 cw_fb fb 0 10f
 
@@ -38,7 +38,7 @@ vfb fbin 0 dc 0.9 ac 1
 xgate vdd 0 0 fbin hold gup gupb gdn gdnb pfd
 
 * Trip points, each inverter with its output tied to its input
-xdivtrip vdd 0 0 divtrip tspc_div2
+xdivtrip vdd 0 0 divtrip 0 tspc_div2
 vdivtrip xdivtrip.d divtrip 0
 xgatetrip vdd 0 0 gatetrip hold tup tupb tdn tdnb pfd
 vgatetrip xgatetrip.fbb gatetrip 0

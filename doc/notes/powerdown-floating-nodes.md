@@ -29,3 +29,25 @@ The power-down bench (`bench/powerdown.sp`) runs the whole core for 1 us with pd
 The nodes left between 20% and 80% of vdd are the sources of devices whose current is cut (the oscillator's tail at 0.5 V, the source of the slew PMOS diode at 0.7 to 0.8 V, the converter's tail, and the latch tails of cml_div2 at ss_hot), which drive no gate, and the nodes of the vcmon comparators. vcmon keeps its port list, because the pump and loop benches instantiate it as it is, so its hs, ms, ho, mo, lo and ls nodes are not tied.
 
 Most of the 92 uA at ff_cold is not in these blocks. Each tspc_div2 stage draws about 17 uA there, because with its clock stopped low the latch node d floats to 1.19 V and its output inverter conducts. The bias ladder (vmid, vth_hi and vth_lo at 1.30 V) and the bias amplifier tail also float. Both are in blocks that this fix did not change.
+
+## Divider latch state
+
+### Cause
+
+When the detector's input drivers came in (pfd_tap on ref and fb, fb_drv on the fb pin), the power-down current at ss_hot rose from 2.2 uA to 101.3 uA, over the 100 uA of powerdown_current. With pll_core's earlier wiring the same netlists read 2.15 uA, so the new cells drew it. fb_drv's input hangs on the last divider's output, and that output came from the floating latch node d described above, so fb_drv's input stage sat half on.
+
+### Fix
+
+tspc_div2 has a pd port, wired in `pll_core` (the benches tie it low). With pd high a minimum PMOS pulls d to vdd. The first stage's clock is held low by cml2cmos in power-down, so q is low and each later stage also sees its clock low. The whole chain rests static, fbdiv and fb sit at ground, and the detector buffers and fb_drv see full logic levels. In use, the new device adds about 0.3 fF on d.
+
+`signoff sim signoff/ocotillo.toml powerdown --corner X` on the fixed netlists:
+
+| pd high | before | after |
+|---|---|---|
+| tt | 0.11 uA | 0.11 uA |
+| ss_hot | 101.3 uA | 2.21 uA |
+| ff_cold | 90.7 uA | 2.58 uA |
+
+The nodes counted between 20% and 80% of vdd are the same 5 and 9 as before, because the divider nodes are not among the counted blocks' nodes. The bias ladder still floats.
+
+The pump bench, which feeds fb through a real tspc_div2, was rerun on the fixed netlists (`signoff sim signoff/ocotillo.toml pump --corner X`, 8 samples each). The worst static phase error moved from 24.9 to 22.4 ps at tt, from 28.7 to 26.7 ps at ss_hot and from 25.0 to 21.9 ps at ff_cold. The reason for the 2 to 3 ps gain was not traced.
