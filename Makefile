@@ -3,6 +3,7 @@
 CONFIG := signoff/ocotillo.toml
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC_PARAMS ?= tests/cases/model_params_nominal.json
 LOGIC_BUILD ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build)/logic
@@ -17,7 +18,6 @@ build: lint gds
 
 # draw the detector and the pump into build/gds with KLayout's Python
 gds:
-	@test -n "$(PYTHON_EXE)" || { echo "gds: PYTHON_EXE is not set"; exit 1; }
 	$(PYTHON_EXE) -c "import klayout.db"
 	$(PYTHON_EXE) layout/pfd.py
 	$(PYTHON_EXE) layout/cp.py
@@ -86,6 +86,7 @@ crossings:
 # plots from the runs left in build/ by signoff
 plots:
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/layout_plot.py
 
 # datasheet table from the last whole sign-off run
 results:
