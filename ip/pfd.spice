@@ -71,14 +71,9 @@ xrn6 rsn4 b rsn5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xrn7 rsn5 a rsn6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrn8 rsn6 c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Delay the reset
-* The gates of the reset loop set most of the both-on time. This RC adds about 14 ps at tt to
-* centre the pulse between ff_cold and ss at -40 C, the slowest case. It loads a gate capacitor
-* because MIM and poly both run high at ss_hot, in step with the gates.
-xrd rst rdel vss sky130_fd_pr__res_high_po_0p35 l=2.5
-xcd vss rdel vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xtp rreq rdel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtn rreq rdel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Invert the reset
+xtp rreq rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn rreq rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Merge hold, rstd = nor(rreq, hold)
 xqp1 rstd rreq qsp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -35,7 +35,7 @@ HALF_ROWS = {
     "upnt": 2, "e": 2, "c": 5, "upn": 7, "a": 9, "rstd": 11,
 }
 CENTRE_ROWS = {
-    "rsn1": 0, "rsn4": 0, "rdel": 0, "rsn2": 1, "rsn5": 1, "rsn3": 2, "rsn6": 2, "f": 4,
+    "rsn1": 0, "rsn4": 0, "rsn2": 1, "rsn5": 1, "rsn3": 2, "rsn6": 2, "f": 4,
     "hold": 5, "c": 6, "rreq": 7, "b": 8, "rst": 9, "a": 10, "rstd": 11, "qsp": 12,
 }
 TWIN = {
@@ -76,8 +76,8 @@ def half_columns(side):
     ]
 
 
-# Reset gate, delay and hold gate, left to right about the axis. The reset PMOS and the output
-# ends of the two NMOS stacks sit innermost, around the delay, to keep rst short.
+# Reset gate, reset inverter and hold gate, left to right about the axis. The reset PMOS and the
+# output ends of the two NMOS stacks sit innermost, around the inverter, to keep rst short.
 CENTRE_COLUMNS = [
     ("jog", "a", 9, 10),
     ("jog", "c", 5, 6),
@@ -85,9 +85,7 @@ CENTRE_COLUMNS = [
     (None, ("n", 2, 0.15, "vss", "f", "rsn3")),
     (("p", 1, 0.15, "vdd", "c", "rst"), ("n", 2, 0.15, "rsn1", "c", "rst")),
     (("p", 1, 0.15, "vdd", "a", "rst"), ("n", 2, 0.15, "rsn2", "a", "rsn1")),
-    ("res", 2.5, "rst", "rdel"),
-    (None, ("n", 0.75, 0.5, "vss", "rdel", "vss")),
-    (("p", 2, 0.15, "vdd", "rdel", "rreq"), ("n", 1, 0.15, "vss", "rdel", "rreq")),
+    (("p", 2, 0.15, "vdd", "rst", "rreq"), ("n", 1, 0.15, "vss", "rst", "rreq")),
     (("p", 4, 0.15, "qsp", "rreq", "rstd"), ("n", 4, 0.15, "vss", "rreq", "rstd")),
     (("p", 4, 0.15, "vdd", "hold", "qsp"), ("n", 1, 0.15, "vss", "hold", "rstd")),
     (("p", 1, 0.15, "vdd", "b", "rst"), ("n", 2, 0.15, "rsn5", "b", "rsn4")),
@@ -105,11 +103,6 @@ def fingers(kind, w):
 
 def row_y(row):
     return TRACK0 + row * PITCH
-
-
-# The delay resistor lies across the channel on a met3 row, where its met1 heads clear the met1
-# rows on either side. Its nets are the slowest in the reset loop, about 3 to 7 ps per fF.
-RES_Y = TRACK0 + 2 * PITCH
 
 
 def row_metal(row):
@@ -173,20 +166,6 @@ def place_column(cell, x0, column):
                    (far, far_x, high.center().y)]
     end = max(fet["box"].right for fet, _, _, _ in fets)
     return dev.snap(max(far_x + LINE, end + 0.5)), risers
-
-
-def place_resistor(layout, top, x0, l, left_net, right_net):
-    """Draw the delay resistor lying in the channel, its heads brought to two risers."""
-    cell = layout.create_cell("pfd_rdel")
-    dev.res_high_po(cell, 0, -l / 2, l)
-    centre = x0 + LINE / 2
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(centre, RES_Y))))
-
-    # heads lie at x = centre +- (l/2 + 1.04) once turned, met1 brought in to the risers
-    head = l / 2 + 0.055
-    dev.rect(top, "met1", x0 - 0.16, RES_Y - 0.125, centre - head, RES_Y + 0.125)
-    dev.rect(top, "met1", centre + head, RES_Y - 0.125, x0 + LINE + 0.16, RES_Y + 0.125)
-    return x0 + 2 * LINE, [(left_net, x0, RES_Y), (right_net, x0 + LINE, RES_Y)]
 
 
 def riser_span(net, y, rows):
@@ -257,9 +236,6 @@ def build(path):
             _, net, row_from, row_to = spec
             jogs.append((net, x, row_from, row_to))
             x += LINE
-        elif spec[0] == "res":
-            x, more = place_resistor(layout, top, x, spec[1], spec[2], spec[3])
-            centre += more
         else:
             x, more = place_column(top, x, spec)
             centre += more

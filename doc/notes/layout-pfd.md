@@ -2,7 +2,7 @@
 
 ## Layout
 
-The detector is drawn by `layout/pfd.py` on the device functions of `layout/devices.py`, and `make gds` writes `build/gds/pfd.gds`. The cell is 82.1 by 19.7 um (1620.4 um2). Each column holds a PMOS over an NMOS that share a gate net, with the gates and one strap of each device facing a routing channel between them. Every terminal rises on a met2 column, running over the devices, to a rail or to a horizontal track in the channel. The tracks alternate between met3 and met1 from row to row, so that no two neighbouring tracks share a layer. The up half is drawn once and the dn half is its mirror image about the centre line, with the dn buffer widths and the same finger counts. The reset gate, the delay and the hold gate sit in the centre, where a, b, c and f each step one row up or down so that the two halves can share rows. The delay resistor lies across the channel between the tracks of its two nets.
+The detector is drawn by `layout/pfd.py` on the device functions of `layout/devices.py`, and `make gds` writes `build/gds/pfd.gds`. The cell is 78.9 by 19.7 um (1557.1 um2 as signoff reports it). Each column holds a PMOS over an NMOS that share a gate net, with the gates and one strap of each device facing a routing channel between them. Every terminal rises on a met2 column, running over the devices, to a rail or to a horizontal track in the channel. The tracks alternate between met3 and met1 from row to row, so that no two neighbouring tracks share a layer. The up half is drawn once and the dn half is its mirror image about the centre line, with the dn buffer widths and the same finger counts. The reset gate, the delay and the hold gate sit in the centre, where a, b, c and f each step one row up or down so that the two halves can share rows. The delay resistor lies across the channel between the tracks of its two nets.
 
 You can check it with `signoff run signoff/pfd.toml`, which runs DRC (KLayout's deck and Magic's full rules), LVS, extraction and the pulse bench at the three corners. The run takes about 85 s of CPU, and it also plants a latch drain on the wrong node to show that LVS catches it. `python3 doc/layout_plot.py pfd` draws the cell's picture into `doc/layout_pfd.png`.
 
@@ -51,3 +51,23 @@ Side by side on met3 at 0.3 um, the long reset tracks coupled about 0.1 fF per u
 | KLayout m3.6, Magic met3.6 | 7 and 21 errors | A net with one riser column got a 0.4 by 0.4 um track, under the 0.24 um2 minimum | Every track is at least 0.6 um long |
 | KLayout licon.2 and ct.2, Magic mcon.2 | 8, 8 and 16 errors after the PMOS row moved | Each contact centre was rounded to the grid on its own, so two rounded apart by 5 nm | The first contact is rounded and the rest step by whole pitches |
 | KLayout m1.2, Magic met1.2 | 2 and 22 errors in the half-pitch trial | The top met1 row came within 0.015 um of the PMOS straps | The trial was dropped |
+
+## Reset delay removed
+
+### Cause
+
+The extracted both-on pulse came out at 294, 350 and 250 ps (tt, ss_hot, ff_cold), against 183, 223 and 153 ps on the bare schematic, because the wiring of the reset loop adds about 6.6 ps per fF on rdel alone. With both drawn blocks in the pump bench, the nominal static phase error grew from +7.4 / -9.0 / -18.6 ps (schematic, vc_lo / vmid / vc_hi, tt) to +0.8 / -19.5 / -25.3 ps, and to -27.8 ps at ss_hot and -29.1 ps at ff_cold, so 8 mismatch samples would have crossed the 30 ps row. A wider both-on pulse scales every difference between the up and down charge of a cycle.
+
+### Fix
+
+The RC delay (xrd, 2.5 um of res_high_po_0p35, into the gate capacitor xcd) was taken out of the schematic and the drawing. The reset inverter now takes rst directly. It had been added to centre a schematic pulse that had no wiring, and the wiring now gives more than the delay did.
+
+| Extracted, `signoff sim ... --corner X` | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Both-on pulse with the delay (ps, pfd bench) | 294 | 350 | 250 |
+| Both-on pulse without it (ps) | 222 | 264 | 192 |
+| pulse_skew_ps without it | 1.65 | 4.65 | 0.01 |
+| Nominal static phase error with the delay, worst of three points (ps, pump bench, `--samples 0`) | 25.3 | 27.8 | 29.1 |
+| The same without it (ps) | 21.6 | 24.6 | 22.5 |
+
+The pulse is now inside the planned 150 to 250 ps at tt and ff_cold and 14 ps over it at ss_hot. The skew row keeps 0.35 ps of margin at ss_hot, where the two halves' edge gates now set the skew.
