@@ -70,4 +70,4 @@ The RC delay (xrd, 2.5 um of res_high_po_0p35, into the gate capacitor xcd) was 
 | Nominal static phase error with the delay, worst of three points (ps, pump bench, `--samples 0`) | 25.3 | 27.8 | 29.1 |
 | The same without it (ps) | 21.6 | 24.6 | 22.5 |
 
-The pulse is now inside the planned 150 to 250 ps at tt and ff_cold and 14 ps over it at ss_hot. The skew row keeps 0.35 ps of margin at ss_hot, where the two halves' edge gates now set the skew.
+The pulse is now inside the planned 150 to 250 ps at tt and ff_cold and 14 ps over it at ss_hot. The skew row keeps only 0.35 ps of margin at ss_hot. Its cause was not traced.
