@@ -19,7 +19,7 @@ The bench drives ref and fb in phase through 50 ohm with 50 ps edges and loads u
 | ss_hot | extracted | 350.3 | 348.8 | 1.54 | 336.0 | 420.6 | 84.6 |
 | ff_cold | extracted | 249.4 | 250.4 | 1.00 | 243.4 | 289.5 | 46.1 |
 
-The schematic rows come from `signoff sim signoff/pfd.toml pfd --corner CORNER --schematic` and the extracted rows from the same command without `--schematic`. Each run takes 15 to 23 s of CPU. The schematic no longer carries estimated wire loads, so its widths are those of the bare transistors.
+These figures are of the detector with its RC reset delay, which was later removed (see the last section). The schematic rows come from `signoff sim signoff/pfd.toml pfd --corner CORNER --schematic` and the extracted rows from the same command without `--schematic`. Each run takes 15 to 23 s of CPU. The schematic no longer carries estimated wire loads, so its widths are those of the bare transistors.
 
 The row (at most 5 ps) is met at every corner. Timed at mid-supply instead, it would miss by 34 to 85 ps. The dn and dnb buffers have strong pull-ups so that the NMOS switch pair makes before it breaks (see the notes "Pump switching charge" and "PFD outputs against the pump switch gates"), so dn rises 7 to 24 ps early and falls 27 to 61 ps late against up at mid-supply, while its handover stays in step with up's. The first version of the bench timed the row at mid-supply and read 58.6, 84.6 and 46.1 ps extracted.
 
