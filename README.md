@@ -94,6 +94,35 @@ CI run of commit 1ac87bc took 33). Each bench's CPU time a run, measured alone o
 | replica | 3 | 60 to 65 |
 | powerdown | 3 | 9 to 58 |
 
+## Drawn blocks
+
+The detector and the pump are drawn by `layout/pfd.py` and `layout/cp.py`, short scripts on KLayout's `klayout.db`
+that place the kit's devices and wire them, with the device and contact shapes in `layout/devices.py`. `make gds`
+writes `build/gds/pfd.gds` and `build/gds/cp.gds`. Each block has its own configuration of kind analog
+(`signoff/pfd.toml`, `signoff/cp.toml`) with DRC in KLayout's deck and Magic's full rules, LVS by Magic and netgen,
+extraction, and one row on the block alone. In `signoff/ocotillo.toml` both blocks are simulated from their
+extraction, so the pump, replica, loop and model benches run the two extracted netlists together at every corner.
+
+| Block | Size (um) | Area (um2) | DRC | LVS | Row | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|---|---|---|
+| pfd | 78.9 x 19.7 | 1557.1 | clean | match | pulse skew (ps) | 1.65 | 4.65 | 0.01 | at most 5 |
+| cp | 256.5 x 106.2 | 27249 | clean | match | net charge (fC) | 1.23 | 3.58 | 3.75 | at most 4 |
+
+The pfd figures come from `signoff run signoff/pfd.toml` and the cp figures from `signoff run signoff/cp.toml`, each
+on the extracted layout (capacitance only). The detector's pulses are timed where each output crosses its
+complement, because each pump switch pair steers its current there. The up and down paths of the detector are
+mirror images about the reset gate. The pump's output and replica sources and tails are interleaved in matched
+units with shorted dummies at the row ends, and its three MIM capacitors are drawn as in the schematic.
+
+With both drawn blocks in the pump bench, the nominal static phase error (no mismatch, `signoff sim
+signoff/ocotillo.toml pump --corner X --samples 0`) is 21.6, 24.6 and 22.5 ps at tt, ss_hot and ff_cold, against
+18.6, 22.1 and 19.0 ps on the schematic. The loop bench at tt on the extracted blocks locked, read a model
+agreement of 7.72 % and a power of 16.18 mW, before the detector's reset delay was removed.
+
+![Detector layout, from build/gds/pfd.gds (python3 doc/layout_plot.py)](doc/layout_pfd.png)
+
+![Pump layout, from build/gds/cp.gds (python3 doc/layout_plot.py)](doc/layout_cp.png)
+
 ## Control logic
 
 The control logic is `pll_ctrl` in `rtl/`, synthesisable SystemVerilog clocked by the reference. Only the clk_cnt counter and the reference watchdog run on clk_cnt, and every crossing goes through a two-flop synchroniser or a Gray count. After reset the logic powers the loop up, waits 5 us for the bias with hold high, and searches the band with the loop closed. For each of the six bits the trial code is applied under hold for 1 us, the loop is released from vmid for 1 us, and vc_mid is read. vctrl above vmid means that the band is too slow, and because a bank unit lowers the frequency the bit is cleared. Trial codes above 39 count as too slow and take no time. The search ends in about 12 us, and the loop is then released.
@@ -177,7 +206,7 @@ make loop CORNER=tt
 
 | Target | What it runs |
 |---|---|
-| `make build` | Lints the logic with Verilator and Yosys, and parses every netlist with the PDK models |
+| `make build` | Lints the logic with Verilator and Yosys, draws the layouts (`make gds`) and parses every netlist with the PDK models |
 | `make test` | pytest for the measurement code in `bench/`, `model/` and `tb/` |
 | `make sim BENCH=osc CORNER=ss_hot` | One bench at one corner (`model`, `loop`, `osc`, `pump`, `clkdiv`, `bank`, `replica`, `powerdown`) |
 | `make logic-bench` | The Icarus reset test and every cocotb case against the nominal model |
@@ -185,7 +214,7 @@ make loop CORNER=tt
 | `make loop-whole CORNER=tt` | The whole transistor loop until the step has settled, about 70 minutes of CPU |
 | `make crossings` | Each block's shortest bench at the corner crossings, about 55 minutes of CPU; rewrites `doc/crossings.md` |
 | `make signoff` | `signoff run signoff/ocotillo.toml`, every bench at every corner |
-| `make plots` | The plots in `doc/plots/` from the runs left in `build/` |
+| `make plots` | The plots in `doc/plots/` from the runs left in `build/`, and the layout pictures |
 
 `.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`.
 
@@ -194,6 +223,7 @@ make loop CORNER=tt
 | Folder | Contents |
 |---|---|
 | ip/ | One SPICE subcircuit a block, the coil model and pll_core |
+| layout/ | The layout scripts of the detector and pump, on their shared device shapes |
 | bench/ | ngspice decks and the scripts that measure and print figures |
 | model/ | The sampled loop model, its parameter decks, the noise estimate and the model bench |
 | rtl/, tb/ | Control logic in SystemVerilog, its cocotb bench, harness and Icarus reset test |

@@ -95,19 +95,37 @@ right sign and the power. The model is compared with the settling run's phase-er
 | bias | Beta-multiplier with start-up, pump reference (a fraction of vdd over a res_high_po resistor), ladder for vmid and the monitor thresholds | 27 |
 | pfd_tap | Detector input buffer, one on ref and one on fb, each hung on its pin | 4 |
 | fb_drv | Driver of the fb pin, which also clocks the clk_cnt stage | 4 |
-| pfd | Tri-state NAND detector with a reset delay, both-on pulse 150 to 250 ps, complementary outputs skewed to the pump's switch gates | 75 |
-| cp | Zero-offset pump, current-steering up and down pairs, replica with its compensated amplifier, dump follower | 48 |
+| pfd | Tri-state NAND detector, both-on pulse 150 to 250 ps, complementary outputs skewed to the pump's switch gates, drawn | 74 |
+| cp | Zero-offset pump, current-steering up and down pairs, replica with its compensated amplifier, dump follower, drawn | 48 |
 | lpf | R1 17.6 kohm res_high_po with C1 16 pF, C2 MIM on vctrl | 0 |
 | vcmon | Three comparators with hysteresis and the hold preset switch | 40 |
 | vco | Complementary cross-coupled core with a PMOS tail whose gate is low-passed, 40 thermometer bank units with slewed drivers, six varactor slices on distributed bias | 229 |
 | coil | Pi model, 2.0 nH, Q of 10 at 3.2 GHz, 50 fF at each end | model |
 | cml_div2 | CML divide-by-2 on nfet_01v8_lvt with resistive loads | 13 |
 | cml2cmos | CML to rail-to-rail converter | 20 |
-| tspc_div2 | TSPC divide-by-2, five instances | 11 |
+| tspc_div2 | TSPC divide-by-2 with a power-down pull-up on its latch, five instances | 14 |
 | clk_buf | Core clock buffer with an integrating duty-cycle corrector | 20 |
 
-Every MOSFET carries junction areas, and every net inside a block carries an estimated wire load until the block is
-drawn. Design notes on each block are in `doc/notes/`, and the crossings of the corners in `doc/crossings.md`.
+Every MOSFET carries junction areas, and every net inside an undrawn block carries an estimated wire load. Design notes on each block are in `doc/notes/`, and the crossings of the corners in `doc/crossings.md`.
+
+## Drawn blocks
+
+The detector and the pump are drawn (`layout/pfd.py`, `layout/cp.py`) and simulated from their extraction in every
+bench that holds them. Every other block is simulated from its schematic.
+
+| Block | Size (um) | Area (um2) | DRC (KLayout and Magic) | LVS | Row | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|---|---|---|
+| pfd | 78.9 x 19.7 | 1557.1 | clean | match | pulse skew (ps) | 1.65 | 4.65 | 0.01 | at most 5 |
+| cp | 256.5 x 106.2 | 27249 | clean | match | net charge of equal pulses (fC) | 1.23 | 3.58 | 3.75 | at most 4 |
+
+These figures come from the extracted layouts, by `signoff run signoff/pfd.toml` and `signoff run signoff/cp.toml`.
+The detector's both-on pulse on the layout is 222, 264 and 192 ps at tt, ss_hot and ff_cold. At the slow, cold
+crossing (ss, 1.71 V, -40 C) the extracted pump's net charge is 6.73 fC at vc_hi, over the 4 fC that the corners
+hold (see `signoff/pending`).
+
+![Detector layout (python3 doc/layout_plot.py, from build/gds/pfd.gds)](layout_pfd.png)
+
+![Pump layout (python3 doc/layout_plot.py, from build/gds/cp.gds)](layout_cp.png)
 
 ## Loop
 
