@@ -14,7 +14,7 @@ RUNS = {
     "loop.power_mw": "ten cycles on transistors",
 }
 SOURCES = {
-    "model": "model, with parameters from the model bench's schematic decks at the corner",
+    "model": "model, with parameters from the model bench's decks at the corner",
     "logic": "logic bench, RTL in Icarus around the nominal model",
 }
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -25,15 +25,47 @@ class ResultsError(Exception):
 
 
 def load_config(config):
-    """Rows and bench names of a configuration and of the files it includes."""
+    """Rows, benches by name and drawn cells of a configuration and of the files it includes."""
     with open(config, "rb") as handle:
         data = tomllib.load(handle)
-    rows, benches = [], set()
+    rows, benches, drawn = [], {}, []
     if "include" in data:
-        rows, benches = load_config(os.path.join(ROOT, data["include"]))
+        rows, benches, drawn = load_config(os.path.join(ROOT, data["include"]))
     rows += data.get("spec", [])
-    benches |= {bench["name"] for bench in data.get("bench", [])}
-    return rows, benches
+    benches.update({bench["name"]: bench for bench in data.get("bench", [])})
+    drawn += [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    return rows, benches, drawn
+
+
+def deck_cells(text):
+    """Subcircuits that a deck instantiates, with pll_core standing for every block."""
+    cells = set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0][0] in "xX" and "=" not in words[-1]:
+            cells.add(words[-1].lower())
+        if len(words) > 1 and words[0].lower() == ".include" and words[1].endswith("pll_core.spice"):
+            cells.add("pll_core")
+    return cells
+
+
+def bench_cells(bench):
+    """Cells that a bench simulates: a command's list, or what its deck instantiates."""
+    if "cell" in bench:
+        cells = bench["cell"]
+        return {cells} if isinstance(cells, str) else set(cells)
+    if "deck" in bench:
+        with open(os.path.join(ROOT, bench["deck"])) as handle:
+            return deck_cells(handle.read())
+    return set()
+
+
+def drawn_text(cells, drawn):
+    """Words naming the drawn cells among a bench's cells, or nothing."""
+    used = [cell for cell in drawn if cell in cells or "pll_core" in cells]
+    if not used:
+        return ""
+    return f", {' and '.join(used)} extracted"
 
 
 def read_figures(path):
@@ -94,7 +126,7 @@ def table(config, build):
         "| Row | Limit | tt | ss_hot | ff_cold | Source |",
         "|---|---|---|---|---|---|",
     ]
-    rows, benches = load_config(config)
+    rows, benches, drawn = load_config(config)
     for row in rows:
         bench, name = row["figure"].split(".", 1)
         corners = row.get("corners", CORNERS)
@@ -114,6 +146,8 @@ def table(config, build):
                 cells.append(f"{value:.4g}{samples}")
         if measured:
             source = SOURCES.get(bench, f"schematic, {bench} bench")
+            if bench in benches:
+                source += drawn_text(bench_cells(benches[bench]), drawn)
             if row["figure"] in RUNS:
                 source += f" ({RUNS[row['figure']]})"
         elif bench in benches:

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
 
-from results import ResultsError, corner_values, read_figures, worst  # noqa: E402
+from results import ResultsError, corner_values, deck_cells, drawn_text, read_figures, worst  # noqa: E402
 
 
 def test_worst_of_a_maximum_is_the_largest_in_either_order():
@@ -47,3 +47,16 @@ def test_samples_are_gathered_per_corner(tmp_path):
         (path / "post.log").write_text(f"spe_ps = {value}\n")
     assert sorted(corner_values(str(tmp_path), "pump", "spe_ps", "tt")) == [10.0, 25.0]
     assert corner_values(str(tmp_path), "pump", "spe_ps", "ff_cold") == []
+
+
+def test_deck_cells_are_its_instances():
+    deck = "* title\nxpfd vdd 0 ref fb hold up upb dn dnb pfd\nxm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+    assert deck_cells(deck) == {"pfd"}
+    assert "pll_core" in deck_cells(".include ../ip/pll_core.spice\n")
+
+
+def test_drawn_cells_are_named_only_where_used():
+    assert drawn_text({"pfd", "cp", "lpf"}, ["pfd", "cp"]) == ", pfd and cp extracted"
+    assert drawn_text({"cp"}, ["pfd", "cp"]) == ", cp extracted"
+    assert drawn_text({"vco", "bias"}, ["pfd", "cp"]) == ""
+    assert drawn_text({"pll_core"}, ["pfd", "cp"]) == ", pfd and cp extracted"
