@@ -7,10 +7,12 @@
 .ic v(xpll.tp)=0.3 v(xpll.tn)=0.3 v(xpll.vctrl)=0
 
 * supplies and logic inputs, pd asserted
+* hold is high, as the control logic drives it while pd is asserted, so the detector is held in
+* reset. With hold low its latches may start at a balanced operating point that no edge disturbs.
 vdd vdd 0 {vdd}
 vpdsrc pdsrc 0 {vdd}
 rpd pdsrc pd 1k
-vholdsrc holdsrc 0 0
+vholdsrc holdsrc 0 {vdd}
 rhold holdsrc hold 1k
 vicp0 icp0 0 {vdd}
 vicp1 icp1 0 0

@@ -127,8 +127,13 @@ def window_points(vdd, bands):
     return points
 
 
-def pump_deck(corner, voltages=None, name="pump_charge"):
-    """Three detector and pump pairs with fb late, early and in phase, vctrl stepped through the table."""
+PUMP_PHASES = ("late", "early", "zero")
+
+
+def pump_decks(corner, voltages=None, name="pump_charge"):
+    """Detector and pump decks with fb late, early and in phase, vctrl stepped through the table.
+
+    The three phases run as separate decks so that they take three processes."""
     vdd = corner.vdd
     voltages = voltages or [vdd * fraction for fraction in PUMP_FRACTIONS]
     wave = ["0", f"{voltages[0]:.4f}"]
@@ -136,20 +141,23 @@ def pump_deck(corner, voltages=None, name="pump_charge"):
         start = index * PUMP_SEGMENT_S + 6e-9
         wave += [f"{start:.4e}", wave[-1], f"{start + 1e-9:.4e}", f"{vctrl:.4f}"]
     stop = len(voltages) * PUMP_SEGMENT_S
-    # fb's first edge must come before ref's in the early pair, or the detector pairs each fb edge with
+    # fb's first edge must come before ref's in the early deck, or the detector pairs each fb edge with
     # the ref edge before it
     ref_delay = 2e-9
-    values = corner.common()
-    values.update({
-        "REF_DELAY": f"{ref_delay:.4e}",
-        "LATE_DELAY": f"{ref_delay + PUMP_OFFSET_S:.4e}",
-        "EARLY_DELAY": f"{ref_delay - PUMP_OFFSET_S:.4e}",
-        "VCTRL_WAVE": "pwl(" + " ".join(wave) + ")",
-        "STOP": f"{stop:.4e}",
-        "MAXSTEP": "50p",
-        "OUT": os.path.join(corner.workdir, f"{name}.txt"),
-    })
-    return name, fill("../model/decks/pump_charge.sp", values)
+    delays = {"late": ref_delay + PUMP_OFFSET_S, "early": ref_delay - PUMP_OFFSET_S, "zero": ref_delay}
+    jobs = []
+    for phase in PUMP_PHASES:
+        values = corner.common()
+        values.update({
+            "REF_DELAY": f"{ref_delay:.4e}",
+            "FB_DELAY": f"{delays[phase]:.4e}",
+            "VCTRL_WAVE": "pwl(" + " ".join(wave) + ")",
+            "STOP": f"{stop:.4e}",
+            "MAXSTEP": "50p",
+            "OUT": os.path.join(corner.workdir, f"{name}_{phase}.txt"),
+        })
+        jobs.append((f"{name}_{phase}", fill("../model/decks/pump_charge.sp", values)))
+    return jobs
 
 
 def cycle_charges(time, current, vctrl, segment_s, count):
@@ -169,17 +177,17 @@ def cycle_charges(time, current, vctrl, segment_s, count):
 
 
 def pump_table(corner, name="pump_charge", count=len(PUMP_FRACTIONS)):
-    """Up and down current and offset charge against vctrl from the pump deck."""
-    wave = read_wrdata(os.path.join(corner.workdir, f"{name}.txt"))
-    for column in ("time", "i(vvc1)", "i(vvc2)", "i(vvc3)", "v(vc1)"):
-        if column not in wave:
-            raise MeasureError(f"pump deck: no column {column}")
-    # the pump drives current into each vctrl source, which ngspice counts as positive
-    late = cycle_charges(wave["time"], wave["i(vvc1)"], wave["v(vc1)"], PUMP_SEGMENT_S, count)
-    early = cycle_charges(wave["time"], wave["i(vvc2)"], wave["v(vc1)"], PUMP_SEGMENT_S, count)
-    zero = cycle_charges(wave["time"], wave["i(vvc3)"], wave["v(vc1)"], PUMP_SEGMENT_S, count)
+    """Up and down current and offset charge against vctrl from the three pump decks."""
+    charges = {}
+    for phase in PUMP_PHASES:
+        wave = read_wrdata(os.path.join(corner.workdir, f"{name}_{phase}.txt"))
+        for column in ("time", "i(vvc1)", "v(vc1)"):
+            if column not in wave:
+                raise MeasureError(f"pump deck {phase}: no column {column}")
+        # the pump drives current into the vctrl source, which ngspice counts as positive
+        charges[phase] = cycle_charges(wave["time"], wave["i(vvc1)"], wave["v(vc1)"], PUMP_SEGMENT_S, count)
     table = {"vctrl_v": [], "up_a": [], "dn_a": [], "offset_c": []}
-    for (vctrl, q_late), (_, q_early), (_, q_zero) in zip(late, early, zero):
+    for (vctrl, q_late), (_, q_early), (_, q_zero) in zip(charges["late"], charges["early"], charges["zero"]):
         up, down, offset = pump_currents(q_late, q_early, q_zero, PUMP_OFFSET_S)
         table["vctrl_v"].append(round(vctrl, 4))
         table["up_a"].append(up)
@@ -399,9 +407,11 @@ class Bench:
         return f"osc_t{int(round(temp_c + 100))}"
 
     def jobs(self):
-        """Every deck that needs nothing measured first, the longest first."""
-        jobs = [pump_deck(self.corner)]
-        jobs.append(oscillator_deck(self.corner, self.oscillator_name(self.temp_c), self.temp_c, table_points(self.vdd)))
+        """Decks that need nothing measured first, the longest first.
+
+        The corner's oscillator table leads, because the window decks wait for it."""
+        jobs = [oscillator_deck(self.corner, self.oscillator_name(self.temp_c), self.temp_c, table_points(self.vdd))]
+        jobs += pump_decks(self.corner)
         jobs.append(bank_deck(self.corner, "bank_hold", CURVE_BAND, f"pwl(0 0 {HOLD_RISE_S:.4e} 0 "
                               f"{HOLD_RISE_S + 100e-12:.4e} {self.vdd:.4f})", HOLD_STEP_S, HOLD_STOP_S))
         jobs.append(slew_deck(self.corner, CURVE_BAND))

@@ -7,20 +7,20 @@ Worst value at each corner over its runs (mismatch samples where the row has the
 | coverage_low | at most 3.12 GHz | 2.878 | 2.732 | 3.011 | schematic, osc bench |
 | coverage_high | at least 3.28 GHz | 3.482 | 3.348 | 3.584 | schematic, osc bench |
 | band_overlap | at least 30 % | 63.9 | 46.2 | 74.4 | schematic, osc bench |
-| static_phase_error | at most 30 ps | 24.91 (8 samples) | 28.72 (8 samples) | 24.99 (8 samples) | schematic, pump bench |
-| reference_spur | at most -40 dBc | -69.02 (8 samples) | -69.67 (8 samples) | -68.32 (8 samples) | schematic, pump bench |
-| core_clock_duty | 47.5 to 52.5 % | 50.71 (8 samples) | 50.62 (8 samples) | 50.72 (8 samples) | schematic, clkdiv bench |
-| jitter | at most 1.5 ps | 0.2399 | 0.2488 | 0.297 | model, with parameters from the model bench's schematic decks at the corner |
-| jitter_stretch | at most 1.2 ps | 0.2399 | 0.2488 | 0.297 | model, with parameters from the model bench's schematic decks at the corner, stretch |
-| bandwidth | 2.0 to 5.0 MHz | 2.839 | 2.029 | 3.716 | model, with parameters from the model bench's schematic decks at the corner |
-| phase_margin | at least 55 deg | 60.25 | 61.5 | 57.36 | model, with parameters from the model bench's schematic decks at the corner |
-| ramp_phase_error | at most 500 ps | 65.5 | 118.1 | 47.1 | model, with parameters from the model bench's schematic decks at the corner |
-| ramp_lock_held | at least 1 | 1 | 1 | 1 | model, with parameters from the model bench's schematic decks at the corner |
-| relock_time | at most 15 us | 6.61 | 8.89 | 8.89 | model, with parameters from the model bench's schematic decks at the corner, stretch |
-| lock_typical | at least 1 | 1 |  |  | schematic, loop bench (settling run on the fitted oscillator and dividers, and ten cycles on transistors) |
-| lock_corners | at least 1 | 1 | 1 | 1 | schematic, loop bench (settling run on the fitted oscillator and dividers, and ten cycles on transistors) |
-| model_agreement | at most 20 % | 7.53 | 5.12 | 6.55 | schematic, loop bench |
-| power | at most 35 mW | 16.09 |  |  | schematic, loop bench (ten cycles on transistors) |
+| static_phase_error | at most 30 ps | 26.7 (8 samples) | 33.01 (8 samples) | 25.87 (8 samples) | schematic, pump bench, pfd and cp extracted |
+| reference_spur | at most -40 dBc | -69.23 (8 samples) | -70.56 (8 samples) | -68.54 (8 samples) | schematic, pump bench, pfd and cp extracted |
+| core_clock_duty | 47.5 to 52.5 % | 50.85 (8 samples) | 50.89 (8 samples) | 50.84 (8 samples) | schematic, clkdiv bench |
+| jitter | at most 1.5 ps | 0.215 | 0.2144 | 0.2691 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted |
+| jitter_stretch | at most 1.2 ps | 0.215 | 0.2144 | 0.2691 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted, stretch |
+| bandwidth | 2.0 to 5.0 MHz | 3.878 | 2.474 | 4.183 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted |
+| phase_margin | at least 55 deg | 59.84 | 61.48 | 57.44 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted |
+| ramp_phase_error | at most 500 ps | 70 | 96.4 | 53.1 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted |
+| ramp_lock_held | at least 1 | 1 | 1 | 1 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted |
+| relock_time | at most 15 us | 6.61 | 8.89 | 8.89 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted, stretch |
+| lock_typical | at least 1 | 1 |  |  | schematic, loop bench, pfd and cp extracted (settling run on the fitted oscillator and dividers, and ten cycles on transistors) |
+| lock_corners | at least 1 | 1 | 1 | 1 | schematic, loop bench, pfd and cp extracted (settling run on the fitted oscillator and dividers, and ten cycles on transistors) |
+| model_agreement | at most 20 % | 9.52 | 7.09 | 7.72 | schematic, loop bench, pfd and cp extracted |
+| power | at most 35 mW | 16.18 |  |  | schematic, loop bench, pfd and cp extracted (ten cycles on transistors) |
 | logic_failures | at most 0 | 0 |  |  | logic bench, RTL in Icarus around the nominal model |
 | logic_cases | at least 5 | 10 |  |  | logic bench, RTL in Icarus around the nominal model |
 | reset_unknowns | at most 0 | 0 |  |  | logic bench, RTL in Icarus around the nominal model |
@@ -32,6 +32,6 @@ Worst value at each corner over its runs (mismatch samples where the row has the
 | bank_track_window | at least 1.0 us | 1.931 | 1.915 | 1.793 | schematic, bank bench |
 | bank_hold_settle | at most 0.5 us | 0.1024 | 0.1777 | 0.05516 | schematic, bank bench |
 | bank_hold_shift | at most 0.25 bands | 0.007198 | 0.005223 | 0.01339 | schematic, bank bench |
-| powerdown_current | at most 100 uA | 0.1129 | 101.3 | 90.67 | schematic, powerdown bench |
-| replica_overshoot | at most 25 % | 0.1264 | 0.2774 | 1.516 | schematic, replica bench |
-| replica_pd_recovery | at most 2.0 us | 0.4716 | 0.5849 | 0.4824 | schematic, replica bench |
+| powerdown_current | at most 100 uA | 155.3 | 2.23 | 594.3 | schematic, powerdown bench, pfd and cp extracted |
+| replica_overshoot | at most 25 % | 2.543 | 0.8309 | 6.151 | schematic, replica bench, pfd and cp extracted |
+| replica_pd_recovery | at most 2.0 us | 0.5051 | 0.6224 | 0.4524 | schematic, replica bench, pfd and cp extracted |

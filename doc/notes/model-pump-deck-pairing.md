@@ -14,3 +14,7 @@ Every fb source is now a plain delay of ref by -200, 0 or +200 ps, with ref's fi
 |---|---|---|---|
 | before (1 ns, early fb delayed by 9 ns) | 288 | -3313 | -3.1 |
 | after (200 ps, each fb before or after ref by 200 ps) | 295 | 378 | -3.1 |
+
+## Split into three decks
+
+With the extracted detector and pump, the single deck that held the three detector and pump pairs took 634 to 678 s at each corner in the CI run of commit 7665936, the longest job of the model bench, and the bench came within 3 minutes of its 30-minute limit at ff_cold. The three pairs now run as three decks (late, early and in phase), one process each. On that run's tt netlists they took 62 to 74 s each (75 s of wall time for the three), and the pump table agreed with the single deck within 4.2 uA (1.2 %) and 0.8 fC at every point. The step control of one small circuit, rather than of three together, is the likely reason for the gain.

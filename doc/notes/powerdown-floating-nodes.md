@@ -51,3 +51,22 @@ tspc_div2 has a pd port, wired in `pll_core` (the benches tie it low). With pd h
 The nodes counted between 20% and 80% of vdd are the same 5 and 9 as before, because the divider nodes are not among the counted blocks' nodes. The bias ladder still floats.
 
 The pump bench, which feeds fb through a real tspc_div2, was rerun on the fixed netlists (`signoff sim signoff/ocotillo.toml pump --corner X`, 8 samples each). The worst static phase error moved from 24.9 to 22.4 ps at tt, from 28.7 to 26.7 ps at ss_hot and from 25.0 to 21.9 ps at ff_cold. The reason for the 2 to 3 ps gain was not traced.
+
+## Detector latches and hold, with the drawn detector
+
+### Cause
+
+With the extracted detector in pll_core, the power-down bench read 155.3, 2.2 and 594.3 uA at tt, ss_hot and ff_cold in CI. The bench held hold low, and the operating point that the run starts from put both latches of the detector's dn half at a balanced point (b at 0.85 V, dnn at 0.78 V, f at 0.84 V, g at 0.92 V at tt), which no edge ever disturbs in the run. The schematic detector had found a solution at the rails.
+
+The control logic drives hold high while pd is asserted (state Off), so the bench now does the same, which holds the detector in reset. That exposes a second path. Hold closes the monitor's preset switch between vctrl and vmid, the oscillator pulls vctrl to ground in power-down, and so the whole threshold ladder (both of its end switches off) falls to ground. With vth_lo at ground, the input PMOS of the pump reference amplifier in bias conducts from vbr, which its power-down clamp holds at vdd, through the other input device into the load diode, and the second load mirrors it.
+
+| pd high, `signoff sim signoff/ocotillo.toml powerdown --corner X` | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| hold low (CI run of commit 7665936) | 155.3 uA | 2.2 uA | 594.3 uA |
+| hold high | 83.9 uA | 70.8 uA | 138.7 uA |
+
+Taking the oscillator's vctrl pull-down out did not change the hold-high figures, because the run starts vctrl at 0 V and nothing then moves it.
+
+### Fix, not made yet
+
+A foot switch under the amplifier's load pair in bias, off in power-down, breaks the path whatever vth_lo does. Another is a pd input on vcmon that opens the preset switch. Neither has been made or simulated, and the row is listed in `signoff/pending`.
