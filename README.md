@@ -28,37 +28,41 @@ them together. The coil is a pi model (`ip/coil.spice`) outside every drawn bloc
 
 ## Results
 
-Transistor figures come from the schematic (hand-written netlists with estimated wire loads). Model figures come
-from the sampled loop model, whose parameters the model bench measures on the schematic at the same corner, with
-the ramps and relock from the control logic in Icarus closed around it. `doc/results.md`, made by `doc/results.py`
-from a whole `signoff run`, gives every row at every corner with its source, and the datasheet repeats them.
-Rows that are not met yet, with their reasons, are listed in `signoff/pending`.
+Transistor figures come from the schematic (hand-written netlists with estimated wire loads), except the detector
+and pump, which are drawn and simulated from their extraction in every bench that holds them. Model figures come
+from the sampled loop model, whose parameters the model bench measures at the same corner, with the ramps and relock
+from the control logic in Icarus closed around it. `doc/results.md`, made by `doc/results.py` from a whole
+`signoff run`, gives every row at every corner with its source, and the datasheet repeats them. Rows that are not
+met yet, with their reasons, are listed in `signoff/pending`.
 
-Every figure below comes from the CI run of commit aadf4e6 in a fresh clone with an empty HOME, with 8 fixed-seed
-mismatch samples where the row asks for them. The supply current with pd high misses its row at ss_hot, and the
-cause is listed in `signoff/pending`.
+Every figure below comes from the CI run of commit 7665936 in a fresh clone with an empty HOME, with 8 fixed-seed
+mismatch samples where the row asks for them. Its verdict was SIGNOFF FAIL, on the supply current with pd high,
+which that run measured with hold low. Two rows are missed and listed in `signoff/pending`. The static phase error
+misses at ss_hot with the drawn blocks. The supply current with pd high misses at ff_cold also with hold high, as
+the logic drives it (83.9, 70.8 and 138.7 uA from `make powerdown`), because of a path through the pump reference
+amplifier.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
 | Lowest / highest frequency in the window (GHz) | 2.878 / 3.482 | 2.732 / 3.348 | 3.011 / 3.584 | 3.12 / 3.28 covered | osc bench |
 | Worst overlap of adjacent bands (%) | 63.9 | 46.2 | 74.4 | at least 30 | osc bench |
-| Static phase error, worst of 8 mismatch samples (ps) | 24.9 | 28.7 | 25.0 | at most 30 | pump bench |
-| Reference spur, worst of 8 samples (dBc) | -69.0 | -69.7 | -68.3 | at most -40 | pump bench |
-| Core clock duty, worst of 8 samples (%) | 50.71 | 50.62 | 50.72 | 47.5 to 52.5 | clkdiv bench |
-| Integrated jitter, 10 kHz to 40 MHz (ps, estimate) | 0.240 | 0.249 | 0.297 | at most 1.5 (1.2 stretch) | model bench, noise estimate |
-| Closed-loop bandwidth, worst point (MHz) | 2.84 | 2.03 | 3.72 | 2 to 5 | model bench |
-| Smallest phase margin (deg) | 60.3 | 61.5 | 57.4 | at least 55 | model bench |
-| Peak phase error over both 10 ms ramps (ps) | 65.5 | 118.1 | 47.1 | at most 500 | model bench, logic around the model |
+| Static phase error, worst of 8 mismatch samples (ps) | 26.7 | 33.0 | 25.9 | at most 30 | pump bench, pfd and cp extracted, missed at ss_hot |
+| Reference spur, worst of 8 samples (dBc) | -69.2 | -70.6 | -68.5 | at most -40 | pump bench, pfd and cp extracted |
+| Core clock duty, worst of 8 samples (%) | 50.85 | 50.89 | 50.84 | 47.5 to 52.5 | clkdiv bench |
+| Integrated jitter, 10 kHz to 40 MHz (ps, estimate) | 0.215 | 0.214 | 0.269 | at most 1.5 (1.2 stretch) | model bench, noise estimate |
+| Closed-loop bandwidth, worst point (MHz) | 3.88 | 2.47 | 4.18 | 2 to 5 | model bench |
+| Smallest phase margin (deg) | 59.8 | 61.5 | 57.4 | at least 55 | model bench |
+| Peak phase error over both 10 ms ramps (ps) | 70.0 | 96.4 | 53.1 | at most 500 | model bench, logic around the model |
 | Lock held through both ramps | yes | yes | yes | yes | model bench, logic around the model |
 | Relock after the reference returns (us) | 6.61 | 8.89 | 8.89 | at most 15 (stretch) | model bench, logic around the model |
 | Loop locked after a 300 ps step | yes | yes | yes | locked | loop bench, both runs |
-| Model against the settling run after the step (% of the step) | 7.5 | 5.1 | 6.6 | at most 20 | loop bench |
-| Power of the loop and core clock buffer (mW) | 16.09 | | | at most 35 at tt | loop bench, ten cycles |
+| Model against the settling run after the step (% of the step) | 9.5 | 7.1 | 7.7 | at most 20 | loop bench |
+| Power of the loop and core clock buffer (mW) | 16.18 | | | at most 35 at tt | loop bench, ten cycles |
 | Logic bench failures / cases / unknown outputs after reset | 0 / 10 / 0 | | | 0 / at least 5 / 0 | logic bench |
 | Bank track window / hold settling (us) | 1.93 / 0.10 | 1.92 / 0.18 | 1.79 / 0.06 | at least 1.0 / at most 0.5 | bank bench |
 | Bank shift under hold (bands) | 0.007 | 0.005 | 0.013 | at most 0.25 | bank bench, tank running |
-| Replica overshoot (%) / pd recovery (us) | 0.13 / 0.47 | 0.28 / 0.58 | 1.52 / 0.48 | at most 25 / at most 2 | replica bench |
-| Supply current with pd high (uA) | 0.11 | 101.3 | 90.7 | at most 100 | powerdown bench, missed at ss_hot |
+| Replica overshoot (%) / pd recovery (us) | 2.54 / 0.51 | 0.83 / 0.62 | 6.15 / 0.45 | at most 25 / at most 2 | replica bench, cp extracted |
+| Supply current with pd high (uA) | 155.3 | 2.2 | 594.3 | at most 100 | powerdown bench with hold low, missed at tt and ff_cold |
 
 Jitter is an estimate from .noise and the oscillator's impulse sensitivity, integrated with each source shaped by
 the loop, with the reference taken as noiseless. It is never the jitter of a noiseless transient run.
@@ -77,15 +81,17 @@ ref through 50 ohm with 50 ps edges, which is the reference that every figure as
 (`make loop-whole CORNER=tt`) after this repair took 4099 s of CPU beside other runs, locked, and settled at -3.6 ps
 with vctrl at 0.806 V, 0.44 us after the step, at 16.0 mW. Before it, the same run settled at -19.7 ps.
 
-The CI run of commit aadf4e6 started the oscillator and pump benches first and the model, loop, logic and bank
-benches about 35 minutes in, because sign-off starts benches in the order of the rows of the limits file. Its spec
-check alone took 57 minutes on 8 cores, before the planted faults, so CI is well over the 30 minutes it aims at (the
-CI run of commit 1ac87bc took 33). Each bench's CPU time a run, measured alone or beside other runs:
+Sign-off starts benches in the order of the rows of the limits file, so the model, loop, logic and bank benches
+start well after the oscillator and pump benches. The spec check of the CI run of commit 7665936 took 74 minutes
+(4450 s) on 8 cores, before the planted faults, so CI is far over the 30 minutes it aims at. In that run the model
+bench came within 3 minutes of its 30-minute limit at ff_cold, and its pump deck, the longest job, has since been
+split into three (see the note on the model's pump decks). Each bench's CPU time a run, measured alone or beside
+other runs:
 
 | Bench | Runs | CPU a run (s) |
 |---|---|---|
-| model | 3 | 1830 to 2130 in the CI run, on up to three processes |
-| loop | 3 | 1450 to 1600 in the CI run, on two processes |
+| model | 3 | 1939 to 2325 in the CI run of 7665936, on up to three processes, before the pump deck split |
+| loop | 3 | 2005 to 2266 in the CI run of 7665936, on two processes |
 | osc | 3 | 380 to 620 |
 | pump | 24 | 205 to 230 |
 | clkdiv | 24 | 175 to 210 |

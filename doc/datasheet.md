@@ -35,35 +35,35 @@ therefore equal at whatever control voltage the loop settles on, with no trim.
 
 ## Results
 
-Every figure below comes from the CI run of commit aadf4e6 in a fresh clone. Rows with mismatch take the worst of 8
-fixed-seed samples. Transistor figures
-come from the schematic with estimated wire loads. Model figures come from the sampled loop model, whose parameters
-the model bench measures on the schematic at that corner, and the ramps and relock come from the control logic in
-Icarus closed around it. `doc/results.py` makes the full table of rows, with the source of each, in `results.md` from
-a whole sign-off run. The supply current with pd high misses its row at ss_hot, and the cause is listed in
-`signoff/pending`.
+Every figure below comes from the CI run of commit 7665936 in a fresh clone. Rows with mismatch take the worst of 8
+fixed-seed samples. Transistor figures come from the schematic with estimated wire loads, except the detector and
+pump, which come from their extracted layouts. Model figures come from the sampled loop model, whose parameters the
+model bench measures at that corner, and the ramps and relock come from the control logic in Icarus closed around
+it. `doc/results.py` makes the full table of rows, with the source of each, in `results.md` from a whole sign-off
+run. The static phase error misses at ss_hot and the supply current with pd high misses at tt and ff_cold, and both
+are listed with their causes in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
 | Lowest / highest frequency in the window (GHz) | 2.878 / 3.482 | 2.732 / 3.348 | 3.011 / 3.584 | 3.12 / 3.28 covered | osc bench |
 | Worst overlap of adjacent bands (%) | 63.9 | 46.2 | 74.4 | at least 30 | osc bench |
-| Static phase error, worst of 8 mismatch samples (ps) | 24.9 | 28.7 | 25.0 | at most 30 | pump bench |
-| Reference spur, worst of 8 samples (dBc) | -69.0 | -69.7 | -68.3 | at most -40 | pump bench |
-| Core clock duty, worst of 8 samples (%) | 50.71 | 50.62 | 50.72 | 47.5 to 52.5 | clkdiv bench |
-| Integrated jitter, 10 kHz to 40 MHz (ps, estimate) | 0.240 | 0.249 | 0.297 | at most 1.5 (1.2 stretch) | model bench, noise estimate |
-| Closed-loop bandwidth, worst point (MHz) | 2.84 | 2.03 | 3.72 | 2 to 5 | model bench |
-| Smallest phase margin (deg) | 60.3 | 61.5 | 57.4 | at least 55 | model bench |
-| Peak phase error over both 10 ms ramps (ps) | 65.5 | 118.1 | 47.1 | at most 500 | model bench, logic around the model |
+| Static phase error, worst of 8 mismatch samples (ps) | 26.7 | 33.0 | 25.9 | at most 30 | pump bench, pfd and cp extracted, missed at ss_hot |
+| Reference spur, worst of 8 samples (dBc) | -69.2 | -70.6 | -68.5 | at most -40 | pump bench, pfd and cp extracted |
+| Core clock duty, worst of 8 samples (%) | 50.85 | 50.89 | 50.84 | 47.5 to 52.5 | clkdiv bench |
+| Integrated jitter, 10 kHz to 40 MHz (ps, estimate) | 0.215 | 0.214 | 0.269 | at most 1.5 (1.2 stretch) | model bench, noise estimate |
+| Closed-loop bandwidth, worst point (MHz) | 3.88 | 2.47 | 4.18 | 2 to 5 | model bench |
+| Smallest phase margin (deg) | 59.8 | 61.5 | 57.4 | at least 55 | model bench |
+| Peak phase error over both 10 ms ramps (ps) | 70.0 | 96.4 | 53.1 | at most 500 | model bench, logic around the model |
 | Lock held through both ramps | yes | yes | yes | yes | model bench, logic around the model |
 | Relock after the reference returns (us) | 6.61 | 8.89 | 8.89 | at most 15 (stretch) | model bench, logic around the model |
 | Loop locked after a 300 ps step | yes | yes | yes | locked | loop bench, both runs |
-| Model against the settling run after the step (% of the step) | 7.5 | 5.1 | 6.6 | at most 20 | loop bench |
-| Power of the loop and core clock buffer (mW) | 16.09 | | | at most 35 at tt | loop bench, ten cycles |
+| Model against the settling run after the step (% of the step) | 9.5 | 7.1 | 7.7 | at most 20 | loop bench |
+| Power of the loop and core clock buffer (mW) | 16.18 | | | at most 35 at tt | loop bench, ten cycles |
 | Logic bench failures / cases / unknown outputs after reset | 0 / 10 / 0 | | | 0 / at least 5 / 0 | logic bench |
 | Bank track window / hold settling (us) | 1.93 / 0.10 | 1.92 / 0.18 | 1.79 / 0.06 | at least 1.0 / at most 0.5 | bank bench |
 | Bank shift under hold (bands) | 0.007 | 0.005 | 0.013 | at most 0.25 | bank bench, tank running |
-| Replica overshoot (%) / pd recovery (us) | 0.13 / 0.47 | 0.28 / 0.58 | 1.52 / 0.48 | at most 25 / at most 2 | replica bench |
-| Supply current with pd high (uA) | 0.11 | 101.3 | 90.7 | at most 100 | powerdown bench, missed at ss_hot |
+| Replica overshoot (%) / pd recovery (us) | 2.54 / 0.51 | 0.83 / 0.62 | 6.15 / 0.45 | at most 25 / at most 2 | replica bench, cp extracted |
+| Supply current with pd high (uA) | 155.3 | 2.2 | 594.3 | at most 100 | powerdown bench with hold low, missed at tt and ff_cold |
 
 The static phase error is measured at the ref and fb pins, the worst over lock points at vc_lo, vmid and vc_hi, with
 fb from a real divider stage and its drivers and the oscillator as a phase integrator of the gain measured at the
