@@ -35,8 +35,11 @@ xladn foot pdb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 p
 xotatail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ 20 uA
 xotain1 mir vrs tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xotain2 vbr vth_lo tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xotald1 mir mir vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ long loads and input pair for gain, offset under 1 mV
-xotald2 vbr mir vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xotald1 mir mir lfoot vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ long loads and input pair for gain, offset under 1 mV
+xotald2 vbr mir lfoot vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* Open the loads' foot in power-down, because with hold high the monitor's preset switch can pull the
+* ladder and vth_lo to ground, and the input pair would then carry the vbr clamp's current.
+xotafoot lfoot pdb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ about 2 mV at 20 uA, shared so the pair stays matched
 xccomp vbr vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ dominant pole of the reference loop
 xpass vrs vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 44 uA with vbr close to the load diodes, which nulls the systematic offset
 xrref vrs vss vss sky130_fd_pr__res_high_po_0p69 l=22.39 $ 11.4 kohm, same body as R1

@@ -37,10 +37,10 @@ met yet, with their reasons, are listed in `signoff/pending`.
 
 Every figure below comes from the CI run of commit 7665936 in a fresh clone with an empty HOME, with 8 fixed-seed
 mismatch samples where the row asks for them. Its verdict was SIGNOFF FAIL, on the supply current with pd high,
-which that run measured with hold low. Two rows are missed and listed in `signoff/pending`. The static phase error
-misses at ss_hot with the drawn blocks. The supply current with pd high misses at ff_cold also with hold high, as
-the logic drives it (83.9, 70.8 and 138.7 uA from `make powerdown`), because of a path through the pump reference
-amplifier.
+which that run measured with hold low. The power-down bench now holds hold high, as the logic drives it, and bias
+has a foot switch that closes the path that hold then opened through the pump reference amplifier. With both, `make
+powerdown` reads 0.16, 6.7 and 30.2 uA at tt, ss_hot and ff_cold; no CI run has been made on them. The static phase
+error misses at ss_hot with the drawn blocks, and is listed in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ amplifier.
 | Bank track window / hold settling (us) | 1.93 / 0.10 | 1.92 / 0.18 | 1.79 / 0.06 | at least 1.0 / at most 0.5 | bank bench |
 | Bank shift under hold (bands) | 0.007 | 0.005 | 0.013 | at most 0.25 | bank bench, tank running |
 | Replica overshoot (%) / pd recovery (us) | 2.54 / 0.51 | 0.83 / 0.62 | 6.15 / 0.45 | at most 25 / at most 2 | replica bench, cp extracted |
-| Supply current with pd high (uA) | 155.3 | 2.2 | 594.3 | at most 100 | powerdown bench with hold low, missed at tt and ff_cold |
+| Supply current with pd high (uA) | 155.3 | 2.2 | 594.3 | at most 100 | powerdown bench with hold low, missed at tt and ff_cold; 0.16, 6.7 and 30.2 since the repair (make powerdown) |
 
 Jitter is an estimate from .noise and the oscillator's impulse sensitivity, integrated with each source shaped by
 the loop, with the reference taken as noiseless. It is never the jitter of a noiseless transient run.

@@ -40,8 +40,8 @@ fixed-seed samples. Transistor figures come from the schematic with estimated wi
 pump, which come from their extracted layouts. Model figures come from the sampled loop model, whose parameters the
 model bench measures at that corner, and the ramps and relock come from the control logic in Icarus closed around
 it. `doc/results.py` makes the full table of rows, with the source of each, in `results.md` from a whole sign-off
-run. The static phase error misses at ss_hot and the supply current with pd high misses at tt and ff_cold, and both
-are listed with their causes in `signoff/pending`.
+run. The static phase error misses at ss_hot and is listed with its cause in `signoff/pending`. The supply current with
+pd high missed at tt and ff_cold in that run, and has been repaired since (see the power-down note).
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ are listed with their causes in `signoff/pending`.
 | Bank track window / hold settling (us) | 1.93 / 0.10 | 1.92 / 0.18 | 1.79 / 0.06 | at least 1.0 / at most 0.5 | bank bench |
 | Bank shift under hold (bands) | 0.007 | 0.005 | 0.013 | at most 0.25 | bank bench, tank running |
 | Replica overshoot (%) / pd recovery (us) | 2.54 / 0.51 | 0.83 / 0.62 | 6.15 / 0.45 | at most 25 / at most 2 | replica bench, cp extracted |
-| Supply current with pd high (uA) | 155.3 | 2.2 | 594.3 | at most 100 | powerdown bench with hold low, missed at tt and ff_cold |
+| Supply current with pd high (uA) | 155.3 | 2.2 | 594.3 | at most 100 | powerdown bench with hold low, missed at tt and ff_cold; 0.16, 6.7 and 30.2 since the repair (make powerdown) |
 
 The static phase error is measured at the ref and fb pins, the worst over lock points at vc_lo, vmid and vc_hi, with
 fb from a real divider stage and its drivers and the oscillator as a phase integrator of the gain measured at the

@@ -67,6 +67,11 @@ The control logic drives hold high while pd is asserted (state Off), so the benc
 
 Taking the oscillator's vctrl pull-down out did not change the hold-high figures, because the run starts vctrl at 0 V and nothing then moves it.
 
-### Fix, not made yet
+### Fix
 
-A foot switch under the amplifier's load pair in bias, off in power-down, breaks the path whatever vth_lo does. Another is a pd input on vcmon that opens the preset switch. Neither has been made or simulated, and the row is listed in `signoff/pending`.
+The load pair of the pump reference amplifier in bias now has a shared NMOS foot switch, off in power-down, which breaks the path whatever vth_lo does. It is 8 um wide, so it drops about 2 mV at the amplifier's 20 uA, the same for both loads. The replica bench at tt, which sets the pump current through this amplifier, read the same overshoot and recovery as before (2.54 % and 0.50 us).
+
+| pd high, hold high | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| before | 83.9 uA | 70.8 uA | 138.7 uA |
+| with the foot switch | 0.16 uA | 6.7 uA | 30.2 uA |
