@@ -69,7 +69,7 @@ Taking the oscillator's vctrl pull-down out did not change the hold-high figures
 
 ### Fix
 
-The load pair of the pump reference amplifier in bias now has a shared NMOS foot switch, off in power-down, which breaks the path whatever vth_lo does. It is 8 um wide, so it drops about 2 mV at the amplifier's 20 uA, the same for both loads. The replica bench at tt, which sets the pump current through this amplifier, read the same overshoot and recovery as before (2.54 % and 0.50 us).
+The load pair of the pump reference amplifier in bias now has a shared NMOS foot switch, off in power-down, which breaks the path whatever vth_lo does. It is 8 um wide, so it drops about 2 mV at the amplifier's 20 uA, the same for both loads. The replica bench read the same overshoot and recovery as before at all three corners, and the pump bench's nominal static phase error (`--samples 0`) moved from 21.6 to 21.6 ps at tt and from 24.6 to 24.3 ps at ss_hot.
 
 | pd high, hold high | tt | ss_hot | ff_cold |
 |---|---|---|---|
