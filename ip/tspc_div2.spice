@@ -1,8 +1,8 @@
 * TSPC divide-by-2
 .subckt tspc_div2 vdd vss clk q pd
 
-* power-down: with the clock stopped low, d is held only by its charge; pulling it high makes q
-* low, so the next stage's clock is low too and the whole chain rests static
+* Pull d high in power-down. With the clock stopped low, d holds only its charge, and pulling it
+* high makes q low, so every later stage also rests with its clock low.
 xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdd d pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, off in use: 0.3 fF on d
