@@ -83,7 +83,8 @@ with vctrl at 0.806 V, 0.44 us after the step, at 16.0 mW. Before it, the same r
 
 Sign-off starts benches in the order of the rows of the limits file, so the model, loop, logic and bank benches
 start well after the oscillator and pump benches. The spec check of the CI run of commit 7665936 took 74 minutes
-(4450 s) on 8 cores, before the planted faults, so CI is far over the 30 minutes it aims at. In that run the model
+(4450 s) on 8 cores and the planted faults 27 minutes more, and the whole of CI took 107 minutes (6414 s), far over
+the 30 minutes it aims at. In that run the model
 bench came within 3 minutes of its 30-minute limit at ff_cold, and its pump deck, the longest job, has since been
 split into three (see the note on the model's pump decks). Each bench's CPU time a run, measured alone or beside
 other runs:

@@ -84,7 +84,7 @@ right sign and the power. The model is compared with the settling run's phase-er
 
 ![Phase noise at tt by source, estimated from .noise and the impulse sensitivity on the plan's loop values (make noise CORNER=tt, schematic)](plots/phase_noise_tt.png)
 
-![Loop at tt after a 300 ps step, settling run and ten transistor cycles, from the CI run of commit 1ac87bc (before the detector input repair)](plots/lock_transient_tt.png)
+![Loop at tt after a 300 ps step, settling run and ten transistor cycles, with the extracted detector and pump, from the CI run of commit 7665936](plots/lock_transient_tt.png)
 
 ![Oscillator bands at tt](plots/tuning_curves_tt.png)
 
