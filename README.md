@@ -92,6 +92,7 @@ other runs:
 | Bench | Runs | CPU a run (s) |
 |---|---|---|
 | model | 3 | 1939 to 2325 in the CI run of 7665936, on up to three processes, before the pump deck split |
+| model, pump deck split | 1 | 1457 at ff_cold, alone on the machine |
 | loop | 3 | 2005 to 2266 in the CI run of 7665936, on two processes |
 | osc | 3 | 380 to 620 |
 | pump | 24 | 205 to 230 |
