@@ -124,8 +124,8 @@ units with shorted dummies at the row ends, and its three MIM capacitors are dra
 
 With both drawn blocks in the pump bench, the nominal static phase error (no mismatch, `signoff sim
 signoff/ocotillo.toml pump --corner X --samples 0`) is 21.6, 24.6 and 22.5 ps at tt, ss_hot and ff_cold, against
-18.6, 22.1 and 19.0 ps on the schematic. The loop bench at tt on the extracted blocks locked, read a model
-agreement of 7.72 % and a power of 16.18 mW, before the detector's reset delay was removed.
+18.6, 22.1 and 19.0 ps on the schematic. In the CI run of commit 7665936 the loop bench
+on the extracted blocks locked at every corner, with a model agreement of 9.5, 7.1 and 7.7 % and 16.18 mW at tt.
 
 ![Detector layout, from build/gds/pfd.gds (python3 doc/layout_plot.py)](doc/layout_pfd.png)
 
