@@ -349,8 +349,8 @@ def model_comparison(corner, fit, settling):
 
     # pump and filter at the lock voltage, with the settling run's varactor load
     vctrl = fit["vctrl"]
-    run_decks([model_bench.pump_deck(corner, [vctrl], "cmp_pump"),
-               model_bench.behavioural_filter_deck(corner, vctrl, fit["varactor"])], corner.workdir)
+    run_decks(model_bench.pump_decks(corner, [vctrl], "cmp_pump")
+              + [model_bench.behavioural_filter_deck(corner, vctrl, fit["varactor"])], corner.workdir)
     pump = model_bench.pump_table(corner, "cmp_pump", 1)
     (r1, c1, c2), = model_bench.filter_table(corner, "cmp_filter_ac", [vctrl])
     values = {"kvco_hz_per_v": fit["kvco"], "lock_v": vctrl, "up_a": pump["up_a"][0], "dn_a": pump["dn_a"][0],
