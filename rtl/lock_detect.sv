@@ -113,8 +113,22 @@ module lock_detect #(
     .q_o   (cnt_gray_seen)
   );
 
+  logic [CountWidth-1:0] cnt_binary_seen;
+
   for (genvar i = 0; i < CountWidth; i++) begin : gen_gray_to_binary
-    assign cnt_seen[i] = ^(cnt_gray_seen >> i);
+    assign cnt_binary_seen[i] = ^(cnt_gray_seen >> i);
+  end
+
+  // Register the count again on the rising edge
+  // The window arithmetic does not fit in the half cycle after the falling-edge sample at the slow
+  // corner, so it starts from this register. Every sample is one cycle later, and the counts over a
+  // window are unchanged.
+  always_ff @(posedge ref_clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      cnt_seen <= '0;
+    end else begin
+      cnt_seen <= cnt_binary_seen;
+    end
   end
 
   // Compare the counts over each window
