@@ -15,6 +15,7 @@ export SDC_FILE = $(FLOW_DIR)/pll_ctrl.sdc
 export LOGIC_SDC = $(SDC_FILE)
 
 # Slow and fast corners of the kit's own Liberty
+# The kit has no Liberty above 100 C, so the slow corner is timed at 100 C with the 5% derate.
 KIT_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
