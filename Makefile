@@ -8,7 +8,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC_PARAMS ?= tests/cases/model_params_nominal.json
 LOGIC_BUILD ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build)/logic
 
-.PHONY: all build gds lint test signoff sim loop loop-whole osc pump clkdiv bank logic logic-bench reset-test noise noise-plot powerdown crossings plots results clean
+.PHONY: all build gds lint test signoff sim flow loop loop-whole osc pump clkdiv bank logic logic-bench reset-test noise noise-plot powerdown crossings plots results clean
 
 all: build test
 
@@ -62,6 +62,10 @@ logic:
 # every cocotb case against the nominal model, then the reset test
 logic-bench: reset-test
 	$(PYTHON) tb/run.py --params $(LOGIC_PARAMS) --build $(LOGIC_BUILD) --results $(LOGIC_BUILD)/results.json --summary
+
+# the logic through the stock OpenROAD flow on sky130hd, about 9 minutes on two cores
+flow:
+	$(PYTHON) flow/run.py
 
 # count outputs left x or z by reset in Icarus
 reset-test:
