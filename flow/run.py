@@ -32,7 +32,7 @@ def check_tools():
         fail(f"no OpenROAD-flow-scripts Makefile under FLOW_HOME ('{flow_home}')")
     if not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")):
         fail("no sky130_fd_sc_hd Liberty under PDK_ROOT")
-    for tool in ("make", "nice", "time"):
+    for tool in ("make", "time"):
         if shutil.which(tool) is None:
             fail(f"missing tool: {tool}")
     return flow_home
@@ -46,7 +46,7 @@ def run_flow(flow_home):
 
     # Run make from the work area, because a few steps write into the current folder
     command = [
-        "nice", "-n", "19", "make", "-f", os.path.join(flow_home, "Makefile"),
+        "make", "-f", os.path.join(flow_home, "Makefile"),
         f"FLOW_HOME={flow_home}",
         f"DESIGN_CONFIG={os.path.join(FLOW_DIR, 'config.mk')}",
         f"WORK_HOME={WORK}",
