@@ -193,6 +193,31 @@ python3 tb/run.py --params FILE.json --cases ramp_cold,ramp_hot,relock --build D
 
 It writes each case's figures with `ramp_error_ps`, `ramp_lock_held` and `relock_us` (the whole 100 us watched when lock did not return, with `relocked` 0 in the case's figures), and exits non-zero only when a case could not run.
 
+### Logic through OpenROAD
+
+`make flow` runs `pll_ctrl` through the stock OpenROAD-flow-scripts on sky130hd with `flow/config.mk` and
+`flow/pll_ctrl.sdc`, on 2 threads, with every work product under `build/flow/`. Both Liberty corners of the kit are
+timed in one run, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C), with a 5% derate (early 0.95, late 1.05).
+The kit has no Liberty above 100 C, so 125 C is not timed. ref is constrained at 10 ns and clk_cnt at 17.5 ns,
+asynchronous to each other, and the comparator inputs are false paths into their synchronisers. The script prints
+the routing violations and each corner's worst setup and hold slack from the flow's own reports, and exits
+non-zero when a report or a figure is missing. The flow's `make lvs` fails as installed, so LVS of the logic is not
+claimed.
+
+| Figure | Value |
+|---|---|
+| Routing violations | 0 |
+| Setup slack, slow / fast (ns) | 0.363 / 3.027 |
+| Hold slack, slow / fast (ns) | 0.275 / 0.073 |
+| Standard cells | 1320, of which 335 are well taps and 175 flip-flops |
+| Cell area | 11,208 um2 at 43% utilization, die 26,985 um2 |
+| Run time | 8.4 minutes of wall time, 13.3 minutes of CPU on 2 threads |
+
+These figures come from `signoff sim signoff/ocotillo.toml flow` on commit 03f6e21. The first run missed setup at
+the slow corner by 6.14 ns, because the window arithmetic after the falling-edge count sample had only half a
+cycle, and lock_detect now registers the count again on the rising edge (see the design note on the count's half
+cycle).
+
 ## Running it
 
 The project needs the `signoff` command, ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, Verilator
