@@ -1,13 +1,14 @@
 # Results table tests
 
 import os
+import subprocess
 import sys
 
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
 
-from results import ResultsError, corner_values, deck_cells, drawn_text, read_figures, worst  # noqa: E402
+from results import ResultsError, corner_values, deck_cells, drawn_text, read_figures, run_name, worst  # noqa: E402
 
 
 def test_worst_of_a_maximum_is_the_largest_in_either_order():
@@ -60,3 +61,53 @@ def test_drawn_cells_are_named_only_where_used():
     assert drawn_text({"cp"}, ["pfd", "cp"]) == ", cp extracted"
     assert drawn_text({"vco", "bias"}, ["pfd", "cp"]) == ""
     assert drawn_text({"pll_core"}, ["pfd", "cp"]) == ", pfd and cp extracted"
+
+
+def test_run_is_named_by_commit_and_verdict(tmp_path):
+    tree = tmp_path / "clone"
+    build = tree / "build" / "signoff" / "ocotillo"
+    build.mkdir(parents=True)
+    (build / "report.json").write_text('{"verdict": "OPEN"}')
+    subprocess.run(["git", "init", "-q", str(tree)], check=True)
+    (tree / "a.txt").write_text("a\n")
+    git = ["git", "-C", str(tree), "-c", "user.name=t", "-c", "user.email=t@example.com"]
+    subprocess.run(git + ["add", "a.txt"], check=True)
+    subprocess.run(git + ["commit", "-qm", "a"], check=True)
+    commit = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    assert run_name(str(build)) == f"the sign-off run of commit {commit}, verdict SIGNOFF OPEN"
+    (tree / "a.txt").write_text("b\n")
+    assert "uncommitted changes" in run_name(str(build))
+
+
+def test_run_without_verdict_fails(tmp_path):
+    build = tmp_path / "build" / "signoff" / "ocotillo"
+    build.mkdir(parents=True)
+    with pytest.raises(ResultsError):
+        run_name(str(build))
+    (build / "report.json").write_text("{not json")
+    with pytest.raises(ResultsError):
+        run_name(str(build))
+
+
+def test_run_outside_git_fails(tmp_path):
+    build = tmp_path / "build" / "signoff" / "ocotillo"
+    build.mkdir(parents=True)
+    (build / "report.json").write_text('{"verdict": "PASS"}')
+    with pytest.raises(ResultsError):
+        run_name(str(build))
+
+
+def test_rewritten_docs_do_not_mark_the_run_changed(tmp_path):
+    tree = tmp_path / "clone"
+    build = tree / "build" / "signoff" / "ocotillo"
+    build.mkdir(parents=True)
+    (build / "report.json").write_text('{"verdict": "FAIL"}')
+    (tree / "doc").mkdir()
+    (tree / "doc" / "results.md").write_text("old\n")
+    subprocess.run(["git", "init", "-q", str(tree)], check=True)
+    git = ["git", "-C", str(tree), "-c", "user.name=t", "-c", "user.email=t@example.com"]
+    subprocess.run(git + ["add", "doc"], check=True)
+    subprocess.run(git + ["commit", "-qm", "a"], check=True)
+    (tree / "doc" / "results.md").write_text("new\n")
+    assert run_name(str(build)).endswith("verdict SIGNOFF FAIL")
+    assert "uncommitted" not in run_name(str(build))
