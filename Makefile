@@ -92,7 +92,7 @@ plots:
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/layout_plot.py
 
-# datasheet table from the last whole sign-off run
+# results table and the datasheet's copy from the last whole sign-off run
 results:
 	$(PYTHON) doc/results.py
 

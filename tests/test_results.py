@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
 
-from results import ResultsError, corner_values, deck_cells, drawn_text, read_figures, run_name, worst  # noqa: E402
+from results import (BEGIN, END, ResultsError, corner_values, deck_cells, drawn_text, read_figures,  # noqa: E402
+                     replace_section, run_name, worst)
 
 
 def test_worst_of_a_maximum_is_the_largest_in_either_order():
@@ -111,3 +112,20 @@ def test_rewritten_docs_do_not_mark_the_run_changed(tmp_path):
     (tree / "doc" / "results.md").write_text("new\n")
     assert run_name(str(build)).endswith("verdict SIGNOFF FAIL")
     assert "uncommitted" not in run_name(str(build))
+
+
+def test_section_between_markers_is_replaced():
+    text = f"# Sheet\n\n{BEGIN}\n\nold table\n\n{END}\n\n## Pins\n"
+    out = replace_section(text, "new table")
+    assert "new table" in out and "old table" not in out
+    assert out.startswith("# Sheet\n") and out.endswith("## Pins\n")
+    assert replace_section(out, "third") == f"# Sheet\n\n{BEGIN}\n\nthird\n\n{END}\n\n## Pins\n"
+
+
+def test_missing_or_swapped_markers_fail():
+    with pytest.raises(ResultsError):
+        replace_section(f"{BEGIN}\nno end\n", "x")
+    with pytest.raises(ResultsError):
+        replace_section(f"{END}\n{BEGIN}\n", "x")
+    with pytest.raises(ResultsError):
+        replace_section(f"{BEGIN}{END}{BEGIN}{END}", "x")

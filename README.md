@@ -220,36 +220,36 @@ cycle).
 
 ## Running it
 
-The project needs the `signoff` command, ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, Verilator
-and Yosys with `read_slang`, as on the chip design machine. `signoff` is the project's sign-off: its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
-`signoff/pending`.
+The project needs the `signoff` command, ngspice 45, the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under
+`$FLOW_HOME`, Icarus Verilog, Verilator and Yosys with `read_slang`, as on the chip design machine. `signoff` is the
+project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is listed in `signoff/pending`.
 
-Set up the Python packages (numpy, pytest, matplotlib and cocotb) and run the measurement tests:
-
-```
-python3 -m pip install -r requirements.txt && make test
-```
-
-Run the loop bench at the typical corner (about 15 minutes of CPU, 10 minutes on two cores):
+On a fresh machine, install the Python packages (numpy, pytest, matplotlib, cocotb and klayout), build and test,
+then run the whole sign-off of the core:
 
 ```
-make loop CORNER=tt
+python3 -m pip install -r requirements.txt && make build test
+make signoff
 ```
+
+`bash .ci/run` does both, also installs the few system packages it needs, runs the detector's and pump's own
+configurations, and prints `signoff/pending`.
 
 | Target | What it runs |
 |---|---|
 | `make build` | Lints the logic with Verilator and Yosys, draws the layouts (`make gds`) and parses every netlist with the PDK models |
-| `make test` | pytest for the measurement code in `bench/`, `model/` and `tb/` |
+| `make test` | pytest for the measurement code in `bench/`, `model/`, `tb/`, `flow/` and `doc/` |
 | `make sim BENCH=osc CORNER=ss_hot` | One bench at one corner (`model`, `loop`, `osc`, `pump`, `clkdiv`, `bank`, `replica`, `powerdown`) |
+| `make loop CORNER=tt` | The loop bench at one corner, about 40 minutes of CPU |
 | `make logic-bench` | The Icarus reset test and every cocotb case against the nominal model |
+| `make flow` | The logic through OpenROAD on sky130hd, about 9 minutes on 2 threads |
 | `make noise CORNER=tt` | The noise sources and jitter estimate alone, on the plan's loop values |
 | `make loop-whole CORNER=tt` | The whole transistor loop until the step has settled, about 70 minutes of CPU |
 | `make crossings` | Each block's shortest bench at the corner crossings, about 55 minutes of CPU; rewrites `doc/crossings.md` |
 | `make signoff` | `signoff run signoff/ocotillo.toml`, every bench at every corner |
 | `make plots` | The plots in `doc/plots/` from the runs left in `build/`, and the layout pictures |
-
-`.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`.
+| `make results` | `doc/results.md` and the datasheet's results table from the last whole sign-off run |
 
 ## Layout of the repository
 

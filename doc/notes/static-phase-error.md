@@ -1,0 +1,29 @@
+# Static phase error on the drawn blocks
+
+## Where it stands
+
+The pump bench judges the static phase error at the ref and fb pins, at lock points on vc_lo, vmid and vc_hi, with 8 fixed-seed mismatch samples at each corner. With the extracted detector and pump it misses at ss_hot. The CI runs of commits ed32204 and 04b1560 read the same figures, because neither touched the pump bench's circuits.
+
+| Worst of 8 samples (ps) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Extracted detector and pump, CI run of 04b1560 | 26.16 | 34.81 (vmid, sample 3) | see the run |
+| Both blocks as schematics, after the divider's power-down pull-up | 22.4 | 26.7 | 21.9 |
+
+The nominal error without mismatch runs from a few ps at vc_lo to -17 to -25 ps at vmid and vc_hi at every corner, and mismatch adds up to about 10 ps to that. The slope across the window has not been traced to its cause.
+
+## Attempts
+
+Each of these was made to bring the nominal error towards zero, and each is described in its own note.
+
+| Attempt | Note | Nominal error before (ps, tt, vc_lo / vmid / vc_hi) | After |
+|---|---|---|---|
+| Matched detector inputs: both pins through the same buffer, fb with its own driver | Detector input match | -30 to -36 at vc_hi, before any mismatch | +7.4 / -9.0 / -18.6 |
+| Dump follower offset cut from 19 to 7 mV across the window | Dump follower offset across the window | +3.6 / -11.0 / -18.1 | +2.6 / -10.8 / -17.5 |
+| Up and down switches widened by half, for source headroom at vc_hi | Pump source headroom at vc_hi | +2.6 / -10.8 / -17.5 | +7.4 / -9.0 / -18.6 |
+| RC reset delay taken out of the drawn detector | Drawn phase-frequency detector | worst 25.3, 27.8 and 29.1 at tt, ss_hot and ff_cold | worst 21.6, 24.6 and 22.5 |
+
+The first attempt removed the part of the error that came from the detector's inputs. The second and third showed that neither the dump offset nor the source headroom sets the slope. The fourth shortened the both-on pulse, which scales every difference between the up and down charge of a cycle, and moved the error by 3 to 7 ps, not enough at ss_hot.
+
+## What it is not
+
+The pump's own block bench, with equal 200 ps up and dn pulses from its own drivers, leaves -0.86, +1.23 and +0.75 fC at vc_lo, vmid and vc_hi at tt (`signoff sim signoff/cp.toml cp --corner tt`). At about 330 uA that accounts for a few ps, not the 20 ps at vmid and vc_hi. The detector's pulse skew with its outputs loaded by the pump's switches is 1.65, 4.65 and 0.01 ps at tt, ss_hot and ff_cold. So the error comes from the detector and pump working together, most likely from where each switch pair steers its current on the detector's real edges against the switch sources' voltages, which follow vctrl on the up side.
