@@ -251,6 +251,24 @@ configurations, and prints `signoff/pending`.
 | `make plots` | The plots in `doc/plots/` from the runs left in `build/`, and the layout pictures |
 | `make results` | `doc/results.md` and the datasheet's results table from the last whole sign-off run |
 
+## What is not met
+
+`signoff/pending` lists every item that is not met, with its reason and best figure. Each design failure met so
+far has a note in `doc/notes/`.
+
+| Item | Best figure | Why |
+|---|---|---|
+| Static phase error at ss_hot | 34.81 ps against at most 30, worst of 8 samples | The nominal error runs from a few ps at vc_lo to -17 to -25 ps at vmid and vc_hi on the drawn blocks, and its cause is not traced; four attempts are recorded in the note on the static phase error on the drawn blocks |
+| Detector input match | nominal -0.2, -16.9 and -21.6 ps at tt (vc_lo, vmid, vc_hi) against the 5 ps aimed at | The same slope as above |
+| Detector both-on pulse | 264 ps at ss_hot against the 150 to 250 ps planned | The wiring of the drawn reset loop |
+| Pump charge at the slow, cold crossing | 6.73 fC at vc_hi against 4 at the corners | 38 fF of extracted capacitance on tailn |
+| Kvco flatness | 0.83 of mid-window at vc_lo (ss_hot), 1.255 at the slow, cold crossing | Against 0.85 to 1.15 planned; the bandwidth and phase margin rows are met |
+| Bank track window at two crossings | 0.922 and 0.973 us against at least 1 | The slew reference follows the bias resistor |
+| Power-down floating nodes | 3 to 8 nodes between 20% and 80% of vdd | vcmon has no pd input |
+| Model's hold-low bank profile | from a run without the tank swing | A tank-running run of the step costs about 30 minutes of CPU a corner |
+| Bench run times | pump 3.1 to 3.8 minutes of CPU a sample, noise decks 133 to 212 s | Against 1 minute and 2 minutes planned |
+| Corner crossings | run on earlier circuits | To be run again on the present circuits |
+
 ## Layout of the repository
 
 | Folder | Contents |
