@@ -256,6 +256,10 @@ configurations, and prints `signoff/pending`.
 `signoff/pending` lists every item that is not met, with its reason and best figure. Each design failure met so
 far has a note in `doc/notes/`.
 
+`signoff run --release` applies the release bars, under which an open item fails. On commit df88faa it gave SIGNOFF
+PASS for `signoff/pfd.toml` and SIGNOFF PASS for `signoff/cp.toml`. It has not been run on
+`signoff/ocotillo.toml`, whose pending list is not empty.
+
 | Item | Best figure | Why |
 |---|---|---|
 | Static phase error at ss_hot | 34.81 ps against at most 30, worst of 8 samples | The nominal error runs from a few ps at vc_lo to -17 to -25 ps at vmid and vc_hi on the drawn blocks, and its cause is not traced; four attempts are recorded in the note on the static phase error on the drawn blocks |
