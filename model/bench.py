@@ -30,7 +30,7 @@ TARGET_HZ = 3.2e9
 DIVISION = 32
 FREF_HZ = 100e6
 ICP_CODE = 1
-PROCESSES = int(os.environ.get("MODEL_BENCH_PROCESSES", "3"))
+PROCESSES = int(os.environ.get("MODEL_BENCH_PROCESSES", "4"))
 TEMPERATURES = (-40.0, 125.0)
 SPAN_BANDS = (0, 13, 26, 39)
 CURVE_BAND = 20
@@ -369,8 +369,9 @@ def run_queue(jobs, workdir, follow=None, processes=PROCESSES):
                 time.sleep(0.2)
         try:
             seconds[job[0]] = finish_deck(job)
+            # decks that wait on a result go first, because the model needs them last
             if follow and failure is None:
-                queue += follow(job[0])
+                queue = follow(job[0]) + queue
         except (MeasureError, FitError) as problem:
             failure = failure or problem
     if failure:
@@ -409,11 +410,11 @@ class Bench:
     def jobs(self):
         """Decks that need nothing measured first, the longest first.
 
-        The corner's oscillator table leads, because the window decks wait for it."""
+        The corner's oscillator table leads, because the window decks wait for it, and the bank step follows it."""
         jobs = [oscillator_deck(self.corner, self.oscillator_name(self.temp_c), self.temp_c, table_points(self.vdd))]
-        jobs += pump_decks(self.corner)
         jobs.append(bank_deck(self.corner, "bank_hold", CURVE_BAND, f"pwl(0 0 {HOLD_RISE_S:.4e} 0 "
                               f"{HOLD_RISE_S + 100e-12:.4e} {self.vdd:.4f})", HOLD_STEP_S, HOLD_STOP_S))
+        jobs += pump_decks(self.corner)
         jobs.append(slew_deck(self.corner, CURVE_BAND))
         for temp in self.temps:
             if temp != self.temp_c:

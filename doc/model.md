@@ -59,10 +59,10 @@ The loop bench compares the model with the settling run on the 300 ps phase step
 
 ## Running it
 
-Run the model bench at one corner. With `MODEL_BENCH_PROCESSES=2` on a loaded machine it took 1054 s of wall time and 1303 s of CPU at ss_hot, and 1158 s and 1436 s at ff_cold, of which the two 10 ms ramps took about 140 s of CPU each. The default of three processes was not timed.
+Run the model bench at one corner. With `MODEL_BENCH_PROCESSES=2` on a loaded machine it took 1054 s of wall time and 1303 s of CPU at ss_hot, and 1158 s and 1436 s at ff_cold, of which the two 10 ms ramps took about 140 s of CPU each. The default of four processes was not timed alone.
 
 ```
 signoff sim signoff/ocotillo.toml model --corner ss_hot
 ```
 
-The bench fails, and says why, if a deck fails, if the noise functions are missing, or if `tb/run.py` cannot run its cases. `MODEL_BENCH_PROCESSES` sets how many ngspice processes it runs side by side (three by default).
+The bench fails, and says why, if a deck fails, if the noise functions are missing, or if `tb/run.py` cannot run its cases. `MODEL_BENCH_PROCESSES` sets how many ngspice processes it runs side by side (four by default, one of them for the noise decks while they run).
