@@ -2,7 +2,7 @@
 
 ## Cause
 
-In the CI run of commit 04b1560 the model bench started about 70 minutes in, beside the loop bench, the last divider samples and the flow, so the machine ran 14 to 20 processes on 8 cores and each deck took about twice its time alone. The bench ran its decks two at a time while the noise decks ran, from a queue in which the window decks, which wait for the corner's oscillator table, were put at the end. At tt they were still running 27.5 minutes in, and the cocotb ramps that follow them take about 3 minutes more under that load, so the run was stopped before the bench's 30-minute limit could be met. The run was ended there.
+In the CI run of commit 04b1560 the model bench started about 70 minutes in, beside the loop bench, the last divider samples and the flow, so the machine ran 14 to 20 processes on 8 cores and each deck took about twice its time alone. The bench ran its decks two at a time while the noise decks ran, from a queue in which the window decks, which wait for the corner's oscillator table, were put at the end. At tt they were still running 27.5 minutes in, with the cocotb ramps, about 3 minutes more under that load, still to come, so the bench could not end within its 30-minute limit. The CI run was stopped at that point.
 
 | Deck at tt in that run | Time (s) | Alone at ff_cold (s) |
 |---|---|---|
