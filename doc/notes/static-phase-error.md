@@ -6,7 +6,7 @@ The pump bench judges the static phase error at the ref and fb pins, at lock poi
 
 | Worst of 8 samples (ps) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Extracted detector and pump, CI run of 04b1560 | 26.16 | 34.81 (vmid, sample 3) | see the run |
+| Extracted detector and pump, CI run of 04b1560 | 26.16 | 34.81 (vmid, sample 3), 2 of 8 over 30 | 27.11 |
 | Both blocks as schematics, after the divider's power-down pull-up | 22.4 | 26.7 | 21.9 |
 
 The nominal error without mismatch runs from a few ps at vc_lo to -17 to -25 ps at vmid and vc_hi at every corner, and mismatch adds up to about 10 ps to that. The slope across the window has not been traced to its cause.
