@@ -93,16 +93,17 @@ xubp upb upi vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=1
 xubn upb upi vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 
 * Buffer dn and dnb
-* Strong pull-ups make dn and dnb cross near 1.3 V, so the incoming NMOS switch of the pump conducts
-* before the outgoing one lets go and its tail node barely dips. A crossing near 0.8 V cost about
-* 4 fC a cycle.
+* Strong pull-ups make dn and dnb cross near 1.3 V, so the NMOS switches of the pump make before they
+* break at vc_lo, where tailn sits near 0.5 V. A crossing near 0.8 V cost about 4 fC a cycle. Above
+* vmid tailn rises to 0.9 V and a switch needs about 1.6 V, so both are off at the crossing, tailn
+* dips by 0.2 to 0.25 V on each edge, and the dn pulse delivers less charge at vc_hi (tt).
 xdtp dnnt vss dnn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdtn dnnt vdd dnn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdop dn dnnt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ make before break on the NMOS switch pair
+xdop dn dnnt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ crossing near 1.3 V for the NMOS switch pair
 xdon dn dnnt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdip dni dnn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdin dni dnn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdbp dnb dni vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ make before break on the NMOS switch pair
+xdbp dnb dni vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ crossing near 1.3 V for the NMOS switch pair
 xdbn dnb dni vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends pfd
