@@ -62,7 +62,7 @@ None of these changes the run across the window by more than 6 ps, while each mo
 
 ## Status
 
-No change to the detector or the pump is kept. The slope is traced to the dn pair's gap at vc_hi, and the fix is still open. It must keep the dn switches making before they break up to vc_hi at every corner (a crossing above about 1.6 V at tt, or a lower tailn there), or else give the two edges of the dn pulse equal gaps. Any such change moves the crossing widths that the detector's pulse row judges (at most 5 ps, 4.65 ps now at ss_hot), so it must be checked with `signoff run signoff/pfd.toml`. The cp bench (`bench/cp.sp`) drives the pump from a copy of the detector's output buffers, and that copy must follow any change to them.
+No change to the detector or the pump is kept. The slope is traced to the dn pair's gap at vc_hi, and the fix is still open. It must keep the dn switches making before they break up to vc_hi at every corner (a crossing above about 1.6 V at tt, or a lower tailn there), or else give the two edges of the dn pulse equal gaps. Less capacitance on tailn would shrink the charge of each gap in proportion. The extraction puts 38 fF there (see the note on the pump layout), and reducing it was not tried. Any such change moves the crossing widths that the detector's pulse row judges (at most 5 ps, 4.65 ps now at ss_hot), so it must be checked with `signoff run signoff/pfd.toml`. The cp bench (`bench/cp.sp`) drives the pump from a copy of the detector's output buffers, and that copy must follow any change to them.
 
 The comment beside the dn buffers in `ip/pfd.spice` said that the tail node barely dips. It dips by 0.2 to 0.25 V at vmid and vc_hi, and the comment now says so.
 
