@@ -9,7 +9,7 @@ The pump bench judges the static phase error at the ref and fb pins, at lock poi
 | Extracted detector and pump, CI run of 04b1560 | 26.16 | 34.81 (vmid, sample 3), 2 of 8 over 30 | 27.11 |
 | Both blocks as schematics, after the divider's power-down pull-up | 22.4 | 26.7 | 21.9 |
 
-The nominal error without mismatch runs from a few ps at vc_lo to -17 to -25 ps at vmid and vc_hi at every corner, and mismatch adds up to about 10 ps to that. The slope across the window has not been traced to its cause.
+The nominal error without mismatch runs from a few ps at vc_lo to -17 to -25 ps at vmid and vc_hi at every corner, and mismatch adds up to about 10 ps to that. The slope across the window is traced to the down switch pair (see the note on the static phase error across the control window). Above vmid tailn sits near 0.9 V, both down switches are off at the 1.3 V crossing of dn and dnb, and the two edges of the dn pulse lose unequal charge in that gap, 17 fC (38 ps) less at vc_hi than at vc_lo at tt. No fix has been made yet.
 
 ## Attempts
 
@@ -21,9 +21,10 @@ Each of these was made to bring the nominal error towards zero, and each is desc
 | Dump follower offset cut from 19 to 7 mV across the window | Dump follower offset across the window | +3.6 / -11.0 / -18.1 | +2.6 / -10.8 / -17.5 |
 | Up and down switches widened by half, for source headroom at vc_hi | Pump source headroom at vc_hi | +2.6 / -10.8 / -17.5 | +7.4 / -9.0 / -18.6 |
 | RC reset delay taken out of the drawn detector | Drawn phase-frequency detector | worst 25.3, 27.8 and 29.1 at tt, ss_hot and ff_cold | worst 21.6, 24.6 and 22.5 |
+| Six single changes of the detector's output buffers and the switch widths, on the extraction | Static phase error across the control window | -0.18 / -16.05 / -20.12 (the pump bench's pre-run balance) | the run across the window moved by at most 6 ps, the whole window by up to 7 ps |
 
-The first attempt removed the part of the error that came from the detector's inputs. The second and third showed that neither the dump offset nor the source headroom sets the slope. The fourth shortened the both-on pulse, which scales every difference between the up and down charge of a cycle, and moved the error by 3 to 7 ps, not enough at ss_hot.
+The first attempt removed the part of the error that came from the detector's inputs. The second and third showed that neither the dump offset nor the source headroom sets the slope. The fourth shortened the both-on pulse, which scales every difference between the up and down charge of a cycle, and moved the error by 3 to 7 ps, not enough at ss_hot. The fifth, after the trace, showed that resizing one buffer device or one switch pair at a time does not flatten the slope. What is left to try is keeping the down switches making before they break up to vc_hi (a dn and dnb crossing above about 1.6 V at tt, or a lower tailn there), giving the two edges of the dn pulse equal gaps, or drawing less than the 38 fF that the extraction puts on tailn.
 
 ## What it is not
 
-The pump's own block bench, with equal 200 ps up and dn pulses from its own drivers, leaves -0.86, +1.23 and +0.75 fC at vc_lo, vmid and vc_hi at tt (`signoff sim signoff/cp.toml cp --corner tt`). At about 330 uA that accounts for a few ps, not the 20 ps at vmid and vc_hi. The detector's pulse skew with its outputs loaded by the pump's switches is 1.65, 4.65 and 0.01 ps at tt, ss_hot and ff_cold. So the error comes from the detector and pump working together, most likely from where each switch pair steers its current on the detector's real edges against the switch sources' voltages, which follow vctrl on the up side.
+The pump's own block bench, with equal 200 ps up and dn pulses from its own drivers, leaves -0.86, +1.23 and +0.75 fC at vc_lo, vmid and vc_hi at tt (`signoff sim signoff/cp.toml cp --corner tt`). At about 330 uA that accounts for a few ps, not the 20 ps at vmid and vc_hi. The detector's pulse skew with its outputs loaded by the pump's switches is 1.65, 4.65 and 0.01 ps at tt, ss_hot and ff_cold. So the error comes from the detector and pump working together, from where the down switch pair hands its current over on the detector's real edges.
