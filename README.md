@@ -262,8 +262,9 @@ PASS for `signoff/pfd.toml` and SIGNOFF PASS for `signoff/cp.toml`. It has not b
 
 | Item | Best figure | Why |
 |---|---|---|
-| Static phase error at ss_hot | 34.81 ps against at most 30, worst of 8 samples | The nominal error runs from a few ps at vc_lo to -17 to -25 ps at vmid and vc_hi on the drawn blocks, and its cause is not traced; four attempts are recorded in the note on the static phase error on the drawn blocks |
+| Static phase error at ss_hot | 34.81 ps against at most 30, worst of 8 samples | The nominal error runs from a few ps at vc_lo to -17 to -25 ps at vmid and vc_hi on the drawn blocks. Above vmid both down switches are off at the dn and dnb crossing, and the dn pulse's two edges lose unequal charge. Five attempts are recorded in the note on the static phase error on the drawn blocks, with no fix yet |
 | Detector input match | nominal -0.2, -16.9 and -21.6 ps at tt (vc_lo, vmid, vc_hi) against the 5 ps aimed at | The same slope as above |
+| Benches' copies of each other's blocks | | bench/cp.sp holds a copy of the detector's output buffers and bench/pfd.sp a copy of the pump's switches, to be kept in step by hand |
 | Detector both-on pulse | 264 ps at ss_hot against the 150 to 250 ps planned | The wiring of the drawn reset loop |
 | Pump charge at the slow, cold crossing | 6.73 fC at vc_hi against 4 at the corners | 38 fF of extracted capacitance on tailn |
 | Kvco flatness | 0.83 of mid-window at vc_lo (ss_hot), 1.255 at the slow, cold crossing | Against 0.85 to 1.15 planned; the bandwidth and phase margin rows are met |
