@@ -35,34 +35,32 @@ from the control logic in Icarus closed around it. `doc/results.md`, made by `do
 `signoff run`, gives every row at every corner with its source, and the datasheet repeats them. Rows that are not
 met yet, with their reasons, are listed in `signoff/pending`.
 
-Every figure below comes from the CI run of commit 7665936 in a fresh clone with an empty HOME, with 8 fixed-seed
-mismatch samples where the row asks for them. Its verdict was SIGNOFF FAIL, on the supply current with pd high,
-which that run measured with hold low. The power-down bench now holds hold high, as the logic drives it, and bias
-has a foot switch that closes the path that hold then opened through the pump reference amplifier. With both, `make
-powerdown` reads 0.16, 6.7 and 30.2 uA at tt, ss_hot and ff_cold; no CI run has been made on them. The static phase
-error misses at ss_hot with the drawn blocks, and is listed in `signoff/pending`.
+Every figure below comes from the CI run of commit 96e78e1 in a fresh clone with an empty HOME, with 8 fixed-seed
+mismatch samples where the row asks for them. Its verdict was SIGNOFF OPEN, with SIGNOFF PASS for the detector and the pump. The static phase error misses at
+ss_hot with the drawn blocks, and is listed in `signoff/pending` with its traced cause.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
 | Lowest / highest frequency in the window (GHz) | 2.878 / 3.482 | 2.732 / 3.348 | 3.011 / 3.584 | 3.12 / 3.28 covered | osc bench |
 | Worst overlap of adjacent bands (%) | 63.9 | 46.2 | 74.4 | at least 30 | osc bench |
-| Static phase error, worst of 8 mismatch samples (ps) | 26.7 | 33.0 | 25.9 | at most 30 | pump bench, pfd and cp extracted, missed at ss_hot |
-| Reference spur, worst of 8 samples (dBc) | -69.2 | -70.6 | -68.5 | at most -40 | pump bench, pfd and cp extracted |
-| Core clock duty, worst of 8 samples (%) | 50.85 | 50.89 | 50.84 | 47.5 to 52.5 | clkdiv bench |
-| Integrated jitter, 10 kHz to 40 MHz (ps, estimate) | 0.215 | 0.214 | 0.269 | at most 1.5 (1.2 stretch) | model bench, noise estimate |
-| Closed-loop bandwidth, worst point (MHz) | 3.88 | 2.47 | 4.18 | 2 to 5 | model bench |
-| Smallest phase margin (deg) | 59.8 | 61.5 | 57.4 | at least 55 | model bench |
-| Peak phase error over both 10 ms ramps (ps) | 70.0 | 96.4 | 53.1 | at most 500 | model bench, logic around the model |
+| Static phase error, worst of 8 mismatch samples (ps) | 26.2 | 34.8 | 27.1 | at most 30 | pump bench, pfd and cp extracted, missed at ss_hot |
+| Reference spur, worst of 8 samples (dBc) | -69.2 | -70.6 | -68.4 | at most -40 | pump bench, pfd and cp extracted |
+| Core clock duty, worst of 8 samples (%) | 50.83 | 50.59 | 50.85 | 47.5 to 52.5 | clkdiv bench |
+| Integrated jitter, 10 kHz to 40 MHz (ps, estimate) | 0.215 | 0.214 | 0.268 | at most 1.5 (1.2 stretch) | model bench, noise estimate |
+| Closed-loop bandwidth, worst point (MHz) | 3.87 | 2.47 | 4.18 | 2 to 5 | model bench |
+| Smallest phase margin (deg) | 59.8 | 61.5 | 57.5 | at least 55 | model bench |
+| Peak phase error over both 10 ms ramps (ps) | 70.5 | 96.1 | 53.4 | at most 500 | model bench, logic around the model |
 | Lock held through both ramps | yes | yes | yes | yes | model bench, logic around the model |
 | Relock after the reference returns (us) | 6.61 | 8.89 | 8.89 | at most 15 (stretch) | model bench, logic around the model |
 | Loop locked after a 300 ps step | yes | yes | yes | locked | loop bench, both runs |
-| Model against the settling run after the step (% of the step) | 9.5 | 7.1 | 7.7 | at most 20 | loop bench |
+| Model against the settling run after the step (% of the step) | 9.2 | 7.1 | 7.7 | at most 20 | loop bench |
 | Power of the loop and core clock buffer (mW) | 16.18 | | | at most 35 at tt | loop bench, ten cycles |
 | Logic bench failures / cases / unknown outputs after reset | 0 / 10 / 0 | | | 0 / at least 5 / 0 | logic bench |
-| Bank track window / hold settling (us) | 1.93 / 0.10 | 1.92 / 0.18 | 1.79 / 0.06 | at least 1.0 / at most 0.5 | bank bench |
+| Routing violations / setup and hold slack, slow and fast (ns) | 0 / 0.363, 0.275, 3.027, 0.073 | | | 0 / at least 0 | flow bench, routed logic |
+| Bank track window / hold settling (us) | 1.93 / 0.10 | 1.91 / 0.18 | 1.79 / 0.06 | at least 1.0 / at most 0.5 | bank bench |
 | Bank shift under hold (bands) | 0.007 | 0.005 | 0.013 | at most 0.25 | bank bench, tank running |
-| Replica overshoot (%) / pd recovery (us) | 2.54 / 0.51 | 0.83 / 0.62 | 6.15 / 0.45 | at most 25 / at most 2 | replica bench, cp extracted |
-| Supply current with pd high (uA) | 155.3 | 2.2 | 594.3 | at most 100 | powerdown bench with hold low, missed at tt and ff_cold; 0.16, 6.7 and 30.2 since the repair (make powerdown) |
+| Replica overshoot (%) / pd recovery (us) | 2.54 / 0.50 | 0.83 / 0.62 | 6.15 / 0.45 | at most 25 / at most 2 | replica bench, cp extracted |
+| Supply current with pd high (uA) | 0.16 | 6.7 | 30.2 | at most 100 | powerdown bench, hold high |
 
 Jitter is an estimate from .noise and the oscillator's impulse sensitivity, integrated with each source shaped by
 the loop, with the reference taken as noiseless. It is never the jitter of a noiseless transient run.
@@ -81,26 +79,25 @@ ref through 50 ohm with 50 ps edges, which is the reference that every figure as
 (`make loop-whole CORNER=tt`) after this repair took 4099 s of CPU beside other runs, locked, and settled at -3.6 ps
 with vctrl at 0.806 V, 0.44 us after the step, at 16.0 mW. Before it, the same run settled at -19.7 ps.
 
-Sign-off starts benches in the order of the rows of the limits file, so the model, loop, logic and bank benches
-start well after the oscillator and pump benches. The spec check of the CI run of commit 7665936 took 74 minutes
-(4450 s) on 8 cores and the planted faults 27 minutes more, and the whole of CI took 107 minutes (6414 s), far over
-the 30 minutes it aims at. In that run the model
-bench came within 3 minutes of its 30-minute limit at ff_cold, and its pump deck, the longest job, has since been
-split into three (see the note on the model's pump decks). Each bench's CPU time a run, measured alone or beside
-other runs:
+Sign-off starts benches in the order of the rows of the limits file, so the model and loop benches, the longest,
+start only after the oscillator, pump and divider samples, about an hour into the spec check. In the CI run of
+commit 96e78e1 on 8 cores the spec check took 106 minutes (6384 s), the planted faults 24 minutes more, and the whole
+of CI 131 minutes (7915 s). That is far over the 30 minutes that CI aims at and over the 120 minutes that a run
+is allowed, and it is listed in `signoff/pending`. The loop bench at ff_cold, the last to end, took 43 of its 45
+minutes. Each bench's time a run in that CI run, with the machine loaded to 8 to 20 processes:
 
-| Bench | Runs | CPU a run (s) |
-|---|---|---|
-| model | 3 | 1939 to 2325 in the CI run of 7665936, on up to three processes, before the pump deck split |
-| model, pump deck split | 1 | 1457 at ff_cold, alone on the machine |
-| loop | 3 | 2005 to 2266 in the CI run of 7665936, on two processes |
-| osc | 3 | 380 to 620 |
-| pump | 24 | 205 to 230 |
-| clkdiv | 24 | 175 to 210 |
-| bank | 3 | 258 to 269 |
-| logic | 1 | 215 |
-| replica | 3 | 60 to 65 |
-| powerdown | 3 | 9 to 58 |
+| Bench | Runs | Wall time a run (s) | CPU a run (s) |
+|---|---|---|---|
+| loop | 3 | 2358 to 2585 | 2514 to 3049 |
+| model | 3 | 1516 to 1585 | 2220 to 2637 |
+| flow | 1 | 1139 | about 800 alone |
+| osc | 3 | 931 to 1092 | 380 to 620 alone |
+| pump | 24 | 642 to 926 | 205 to 230 alone |
+| clkdiv | 24 | 240 to 743 | 175 to 210 alone |
+| bank | 3 | 639 to 786 | 258 to 269 alone |
+| logic | 1 | 541 | 215 alone |
+| replica | 3 | 375 to 410 | 60 to 65 alone |
+| powerdown | 3 | 18 to 29 | 9 to 58 alone |
 
 ## Drawn blocks
 
@@ -124,8 +121,8 @@ units with shorted dummies at the row ends, and its three MIM capacitors are dra
 
 With both drawn blocks in the pump bench, the nominal static phase error (no mismatch, `signoff sim
 signoff/ocotillo.toml pump --corner X --samples 0`) is 21.6, 24.6 and 22.5 ps at tt, ss_hot and ff_cold, against
-18.6, 22.1 and 19.0 ps on the schematic. In the CI run of commit 7665936 the loop bench
-on the extracted blocks locked at every corner, with a model agreement of 9.5, 7.1 and 7.7 % and 16.18 mW at tt.
+18.6, 22.1 and 19.0 ps on the schematic. In the CI run of commit 96e78e1 the loop bench
+on the extracted blocks locked at every corner, with a model agreement of 9.2, 7.1 and 7.7 % and 16.18 mW at tt.
 
 ![Detector layout, from build/gds/pfd.gds (python3 doc/layout_plot.py)](doc/layout_pfd.png)
 
@@ -179,9 +176,9 @@ Bits not listed read as 0 and ignore writes. The override takes effect when the 
 | cal_fail | Band plan scaled by 0.85 and by 1.20, which puts 3.2 GHz outside the bank | cal_fail after 59.04 and 54.04 us at bands 0 and 39, lock never claimed | 1.6 |
 | ramp_cold | Banded at -40 C, then 10 ms (1,000,000 reference cycles) to 125 C | Peak phase error 102.7 ps, lock held, band 19 to 12 | 89.4 |
 | ramp_hot | Banded at 125 C, then 10 ms to -40 C | Peak phase error 101.5 ps, lock held, band 11 to 18 | 100.7 |
-| relock | The reference stops for 20 us, with the model stepping on its own feedback edges and dn held on, then returns | Lock status cleared 215.1 ns after the stop, relock 6.61 us after the return | 0.8 |
+| relock | The reference stops for 20 us, with the model stepping on its own feedback edges and dn held on, then returns | Lock status cleared 204.9 ns after the stop, relock 6.61 us after the return | 0.8 |
 | relock_far | As relock, with the band plan made 3% faster while the reference is away, so the search around the held band ends on its edge and falls back to the full search | Relock 19.68 us after the return, band 16 to 22 | 1.4 |
-| lock_slip | After lock, vctrl is pinned 20 mV below vc_hi with the oscillator 25 MHz slow (one feedback cycle a window) | Lock dropped after 4 windows (5.12 us) and was not claimed again | 0.9 |
+| lock_slip | After lock, vctrl is pinned 20 mV below vc_hi with the oscillator 25 MHz slow (one feedback cycle a window) | Lock dropped after 3 windows (3.84 us) and was not claimed again | 0.9 |
 | edge_after_ref | Pump offset of -3 fC, so the feedback edge settles just after ref, held for 20 windows | Feedback edge 6.7 ps after ref, no drop | 0.5 |
 | registers | Reset values, power-down with enable low, band override with icp code 2, and a restart 300 cycles into a search | All as in the register table, lock 19.67 us after the restart in band 15 | 0.4 |
 
