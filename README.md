@@ -270,6 +270,7 @@ PASS for `signoff/pfd.toml` and SIGNOFF PASS for `signoff/cp.toml`. It has not b
 | Model's hold-low bank profile | from a run without the tank swing | A tank-running run of the step costs about 30 minutes of CPU a corner |
 | Bench run times | pump 3.1 to 3.8 minutes of CPU a sample, noise decks 133 to 212 s | Against 1 minute and 2 minutes planned |
 | Corner crossings | run on earlier circuits | To be run again on the present circuits |
+| CI time | 132 minutes in the CI run of 96e78e1 | Against 30 aimed at and 120 allowed; the model and loop benches start an hour into the spec check, after the pump and divider samples |
 
 ## Layout of the repository
 
