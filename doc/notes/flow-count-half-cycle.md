@@ -6,7 +6,7 @@ The first run of the logic through the flow finished with a worst setup slack of
 
 ## Fix
 
-The binary count is now registered again on the rising edge of ref (cnt_seen in lock_detect), and the window arithmetic starts from that register with a whole cycle. Only the Gray to binary conversion (three levels of XOR) stays in the half cycle. Every sample of the count is one ref cycle later, so the count over a window is unchanged. The logic bench gives the same lock, relock and slip figures with the nominal model as before the change, and the reset test reads no unknown output.
+The binary count is now registered again on the rising edge of ref (cnt_seen in lock_detect), and the window arithmetic starts from that register with a whole cycle. Only the Gray to binary conversion (three levels of XOR) stays in the half cycle. Every sample of the count is one ref cycle later, so the count over a window is unchanged. With the nominal model the logic bench gives the same lock and relock times as before the change. The lock status now clears 204.9 ns after the reference stops (215.1 before), and a loop slipping one cycle a window drops lock after 3 windows (4 before), in the CI run of commit 96e78e1. The reset test reads no unknown output.
 
 | Flow, 5% derate | Worst setup slack (ns) | Setup endpoints failing |
 |---|---|---|
