@@ -113,7 +113,7 @@ extraction, so the pump, replica, loop and model benches run the two extracted n
 | pfd | 78.9 x 19.7 | 1557.1 | clean | match | pulse skew (ps) | 1.65 | 4.65 | 0.01 | at most 5 |
 | cp | 256.5 x 106.2 | 27249 | clean | match | net charge (fC) | 1.23 | 3.58 | 3.75 | at most 4 |
 
-The pfd figures come from `signoff run signoff/pfd.toml` and the cp figures from `signoff run signoff/cp.toml`, each
+The pfd figures come from `signoff run signoff/pfd.toml` and the cp figures from `signoff run signoff/cp.toml` in the CI run of commit 96e78e1, each
 on the extracted layout (capacitance only). The detector's pulses are timed where each output crosses its
 complement, because each pump switch pair steers its current there. The up and down paths of the detector are
 mirror images about the reset gate. The pump's output and replica sources and tails are interleaved in matched
@@ -208,9 +208,9 @@ claimed.
 | Hold slack, slow / fast (ns) | 0.275 / 0.073 |
 | Standard cells | 1320, of which 335 are well taps and 175 flip-flops |
 | Cell area | 11,208 um2 at 43% utilization, die 26,985 um2 |
-| Run time | 8.4 minutes of wall time, 13.3 minutes of CPU on 2 threads |
+| Run time | 8.4 minutes of wall time and 13.3 minutes of CPU on 2 threads with the machine lightly loaded (commit 03f6e21), 19 minutes of wall time in the CI run of 96e78e1 |
 
-These figures come from `signoff sim signoff/ocotillo.toml flow` on commit 03f6e21. The first run missed setup at
+The routing and slack figures come from the CI run of commit 96e78e1, and `signoff sim signoff/ocotillo.toml flow` on commit 03f6e21 gave the same figures and the cell count and area. The first run missed setup at
 the slow corner by 6.14 ns, because the window arithmetic after the falling-edge count sample had only half a
 cycle, and lock_detect now registers the count again on the rising edge (see the design note on the count's half
 cycle).

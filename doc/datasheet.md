@@ -138,7 +138,7 @@ bench that holds them. Every other block is simulated from its schematic.
 | pfd | 78.9 x 19.7 | 1557.1 | clean | match | pulse skew (ps) | 1.65 | 4.65 | 0.01 | at most 5 |
 | cp | 256.5 x 106.2 | 27249 | clean | match | net charge of equal pulses (fC) | 1.23 | 3.58 | 3.75 | at most 4 |
 
-These figures come from the extracted layouts, by `signoff run signoff/pfd.toml` and `signoff run signoff/cp.toml`.
+These figures come from the extracted layouts, by `signoff run signoff/pfd.toml` and `signoff run signoff/cp.toml` in the CI run of commit 96e78e1.
 The detector's both-on pulse on the layout is 222, 264 and 192 ps at tt, ss_hot and ff_cold. At the slow, cold
 crossing (ss, 1.71 V, -40 C) the extracted pump's net charge is 6.73 fC at vc_hi, over the 4 fC that the corners
 hold (see `signoff/pending`).
@@ -180,8 +180,7 @@ Bits not listed read as 0 and ignore writes. The override takes effect when the 
 
 The logic goes through the stock OpenROAD flow on sky130hd (`make flow`). ref is constrained at 10 ns and clk_cnt at
 17.5 ns, asynchronous to each other, with a 5% derate at the kit's slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V,
--40 C) Liberty. The kit has no Liberty above 100 C. The routed block holds 1320 standard cells (335 of them well
-taps, 175 flip-flops) in 11,208 um2 of cell area on a 26,985 um2 die, and the results table gives its routing
+-40 C) Liberty. The kit has no Liberty above 100 C. In the CI run of commit 96e78e1 the routed block holds 1320 standard cells in 11,208 um2 of cell area. A run on commit 03f6e21 counted 335 well taps and 175 flip-flops among them, on a 26,985 um2 die. The results table gives its routing
 violations and slacks. LVS of the logic is not run, because the flow's own LVS step fails as installed.
 
 ## Power-down

@@ -11,6 +11,8 @@ The pump bench judges the static phase error at the ref and fb pins, at lock poi
 
 The nominal error without mismatch runs from a few ps at vc_lo to -17 to -25 ps at vmid and vc_hi at every corner, and mismatch adds up to about 10 ps to that. The slope across the window is traced to the down switch pair (see the note on the static phase error across the control window). Above vmid tailn sits near 0.9 V, both down switches are off at the 1.3 V crossing of dn and dnb, and the two edges of the dn pulse lose unequal charge in that gap, 17 fC (38 ps) less at vc_hi than at vc_lo at tt. No fix has been made yet.
 
+The loop bench's settling run, with the detector, pump, filter and bias on transistors, settles at -20.7, -24.9 and -17.2 ps at tt, ss_hot and ff_cold in the CI run of commit 96e78e1, close to the pump bench's nominal figures at its lock voltage.
+
 ## Attempts
 
 Each of these was made to bring the nominal error towards zero, and each is described in its own note.
