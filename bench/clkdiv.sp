@@ -47,24 +47,216 @@ cl_fb fb 0 6f
 cl_cnt clk_cnt 0 5f
 cl_core clk_core 0 0.5p
 
+* start state of the duty corrector
+* The corrector loop rings for hundreds of ns after a start from the operating point, so each
+* transient starts its integrator (vb), low-pass (lp) and coupling node (g) from these values,
+* which the trial runs below set. The reading waits for vb to settle whatever the start.
+.param vbstart = 0.9
+.param lpstart = 0.9
+.param gstart = 0.9
+.ic v(xbuf.vb)={vbstart} v(xbuf.lp)={lpstart} v(xbuf.g)={gstart}
+
 .control
 set num_threads=1
-save v(vdd) v(clk_core) v(clk800) v(fb) v(xbuf.vb) i(vicml) i(vic2c) i(vidiv1) i(vidivs) i(vibuf) i(vsup)
-echo "clkdiv: transient to 560 ns"
-tran 6.25p 560n 480n
-set wr_singlescale
-set wr_vecnames
-wrdata clkdiv_wave.txt v(clk_core) v(clk800) v(fb) v(vdd)
+save v(vdd) v(clk_core) v(clk800) v(fb) v(xbuf.vb) v(xbuf.lp) v(xbuf.g) v(xbuf.a1) i(vicml) i(vic2c) i(vidiv1) i(vidivs) i(vibuf) i(vsup)
 
-* set levels from the supply
-let vsup = v(vdd)[0]
-let tend = 560e-9
-let tbegin = 520e-9
+* read the free operating point
+echo "clkdiv: operating point"
+op
+setplot const
+let vsup = op1.v(vdd)
 let level = vsup/2
 let v20 = 0.2*vsup
 let v80 = 0.8*vsup
+let lpop = op1.v(xbuf.lp)
 let failed = 0
-echo "clkdiv: measuring edges and power over 520 to 560 ns"
+
+* set the first trial's start
+* The coupled node a1 averages about 0.42 of the supply once the clock runs, at every corner,
+* so g starts that far below vb while a1 starts from ground.
+let vbtry = op1.v(xbuf.vb)
+let lptry = lpop
+let gaptry = op1.v(xbuf.a1) - 0.42*vsup
+
+* Until two trials give their own, clk_core's average is taken to fall 1.5 V for each volt on g,
+* as at ss_hot, and lp and g to decay with the RC of the block (lp 20 kohm and 0.5 pF, g 100 kohm
+* and about 105 fF).
+let slope = -1.5
+let lpdecay = 10e-9
+let gdecay = 10.5e-9
+let trial = 1
+let trials = 3
+let gbefore = 0
+let outbefore = 0
+let lpgapbefore = 0
+let lpsetbefore = 0
+let ggapbefore = 0
+let gsetbefore = 0
+
+* run short trials, each correcting the start of the next
+* Each trial reads two windows of two clk800 cycles. The first compares lp with clk_core and g
+* with vb, whose offsets decay with each node's RC. The second gives a point of clk_core's
+* average against g's.
+while trial <= trials
+  alterparam vbstart = $&vbtry
+  alterparam lpstart = $&lptry
+  let gtry = vbtry + gaptry
+  alterparam gstart = $&gtry
+  reset
+  echo "clkdiv: start trial $&trial with vb at $&vbtry V"
+  tran 6.25p 10n
+
+  * find windows from the second, fourth and sixth rising edges of clk800
+  let edge2 = -1
+  let edge4 = -1
+  let edge6 = -1
+  meas tran edge2 when v(clk800)=$&level rise=2
+  meas tran edge4 when v(clk800)=$&level rise=4
+  meas tran edge6 when v(clk800)=$&level rise=6
+  if edge2 <= 0 or edge4 <= edge2 or edge6 <= edge4
+    let const.failed = 1
+    break
+  end
+  let vbfirst = -1
+  let lpfirst = -1
+  let gfirst = -1
+  let outfirst = -1
+  let gsecond = -1
+  let outsecond = -1
+  meas tran vbfirst avg v(xbuf.vb) from=$&edge2 to=$&edge4
+  meas tran lpfirst avg v(xbuf.lp) from=$&edge2 to=$&edge4
+  meas tran gfirst avg v(xbuf.g) from=$&edge2 to=$&edge4
+  meas tran outfirst avg v(clk_core) from=$&edge2 to=$&edge4
+  meas tran gsecond avg v(xbuf.g) from=$&edge4 to=$&edge6
+  meas tran outsecond avg v(clk_core) from=$&edge4 to=$&edge6
+  if vbfirst < 0 or lpfirst < 0 or gfirst < 0 or outfirst < 0 or gsecond < 0 or outsecond < 0
+    let const.failed = 1
+    break
+  end
+
+  * take the decay factors at the first window from each RC, or from the last two trials
+  let middle = (edge2 + edge4)/2
+  let lpfactor = exp(-middle/lpdecay)
+  let gfactor = exp(-middle/gdecay)
+  let lpgap = lpfirst - outfirst
+  let ggap = gfirst - vbfirst
+  let lpset = lptry - outfirst
+  if trial > 1 and abs(lpset - lpsetbefore) > 2e-3
+    let fitted = (lpgap - lpgapbefore)/(lpset - lpsetbefore)
+    if fitted > 0.2 and fitted < 1.2
+      let lpfactor = fitted
+    end
+  end
+  if trial > 1 and abs(gaptry - gsetbefore) > 2e-3
+    let fitted = (ggap - ggapbefore)/(gaptry - gsetbefore)
+    if fitted > 0.2 and fitted < 1.2
+      let gfactor = fitted
+    end
+  end
+
+  * estimate the settled vb, where clk_core averages what lp held at the operating point
+  let step = gsecond - gbefore
+  if trial > 1 and abs(step) > 2e-3
+    let secant = (outsecond - outbefore)/step
+    if secant < -0.5 and secant > -4
+      let const.slope = secant
+    end
+  end
+  let vbnext = gsecond + (lpop - outsecond)/slope
+
+  * start the next run so that lp and g sit at their cycle averages by the first window
+  let const.gbefore = gsecond
+  let const.outbefore = outsecond
+  let const.lpgapbefore = lpgap
+  let const.lpsetbefore = lpset
+  let const.ggapbefore = ggap
+  let const.gsetbefore = gaptry
+  let const.lptry = lpop + lpset - lpgap/lpfactor
+  let const.gaptry = gaptry - ggap/gfactor
+  let const.vbtry = vbnext - (vbfirst - vbtry)
+  let const.trial = trial + 1
+end
+
+* run the main transient, checking every 20 ns from 120 ns on whether vb has settled
+* The four vb samples are 20 ns apart, a whole number of cycles of every divider output, so
+* the ripple cancels and their spread is the corrector's own movement.
+setplot const
+let tcheck = 120e-9
+let tlimit = 1000e-9
+let settlelimit = 0.5e-3
+let settled = 0
+let spread = -1
+if failed = 0
+  alterparam vbstart = $&vbtry
+  alterparam lpstart = $&lptry
+  let gtry = vbtry + gaptry
+  alterparam gstart = $&gtry
+  reset
+  echo "clkdiv: transient from vb at $&vbtry V, up to $&tlimit s"
+  stop when time > $&tcheck
+  tran 6.25p $&tlimit 30n
+  while tcheck <= tlimit
+    let t60 = tcheck - 60e-9
+    let t40 = tcheck - 40e-9
+    let t20 = tcheck - 20e-9
+    let vbback60 = -1
+    let vbback40 = -1
+    let vbback20 = -1
+    let vbend = -1
+    meas tran vbback60 find v(xbuf.vb) at=$&t60
+    meas tran vbback40 find v(xbuf.vb) at=$&t40
+    meas tran vbback20 find v(xbuf.vb) at=$&t20
+    meas tran vbend find v(xbuf.vb) at=$&tcheck
+    if vbback60 < 0 or vbback40 < 0 or vbback20 < 0 or vbend < 0
+      let const.failed = 1
+      break
+    end
+    let high = vbback60
+    let low = vbback60
+    if vbback40 > high
+      let high = vbback40
+    end
+    if vbback40 < low
+      let low = vbback40
+    end
+    if vbback20 > high
+      let high = vbback20
+    end
+    if vbback20 < low
+      let low = vbback20
+    end
+    if vbend > high
+      let high = vbend
+    end
+    if vbend < low
+      let low = vbend
+    end
+    let const.spread = 1000*(high - low)
+    if high - low <= settlelimit
+      let const.settled = 1
+      break
+    end
+    if tcheck >= tlimit
+      break
+    end
+    delete all
+    let const.tcheck = tcheck + 20e-9
+    stop when time > $&tcheck
+    resume
+  end
+end
+if settled = 0
+  let failed = 1
+end
+
+set wr_singlescale
+set wr_vecnames
+wrdata clkdiv_wave.txt v(clk_core) v(clk800) v(fb) v(vdd) v(xbuf.vb)
+
+* measure edges and power over the 40 ns before the settled check
+let tend = tcheck
+let tbegin = tcheck - 40e-9
+echo "clkdiv: measuring edges and power over $&tbegin to $&tend s"
 
 * edges of clk_core, 20 to 80%, each timed from a mid-level crossing before it
 let tmidfall = -1
@@ -81,14 +273,13 @@ end
 let rise_ps = trise*1e12
 let fall_ps = tfall*1e12
 
-* corrector settling, bias change over the last 60 ns
-let vb500 = -1
-let vb560 = -1
-meas tran vb500 find v(xbuf.vb) at=500n
-meas tran vb560 find v(xbuf.vb) at=560n
-let settle_mv = 1000*abs(vb560 - vb500)
-
-* supply power over the window
+* supply power over the window, from 1 A so that a failed measure shows
+let icml = 1
+let ic2c = 1
+let idiv1 = 1
+let idivs = 1
+let ibuf = 1
+let isup = 1
 meas tran icml avg i(vicml) from=$&tbegin to=$&tend
 meas tran ic2c avg i(vic2c) from=$&tbegin to=$&tend
 meas tran idiv1 avg i(vidiv1) from=$&tbegin to=$&tend
@@ -102,14 +293,19 @@ let divs_mw = 1000*vsup*idivs
 let buf_mw = 1000*vsup*ibuf
 let chain_mw = cml_mw + c2c_mw + div1_mw + divs_mw + buf_mw
 let total_mw = -1000*vsup*isup
+if icml = 1 or ic2c = 1 or idiv1 = 1 or idivs = 1 or ibuf = 1 or isup = 1
+  let failed = 1
+end
+let settle_mv = spread
+let settle_ns = tend*1e9
 
 * report
 if failed = 0
-  print rise_ps fall_ps settle_mv
+  print rise_ps fall_ps settle_mv settle_ns
   print cml_mw c2c_mw div1_mw divs_mw buf_mw chain_mw total_mw
   echo "clkdiv: done"
 else
-  echo "clkdiv: an edge measurement failed"
+  echo "clkdiv: the corrector did not settle or a measurement failed"
 end
 .endc
 .end
