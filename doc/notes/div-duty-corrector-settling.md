@@ -43,4 +43,4 @@ Each run is `signoff sim` of the bench at one corner, nominal (`--samples 0`), o
 | ss_hot, sample 1 | before | 50.348 | 54.08 | 86.89 | 77.98 | 7.671 | 560 | 187 | 11 to 12 |
 | ss_hot, sample 1 | after | 50.526 | 54.08 | 86.82 | 77.99 | 7.671 | 360 | 122 | 11 |
 
-Where the old reading had settled (tt and ff_cold) the duty agrees within 0.01 percentage points. The ss_hot readings move by 0.14 and 0.18 percentage points because the old ones were taken before the corrector had settled (vb moved 8.8 and 8.0 mV over their last 60 ns). The 1 us run of the nominal ss_hot deck gives 50.40 to 50.44% over its last 100 ns.
+Where the old reading had settled (tt and ff_cold) the duty agrees within 0.01 percentage points. The ss_hot readings move by 0.14 and 0.18 percentage points because the old ones were taken before the corrector had settled (vb moved 8.8 and 8.0 mV over their last 60 ns). Runs of the old deck to 1 us give 50.40 to 50.44% (nominal) and 50.53 to 50.56% (sample 1) for windows ending between 880 ns and 1 us.
