@@ -22,10 +22,13 @@ gds:
 	$(PYTHON_EXE) layout/pfd.py
 	$(PYTHON_EXE) layout/cp.py
 
-# lint the logic, failing on any Verilator or Yosys warning
+# lint the logic and check its netlist, failing on any warning, a flop on rst_ni past its synchroniser
+# or a bank, hold or power-down bit not on a flop
 lint:
 	verilator --lint-only -Wall --top-module pll_ctrl $(RTL)
-	yosys -q -e '.*' -p 'read_slang $(RTL) --top pll_ctrl; hierarchy -check -top pll_ctrl; proc; opt; synth -top pll_ctrl; check -assert'
+	mkdir -p build/lint
+	yosys -q -e '.*' -p 'read_slang $(RTL) --top pll_ctrl; hierarchy -check -top pll_ctrl; proc; opt; synth -top pll_ctrl; check -assert; flatten; opt_clean; write_json build/lint/pll_ctrl.json'
+	$(PYTHON) flow/netlist_check.py build/lint/pll_ctrl.json
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -67,7 +70,7 @@ logic-bench: reset-test
 flow:
 	$(PYTHON) flow/run.py
 
-# count outputs left x or z by reset in Icarus
+# release reset at several points of the ref cycle in Icarus, failing on an unknown or wrong output
 reset-test:
 	mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -o $(LOGIC_BUILD)/reset_test.vvp -s reset_test tb/reset_test.sv $(RTL)

@@ -14,7 +14,7 @@ module band_search #(
   input  logic       vc_mid_i,
 
   output logic [5:0] band_o,
-  output logic       hold_o,
+  output logic       hold_next_o,
   output logic       done_o
 );
 
@@ -188,7 +188,28 @@ module band_search #(
     end
   end
 
-  assign band_o = band_q;
-  assign hold_o = (state_q == Apply) || (state_q == Settle) || (state_q == Pick);
+  // Give hold for the next cycle from the present state, from a trial's pick to its release
+  // This follows the transitions above without their trial arithmetic, which would not fit in the
+  // cycle. Hold stays high through the decision after the final code, so a fallback to the full
+  // search does not release the loop for one cycle.
+  logic hold_next;
+
+  always_comb begin
+    unique case (state_q)
+      Idle:    hold_next = start_i;
+      Pick:    hold_next = 1'b1;
+      Apply:   hold_next = (timer_q != TimerWidth'(BankCycles - 1));
+      Release: hold_next = (timer_q == TimerWidth'(ReadCycles - 1)) && ((bit_q != 3'd0) || vc_mid_i);
+      Settle:  hold_next = 1'b1;
+      Finish:  hold_next = window_q && (at_low_edge || at_high_edge);
+      default: hold_next = 1'b0;
+    endcase
+    if (abort_i) begin
+      hold_next = 1'b0;
+    end
+  end
+
+  assign band_o      = band_q;
+  assign hold_next_o = hold_next;
 
 endmodule

@@ -7,6 +7,7 @@ module lock_detect #(
 ) (
   input  logic ref_clk_i,
   input  logic rst_ni,
+  input  logic count_rst_ni,
   input  logic cnt_clk_i,
   input  logic cnt_rst_ni,
 
@@ -108,7 +109,7 @@ module lock_detect #(
     .Width(CountWidth)
   ) u_count_sync (
     .clk_i (ref_clk_n),
-    .rst_ni(rst_ni),
+    .rst_ni(count_rst_ni),
     .d_i   (cnt_gray_q),
     .q_o   (cnt_gray_seen)
   );
@@ -132,24 +133,31 @@ module lock_detect #(
   end
 
   // Compare the counts over each window
+  // The window's count, its error and the carried difference are each registered, because the
+  // whole chain does not fit in one cycle at the slow, cold corner. The decision comes two
+  // cycles after the window's end and long before the next.
   logic                   running_q;
   logic [WindowWidth-1:0] window_q;
   logic [CountWidth-1:0]  start_count_q;
   logic                   rail_q;
-  logic [1:0]             good_q;
-  logic                   locked_q;
-  logic signed [2:0]      carried_q;
+  logic                   window_end;
 
-  logic [CountWidth-1:0]  window_count;
-  logic signed [CountWidth:0] window_error;
-  logic signed [CountWidth:0] carried_next;
-  logic                   window_end, window_good;
+  logic                   count_valid_q;
+  logic [CountWidth-1:0]  count_q;
+  logic                   count_rail_q;
 
-  assign window_count = cnt_seen - start_count_q;
-  assign window_error = $signed({1'b0, window_count}) - $signed({1'b0, Expected});
-  assign carried_next = window_error + (CountWidth + 1)'(carried_q);
+  logic                       error_valid_q;
+  logic signed [CountWidth:0] error_q;
+  logic                       error_good_q;
+
+  logic [1:0]                 good_q;
+  logic                       locked_q;
+  logic signed [2:0]          carried_q;
+  logic signed [CountWidth:0] count_error, carried_next;
+
   assign window_end   = running_q && (window_q == WindowWidth'(WindowCycles - 1));
-  assign window_good  = (window_error >= -1) && (window_error <= 1) && !rail_q;
+  assign count_error  = $signed({1'b0, count_q}) - $signed({1'b0, Expected});
+  assign carried_next = error_q + (CountWidth + 1)'(carried_q);
 
   always_ff @(posedge ref_clk_i or negedge lock_rst_n) begin
     if (!lock_rst_n) begin
@@ -157,28 +165,52 @@ module lock_detect #(
       window_q      <= '0;
       start_count_q <= '0;
       rail_q        <= 1'b0;
+      count_valid_q <= 1'b0;
+      count_q       <= '0;
+      count_rail_q  <= 1'b0;
+      error_valid_q <= 1'b0;
+      error_q       <= '0;
+      error_good_q  <= 1'b0;
       good_q        <= '0;
       locked_q      <= 1'b0;
       carried_q     <= '0;
     end else if (!enable_i) begin
-      running_q <= 1'b0;
-      window_q  <= '0;
-      good_q    <= '0;
-      locked_q  <= 1'b0;
-      carried_q <= '0;
-    end else if (!running_q || window_end) begin
-      running_q     <= 1'b1;
+      running_q     <= 1'b0;
       window_q      <= '0;
-      start_count_q <= cnt_seen;
-      rail_q        <= vc_hi_i || vc_lo_i;
-      if (window_end) begin
+      count_valid_q <= 1'b0;
+      error_valid_q <= 1'b0;
+      good_q        <= '0;
+      locked_q      <= 1'b0;
+      carried_q     <= '0;
+    end else begin
+      // Count the window and start the next
+      count_valid_q <= window_end;
+      if (!running_q || window_end) begin
+        running_q     <= 1'b1;
+        window_q      <= '0;
+        start_count_q <= cnt_seen;
+        rail_q        <= vc_hi_i || vc_lo_i;
+        count_q       <= cnt_seen - start_count_q;
+        count_rail_q  <= rail_q;
+      end else begin
+        window_q <= window_q + 1'b1;
+        rail_q   <= rail_q || vc_hi_i || vc_lo_i;
+      end
+
+      // Take the error from the expected count
+      error_valid_q <= count_valid_q;
+      error_q       <= count_error;
+      error_good_q  <= (count_error >= -1) && (count_error <= 1) && !count_rail_q;
+
+      // Decide lock from the error and the carried difference
+      if (error_valid_q) begin
         if (locked_q) begin
           if (carried_next >= 2 || carried_next <= -2) begin
-            locked_q  <= 1'b0;
-            good_q    <= '0;
+            locked_q <= 1'b0;
+            good_q   <= '0;
           end
           carried_q <= carried_next[2:0];
-        end else if (window_good) begin
+        end else if (error_good_q) begin
           good_q <= good_q + 1'b1;
           if (good_q == 2'd1) begin
             locked_q  <= 1'b1;
@@ -188,9 +220,6 @@ module lock_detect #(
           good_q <= '0;
         end
       end
-    end else begin
-      window_q <= window_q + 1'b1;
-      rail_q   <= rail_q || vc_hi_i || vc_lo_i;
     end
   end
 

@@ -40,6 +40,33 @@ module pll_ctrl #(
     Failed
   } state_e;
 
+  // Release reset in the ref domain on its own edges
+  logic ref_rst_n;
+
+  synchroniser #(
+    .Width(1)
+  ) u_ref_rst_sync (
+    .clk_i (ref_clk_i),
+    .rst_ni(rst_ni),
+    .d_i   (1'b1),
+    .q_o   (ref_rst_n)
+  );
+
+  // Release the falling-edge flops of the count on falling edges
+  // Released with the rest of the ref domain, their reset would have half a cycle to reach them.
+  logic ref_clk_n, count_rst_n;
+
+  assign ref_clk_n = ~ref_clk_i;
+
+  synchroniser #(
+    .Width(1)
+  ) u_count_rst_sync (
+    .clk_i (ref_clk_n),
+    .rst_ni(rst_ni),
+    .d_i   (1'b1),
+    .q_o   (count_rst_n)
+  );
+
   // Synchronise the comparators
   logic vc_hi, vc_mid, vc_lo;
 
@@ -47,7 +74,7 @@ module pll_ctrl #(
     .Width(3)
   ) u_vc_sync (
     .clk_i (ref_clk_i),
-    .rst_ni(rst_ni),
+    .rst_ni(ref_rst_n),
     .d_i   ({vc_hi_i, vc_mid_i, vc_lo_i}),
     .q_o   ({vc_hi, vc_mid, vc_lo})
   );
@@ -73,7 +100,7 @@ module pll_ctrl #(
 
   regs u_regs (
     .clk_i          (ref_clk_i),
-    .rst_ni         (rst_ni),
+    .rst_ni         (ref_rst_n),
     .addr_i         (reg_addr_i),
     .wdata_i        (reg_wdata_i),
     .we_i           (reg_we_i),
@@ -91,7 +118,7 @@ module pll_ctrl #(
   state_e                state_q, state_d;
   logic [TimerWidth-1:0] timer_q, timer_d;
   logic                  relock_q, relock_d;
-  logic                  search_start, search_done, search_hold;
+  logic                  search_start, search_done, search_hold_next;
   logic [5:0]            search_band;
   logic                  released, track_fewer, track_more;
 
@@ -188,8 +215,8 @@ module pll_ctrl #(
     end
   end
 
-  always_ff @(posedge ref_clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge ref_clk_i or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
       state_q    <= Off;
       timer_q    <= '0;
       relock_q   <= 1'b0;
@@ -209,31 +236,32 @@ module pll_ctrl #(
     .ReadCycles(ReadCycles)
   ) u_band_search (
     .clk_i      (ref_clk_i),
-    .rst_ni     (rst_ni),
+    .rst_ni     (ref_rst_n),
     .start_i    (search_start),
     .abort_i    (!enable),
     .relock_i   (relock_d),
     .held_band_i(band_q),
     .vc_mid_i   (vc_mid),
     .band_o     (search_band),
-    .hold_o     (search_hold),
+    .hold_next_o(search_hold_next),
     .done_o     (search_done)
   );
 
   lock_detect u_lock_detect (
-    .ref_clk_i (ref_clk_i),
-    .rst_ni    (rst_ni),
-    .cnt_clk_i (cnt_clk_i),
-    .cnt_rst_ni(cnt_rst_n),
-    .enable_i  (released),
-    .vc_hi_i   (vc_hi),
-    .vc_lo_i   (vc_lo),
-    .locked_o  (locked)
+    .ref_clk_i   (ref_clk_i),
+    .rst_ni      (ref_rst_n),
+    .count_rst_ni(count_rst_n),
+    .cnt_clk_i   (cnt_clk_i),
+    .cnt_rst_ni  (cnt_rst_n),
+    .enable_i    (released),
+    .vc_hi_i     (vc_hi),
+    .vc_lo_i     (vc_lo),
+    .locked_o    (locked)
   );
 
   band_track u_band_track (
     .clk_i   (ref_clk_i),
-    .rst_ni  (rst_ni),
+    .rst_ni  (ref_rst_n),
     .enable_i(released && !override),
     .vc_hi_i (vc_hi),
     .vc_lo_i (vc_lo),
@@ -242,15 +270,47 @@ module pll_ctrl #(
     .more_o  (track_more)
   );
 
-  // Decode the band to the thermometer bank, band b turning on units 0 to b
+  // Walk the bank one unit a cycle towards the band, band b turning on units 0 to b
+  // The bank is a register so that no unit can glitch while the band changes, and a single
+  // step keeps every change to one unit even when a search trial moves the band further.
+  logic [39:0] bank_q, bank_d;
+  logic        more_units, fewer_units;
+
+  assign more_units  = !bank_q[band_q];
+  assign fewer_units = (band_q != TopBand) && bank_q[band_q + 6'd1];
+
   always_comb begin
-    for (int i = 0; i < 40; i++) begin
-      bank_o[i] = (6'(i) <= band_q);
+    bank_d = bank_q;
+    if (more_units) begin
+      bank_d = {bank_q[38:0], 1'b1};
+    end else if (fewer_units) begin
+      bank_d = {1'b0, bank_q[39:1]};
     end
   end
 
-  assign hold_o     = (state_q == Search) ? search_hold : !released && (state_q != Failed);
-  assign pd_o       = (state_q == Off);
+  // Register hold and power-down from the next state, so that they change with the state
+  logic hold_q, hold_d, pd_q, pd_d;
+  logic released_next;
+
+  assign released_next = (state_d == LockWait) || (state_d == Locked);
+  assign hold_d        = (state_d == Search) ? search_hold_next : !released_next && (state_d != Failed);
+  assign pd_d          = (state_d == Off);
+
+  always_ff @(posedge ref_clk_i or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      bank_q <= 40'd1;
+      hold_q <= 1'b1;
+      pd_q   <= 1'b1;
+    end else begin
+      bank_q <= bank_d;
+      hold_q <= hold_d;
+      pd_q   <= pd_d;
+    end
+  end
+
+  assign bank_o     = bank_q;
+  assign hold_o     = hold_q;
+  assign pd_o       = pd_q;
   assign locked_o   = locked;
   assign cal_fail_o = cal_fail_q;
 
