@@ -101,3 +101,8 @@ results:
 
 clean:
 	rm -rf build
+
+# each planted slip in tests/mutations/ on its own copy of the project, outside CI; rewrites the README's table
+.PHONY: mutations
+mutations:
+	$(PYTHON) tb/mutations.py --params $(LOGIC_PARAMS) --work $(LOGIC_BUILD)/mutations --jobs 2

@@ -4,14 +4,14 @@
 
 module harness;
 
-  // The bench writes up to 32 steps at once: a header, then one entry a step holding the edge
+  // The bench writes up to 64 steps at once: a header, then one entry a step holding the edge
   // times in femtoseconds from the start of that step. Playback stops early after any step that
   // changes the outputs, so the bench can step the model again with the new outputs.
-  localparam int unsigned Steps = 32;
+  localparam int unsigned Steps = 64;
 
-  logic [64 + 128 * Steps - 1:0] batch = '0;
-  logic                          tick = 1'b0;
-  int                            played = 0;
+  logic [64 + 64 * Steps - 1:0] batch = '0;
+  logic                         tick = 1'b0;
+  int                           played = 0;
 
   logic        ref_clk = 1'b0;
   logic        cnt_clk = 1'b0;
@@ -45,13 +45,25 @@ module harness;
     .cal_fail_o (cal_fail)
   );
 
+  // Count the changes of bank and hold within each step
+  // Outputs driven from flops change once at a ref edge. More changes in one step are a glitch,
+  // and a bank that moves by more than one unit in a step breaks the one-unit rule.
+  // Icarus 13 counts the ones of an XOR wrongly inside $countones, so the XOR is stored first.
+  int          bank_changes = 0, hold_changes = 0;
+  logic [39:0] bank_at_step, bank_moved;
+  logic        glitch = 1'b0, bank_jump = 1'b0;
+
+  always @(bank) bank_changes = bank_changes + 1;
+  always @(hold) hold_changes = hold_changes + 1;
+
   // Pack the outputs into one word for the bench to read
   // The top bits flag a bank that is not a thermometer code with unit 0 on, and unknown outputs.
   logic bank_bad, unknown;
 
   assign bank_bad = !bank[0] || ((bank & (bank + 40'd1)) != '0);
   assign unknown  = $isunknown({bank, hold, pd, icp, locked, cal_fail});
-  assign state    = {bank_bad, unknown, 2'b0, cal_fail, locked, pd, hold, icp, 6'($countones(bank) - 1)};
+  assign state    = {bank_bad, unknown, glitch, bank_jump, cal_fail, locked, pd, hold, icp,
+                     6'($countones(bank) - 1)};
 
   int state_word;
 
@@ -59,27 +71,37 @@ module harness;
 
   real          step_ns, first_ns, second_ns;
   int           edges, length;
-  logic [127:0] entry;
+  logic [63:0]  entry;
   logic [15:0]  state_at_start;
   event         start;
 
   always @(batch) begin
-    length         = int'(batch[5:0]);
-    rst_n          = batch[6];
+    length  = int'(batch[6:0]);
+    rst_n   = batch[7];
+    step_ns = batch[47:20] * 1.0e-6;
+    if (batch[19]) begin
+      glitch    = 1'b0;
+      bank_jump = 1'b0;
+    end
     state_at_start = state;
     played         = 0;
     for (int i = 0; i < length; i++) begin
-      entry     = batch[64 + 128 * i +: 128];
-      step_ns   = entry[27:0] * 1.0e-6;
-      first_ns  = entry[55:28] * 1.0e-6;
-      second_ns = entry[83:56] * 1.0e-6;
-      edges     = int'(entry[85:84]);
-      vc_hi     = entry[87];
-      vc_mid    = entry[88];
-      vc_lo     = entry[89];
+      entry        = batch[64 + 64 * i +: 64];
+      first_ns     = entry[27:0] * 1.0e-6;
+      second_ns    = entry[55:28] * 1.0e-6;
+      edges        = int'(entry[57:56]);
+      vc_hi        = entry[59];
+      vc_mid       = entry[60];
+      vc_lo        = entry[61];
+      bank_changes = 0;
+      hold_changes = 0;
+      bank_at_step = bank;
       -> start;
       #(step_ns);
       played = i + 1;
+      if (bank_changes > 1 || hold_changes > 1) glitch = 1'b1;
+      bank_moved = bank ^ bank_at_step;
+      if ($countones(bank_moved) > 1) bank_jump = 1'b1;
       if (state != state_at_start) break;
     end
 
@@ -89,7 +111,7 @@ module harness;
 
   // Reference pulse
   always @(start) begin
-    if (entry[86]) begin
+    if (entry[58]) begin
       ref_clk = 1'b1;
       #(5.0) ref_clk = 1'b0;
     end
@@ -98,9 +120,9 @@ module harness;
   // Register access from the header, changed away from the ref edge
   always @(batch) begin
     #(5.0);
-    reg_addr  = batch[8:7];
-    reg_wdata = batch[16:9];
-    reg_we    = batch[17];
+    reg_addr  = batch[9:8];
+    reg_wdata = batch[17:10];
+    reg_we    = batch[18];
   end
 
   // clk_cnt toggles on each feedback edge

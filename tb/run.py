@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ["cold_start", "band_search", "cal_fail", "ramp_cold", "ramp_hot", "relock", "relock_far", "lock_slip",
-         "edge_after_ref", "registers"]
+         "edge_after_ref", "edge_crossing", "registers"]
 RAMPS = ["ramp_cold", "ramp_hot"]
 
 
@@ -81,12 +81,12 @@ def main():
         else:
             print(f"{name}: could not run", flush=True)
 
-    results = summary(cases, [name for name in requested if name in cases])
+    results = summary(cases, [name for name in requested if name in cases and "error" not in cases[name]])
     Path(args.results).write_text(json.dumps(results, indent=1) + "\n")
     if args.summary:
         if args.ramp_cycles != 1000000:
             print(f"note: each ramp ran {args.ramp_cycles} reference cycles, not the 1000000 of 10 ms")
-        failures = sum(1 for figures in cases.values() if not figures["passed"])
+        failures = sum(1 for figures in cases.values() if not figures["passed"]) + len(missing)
         print(f"failures = {failures}")
         print(f"cases = {len(cases)}")
         print(f"cpu_s = {sum(figures['cpu_s'] for figures in cases.values()):.0f}")

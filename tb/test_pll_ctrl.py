@@ -1,30 +1,44 @@
 # Control logic closed around the loop model
 
 import copy
+import functools
 import json
+import math
 import os
 import statistics
 
 import cocotb
 
-from closed_loop import (ADDR_SHIFT, CAL_FAIL_BIT, ClosedLoop, HOLD_BIT, LOCKED_BIT, PD_BIT, PERIOD_S,
+from closed_loop import (ADDR_SHIFT, CAL_FAIL_BIT, ClosedLoop, HOLD_BIT, LOCKED_BIT, PD_BIT, PERIOD_S, WINDOW,
                          BenchError, cpu_seconds)
-from measure import first_lock_s, lock_drops, peak_phase_error_s, relock_time_s
+from measure import MeasureError, first_lock_s, hold_rises, lock_drops, peak_phase_error_s, relock_time_s
 from model.params import load_params
 from model.plant import Plant, oscillator_frequency
 
 TARGET_HZ = 3.2e9
-WINDOW = 128
 LOCK_LIMIT = 10000
 RAMP_CYCLES = int(os.environ.get("LOGIC_RAMP_CYCLES", "1000000"))
 RAMP_LIMIT_PS = 500.0
 OUTAGE_S = 20e-6
 SLIP_HZ = 25e6
 SEARCH_RUNS = 50
+RELOCK_LIMIT_S = 10e-6
+RELOCK_CODES = 3
+RAIL_SCALES = (0.915, 1.1125)
+PHASE_LOCK_PS = 100.0
+SWEEP_OFFSET_C = 3e-15
+SWEEP_WINDOWS = 20
+SWEEP_STEP = 32
 
 
 def parameters():
     return load_params(os.environ["LOGIC_PARAMS"])
+
+
+def begin_case():
+    """Forget the loops of an earlier case and start the CPU count."""
+    ClosedLoop.made.clear()
+    return cpu_seconds()
 
 
 def record_case(dut, name, passed, figures, started):
@@ -42,7 +56,31 @@ def record_case(dut, name, passed, figures, started):
     dut._log.info("%s: %s", name, ", ".join(f"{key} = {value}" for key, value in figures.items()))
 
 
+def recorded(body):
+    """Record a case that stops on an error as a failed case, with the error as its figure."""
+    @functools.wraps(body)
+    async def case(dut):
+        started = cpu_seconds()
+        try:
+            await body(dut)
+        except AssertionError:
+            raise
+        except Exception as problem:
+            ClosedLoop.made.clear()
+            record_case(dut, body.__name__.removeprefix("test_"), False,
+                        {"error": f"{type(problem).__name__}: {problem}"}, started)
+            raise
+    return case
+
+
 def finish(dut, name, misses, figures, started):
+    """Add the output rules of every loop that the case ran, then record the case."""
+    for loop in ClosedLoop.made:
+        try:
+            misses += loop.output_misses()
+        except MeasureError as problem:
+            misses.append(f"{loop.label or 'loop'}: output record unreadable: {problem}")
+    ClosedLoop.made.clear()
     record_case(dut, name, not misses, figures, started)
     assert not misses, f"{name}: " + "; ".join(misses)
 
@@ -59,24 +97,39 @@ async def cold_start(loop, limit=LOCK_LIMIT):
     return loop.time_s - began
 
 
-def tie_scales(params, temp_c, count):
-    """Band plan scales that put 3.2 GHz exactly at a band's vmid frequency."""
-    vmid = params["monitor"]["vmid_v"]
-    scales = []
+def tie_pairs(params, temp_c, count):
+    """Band plan scales either side of a tie, with 3.2 GHz at a band's vc_mid plus and minus the hysteresis.
+
+    The comparator trips half its hysteresis either side of vc_mid, so each scale leaves the band's
+    lock point half the hysteresis beyond the trip point and the two scales of a pair give opposite reads.
+    """
+    monitor = params["monitor"]
+    offset = monitor["hysteresis_v"]
+    if not offset > 0:
+        raise BenchError(f"comparator hysteresis {offset!r} V in the parameters")
+    pairs = []
     for band in range(40):
-        frequency = oscillator_frequency(params["oscillator"], band + 1, vmid, temp_c)[0]
-        scale = TARGET_HZ / frequency
-        if 0.93 <= scale <= 1.07:
-            scales.append(scale)
-    if len(scales) < count:
-        raise BenchError(f"only {len(scales)} bands tie inside the 0.93 to 1.07 scale")
-    step = len(scales) / count
-    return [scales[int(index * step)] for index in range(count)]
+        above = TARGET_HZ / oscillator_frequency(params["oscillator"], band + 1, monitor["vc_mid_v"] + offset, temp_c)[0]
+        below = TARGET_HZ / oscillator_frequency(params["oscillator"], band + 1, monitor["vc_mid_v"] - offset, temp_c)[0]
+        if 0.93 <= above and below <= 1.07:
+            pairs.append((band, above, below))
+    if len(pairs) < count:
+        raise BenchError(f"only {len(pairs)} bands tie inside the 0.93 to 1.07 scale")
+    step = len(pairs) / count
+    return [pairs[int(index * step)] for index in range(count)]
+
+
+def nearest_band(params, scale, temp_c):
+    """The band whose vc_mid frequency, with the plan scaled, is nearest 3.2 GHz."""
+    vc_mid = params["monitor"]["vc_mid_v"]
+    return min(range(40), key=lambda band: abs(scale * oscillator_frequency(params["oscillator"], band + 1, vc_mid,
+                                                                              temp_c)[0] - TARGET_HZ))
 
 
 @cocotb.test()
+@recorded
 async def test_cold_start(dut):
-    started = cpu_seconds()
+    started = begin_case()
     params = parameters()
     loop = ClosedLoop(dut, params, temp_c=params["temp_c"])
     dut._log.info("cold start at %.0f C", params["temp_c"])
@@ -109,38 +162,57 @@ async def test_cold_start(dut):
 
 
 @cocotb.test()
+@recorded
 async def test_band_search(dut):
-    started = cpu_seconds()
+    started = begin_case()
     params = parameters()
     temp = params["temp_c"]
-    ties = tie_scales(params, temp, 5)
+    ties = tie_pairs(params, temp, 5)
     runs = []
-    for scale in ties:
-        runs += [scale * (1 + 1e-5), scale * (1 - 1e-5)]
+    for _, above, below in ties:
+        runs += [above, below]
     spread = SEARCH_RUNS - len(runs)
     runs += [0.93 + 0.14 * index / (spread - 1) for index in range(spread)]
 
     locked_runs = 0
     worst_s = 0.0
+    worst_units = 0
     misses = []
     bands = []
     for index, scale in enumerate(runs):
         phase_s = ((index * 0.382) % 1.0 - 0.5) * PERIOD_S
-        loop = ClosedLoop(dut, params, temp_c=temp, freq_scale=scale, phase_error_s=phase_s)
+        loop = ClosedLoop(dut, params, temp_c=temp, label=f"scale {scale:.5f}", freq_scale=scale,
+                          phase_error_s=phase_s)
         loop_s = await cold_start(loop)
         if loop.is_locked:
             locked_runs += 1
             worst_s = max(worst_s, loop_s)
             bands.append(loop.band)
+            nearest = nearest_band(params, scale, temp)
+            worst_units = max(worst_units, abs(loop.band - nearest))
+            if abs(loop.band - nearest) > 1:
+                misses.append(f"scale {scale:.5f}: locked in band {loop.band}, {abs(loop.band - nearest)} units "
+                              f"from band {nearest}")
         else:
+            bands.append(None)
             misses.append(f"scale {scale:.5f} phase {phase_s * 1e9:+.2f} ns: no lock (band {loop.band}, "
                           f"cal_fail {int(loop.cal_fail)})")
         dut._log.info("run %d: scale %.5f, start phase %+.2f ns, band %d, %s after %.1f us", index, scale,
                       phase_s * 1e9, loop.band, "locked" if loop.is_locked else "not locked", loop_s * 1e6)
+
+    # count the pairs that end either side of their tie
+    # A pair may end in one band, because the read 1 us after release still carries the release
+    # transient, and a search may end one unit from the nearest band.
+    split = sum(1 for index in range(len(ties)) if bands[2 * index] != bands[2 * index + 1])
+    dut._log.info("%d of %d tie pairs end in different bands", split, len(ties))
+    bands = [band for band in bands if band is not None]
     finish(dut, "band_search", misses, {
         "runs": len(runs),
         "locked_runs": locked_runs,
         "tie_pairs": len(ties),
+        "tie_pairs_split": split,
+        "tie_offset_mv": round(params["monitor"]["hysteresis_v"] * 1e3, 1),
+        "worst_units_from_nearest": worst_units,
         "worst_lock_us": round(worst_s * 1e6, 2),
         "lowest_band": min(bands) if bands else -1,
         "highest_band": max(bands) if bands else -1,
@@ -148,19 +220,23 @@ async def test_band_search(dut):
 
 
 @cocotb.test()
+@recorded
 async def test_cal_fail(dut):
-    started = cpu_seconds()
+    started = begin_case()
     params = parameters()
     misses = []
     figures = {}
-    for scale in (0.85, 1.20):
-        loop = ClosedLoop(dut, params, temp_c=params["temp_c"], freq_scale=scale)
+    for scale in (0.85, *RAIL_SCALES, 1.20):
+        loop = ClosedLoop(dut, params, temp_c=params["temp_c"], label=f"scale {scale:g}", freq_scale=scale)
         loop.record = True
-        dut._log.info("target outside the bank, band plan scaled by %.2f", scale)
+        dut._log.info("target outside the bank, band plan scaled by %g", scale)
         loop_s = await cold_start(loop)
         await loop.run(20 * WINDOW)
         claims = sum(loop.locked)
-        name = f"scale_{scale:.2f}".replace(".", "p")
+        settled = [error for error in loop.errors[-2 * WINDOW:] if error is not None]
+        worst_ps = max(abs(error) for error in settled) * 1e12 if settled else math.inf
+        name = f"scale_{scale:.2f}" if round(scale, 2) == scale else f"scale_{scale:g}"
+        name = name.replace(".", "p")
         figures[f"{name}_cal_fail_us"] = round(loop_s * 1e6, 2)
         figures[f"{name}_lock_claims"] = claims
         figures[f"{name}_band"] = loop.band
@@ -168,11 +244,21 @@ async def test_cal_fail(dut):
             misses.append(f"scale {scale}: cal_fail not set after {loop.time_s * 1e6:.1f} us")
         if claims:
             misses.append(f"scale {scale}: lock claimed in {claims} cycles")
+
+        # the loop must phase-lock at these scales, so that only the rail check can refuse lock
+        if scale in RAIL_SCALES:
+            figures[f"{name}_vctrl_v"] = round(loop.last["vctrl_v"], 3)
+            figures[f"{name}_phase_error_ps"] = round(worst_ps, 1)
+            dut._log.info("scale %g: vctrl %.3f V, phase error within %.1f ps", scale, loop.last["vctrl_v"],
+                          worst_ps)
+            if not worst_ps < PHASE_LOCK_PS:
+                misses.append(f"scale {scale}: phase error {worst_ps:.0f} ps over {PHASE_LOCK_PS:.0f} ps, "
+                              "so the loop did not phase-lock and the rail check is not exercised")
     finish(dut, "cal_fail", misses, figures, started)
 
 
 async def ramp(dut, name, start_c, end_c):
-    started = cpu_seconds()
+    started = begin_case()
     params = parameters()
     loop = ClosedLoop(dut, params, temp_c=start_c)
     dut._log.info("banded at %.0f C", start_c)
@@ -209,18 +295,21 @@ async def ramp(dut, name, start_c, end_c):
 
 
 @cocotb.test()
+@recorded
 async def test_ramp_cold(dut):
     await ramp(dut, "ramp_cold", -40.0, 125.0)
 
 
 @cocotb.test()
+@recorded
 async def test_ramp_hot(dut):
     await ramp(dut, "ramp_hot", 125.0, -40.0)
 
 
 @cocotb.test()
+@recorded
 async def test_relock(dut):
-    started = cpu_seconds()
+    started = begin_case()
     params = parameters()
     loop = ClosedLoop(dut, params, temp_c=params["temp_c"])
     lock_s = await cold_start(loop)
@@ -252,17 +341,26 @@ async def test_relock(dut):
         misses.append(f"no relock within {watched * 1e6:.1f} us of the return")
     if loop.cal_fail:
         misses.append("cal_fail set on relock")
+
+    # the search around the held band: two bits and the final code under hold, inside 10 us
+    codes = hold_rises(loop.outputs(), back, back + (relock if relock is not None else watched))
+    if relock is not None and relock > RELOCK_LIMIT_S:
+        misses.append(f"relock {relock * 1e6:.2f} us after the return, over {RELOCK_LIMIT_S * 1e6:.0f} us")
+    if codes > RELOCK_CODES:
+        misses.append(f"relock applied {codes} codes under hold, more than the {RELOCK_CODES} of a two-bit search")
     finish(dut, "relock", misses, {
         "drop_after_stop_ns": round((drops[0] - stopped) * 1e9, 1) if drops else -1,
         "relock_us": round((relock if relock is not None else watched) * 1e6, 2),
         "relocked": int(relock is not None),
+        "codes_under_hold": codes,
         "band": loop.band,
     }, started)
 
 
 @cocotb.test()
+@recorded
 async def test_relock_far(dut):
-    started = cpu_seconds()
+    started = begin_case()
     params = parameters()
     loop = ClosedLoop(dut, params, temp_c=params["temp_c"])
     lock_s = await cold_start(loop)
@@ -302,8 +400,9 @@ async def test_relock_far(dut):
 
 
 @cocotb.test()
+@recorded
 async def test_lock_slip(dut):
-    started = cpu_seconds()
+    started = begin_case()
     params = parameters()
     temp = params["temp_c"]
     loop = ClosedLoop(dut, params, temp_c=temp)
@@ -337,8 +436,9 @@ async def test_lock_slip(dut):
 
 
 @cocotb.test()
+@recorded
 async def test_edge_after_ref(dut):
-    started = cpu_seconds()
+    started = begin_case()
     params = copy.deepcopy(parameters())
     pump = params["pump"]
     pump["offset_c"] = [-3e-15] * len(pump["offset_c"])
@@ -365,8 +465,63 @@ async def test_edge_after_ref(dut):
 
 
 @cocotb.test()
+@recorded
+async def test_edge_crossing(dut):
+    started = begin_case()
+    params = copy.deepcopy(parameters())
+    offsets = params["pump"]["offset_c"]
+    offsets[:] = [SWEEP_OFFSET_C] * len(offsets)
+    loop = ClosedLoop(dut, params, temp_c=params["temp_c"])
+    dut._log.info("pump offset %+.0f fC a cycle, so the feedback edge settles just before ref", SWEEP_OFFSET_C * 1e15)
+    lock_s = await cold_start(loop)
+    misses = []
+    if not loop.is_locked:
+        misses.append(f"no lock within {lock_s * 1e6:.1f} us")
+    loop.record = True
+    swept_from = loop.time_s
+
+    # drop one clk_cnt cycle, which moves the carried difference by one and must leave lock held
+    # A count read that moved as the feedback edge crosses ref would then take the difference to two.
+    await loop.run(WINDOW)
+    loop.drop_count_cycle()
+
+    # sweep the offset through zero to the other sign and back, settling 5 windows at each end
+    # The plant reads the offset table on every step, so changing the list in place moves it.
+    settled = {}
+    sweep = SWEEP_WINDOWS * WINDOW // SWEEP_STEP
+    for sign in (-1.0, 1.0):
+        await loop.run(5 * WINDOW)
+        settled[-sign] = [error for error in loop.errors[-WINDOW:] if error is not None]
+        for index in range(1, sweep + 1):
+            value = SWEEP_OFFSET_C * -sign * (1 - 2 * index / sweep)
+            offsets[:] = [value] * len(offsets)
+            await loop.run(SWEEP_STEP)
+        dut._log.info("offset now %+.1f fC, vctrl %.3f V, locked %d", offsets[0] * 1e15, loop.last["vctrl_v"],
+                      int(loop.is_locked))
+    await loop.run(5 * WINDOW)
+    settled[1.0] = [error for error in loop.errors[-WINDOW:] if error is not None]
+    early_ps = statistics.fmean(settled[1.0]) * 1e12
+    late_ps = statistics.fmean(settled[-1.0]) * 1e12
+    drops = lock_drops(loop.times, loop.locked, swept_from, loop.time_s)
+    if not early_ps < 0 < late_ps:
+        misses.append(f"feedback edge at {early_ps:+.1f} and {late_ps:+.1f} ps from ref, so it did not cross ref")
+    if not loop.locked[0]:
+        misses.append("not locked when the sweep began")
+    if drops:
+        misses.append(f"lock dropped {len(drops)} times while the feedback edge crossed ref")
+    finish(dut, "edge_crossing", misses, {
+        "fb_early_ps": round(early_ps, 1),
+        "fb_late_ps": round(late_ps, 1),
+        "crossings": 2,
+        "count_cycles_dropped": 1,
+        "drops": len(drops),
+    }, started)
+
+
+@cocotb.test()
+@recorded
 async def test_registers(dut):
-    started = cpu_seconds()
+    started = begin_case()
     params = parameters()
     loop = ClosedLoop(dut, params, temp_c=params["temp_c"])
     await loop.start()

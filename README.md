@@ -190,6 +190,9 @@ python3 tb/run.py --params FILE.json --cases ramp_cold,ramp_hot,relock --build D
 
 It writes each case's figures with `ramp_error_ps`, `ramp_lock_held` and `relock_us` (the whole 100 us watched when lock did not return, with `relocked` 0 in the case's figures), and exits non-zero only when a case could not run.
 
+<!-- mutations begin -->
+<!-- mutations end -->
+
 ### Logic through OpenROAD
 
 `make flow` runs `pll_ctrl` through the stock OpenROAD-flow-scripts on sky130hd with `flow/config.mk` and
