@@ -15,13 +15,16 @@ export SDC_FILE = $(FLOW_DIR)/pll_ctrl.sdc
 export LOGIC_SDC = $(SDC_FILE)
 
 # Slow and fast corners of the kit's own Liberty
-# The kit has no Liberty above 100 C, so the slow corner is timed at 100 C with the 5% derate.
+# The slow corner is timed at both ends of the temperature range, because at 1.60 V the cold
+# Liberty is the slower for most paths. The kit has no Liberty above 100 C, so 125 C is not timed.
 KIT_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS = slow fast
-export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export CORNERS = slow_hot slow_cold fast
+export SLOW_HOT_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_COLD_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export CORE_UTILIZATION = 35
+# At 35% the router spent 12 minutes clearing 7 met1 violations, so leave it more room
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55
 
 export HOLD_SLACK_MARGIN = 0.1

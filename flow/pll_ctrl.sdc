@@ -14,13 +14,38 @@ if { [info exists ::clock_tree_built] && $::clock_tree_built } {
 
 set_clock_uncertainty 0.1 [all_clocks]
 
-# Every crossing goes through a two-flop synchroniser or a Gray count
-set_clock_groups -asynchronous -group {ref_clk} -group {cnt_clk}
-
 # Register port and reset against ref
 set ref_inputs [get_ports {rst_ni reg_addr_i[*] reg_wdata_i[*] reg_we_i}]
 set_input_delay 2.0 -clock ref_clk $ref_inputs
 set_output_delay 2.0 -clock ref_clk [all_outputs]
+
+# Synchroniser stages that the crossings end on
+proc synchroniser_cells {pattern} {
+  set cells [get_cells $pattern]
+  if { [llength $cells] == 0 } {
+    error "pll_ctrl.sdc: no cell matches $pattern"
+  }
+  return $cells
+}
+
+set count_first [synchroniser_cells {*u_count_sync.first_q*}]
+set ref_gray_first [synchroniser_cells {*u_ref_gray_sync.first_q*}]
+set reset_synchronisers [concat [synchroniser_cells {*u_ref_rst_sync.*}] [synchroniser_cells {*u_count_rst_sync.*}] \
+  [synchroniser_cells {*u_cnt_rst_sync.*}]]
+set clear_synchroniser [synchroniser_cells {*u_clear_sync.*}]
+
+# Bound each Gray count to one source period, so that a sample never sees two steps
+# OpenSTA has no -datapath_only, so the bound ignores clock latency and hold is cut, as that
+# option would do between unrelated clocks.
+set_max_delay 17.5 -ignore_clock_latency -from [get_clocks cnt_clk] -to $count_first
+set_max_delay 10.0 -ignore_clock_latency -from [get_clocks ref_clk] -to $ref_gray_first
+set_false_path -hold -from [get_clocks cnt_clk] -to $count_first
+set_false_path -hold -from [get_clocks ref_clk] -to $ref_gray_first
+
+# rst_ni is asserted at any time and reaches only the reset synchronisers, which release on their
+# own clocks. The watchdog's clear from clk_cnt enters the lock state's reset synchroniser the same way.
+set_false_path -from [get_ports rst_ni] -to $reset_synchronisers
+set_false_path -from [get_clocks cnt_clk] -to $clear_synchroniser
 
 # Comparator inputs
 set comparator_inputs [get_ports {vc_hi_i vc_mid_i vc_lo_i}]

@@ -5,7 +5,11 @@ import math
 import re
 
 CHECKS = ("setup", "hold")
-CORNERS = ("slow", "fast")
+CORNERS = ("slow_hot", "slow_cold", "fast")
+
+# Each reported corner is the worse of these timed corners
+REPORTED = {"slow": ("slow_hot", "slow_cold"), "fast": ("fast",)}
+
 DRC_METRIC = "detailedroute__route__drc_errors"
 WORST_METRICS = {"setup": "finish__timing__setup__ws", "hold": "finish__timing__hold__ws"}
 
@@ -90,6 +94,15 @@ def corner_slacks(path):
     if missing:
         raise ReportError(f"{path} has no slack for {', '.join(missing)}")
     return slacks
+
+
+def reported_slacks(slacks):
+    """Worst setup and hold slack of each reported corner, the worse of its timed corners."""
+    return {
+        (reported, check): min(slacks[(corner, check)] for corner in timed)
+        for reported, timed in REPORTED.items()
+        for check in CHECKS
+    }
 
 
 def check_against_metrics(slacks, metrics_path):

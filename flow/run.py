@@ -13,7 +13,10 @@ ROOT = os.path.dirname(FLOW_DIR)
 sys.dont_write_bytecode = True
 sys.path.insert(0, FLOW_DIR)
 
-from report import ReportError, check_against_metrics, corner_slacks, design_size, drc_violations  # noqa: E402
+from report import (  # noqa: E402
+    CHECKS, CORNERS, REPORTED, ReportError, check_against_metrics, corner_slacks, design_size, drc_violations,
+    reported_slacks,
+)
 
 WORK = os.path.join(ROOT, "build", "flow")
 DESIGN = os.path.join("sky130hd", "pll_ctrl", "base")
@@ -83,9 +86,13 @@ def main():
 
     print(f"flow: {cells} standard cells with well taps, {area:.0f} um2")
     print(f"drc_violations = {violations}")
-    for corner in ("slow", "fast"):
-        for check in ("setup", "hold"):
+    for corner in CORNERS:
+        for check in CHECKS:
             print(f"{check}_slack_{corner}_ns = {slacks[(corner, check)]:.4f}")
+    reported = reported_slacks(slacks)
+    for corner in REPORTED:
+        for check in CHECKS:
+            print(f"{check}_slack_{corner}_ns = {reported[(corner, check)]:.4f}")
 
 
 if __name__ == "__main__":

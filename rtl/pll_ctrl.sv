@@ -279,14 +279,8 @@ module pll_ctrl #(
   assign more_units  = !bank_q[band_q];
   assign fewer_units = (band_q != TopBand) && bank_q[band_q + 6'd1];
 
-  always_comb begin
-    bank_d = bank_q;
-    if (more_units) begin
-      bank_d = {bank_q[38:0], 1'b1};
-    end else if (fewer_units) begin
-      bank_d = {1'b0, bank_q[39:1]};
-    end
-  end
+  assign bank_d = more_units  ? {bank_q[38:0], 1'b1} :
+                  fewer_units ? {1'b0, bank_q[39:1]} : bank_q;
 
   // Register hold and power-down from the next state, so that they change with the state
   logic hold_q, hold_d, pd_q, pd_d;

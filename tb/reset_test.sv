@@ -7,6 +7,9 @@ module reset_test;
   localparam int unsigned BiasCycles = 500;
   localparam int unsigned SyncEdges  = 3;
 
+  // The first trial reaches the band register 2 edges after the bias wait and the bank 1 edge later
+  localparam int unsigned SearchEdges = BiasCycles + 3;
+
   logic        ref_clk = 1'b0;
   logic        cnt_clk = 1'b0;
   logic        clocks_on = 1'b0;
@@ -109,7 +112,7 @@ module reset_test;
 
     // Wait out the bias with hold high and the bank still
     bias_edges = 0;
-    while (bank === 40'd1 && bias_edges < BiasCycles + 20) begin
+    while (bank === 40'd1 && bias_edges < SearchEdges + 20) begin
       @(posedge ref_clk);
       #0.1 bias_edges++;
       if (pd !== 1'b0 || hold !== 1'b1 || locked !== 1'b0 || cal_fail !== 1'b0) begin
@@ -118,7 +121,7 @@ module reset_test;
         break;
       end
     end
-    if (bias_edges < BiasCycles || bias_edges > BiasCycles + 5) begin
+    if (bias_edges != SearchEdges) begin
       fail($sformatf("%s: the bank first moved %0d ref edges after power-down fell", when, bias_edges));
     end
 
