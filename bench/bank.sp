@@ -52,6 +52,9 @@ ikick tn tp pulse(0 20m 0 10p 10p 40p 1)
 * way with hold high. The tank swing speeds the slew: in a 1.5 us run at tt the switch bias
 * fell about 12% faster from 1.5 to 1.15 V with the tank running, so the track window reads
 * long by about that much.
+* The tank run ends 225 ns after the step. At ss_hot, the slowest corner, unit 1's switch bias is
+* within 10% of vdd 173 ns after the step, and the frequency is within 0.03 MHz of its final value
+* from 285 ns on.
 .control
 set num_threads=1
 set wr_singlescale
@@ -60,7 +63,7 @@ set wr_vecnames
 * tank running
 echo "bank: tank running, hold high, low and high, then unit 1 on under hold"
 save v(vdd) v(tp) v(tn) v(hold) v(bank1) v(xvco.xu1.s) v(xvco.xu2.s)
-tran 15p 385n 0 15p
+tran 15p 310n 0 15p
 wrdata bank_tank.txt v(tp) v(tn) v(hold) v(bank1) v(xvco.xu1.s) v(xvco.xu2.s)
 let supply = v(vdd)[0]
 set vsup = "$&supply"

@@ -88,12 +88,13 @@ cdivn divn 0 5f
 ikick tn tp pulse(0 20m 0 10p 10p 40p 1)
 
 * Each point is its own 4 ns transient from a kick, and the post script takes the frequency
-* over the last 2 ns. A first run finds the tank common mode, which then seeds every start so
-* that the varactor gate bias is not disturbed. The frequency is then within 0.2 MHz of its
-* final value after 2 ns, and the error is nearly the same in every run. Every band runs at
-* both window ends, and the band whose centre lies nearest 3.2 GHz runs again at 50 mV either
-* side of vc_lo, vmid and vc_hi for Kvco. Sources are altered in place because a reset costs
-* about 1 s. This takes 87 runs, about 2.5 s of CPU each at tt.
+* over the last 2 ns. A first run finds the tank common mode, which then seeds every start.
+* By 2 ns the amplitude is within 0.3% of its final value, but the varactor ladder taps
+* still relax with a time constant of about 10 ns, so the frequency read at 2 to 4 ns
+* lies up to 0.75 MHz (about 4% of a band) from its value after 50 ns. Every band runs at both
+* window ends, and the band whose centre lies nearest 3.2 GHz runs again at 50 mV either side
+* of vc_lo, vmid and vc_hi for Kvco. Sources are altered in place because a reset costs about
+* 1 s. This takes 87 runs, about 4 to 6 s of CPU each on a loaded machine.
 .control
 set num_threads=1
 set wr_singlescale
