@@ -53,7 +53,7 @@ ikick tn tp pulse(0 20m 0 10p 10p 40p 1)
 * fell about 12% faster from 1.5 to 1.15 V with the tank running, so the track window reads
 * long by about that much.
 * The tank run ends 225 ns after the step. At ss_hot, the slowest corner, unit 1's switch bias is
-* within 10% of vdd 173 ns after the step, and the frequency is within 0.03 MHz of its final value
+* within 10% of vdd 173 ns after the step, and the frequency is within 0.04 MHz of its final value
 * from 285 ns on.
 .control
 set num_threads=1
