@@ -1,5 +1,9 @@
 * Pump replica loop bench
 
+* KLU gives the same figures as the default solver at the three corners for about a
+* quarter less CPU time.
+.options klu
+
 vdd vdd 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
