@@ -36,10 +36,21 @@ SPAN_BANDS = (0, 13, 26, 39)
 CURVE_BAND = 20
 CURVE_FRACTIONS = (0.05, 0.15, 0.2778, 0.4167, 0.5, 0.5833, 0.7222, 0.85, 0.95)
 KVCO_STEP_V = 0.05
+# Each point is kicked from the running common mode and read over 2 to 4 ns, which was within 0.5 MHz of
+# the frequency after 40 ns. A point whose first and last three periods differ by over 1 MHz has not settled.
+SETTLE_PERIODS = 3
+SETTLE_LIMIT_HZ = 1e6
 PUMP_FRACTIONS = (0.15, 0.2778, 0.5, 0.7222, 0.85)
 PUMP_SEGMENT_S = 80e-9
 PUMP_OFFSET_S = 200e-12
 FILTER_FREQUENCIES = (1e5, 1e6, 1e7, 1e8)
+COMPARATORS = ("vc_lo", "vc_mid", "vc_hi")
+# The monitor is read from slow ramps, because in DC sweeps ngspice fell back to gmin stepping near the
+# trips and lost the comparators' state.
+MONITOR_SPAN_V = 0.06
+MONITOR_RATE_V_PER_S = 5e3
+MONITOR_JUMP_S = 1e-6
+MONITOR_START_S = 2e-6
 BANK_DRIVE_OHM = "1k"
 HOLD_RISE_S = 30e-9
 HOLD_STEP_S = 80e-9
@@ -48,7 +59,11 @@ BANK_MAX_STEP = "10p"
 TRACK_STEP_S = 0.2e-6
 TRACK_STOP_S = 8e-6
 TURN_ON_WINDOW = (0.8, 0.55)
-CASE_GROUPS = ("ramp_cold,relock", "ramp_hot")
+WINDOW_ROUNDS = 4
+CASE_GROUPS = ("ramp_cold,relock,relock_far", "ramp_hot")
+RELOCK_CASES = ("relock", "relock_far")
+DECK_PARTS = (("oscillator", ("osc_", "window")), ("pump", ("pump_",)), ("filter", ("filter_",)),
+              ("bank", ("bank_",)), ("monitor", ("monitor_",)))
 
 
 def log(message):
@@ -76,7 +91,7 @@ def bank_sources(vdd, band, stepping=None):
 
 
 def oscillator_deck(corner, name, temp_c, points):
-    """One ngspice run that steps the bank and vctrl through points, a 4 ns transient each."""
+    """One ngspice run that steps the bank and vctrl through points, a 4 ns transient each, read after 2 ns."""
     vdd = corner.vdd
     sources, nodes = bank_sources(vdd, -1)
     state = [0.0] * BANDS
@@ -97,11 +112,30 @@ def oscillator_deck(corner, name, temp_c, points):
     return name, fill("../model/decks/osc_points.sp", values)
 
 
+def settling_drift(path, periods=SETTLE_PERIODS):
+    """Frequency over the last few periods of a point's run less that over its first few."""
+    wave = read_wrdata(path)
+    for column in ("time", "v(tp)", "v(tn)"):
+        if column not in wave:
+            raise MeasureError(f"{path}: no column {column}")
+    edges = crossings(wave["time"], wave["v(tp)"] - wave["v(tn)"], 0.0, "rise")
+    if len(edges) < periods + 2:
+        raise MeasureError(f"{path}: only {len(edges)} rising edges")
+    first = periods / (edges[periods] - edges[0])
+    last = periods / (edges[-1] - edges[-1 - periods])
+    return float(last - first)
+
+
 def oscillator_results(corner, name, points):
-    """(band, vctrl, frequency) of each point of an oscillator deck."""
+    """(band, vctrl, frequency) of each point of an oscillator deck, each point checked for settling."""
     results = []
     for index, (band, vctrl) in enumerate(points):
-        measured_band, measured_v, frequency = run_point(os.path.join(corner.workdir, f"{name}_{index:03d}.txt"))
+        path = os.path.join(corner.workdir, f"{name}_{index:03d}.txt")
+        measured_band, measured_v, frequency = run_point(path)
+        drift = settling_drift(path)
+        if abs(drift) > SETTLE_LIMIT_HZ:
+            raise MeasureError(f"{name} point {index} (band {band} at {vctrl:.3f} V) still moves {drift / 1e6:+.2f} MHz "
+                               f"across its reading")
         if measured_band != band or abs(measured_v - vctrl) > 1e-3:
             raise MeasureError(f"{name} point {index} ran band {measured_band} at {measured_v:.3f} V, "
                                f"not band {band} at {vctrl:.3f} V")
@@ -117,13 +151,15 @@ def table_points(vdd):
     return points
 
 
-def window_points(vdd, bands):
-    """Window ends and Kvco pairs at vc_lo, vmid and vc_hi for each band."""
+def window_points(vdd, bands, guards=()):
+    """Window ends (vc_lo and vc_hi) of every band, and Kvco pairs about vc_lo, vmid and vc_hi for bands."""
+    centres = [round(centre, 4) for centre in window_voltages(vdd)]
     points = []
-    for band in bands:
-        for centre in window_voltages(vdd):
-            points += [(band, round(centre, 4)), (band, round(centre - KVCO_STEP_V, 4)),
-                       (band, round(centre + KVCO_STEP_V, 4))]
+    for band in sorted(set(bands) | set(guards)):
+        points += [(band, centres[0]), (band, centres[2])]
+        if band in bands:
+            for centre in centres:
+                points += [(band, round(centre - KVCO_STEP_V, 4)), (band, round(centre + KVCO_STEP_V, 4))]
     return points
 
 
@@ -204,6 +240,94 @@ def filter_deck(corner, band):
     values.update({"VMID": f"{vdd / 2:.4f}", "BANK_SOURCES": sources, "BANK_NODES": nodes,
                    "POINTS": ac_points(window_voltages(vdd), "filter_ac")})
     return "filter_ac", fill("../model/decks/filter_ac.sp", values)
+
+
+def monitor_deck(corner):
+    """Bias and monitor with vctrl ramped slowly up and down through each threshold."""
+    wave, stop, _ = monitor_schedule(corner.vdd)
+    values = corner.common()
+    values.update({"VCTRL_WAVE": wave, "STOP": f"{stop:.4e}", "OUT": os.path.join(corner.workdir, "monitor.txt")})
+    return "monitor_ramp", fill("../model/decks/monitor_ramp.sp", values)
+
+
+def monitor_schedule(vdd):
+    """vctrl wave that climbs slowly through each threshold's window and fast between them, then comes back
+    down the same way, the run's end, and each comparator's rising and falling window (start, stop) in s."""
+    points = []
+    windows = {comparator: {} for comparator in COMPARATORS}
+    centres = dict(zip(COMPARATORS, window_voltages(vdd)))
+    time = MONITOR_START_S
+    slow = 2 * MONITOR_SPAN_V / MONITOR_RATE_V_PER_S
+    for direction, order in (("rise", COMPARATORS), ("fall", COMPARATORS[::-1])):
+        sign = 1 if direction == "rise" else -1
+        for comparator in order:
+            start_v = centres[comparator] - sign * MONITOR_SPAN_V
+            if points:
+                time += MONITOR_JUMP_S
+            points.append((time, start_v))
+            windows[comparator][direction] = (time, time + slow)
+            time += slow
+            points.append((time, centres[comparator] + sign * MONITOR_SPAN_V))
+    wave = "pwl(0 " + f"{points[0][1]:.5f} " + " ".join(f"{t:.6e} {v:.5f}" for t, v in points) + ")"
+    return wave, time + MONITOR_START_S, windows
+
+
+def trip_point(sweep_v, output_v, level, output_rises):
+    """Input at which the output crosses level, which it must do exactly once and in the given direction."""
+    sweep = np.asarray(sweep_v, dtype=float)
+    output = np.asarray(output_v, dtype=float)
+    if len(sweep) != len(output) or len(sweep) < 3:
+        raise MeasureError("monitor sweep too short")
+    above = output > level
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    if len(changes) != 1:
+        raise MeasureError(f"monitor output crosses {level:.2f} V {len(changes)} times in one sweep")
+    index = changes[0]
+    if above[index + 1] != output_rises:
+        raise MeasureError("monitor output moves the wrong way")
+    first, second = output[index] - level, output[index + 1] - level
+    return float(sweep[index] + (sweep[index + 1] - sweep[index]) * first / (first - second))
+
+
+def monitor_table(corner):
+    """Lower and upper trip of each comparator (vctrl falling and rising) from the monitor's ramps."""
+    wave = read_wrdata(os.path.join(corner.workdir, "monitor.txt"))
+    for column in ("time", "v(vctrl)") + tuple(f"v({comparator})" for comparator in COMPARATORS):
+        if column not in wave:
+            raise MeasureError(f"monitor run: no column {column}")
+    _, stop, windows = monitor_schedule(corner.vdd)
+    time = wave["time"]
+    if time[-1] < 0.999 * stop:
+        raise MeasureError(f"monitor run ends at {time[-1] * 1e6:.1f} us, before {stop * 1e6:.1f} us")
+    level = corner.vdd / 2
+    trips = {}
+    for comparator in COMPARATORS:
+        found = {}
+        for direction in ("rise", "fall"):
+            start, end = windows[comparator][direction]
+            inside = (time >= start) & (time <= end)
+            # vc_lo is high below its threshold, the others above theirs
+            rises = (direction == "rise") != (comparator == "vc_lo")
+            found[direction] = trip_point(wave["v(vctrl)"][inside], wave[f"v({comparator})"][inside], level, rises)
+        lower, upper = found["fall"], found["rise"]
+        if upper <= lower:
+            raise MeasureError(f"{comparator} trips at {upper:.4f} V rising and {lower:.4f} V falling, no hysteresis")
+        trips[comparator] = (lower, upper)
+        log(f"monitor {comparator}: trips at {upper:.4f} V rising and {lower:.4f} V falling, "
+            f"hysteresis {(upper - lower) * 1e3:.1f} mV")
+    return trips
+
+
+def monitor_section(vdd, trips):
+    """Monitor parameters: the ratiometric thresholds and each comparator's measured hysteresis."""
+    low, middle, high = window_voltages(vdd)
+    widths = {comparator: upper - lower for comparator, (lower, upper) in trips.items()}
+    section = {"vmid_v": middle, "vc_lo_v": low, "vc_mid_v": middle, "vc_hi_v": high,
+               "hysteresis_v": max(widths.values())}
+    for comparator in COMPARATORS:
+        section[f"{comparator}_hysteresis_v"] = widths[comparator]
+    section["trips_v"] = {comparator: list(trips[comparator]) for comparator in COMPARATORS}
+    return section
 
 
 def ac_points(voltages, name):
@@ -401,8 +525,8 @@ class Bench:
             raise MeasureError("SIGNOFF_TEMP is not set") from None
         self.temps = sorted({self.temp_c, *TEMPERATURES})
         self.table = {}
-        self.candidates = []
         self.window = []
+        self.paired = set()
 
     def oscillator_name(self, temp_c):
         return f"osc_t{int(round(temp_c + 100))}"
@@ -420,35 +544,56 @@ class Bench:
             if temp != self.temp_c:
                 jobs.append(oscillator_deck(self.corner, self.oscillator_name(temp), temp, table_points(self.vdd)))
         jobs.append(filter_deck(self.corner, CURVE_BAND))
+        jobs.append(monitor_deck(self.corner))
         return jobs
 
     def follow(self, name):
-        """Queue the window decks once the corner's oscillator table is known."""
-        if name != self.oscillator_name(self.temp_c):
-            return []
-        row, unit, grid = self.fit_table(self.temp_c)
-        low, _, high = window_voltages(self.vdd)
-        predicted = {}
-        for band in range(BANDS):
-            ends = []
-            for vctrl in (low, high):
-                value = float(np.interp(vctrl, grid, row)) + band * unit
-                ends.append(value ** -0.5)
-            predicted[band] = tuple(ends)
-        try:
-            holding = holding_bands(predicted)
-        except FitError:
-            holding = [min(range(BANDS), key=lambda band: abs(sum(predicted[band]) / 2 - TARGET_HZ))]
-        self.candidates = sorted({min(max(band + shift, 0), BANDS - 1) for band in holding for shift in (-1, 0, 1)})
-        log(f"bands predicted to hold {TARGET_HZ / 1e9:.1f} GHz: {holding}; measuring {self.candidates}")
-        halves = [self.candidates[0::2], self.candidates[1::2]]
-        jobs = []
-        for index, bands in enumerate(halves):
-            if bands:
-                points = window_points(self.vdd, bands)
-                self.window.append((f"window{index}", points))
-                jobs.append(oscillator_deck(self.corner, f"window{index}", self.temp_c, points))
-        return jobs
+        """Queue the window decks: the first once the corner's oscillator table is known, then more while
+        a band without Kvco pairs holds the target or the holding bands reach an unmeasured band."""
+        if name == self.oscillator_name(self.temp_c):
+            row, unit, grid = self.fit_table(self.temp_c)
+            low, _, high = window_voltages(self.vdd)
+            predicted = {}
+            for band in range(BANDS):
+                ends = []
+                for vctrl in (low, high):
+                    value = float(np.interp(vctrl, grid, row)) + band * unit
+                    ends.append(value ** -0.5)
+                predicted[band] = tuple(ends)
+            try:
+                holding = holding_bands(predicted)
+            except FitError:
+                holding = [min(range(BANDS), key=lambda band: abs(sum(predicted[band]) / 2 - TARGET_HZ))]
+            guards = [band for band in (holding[0] - 1, holding[-1] + 1) if 0 <= band < BANDS]
+            log(f"bands predicted to hold {TARGET_HZ / 1e9:.1f} GHz: {holding}; their neighbours {guards} by their ends")
+            return self.window_deck(holding, guards)
+        if name.startswith("window"):
+            ends, _ = self.window_results()
+            holding = holding_bands(ends)
+            missing = [band for band in holding if band not in self.paired]
+            guards = [band for band in (holding[0] - 1, holding[-1] + 1) if 0 <= band < BANDS and band not in ends]
+            if missing or guards:
+                if len(self.window) >= WINDOW_ROUNDS:
+                    raise MeasureError(f"bands {holding} still need measuring after {WINDOW_ROUNDS} window decks")
+                log(f"bands {holding} hold the target; measuring pairs in {missing} and the ends of {guards}")
+                return self.window_deck(missing, guards)
+        return []
+
+    def window_deck(self, bands, guards):
+        name = f"window{len(self.window)}"
+        points = window_points(self.vdd, bands, guards)
+        self.window.append((name, points))
+        self.paired.update(bands)
+        return [oscillator_deck(self.corner, name, self.temp_c, points)]
+
+    def window_results(self):
+        """Window ends of every measured band, and the frequency at every measured point, by band."""
+        measured = {}
+        for name, points in self.window:
+            for band, vctrl, frequency in oscillator_results(self.corner, name, points):
+                measured.setdefault(band, {})[vctrl] = frequency
+        low, _, high = (round(v, 4) for v in window_voltages(self.vdd))
+        return {band: (own[low], own[high]) for band, own in measured.items()}, measured
 
     def fit_table(self, temp_c):
         if temp_c not in self.table:
@@ -460,24 +605,24 @@ class Bench:
         return self.table[temp_c]
 
     def window_table(self):
-        """Window ends and Kvco of each measured band, and the bands that hold 3.2 GHz."""
-        measured = []
-        for name, points in self.window:
-            measured += oscillator_results(self.corner, name, points)
+        """Kvco of each band that holds 3.2 GHz, whose neighbours must be measured too."""
+        ends, measured = self.window_results()
         low, middle, high = (round(v, 4) for v in window_voltages(self.vdd))
-        ends, gains = {}, {}
-        for band in self.candidates:
-            own = {vctrl: frequency for other, vctrl, frequency in measured if other == band}
-            ends[band] = (own[low], own[high])
+        holding = holding_bands(ends)
+        for band in sorted(ends):
+            log(f"band {band}: {ends[band][0] / 1e9:.4f} to {ends[band][1] / 1e9:.4f} GHz")
+        unmeasured = [band for band in (holding[0] - 1, holding[-1] + 1) if 0 <= band < BANDS and band not in ends]
+        if unmeasured or any(band not in self.paired for band in holding):
+            raise MeasureError(f"bands {holding} hold the target, but the measured set {sorted(ends)} "
+                               f"has Kvco pairs only in {sorted(self.paired)}")
+        gains = {}
+        for band in holding:
+            own = measured[band]
             gains[band] = [kvco_referred([(round(centre - KVCO_STEP_V, 4), own[round(centre - KVCO_STEP_V, 4)]),
                                           (round(centre + KVCO_STEP_V, 4), own[round(centre + KVCO_STEP_V, 4)])])
                            for centre in (low, middle, high)]
-            log(f"band {band}: {ends[band][0] / 1e9:.4f} to {ends[band][1] / 1e9:.4f} GHz, Kvco "
-                + ", ".join(f"{gain / 1e6:.1f}" for gain in gains[band]) + " MHz/V")
-        holding = holding_bands(ends)
-        if holding[0] == self.candidates[0] and holding[0] > 0 or holding[-1] == self.candidates[-1] and holding[-1] < BANDS - 1:
-            raise MeasureError(f"bands {holding} hold the target up to the edge of the measured set {self.candidates}")
-        return {band: gains[band] for band in holding}
+            log(f"band {band}: Kvco " + ", ".join(f"{gain / 1e6:.1f}" for gain in gains[band]) + " MHz/V")
+        return gains
 
     def bank_section(self):
         """Unit profiles with hold low and high, and the frequency shift under hold."""
@@ -526,6 +671,7 @@ class NoiseRun(threading.Thread):
         self.corner = corner
         self.sources = None
         self.failure = None
+        self.cpu_s = None
         try:
             from jitter import integrated_jitter, plot_phase_noise
             from noise import measure_noise
@@ -539,6 +685,7 @@ class NoiseRun(threading.Thread):
         if self.failure is None:
             try:
                 self.sources = self.measure(self.corner, self.corner.workdir)
+                self.cpu_s = self.sources.get("cpu_s")
             except Exception as problem:  # noqa: BLE001 - reported as the bench's failure
                 self.failure = MeasureError(f"noise decks: {type(problem).__name__}: {problem}")
 
@@ -575,36 +722,65 @@ def start_logic(corner, params_path):
     return runs
 
 
+def logic_number(key, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"logic result {key} is not a number") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"logic result {key} is not finite")
+    return number
+
+
 def combine_logic(parts):
-    """Worst ramp error, lock held only if held in every ramp, and the relock time, from the runs' results."""
-    errors, held, relock = [], [], []
+    """Worst ramp error, lock held only if held in every ramp, and the worse of the two relock cases."""
+    errors, held, relocks = [], [], {}
     for figures in parts:
-        for key, value in figures.items():
-            if key in ("ramp_error_ps", "ramp_lock_held", "relock_us"):
-                try:
-                    number = float(value)
-                except (TypeError, ValueError):
-                    raise MeasureError(f"logic result {key} is not a number") from None
-                if not math.isfinite(number):
-                    raise MeasureError(f"logic result {key} is not finite")
-                {"ramp_error_ps": errors, "ramp_lock_held": held, "relock_us": relock}[key].append(number)
-    if len(errors) != 2 or len(held) != 2 or len(relock) != 1:
-        raise MeasureError("the logic runs did not give both ramps and the relock")
-    return {"ramp_error_ps": max(errors), "ramp_lock_held": min(held), "relock_us": relock[0]}
+        if "ramp_error_ps" in figures:
+            errors.append(logic_number("ramp_error_ps", figures["ramp_error_ps"]))
+        if "ramp_lock_held" in figures:
+            held.append(logic_number("ramp_lock_held", figures["ramp_lock_held"]))
+        cases = figures.get("cases", {})
+        if not isinstance(cases, dict):
+            raise MeasureError("logic results hold no case table")
+        for name in RELOCK_CASES:
+            if name in cases:
+                if name in relocks or not isinstance(cases[name], dict):
+                    raise MeasureError(f"logic case {name} given twice or garbled")
+                relocks[name] = logic_number(f"{name}.relock_us", cases[name].get("relock_us"))
+    if len(errors) != 2 or len(held) != 2 or sorted(relocks) != sorted(RELOCK_CASES):
+        raise MeasureError("the logic runs did not give both ramps and both relock cases")
+    return {"ramp_error_ps": max(errors), "ramp_lock_held": min(held), "relock_us": max(relocks.values()),
+            "relock_near_us": relocks["relock"], "relock_far_us": relocks["relock_far"]}
 
 
 def logic_figures(runs):
-    """Temperature ramps and relock from the logic bench's results."""
+    """Temperature ramps and relock from the logic bench's results, and the CPU seconds of the runs."""
     parts = []
+    seconds = 0.0
     for process, results in runs:
-        if process.wait() != 0:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        seconds += usage.ru_utime + usage.ru_stime
+        if process.returncode != 0:
             raise MeasureError(f"tb/run.py exited with {process.returncode}")
         try:
             with open(results) as handle:
                 parts.append(json.load(handle))
         except (OSError, ValueError) as problem:
             raise MeasureError(f"logic results unreadable: {problem}") from None
-    return combine_logic(parts)
+    return combine_logic(parts), seconds
+
+
+def deck_parts(seconds):
+    """CPU seconds of the block decks summed by the part of the model that they measure."""
+    parts = {}
+    for name, value in seconds.items():
+        part = next((part for part, prefixes in DECK_PARTS if name.startswith(prefixes)), None)
+        if part is None:
+            raise MeasureError(f"deck {name} belongs to no part")
+        parts[part] = parts.get(part, 0.0) + value
+    return parts
 
 
 def main():
@@ -617,7 +793,9 @@ def main():
     noise.start()
     slots = PROCESSES if noise.failure else max(PROCESSES - 1, 1)
     seconds = run_queue(bench.jobs(), corner.workdir, bench.follow, slots)
-    log(f"decks took {sum(seconds.values()):.0f} s of CPU")
+    parts = deck_parts(seconds)
+    log(f"decks took {sum(seconds.values()):.0f} s of CPU: "
+        + ", ".join(f"{part} {value:.0f} s" for part, value in parts.items()))
 
     # parameters
     gains = bench.window_table()
@@ -631,6 +809,7 @@ def main():
         rows.append(row)
         units.append(unit)
     filters = filter_table(corner)
+    monitor = monitor_section(corner.vdd, monitor_table(corner))
     monitor_levels = window_voltages(corner.vdd)
     params = {
         "source": (f"model bench at {corner.name} (schematic, {bench.temp_c:g} C, {corner.vdd:g} V), oscillator also at "
@@ -644,8 +823,7 @@ def main():
                        "kvco_hz_per_v": {str(band): values for band, values in gains.items()}},
         "pump": pump_table(corner),
         "filter": {"r1_ohm": filters[1][0], "c1_f": filters[1][1], "c2_f": filters[1][2], "preset_ohm": 1.5e3},
-        "monitor": {"vmid_v": monitor_levels[1], "vc_lo_v": monitor_levels[0], "vc_mid_v": monitor_levels[1],
-                    "vc_hi_v": monitor_levels[2], "hysteresis_v": 0.01},
+        "monitor": monitor,
         "bank": bench.bank_section(),
     }
     params_path = os.path.join(corner.workdir, f"model_params_{corner.name}.json")
@@ -672,6 +850,8 @@ def main():
     print(f"icp_vmid_ua = {float(np.interp(monitor_levels[1], params['pump']['vctrl_v'], params['pump']['up_a'])) * 1e6:.1f}")
     print(f"c2_pf = {params['filter']['c2_f'] * 1e12:.3f}")
     print(f"hold_shift_mhz = {params['bank']['hold_shift_ratio'] * TARGET_HZ / 1e6:.2f}")
+    for comparator in COMPARATORS:
+        print(f"hysteresis_{comparator}_mv = {monitor[comparator + '_hysteresis_v'] * 1e3:.1f}")
 
     # jitter from the noise sources
     try:
@@ -685,11 +865,17 @@ def main():
     # ramps and relock around the logic
     if logic is not None:
         try:
-            for key, value in logic_figures(logic).items():
+            figures, parts["logic"] = logic_figures(logic)
+            for key, value in figures.items():
                 print(f"{key} = {value:g}")
         except MeasureError as problem:
             failures.append(f"logic cases: {problem}")
 
+    # CPU of each part
+    if noise.cpu_s is not None:
+        parts["noise"] = noise.cpu_s
+    for part, value in parts.items():
+        print(f"cpu_{part}_s = {value:.0f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     for failure in failures:

@@ -278,8 +278,7 @@ def probe_band(corner, workdir):
         values.update({"VCTRL_WAVE": f"dc {vmid:.4f}", "BANK_NODES": bank_nodes(band), "STOP": PROBE_STOP,
                        "OUT": os.path.join(workdir, f"noise_probe_b{band}.txt")})
         decks.append((f"noise_probe_b{band}", fill("lockpoint.sp", values)))
-    for job in decks:
-        run_decks([job], workdir)
+    seconds = sum(run_decks([job], workdir)[0] for job in decks)
     frequencies = []
     for band in PROBE_BANDS:
         wave = read_wrdata(os.path.join(workdir, f"noise_probe_b{band}.txt"))
@@ -291,7 +290,7 @@ def probe_band(corner, workdir):
     band = min(max(band, 0), BANDS - 1)
     estimate = frequencies[0] - (band - PROBE_BANDS[0]) * slope
     log(f"probes {frequencies[0] / 1e9:.4f} and {frequencies[1] / 1e9:.4f} GHz; band {band}")
-    return band, estimate
+    return band, estimate, seconds
 
 
 def isf_deck(corner, workdir, band, kicks, step_s, stop_s):
@@ -574,20 +573,20 @@ def measure_noise(corner, workdir):
     sensitivity and device noise, the pump's output current noise, and the divider and detector timing noise
     referred to the input. The reference is taken as noiseless."""
     os.makedirs(workdir, exist_ok=True)
-    band, estimate = probe_band(corner, workdir)
+    band, estimate, seconds = probe_band(corner, workdir)
     kicks, step = kick_schedule(1 / estimate)
     stop = step + TAIL_STEP_SETTLE + TAIL_STEP_WINDOW
 
     # one ngspice process at a time
-    run_decks([isf_deck(corner, workdir, band, kicks, step, stop)], workdir)
-    run_decks([edge_deck(corner, workdir)], workdir)
-    run_decks([static_deck(corner, workdir)], workdir)
+    seconds += run_decks([isf_deck(corner, workdir, band, kicks, step, stop)], workdir)[0]
+    seconds += run_decks([edge_deck(corner, workdir)], workdir)[0]
+    seconds += run_decks([static_deck(corner, workdir)], workdir)[0]
 
     wave = read_wrdata(os.path.join(workdir, "noise_isf.txt"))
     isf = impulse_sensitivity(wave, kicks, step)
     frequency = 1 / isf["period_s"]
     points = bias_points(wave, BIAS_POINTS, kicks[0]["time_s"] - 50e-12)
-    run_decks([oscillator_noise_deck(corner, workdir, band, points, frequency)], workdir)
+    seconds += run_decks([oscillator_noise_deck(corner, workdir, band, points, frequency)], workdir)[0]
 
     sources = oscillator_sources(isf, points, workdir, frequency)
 
@@ -611,6 +610,7 @@ def measure_noise(corner, workdir):
         "edges": edge_figures,
         "sources": sources,
         "free_running": free_running(sources),
+        "cpu_s": seconds,
     }
 
 

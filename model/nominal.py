@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from params import load_params, write_params  # noqa: E402
+from params import COMPARATORS, load_params, write_params  # noqa: E402
 
 
 def main():
@@ -21,6 +21,14 @@ def main():
     params = load_params(arguments.params)
     if params["corner"] != "tt":
         raise SystemExit(f"nominal: {arguments.params} is from corner {params['corner']}, not tt")
+
+    # the logic bench's tie cases are placed beyond the monitor's measured hysteresis
+    monitor = params["monitor"]
+    missing = [f"{name}_hysteresis_v" for name in COMPARATORS if f"{name}_hysteresis_v" not in monitor]
+    if missing or "trips_v" not in monitor:
+        raise SystemExit(f"nominal: {arguments.params} does not carry the monitor's measured hysteresis")
+    print("nominal: hysteresis " + ", ".join(f"{name} {monitor[name + '_hysteresis_v'] * 1e3:.1f} mV"
+                                             for name in COMPARATORS), flush=True)
     params["source"] = ("Nominal set for the logic bench, made by model/nominal.py from the model bench's parameter file "
                         "at tt (signoff sim signoff/ocotillo.toml model --corner tt, schematic) on commit "
                         f"{arguments.commit}. The bench's own note: {params['source']}")

@@ -26,6 +26,9 @@ SECTIONS = {
 }
 
 
+COMPARATORS = ("vc_lo", "vc_mid", "vc_hi")
+
+
 class ParamsError(ValueError):
     pass
 
@@ -123,6 +126,20 @@ def validate(params):
     monitor = params["monitor"]
     if not monitor["vc_lo_v"] < monitor["vc_mid_v"] < monitor["vc_hi_v"]:
         raise ParamsError("monitor thresholds are not in the order vc_lo, vc_mid, vc_hi")
+    if _number("monitor.hysteresis_v", monitor["hysteresis_v"]) < 0:
+        raise ParamsError("monitor.hysteresis_v must not be negative")
+    for comparator in COMPARATORS:
+        key = f"{comparator}_hysteresis_v"
+        if key in monitor and _number(f"monitor.{key}", monitor[key]) <= 0:
+            raise ParamsError(f"monitor.{key} must be positive")
+    if "trips_v" in monitor:
+        trips = monitor["trips_v"]
+        if not isinstance(trips, dict) or sorted(trips) != sorted(COMPARATORS):
+            raise ParamsError("monitor.trips_v needs vc_lo, vc_mid and vc_hi")
+        for comparator, pair in trips.items():
+            lower, upper = _numbers(f"monitor.trips_v.{comparator}", pair, 2)
+            if lower >= upper:
+                raise ParamsError(f"monitor.trips_v.{comparator} must be [falling trip, rising trip]")
     bank = params["bank"]
     _profile("bank.track", bank["track"])
     _profile("bank.hold", bank["hold"])
@@ -169,7 +186,11 @@ def load_params(path):
 
       monitor
         vmid_v, vc_lo_v, vc_mid_v, vc_hi_v   preset level and comparator thresholds
-        hysteresis_v  full width of each comparator's hysteresis
+        hysteresis_v  full width of the hysteresis, the widest of the three where they were measured
+        vc_lo_hysteresis_v, vc_mid_hysteresis_v, vc_hi_hysteresis_v
+                      optional: each comparator's own full width, which the model then takes
+        trips_v       optional: {"vc_lo": [falling trip, rising trip], ...}, vctrl at which each
+                      comparator changes state in the monitor's DC sweeps down and up
 
       bank            a unit's capacitance against time after its code changes (0 to 1 of its swing)
         track         {"time_s": [...], "fraction": [...]}, hold low

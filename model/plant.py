@@ -158,6 +158,9 @@ class Plant:
             self.last_fb_s = phase_error_s
             self.state = DOWN
 
+        # each comparator's own hysteresis where the set measured it
+        self.hysteresis = {name: self.monitor.get(f"{name}_hysteresis_v", self.monitor["hysteresis_v"])
+                           for name in ("vc_lo", "vc_mid", "vc_hi")}
         self.vc_hi = self.vctrl_v > self.monitor["vc_hi_v"]
         self.vc_mid = self.vctrl_v > self.monitor["vc_mid_v"]
         self.vc_lo = self.vctrl_v < self.monitor["vc_lo_v"]
@@ -344,10 +347,9 @@ class Plant:
             self.last_fb_s = edges[-1]
 
         monitor = self.monitor
-        hysteresis = monitor["hysteresis_v"]
-        self.vc_hi = comparator(self.vc_hi, self.vctrl_v, monitor["vc_hi_v"], hysteresis)
-        self.vc_mid = comparator(self.vc_mid, self.vctrl_v, monitor["vc_mid_v"], hysteresis)
-        self.vc_lo = not comparator(not self.vc_lo, self.vctrl_v, monitor["vc_lo_v"], hysteresis)
+        self.vc_hi = comparator(self.vc_hi, self.vctrl_v, monitor["vc_hi_v"], self.hysteresis["vc_hi"])
+        self.vc_mid = comparator(self.vc_mid, self.vctrl_v, monitor["vc_mid_v"], self.hysteresis["vc_mid"])
+        self.vc_lo = not comparator(not self.vc_lo, self.vctrl_v, monitor["vc_lo_v"], self.hysteresis["vc_lo"])
         frequency = self.base_hz + self.gain_hz_per_v * (self.vctrl_v - self.base_v) \
             + self.ramp_hz_per_s * self.period_s
         return {

@@ -107,26 +107,187 @@ def test_filter_table_reads_and_fits(tmp_path):
         model_bench.filter_table(FakeCorner(tmp_path))
 
 
+def write_point(path, frequency, band=15, vctrl=0.9, chirp_hz_per_s=0.0):
+    time = np.arange(2e-9, 4e-9, 5.5e-12)
+    phase = frequency * (time - 2e-9) + 0.5 * chirp_hz_per_s * (time - 2e-9) ** 2
+    swing = 0.5 * np.sin(2 * math.pi * phase)
+    rows = [f"{t:.6e} {0.65 + v:.6e} {0.65 - v:.6e} {vctrl:.6e} {band:.6e}" for t, v in zip(time, swing)]
+    path.write_text("time v(tp) v(tn) v(vctrl) v(bandid)\n" + "\n".join(rows) + "\n")
+
+
+def test_oscillator_points_must_have_settled(tmp_path):
+    print("a steady 3.2 GHz point is read back; one drifting 2 MHz a ns across its reading fails")
+    write_point(tmp_path / "osc_000.txt", 3.2e9)
+    write_point(tmp_path / "osc_001.txt", 3.21e9, band=16, vctrl=0.5)
+    results = model_bench.oscillator_results(FakeCorner(tmp_path), "osc", [(15, 0.9), (16, 0.5)])
+    assert results[0][2] == pytest.approx(3.2e9, rel=1e-5)
+    assert results[1][:2] == (16, 0.5) and results[1][2] == pytest.approx(3.21e9, rel=1e-5)
+    assert abs(model_bench.settling_drift(tmp_path / "osc_000.txt")) < 0.05e6
+    write_point(tmp_path / "osc_001.txt", 3.21e9, band=16, vctrl=0.5, chirp_hz_per_s=1e6 / 1e-9)
+    assert model_bench.settling_drift(tmp_path / "osc_001.txt") == pytest.approx(0.623e6, rel=0.1)
+    write_point(tmp_path / "osc_001.txt", 3.21e9, band=16, vctrl=0.5, chirp_hz_per_s=-2e6 / 1e-9)
+    with pytest.raises(MeasureError):
+        model_bench.oscillator_results(FakeCorner(tmp_path), "osc", [(15, 0.9), (16, 0.5)])
+    write_point(tmp_path / "osc_001.txt", 3.21e9, band=17, vctrl=0.5)
+    with pytest.raises(MeasureError):
+        model_bench.oscillator_results(FakeCorner(tmp_path), "osc", [(15, 0.9), (16, 0.5)])
+
+
 def test_window_points_pairs():
-    print("each band gets vc_lo, vmid and vc_hi with a pair 50 mV either side")
-    points = model_bench.window_points(1.8, [14, 15])
-    assert len(points) == 18
-    assert (14, 0.5) in points and (14, 0.45) in points and (15, 1.35) in points
+    print("paired bands get both ends and a pair 50 mV either side of vc_lo, vmid and vc_hi; guards their ends")
+    points = model_bench.window_points(1.8, [14, 15], guards=[13, 16])
+    assert len(points) == 2 * 8 + 2 * 2
+    assert (14, 0.5) in points and (14, 0.45) in points and (15, 1.35) in points and (15, 0.95) in points
+    assert sorted(vctrl for band, vctrl in points if band == 13) == [0.5, 1.3]
+    assert (14, 0.9) not in points
 
 
-def test_combine_logic_takes_the_worst_ramp_in_either_order():
-    print("worst ramp error and lock from two runs, in either order; a missing ramp fails")
-    cold = {"ramp_error_ps": 120.0, "ramp_lock_held": 1, "relock_us": 6.6}
-    hot = {"ramp_error_ps": 180.0, "ramp_lock_held": 0}
+def test_window_decks_follow_the_bands_that_hold(monkeypatch, tmp_path):
+    print("a prediction one band low is followed by decks until every holding band has pairs and both neighbours")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+
+    def frequency(band, vctrl):
+        return 3.5e9 - 18e6 * band + 60e6 * (vctrl - 0.9)
+
+    monkeypatch.setattr(model_bench, "oscillator_deck", lambda corner, name, temp, points: (name, points))
+    monkeypatch.setattr(model_bench, "oscillator_results",
+                        lambda corner, name, points: [(band, vctrl, frequency(band, vctrl)) for band, vctrl in points])
+    bench = model_bench.Bench(FakeCorner(tmp_path))
+    queued = bench.window_deck([15, 16], [14, 17])
+    rounds = 1
+    while queued:
+        name, points = queued[0]
+        queued = bench.follow(name)
+        rounds += 1
+    gains = bench.window_table()
+    assert sorted(gains) == [16, 17, 18]
+    assert gains[17][1] == pytest.approx(60e6 * (3.2e9 / frequency(17, 0.9)) ** 3, rel=1e-3)
+    assert sorted(bench.paired) == [15, 16, 17, 18]
+    assert rounds == 4
+
+    bench = model_bench.Bench(FakeCorner(tmp_path))
+    bench.window_deck([16, 17], [15, 18])
+    with pytest.raises(MeasureError):
+        bench.window_table()
+
+
+def test_combine_logic_takes_the_worst_ramp_and_relock_in_either_order():
+    print("worst ramp error, lock and relock from two runs, in either order; a missing case fails")
+    cold = {"ramp_error_ps": 120.0, "ramp_lock_held": 1, "relock_us": 6.6,
+            "cases": {"ramp_cold": {}, "relock": {"relock_us": 6.6}, "relock_far": {"relock_us": 19.7}}}
+    hot = {"ramp_error_ps": 180.0, "ramp_lock_held": 0, "cases": {"ramp_hot": {}}}
     for parts in ([cold, hot], [hot, cold]):
         figures = model_bench.combine_logic(parts)
-        assert figures == {"ramp_error_ps": 180.0, "ramp_lock_held": 0, "relock_us": 6.6}
+        assert figures == {"ramp_error_ps": 180.0, "ramp_lock_held": 0, "relock_us": 19.7,
+                           "relock_near_us": 6.6, "relock_far_us": 19.7}
+    near_worse = dict(cold, cases={"relock": {"relock_us": 21.0}, "relock_far": {"relock_us": 19.7}})
+    assert model_bench.combine_logic([hot, near_worse])["relock_us"] == 21.0
     with pytest.raises(MeasureError):
         model_bench.combine_logic([cold])
     with pytest.raises(MeasureError):
         model_bench.combine_logic([cold, dict(hot, ramp_error_ps="lots")])
     with pytest.raises(MeasureError):
         model_bench.combine_logic([cold, dict(hot, ramp_error_ps=float("nan"))])
+    with pytest.raises(MeasureError):
+        model_bench.combine_logic([dict(cold, cases={"relock": {"relock_us": 6.6}}), hot])
+    with pytest.raises(MeasureError):
+        model_bench.combine_logic([dict(cold, cases={"relock": {"relock_us": 6.6}, "relock_far": {}}), hot])
+    with pytest.raises(MeasureError):
+        model_bench.combine_logic([cold, dict(hot, cases={"relock": {"relock_us": 6.6}})])
+
+
+def monitor_run(tmp_path, trips, vdd=1.8, drop=None):
+    """Ideal comparators with the given (falling, rising) trips, driven by the bench's vctrl ramps."""
+    wave, stop, _ = model_bench.monitor_schedule(vdd)
+    numbers = [float(value) for value in wave[4:-1].split()]
+    times, levels = numbers[0::2], numbers[1::2]
+    time = np.arange(0.0, stop, 20e-9)
+    vctrl = np.interp(time, times, levels)
+    columns = {"v(vctrl)": vctrl}
+    for comparator, centre in zip(model_bench.COMPARATORS, model_bench.window_voltages(vdd)):
+        lower, upper = trips[comparator]
+        state, output = vctrl[0] > centre, []
+        for level in vctrl:
+            state = level > (lower if state else upper)
+            output.append(state)
+        output = np.array(output)
+        columns[f"v({comparator})"] = np.where(~output if comparator == "vc_lo" else output, vdd, 0.0)
+    if drop:
+        del columns[drop]
+    names = ["time"] + list(columns)
+    rows = [" ".join(f"{value:.6e}" for value in row) for row in zip(time, *columns.values())]
+    (tmp_path / "monitor.txt").write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+TRIPS = {"vc_lo": (0.485, 0.515), "vc_mid": (0.8825, 0.9175), "vc_hi": (1.296, 1.308)}
+
+
+def test_monitor_trips_give_each_comparators_hysteresis(tmp_path):
+    print("trips 30, 35 and 12 mV apart are read back for vc_lo, vc_mid and vc_hi, the widest kept")
+    monitor_run(tmp_path, TRIPS)
+    found = model_bench.monitor_table(FakeCorner(tmp_path))
+    for comparator, (lower, upper) in TRIPS.items():
+        assert found[comparator][0] == pytest.approx(lower, abs=0.2e-3)
+        assert found[comparator][1] == pytest.approx(upper, abs=0.2e-3)
+    section = model_bench.monitor_section(1.8, found)
+    assert section["vc_lo_hysteresis_v"] == pytest.approx(0.030, abs=0.3e-3)
+    assert section["vc_mid_hysteresis_v"] == pytest.approx(0.035, abs=0.3e-3)
+    assert section["vc_hi_hysteresis_v"] == pytest.approx(0.012, abs=0.3e-3)
+    assert section["hysteresis_v"] == pytest.approx(0.035, abs=0.3e-3)
+    assert section["vc_lo_v"] == pytest.approx(0.5) and section["vc_hi_v"] == pytest.approx(1.3)
+    assert section["trips_v"]["vc_hi"] == pytest.approx([1.296, 1.308], abs=0.2e-3)
+
+
+def test_monitor_trips_catch_inverted_missing_and_chattering_outputs(tmp_path):
+    print("an output that moves the wrong way, never or twice, a short run or a missing column, all fail")
+    inverted = dict(TRIPS, vc_mid=(0.9175, 0.8825))
+    monitor_run(tmp_path, inverted)
+    with pytest.raises(MeasureError):
+        model_bench.monitor_table(FakeCorner(tmp_path))
+    monitor_run(tmp_path, dict(TRIPS, vc_hi=(1.4, 1.45)))
+    with pytest.raises(MeasureError):
+        model_bench.monitor_table(FakeCorner(tmp_path))
+    monitor_run(tmp_path, TRIPS, drop="v(vc_lo)")
+    with pytest.raises(MeasureError):
+        model_bench.monitor_table(FakeCorner(tmp_path))
+    monitor_run(tmp_path, TRIPS)
+    lines = (tmp_path / "monitor.txt").read_text().splitlines()
+    (tmp_path / "monitor.txt").write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.monitor_table(FakeCorner(tmp_path))
+    os.remove(tmp_path / "monitor.txt")
+    with pytest.raises(MeasureError):
+        model_bench.monitor_table(FakeCorner(tmp_path))
+    level = np.array([0.40, 0.45, 0.50, 0.55, 0.60])
+    with pytest.raises(MeasureError):
+        model_bench.trip_point(level, np.array([0.0, 1.8, 0.0, 1.8, 1.8]), 0.9, True)
+    assert model_bench.trip_point(level, np.array([0.0, 0.0, 0.0, 1.8, 1.8]), 0.9, True) == pytest.approx(0.525)
+
+
+def test_monitor_ramps_cross_each_threshold_both_ways():
+    print("vctrl climbs through vc_lo, vmid and vc_hi at 5 mV/us and comes back down through each")
+    wave, stop, windows = model_bench.monitor_schedule(1.8)
+    numbers = [float(value) for value in wave[4:-1].split()]
+    times, levels = numbers[0::2], numbers[1::2]
+    for comparator, centre in zip(model_bench.COMPARATORS, (0.5, 0.9, 1.3)):
+        (rise_start, rise_end), (fall_start, fall_end) = windows[comparator]["rise"], windows[comparator]["fall"]
+        assert np.interp(rise_start, times, levels) == pytest.approx(centre - 0.06)
+        assert np.interp(rise_end, times, levels) == pytest.approx(centre + 0.06)
+        assert np.interp(fall_start, times, levels) == pytest.approx(centre + 0.06)
+        assert np.interp(fall_end, times, levels) == pytest.approx(centre - 0.06)
+        assert rise_end - rise_start == pytest.approx(0.12 / 5e3)
+        assert fall_start > rise_end
+    assert stop > max(window["fall"][1] for window in windows.values())
+
+
+def test_deck_parts_sum_by_part():
+    print("deck CPU is summed by part, and a deck of no part fails")
+    parts = model_bench.deck_parts({"osc_t127": 70.0, "window0": 150.0, "pump_charge_late": 60.0,
+                                    "pump_charge_early": 61.0, "filter_ac": 10.0, "bank_hold": 300.0,
+                                    "bank_slew": 40.0, "monitor_ramp": 2.0})
+    assert parts == {"oscillator": 220.0, "pump": 121.0, "filter": 10.0, "bank": 340.0, "monitor": 2.0}
+    with pytest.raises(MeasureError):
+        model_bench.deck_parts({"mystery": 1.0})
 
 
 def test_noise_run_passes_every_window_point(tmp_path):

@@ -55,3 +55,11 @@ def test_model_track_settles_from_the_step():
         step_params(dict(FIT, kvco_hz_per_v=float("nan")), 1.8, 27.0)
     with pytest.raises(ValueError):
         step_params({key: value for key, value in FIT.items() if key != "r1_ohm"}, 1.8, 27.0)
+
+
+def test_step_track_does_not_depend_on_the_monitor():
+    print("the phase-step track is the same with 10 mV and 35 mV of comparator hysteresis")
+    narrow = step_params(FIT, 1.8, 27.0)
+    wide = step_params(FIT, 1.8, 27.0)
+    wide["monitor"] = dict(wide["monitor"], hysteresis_v=0.035)
+    assert model_track(narrow, FIT["lock_v"], 300e-12, 40) == model_track(wide, FIT["lock_v"], 300e-12, 40)

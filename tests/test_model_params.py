@@ -2,6 +2,7 @@
 
 import json
 import os
+import subprocess
 import sys
 
 import pytest
@@ -21,6 +22,40 @@ def test_nominal_set_loads_and_names_its_source():
     assert "model bench" in params["source"]
     assert params["corner"] == "tt"
     assert params["oscillator"]["temps_c"][0] == -40.0 and params["oscillator"]["temps_c"][-1] == 125.0
+    monitor = params["monitor"]
+    widths = [monitor[f"{name}_hysteresis_v"] for name in ("vc_lo", "vc_mid", "vc_hi")]
+    assert monitor["hysteresis_v"] == max(widths)
+    for name in ("vc_lo", "vc_mid", "vc_hi"):
+        lower, upper = monitor["trips_v"][name]
+        assert upper - lower == pytest.approx(monitor[f"{name}_hysteresis_v"])
+
+
+def run_nominal(arguments):
+    command = [sys.executable, os.path.join(os.path.dirname(__file__), "..", "model", "nominal.py")] + arguments
+    return subprocess.run(command, capture_output=True, text=True)
+
+
+def test_nominal_copies_a_tt_set_with_measured_hysteresis(tmp_path):
+    print("nominal.py writes a tt set that carries the measured hysteresis, and refuses one without it")
+    measured = simple_params()
+    measured["monitor"].update({"vc_lo_hysteresis_v": 0.0095, "vc_mid_hysteresis_v": 0.009, "vc_hi_hysteresis_v": 0.009,
+                                "hysteresis_v": 0.0095,
+                                "trips_v": {"vc_lo": [0.4964, 0.5059], "vc_mid": [0.8906, 0.8996],
+                                            "vc_hi": [1.2846, 1.2936]}})
+    write_params(tmp_path / "tt.json", measured)
+    result = run_nominal(["--params", str(tmp_path / "tt.json"), "--commit", "abc1234", "--out", str(tmp_path / "out.json")])
+    assert result.returncode == 0, result.stderr
+    written = load_params(tmp_path / "out.json")
+    assert written["monitor"] == measured["monitor"]
+    assert "abc1234" in written["source"] and "nominal.py" in written["source"]
+
+    write_params(tmp_path / "typed.json", simple_params())
+    result = run_nominal(["--params", str(tmp_path / "typed.json"), "--commit", "abc1234", "--out", str(tmp_path / "no.json")])
+    assert result.returncode != 0 and not (tmp_path / "no.json").exists()
+    other = dict(measured, corner="ss_hot")
+    write_params(tmp_path / "ss.json", other)
+    result = run_nominal(["--params", str(tmp_path / "ss.json"), "--commit", "abc1234", "--out", str(tmp_path / "no.json")])
+    assert result.returncode != 0 and not (tmp_path / "no.json").exists()
 
 
 def test_round_trip(tmp_path):
@@ -64,3 +99,25 @@ def test_missing_and_garbled_files_fail(tmp_path):
     (tmp_path / "list.json").write_text(json.dumps([1, 2]))
     with pytest.raises(ParamsError):
         load_params(tmp_path / "list.json")
+
+
+def test_measured_monitor_keys_are_checked():
+    print("each comparator's hysteresis must be positive and its trips in the order falling, rising")
+    params = simple_params()
+    params["monitor"].update({"vc_lo_hysteresis_v": 0.031, "vc_mid_hysteresis_v": 0.033, "vc_hi_hysteresis_v": 0.035,
+                              "hysteresis_v": 0.035,
+                              "trips_v": {"vc_lo": [0.485, 0.516], "vc_mid": [0.883, 0.916], "vc_hi": [1.282, 1.317]}})
+    validate(params)
+    for key, value in (("vc_mid_hysteresis_v", 0.0), ("vc_hi_hysteresis_v", "35m"), ("hysteresis_v", -0.01)):
+        broken = simple_params()
+        broken["monitor"].update(params["monitor"])
+        broken["monitor"][key] = value
+        with pytest.raises(ParamsError):
+            validate(broken)
+    for trips in ({"vc_lo": [0.516, 0.485], "vc_mid": [0.883, 0.916], "vc_hi": [1.282, 1.317]},
+                  {"vc_lo": [0.485, 0.516], "vc_mid": [0.883, 0.916]},
+                  {"vc_lo": [0.485], "vc_mid": [0.883, 0.916], "vc_hi": [1.282, 1.317]}):
+        broken = simple_params()
+        broken["monitor"].update(params["monitor"], trips_v=trips)
+        with pytest.raises(ParamsError):
+            validate(broken)

@@ -89,6 +89,38 @@ def test_comparator_hysteresis():
     assert comparator(True, 1.294, 1.3, 0.01) is False
 
 
+def test_each_comparator_takes_its_own_hysteresis():
+    print("vc_hi with 30 mV holds at +12 mV where vc_mid with 10 mV trips, and both release in order")
+    params = simple_params()
+    params["monitor"].update({"vc_hi_hysteresis_v": 0.030, "vc_mid_hysteresis_v": 0.010, "vc_lo_hysteresis_v": 0.020})
+    plant = Plant(params, 20, 0.9, 27.0, vctrl_pin_v=0.5 - 0.012)
+
+    def at(level):
+        plant.vctrl_pin_v = plant.vctrl_v = level
+        return plant.step(20, False, True, 27.0)
+
+    assert at(0.5 - 0.012)["vc_lo"] is True
+    assert at(0.5 + 0.008)["vc_lo"] is True
+    assert at(0.5 + 0.012)["vc_lo"] is False
+    assert at(0.9 + 0.004)["vc_mid"] is False
+    assert at(0.9 + 0.006)["vc_mid"] is True
+    assert at(1.3 + 0.012)["vc_hi"] is False
+    assert at(1.3 + 0.016)["vc_hi"] is True
+    assert at(1.3 - 0.012)["vc_hi"] is True
+    assert at(1.3 - 0.016)["vc_hi"] is False
+    assert at(0.9 - 0.004)["vc_mid"] is True
+    assert at(0.9 - 0.006)["vc_mid"] is False
+
+
+def test_one_hysteresis_serves_every_comparator_without_its_own():
+    print("a set with hysteresis_v alone gives each comparator that width")
+    plant = Plant(simple_params(), 20, 0.9, 27.0, vctrl_pin_v=1.29)
+    plant.vctrl_pin_v = plant.vctrl_v = 1.304
+    assert plant.step(20, False, True, 27.0)["vc_hi"] is False
+    plant.vctrl_pin_v = plant.vctrl_v = 1.306
+    assert plant.step(20, False, True, 27.0)["vc_hi"] is True
+
+
 def settle(plant, cycles, band=20):
     return [plant.step(band, False, True, 27.0) for _ in range(cycles)]
 
