@@ -36,7 +36,7 @@ SPAN_BANDS = (0, 13, 26, 39)
 CURVE_BAND = 20
 CURVE_FRACTIONS = (0.05, 0.15, 0.2778, 0.4167, 0.5, 0.5833, 0.7222, 0.85, 0.95)
 KVCO_STEP_V = 0.05
-# Each point is kicked from the running common mode and read over 2 to 4 ns, which was within 0.5 MHz of
+# Each point is kicked from the running common mode and read over 2 to 4 ns, which was within 0.6 MHz of
 # the frequency after 40 ns. A point whose first and last three periods differ by over 1 MHz has not settled.
 SETTLE_PERIODS = 3
 SETTLE_LIMIT_HZ = 1e6
@@ -527,6 +527,7 @@ class Bench:
         self.table = {}
         self.window = []
         self.paired = set()
+        self.table_ready = threading.Event()
 
     def oscillator_name(self, temp_c):
         return f"osc_t{int(round(temp_c + 100))}"
@@ -552,6 +553,7 @@ class Bench:
         a band without Kvco pairs holds the target or the holding bands reach an unmeasured band."""
         if name == self.oscillator_name(self.temp_c):
             row, unit, grid = self.fit_table(self.temp_c)
+            self.table_ready.set()
             low, _, high = window_voltages(self.vdd)
             predicted = {}
             for band in range(BANDS):
@@ -578,6 +580,16 @@ class Bench:
                 log(f"bands {holding} hold the target; measuring pairs in {missing} and the ends of {guards}")
                 return self.window_deck(missing, guards)
         return []
+
+    def noise_band(self):
+        """Band nearest 3.2 GHz at vmid and its frequency, from the corner's oscillator table once it is in."""
+        self.table_ready.wait()
+        row, unit, grid = self.table[self.temp_c]
+        base = float(np.interp(self.vdd / 2, grid, row))
+        frequencies = [(base + band * unit) ** -0.5 for band in range(BANDS)]
+        band = min(range(BANDS), key=lambda number: abs(frequencies[number] - TARGET_HZ))
+        log(f"noise decks in band {band}, {frequencies[band] / 1e9:.4f} GHz at vmid")
+        return band, frequencies[band]
 
     def window_deck(self, bands, guards):
         name = f"window{len(self.window)}"
@@ -666,9 +678,10 @@ def loop_points(params, gains):
 class NoiseRun(threading.Thread):
     """The noise decks at the corner, run beside the block decks in one more process."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, band_at=None):
         super().__init__(daemon=True)
         self.corner = corner
+        self.band_at = band_at
         self.sources = None
         self.failure = None
         self.cpu_s = None
@@ -684,7 +697,7 @@ class NoiseRun(threading.Thread):
     def run(self):
         if self.failure is None:
             try:
-                self.sources = self.measure(self.corner, self.corner.workdir)
+                self.sources = self.measure(self.corner, self.corner.workdir, self.band_at)
                 self.cpu_s = self.sources.get("cpu_s")
             except Exception as problem:  # noqa: BLE001 - reported as the bench's failure
                 self.failure = MeasureError(f"noise decks: {type(problem).__name__}: {problem}")
@@ -789,7 +802,7 @@ def main():
     failures = []
 
     # noise decks beside the block decks
-    noise = NoiseRun(corner)
+    noise = NoiseRun(corner, bench.noise_band)
     noise.start()
     slots = PROCESSES if noise.failure else max(PROCESSES - 1, 1)
     seconds = run_queue(bench.jobs(), corner.workdir, bench.follow, slots)

@@ -568,19 +568,24 @@ def header_temperature(header):
     return float(found[-1])
 
 
-def measure_noise(corner, workdir):
+def measure_noise(corner, workdir, band_at=None):
     """Noise sources of the loop at this corner: the free-running oscillator's phase noise from its impulse
     sensitivity and device noise, the pump's output current noise, and the divider and detector timing noise
-    referred to the input. The reference is taken as noiseless."""
+    referred to the input. The reference is taken as noiseless. band_at, if given, returns the band nearest
+    3.2 GHz at vmid and its frequency, and may wait for them; otherwise two probe runs find them."""
     os.makedirs(workdir, exist_ok=True)
-    band, estimate, seconds = probe_band(corner, workdir)
+
+    # one ngspice process at a time, the decks that need no band first
+    seconds = run_decks([edge_deck(corner, workdir)], workdir)[0]
+    seconds += run_decks([static_deck(corner, workdir)], workdir)[0]
+    if band_at is None:
+        band, estimate, probes = probe_band(corner, workdir)
+        seconds += probes
+    else:
+        band, estimate = band_at()
     kicks, step = kick_schedule(1 / estimate)
     stop = step + TAIL_STEP_SETTLE + TAIL_STEP_WINDOW
-
-    # one ngspice process at a time
     seconds += run_decks([isf_deck(corner, workdir, band, kicks, step, stop)], workdir)[0]
-    seconds += run_decks([edge_deck(corner, workdir)], workdir)[0]
-    seconds += run_decks([static_deck(corner, workdir)], workdir)[0]
 
     wave = read_wrdata(os.path.join(workdir, "noise_isf.txt"))
     isf = impulse_sensitivity(wave, kicks, step)

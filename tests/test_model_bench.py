@@ -299,7 +299,7 @@ def test_noise_run_passes_every_window_point(tmp_path):
         seen["loop"] = loop
         return {"jitter_s": 0.9e-12, "source_jitter_s": {}}
 
-    run.measure = lambda corner, workdir: {"sources": {}}
+    run.measure = lambda corner, workdir, band_at: {"sources": {}}
     run.integrate = integrate
     run.plot = lambda result, path: None
     run.start()
@@ -311,7 +311,22 @@ def test_noise_run_passes_every_window_point(tmp_path):
     assert all(sample["n"] == 32 and sample["fref_hz"] == 100e6 for sample in samples)
 
     failing = model_bench.NoiseRun(FakeCorner(tmp_path))
-    failing.measure = lambda corner, workdir: (_ for _ in ()).throw(RuntimeError("deck failed"))
+    failing.measure = lambda corner, workdir, band_at: (_ for _ in ()).throw(RuntimeError("deck failed"))
     failing.start()
     with pytest.raises(MeasureError):
         failing.jitter(points)
+
+
+def test_noise_band_is_the_one_nearest_the_target_at_vmid(monkeypatch, tmp_path):
+    print("with 1/f^2 of band b at vmid placed at 3.2 GHz for b = 15.4, the noise decks take band 15")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    bench = model_bench.Bench(FakeCorner(tmp_path))
+    unit = 2e-21
+    base = 3.2e9 ** -2 - 15.4 * unit
+    bench.table[27.0] = ([base - 1e-21, base, base + 1e-21], unit, [0.5, 0.9, 1.3])
+    bench.table_ready.set()
+    band, frequency = bench.noise_band()
+    assert band == 15
+    assert frequency == pytest.approx((base + 15 * unit) ** -0.5)
+    bench.table[27.0] = ([base - 1e-21, base - 1.0 * unit, base + 1e-21], unit, [0.5, 0.9, 1.3])
+    assert bench.noise_band()[0] == 16
