@@ -67,7 +67,9 @@ DECK_PARTS = (("oscillator", ("osc_", "window")), ("pump", ("pump_",)), ("filter
 
 
 def log(message):
-    print(f"model: {message}", file=sys.stderr, flush=True)
+    # write each line whole, since the noise thread logs too
+    sys.stderr.write(f"model: {message}\n")
+    sys.stderr.flush()
 
 
 def window_voltages(vdd):

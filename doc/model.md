@@ -34,11 +34,16 @@ The constructor also takes `freq_scale`, `freq_offset_hz`, `vctrl_pin_v` and `ph
 | Parameter | Deck of the model bench |
 |---|---|
 | 1/f^2 against vctrl in band 20 (12 points), bands 0, 13, 26 and 39 at vmid | `osc_points.sp`, one run at the corner's temperature and one each at -40 and 125 C |
-| Window ends and Kvco (pairs 50 mV either side of vc_lo, vmid and vc_hi) in the bands next to 3.2 GHz | `osc_points.sp` at the corner's temperature |
+| Window ends (vc_lo and vc_hi) and Kvco (pairs 50 mV either side of vc_lo, vmid and vc_hi) in the bands that hold 3.2 GHz, and the ends of the band either side | `osc_points.sp` at the corner's temperature, after the table |
 | Up and down current and the both-on offset charge at five control voltages | `pump_charge.sp`: bias, detector and pump, fb 200 ps late, 200 ps early and in phase |
 | R1, C1 and C2 in all on vctrl at vc_lo, vmid and vc_hi | `filter_ac.sp`: AC admittance of the filter, idle pump, monitor and oscillator |
 | Unit profile with hold high, and the frequency shift under hold | `bank_tank.sp`: one unit switched on with the tank running, frequency against time |
 | Unit profile with hold low | `bank_slew.sp`: the switch bias of one unit against time, mapped through the turn-on window (80% to 55% of vdd) |
+| Each comparator's hysteresis | `monitor_ramp.sp`: bias and monitor, vctrl ramped at 5 mV/us up and then down through 60 mV either side of vc_lo, vmid and vc_hi |
+
+Each oscillator point is a fresh transient, kicked from the tank's running common mode, and its frequency is read over 2 to 4 ns. The reading was within 0.6 MHz of the frequency after 40 ns at every point tried, a thirtieth of the step between bands (see the note on oscillator settling). The bench fails if a point's last three periods differ from its first three by more than 1 MHz. Window decks are added while a band without Kvco pairs holds 3.2 GHz, or a holding band has an unmeasured neighbour.
+
+The monitor's comparators are read from slow ramps rather than DC sweeps, because ngspice restarts gmin stepping at the sweep points near a trip and loses the comparator's state there. At 5 mV/us the trips are within 0.3 mV of those at 2.5 mV/us. The model takes each comparator's own width, `hysteresis_v` holds the widest, and `trips_v` keeps the measured trips. The thresholds stay at the ratiometric levels.
 
 The hold-low profile comes from a run without the tank, because a tank-running transient over the 2 to 4 us that a unit takes with hold low would cost about 30 minutes of CPU a corner. The oscillator's tank swing speeds the slew up (design review F5), so this profile is slower than the true one, and the ramp figures are optimistic by that much. This is listed in `signoff/pending`.
 
@@ -49,9 +54,11 @@ The hold-low profile comes from a run without the tank, because a tank-running t
 | bw_mhz | Closed-loop -3 dB bandwidth of the sampled loop at vc_lo, vmid and vc_hi in every band that holds 3.2 GHz inside the window, the one furthest from the 2 to 5 MHz window's centre on a log scale |
 | bw_low_mhz, bw_high_mhz | Lowest and highest of those bandwidths |
 | pm_deg | Smallest phase margin over the same points |
-| jitter_ps | Integrated jitter from 10 kHz to 40 MHz, worst over vc_lo, vmid and vc_hi, an estimate from .noise and the oscillator's impulse sensitivity with the reference taken as noiseless (`model/noise.py`, `model/jitter.py`) |
+| jitter_ps | Integrated jitter from 10 kHz to 40 MHz, worst over vc_lo, vmid and vc_hi, an estimate from .noise and the oscillator's impulse sensitivity with the reference taken as noiseless (`model/noise.py`, `model/jitter.py`), with the oscillator in the band nearest 3.2 GHz at vmid in the corner's table |
 | ramp_error_ps, ramp_lock_held | Peak phase error and lock over the two 10 ms ramps across -40 to 125 C, from `tb/run.py` with the corner's parameter file |
-| relock_us | Relock after the reference returns, band search included, from `tb/run.py` |
+| relock_us | Relock after the reference returns, band search included, from `tb/run.py`: the worse of the relock case (the band plan unchanged) and relock_far (the band plan 3% faster, so the full search runs), also printed as relock_near_us and relock_far_us |
+| hysteresis_vc_lo_mv, hysteresis_vc_mid_mv, hysteresis_vc_hi_mv | Each comparator's measured hysteresis |
+| cpu_PART_s | CPU seconds of each part: oscillator, pump, filter, bank and monitor decks, noise decks, and the logic runs |
 
 The open loop is L(z) = Icp Kvco / f0 x sum over k of h(kT) z^-k, where h(t) = (t + (tau_z - tau_p)(1 - exp(-t / tau_p))) / (C1 + C2) is the integral of vctrl after a unit charge, so the sampling and its delay are kept. Icp is the mean of the up and down currents at the point.
 
@@ -59,7 +66,17 @@ The loop bench compares the model with the settling run on the 300 ps phase step
 
 ## Running it
 
-Run the model bench at one corner. With `MODEL_BENCH_PROCESSES=2` on a loaded machine it took 1054 s of wall time and 1303 s of CPU at ss_hot, and 1158 s and 1436 s at ff_cold, of which the two 10 ms ramps took about 140 s of CPU each. The default of four processes was not timed alone.
+Run the model bench at one corner. It prints the CPU seconds of each part, and `bench_cpu_s` for all of them. With `MODEL_BENCH_PROCESSES=3`, and a load average of 8 to 13 on the machine's 8 cores, it took the following.
+
+| Part | tt (s of CPU) | ff_cold (s of CPU) |
+|---|---|---|
+| Oscillator decks (table at three temperatures, one window deck) | 427 | 461 |
+| Bank decks (step under hold, slew) | 361 | 403 |
+| Pump decks | 258 | 299 |
+| Filter and monitor decks | 26 | 44 |
+| Noise decks | 202 | 263 |
+| Ramps and relock cases (`tb/run.py`) | 159 | 176 |
+| Whole bench (wall time) | 1444 (1092) | 1661 (917) |
 
 ```
 signoff sim signoff/ocotillo.toml model --corner ss_hot
