@@ -24,4 +24,4 @@ The bench now prints the CPU of each part (`cpu_PART_s`). Both runs of each corn
 
 The window decks no longer run the vmid centre of each band, which no figure used, and read only the two window ends of the bands either side of those that hold 3.2 GHz. The two window decks became one at every corner run, with another only when a band without Kvco pairs turns out to hold the target. The noise decks take their band from the corner's oscillator table instead of two probe runs of their own. At equal load these cut about 90 s of oscillator decks and 25 to 35 s of noise decks a corner, under a tenth of the bench.
 
-The rest was not cut. The pump decks are not settled at their reading (see the note on pump deck settling), so their levels cannot be shortened, and the bank step under hold (300 ns at a 10 ps step) and the impulse-sensitivity deck were left as they are because any shorter run changes their figures. The noise decks still take 200 to 260 s of CPU under this load, over the 2 minutes planned.
+The rest was not cut. The pump decks are not settled at their reading (see the note on pump deck settling), so their levels cannot be shortened, and the bank step under hold (300 ns at a 10 ps step) and the impulse-sensitivity deck were left as they are because any shorter run changes their figures. The noise decks still take 200 to 260 s of CPU under this load, and 175 s at ss_hot with a load average of 3.5 to 5 (whole bench 1164 s with `MODEL_BENCH_PROCESSES=2`), over the 2 minutes planned.

@@ -16,7 +16,7 @@ The bench now ramps vctrl at 5 mV/us through 60 mV either side of each threshold
 | vc_mid (0.9 V) | 0.8902 | 0.8996 | 9.4 |
 | vc_hi (1.3 V) | 1.2843 | 1.2938 | 9.5 |
 
-At ff_cold (1.89 V, -40 C) the trips are 0.5189 and 0.5291 V, 0.9340 and 0.9434 V, and 1.3487 and 1.3581 V. The 30 to 35 mV of the review was seen at neither corner, and ss_hot was not run. Note that the vc_hi comparator trips about 11 mV below its ratiometric threshold at both corners. The model keeps the ratiometric thresholds and records the trips in `trips_v`.
+At ff_cold (1.89 V, -40 C) the trips are 0.5189 and 0.5291 V, 0.9340 and 0.9434 V, and 1.3487 and 1.3581 V, and at ss_hot (1.71 V, 125 C) 0.4725 and 0.4831 V, 0.8461 and 0.8553 V, and 1.2195 and 1.2290 V. The 30 to 35 mV of the review was seen at none of the three corners. Note that the vc_hi comparator trips 10 to 12 mV below its ratiometric threshold at every corner. The model keeps the ratiometric thresholds and records the trips in `trips_v`.
 
 ## Fix
 
@@ -26,4 +26,5 @@ The model bench measures the trips at every corner, the model takes each compara
 |---|---|---|
 | Hysteresis at tt (vc_lo, vc_mid, vc_hi) | 10, 10, 10 mV typed | 10.2, 9.4, 9.5 mV measured |
 | Hysteresis at ff_cold (vc_lo, vc_mid, vc_hi) | 10, 10, 10 mV typed | 10.2, 9.4, 9.4 mV measured |
-| Ramp phase error at tt and ff_cold | 70.5 and 53.4 ps | 70.5 and 53.4 ps |
+| Hysteresis at ss_hot (vc_lo, vc_mid, vc_hi) | 10, 10, 10 mV typed | 10.6, 9.2, 9.5 mV measured |
+| Ramp phase error at tt, ff_cold and ss_hot | 70.5, 53.4 and 96.1 ps | 70.5, 53.4 and 96.1 ps |
