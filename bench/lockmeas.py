@@ -128,3 +128,31 @@ def track_mismatch(first, second, count):
     if count < 1 or len(first) < count or len(second) < count:
         raise MeasureError(f"a track has fewer than {count} cycles")
     return float(np.max(np.abs(first[:count] - second[:count])))
+
+
+def window_drift(errors, window, lag):
+    """Change in the mean of the last window errors over the last lag errors; None while there are too few."""
+    errors = np.asarray(errors, dtype=float)
+    if window < 1 or lag < 1:
+        raise MeasureError("window and lag must be at least one cycle")
+    if len(errors) < window + lag:
+        return None
+    return float(np.mean(errors[-window:]) - np.mean(errors[-window - lag:-lag]))
+
+
+def tail_decided(model, measured, drift, allowance):
+    """1 when the cycles still to come cannot raise the largest model difference.
+
+    The measured track is taken to stay within allowance times its last window drift of the mean of its
+    last five errors, while the model track is known for every cycle to come."""
+    model = np.asarray(model, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    count = len(measured)
+    if count < 5 or len(model) < count or not np.all(np.isfinite(model)) or not np.all(np.isfinite(measured)):
+        raise MeasureError("the tracks to compare are too short or not finite")
+    so_far = float(np.max(np.abs(model[:count] - measured)))
+    if len(model) == count:
+        return 1
+    settled = float(np.mean(measured[-5:]))
+    rest = float(np.max(np.abs(model[count:] - settled))) + allowance * abs(drift)
+    return int(so_far >= rest)

@@ -1,19 +1,22 @@
 #!/usr/bin/env python3
 # Closed-loop bench
 
+import importlib.util
+import json
 import math
 import os
 import re
 import resource
 import subprocess
 import sys
+import time
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from lockmeas import (correction_sign, edge_counts, lock_state, mean_power, phase_errors,  # noqa: E402
-                      ramp_capacitance, settle_time, track_mismatch)
+                      ramp_capacitance, settle_time, tail_decided, track_mismatch, window_drift)
 from waves import MeasureError, crossings, mean_frequency, read_wrdata, transition_time  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -34,6 +37,12 @@ PROBE_STOP = 21e-9
 FIRST_EDGE_AFTER = 10e-9
 MAX_STEP = 6.25e-12
 RAMP_MV = 40
+PROCESSES = 2
+SETTLING_MAX_STEP = "20p"
+CHECK_CYCLES = 5
+DRIFT_CYCLES = 10
+DRIFT_BOUND = 1.25e-12
+TAIL_ALLOWANCE = 4
 
 
 def log(message):
@@ -98,18 +107,60 @@ def finish_deck(job):
     return seconds
 
 
-def run_decks(decks, workdir):
-    """Run independent decks side by side, one ngspice process each, and return their CPU seconds."""
-    jobs = [start_deck(name, text, workdir) for name, text in decks]
-    results, failure = [], None
-    for job in jobs:
+class Later:
+    """A deck built only once the decks at the given places in the same list have ended."""
+
+    def __init__(self, after, make):
+        self.after = set(after)
+        self.make = make
+
+
+def run_decks(decks, workdir, processes=PROCESSES):
+    """Run decks, at most processes at once, and return their CPU seconds in the order given."""
+    waiting = list(enumerate(decks))
+    running = {}
+    seconds = {}
+    failure = None
+    while waiting or running:
+        # start what is ready, in the order given
+        for item in list(waiting):
+            if len(running) >= processes or failure is not None:
+                break
+            index, deck = item
+            if isinstance(deck, Later):
+                if not deck.after <= set(seconds):
+                    continue
+                try:
+                    deck = deck.make()
+                except MeasureError as problem:
+                    failure = failure or problem
+                    waiting.remove(item)
+                    continue
+            waiting.remove(item)
+            job = start_deck(*deck, workdir)
+            running[job[1].pid] = (index, job)
+        if not running:
+            break
+
+        # wait for one of ours to end, and leave it for finish_deck to reap
+        ended = None
+        while ended is None:
+            for pid in list(running):
+                if os.waitid(os.P_PID, pid, os.WEXITED | os.WNOHANG | os.WNOWAIT) is not None:
+                    ended = running.pop(pid)
+                    break
+            else:
+                time.sleep(0.2)
+        index, job = ended
         try:
-            results.append(finish_deck(job))
+            seconds[index] = finish_deck(job)
         except MeasureError as problem:
             failure = failure or problem
     if failure:
         raise failure
-    return results
+    if len(seconds) != len(decks):
+        raise MeasureError("a deck waits on a deck that never ends")
+    return [seconds[index] for index in range(len(decks))]
 
 
 def run_deck(name, text, workdir):
@@ -238,6 +289,7 @@ def loop_deck(corner, band, vctrl, ref_delay, hold_end, stop, out):
 def behavioural_deck(corner, fit, ref_delay, stop, out):
     values = corner.common()
     first_fb = ref_delay + 25e-12 + STEP_ERROR
+    workdir = corner.workdir
     values.update({
         "KVCO": f"{fit['kvco']:.6e}",
         "VLOCK": f"{fit['vctrl']:.4f}",
@@ -250,8 +302,12 @@ def behavioural_deck(corner, fit, ref_delay, stop, out):
         "HOLD_END": f"{first_fb - 3e-9:.6e}",
         "HOLD_FALL": f"{first_fb - 3e-9 + 100e-12:.6e}",
         "STOP": f"{stop:.6e}",
-        "MAXSTEP": "20p",
+        "MAXSTEP": SETTLING_MAX_STEP,
         "OUT": out,
+        "FIRST_CHECK": f"{first_check():.6e}",
+        "PARTIAL": os.path.join(workdir, "settling_part.txt"),
+        "VERDICT": os.path.join(workdir, "settling_check.cmd"),
+        "CHECK": f"{sys.executable} {os.path.abspath(__file__)} --check {workdir}",
     })
     return fill("loop_behav.sp", values)
 
@@ -315,7 +371,60 @@ def cycles_figures(corner, target_edge):
 def settling_deck(corner, fit):
     out = os.path.join(corner.workdir, "settling.txt")
     ref_edge = SETTLING_REF_EDGE
-    return "settling", behavioural_deck(corner, fit, ref_edge - 25e-12, ref_edge + RUN_AFTER_STEP, out)
+    return "settling", behavioural_deck(corner, fit, ref_edge - 25e-12, settling_stop(), out)
+
+
+def settling_stop():
+    return SETTLING_REF_EDGE + RUN_AFTER_STEP
+
+
+def first_check():
+    """Start of ref's fall in the first cycle after which the lock window and the drift window are full.
+
+    A stop given as a number adds a time point, so it is placed on a breakpoint that ref already has."""
+    ref_delay = SETTLING_REF_EDGE - 25e-12
+    return ref_delay + 50e-12 + 4.95e-9 + (LOCK_WINDOW + DRIFT_CYCLES) * REF_PERIOD
+
+
+def settling_errors(time, ref, fb, level):
+    times, errors = phase_errors(time, ref, fb, level)
+    after = times >= SETTLING_REF_EDGE - 1e-9
+    return times, errors, errors[after]
+
+
+def settling_decision(wave, level, model_setup):
+    """Whether the settling run has decided its lock, its settled error and the model comparison."""
+    t = wave["time"]
+    if t[-1] >= settling_stop() - 1e-12:
+        return {"decided": 1, "reason": "full run"}
+    state = lock_state(t, wave["v(ref)"], wave["v(fb)"], level, LOCK_WINDOW, LOCK_BOUND)
+    if not state["locked"]:
+        return {"decided": 0, "reason": "not locked over the window"}
+    _, _, measured = settling_errors(t, wave["v(ref)"], wave["v(fb)"], level)
+    drift = window_drift(measured, LOCK_WINDOW, DRIFT_CYCLES)
+    if drift is None or abs(drift) > DRIFT_BOUND:
+        return {"decided": 0, "reason": f"window mean still moving ({drift})"}
+    model = comparison_track(model_setup, measured[0], int(round(RUN_AFTER_STEP / REF_PERIOD)))
+    if not tail_decided(model, measured, drift, TAIL_ALLOWANCE):
+        return {"decided": 0, "reason": "model difference may still grow"}
+    return {"decided": 1, "reason": f"locked, mean moved {drift * 1e12:.2f} ps over {DRIFT_CYCLES} cycles"}
+
+
+def check_main(workdir):
+    """One check of the settling run from its control block, written back as commands for it to source."""
+    verdict = os.path.join(workdir, "settling_check.cmd")
+    with open(os.path.join(workdir, "settling_model.json")) as handle:
+        setup = json.load(handle)
+    wave = read_wrdata(os.path.join(workdir, "settling_part.txt"))
+    decision = settling_decision(wave, setup["vdd_v"] / 2, setup)
+    stop = float(wave["time"][-1])
+    with open(os.path.join(workdir, "settling_checks.txt"), "a") as handle:
+        handle.write(f"{stop:.6e} {decision['decided']} {decision['reason']}\n")
+    with open(verdict, "w") as handle:
+        handle.write("*ng_script\n.control\n")
+        handle.write(f"let decided = {decision['decided']}\n")
+        handle.write(f"let checkpoint = {stop + CHECK_CYCLES * REF_PERIOD:.6e}\n")
+        handle.write(".endc\n")
 
 
 def settling_figures(corner):
@@ -324,48 +433,77 @@ def settling_figures(corner):
     ref_edge = SETTLING_REF_EDGE
     wave = read_wrdata(os.path.join(corner.workdir, "settling.txt"))
     t = wave["time"]
-    times, errors = phase_errors(t, wave["v(ref)"], wave["v(fb)"], level)
+
+    # the run may end early only where its own check would stop it
+    with open(os.path.join(corner.workdir, "settling_model.json")) as handle:
+        setup = json.load(handle)
+    decision = settling_decision(wave, level, setup)
+    if not decision["decided"]:
+        raise MeasureError(f"settling run ended at {t[-1] * 1e6:.3f} us undecided: {decision['reason']}")
+    log(f"settling run ended at {t[-1] * 1e6:.3f} us: {decision['reason']}")
+
+    times, errors, after = settling_errors(t, wave["v(ref)"], wave["v(fb)"], level)
     state = lock_state(t, wave["v(ref)"], wave["v(fb)"], level, LOCK_WINDOW, LOCK_BOUND)
     settled = settle_time(times, errors - state["final_error"], SETTLE_BOUND, ref_edge - 1e-9)
     rise = transition_time(t, wave["v(fb)"], 0.2 * corner.vdd, 0.8 * corner.vdd, "rise", start=ref_edge)
     write_track(os.path.join(corner.workdir, "phase_error.txt"), times, errors)
     return {
-        "errors": errors[times >= ref_edge - 1e-9],
-        "initial_error": float(errors[times >= ref_edge - 1e-9][0]),
+        "errors": after,
+        "initial_error": float(after[0]),
         "state": state,
         "settled": settled,
         "fb_rise": rise,
+        "stop": float(t[-1]),
     }
 
 
-def model_comparison(corner, fit, settling):
-    """Largest difference between the model's and the settling run's tracks after the step, in % of the step."""
-    import importlib.util
-    sys.path.insert(0, os.path.join(ROOT, "model"))
+def model_bench():
     spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "model", "bench.py"))
-    model_bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(model_bench)
-    from compare import model_track, step_mismatch, step_params
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
-    # pump and filter at the lock voltage, with the settling run's varactor load
+
+def comparison_model():
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import compare
+    return compare
+
+
+def model_setup(corner, fit):
+    """Pump and filter at the lock voltage, with the settling run's varactor load, for the model."""
+    bench = model_bench()
     vctrl = fit["vctrl"]
-    run_decks(model_bench.pump_decks(corner, [vctrl], "cmp_pump")
-              + [model_bench.behavioural_filter_deck(corner, vctrl, fit["varactor"])], corner.workdir)
-    pump = model_bench.pump_table(corner, "cmp_pump", 1)
-    (r1, c1, c2), = model_bench.filter_table(corner, "cmp_filter_ac", [vctrl])
-    values = {"kvco_hz_per_v": fit["kvco"], "lock_v": vctrl, "up_a": pump["up_a"][0], "dn_a": pump["dn_a"][0],
-              "offset_c": pump["offset_c"][0], "r1_ohm": r1, "c1_f": c1, "c2_f": c2}
+    pump = bench.pump_table(corner, "cmp_pump", 1)
+    (r1, c1, c2), = bench.filter_table(corner, "cmp_filter_ac", [vctrl])
     temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not math.isfinite(temp):
         raise MeasureError("SIGNOFF_TEMP is not set")
+    setup = {"kvco_hz_per_v": fit["kvco"], "lock_v": vctrl, "up_a": pump["up_a"][0], "dn_a": pump["dn_a"][0],
+             "offset_c": pump["offset_c"][0], "r1_ohm": r1, "c1_f": c1, "c2_f": c2,
+             "vdd_v": corner.vdd, "temp_c": temp}
+    with open(os.path.join(corner.workdir, "settling_model.json"), "w") as handle:
+        json.dump(setup, handle, indent=1)
+    return setup
+
+
+def comparison_track(setup, initial_error, count):
+    compare = comparison_model()
+    params = compare.step_params(setup, setup["vdd_v"], setup["temp_c"])
+    return compare.model_track(params, setup["lock_v"], initial_error, count)
+
+
+def model_comparison(corner, setup, settling):
+    """Largest difference between the model's and the settling run's tracks after the step, in % of the step."""
+    compare = comparison_model()
 
     # the model from the settling run's first error
     measured = [float(error) for error in settling["errors"]]
-    track = model_track(step_params(values, corner.vdd, temp), vctrl, measured[0], len(measured))
+    track = comparison_track(setup, measured[0], len(measured))
     write_track(os.path.join(corner.workdir, "model_error.txt"),
                 [index * REF_PERIOD for index in range(len(track))], track)
     try:
-        return 100 * step_mismatch(track, measured, STEP_ERROR)
+        return 100 * compare.step_mismatch(track, measured, STEP_ERROR)
     except ValueError as problem:
         raise MeasureError(f"model comparison: {problem}") from None
 
@@ -377,11 +515,23 @@ def write_track(path, times, errors):
             handle.write(f"{when:.6e} {error:.6e}\n")
 
 
-def split_main(corner):
-    band, kvco, vctrl = lock_point(corner)
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
-    # varactor load and start-up probe side by side
-    run_decks([varactor_deck(corner, band, vctrl), probe_deck(corner, band, vctrl)], corner.workdir)
+
+def split_main(corner):
+    start = child_cpu()
+    band, kvco, vctrl = lock_point(corner)
+    lock_cpu = child_cpu() - start
+
+    # start-up probe, varactor load, and the pump and filter for the model, two at a time
+    bench = model_bench()
+    decks = [probe_deck(corner, band, vctrl), varactor_deck(corner, band, vctrl)]
+    decks += bench.pump_decks(corner, [vctrl], "cmp_pump")
+    decks.append(Later([1], lambda: bench.behavioural_filter_deck(corner, vctrl, varactor_capacitance(corner))))
+    seconds = run_decks(decks, corner.workdir)
+    probe_cpu, varactor_cpu, model_cpu = seconds[0], seconds[1], sum(seconds[2:])
     varactor = varactor_capacitance(corner)
     log(f"varactor load on vctrl {varactor * 1e15:.0f} fF")
     target_edge, fb_rise = probe_edge(corner)
@@ -389,6 +539,7 @@ def split_main(corner):
     # ten transistor cycles from the lock point, and the settling run on the fitted oscillator and dividers
     fit = {"kvco": kvco, "vctrl": vctrl, "varactor": varactor,
            "steepness": edge_steepness(fb_rise, TARGET_HZ / DIVISION)}
+    setup = model_setup(corner, fit)
     cycles_cpu, settling_cpu = run_decks([cycles_deck(corner, band, vctrl, target_edge),
                                           settling_deck(corner, fit)], corner.workdir)
     cycles = cycles_figures(corner, target_edge)
@@ -412,7 +563,6 @@ def split_main(corner):
     print(f"cycles_correction_ok = {cycles['correction_ok']}")
     print(f"core_clock_mhz = {cycles['core_hz'] / 1e6:.3f}")
     print(f"power_mw = {cycles['power'] * 1e3:.2f}")
-    print(f"cycles_cpu_s = {cycles_cpu:.0f}")
     print(f"cycles_fit_mismatch_ps = {mismatch * 1e12:.1f}")
     print(f"settling_fb_rise_ps = {settling['fb_rise'] * 1e12:.1f}")
     print(f"settling_initial_error_ps = {settling['initial_error'] * 1e12:.1f}")
@@ -421,10 +571,17 @@ def split_main(corner):
     settled = settling["settled"]
     print(f"settling_settle_us = {settled * 1e6:.3f}" if settled is not None else "settling_settle_us = 999")
     print(f"settling_locked = {state['locked']}")
+    print(f"settling_stop_us = {(settling['stop'] - SETTLING_REF_EDGE) * 1e6:.3f}")
+    print(f"step_mismatch_pct = {model_comparison(corner, setup, settling):.2f}")
+
+    # CPU of each stage
+    print(f"lock_point_cpu_s = {lock_cpu:.0f}")
+    print(f"varactor_cpu_s = {varactor_cpu:.0f}")
+    print(f"probe_cpu_s = {probe_cpu:.0f}")
+    print(f"model_decks_cpu_s = {model_cpu:.0f}")
+    print(f"cycles_cpu_s = {cycles_cpu:.0f}")
     print(f"settling_cpu_s = {settling_cpu:.0f}")
-    print(f"step_mismatch_pct = {model_comparison(corner, fit, settling):.2f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"bench_cpu_s = {child_cpu() - start:.0f}")
 
     # locked needs both runs
     print(f"locked = {int(state['locked'] and cycles['count_ok'] and cycles['correction_ok'])}")
@@ -463,6 +620,9 @@ def whole_main(corner):
 
 
 def main():
+    if sys.argv[1:2] == ["--check"] and len(sys.argv) == 3:
+        check_main(sys.argv[2])
+        return
     corner = Corner()
     if sys.argv[1:] == ["--whole"]:
         whole_main(corner)

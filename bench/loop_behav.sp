@@ -60,7 +60,25 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(fb) v(vctrl) v(xlpf.zero) i(vdd)
+
+* run in stretches until the bench's check has decided the lock
+* A stop set on a vector adds no time point, and the first stop falls on a reference breakpoint, so every
+* stretch follows the uninterrupted run exactly. A check that writes no answer fails the run.
+stop when time > @FIRST_CHECK@
 tran 5p @STOP@ 0 @MAXSTEP@
+let decided = 0
+while decided = 0
+  wrdata @PARTIAL@ v(ref) v(fb)
+  shell rm -f @VERDICT@
+  shell @CHECK@
+  let decided = 2
+  source @VERDICT@
+  if decided = 0
+    delete all
+    stop when time > checkpoint
+    resume
+  end
+end
 wrdata @OUT@ v(ref) v(fb) v(vctrl) v(xlpf.zero) i(vdd)
 .endc
 .end

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lockmeas import (correction_sign, edge_counts, lock_state, mean_power, phase_errors, ramp_capacitance,
-                      settle_time, track_mismatch)
+                      settle_time, tail_decided, track_mismatch, window_drift)
 from waves import MeasureError
 
 PERIOD = 10e-9
@@ -190,3 +190,58 @@ def test_track_mismatch_sees_a_sign_error():
 def test_short_track_fails():
     with pytest.raises(MeasureError):
         track_mismatch([300e-12], [300e-12, 200e-12], 2)
+
+
+def test_window_drift_of_a_ramp():
+    # mean of the last 30 of 0, 1, 2, ... moves by exactly the lag
+    errors = np.arange(60) * 1e-12
+    assert window_drift(errors, 30, 10) == pytest.approx(10e-12)
+    assert window_drift(-errors, 30, 10) == pytest.approx(-10e-12)
+
+
+def test_window_drift_of_a_flat_track_is_zero():
+    assert window_drift(np.full(45, -20e-12), 30, 10) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_window_drift_waits_for_enough_errors():
+    assert window_drift(np.zeros(39), 30, 10) is None
+
+
+def test_window_drift_needs_a_window():
+    with pytest.raises(MeasureError):
+        window_drift(np.zeros(50), 0, 10)
+
+
+def test_tail_is_decided_when_the_model_has_settled_near_the_track():
+    model = [300e-12, 100e-12] + [-20e-12] * 98
+    measured = [300e-12, 130e-12] + [-21e-12] * 58
+    assert tail_decided(model, measured, 0.5e-12, 4) == 1
+
+
+def test_tail_is_open_while_the_model_moves_away():
+    # model still heading for -60 ps while the track sits at -21 ps, so a gap over 30 ps may come
+    model = [300e-12, 100e-12] + [-20e-12] * 58 + [-60e-12] * 40
+    measured = [300e-12, 130e-12] + [-21e-12] * 58
+    assert tail_decided(model, measured, 0.5e-12, 4) == 0
+
+
+def test_tail_allowance_follows_the_drift():
+    model = [300e-12, 100e-12] + [-20e-12] * 98
+    measured = [300e-12, 130e-12] + [-21e-12] * 58
+    assert tail_decided(model, measured, 5e-12, 4) == 1
+    assert tail_decided(model, measured, 8e-12, 4) == 0
+
+
+def test_tail_of_a_whole_track_is_decided():
+    track = [300e-12, 100e-12, 50e-12, 20e-12, 10e-12]
+    assert tail_decided(track, track, 0.0, 4) == 1
+
+
+def test_tail_with_a_short_model_fails():
+    with pytest.raises(MeasureError):
+        tail_decided([300e-12] * 5, [300e-12] * 6, 0.0, 4)
+
+
+def test_tail_with_a_missing_error_fails():
+    with pytest.raises(MeasureError):
+        tail_decided([300e-12] * 10, [300e-12, float("nan")] * 3, 0.0, 4)
