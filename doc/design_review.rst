@@ -243,3 +243,124 @@ calculation, with two throwaway models of the sampled loop and of one band-searc
      - moderate
      - The bank bench runs the oscillator with its coil and the first divider, hold high against hold low.
      - bank bench row bank_hold_shift.
+
+The landed logic, model and drawn detector and pump were reviewed by reading each netlist and script, with short
+runs: open-loop charge decks at each lock point on the schematic and on the extraction, the model's own filter,
+pump and varactor decks at three corners, the logic bench with nine mutations of the RTL, DRC and LVS of four
+patched pump layouts, and OpenSTA on the routed logic with each slow Liberty of the kit. A row marked open names
+the part of the project that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Above vmid the dn switch that is on acts as a follower and tailn sits near 0.85 V, so at the dn and dnb
+       crossing neither switch conducts and tailn's capacitance supplies the current. The nominal static phase
+       error runs from +5 ps at vc_lo to -22 ps at vc_hi, and a mismatch sample at ss_hot reaches 34.8 ps.
+     - serious
+     - A longer reset through two inverters, low-threshold dn switches and replica, the window recentred with the
+       up driver's pull-ups, and a short strapped tailn in the drawing.
+     - open: the pump bench on the extracted pump at every corner, with a row of the project's own for the
+       nominal spread across the window.
+   * - H2
+     - The extracted pump overshoots to about 690 uA in the first 0.4 ns of a pulse, so the charge slope at the
+       lock pulse is 40% above the slope over +-200 ps that the model uses, and the true bandwidth is 5.2 MHz at
+       tt and 5.5 MHz at ff_cold.
+     - serious
+     - Remove the overshoot at the tail nodes, and let the model take the slope at the lock pulse from a charge
+       table over +-10 to +-200 ps.
+     - open: the model's bandwidth and phase margin from the small-signal slope, and a row of the project's own
+       for the pump's gain ratio.
+   * - H3
+     - The model comparison runs a parameter set built for it and a 300 ps step, and cannot tell plants of 520
+       and 729 uA apart.
+     - serious
+     - Compare the model built from the corner's own parameter file, on a 30 ps step as well.
+     - open: row model_agreement on both steps.
+   * - H4
+     - The wells of varactor slices 5 and 6 fall to about 0 V when vctrl is below 0.65 V, while slice 6's gate
+       sits at vdd plus the swing, 2.28 V across thin oxide at ff_cold.
+     - serious
+     - Hold vw at 0.4 V or more, or bias the gate from a lower tap.
+     - open: a row of the project's own for the largest oxide voltage in the oscillator.
+   * - H5
+     - The divider bench drives cml_div2 with 1.2 V about 0.9 V, stronger and higher than the tank gives.
+     - serious
+     - Drive the divider chain from the oscillator and coil themselves.
+     - open: clkdiv bench duty_pct with the tank's own drive.
+   * - H6
+     - Every ref-domain flop takes raw rst_ni, so a release inside the first edge's recovery window can leave
+       the one-hot state all zero and the loop idle until enable is toggled.
+     - serious
+     - A reset synchroniser in the ref domain, timed by the SDC with a false path only into it.
+     - Logic bench reset test (rst_ni released at seven points of the ref cycle) and the netlist check in ``make lint``, in the CI run of commit fe1169b.
+   * - H7
+     - bank_o, hold_o and pd_o are decodes, so a band step can pass through 0 or 31 for a moment and a state
+       change can glitch hold.
+     - serious
+     - Drive them from flops, the bank as a registered thermometer code that moves one unit a step.
+     - Netlist check in ``make lint``, and the logic bench's checks of one bank unit a step and hold only in a search, in the CI run of commit fe1169b.
+   * - H8
+     - Five slips of the RTL pass every case of the logic bench, and tie pairs sit inside the comparator's
+       hysteresis.
+     - serious
+     - Assert the mechanisms (relock bits and time, band held from search to lock, no early lock), add the
+       cal_fail scales 0.915 and 1.1125, an fb edge crossing ref and ties beyond the hysteresis, and keep the
+       slips as patches.
+     - Logic bench in the CI run of commit fe1169b; the README's mutation table, with all five slips caught. The tie pairs at the measured hysteresis do not split (pending ``logic_tie_split``).
+   * - H9
+     - At ss, 1.60 V and -40 C the routed logic has -1.32 ns of setup slack on the window arithmetic.
+     - serious
+     - Time the slow corner at both temperatures and pipeline the window arithmetic.
+     - Flow bench rows setup_slack_slow and hold_slack_slow from both slow Liberty files, in the CI run of commit fe1169b.
+   * - H10
+     - The pump drawing puts 38 fF on tailn, orders its tracks by name so vctrl runs beside vbpc, breaks the
+       ABBA order at tap rooms and has no guard ring.
+     - serious
+     - Switch pairs over their tails, every track set by hand with shields, taps at the row ends, rings, and the
+       centroids asserted.
+     - open: cp.toml's row at every corner and at the slow, cold crossing.
+   * - H11
+     - The model takes the varactor load with the tank stopped, about 2 deg of phase margin pessimistic.
+     - moderate
+     - Take the load from the running-tank ramp.
+     - open: model phase_margin.
+   * - H12
+     - The temperature ramp moves only the oscillator.
+     - moderate
+     - Run the pump, filter and bank-slew decks at -40 and 125 C too.
+     - open: model ramp rows.
+   * - H13
+     - The relock row reports only the narrow search, while the full-search fallback took 19.68 us.
+     - moderate, stretch row
+     - Report the worse of the two.
+     - Model relock_us, the worse of relock and relock_far, in the CI run of commit fe1169b.
+   * - H14
+     - The model's oscillator points are read 2 to 4 ns after start while a band drifts a third of a band over
+       the next 45 ns, and the comparator hysteresis is typed as 10 mV against 30 to 35 mV measured.
+     - moderate
+     - Read after the amplitude settles and measure the hysteresis.
+     - The model bench's settling check on every oscillator point and its measured hysteresis, in the CI run of commit fe1169b. The 6.4 MHz drift was not seen (0.22 to 0.58 MHz at four points), and the hysteresis measures 9.2 to 10.6 mV.
+   * - H15
+     - Neither Gray bus has a skew bound, and vcmon and the bias ladder float in power-down.
+     - moderate
+     - set_max_delay -datapath_only of one source period into the first synchroniser stages, and pd ties in
+       vcmon and the ladder.
+     - The Gray bounds in the flow bench, in the CI run of commit fe1169b. The power-down ties are open: powerdown bench pd_mid_nodes (pending ``powerdown_floating_nodes``).
+   * - H16
+     - The pump bench leaves vctrl without the varactor load, the cp bench's settled pulses cannot see the
+       handover gap, and the layout pictures are stale.
+     - moderate
+     - Load the pump bench as the loop does, drive the cp bench from the detector, regenerate the pictures.
+     - open: pump and cp benches, plots.
+   * - H17
+     - CI took 132 minutes, because the loop and model benches started last.
+     - serious
+     - Reorder the locked rows and cut each bench's CPU.
+     - CI wall and CPU time in the README, from the CI run of commit fe1169b. The CPU aim is not met (pending ``ci_time``).

@@ -18,7 +18,7 @@ RUNS = {
 SOURCES = {
     "model": "model, with parameters from the model bench's decks at the corner",
     "logic": "logic bench, RTL in Icarus around the nominal model",
-    "flow": "routed logic, OpenROAD on sky130hd at the slow and fast Liberty corners",
+    "flow": "routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty",
 }
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 

@@ -35,7 +35,7 @@ from the control logic in Icarus closed around it. `doc/results.md`, made by `do
 `signoff run`, gives every row at every corner with its source, and the datasheet repeats them. Rows that are not
 met yet, with their reasons, are listed in `signoff/pending`.
 
-Every figure below comes from the CI run of commit 96e78e1 in a fresh clone with an empty HOME, with 8 fixed-seed
+Every figure below comes from the CI run of commit fe1169b in a fresh clone with an empty HOME, with 8 fixed-seed
 mismatch samples where the row asks for them. Its verdict was SIGNOFF OPEN, with SIGNOFF PASS for the detector and the pump. The static phase error misses at
 ss_hot with the drawn blocks, and is listed in `signoff/pending` with its traced cause.
 
@@ -43,20 +43,20 @@ ss_hot with the drawn blocks, and is listed in `signoff/pending` with its traced
 |---|---|---|---|---|---|
 | Lowest / highest frequency in the window (GHz) | 2.878 / 3.482 | 2.732 / 3.348 | 3.011 / 3.584 | 3.12 / 3.28 covered | osc bench |
 | Worst overlap of adjacent bands (%) | 63.9 | 46.2 | 74.4 | at least 30 | osc bench |
-| Static phase error, worst of 8 mismatch samples (ps) | 26.2 | 34.8 | 27.1 | at most 30 | pump bench, pfd and cp extracted, missed at ss_hot |
-| Reference spur, worst of 8 samples (dBc) | -69.2 | -70.6 | -68.4 | at most -40 | pump bench, pfd and cp extracted |
-| Core clock duty, worst of 8 samples (%) | 50.83 | 50.59 | 50.85 | 47.5 to 52.5 | clkdiv bench |
-| Integrated jitter, 10 kHz to 40 MHz (ps, estimate) | 0.215 | 0.214 | 0.268 | at most 1.5 (1.2 stretch) | model bench, noise estimate |
+| Static phase error, worst of 8 mismatch samples (ps) | 25.8 | 35.0 | 27.0 | at most 30 | pump bench, pfd and cp extracted, missed at ss_hot |
+| Reference spur, worst of 8 samples (dBc) | -69.3 | -70.7 | -68.4 | at most -40 | pump bench, pfd and cp extracted |
+| Core clock duty, worst of 8 samples (%) | 50.84 | 50.77 | 50.84 | 47.5 to 52.5 | clkdiv bench |
+| Integrated jitter, 10 kHz to 40 MHz (ps, estimate) | 0.212 | 0.210 | 0.267 | at most 1.5 (1.2 stretch) | model bench, noise estimate |
 | Closed-loop bandwidth, worst point (MHz) | 3.87 | 2.47 | 4.18 | 2 to 5 | model bench |
 | Smallest phase margin (deg) | 59.8 | 61.5 | 57.5 | at least 55 | model bench |
 | Peak phase error over both 10 ms ramps (ps) | 70.5 | 96.1 | 53.4 | at most 500 | model bench, logic around the model |
 | Lock held through both ramps | yes | yes | yes | yes | model bench, logic around the model |
-| Relock after the reference returns (us) | 6.61 | 8.89 | 8.89 | at most 15 (stretch) | model bench, logic around the model |
+| Relock after the reference returns, worse of the narrow search and the full-search fallback (us) | 19.7 | 20.98 | 16.98 | at most 15 (stretch, missed) | model bench, logic around the model |
 | Loop locked after a 300 ps step | yes | yes | yes | locked | loop bench, both runs |
 | Model against the settling run after the step (% of the step) | 9.2 | 7.1 | 7.7 | at most 20 | loop bench |
 | Power of the loop and core clock buffer (mW) | 16.18 | | | at most 35 at tt | loop bench, ten cycles |
-| Logic bench failures / cases / unknown outputs after reset | 0 / 10 / 0 | | | 0 / at least 5 / 0 | logic bench |
-| Routing violations / setup and hold slack, slow and fast (ns) | 0 / 0.363, 0.275, 3.027, 0.073 | | | 0 / at least 0 | flow bench, routed logic |
+| Logic bench failures / cases / unknown outputs after reset | 0 / 11 / 0 | | | 0 / at least 5 / 0 | logic bench |
+| Routing violations / setup and hold slack, slow (worse of 100 C and -40 C) and fast (ns) | 0 / 0.416, 0.176, 3.760, 0.085 | | | 0 / at least 0 | flow bench, routed logic |
 | Bank track window / hold settling (us) | 1.93 / 0.10 | 1.91 / 0.18 | 1.79 / 0.06 | at least 1.0 / at most 0.5 | bank bench |
 | Bank shift under hold (bands) | 0.007 | 0.005 | 0.013 | at most 0.25 | bank bench, tank running |
 | Replica overshoot (%) / pd recovery (us) | 2.54 / 0.50 | 0.83 / 0.62 | 6.15 / 0.45 | at most 25 / at most 2 | replica bench, cp extracted |
@@ -65,12 +65,23 @@ ss_hot with the drawn blocks, and is listed in `signoff/pending` with its traced
 Jitter is an estimate from .noise and the oscillator's impulse sensitivity, integrated with each source shaped by
 the loop, with the reference taken as noiseless. It is never the jitter of a noiseless transient run.
 
+The model bench reads each oscillator point over 2 to 4 ns after the point starts, when the amplitude is within 1%
+of its final value. At four points checked out to 36 to 40 ns (tt at 27, 125 and -40 C, and ss at 1.71 V and
+125 C) that reading lies within 0.22 to 0.58 MHz of the later value, about 3% of a band, and a 10 ns wait would
+triple the oscillator decks' CPU for 0.2 MHz. The bench fails any point whose first and last three periods differ
+by more than 1 MHz. It also measures each comparator's hysteresis from slow ramps of the monitor's input at the
+corner (9.2 to 10.6 mV at the three corners) and gives the model those widths and trip points, in place of the
+10 mV that was typed in before.
+
 The loop is judged at every corner by two runs, because the whole transistor loop takes 50 to 70 minutes of CPU a
 corner and the specification allows one run to take at most 30. Both start from the band and control voltage that
 the bench's own oscillator runs predict, with the reference leading the first feedback edge by 300 ps. The settling
 run has the detector, pump, filter, bias and monitor on transistors and the oscillator and dividers as a phase
-integrator fitted at that corner. It runs 1.2 us, and locks when every phase error stays within 50 ps over the last
-30 reference cycles. Ten reference cycles on every transistor must show ten feedback edges for ten reference edges
+integrator fitted at that corner. It locks when every phase error stays within 50 ps over the last 30 reference
+cycles. The run pauses every five reference cycles from 0.415 us after the step and stops once lock holds, the mean
+error of the last 30 cycles has moved by at most 1.25 ps over 10 cycles and the model comparison is decided, or at
+1.2 us. A check that fails or decides nothing fails the run. The error has a slow tail (a time constant of about
+210 ns), so the run stops near 1.06 us at tt and runs the whole 1.2 us at ss_hot. Ten reference cycles on every transistor must show ten feedback edges for ten reference edges
 and a correction of the right sign, and they give the power. The row `locked` is 1 only when both runs pass.
 
 The detector sees ref and fb through the same buffer (pfd_tap), hung on each pin, and the fb pin has its own driver
@@ -79,25 +90,40 @@ ref through 50 ohm with 50 ps edges, which is the reference that every figure as
 (`make loop-whole CORNER=tt`) after this repair took 4099 s of CPU beside other runs, locked, and settled at -3.6 ps
 with vctrl at 0.806 V, 0.44 us after the step, at 16.0 mW. Before it, the same run settled at -19.7 ps.
 
-Sign-off starts benches in the order of the rows of the limits file, so the model and loop benches, the longest,
-start only after the oscillator, pump and divider samples, about an hour into the spec check. In the CI run of
-commit 96e78e1 on 8 cores the spec check took 106 minutes (6384 s), the planted faults 24 minutes more, and the whole
-of CI 131 minutes (7915 s). That is far over the 30 minutes that CI aims at and over the 120 minutes that a run
-is allowed, and it is listed in `signoff/pending`. The loop bench at ff_cold, the last to end, took 43 of its 45
-minutes. Each bench's time a run in that CI run, with the machine loaded to 8 to 20 processes:
+Sign-off starts benches in the order of the rows of the limits file, and the locked rows put the loop, model and
+flow benches first, so the longest runs start at once. `.ci/run` prints its own wall and CPU time when it ends, its
+children's CPU included. The CI run of commit fe1169b in a fresh clone with an empty HOME on 8 cores took 74.0
+minutes of wall time and 518.4 minutes of CPU, with the spec check 56 minutes (3377 s) and the planted faults 16
+minutes (976 s). That is inside the 120 minutes that a run is allowed, but over the 60 minutes and 240 minutes of
+CPU that CI must keep to and the 30 minutes that it aims at, and it is listed in `signoff/pending`. The machine ran
+15 to 24 processes on its 8 cores for the first half hour, which makes every run's CPU larger than it is alone. Each
+bench's time a run in that CI run, read from /proc by sampling every process of the clone every 2 s (the wall time
+is from the first to the last process of a run, and the command benches' own Python is left out):
 
-| Bench | Runs | Wall time a run (s) | CPU a run (s) |
-|---|---|---|---|
-| loop | 3 | 2358 to 2585 | 2514 to 3049 |
-| model | 3 | 1516 to 1585 | 2220 to 2637 |
-| flow | 1 | 1139 | about 800 alone |
-| osc | 3 | 931 to 1092 | 380 to 620 alone |
-| pump | 24 | 642 to 926 | 205 to 230 alone |
-| clkdiv | 24 | 240 to 743 | 175 to 210 alone |
-| bank | 3 | 639 to 786 | 258 to 269 alone |
-| logic | 1 | 541 | 215 alone |
-| replica | 3 | 375 to 410 | 60 to 65 alone |
-| powerdown | 3 | 18 to 29 | 9 to 58 alone |
+| Bench | Runs | Wall time a run (s) | CPU a run (s) | CPU in all (min) | Before the cuts, CI run of 96e78e1 (CPU a run, s) |
+|---|---|---|---|---|---|
+| pump | 24 | 268 to 465 | 267 to 350 | 122 | 205 to 230 alone, about 400 loaded |
+| loop | 3 | 2132 to 2163 | 1969 to 2128 | 103 | 2514 to 3049 |
+| model | 3 | 1377 to 1455 | 1662 to 1936 | 90, and 70 more under the planted R1 fault | 2220 to 2637 |
+| clkdiv | 24 | 57 to 171 | 59 to 171 | 40 | 175 to 210 alone |
+| osc | 3 | 682 to 1496 | 498 to 636 | 29 | 380 to 620 alone |
+| flow | 1 | 1598 | 1111 | 19 | about 800 alone, at 35% utilization on 1320 cells |
+| cp (its own configuration) | 3 | 856 to 885 | 297 to 313 | 15 | |
+| bank | 3 | 184 to 188 | 184 to 189 | 9 | 258 to 269 alone |
+| replica | 3 | 125 to 127 | 125 to 127 | 6 | 60 to 65 alone, 190 to 218 loaded |
+| logic | 1 | 136 | 136 | 2, and 3 under its fault | 215 alone |
+| pfd (its own configuration) | 3 | 56 to 70 | 21 to 25 | 1 | |
+| powerdown | 3 | 4 to 16 | 6 to 16 | 0.5 | 9 to 58 alone |
+
+No bench was timed alone on an idle machine. Each cut was checked against the bench's own figures before and
+after, run side by side on a machine shared with other runs, and held to these tolerances: static phase error within
+1 ps a lock point and spur within 1 dB (pump, KLU solver), duty within 0.01 points where the old reading had settled
+(clkdiv, whose old reading at ss_hot had not, so its duty rose by 0.14 to 0.18 points), model agreement within 1
+point, power exact and settled error within 2 ps (loop, settling run stopped once decided), bandwidth, phase margin
+and ramp error identical and jitter within 5% (model, fewer oscillator points and the noise band from the
+oscillator table), every bank figure within 0.05 MHz or 5 fs (bank, shorter tank run), and every replica figure
+identical (KLU solver). The design notes on each bench's run time give the before and after figures and the cuts
+that were tried and dropped because they moved a figure.
 
 ## Drawn blocks
 
@@ -113,7 +139,7 @@ extraction, so the pump, replica, loop and model benches run the two extracted n
 | pfd | 78.9 x 19.7 | 1557.1 | clean | match | pulse skew (ps) | 1.65 | 4.65 | 0.01 | at most 5 |
 | cp | 256.5 x 106.2 | 27249 | clean | match | net charge (fC) | 1.23 | 3.58 | 3.75 | at most 4 |
 
-The pfd figures come from `signoff run signoff/pfd.toml` and the cp figures from `signoff run signoff/cp.toml` in the CI run of commit 96e78e1, each
+The pfd figures come from `signoff run signoff/pfd.toml` and the cp figures from `signoff run signoff/cp.toml` in the CI runs of commits 96e78e1 and fe1169b, which gave the same figures, each
 on the extracted layout (capacitance only). The detector's pulses are timed where each output crosses its
 complement, because each pump switch pair steers its current there. The up and down paths of the detector are
 mirror images about the reset gate. The pump's output and replica sources and tails are interleaved in matched
@@ -121,8 +147,8 @@ units with shorted dummies at the row ends, and its three MIM capacitors are dra
 
 With both drawn blocks in the pump bench, the nominal static phase error (no mismatch, `signoff sim
 signoff/ocotillo.toml pump --corner X --samples 0`) is 21.6, 24.6 and 22.5 ps at tt, ss_hot and ff_cold, against
-18.6, 22.1 and 19.0 ps on the schematic. In the CI run of commit 96e78e1 the loop bench
-on the extracted blocks locked at every corner, with a model agreement of 9.2, 7.1 and 7.7 % and 16.18 mW at tt.
+18.6, 22.1 and 19.0 ps on the schematic. In the CI run of commit fe1169b the loop bench on the extracted blocks
+locked at every corner, with a model agreement of 9.18, 7.13 and 7.71 % and 16.18 mW at tt.
 
 ![Detector layout, from build/gds/pfd.gds (python3 doc/layout_plot.py)](doc/layout_pfd.png)
 
@@ -169,28 +195,37 @@ Bits not listed read as 0 and ignore writes. The override takes effect when the 
 
 ### Logic bench
 
-`make build` lints `rtl/` with Verilator (`--lint-only -Wall`) and synthesises it with Yosys, and any warning fails (`make lint` runs this step alone). `make logic-bench` runs the Icarus reset test, which counts output bits left x or z during and after reset at every register address, and then every cocotb case in `tb/test_pll_ctrl.py` against the nominal loop model (`tests/cases/model_params_nominal.json`). The model is stepped once a reference cycle, and clk_cnt toggles at each feedback edge that it returns, so in lock the clk_cnt edges fall where the model puts them, within a few ps of the ref edges. A small Verilog harness (`tb/harness.sv`) plays up to 32 steps back through the logic between wake-ups of Python and stops after any step that changes the logic's outputs, so every step sees the outputs that it would see alone. A failing case is printed as a failure and does not stop the others.
+`make build` lints `rtl/` with Verilator (`--lint-only -Wall`), synthesises it with Yosys and runs the netlist check, and any warning fails (`make lint` runs this step alone). `make logic-bench` runs the Icarus reset test and then every cocotb case in `tb/test_pll_ctrl.py` against the nominal loop model (`tests/cases/model_params_nominal.json`, written by `model/nominal.py` from the model bench at tt). The reset test releases rst_ni at 0, 0.3, 2.5, 4.9, 5.0, 7.5 and 9.9 ns after a ref edge. Each time it counts output bits left x or z at assertion, in reset and after release at every register address, and checks that pd falls on the third ref edge and that the bank first moves exactly 503 edges later, one unit a step. The model is stepped once a reference cycle, and clk_cnt toggles at each feedback edge that it returns, so in lock the clk_cnt edges fall where the model puts them, within a few ps of the ref edges. A small Verilog harness (`tb/harness.sv`) plays up to 64 steps back through the logic between wake-ups of Python and stops after any step that changes the logic's outputs, so every step sees the outputs that it would see alone. A failing case is printed as a failure and does not stop the others.
+
+Every case also checks the mechanisms that the design relies on, on every loop that it runs:
+
+- the bank moves at most one unit a reference cycle, and bank and hold each change at most once a cycle;
+- hold rises only under power-down, after a lock drop or at the end of a 1 us search read, and each code under hold lasts at least the 1 us bank settle;
+- every lock comes at least two windows (2.56 us) after the last fall of hold, with the band unchanged since then.
 
 | Case | What is checked | Result on the nominal model | CPU (s) |
 |---|---|---|---|
-| cold_start | Locks from reset at 27 C and holds lock for 20 windows with vctrl inside the window | Lock after 21.93 us in band 16 at 1.047 V, settled phase error -6.9 ps, no drop | 0.5 |
-| band_search | 50 runs with the band plan scaled 0.93 to 1.07, each from its own start phase, five of them pairs placed just above and just below a tie between two bands | 50 of 50 lock, in bands 0 to 31, the slowest after 21.93 us | 10.4 |
-| cal_fail | Band plan scaled by 0.85 and by 1.20, which puts 3.2 GHz outside the bank | cal_fail after 59.04 and 54.04 us at bands 0 and 39, lock never claimed | 1.6 |
-| ramp_cold | Banded at -40 C, then 10 ms (1,000,000 reference cycles) to 125 C | Peak phase error 102.7 ps, lock held, band 19 to 12 | 89.4 |
-| ramp_hot | Banded at 125 C, then 10 ms to -40 C | Peak phase error 101.5 ps, lock held, band 11 to 18 | 100.7 |
-| relock | The reference stops for 20 us, with the model stepping on its own feedback edges and dn held on, then returns | Lock status cleared 204.9 ns after the stop, relock 6.61 us after the return | 0.8 |
-| relock_far | As relock, with the band plan made 3% faster while the reference is away, so the search around the held band ends on its edge and falls back to the full search | Relock 19.68 us after the return, band 16 to 22 | 1.4 |
-| lock_slip | After lock, vctrl is pinned 20 mV below vc_hi with the oscillator 25 MHz slow (one feedback cycle a window) | Lock dropped after 3 windows (3.84 us) and was not claimed again | 0.9 |
-| edge_after_ref | Pump offset of -3 fC, so the feedback edge settles just after ref, held for 20 windows | Feedback edge 6.7 ps after ref, no drop | 0.5 |
-| registers | Reset values, power-down with enable low, band override with icp code 2, and a restart 300 cycles into a search | All as in the register table, lock 19.67 us after the restart in band 15 | 0.4 |
+| cold_start | Locks from reset at 27 C and holds lock for 20 windows with vctrl inside the window | Lock after 19.69 us in band 15 at 0.786 V, settled phase error -19.5 ps, no drop | 0.5 |
+| band_search | 50 runs with the band plan scaled 0.93 to 1.07, each from its own start phase, five of them pairs placed the measured hysteresis (10.2 mV) above and below a tie between two bands; each run must lock within one unit of the band nearest 3.2 GHz | 50 of 50 lock within one unit, in bands 0 to 31, the slowest after 21.97 us; none of the 5 tie pairs ends in two bands | 13.5 |
+| cal_fail | Band plan scaled by 0.85 and 1.20, which put 3.2 GHz outside the bank, and by 0.915 and 1.1125, where the loop phase-locks at a rail and only the rail check refuses lock | cal_fail after 59.06 us (band 0) and 54.06 us (band 39), lock never claimed; at 0.915 and 1.1125 the loop held vctrl at 1.455 and 0.359 V | 3.7 |
+| ramp_cold | Banded at -40 C, then 10 ms (1,000,000 reference cycles) to 125 C | Peak phase error 70.5 ps, lock held, band 19 to 12 | 76.5 |
+| ramp_hot | Banded at 125 C, then 10 ms to -40 C | Peak phase error 42.9 ps, lock held, band 11 to 18 | 81.0 |
+| relock | The reference stops for 20 us, with the model stepping on its own feedback edges and dn held on, then returns; relock must take at most two search trials and 10 us | Lock status cleared 203.3 ns after the stop, relock 8.91 us after the return, 3 codes under hold | 1.0 |
+| relock_far | As relock, with the band plan made 3% faster while the reference is away, so the search around the held band ends on its edge and falls back to the full search | Relock 19.7 us after the return, band 15 to 22 | 1.1 |
+| lock_slip | After lock, vctrl is pinned 20 mV below vc_hi with the oscillator 25 MHz slow (one feedback cycle a window) | Lock dropped after 3 windows (3.84 us) and was not claimed again | 0.5 |
+| edge_after_ref | Pump offset of -3 fC, so the feedback edge settles just after ref, held for 20 windows | Feedback edge 5.8 ps after ref, no drop | 0.3 |
+| edge_crossing | Pump offset swept +3, -3 and +3 fC, so the feedback edge crosses ref twice, with one clk_cnt cycle left out first (a plain sweep cannot catch a count read on the wrong edge, because the carried difference cancels a one-count misread) | Feedback edge from -5.9 to +5.8 ps, two crossings, no drop | 0.7 |
+| registers | Reset values, power-down with enable low, band override with icp code 2, and a restart 300 cycles into a search | All as in the register table, lock 19.69 us after the restart in band 15 | 0.3 |
 
-The bench prints `failures`, `cases` and `reset_x` for sign-off. `make -s logic-bench` took 207 s of CPU in all, on a machine shared with other runs. The planted fault in `tests/faults/` makes the watchdog sample ref itself, and on a patched copy seven of the cases were run (not band_search and the two ramps). All of them failed except cal_fail, which never reaches lock. The model bench runs the ramps and relock at each corner through the same cases:
+These results come from `make logic-bench` on commit 4983a99, which took 180 s of CPU in all with the machine loaded to about 8 processes. relock takes three codes under hold, two trials and the final code, because hold cannot tell a trial from the final settle. Its 8.91 us leaves 1.09 us to the 10 us check. The bench prints `failures`, `cases` and `reset_x` for sign-off. The planted fault in `tests/faults/` makes the watchdog sample ref itself, and on a patched copy cold_start, relock, lock_slip and registers fail. The model bench runs the ramps and relock at each corner through the same cases:
 
 ```
-python3 tb/run.py --params FILE.json --cases ramp_cold,ramp_hot,relock --build DIR --results OUT.json
+python3 tb/run.py --params FILE.json --cases ramp_cold,ramp_hot,relock,relock_far --build DIR --results OUT.json
 ```
 
-It writes each case's figures with `ramp_error_ps`, `ramp_lock_held` and `relock_us` (the whole 100 us watched when lock did not return, with `relocked` 0 in the case's figures), and exits non-zero only when a case could not run.
+It writes each case's figures with `ramp_error_ps`, `ramp_lock_held` and `relock_us` (the whole 100 us watched when lock did not return, with `relocked` 0 in the case's figures), and exits non-zero only when a case could not run. The model bench's relock figure is the worse of relock and relock_far.
+
+`make mutations` keeps the five slips of the logic that the design review found passing the earlier bench, each as a patch in `tests/mutations/` that opens with the line that it is a deliberate test bug. It applies each to a copy of the project, runs the whole bench and writes the table below. It is not part of CI.
 
 <!-- mutations begin -->
 Generated by `make mutations` (tb/mutations.py), which ran every case of the logic bench on a copy of commit fd378e7 against `tests/cases/model_params_nominal.json`.
@@ -262,8 +297,9 @@ configurations, and prints `signoff/pending`.
 | `make build` | Lints the logic with Verilator and Yosys, draws the layouts (`make gds`) and parses every netlist with the PDK models |
 | `make test` | pytest for the measurement code in `bench/`, `model/`, `tb/`, `flow/` and `doc/` |
 | `make sim BENCH=osc CORNER=ss_hot` | One bench at one corner (`model`, `loop`, `osc`, `pump`, `clkdiv`, `bank`, `replica`, `powerdown`) |
-| `make loop CORNER=tt` | The loop bench at one corner, about 40 minutes of CPU |
+| `make loop CORNER=tt` | The loop bench at one corner, about 23 to 27 minutes of CPU |
 | `make logic-bench` | The Icarus reset test and every cocotb case against the nominal model |
+| `make mutations` | The logic bench on a copy with each of the five slips in `tests/mutations/`, about 20 minutes of CPU; rewrites the README's mutation table |
 | `make flow` | The logic through OpenROAD on sky130hd, about 9 minutes on 2 threads |
 | `make noise CORNER=tt` | The noise sources and jitter estimate alone, on the plan's loop values |
 | `make loop-whole CORNER=tt` | The whole transistor loop until the step has settled, about 70 minutes of CPU |
@@ -279,7 +315,9 @@ far has a note in `doc/notes/`.
 
 `signoff run --release` applies the release bars, under which an open item fails. On commit df88faa it gave SIGNOFF
 PASS for `signoff/pfd.toml` and SIGNOFF PASS for `signoff/cp.toml`. It has not been run on
-`signoff/ocotillo.toml`, whose pending list is not empty.
+`signoff/ocotillo.toml`, whose pending list is not empty. In the CI run of commit fe1169b both drawn blocks' own
+configurations gave SIGNOFF PASS, and `signoff/ocotillo.toml` gave SIGNOFF OPEN, with the static phase error at
+ss_hot its only failing row.
 
 | Item | Best figure | Why |
 |---|---|---|
@@ -292,9 +330,12 @@ PASS for `signoff/pfd.toml` and SIGNOFF PASS for `signoff/cp.toml`. It has not b
 | Bank track window at two crossings | 0.922 and 0.973 us against at least 1 | The slew reference follows the bias resistor |
 | Power-down floating nodes | 3 to 8 nodes between 20% and 80% of vdd | vcmon has no pd input |
 | Model's hold-low bank profile | from a run without the tank swing | A tank-running run of the step costs about 30 minutes of CPU a corner |
-| Bench run times | pump 3.1 to 3.8 minutes of CPU a sample, noise decks 133 to 212 s | Against 1 minute and 2 minutes planned |
+| Bench run times | pump 288 to 347 s of CPU a sample, divider 83 to 132 s a sample, model 1164 to 1661 s a corner (noise decks 175 to 263 s), loop 1365 to 1596 s a corner, bank 211 to 253 s a corner, each 10 ms logic ramp 74 to 106 s, all on a loaded machine | Against 90 s, 60 s, 10 minutes (2 minutes), 15 minutes, 2 minutes and 30 s aimed at. Device evaluation sets the pump and loop times, and every step change tried moved their figures by more than their tolerance. The pump decks of the model are still settling when read, and the model step takes about 30 us a cycle in Python |
+| Pump bench's vctrl capacitance | 0.140, 0.158 and 0.123 pF at tt, ss_hot and ff_cold, against 0.197, 0.224 and 0.178 pF with a true triangle | The stimulus is a sawtooth, because ngspice reads a pulse width of 0 as the stop time. No row reads the figure, but the filter's C2 was sized from it |
+| Tie pairs in the band search | none of 5 pairs at the measured hysteresis ends in two bands | The 1 us read after release still carries up to -22 to +4 mV of the release transient. Each run locks within one unit of the nearest band, which is what the search promises |
+| Relock with the full-search fallback (stretch row) | 19.68, 20.96 and 16.96 us at tt, ss_hot and ff_cold (model bench, before the CI run) against 15 | The model bench now reports the worse of relock (6.61, 8.89, 8.89 us) and relock_far. The stretch row gates nothing |
 | Corner crossings | run on earlier circuits | To be run again on the present circuits |
-| CI time | 132 minutes in the CI run of 96e78e1 | Against 30 aimed at and 120 allowed; the model and loop benches start an hour into the spec check, after the pump and divider samples |
+| CI time | 74.0 minutes and 518.4 minutes of CPU on 8 cores in the CI run of fe1169b | Against 60 minutes and 240 minutes of CPU allowed and 30 minutes aimed at. The pump samples, the loop and the model bench (twice, with the planted R1 fault) take 385 of the 518 CPU minutes, and none of them was cut to its aim |
 
 ## Layout of the repository
 

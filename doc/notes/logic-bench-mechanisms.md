@@ -26,7 +26,7 @@ The cases check the rest:
 
 A count read on the rising ref edge can see the old or the new count as the feedback edge crosses ref, but the carried difference telescopes, so the read alone never moves it by more than one. It only drops lock on top of a real one-count offset, which is why edge_crossing leaves out one clk_cnt cycle first. With the count read on the falling edge, the dropped cycle moves the difference by one and lock holds.
 
-The band search reads vc_mid 1 us after release, before the release transient has gone. Stepping the model alone for 1 us from vmid at the nominal parameters and ten start phases, the read at band 7 lies from -22 to +4 mV about the lock point. With hysteresis_v at 10 mV in the nominal parameters, 3 of the 5 tie pairs end in two bands. The search is only required to end within one unit of the nearest band, so the split is reported and not judged.
+The band search reads vc_mid 1 us after release, before the release transient has gone. Stepping the model alone for 1 us from vmid at the nominal parameters and ten start phases, the read at band 7 lies from -22 to +4 mV about the lock point. With hysteresis_v at 10 mV in the earlier nominal parameters, 3 of the 5 tie pairs ended in two bands. With the measured 10.17 mV of the regenerated set, none of the 5 pairs ends in two bands (`make logic-bench` on commit 4983a99). The search is only required to end within one unit of the nearest band, so the split is reported and not judged.
 
 ## Measured
 
