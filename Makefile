@@ -66,7 +66,7 @@ logic:
 logic-bench: reset-test
 	$(PYTHON) tb/run.py --params $(LOGIC_PARAMS) --build $(LOGIC_BUILD) --results $(LOGIC_BUILD)/results.json --summary
 
-# the logic through the stock OpenROAD flow on sky130hd, about 9 minutes on two cores
+# the logic through the stock OpenROAD flow on sky130hd, about 13 to 27 minutes on two cores, depending on load
 flow:
 	$(PYTHON) flow/run.py
 

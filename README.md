@@ -300,7 +300,7 @@ configurations, and prints `signoff/pending`.
 | `make loop CORNER=tt` | The loop bench at one corner, about 23 to 27 minutes of CPU |
 | `make logic-bench` | The Icarus reset test and every cocotb case against the nominal model |
 | `make mutations` | The logic bench on a copy with each of the five slips in `tests/mutations/`, about 20 minutes of CPU; rewrites the README's mutation table |
-| `make flow` | The logic through OpenROAD on sky130hd, about 9 minutes on 2 threads |
+| `make flow` | The logic through OpenROAD on sky130hd, about 13 to 27 minutes on 2 threads, depending on load |
 | `make noise CORNER=tt` | The noise sources and jitter estimate alone, on the plan's loop values |
 | `make loop-whole CORNER=tt` | The whole transistor loop until the step has settled, about 70 minutes of CPU |
 | `make crossings` | Each block's shortest bench at the corner crossings, about 55 minutes of CPU; rewrites `doc/crossings.md` |
