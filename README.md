@@ -66,11 +66,12 @@ Jitter is an estimate from .noise and the oscillator's impulse sensitivity, inte
 the loop, with the reference taken as noiseless. It is never the jitter of a noiseless transient run.
 
 The model bench reads each oscillator point over 2 to 4 ns after the point starts, when the amplitude is within 1%
-of its final value. At four points checked out to 36 to 40 ns (tt at 27, 125 and -40 C, and ss at 1.71 V and
-125 C) that reading lies within 0.22 to 0.58 MHz of the later value, about 3% of a band, and a 10 ns wait would
+of its final value. At four points run out to 36 to 40 ns by hand with the model bench's own deck on commit 683d975,
+outside CI (tt at 27, 125 and -40 C, and ss at 1.71 V and 125 C), that reading lies within 0.22 to 0.58 MHz of the
+later value, about 3% of a band, and a 10 ns wait would
 triple the oscillator decks' CPU for 0.2 MHz. The bench fails any point whose first and last three periods differ
 by more than 1 MHz. It also measures each comparator's hysteresis from slow ramps of the monitor's input at the
-corner (9.2 to 10.6 mV at the three corners) and gives the model those widths and trip points, in place of the
+corner (9.2 to 10.6 mV at the three corners in the CI run of fe1169b) and gives the model those widths and trip points, in place of the
 10 mV that was typed in before.
 
 The loop is judged at every corner by two runs, because the whole transistor loop takes 50 to 70 minutes of CPU a

@@ -44,3 +44,10 @@ Each run is `signoff sim` of the bench at one corner, nominal (`--samples 0`), o
 | ss_hot, sample 1 | after | 50.526 | 54.08 | 86.82 | 77.99 | 7.671 | 360 | 122 | 11 |
 
 Where the old reading had settled (tt and ff_cold) the duty agrees within 0.01 percentage points. The ss_hot readings move by 0.14 and 0.18 percentage points because the old ones were taken before the corrector had settled (vb moved 8.8 and 8.0 mV over their last 60 ns). Runs of the old deck to 1 us give 50.40 to 50.44% (nominal) and 50.53 to 50.56% (sample 1) for windows ending between 880 ns and 1 us.
+
+The settled check spans 60 ns, about half of the ring period at ss_hot, so a check that falls near a crest of the
+ring can pass with about 1 mV of ringing left. In the CI run of commit fe1169b, ss_hot sample 1 stopped at 360 ns
+with vb still ringing about 1.5 mV peak to peak about 0.8625 V. The same sample read within 0.03 percentage points
+of its 1 us reference above, and the worst duty of that run was 50.84%, against the 52.5% limit. A check window of
+a whole ring period would close this gap, and has not been tried.
+
