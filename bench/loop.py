@@ -17,6 +17,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from lockmeas import (correction_sign, edge_counts, lock_state, mean_power, phase_errors,  # noqa: E402
                       ramp_capacitance, settle_time, tail_decided, track_mismatch, window_drift)
+from deckcache import CacheError  # noqa: E402
 from waves import MeasureError, crossings, mean_frequency, read_wrdata, transition_time  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -44,6 +45,9 @@ DRIFT_CYCLES = 10
 DRIFT_BOUND = 1.25e-12
 TAIL_ALLOWANCE = 4
 
+# decks started with a cache, by log file, until they end
+PENDING = {}
+
 
 def log(message):
     print(f"loop: {message}", file=sys.stderr, flush=True)
@@ -64,12 +68,23 @@ def fill(template, values):
     return text
 
 
-def start_deck(name, text, workdir):
+def start_deck(name, text, workdir, cache=None):
+    """Start ngspice on a deck, or, on a hit in cache, a no-op process after its results are copied back."""
     deck = os.path.join(workdir, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)
     logfile = os.path.join(workdir, f"{name}.log")
-    process = subprocess.Popen(["ngspice", "-b", "-o", logfile, deck], cwd=workdir,
+    command = ["ngspice", "-b", "-o", logfile, deck]
+    if cache is not None:
+        try:
+            if cache.restore(name, text, workdir):
+                log(f"{name}: results read back from the deck cache")
+                command = ["true"]
+            else:
+                PENDING[logfile] = cache
+        except (CacheError, OSError) as problem:
+            raise MeasureError(f"deck cache on {name}: {problem}") from None
+    process = subprocess.Popen(command, cwd=workdir,
                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     return name, process, logfile
 
@@ -101,8 +116,16 @@ def finish_deck(job):
     with open(logfile, errors="replace") as handle:
         output = handle.read()
     errors = log_errors(output)
+    cache = PENDING.pop(logfile, None)
     if process.returncode != 0 or errors:
+        if cache is not None:
+            cache.forget(logfile)
         raise MeasureError(f"ngspice failed on {name}: rc {process.returncode}: {errors[:3]}")
+    if cache is not None:
+        try:
+            cache.store(logfile)
+        except OSError as problem:
+            log(f"{name}: results not kept in the deck cache: {problem}")
     log(f"{name} took {seconds:.0f} s")
     return seconds
 
@@ -115,7 +138,7 @@ class Later:
         self.make = make
 
 
-def run_decks(decks, workdir, processes=PROCESSES):
+def run_decks(decks, workdir, processes=PROCESSES, cache=None):
     """Run decks, at most processes at once, and return their CPU seconds in the order given."""
     waiting = list(enumerate(decks))
     running = {}
@@ -137,7 +160,7 @@ def run_decks(decks, workdir, processes=PROCESSES):
                     waiting.remove(item)
                     continue
             waiting.remove(item)
-            job = start_deck(*deck, workdir)
+            job = start_deck(*deck, workdir) if cache is None else start_deck(*deck, workdir, cache)
             running[job[1].pid] = (index, job)
         if not running:
             break

@@ -17,6 +17,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
+from deckcache import project_cache  # noqa: E402
 from fit import (FitError, filter_values, holding_bands, inverse_square_table, kvco_referred,  # noqa: E402
                  pump_currents, step_profile)
 from linear import loop_figures, worst_figures  # noqa: E402
@@ -31,6 +32,7 @@ DIVISION = 32
 FREF_HZ = 100e6
 ICP_CODE = 1
 PROCESSES = int(os.environ.get("MODEL_BENCH_PROCESSES", "4"))
+DECKS = project_cache(ROOT)
 TEMPERATURES = (-40.0, 125.0)
 SPAN_BANDS = (0, 13, 26, 39)
 CURVE_BAND = 20
@@ -480,7 +482,7 @@ def run_queue(jobs, workdir, follow=None, processes=PROCESSES):
     while queue or running:
         while queue and len(running) < processes and failure is None:
             name, text = queue.pop(0)
-            job = start_deck(name, text, workdir)
+            job = start_deck(name, text, workdir, DECKS)
             running[job[1].pid] = job
         if not running:
             break
