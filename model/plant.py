@@ -1,6 +1,7 @@
 # Sampled loop with the oscillator bank
 
 import bisect
+import copy
 import math
 
 BANK_UNITS = 40
@@ -19,6 +20,21 @@ def interpolate(grid, values, x):
     x0, x1 = grid[index], grid[index + 1]
     slope = (values[index + 1] - values[index]) / (x1 - x0)
     return values[index] + slope * (x - x0), slope
+
+
+def segment_slopes(grid, values):
+    """Slope of each segment of a table, worked out as interpolate does."""
+    return [(values[index + 1] - values[index]) / (grid[index + 1] - grid[index]) for index in range(len(grid) - 1)]
+
+
+def table_value(grid, values, slopes, x):
+    """Value of interpolate at x from the table's own segment slopes."""
+    if x <= grid[0]:
+        return values[0]
+    if x >= grid[-1]:
+        return values[-1]
+    index = bisect.bisect_right(grid, x) - 1
+    return values[index] + slopes[index] * (x - grid[index])
 
 
 def icp_scale(icp_code):
@@ -68,11 +84,6 @@ def filter_step(vctrl_v, zero_v, current_a, duration_s, r1_ohm, c1_f, c2_f):
     return (charge_after + c1_f * across_after) / total, (charge_after - c2_f * across_after) / total, integral
 
 
-def charge_impulse(vctrl_v, zero_v, charge_c, c2_f):
-    """Filter state just after a charge lands on vctrl."""
-    return vctrl_v + charge_c / c2_f, zero_v
-
-
 def oscillator_inverse_square(oscillator, units_on, vctrl_v, temp_c):
     """1/f^2 of the bank and varactor, and its slope against vctrl."""
     temps = oscillator["temps_c"]
@@ -109,7 +120,27 @@ def comparator(state, level, threshold, hysteresis):
 
 
 class Plant:
-    """Sampled loop with the oscillator bank, one step a reference cycle."""
+    """Sampled loop with the oscillator bank, one step a reference cycle.
+
+    The oscillator, pump current, filter and bank values are read when the plant is made. The pump's
+    offset table is read at every detector reset, so a bench can change that list in place.
+    """
+
+    # Fixed slots, because the step reads and writes many attributes every cycle, and an instance
+    # dict of this size is searched on each access
+    __slots__ = (
+        # parameters, tables and constants
+        "params", "oscillator", "pump", "monitor", "bank", "vdd_v", "period_s", "division", "r1_ohm", "c1_f",
+        "c2_f", "preset_ohm", "freq_scale", "freq_offset_hz", "vctrl_pin_v", "temps_c", "grid_v", "rows_s2",
+        "row_slopes", "unit_s2", "temp_weights", "pump_grid_v", "up_a", "dn_a", "up_slopes", "dn_slopes",
+        "icp_code", "icp_scale", "total_f", "tau_s", "preset_decay", "settle_decay", "release_decay",
+        "track_time", "track_fraction", "hold_time", "hold_fraction", "hysteresis", "trips_v",
+        # loop state
+        "time_s", "vctrl_v", "zero_v", "state", "hold_shift", "units", "units_on", "band", "band_at_start",
+        "moving", "frozen", "cycles_left", "last_fb_s", "vc_hi", "vc_mid", "vc_lo",
+        # oscillator over the present step
+        "base_v", "base_hz", "gain_hz_per_v", "ramp_hz_per_s", "elapsed_s",
+    )
 
     def __init__(self, params, band, vctrl_v, temp_c, freq_scale=1.0, freq_offset_hz=0.0, vctrl_pin_v=None,
                  phase_error_s=0.0):
@@ -130,6 +161,29 @@ class Plant:
         self.freq_offset_hz = freq_offset_hz
         self.vctrl_pin_v = vctrl_pin_v
 
+        # oscillator and pump tables with their segment slopes
+        oscillator = self.oscillator
+        self.temps_c = oscillator["temps_c"]
+        self.grid_v = oscillator["vctrl_v"]
+        self.rows_s2 = oscillator["band0_s2"]
+        self.row_slopes = [segment_slopes(self.grid_v, row) for row in self.rows_s2]
+        self.unit_s2 = oscillator["unit_s2"]
+        self.weigh_temperature(temp_c)
+        pump = self.pump
+        self.pump_grid_v = pump["vctrl_v"]
+        self.up_a = pump["up_a"]
+        self.dn_a = pump["dn_a"]
+        self.up_slopes = segment_slopes(self.pump_grid_v, self.up_a)
+        self.dn_slopes = segment_slopes(self.pump_grid_v, self.dn_a)
+        self.icp_code = None
+
+        # filter constants, and the decays over one period under hold
+        self.total_f = self.c1_f + self.c2_f
+        self.tau_s = self.r1_ohm * self.c1_f * self.c2_f / self.total_f
+        self.preset_decay = math.exp(-self.period_s / ((self.r1_ohm + self.preset_ohm) * self.c1_f))
+        self.settle_decay = math.exp(-self.period_s / self.bank["hold_settle_s"])
+        self.release_decay = math.exp(-self.period_s / self.bank["hold_release_s"])
+
         # profiles of a moving unit
         self.track_time = self.bank["track"]["time_s"]
         self.track_fraction = self.bank["track"]["fraction"]
@@ -143,6 +197,7 @@ class Plant:
         self.state = IDLE
         self.hold_shift = 0.0
         self.units = [1.0 if unit <= band else 0.0 for unit in range(BANK_UNITS)]
+        self.units_on = sum(self.units)
         self.band = band
         self.band_at_start = band
         self.moving = {}
@@ -158,17 +213,64 @@ class Plant:
             self.last_fb_s = phase_error_s
             self.state = DOWN
 
-        # each comparator's own hysteresis where the set measured it
+        # each comparator's own hysteresis where the set measured it, as falling and rising trips
         self.hysteresis = {name: self.monitor.get(f"{name}_hysteresis_v", self.monitor["hysteresis_v"])
                            for name in ("vc_lo", "vc_mid", "vc_hi")}
+        self.trips_v = {name: (self.monitor[f"{name}_v"] - width / 2, self.monitor[f"{name}_v"] + width / 2)
+                        for name, width in self.hysteresis.items()}
         self.vc_hi = self.vctrl_v > self.monitor["vc_hi_v"]
         self.vc_mid = self.vctrl_v > self.monitor["vc_mid_v"]
         self.vc_lo = self.vctrl_v < self.monitor["vc_lo_v"]
 
+    def copy(self):
+        """Copy of the loop state that shares the parameters and tables."""
+        clone = copy.copy(self)
+        clone.units = list(self.units)
+        clone.moving = dict(self.moving)
+        return clone
+
     # oscillator with the bank's present state
+    def weigh_temperature(self, temp_c):
+        """Keep the rows either side of temp_c, their weights and the unit's 1/f^2 there."""
+        temps = self.temps_c
+        if temp_c <= temps[0]:
+            low, high, weight = 0, 0, 0.0
+        elif temp_c >= temps[-1]:
+            low, high, weight = len(temps) - 1, len(temps) - 1, 0.0
+        else:
+            low = bisect.bisect_right(temps, temp_c) - 1
+            high = low + 1
+            weight = (temp_c - temps[low]) / (temps[high] - temps[low])
+        unit = self.unit_s2[low] * (1 - weight) + self.unit_s2[high] * weight
+        self.temp_weights = (temp_c, low, high, 1 - weight, weight, unit)
+
     def frequency_hz(self, vctrl_v, temp_c):
         """Frequency and gain with the bank, the hold shift, the scale and the offset."""
-        frequency, gain = oscillator_frequency(self.oscillator, sum(self.units), vctrl_v, temp_c)
+        if self.temp_weights[0] != temp_c:
+            self.weigh_temperature(temp_c)
+        _, low, high, low_weight, high_weight, unit = self.temp_weights
+
+        # 1/f^2 of band 0 and its slope in the two rows, as oscillator_inverse_square gives them
+        grid = self.grid_v
+        if vctrl_v <= grid[0]:
+            base_low, slope_low = self.rows_s2[low][0], 0.0
+            base_high, slope_high = self.rows_s2[high][0], 0.0
+        elif vctrl_v >= grid[-1]:
+            base_low, slope_low = self.rows_s2[low][-1], 0.0
+            base_high, slope_high = self.rows_s2[high][-1], 0.0
+        else:
+            index = bisect.bisect_right(grid, vctrl_v) - 1
+            above = vctrl_v - grid[index]
+            slope_low = self.row_slopes[low][index]
+            slope_high = self.row_slopes[high][index]
+            base_low = self.rows_s2[low][index] + slope_low * above
+            base_high = self.rows_s2[high][index] + slope_high * above
+
+        # add the bank and turn 1/f^2 into frequency and gain
+        value = base_low * low_weight + base_high * high_weight + (self.units_on - 1) * unit
+        slope = slope_low * low_weight + slope_high * high_weight
+        frequency = value ** -0.5
+        gain = -0.5 * slope * frequency ** 3
         factor = (1 + self.hold_shift) * self.freq_scale
         return frequency * factor + self.freq_offset_hz, gain * factor
 
@@ -195,74 +297,116 @@ class Plant:
                 del self.moving[unit]
             else:
                 self.units[unit] = progress if target == 1.0 else 1.0 - progress
+        self.units_on = sum(self.units)
 
-    def move_hold_shift(self, hold, duration_s):
-        """Let the frequency shift under hold follow hold with its measured time constants."""
+    def move_hold_shift(self, hold):
+        """Let the frequency shift under hold follow hold over one period with its measured time constants."""
         if hold:
-            target, tau = self.bank["hold_shift_ratio"], self.bank["hold_settle_s"]
+            target, decay = self.bank["hold_shift_ratio"], self.settle_decay
         else:
-            target, tau = 0.0, self.bank["hold_release_s"]
-        self.hold_shift = target + (self.hold_shift - target) * math.exp(-duration_s / tau)
+            target, decay = 0.0, self.release_decay
+        self.hold_shift = target + (self.hold_shift - target) * decay
 
-    def advance(self, current_a, duration_s):
-        """Move the filter by a constant current and return the oscillator cycles made meanwhile."""
-        if self.vctrl_pin_v is not None or self.frozen:
-            integral = self.vctrl_v * duration_s
-        else:
-            self.vctrl_v, self.zero_v, integral = filter_step(self.vctrl_v, self.zero_v, current_a, duration_s,
-                                                              self.r1_ohm, self.c1_f, self.c2_f)
-            self.clamp()
-        return self.base_hz * duration_s + self.gain_hz_per_v * (integral - self.base_v * duration_s) \
-            + self.ramp_hz_per_s * (self.elapsed_s * duration_s + 0.5 * duration_s * duration_s)
+    def advance_to_edge(self, current_a, limit_s):
+        """Move the filter by a constant current up to the next fb edge or limit_s, whichever comes first.
 
-    def clamp(self):
-        """Hold vctrl inside the rails, as the pump's output devices do."""
-        if self.vctrl_v < 0.0 or self.vctrl_v > self.vdd_v:
-            self.vctrl_v = min(max(self.vctrl_v, 0.0), self.vdd_v)
+        Returns the time moved and whether it ends on an fb edge. A move to limit_s takes the oscillator
+        cycles made from cycles_left.
+        """
+        moves = self.vctrl_pin_v is None and not self.frozen
+        vctrl, zero, vdd = self.vctrl_v, self.zero_v, self.vdd_v
+        base_hz, gain, base_v = self.base_hz, self.gain_hz_per_v, self.base_v
+        ramp, elapsed = self.ramp_hz_per_s, self.elapsed_s
+        cycles_left = self.cycles_left
 
-    def time_to_edge(self, current_a, limit_s):
-        """Time until the next fb edge with a constant current, or None if it comes after limit_s."""
-        saved = (self.vctrl_v, self.zero_v)
-        cycles = self.advance(current_a, limit_s)
-        self.vctrl_v, self.zero_v = saved
-        if cycles < self.cycles_left - EDGE_TOLERANCE:
-            return None
-        duration = self.cycles_left / max(self.base_hz, 1.0)
-        for _ in range(NEWTON_STEPS):
-            duration = min(max(duration, 0.0), limit_s)
-            cycles = self.advance(current_a, duration)
-            rate = self.base_hz + self.gain_hz_per_v * (self.vctrl_v - self.base_v) \
-                + self.ramp_hz_per_s * (self.elapsed_s + duration)
-            self.vctrl_v, self.zero_v = saved
-            change = (cycles - self.cycles_left) / max(rate, 1.0)
-            duration -= change
-            if abs(change) < 1e-16:
-                break
-        return min(max(duration, 0.0), limit_s)
+        # terms of filter_step that stay fixed for this current
+        c1, c2, total, tau = self.c1_f, self.c2_f, self.total_f, self.tau_s
+        charge = c1 * zero + c2 * vctrl
+        across_end = current_a * self.r1_ohm * c1 / total
+        swing = vctrl - zero - across_end
+        swing_tau = swing * tau
+        half_current = 0.5 * current_a
+        exp = math.exp
+
+        # try the limit first, then Newton steps on the cycle count towards the edge
+        duration = limit_s
+        trial = 0
+        settled = False
+        while True:
+            # filter state as filter_step gives it, clamped to the rails, and the cycles made
+            if moves:
+                decay = exp(-duration / tau)
+                across_after = across_end + swing * decay
+                charge_after = charge + current_a * duration
+                integral = (charge * duration + half_current * duration * duration
+                            + c1 * (across_end * duration + swing_tau * (1 - decay))) / total
+                vctrl_after = (charge_after + c1 * across_after) / total
+                if vctrl_after < 0.0:
+                    vctrl_after = 0.0
+                elif vctrl_after > vdd:
+                    vctrl_after = vdd
+            else:
+                integral = vctrl * duration
+                vctrl_after = vctrl
+            cycles = base_hz * duration + gain * (integral - base_v * duration) \
+                + ramp * (elapsed * duration + 0.5 * duration * duration)
+
+            if trial == 0:
+                # stop at the limit if the edge comes after it
+                if cycles < cycles_left - EDGE_TOLERANCE:
+                    if moves:
+                        self.vctrl_v, self.zero_v = vctrl_after, (charge_after - c2 * across_after) / total
+                    self.cycles_left = cycles_left - cycles
+                    return limit_s, False
+                duration = cycles_left / max(base_hz, 1.0)
+            elif settled or trial > NEWTON_STEPS:
+                # stop at the edge
+                if moves:
+                    self.vctrl_v, self.zero_v = vctrl_after, (charge_after - c2 * across_after) / total
+                return duration, True
+            else:
+                rate = base_hz + gain * (vctrl_after - base_v) + ramp * (elapsed + duration)
+                change = (cycles - cycles_left) / (1.0 if rate < 1.0 else rate)
+                duration -= change
+                settled = -1e-16 < change < 1e-16
+            trial += 1
+            if duration < 0.0:
+                duration = 0.0
+            if duration > limit_s:
+                duration = limit_s
 
     def pump_current(self, icp_code):
-        up, down = pump_currents_a(self.pump, self.vctrl_v, self.vdd_v, icp_code)
+        """Current into vctrl from the detector's state, falling to zero at the rail that it drives towards."""
+        if icp_code != self.icp_code:
+            self.icp_scale = icp_scale(icp_code)
+            self.icp_code = icp_code
+        if self.state == IDLE:
+            return 0.0
+        grid = self.pump_grid_v
+        vctrl = self.vctrl_v
         if self.state == UP:
-            return up
-        if self.state == DOWN:
-            return -down
-        return 0.0
+            up = table_value(grid, self.up_a, self.up_slopes, vctrl)
+            if vctrl > grid[-1]:
+                up *= max(0.0, (self.vdd_v - vctrl) / (self.vdd_v - grid[-1]))
+            return up * self.icp_scale
+        down = table_value(grid, self.dn_a, self.dn_slopes, vctrl)
+        if vctrl < grid[0]:
+            down *= max(0.0, vctrl / grid[0])
+        return -(down * self.icp_scale)
 
     def reset_detector(self):
         """End an up or down pulse: the both-on reset lands the pump's offset charge."""
         if self.vctrl_pin_v is None:
-            self.vctrl_v, self.zero_v = charge_impulse(self.vctrl_v, self.zero_v,
-                                                       pump_offset_c(self.pump, self.vctrl_v), self.c2_f)
-            self.clamp()
+            vctrl = self.vctrl_v + pump_offset_c(self.pump, self.vctrl_v) / self.c2_f
+            self.vctrl_v = 0.0 if vctrl < 0.0 else self.vdd_v if vctrl > self.vdd_v else vctrl
         self.state = IDLE
 
-    def preset(self, duration_s):
-        """Hold: vctrl tied to vmid through the preset switch, C1 charging through R1."""
+    def preset(self):
+        """Hold for one period: vctrl tied to vmid through the preset switch, C1 charging through R1."""
         if self.vctrl_pin_v is not None:
             return
         vmid = self.monitor["vmid_v"]
-        decay = math.exp(-duration_s / ((self.r1_ohm + self.preset_ohm) * self.c1_f))
-        self.zero_v = vmid + (self.zero_v - vmid) * decay
+        self.zero_v = vmid + (self.zero_v - vmid) * self.preset_decay
         self.vctrl_v = vmid + (self.zero_v - vmid) * self.preset_ohm / (self.r1_ohm + self.preset_ohm)
 
     def step(self, band, hold, ref_present, temp_c, icp_code=1):
@@ -275,8 +419,9 @@ class Plant:
         self.base_v = self.vctrl_v
         self.base_hz, self.gain_hz_per_v = self.frequency_hz(self.vctrl_v, temp_c)
         shift = self.hold_shift
-        self.move_bank(band, hold, self.period_s)
-        self.move_hold_shift(hold, self.period_s)
+        if band != self.band or self.moving:
+            self.move_bank(band, hold, self.period_s)
+        self.move_hold_shift(hold)
         self.ramp_hz_per_s = 0.0
         if self.moving or band != self.band_at_start or abs(self.hold_shift - shift) > 1e-12:
             self.ramp_hz_per_s = (self.frequency_hz(self.vctrl_v, temp_c)[0] - self.base_hz) / self.period_s
@@ -286,16 +431,14 @@ class Plant:
         if hold:
             # detector held in reset, fb edges still run
             self.state = IDLE
-            self.preset(self.period_s)
+            self.preset()
             self.frozen = True
             end = start + self.period_s
             while True:
-                duration = self.time_to_edge(0.0, end - self.time_s)
-                if duration is None:
-                    self.cycles_left -= self.advance(0.0, end - self.time_s)
+                duration, edge = self.advance_to_edge(0.0, end - self.time_s)
+                if not edge:
                     self.time_s = end
                     break
-                self.advance(0.0, duration)
                 self.time_s += duration
                 self.elapsed_s += duration
                 edges.append(self.time_s)
@@ -309,13 +452,10 @@ class Plant:
                 self.state = UP
             end = start + self.period_s
             while True:
-                current = self.pump_current(icp_code)
-                duration = self.time_to_edge(current, end - self.time_s)
-                if duration is None:
-                    self.cycles_left -= self.advance(current, end - self.time_s)
+                duration, edge = self.advance_to_edge(self.pump_current(icp_code), end - self.time_s)
+                if not edge:
                     self.time_s = end
                     break
-                self.advance(current, duration)
                 self.time_s += duration
                 self.elapsed_s += duration
                 edges.append(self.time_s)
@@ -327,12 +467,9 @@ class Plant:
         else:
             # no reference: dn held on up to the next fb edge
             self.state = DOWN
-            limit = 100 * self.period_s
-            current = self.pump_current(icp_code)
-            duration = self.time_to_edge(current, limit)
-            if duration is None:
+            duration, edge = self.advance_to_edge(self.pump_current(icp_code), 100 * self.period_s)
+            if not edge:
                 raise RuntimeError("no feedback edge within 100 reference periods")
-            self.advance(current, duration)
             self.time_s += duration
             edges.append(self.time_s)
             self.cycles_left = float(self.division)
@@ -340,23 +477,26 @@ class Plant:
         # pair the ref edge with the nearest fb edge
         error = None
         if ref_present and not hold:
-            candidates = ([previous_fb] if previous_fb is not None else []) + edges
-            if candidates:
-                error = min((edge - start for edge in candidates), key=abs)
+            if previous_fb is not None:
+                error = previous_fb - start
+            for edge in edges:
+                if error is None or abs(edge - start) < abs(error):
+                    error = edge - start
         if edges:
             self.last_fb_s = edges[-1]
 
-        monitor = self.monitor
-        self.vc_hi = comparator(self.vc_hi, self.vctrl_v, monitor["vc_hi_v"], self.hysteresis["vc_hi"])
-        self.vc_mid = comparator(self.vc_mid, self.vctrl_v, monitor["vc_mid_v"], self.hysteresis["vc_mid"])
-        self.vc_lo = not comparator(not self.vc_lo, self.vctrl_v, monitor["vc_lo_v"], self.hysteresis["vc_lo"])
-        frequency = self.base_hz + self.gain_hz_per_v * (self.vctrl_v - self.base_v) \
-            + self.ramp_hz_per_s * self.period_s
+        # comparators, each trip set by its present state
+        vctrl = self.vctrl_v
+        trips = self.trips_v
+        self.vc_hi = vctrl > trips["vc_hi"][0 if self.vc_hi else 1]
+        self.vc_mid = vctrl > trips["vc_mid"][0 if self.vc_mid else 1]
+        self.vc_lo = not vctrl > trips["vc_lo"][1 if self.vc_lo else 0]
+        frequency = self.base_hz + self.gain_hz_per_v * (vctrl - self.base_v) + self.ramp_hz_per_s * self.period_s
         return {
             "time_s": start,
             "fb_edges_s": edges,
             "phase_error_s": error,
-            "vctrl_v": self.vctrl_v,
+            "vctrl_v": vctrl,
             "freq_hz": frequency,
             "vc_hi": self.vc_hi,
             "vc_mid": self.vc_mid,

@@ -1,6 +1,5 @@
 # Closed loop of the control logic and the loop model
 
-import copy
 import time
 
 from cocotb.handle import Immediate
@@ -51,9 +50,6 @@ SETTLE_S = 100 * PERIOD_S
 SLACK_S = 3 * PERIOD_S
 
 
-ATOMIC = (bool, int, float, str, type(None))
-
-
 class BenchError(RuntimeError):
     pass
 
@@ -77,8 +73,6 @@ class ClosedLoop:
         self.temp_c = temp_c
         self.label = label
         self.plant = Plant(params, 0, params["monitor"]["vmid_v"], temp_c, **plant_options)
-        self.shared = {}
-        self.share(params)
         self.toggle = 0
         self.reset_n = 0
         self.write = 0
@@ -95,29 +89,6 @@ class ClosedLoop:
         self.changes = []
         self.faults = []
         ClosedLoop.made.append(self)
-
-    def share(self, value):
-        """List the parameter containers that a copy of the plant may share."""
-        if isinstance(value, (dict, list)):
-            self.shared[id(value)] = value
-            for item in value.values() if isinstance(value, dict) else value:
-                self.share(item)
-
-    def snapshot(self):
-        """Copy of the plant's state, sharing the parameters."""
-        clone = copy.copy(self.plant)
-        for name, value in vars(self.plant).items():
-            if isinstance(value, ATOMIC) or id(value) in self.shared:
-                continue
-            # Lists and dicts of plain values are copied directly, because a deep copy that shares the
-            # parameters costs more than the model's step
-            if isinstance(value, list) and all(isinstance(item, ATOMIC) for item in value):
-                setattr(clone, name, list(value))
-            elif isinstance(value, dict) and all(isinstance(item, ATOMIC) for item in value.values()):
-                setattr(clone, name, dict(value))
-            else:
-                setattr(clone, name, copy.deepcopy(value, dict(self.shared)))
-        return clone
 
     # plant swaps, for faults that appear in lock
     def replace_plant(self, **plant_options):
@@ -184,7 +155,7 @@ class ClosedLoop:
             powered = not state & PD_BIT
             single = not ref_present or not self.reset_n or self.write or self.skip_edges
             count = 1 if single else min(self.batch, cycles - ran)
-            saved = self.snapshot() if count > 1 else None
+            saved = self.plant.copy() if count > 1 else None
 
             # step the model and pack one entry a step
             step = self.plant.step

@@ -99,9 +99,13 @@ module harness;
       -> start;
       #(step_ns);
       played = i + 1;
-      if (bank_changes > 1 || hold_changes > 1) glitch = 1'b1;
-      bank_moved = bank ^ bank_at_step;
-      if ($countones(bank_moved) > 1) bank_jump = 1'b1;
+
+      // Check the outputs only after a step that changed them, because $countones is a costly call in Icarus
+      if (bank_changes != 0 || hold_changes != 0) begin
+        if (bank_changes > 1 || hold_changes > 1) glitch = 1'b1;
+        bank_moved = bank ^ bank_at_step;
+        if ($countones(bank_moved) > 1) bank_jump = 1'b1;
+      end
       if (state != state_at_start) break;
     end
 

@@ -10,8 +10,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 sys.path.insert(0, os.path.dirname(__file__))
 
 from model_cases import simple_params  # noqa: E402
-from plant import (Plant, comparator, filter_step, icp_scale, oscillator_frequency, pump_charge,  # noqa: E402
-                   pump_currents_a)
+from plant import (DOWN, IDLE, UP, Plant, comparator, filter_step, icp_scale, oscillator_frequency,  # noqa: E402
+                   pump_charge, pump_currents_a)
 
 
 def euler_filter(vctrl, zero, current, duration, r1, c1, c2, steps=200000):
@@ -226,3 +226,101 @@ def test_first_correction_matches_the_filter_response():
     response = (period + (tau_zero - tau_pole) * (1 - math.exp(-period / tau_pole))) / (c1 + c2)
     expected = 57e6 / 3.2e9 * 440e-6 * first * response
     assert first - second == pytest.approx(expected, rel=0.05)
+
+
+def varied_params():
+    """Test set with unequal oscillator rows, a pump offset and a hold shift, so every term of the step counts."""
+    params = simple_params(offset_c=2e-15)
+    params["oscillator"]["band0_s2"] = [[value * scale for value in row] for row, scale in
+                                        zip(params["oscillator"]["band0_s2"], (1.01, 1.0, 0.98))]
+    params["pump"]["up_a"] = [430e-6, 440e-6, 455e-6]
+    params["pump"]["dn_a"] = [450e-6, 440e-6, 425e-6]
+    params["bank"]["hold_shift_ratio"] = -1e-4
+    return params
+
+
+def test_plant_oscillator_matches_the_table_functions():
+    print("the plant's oscillator equals oscillator_frequency bit for bit, inside and beyond the table")
+    params = varied_params()
+    for band in (0, 20, 39):
+        plant = Plant(params, band, 0.9, 27.0)
+        for temp in (-60.0, -40.0, 0.0, 27.0, 80.0, 125.0, 150.0):
+            for vctrl in (0.0, 0.1, 0.33, 0.9, 1.2999, 1.7, 1.8):
+                got = plant.frequency_hz(vctrl, temp)
+                want = oscillator_frequency(params["oscillator"], band + 1, vctrl, temp)
+                assert got == want, (band, temp, vctrl)
+
+
+def test_plant_pump_matches_the_table_functions():
+    print("the plant's pump current equals pump_currents_a bit for bit, with the sign of the pulse")
+    params = varied_params()
+    plant = Plant(params, 20, 0.9, 27.0)
+    for vctrl in (0.0, 0.05, 0.2, 0.6, 0.9, 1.3, 1.6, 1.7, 1.8):
+        for code in range(4):
+            up, down = pump_currents_a(params["pump"], vctrl, 1.8, code)
+            plant.vctrl_v = vctrl
+            plant.state = UP
+            assert plant.pump_current(code) == up
+            plant.state = DOWN
+            assert plant.pump_current(code) == -down
+            plant.state = IDLE
+            assert plant.pump_current(code) == 0.0
+    with pytest.raises(ValueError):
+        plant.pump_current(4)
+
+
+def test_plant_filter_matches_filter_step():
+    print("a move with no fb edge lands on filter_step bit for bit, clamped at vdd, and counts its cycles")
+    params = varied_params()
+    plant = Plant(params, 20, 0.9, 27.0)
+    plant.step(20, False, True, 27.0)
+    plant.vctrl_v, plant.zero_v = 0.93, 0.91
+    plant.cycles_left = 1000.0
+    levels = []
+    for current in (40e-6, -40e-6, 0.0, 2e-3, -4e-3):
+        vctrl, zero, left = plant.vctrl_v, plant.zero_v, plant.cycles_left
+        duration, edge = plant.advance_to_edge(current, 1e-9)
+        want = filter_step(vctrl, zero, current, 1e-9, 17.6e3, 16e-12, 0.8e-12)
+        cycles = plant.base_hz * 1e-9 + plant.gain_hz_per_v * (want[2] - plant.base_v * 1e-9)
+        assert (duration, edge) == (1e-9, False)
+        assert (plant.vctrl_v, plant.zero_v) == (min(max(want[0], 0.0), 1.8), want[1])
+        assert plant.cycles_left == left - cycles
+        assert 3.0 < left - plant.cycles_left < 3.5
+        levels.append(plant.vctrl_v)
+    assert levels[-2:] == [1.8, 0.0]
+
+
+def mixed_run():
+    """600 steps through a band change, a hold, an outage of the reference and icp codes 1 to 3 on a ramp."""
+    plant = Plant(varied_params(), 20, 0.9, 20.0, phase_error_s=150e-12)
+    temp = 20.0
+    reports = []
+    for cycle in range(600):
+        band = 20 if cycle < 100 else 21 if cycle < 300 else 19
+        hold = 300 <= cycle < 330
+        ref = not 450 <= cycle < 460
+        reports.append(plant.step(band, hold, ref, temp, 1 + cycle // 200))
+        temp += 0.05
+    return plant, reports
+
+
+def test_mixed_run_matches_the_recorded_figures():
+    print("600 mixed steps end on the figures that the model of commit 7ed754e gave, bit for bit")
+    plant, reports = mixed_run()
+    assert plant.vctrl_v.hex() == "0x1.cc7b550efd684p-2"
+    assert plant.zero_v.hex() == "0x1.d680644b18a64p-2"
+    assert plant.last_fb_s.hex() == "0x1.92ce1c84c57b9p-18"
+    assert sum(report["phase_error_s"] or 0.0 for report in reports).hex() == "-0x1.f6715b207f888p-27"
+    assert sum(report["freq_hz"] for report in reports).hex() == "0x1.bf799948fcff2p+40"
+    assert sum(len(report["fb_edges_s"]) for report in reports) == 602
+    assert [sum(report[name] for report in reports) for name in ("vc_lo", "vc_mid", "vc_hi")] == [225, 373, 41]
+
+
+def test_copy_steps_on_alone():
+    print("a copy steps on exactly as the plant does, and leaves the plant alone")
+    plant = Plant(varied_params(), 20, 0.9, 27.0)
+    plant.step(21, False, True, 27.0)
+    clone = plant.copy()
+    ahead = [clone.step(21, False, True, 27.0) for _ in range(20)]
+    assert plant.units[21] < 1.0 and clone.units[21] > plant.units[21]
+    assert [plant.step(21, False, True, 27.0) for _ in range(20)] == ahead
