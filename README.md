@@ -206,19 +206,19 @@ Every case also checks the mechanisms that the design relies on, on every loop t
 
 | Case | What is checked | Result on the nominal model | CPU (s) |
 |---|---|---|---|
-| cold_start | Locks from reset at 27 C and holds lock for 20 windows with vctrl inside the window | Lock after 19.69 us in band 15 at 0.786 V, settled phase error -19.5 ps, no drop | 0.5 |
-| band_search | 50 runs with the band plan scaled 0.93 to 1.07, each from its own start phase, five of them pairs placed the measured hysteresis (10.2 mV) above and below a tie between two bands; each run must lock within one unit of the band nearest 3.2 GHz | 50 of 50 lock within one unit, in bands 0 to 31, the slowest after 21.97 us; none of the 5 tie pairs ends in two bands | 13.5 |
-| cal_fail | Band plan scaled by 0.85 and 1.20, which put 3.2 GHz outside the bank, and by 0.915 and 1.1125, where the loop phase-locks at a rail and only the rail check refuses lock | cal_fail after 59.06 us (band 0) and 54.06 us (band 39), lock never claimed; at 0.915 and 1.1125 the loop held vctrl at 1.455 and 0.359 V | 3.7 |
-| ramp_cold | Banded at -40 C, then 10 ms (1,000,000 reference cycles) to 125 C | Peak phase error 70.5 ps, lock held, band 19 to 12 | 76.5 |
-| ramp_hot | Banded at 125 C, then 10 ms to -40 C | Peak phase error 42.9 ps, lock held, band 11 to 18 | 81.0 |
-| relock | The reference stops for 20 us, with the model stepping on its own feedback edges and dn held on, then returns; relock must take at most two search trials and 10 us | Lock status cleared 203.3 ns after the stop, relock 8.91 us after the return, 3 codes under hold | 1.0 |
-| relock_far | As relock, with the band plan made 3% faster while the reference is away, so the search around the held band ends on its edge and falls back to the full search | Relock 19.7 us after the return, band 15 to 22 | 1.1 |
-| lock_slip | After lock, vctrl is pinned 20 mV below vc_hi with the oscillator 25 MHz slow (one feedback cycle a window) | Lock dropped after 3 windows (3.84 us) and was not claimed again | 0.5 |
-| edge_after_ref | Pump offset of -3 fC, so the feedback edge settles just after ref, held for 20 windows | Feedback edge 5.8 ps after ref, no drop | 0.3 |
-| edge_crossing | Pump offset swept +3, -3 and +3 fC, so the feedback edge crosses ref twice, with one clk_cnt cycle left out first (a plain sweep cannot catch a count read on the wrong edge, because the carried difference cancels a one-count misread) | Feedback edge from -5.9 to +5.8 ps, two crossings, no drop | 0.7 |
-| registers | Reset values, power-down with enable low, band override with icp code 2, and a restart 300 cycles into a search | All as in the register table, lock 19.69 us after the restart in band 15 | 0.3 |
+| cold_start | Locks from reset at 27 C and holds lock for 20 windows with vctrl inside the window | Lock after 19.69 us in band 15 at 0.786 V, settled phase error -19.5 ps, no drop | 0.4 |
+| band_search | 50 runs with the band plan scaled 0.93 to 1.07, each from its own start phase, five of them pairs placed the measured hysteresis (10.2 mV) above and below a tie between two bands; each run must lock within one unit of the band nearest 3.2 GHz | 50 of 50 lock within one unit, in bands 0 to 31, the slowest after 21.97 us; none of the 5 tie pairs ends in two bands | 10.9 |
+| cal_fail | Band plan scaled by 0.85 and 1.20, which put 3.2 GHz outside the bank, and by 0.915 and 1.1125, where the loop phase-locks at a rail and only the rail check refuses lock | cal_fail after 59.06 us (band 0) and 54.06 us (band 39), lock never claimed; at 0.915 and 1.1125 the loop held vctrl at 1.455 and 0.359 V | 2.7 |
+| ramp_cold | Banded at -40 C, then 10 ms (1,000,000 reference cycles) to 125 C | Peak phase error 70.5 ps, lock held, band 19 to 12 | 76.8 |
+| ramp_hot | Banded at 125 C, then 10 ms to -40 C | Peak phase error 42.9 ps, lock held, band 11 to 18 | 74.5 |
+| relock | The reference stops for 20 us, with the model stepping on its own feedback edges and dn held on, then returns; relock must take at most two search trials and 10 us | Lock status cleared 203.3 ns after the stop, relock 8.91 us after the return, 3 codes under hold | 0.8 |
+| relock_far | As relock, with the band plan made 3% faster while the reference is away, so the search around the held band ends on its edge and falls back to the full search | Relock 19.7 us after the return, band 15 to 22 | 0.9 |
+| lock_slip | After lock, vctrl is pinned 20 mV below vc_hi with the oscillator 25 MHz slow (one feedback cycle a window) | Lock dropped after 3 windows (3.84 us) and was not claimed again | 0.7 |
+| edge_after_ref | Pump offset of -3 fC, so the feedback edge settles just after ref, held for 20 windows | Feedback edge 5.8 ps after ref, no drop | 0.4 |
+| edge_crossing | Pump offset swept +3, -3 and +3 fC, so the feedback edge crosses ref twice, with one clk_cnt cycle left out first (a plain sweep cannot catch a count read on the wrong edge, because the carried difference cancels a one-count misread) | Feedback edge from -5.9 to +5.8 ps, two crossings, no drop | 0.8 |
+| registers | Reset values, power-down with enable low, band override with icp code 2, and a restart 300 cycles into a search | All as in the register table, lock 19.69 us after the restart in band 15 | 0.4 |
 
-These results come from `make logic-bench` on commit 4983a99, which took 180 s of CPU in all with the machine loaded to about 8 processes. relock takes three codes under hold, two trials and the final code, because hold cannot tell a trial from the final settle. Its 8.91 us leaves 1.09 us to the 10 us check. The bench prints `failures`, `cases` and `reset_x` for sign-off. The planted fault in `tests/faults/` makes the watchdog sample ref itself, and on a patched copy cold_start, relock, lock_slip and registers fail. The model bench runs the ramps and relock at each corner through the same cases:
+These results come from `make logic-bench` on commit b8a3d7d, which took 170 s of CPU in all with the machine loaded to 4 to 7 processes, and gave the same figures as on commit 4983a99 before the model's step was made faster. relock takes three codes under hold, two trials and the final code, because hold cannot tell a trial from the final settle. Its 8.91 us leaves 1.09 us to the 10 us check. The bench prints `failures`, `cases` and `reset_x` for sign-off. The planted fault in `tests/faults/` makes the watchdog sample ref itself, and on a patched copy run with every case but the two ramps, cold_start, band_search, relock, relock_far, lock_slip, edge_after_ref, edge_crossing and registers fail, and only cal_fail passes. The model bench runs the ramps and relock at each corner through the same cases:
 
 ```
 python3 tb/run.py --params FILE.json --cases ramp_cold,ramp_hot,relock,relock_far --build DIR --results OUT.json
