@@ -1,6 +1,6 @@
 * Detector and pump bench
 * Tighten the step control, because the default trtol moves the static phase error by up to 20 ps.
-* Solve with KLU, which takes about a quarter off the CPU time of Sparse 1.3 on the 7,800 equations here.
+* Solve with KLU, which took about a quarter off the CPU time of Sparse 1.3 on this deck.
 .option method=trap trtol=1 klu
 
 * oscillator gain at 3.2 GHz and mid-window, typed in from the osc bench of each corner (schematic)
@@ -133,17 +133,6 @@ cw_dn3 dn3 0 4f
 cw_dnb3 dnb3 0 4f
 cw_vc3 vc3 0 15f
 
-* vctrl load of pump and vcmon, idle pump under a 40 mV triangle
-* The triangle is centred between two vcmon thresholds to keep the comparators still.
-ibcp4 vdd ibcp4 44u
-icmp4 vdd icmp4 10u
-vmid4 vmid4 0 {vdd*0.9/1.8}
-vthhi4 vthhi4 0 {vdd*1.3/1.8}
-vthlo4 vthlo4 0 {vdd*0.5/1.8}
-xcp4 vdd 0 low high low high vc4 ibcp4 high low cp
-xmon4 vdd 0 vc4 low vmid4 vthhi4 vthlo4 icmp4 vchi4 vcmid4 vclo4 vcmon
-vtri vc4 0 pulse({vdd*0.7/1.8-0.02} {vdd*0.7/1.8+0.02} 0 50n 50n 0 100n)
-
 * start each loop in lock, the dividers about to rise on their first clock edge
 .ic v(vc1)={vlock1-kick1/ctotal} v(xlpf1.zero)={vlock1-kick1/ctotal} v(lead1)=0 v(xdiv1.d)={vdd} v(xdiv1.n1)=0
 .ic v(vc2)={vlock2-kick2/ctotal} v(xlpf2.zero)={vlock2-kick2/ctotal} v(lead2)=0 v(xdiv2.d)={vdd} v(xdiv2.n1)=0
@@ -208,14 +197,8 @@ alterparam kick2 = $&kick2
 alterparam kick3 = $&kick3
 alterparam closed = 1
 reset
-save ref1 fb1 vc1 lead1 ref2 fb2 vc2 lead2 ref3 fb3 vc3 lead3 kvco vdd i(vddcp) i(vtri)
+save ref1 fb1 vc1 lead1 ref2 fb2 vc2 lead2 ref3 fb3 vc3 lead3 kvco vdd i(vddcp)
 tran 5p 0.15u 0 50p
-
-* vctrl capacitance from the triangle slope of 0.8 mV/ns
-meas tran irise avg i(vtri) from=0.105u to=0.145u
-meas tran ifall avg i(vtri) from=0.055u to=0.095u
-let cvctrl_pf = (ifall - irise) / 1.6e6 * 1e12
-print cvctrl_pf
 
 * pump power at vmid
 meas tran icp avg i(vddcp) from=0.05u to=0.15u
