@@ -69,7 +69,8 @@ column names the run that covers it, or the pending key of the part that will co
        ff_cold fell to 54 to 56 deg.
      - moderate
      - C2 is 0.8 pF in all on vctrl. The drawn MIM is C2 less the measured parasitic.
-     - pump bench prints cvctrl_pf. lpf sized from it.
+     - replica bench prints cp_vcmon_load_pf (AC at 1 MHz); lpf was sized from the pump bench's earlier
+       cvctrl_pf, which read about 30% low, and is not yet checked against the new figure.
    * - R10
      - The loop bench repeated the model run and left too little time for 400,000 points of the transistor loop.
      - moderate

@@ -18,4 +18,4 @@ Under the bench source at tt the falling window reads -0.5 nA and the rising win
 
 ## Fix
 
-None is made yet. The lpf's C2 is sized from this figure (Design review, case R9), so the source and the filter sizing must be changed together. The note Zero-offset charge pump quotes 0.03 pF for the schematic pump from the same source, so that figure is low as well.
+The pump bench no longer carries the idle pump. The replica bench now reads the load that the pump and vcmon put on vctrl with an AC analysis at 1 MHz (cp_vcmon_load_pf, 0.197, 0.200 and 0.191 pF at tt, ss_hot and ff_cold), within 2% of a slow true triangle (see the note on the idle pump of the pump bench). The lpf's C2 was sized from the old figure (Design review, case R9) and is not yet checked against the new one. The note Zero-offset charge pump quotes 0.03 pF for the schematic pump from the same source, so that figure is low as well.
