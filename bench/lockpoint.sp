@@ -31,5 +31,6 @@ save v(tp) v(tn) v(vctrl) i(vctrl)
 tran 5p @STOP@ 0 5p
 let vdiff = v(tp) - v(tn)
 wrdata @OUT@ vdiff v(vctrl) i(vctrl)
+rusage all
 .endc
 .end

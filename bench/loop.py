@@ -37,6 +37,8 @@ PROBE_STOP = 21e-9
 FIRST_EDGE_AFTER = 10e-9
 MAX_STEP = 6.25e-12
 RAMP_MV = 40
+FIRST_BANDS = {"tt": 15, "ss_hot": 7, "ff_cold": 24}
+SEARCH_PAIRS = 8
 PROCESSES = 2
 SETTLING_MAX_STEP = "20p"
 CHECK_CYCLES = 5
@@ -218,6 +220,31 @@ def varactor_capacitance(corner):
                             (8.5e-9, 15.5e-9), (16.5e-9, 23.5e-9))
 
 
+def crossing_band(band, upper_hz, lower_hz):
+    """Fractional band code at which the target is reached, from bands band and band + 1.
+
+    The bank adds equal units of capacitance, so 1/f^2 is taken as linear in band code."""
+    if upper_hz <= lower_hz:
+        raise MeasureError("frequency does not fall with band code")
+    upper, lower, target = upper_hz ** -2, lower_hz ** -2, TARGET_HZ ** -2
+    return band + (target - upper) / (lower - upper)
+
+
+def next_band(band, upper_hz, lower_hz):
+    """Lower band of the next pair to measure, or None when bands band and band + 1 bracket the target."""
+    if upper_hz >= TARGET_HZ > lower_hz:
+        return None
+    estimate = min(max(math.floor(crossing_band(band, upper_hz, lower_hz)), 0), BANDS - 2)
+    if estimate != band:
+        return estimate
+    # past either end of the bank, or an estimate that does not move
+    if upper_hz < TARGET_HZ and band > 0:
+        return band - 1
+    if lower_hz >= TARGET_HZ and band < BANDS - 2:
+        return band + 1
+    return None
+
+
 def lock_point(corner):
     """Band whose frequency at vmid lies nearest the target, and the control voltage that gives the target."""
     vmid = corner.vdd / 2
@@ -225,6 +252,8 @@ def lock_point(corner):
 
     def measure(bands):
         bands = [band for band in bands if band not in measured]
+        if not bands:
+            return
         for band, value in zip(bands, oscillator_frequencies(corner, [(band, vmid) for band in bands])):
             measured[band] = value
             log(f"band {band} at vmid: {value / 1e9:.4f} GHz")
@@ -233,24 +262,23 @@ def lock_point(corner):
         measure([band])
         return measured[band]
 
-    # locate by two bands and the slope between them
-    first, second = 12, 28
-    measure([first, second])
-    slope = (frequency(first) - frequency(second)) / (second - first)
-    if slope <= 0:
-        raise MeasureError("frequency does not fall with band code")
-    band = int(round(first + (frequency(first) - TARGET_HZ) / slope))
-    band = min(max(band, 0), BANDS - 2)
-
-    # walk to the bracketing pair
-    for _ in range(6):
+    # Start from the pair that bracketed the target at the corner and jump from each pair measured to the
+    # pair that it predicts, because each oscillator run costs half a minute.
+    band = FIRST_BANDS.get(corner.name, FIRST_BANDS["tt"])
+    tried = set()
+    for _ in range(SEARCH_PAIRS):
         measure([band, band + 1])
-        if frequency(band) < TARGET_HZ and band > 0:
-            band -= 1
-        elif band < BANDS - 2 and frequency(band + 1) >= TARGET_HZ:
-            band += 1
-        else:
+        tried.add(band)
+        following = next_band(band, frequency(band), frequency(band + 1))
+        if following is None:
             break
+
+        # step by one band where the estimate returns to a pair already measured
+        if following in tried:
+            following = band - 1 if frequency(band) < TARGET_HZ else band + 1
+        band = following
+    else:
+        raise MeasureError(f"no pair of bands brackets {TARGET_HZ / 1e9:.3f} GHz after {SEARCH_PAIRS} pairs")
     band = min((band, band + 1), key=lambda b: abs(frequency(b) - TARGET_HZ))
 
     # slope at vmid

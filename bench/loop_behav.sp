@@ -80,5 +80,6 @@ while decided = 0
   end
 end
 wrdata @OUT@ v(ref) v(fb) v(vctrl) v(xlpf.zero) i(vdd)
+rusage all
 .endc
 .end

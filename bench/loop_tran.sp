@@ -38,5 +38,6 @@ set wr_vecnames
 save v(ref) v(fb) v(xpll.vctrl) v(xpll.xlpf.zero) i(vdd) v(clk_core)
 tran 5p @STOP@ 0 @MAXSTEP@
 wrdata @OUT@ v(ref) v(fb) v(xpll.vctrl) v(xpll.xlpf.zero) i(vdd) v(clk_core)
+rusage all
 .endc
 .end
