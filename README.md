@@ -298,7 +298,7 @@ configurations, and prints `signoff/pending`.
 | `make build` | Lints the logic with Verilator and Yosys, draws the layouts (`make gds`) and parses every netlist with the PDK models |
 | `make test` | pytest for the measurement code in `bench/`, `model/`, `tb/`, `flow/` and `doc/` |
 | `make sim BENCH=osc CORNER=ss_hot` | One bench at one corner (`model`, `loop`, `osc`, `pump`, `clkdiv`, `bank`, `replica`, `powerdown`) |
-| `make loop CORNER=tt` | The loop bench at one corner, about 23 to 27 minutes of CPU |
+| `make loop CORNER=tt` | The loop bench at one corner, about 23 to 31 minutes of CPU |
 | `make logic-bench` | The Icarus reset test and every cocotb case against the nominal model |
 | `make mutations` | The logic bench on a copy with each of the five slips in `tests/mutations/`, about 20 minutes of CPU; rewrites the README's mutation table |
 | `make flow` | The logic through OpenROAD on sky130hd, about 13 to 27 minutes on 2 threads, depending on load |
