@@ -1,5 +1,7 @@
 * Divider chain and core clock bench
-.option method=trap
+* KLU gives the same printed figures as Sparse 1.3 here, to every digit at tt and ss_hot, for
+* about 6% less CPU.
+.option method=trap klu
 
 * tank drive, 1.2 V peak differential about 0.9 V, 400 ohm differential source
 .param fvco = 3.2e9
@@ -49,16 +51,18 @@ cl_core clk_core 0 0.5p
 
 * start state of the duty corrector
 * The corrector loop rings for hundreds of ns after a start from the operating point, so each
-* transient starts its integrator (vb), low-pass (lp) and coupling node (g) from these values,
-* which the trial runs below set. The reading waits for vb to settle whatever the start.
+* transient starts its integrator (vb), low-pass (lp), coupling node (g) and reference (half)
+* from these values, which the trial runs below set. The reading waits for vb to settle
+* whatever the start.
 .param vbstart = 0.9
 .param lpstart = 0.9
 .param gstart = 0.9
-.ic v(xbuf.vb)={vbstart} v(xbuf.lp)={lpstart} v(xbuf.g)={gstart}
+.param halfstart = 0.9
+.ic v(xbuf.vb)={vbstart} v(xbuf.lp)={lpstart} v(xbuf.g)={gstart} v(xbuf.half)={halfstart}
 
 .control
 set num_threads=1
-save v(vdd) v(clk_core) v(clk800) v(fb) v(xbuf.vb) v(xbuf.lp) v(xbuf.g) v(xbuf.a1) i(vicml) i(vic2c) i(vidiv1) i(vidivs) i(vibuf) i(vsup)
+save v(vdd) v(clk_core) v(clk800) v(fb) v(xbuf.vb) v(xbuf.lp) v(xbuf.g) v(xbuf.a1) v(xbuf.half) i(vicml) i(vic2c) i(vidiv1) i(vidivs) i(vibuf) i(vsup)
 
 * read the free operating point
 echo "clkdiv: operating point"
@@ -69,6 +73,7 @@ let level = vsup/2
 let v20 = 0.2*vsup
 let v80 = 0.8*vsup
 let lpop = op1.v(xbuf.lp)
+let halfop = op1.v(xbuf.half)
 let failed = 0
 
 * set the first trial's start
@@ -76,6 +81,7 @@ let failed = 0
 * so g starts that far below vb while a1 starts from ground.
 let vbtry = op1.v(xbuf.vb)
 let lptry = lpop
+let halftry = halfop
 let gaptry = op1.v(xbuf.a1) - 0.42*vsup
 
 * Until two trials give their own, clk_core's average is taken to fall 1.5 V for each volt on g,
@@ -84,6 +90,7 @@ let gaptry = op1.v(xbuf.a1) - 0.42*vsup
 let slope = -1.5
 let lpdecay = 10e-9
 let gdecay = 10.5e-9
+let halfdecay = 17e-9
 let trial = 1
 let trials = 3
 let gbefore = 0
@@ -92,6 +99,8 @@ let lpgapbefore = 0
 let lpsetbefore = 0
 let ggapbefore = 0
 let gsetbefore = 0
+let halffirstbefore = 0
+let halfsetbefore = 0
 
 * run short trials, each correcting the start of the next
 * Each trial reads two windows of two clk800 cycles. The first compares lp with clk_core and g
@@ -102,8 +111,9 @@ while trial <= trials
   alterparam lpstart = $&lptry
   let gtry = vbtry + gaptry
   alterparam gstart = $&gtry
+  alterparam halfstart = $&halftry
   reset
-  echo "clkdiv: start trial $&trial with vb at $&vbtry V"
+  echo "clkdiv: start trial $&trial with vb at $&vbtry V and half at $&halftry V"
   tran 6.25p 10n
 
   * find windows from the second, fourth and sixth rising edges of clk800
@@ -117,27 +127,61 @@ while trial <= trials
     let const.failed = 1
     break
   end
-  let vbfirst = -1
-  let lpfirst = -1
-  let gfirst = -1
-  let outfirst = -1
-  let gsecond = -1
-  let outsecond = -1
-  meas tran vbfirst avg v(xbuf.vb) from=$&edge2 to=$&edge4
-  meas tran lpfirst avg v(xbuf.lp) from=$&edge2 to=$&edge4
-  meas tran gfirst avg v(xbuf.g) from=$&edge2 to=$&edge4
-  meas tran outfirst avg v(clk_core) from=$&edge2 to=$&edge4
-  meas tran gsecond avg v(xbuf.g) from=$&edge4 to=$&edge6
-  meas tran outsecond avg v(clk_core) from=$&edge4 to=$&edge6
-  if vbfirst < 0 or lpfirst < 0 or gfirst < 0 or outfirst < 0 or gsecond < 0 or outsecond < 0
+
+  * average each node over whole cycles from its running integral
+  * meas avg ends its window on the next time point, which moves a 2.5 ns average of clk_core
+  * by up to about 2 mV. The integrals are read at the edge times themselves.
+  let intvb = integ(v(xbuf.vb))
+  let intlp = integ(v(xbuf.lp))
+  let intg = integ(v(xbuf.g))
+  let intout = integ(v(clk_core))
+  let inthalf = integ(v(xbuf.half))
+  let vbat2 = -1
+  let vbat4 = -1
+  let lpat2 = -1
+  let lpat4 = -1
+  let gat2 = -1
+  let gat4 = -1
+  let gat6 = -1
+  let outat2 = -1
+  let outat4 = -1
+  let outat6 = -1
+  let halfat2 = -1
+  let halfat4 = -1
+  meas tran vbat2 find intvb at=$&edge2
+  meas tran vbat4 find intvb at=$&edge4
+  meas tran lpat2 find intlp at=$&edge2
+  meas tran lpat4 find intlp at=$&edge4
+  meas tran gat2 find intg at=$&edge2
+  meas tran gat4 find intg at=$&edge4
+  meas tran gat6 find intg at=$&edge6
+  meas tran outat2 find intout at=$&edge2
+  meas tran outat4 find intout at=$&edge4
+  meas tran outat6 find intout at=$&edge6
+  meas tran halfat2 find inthalf at=$&edge2
+  meas tran halfat4 find inthalf at=$&edge4
+  if vbat2 <= 0 or lpat2 <= 0 or gat2 <= 0 or outat2 <= 0 or halfat2 <= 0
     let const.failed = 1
     break
   end
+  if vbat4 <= vbat2 or lpat4 <= lpat2 or gat4 <= gat2 or gat6 <= gat4 or outat4 <= outat2 or outat6 <= outat4 or halfat4 <= halfat2
+    let const.failed = 1
+    break
+  end
+  let vbfirst = (vbat4 - vbat2)/(edge4 - edge2)
+  let lpfirst = (lpat4 - lpat2)/(edge4 - edge2)
+  let gfirst = (gat4 - gat2)/(edge4 - edge2)
+  let outfirst = (outat4 - outat2)/(edge4 - edge2)
+  let halffirst = (halfat4 - halfat2)/(edge4 - edge2)
+  let gsecond = (gat6 - gat4)/(edge6 - edge4)
+  let outsecond = (outat6 - outat4)/(edge6 - edge4)
+  echo "clkdiv: trial $&trial averages vb $&vbfirst lp $&lpfirst g $&gfirst out $&outfirst half $&halffirst, then g $&gsecond out $&outsecond"
 
   * take the decay factors at the first window from each RC, or from the last two trials
   let middle = (edge2 + edge4)/2
   let lpfactor = exp(-middle/lpdecay)
   let gfactor = exp(-middle/gdecay)
+  let halffactor = exp(-middle/halfdecay)
   let lpgap = lpfirst - outfirst
   let ggap = gfirst - vbfirst
   let lpset = lptry - outfirst
@@ -151,6 +195,18 @@ while trial <= trials
     let fitted = (ggap - ggapbefore)/(gaptry - gsetbefore)
     if fitted > 0.2 and fitted < 1.2
       let gfactor = fitted
+    end
+  end
+
+  * set half's start against the kick it takes as the clock starts
+  * The integrator's swing in the first ns couples about 1 mV into half, which then relaxes
+  * over some 17 ns and pulls vb with it, so half starts low by that kick and sits at its
+  * operating point from the first window on.
+  let halfgap = halffirst - halfop
+  if trial > 1 and abs(halftry - halfsetbefore) > 0.2e-3
+    let fitted = (halffirst - halffirstbefore)/(halftry - halfsetbefore)
+    if fitted > 0.2 and fitted < 1.2
+      let halffactor = fitted
     end
   end
 
@@ -171,8 +227,11 @@ while trial <= trials
   let const.lpsetbefore = lpset
   let const.ggapbefore = ggap
   let const.gsetbefore = gaptry
+  let const.halffirstbefore = halffirst
+  let const.halfsetbefore = halftry
   let const.lptry = lpop + lpset - lpgap/lpfactor
   let const.gaptry = gaptry - ggap/gfactor
+  let const.halftry = halftry - halfgap/halffactor
   let const.vbtry = vbnext - (vbfirst - vbtry)
   let const.trial = trial + 1
 end
@@ -191,6 +250,7 @@ if failed = 0
   alterparam lpstart = $&lptry
   let gtry = vbtry + gaptry
   alterparam gstart = $&gtry
+  alterparam halfstart = $&halftry
   reset
   echo "clkdiv: transient from vb at $&vbtry V, up to $&tlimit s"
   stop when time > $&tcheck
