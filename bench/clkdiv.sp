@@ -105,7 +105,7 @@ let halfsetbefore = 0
 * run short trials, each correcting the start of the next
 * Each trial reads two windows of two clk800 cycles. The first compares lp with clk_core and g
 * with vb, whose offsets decay with each node's RC. The second gives a point of clk_core's
-* average against g's.
+* average against g's, and the level that vb has reached once the start's kick is over.
 while trial <= trials
   alterparam vbstart = $&vbtry
   alterparam lpstart = $&lptry
@@ -138,6 +138,7 @@ while trial <= trials
   let inthalf = integ(v(xbuf.half))
   let vbat2 = -1
   let vbat4 = -1
+  let vbat6 = -1
   let lpat2 = -1
   let lpat4 = -1
   let gat2 = -1
@@ -150,6 +151,7 @@ while trial <= trials
   let halfat4 = -1
   meas tran vbat2 find intvb at=$&edge2
   meas tran vbat4 find intvb at=$&edge4
+  meas tran vbat6 find intvb at=$&edge6
   meas tran lpat2 find intlp at=$&edge2
   meas tran lpat4 find intlp at=$&edge4
   meas tran gat2 find intg at=$&edge2
@@ -164,7 +166,7 @@ while trial <= trials
     let const.failed = 1
     break
   end
-  if vbat4 <= vbat2 or lpat4 <= lpat2 or gat4 <= gat2 or gat6 <= gat4 or outat4 <= outat2 or outat6 <= outat4 or halfat4 <= halfat2
+  if vbat4 <= vbat2 or vbat6 <= vbat4 or lpat4 <= lpat2 or gat4 <= gat2 or gat6 <= gat4 or outat4 <= outat2 or outat6 <= outat4 or halfat4 <= halfat2
     let const.failed = 1
     break
   end
@@ -173,9 +175,10 @@ while trial <= trials
   let gfirst = (gat4 - gat2)/(edge4 - edge2)
   let outfirst = (outat4 - outat2)/(edge4 - edge2)
   let halffirst = (halfat4 - halfat2)/(edge4 - edge2)
+  let vbsecond = (vbat6 - vbat4)/(edge6 - edge4)
   let gsecond = (gat6 - gat4)/(edge6 - edge4)
   let outsecond = (outat6 - outat4)/(edge6 - edge4)
-  echo "clkdiv: trial $&trial averages vb $&vbfirst lp $&lpfirst g $&gfirst out $&outfirst half $&halffirst, then g $&gsecond out $&outsecond"
+  echo "clkdiv: trial $&trial averages vb $&vbfirst lp $&lpfirst g $&gfirst out $&outfirst half $&halffirst, then vb $&vbsecond g $&gsecond out $&outsecond"
 
   * take the decay factors at the first window from each RC, or from the last two trials
   let middle = (edge2 + edge4)/2
@@ -221,6 +224,8 @@ while trial <= trials
   let vbnext = gsecond + (lpop - outsecond)/slope
 
   * start the next run so that lp and g sit at their cycle averages by the first window
+  * vb still falls by about 1 mV between the two windows as the start's kick dies away, so
+  * its start is set against the second window.
   let const.gbefore = gsecond
   let const.outbefore = outsecond
   let const.lpgapbefore = lpgap
@@ -232,7 +237,7 @@ while trial <= trials
   let const.lptry = lpop + lpset - lpgap/lpfactor
   let const.gaptry = gaptry - ggap/gfactor
   let const.halftry = halftry - halfgap/halffactor
-  let const.vbtry = vbnext - (vbfirst - vbtry)
+  let const.vbtry = vbnext - (vbsecond - vbtry)
   let const.trial = trial + 1
 end
 
