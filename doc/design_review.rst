@@ -300,13 +300,13 @@ the part of the project that will cover it.
        the one-hot state all zero and the loop idle until enable is toggled.
      - serious
      - A reset synchroniser in the ref domain, timed by the SDC with a false path only into it.
-     - Logic bench reset test (rst_ni released at seven points of the ref cycle) and the netlist check in ``make lint``, in the CI run of commit fe1169b.
+     - Logic bench reset test (rst_ni released at seven points of the ref cycle) and the netlist check in ``make lint``, in the CI runs of commits fe1169b and 23d9f92.
    * - H7
      - bank_o, hold_o and pd_o are decodes, so a band step can pass through 0 or 31 for a moment and a state
        change can glitch hold.
      - serious
      - Drive them from flops, the bank as a registered thermometer code that moves one unit a step.
-     - Netlist check in ``make lint``, and the logic bench's checks of one bank unit a step and hold only in a search, in the CI run of commit fe1169b.
+     - Netlist check in ``make lint``, and the logic bench's checks of one bank unit a step and hold only in a search, in the CI runs of commits fe1169b and 23d9f92.
    * - H8
      - Five slips of the RTL pass every case of the logic bench, and tie pairs sit inside the comparator's
        hysteresis.
@@ -314,12 +314,12 @@ the part of the project that will cover it.
      - Assert the mechanisms (relock bits and time, band held from search to lock, no early lock), add the
        cal_fail scales 0.915 and 1.1125, an fb edge crossing ref and ties beyond the hysteresis, and keep the
        slips as patches.
-     - Logic bench in the CI run of commit fe1169b; the README's mutation table, with all five slips caught. The tie pairs at the measured hysteresis do not split (pending ``logic_tie_split``).
+     - Logic bench in the CI runs of commits fe1169b and 23d9f92; the README's mutation table, with all five slips caught. The tie pairs at the measured hysteresis do not split (pending ``logic_tie_split``).
    * - H9
      - At ss, 1.60 V and -40 C the routed logic has -1.32 ns of setup slack on the window arithmetic.
      - serious
      - Time the slow corner at both temperatures and pipeline the window arithmetic.
-     - Flow bench rows setup_slack_slow and hold_slack_slow from both slow Liberty files, in the CI run of commit fe1169b.
+     - Flow bench rows setup_slack_slow and hold_slack_slow from both slow Liberty files, in the CI runs of commits fe1169b and 23d9f92.
    * - H10
      - The pump drawing puts 38 fF on tailn, orders its tracks by name so vctrl runs beside vbpc, breaks the
        ABBA order at tap rooms and has no guard ring.
@@ -341,19 +341,19 @@ the part of the project that will cover it.
      - The relock row reports only the narrow search, while the full-search fallback took 19.68 us.
      - moderate, stretch row
      - Report the worse of the two.
-     - Model relock_us, the worse of relock and relock_far, in the CI run of commit fe1169b.
+     - Model relock_us, the worse of relock and relock_far, in the CI runs of commits fe1169b and 23d9f92.
    * - H14
      - The model's oscillator points are read 2 to 4 ns after start while a band drifts a third of a band over
        the next 45 ns, and the comparator hysteresis is typed as 10 mV against 30 to 35 mV measured.
      - moderate
      - Read after the amplitude settles and measure the hysteresis.
-     - The model bench's settling check on every oscillator point and its measured hysteresis, in the CI run of commit fe1169b. The 6.4 MHz drift was not seen (0.22 to 0.58 MHz at four points), and the hysteresis measures 9.2 to 10.6 mV.
+     - The model bench's settling check on every oscillator point and its measured hysteresis, in the CI runs of commits fe1169b and 23d9f92. The 6.4 MHz drift was not seen (0.22 to 0.58 MHz at four points), and the hysteresis measures 9.2 to 10.6 mV.
    * - H15
      - Neither Gray bus has a skew bound, and vcmon and the bias ladder float in power-down.
      - moderate
      - set_max_delay -datapath_only of one source period into the first synchroniser stages, and pd ties in
        vcmon and the ladder.
-     - The Gray bounds in the flow bench, in the CI run of commit fe1169b. The power-down ties are open: powerdown bench pd_mid_nodes (pending ``powerdown_floating_nodes``).
+     - The Gray bounds in the flow bench, in the CI runs of commits fe1169b and 23d9f92. The power-down ties are open: powerdown bench pd_mid_nodes (pending ``powerdown_floating_nodes``).
    * - H16
      - The pump bench leaves vctrl without the varactor load, the cp bench's settled pulses cannot see the
        handover gap, and the layout pictures are stale.
@@ -364,4 +364,5 @@ the part of the project that will cover it.
      - CI took 132 minutes, because the loop and model benches started last.
      - serious
      - Reorder the locked rows and cut each bench's CPU.
-     - CI wall and CPU time in the README, from the CI run of commit fe1169b. The CPU aim is not met (pending ``ci_time``).
+     - CI wall and CPU time in the README, from the CI run of commit 23d9f92: 48.2 minutes, inside the 60, and
+       357.6 minutes of CPU, over the 240 (pending ``ci_time``, and the note on CI time).

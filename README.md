@@ -35,7 +35,7 @@ from the control logic in Icarus closed around it. `doc/results.md`, made by `do
 `signoff run`, gives every row at every corner with its source, and the datasheet repeats them. Rows that are not
 met yet, with their reasons, are listed in `signoff/pending`.
 
-Every figure below comes from the CI run of commit fe1169b in a fresh clone with an empty HOME, with 8 fixed-seed
+Every figure below comes from the CI run of commit 23d9f92 in a fresh clone with an empty HOME, with 8 fixed-seed
 mismatch samples where the row asks for them. Its verdict was SIGNOFF OPEN, with SIGNOFF PASS for the detector and the pump. The static phase error misses at
 ss_hot with the drawn blocks, and is listed in `signoff/pending` with its traced cause.
 
@@ -43,9 +43,9 @@ ss_hot with the drawn blocks, and is listed in `signoff/pending` with its traced
 |---|---|---|---|---|---|
 | Lowest / highest frequency in the window (GHz) | 2.878 / 3.482 | 2.732 / 3.348 | 3.011 / 3.584 | 3.12 / 3.28 covered | osc bench |
 | Worst overlap of adjacent bands (%) | 63.9 | 46.2 | 74.4 | at least 30 | osc bench |
-| Static phase error, worst of 8 mismatch samples (ps) | 25.8 | 35.0 | 27.0 | at most 30 | pump bench, pfd and cp extracted, missed at ss_hot |
+| Static phase error, worst of 8 mismatch samples (ps) | 25.9 | 34.8 | 27.1 | at most 30 | pump bench, pfd and cp extracted, missed at ss_hot |
 | Reference spur, worst of 8 samples (dBc) | -69.3 | -70.7 | -68.4 | at most -40 | pump bench, pfd and cp extracted |
-| Core clock duty, worst of 8 samples (%) | 50.84 | 50.77 | 50.84 | 47.5 to 52.5 | clkdiv bench |
+| Core clock duty, worst of 8 samples (%) | 50.83 | 50.77 | 50.85 | 47.5 to 52.5 | clkdiv bench |
 | Integrated jitter, 10 kHz to 40 MHz (ps, estimate) | 0.212 | 0.210 | 0.267 | at most 1.5 (1.2 stretch) | model bench, noise estimate |
 | Closed-loop bandwidth, worst point (MHz) | 3.87 | 2.47 | 4.18 | 2 to 5 | model bench |
 | Smallest phase margin (deg) | 59.8 | 61.5 | 57.5 | at least 55 | model bench |
@@ -71,7 +71,7 @@ outside CI (tt at 27, 125 and -40 C, and ss at 1.71 V and 125 C), that reading l
 later value, about 3% of a band, and a 10 ns wait would
 triple the oscillator decks' CPU for 0.2 MHz. The bench fails any point whose first and last three periods differ
 by more than 1 MHz. It also measures each comparator's hysteresis from slow ramps of the monitor's input at the
-corner (9.2 to 10.6 mV at the three corners in the CI run of fe1169b) and gives the model those widths and trip points, in place of the
+corner (9.2 to 10.6 mV at the three corners in the CI runs of fe1169b and 23d9f92) and gives the model those widths and trip points, in place of the
 10 mV that was typed in before.
 
 The loop is judged at every corner by two runs, because the whole transistor loop takes 50 to 70 minutes of CPU a
@@ -93,38 +93,44 @@ with vctrl at 0.806 V, 0.44 us after the step, at 16.0 mW. Before it, the same r
 
 Sign-off starts benches in the order of the rows of the limits file, and the locked rows put the loop, model and
 flow benches first, so the longest runs start at once. `.ci/run` prints its own wall and CPU time when it ends, its
-children's CPU included. The CI run of commit fe1169b in a fresh clone with an empty HOME on 8 cores took 74.0
-minutes of wall time and 518.4 minutes of CPU, with the spec check 56 minutes (3377 s) and the planted faults 16
-minutes (976 s). That is inside the 120 minutes that a run is allowed, but over the 60 minutes and 240 minutes of
-CPU that CI must keep to and the 30 minutes that it aims at, and it is listed in `signoff/pending`. The machine ran
-15 to 24 processes on its 8 cores for the first half hour, which makes every run's CPU larger than it is alone. Each
-bench's time a run in that CI run, read from /proc by sampling every process of the clone every 2 s (the wall time
-is from the first to the last process of a run, and the command benches' own Python is left out):
+children's CPU included. The CI run of commit 23d9f92 in a fresh clone with an empty HOME on 8 cores took 48.2
+minutes of wall time and 357.6 minutes of CPU, with the spec check 44.5 minutes (2667 s) and the planted faults 2.6
+minutes (158 s). That meets the 60 minutes that CI must keep to, but not the 240 minutes of CPU nor the 30 minutes
+that it aims at, and the CPU is listed in `signoff/pending`. The load average on its 8 cores stood at 8 to 25 for the
+first 40 minutes, which makes every run's CPU larger than it is alone. Each bench's time a run in that CI run,
+read from /proc by sampling every process of the clone every 2 s (the wall time is from the first to the last
+process of a run, and the command benches' own Python is left out):
 
-| Bench | Runs | Wall time a run (s) | CPU a run (s) | CPU in all (min) | Before the cuts, CI run of 96e78e1 (CPU a run, s) |
+| Bench | Runs | Wall time a run (s) | CPU a run (s) | CPU in all (min) | CI run of fe1169b (CPU a run, s) |
 |---|---|---|---|---|---|
-| pump | 24 | 268 to 465 | 267 to 350 | 122 | 205 to 230 alone, about 400 loaded |
-| loop | 3 | 2132 to 2163 | 1969 to 2128 | 103 | 2514 to 3049 |
-| model | 3 | 1377 to 1455 | 1662 to 1936 | 90, and 70 more under the planted R1 fault | 2220 to 2637 |
-| clkdiv | 24 | 57 to 171 | 59 to 171 | 40 | 175 to 210 alone |
-| osc | 3 | 682 to 1496 | 498 to 636 | 29 | 380 to 620 alone |
-| flow | 1 | 1598 | 1111 | 19 | about 800 alone, at 35% utilization on 1320 cells |
-| cp (its own configuration) | 3 | 856 to 885 | 297 to 313 | 15 | |
-| bank | 3 | 184 to 188 | 184 to 189 | 9 | 258 to 269 alone |
-| replica | 3 | 125 to 127 | 125 to 127 | 6 | 60 to 65 alone, 190 to 218 loaded |
-| logic | 1 | 136 | 136 | 2, and 3 under its fault | 215 alone |
-| pfd (its own configuration) | 3 | 56 to 70 | 21 to 25 | 1 | |
-| powerdown | 3 | 4 to 16 | 6 to 16 | 0.5 | 9 to 58 alone |
+| pump | 24 | 217 to 356 | 215 to 278 | 99 | 267 to 350 |
+| loop | 3 | 1638 to 1701 | 1526 to 1701 | 81 | 1969 to 2128 |
+| model | 3 | 1002 to 1093 | 1221 to 1478 | 68, and 6 under the planted R1 fault | 1662 to 1936, and 70 minutes under the fault |
+| clkdiv | 24 | 45 to 82 | 46 to 82 | 25 | 59 to 171 |
+| osc | 3 | 575 to 1185 | 430 to 512 | 24 | 498 to 636 |
+| flow | 1 | 1221 | 821 | 14 | 1111 |
+| cp (its own configuration) | 3 | 689 to 708 | 241 to 251 | 12 | 297 to 313 |
+| bank | 3 | 202 to 212 | 203 to 214 | 10 | 184 to 189 |
+| replica | 3 | 139 to 150 | 141 to 150 | 7 | 125 to 127 |
+| logic | 1 | 97 | 97 | 2, and 2 under its fault | 136 |
+| pfd (its own configuration) | 3 | 51 to 56 | 17 | 1 | 21 to 25 |
+| powerdown | 3 | 6 to 14 | 6 to 16 | 0.5 | 6 to 16 |
 
-No bench was timed alone on an idle machine. Each cut was checked against the bench's own figures before and
-after, run side by side on a machine shared with other runs, and held to these tolerances: static phase error within
-1 ps a lock point and spur within 1 dB (pump, KLU solver), duty within 0.01 points where the old reading had settled
-(clkdiv, whose old reading at ss_hot had not, so its duty rose by 0.14 to 0.18 points), model agreement within 1
-point, power exact and settled error within 2 ps (loop, settling run stopped once decided), bandwidth, phase margin
-and ramp error identical and jitter within 5% (model, fewer oscillator points and the noise band from the
-oscillator table), every bank figure within 0.05 MHz or 5 fs (bank, shorter tank run), and every replica figure
-identical (KLU solver). The design notes on each bench's run time give the before and after figures and the cuts
-that were tried and dropped because they moved a figure.
+No bench was timed alone on an idle machine. The model bench keeps each deck's results in `build/deck-cache`, by a
+key taken from the deck, the subcircuits and project files that it reaches, the kit files' size and time, and the
+simulator. Sign-off copies the build folder with the project for each planted fault, so under the R1 fault only
+the filter deck, which reaches R1, is simulated again (`make clean` empties the cache). Each cut was checked
+against the bench's own figures before and after, run side by side on a machine shared with other runs, and held
+to these tolerances: static phase error within 1 ps a lock point and spur within 1 dB (pump, KLU solver, and the
+idle pump taken out, which moved them by at most 0.42 ps and 0.71 dB), duty within 0.05 points, edges within
+0.5 ps and power within 0.5% (clkdiv, exact trial averages), and before those duty within 0.01 points where the old
+reading had settled (clkdiv, whose old reading at ss_hot had not, so its duty rose by 0.14 to 0.18 points), model
+agreement within 1 point, power exact and settled error within 2 ps (loop, settling run stopped once decided), every
+figure identical (loop, the lock point's shorter search), bandwidth, phase margin and ramp error identical and jitter
+within 5% (model, fewer oscillator points and the noise band from the oscillator table), every figure identical
+(model's deck cache, and the loop model's faster step), every bank figure within 0.05 MHz or 5 fs (bank, shorter
+tank run), and every replica figure identical (KLU solver). The design notes on each bench's run time give the
+before and after figures and the cuts that were tried and dropped because they moved a figure.
 
 ## Drawn blocks
 
@@ -140,7 +146,7 @@ extraction, so the pump, replica, loop and model benches run the two extracted n
 | pfd | 78.9 x 19.7 | 1557.1 | clean | match | pulse skew (ps) | 1.65 | 4.65 | 0.01 | at most 5 |
 | cp | 256.5 x 106.2 | 27249 | clean | match | net charge (fC) | 1.23 | 3.58 | 3.75 | at most 4 |
 
-The pfd figures come from `signoff run signoff/pfd.toml` and the cp figures from `signoff run signoff/cp.toml` in the CI runs of commits 96e78e1 and fe1169b, which gave the same figures, each
+The pfd figures come from `signoff run signoff/pfd.toml` and the cp figures from `signoff run signoff/cp.toml` in the CI runs of commits 96e78e1, fe1169b and 23d9f92, which gave the same figures, each
 on the extracted layout (capacitance only). The detector's pulses are timed where each output crosses its
 complement, because each pump switch pair steers its current there. The up and down paths of the detector are
 mirror images about the reset gate. The pump's output and replica sources and tails are interleaved in matched
@@ -148,7 +154,7 @@ units with shorted dummies at the row ends, and its three MIM capacitors are dra
 
 With both drawn blocks in the pump bench, the nominal static phase error (no mismatch, `signoff sim
 signoff/ocotillo.toml pump --corner X --samples 0`) is 21.6, 24.6 and 22.5 ps at tt, ss_hot and ff_cold, against
-18.6, 22.1 and 19.0 ps on the schematic. In the CI run of commit fe1169b the loop bench on the extracted blocks
+18.6, 22.1 and 19.0 ps on the schematic. In the CI runs of commits fe1169b and 23d9f92 the loop bench on the extracted blocks
 locked at every corner, with a model agreement of 9.18, 7.13 and 7.71 % and 16.18 mW at tt.
 
 ![Detector layout, from build/gds/pfd.gds (python3 doc/layout_plot.py)](doc/layout_pfd.png)
@@ -316,13 +322,13 @@ far has a note in `doc/notes/`.
 
 `signoff run --release` applies the release bars, under which an open item fails. On commit df88faa it gave SIGNOFF
 PASS for `signoff/pfd.toml` and SIGNOFF PASS for `signoff/cp.toml`. It has not been run on
-`signoff/ocotillo.toml`, whose pending list is not empty. In the CI run of commit fe1169b both drawn blocks' own
+`signoff/ocotillo.toml`, whose pending list is not empty. In the CI run of commit 23d9f92 both drawn blocks' own
 configurations gave SIGNOFF PASS, and `signoff/ocotillo.toml` gave SIGNOFF OPEN, with the static phase error at
-ss_hot its only failing row.
+ss_hot its only failing row and all four planted faults caught.
 
 | Item | Best figure | Why |
 |---|---|---|
-| Static phase error at ss_hot | 34.81 ps against at most 30, worst of 8 samples | The nominal error runs from a few ps at vc_lo to -17 to -25 ps at vmid and vc_hi on the drawn blocks. Above vmid both down switches are off at the dn and dnb crossing, and the dn pulse's two edges lose unequal charge. Five attempts are recorded in the note on the static phase error on the drawn blocks, with no fix yet |
+| Static phase error at ss_hot | 34.82 ps against at most 30, worst of 8 samples | The nominal error runs from a few ps at vc_lo to -17 to -25 ps at vmid and vc_hi on the drawn blocks. Above vmid both down switches are off at the dn and dnb crossing, and the dn pulse's two edges lose unequal charge. Five attempts are recorded in the note on the static phase error on the drawn blocks, with no fix yet |
 | Detector input match | nominal -0.2, -16.9 and -21.6 ps at tt (vc_lo, vmid, vc_hi) against the 5 ps aimed at | The same slope as above |
 | Benches' copies of each other's blocks | | bench/cp.sp holds a copy of the detector's output buffers and bench/pfd.sp a copy of the pump's switches, to be kept in step by hand |
 | Detector both-on pulse | 264 ps at ss_hot against the 150 to 250 ps planned | The wiring of the drawn reset loop |
@@ -331,12 +337,12 @@ ss_hot its only failing row.
 | Bank track window at two crossings | 0.922 and 0.973 us against at least 1 | The slew reference follows the bias resistor |
 | Power-down floating nodes | 3 to 8 nodes between 20% and 80% of vdd | vcmon has no pd input |
 | Model's hold-low bank profile | from a run without the tank swing | A tank-running run of the step costs about 30 minutes of CPU a corner |
-| Bench run times | pump 288 to 347 s of CPU a sample, divider 83 to 132 s a sample, model 1164 to 1661 s a corner (noise decks 175 to 263 s), loop 1365 to 1596 s a corner, bank 211 to 253 s a corner, each 10 ms logic ramp 74 to 106 s, all on a loaded machine | Against 90 s, 60 s, 10 minutes (2 minutes), 15 minutes, 2 minutes and 30 s aimed at. Device evaluation sets the pump and loop times, and every step change tried moved their figures by more than their tolerance. The pump decks of the model are still settling when read, and the model step takes about 30 us a cycle in Python |
-| Pump bench's vctrl capacitance | 0.140, 0.158 and 0.123 pF at tt, ss_hot and ff_cold, against 0.197, 0.224 and 0.178 pF with a true triangle | The stimulus is a sawtooth, because ngspice reads a pulse width of 0 as the stop time. No row reads the figure, but the filter's C2 was sized from it |
+| Bench run times | pump 215 to 278 s of CPU a sample, divider 46 to 82 s a sample, model 1221 to 1478 s a corner (noise decks 170 to 244 s), loop 1526 to 1701 s a corner, bank 203 to 214 s a corner in the CI run of 23d9f92, and each 10 ms logic ramp 49 to 82 s on a loaded machine | Against 90 s, 60 s, 10 minutes (2 minutes), 15 minutes, 2 minutes and 30 s aimed at. Device evaluation sets the pump and loop times, and every step change tried moved their figures by more than their tolerance. The pump decks of the model are still settling when read, and Icarus running the logic is about 60% of a ramp |
+| Filter C2 against the vctrl load | 0.197, 0.200 and 0.191 pF of pump and vcmon load at tt, ss_hot and ff_cold (replica bench, AC at 1 MHz), against the 0.14 pF that C2 was sized from | The old figure came from a sawtooth in the pump bench and read about 30% low. The model's filter deck measures the whole load on vctrl, so the bandwidth and phase margin rows already include it, but C2 is not yet checked against the new figure |
 | Tie pairs in the band search | none of 5 pairs at the measured hysteresis ends in two bands | The 1 us read after release still carries up to -22 to +4 mV of the release transient. Each run locks within one unit of the nearest band, which is what the search promises |
-| Relock with the full-search fallback (stretch row) | 19.68, 20.96 and 16.96 us at tt, ss_hot and ff_cold (model bench, before the CI run) against 15 | The model bench now reports the worse of relock (6.61, 8.89, 8.89 us) and relock_far. The stretch row gates nothing |
+| Relock with the full-search fallback (stretch row) | 19.7, 20.98 and 16.98 us at tt, ss_hot and ff_cold (model bench, CI run of 23d9f92) against 15 | The model bench now reports the worse of relock (6.61, 8.89, 8.89 us) and relock_far. The stretch row gates nothing |
 | Corner crossings | run on earlier circuits | To be run again on the present circuits |
-| CI time | 74.0 minutes and 518.4 minutes of CPU on 8 cores in the CI run of fe1169b | Against 60 minutes and 240 minutes of CPU allowed and 30 minutes aimed at. The pump samples, the loop and the model bench (twice, with the planted R1 fault) take 385 of the 518 CPU minutes, and none of them was cut to its aim |
+| CI time | 48.2 minutes and 357.6 minutes of CPU on 8 cores in the CI run of 23d9f92 | Meets the 60 minutes, but not the 240 minutes of CPU allowed nor the 30 minutes aimed at. The pump samples, the loop and the model bench take 248 of the 358 CPU minutes and are 1.5 to 2.5 times over their aims. Two attempts are recorded in the note on CI time |
 
 ## Layout of the repository
 

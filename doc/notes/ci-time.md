@@ -2,9 +2,9 @@
 
 ## Cause
 
-CI must finish within 60 minutes of wall time on 8 cores and take at most 240 minutes of CPU, faults included, so that a machine with 2 cores still finishes inside the 120 minutes that a run is allowed. Nearly all of its time is the sign-off's transistor benches. The pump bench runs 24 samples of three closed lock points with the extracted detector and pump, the loop bench runs the whole transistor loop at three corners, and the model bench measures every block of the loop at three corners and, before the deck cache, again under the planted R1 fault. With every bench at its aim (pump 90 s a sample, divider 60 s a sample, model 10 minutes and loop 15 minutes a corner, bank 2 minutes a corner), the runs that the rows need add up to about 200 minutes of CPU. The benches are two to three times over those aims, and every change of step control that was tried on the pump and loop decks moved their figures by more than their tolerance.
+CI must finish within 60 minutes of wall time on 8 cores and take at most 240 minutes of CPU, faults included, so that a machine with 2 cores still finishes inside the 120 minutes that a run is allowed. Nearly all of its time is the sign-off's transistor benches. The pump bench runs 24 samples of three closed lock points with the extracted detector and pump, the loop bench runs the whole transistor loop at three corners, and the model bench measures every block of the loop at three corners and, before the deck cache, again under the planted R1 fault. With every bench at its aim (pump 90 s a sample, divider 60 s a sample, model 10 minutes and loop 15 minutes a corner, bank 2 minutes a corner) and the others as they are, the runs that the rows need add up to about 220 minutes of CPU. The benches are two to three times over those aims, and every change of step control that was tried on the pump and loop decks moved their figures by more than their tolerance.
 
-The CPU that `.ci/run` reports also depends on the load. With all 8 cores busy, a run takes up to twice the CPU that it takes alone, and CI keeps them busy for most of its length.
+The CPU that `.ci/run` reports also depends on the load. With all 8 cores busy, a run takes up to twice the CPU that it takes alone, and CI keeps them busy for most of its length. A 4 ns oscillator point took 7.9 s of CPU alone, 8.7 to 9.4 s with four copies side by side and 9.1 to 11.6 s with eight on the idle machine, and 12.8 s beside a CI run, so the larger decks that CI runs together cost more than the cores alone explain.
 
 ## Attempts
 
@@ -16,3 +16,22 @@ The CPU that `.ci/run` reports also depends on the load. With all 8 cores busy, 
 | 1, repeated | 7ed754e | as attempt 1, documents only | 97.4, failed | 590.5 |
 
 The repeat of attempt 1 failed because `make plots` found no settling run of the loop bench at tt. That run's log was not kept, but the loop bench took 36 minutes of wall time a corner in the run of fe1169b beside a 45-minute time-out, so the slower machine most likely took it past the time-out.
+| 2 | cd62976 | the model bench's deck cache, so the planted R1 fault reruns only the filter deck; the idle pump out of the pump bench; four lock-point runs in two rounds in the loop bench; the loop model's step 2.2 times faster; the divider's exact trial averages; the drawn blocks' configurations at nice 10 | 53.5, failed | 392.6 |
+| 2, without the nice | 23d9f92 | as above, with the drawn blocks' configurations at normal priority | 48.2 | 357.6 |
+
+At nice 10 the pump's own configuration got about 120 s of CPU a corner in 30 minutes beside the core's benches, and its net charge runs reached their time-out, so that run failed. Without it, the whole CI passed with SIGNOFF OPEN on the core (the static phase error at ss_hot its only failing row), SIGNOFF PASS on the detector and the pump, and all four planted faults caught.
+
+| Bench, CPU in all (min) | fe1169b | 23d9f92 |
+|---|---|---|
+| pump | 122 | 99 |
+| loop | 103 | 81 |
+| model | 90, and 70 under the R1 fault | 68, and 6 under the R1 fault (112 to 140 s a corner) |
+| clkdiv | 40 | 25 |
+| osc | 29 | 24 |
+| flow | 19 | 14 |
+| cp configuration | 15 | 12 |
+| bank | 9 | 10 |
+| replica | 6 | 7 |
+| logic, and under its fault | 5 | 4 |
+
+The figures are read from /proc every 2 s during each run. The wall time now meets its 60 minutes. The CPU does not meet its 240 minutes, because the pump, loop and model benches, 248 of the 358 minutes, are still 1.5 to 2.5 times over their aims. Every change of their step control that was tried moved their figures by more than their tolerances, and the rest of their time is device evaluation of the transistors that their rows need.
