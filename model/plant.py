@@ -84,19 +84,22 @@ def filter_step(vctrl_v, zero_v, current_a, duration_s, r1_ohm, c1_f, c2_f):
     return (charge_after + c1_f * across_after) / total, (charge_after - c2_f * across_after) / total, integral
 
 
+def temperature_rows(temps, temp_c):
+    """Rows of the oscillator table either side of temp_c and the weight of the upper one, held at the ends."""
+    if temp_c <= temps[0]:
+        return 0, 0, 0.0
+    if temp_c >= temps[-1]:
+        return len(temps) - 1, len(temps) - 1, 0.0
+    low = bisect.bisect_right(temps, temp_c) - 1
+    return low, low + 1, (temp_c - temps[low]) / (temps[low + 1] - temps[low])
+
+
 def oscillator_inverse_square(oscillator, units_on, vctrl_v, temp_c):
     """1/f^2 of the bank and varactor, and its slope against vctrl."""
     temps = oscillator["temps_c"]
     grid = oscillator["vctrl_v"]
     rows = oscillator["band0_s2"]
-    if temp_c <= temps[0]:
-        low, high, weight = 0, 0, 0.0
-    elif temp_c >= temps[-1]:
-        low, high, weight = len(temps) - 1, len(temps) - 1, 0.0
-    else:
-        low = bisect.bisect_right(temps, temp_c) - 1
-        high = low + 1
-        weight = (temp_c - temps[low]) / (temps[high] - temps[low])
+    low, high, weight = temperature_rows(temps, temp_c)
     base_low, slope_low = interpolate(grid, rows[low], vctrl_v)
     base_high, slope_high = interpolate(grid, rows[high], vctrl_v)
     unit = oscillator["unit_s2"][low] * (1 - weight) + oscillator["unit_s2"][high] * weight
@@ -232,15 +235,7 @@ class Plant:
     # oscillator with the bank's present state
     def weigh_temperature(self, temp_c):
         """Keep the rows either side of temp_c, their weights and the unit's 1/f^2 there."""
-        temps = self.temps_c
-        if temp_c <= temps[0]:
-            low, high, weight = 0, 0, 0.0
-        elif temp_c >= temps[-1]:
-            low, high, weight = len(temps) - 1, len(temps) - 1, 0.0
-        else:
-            low = bisect.bisect_right(temps, temp_c) - 1
-            high = low + 1
-            weight = (temp_c - temps[low]) / (temps[high] - temps[low])
+        low, high, weight = temperature_rows(self.temps_c, temp_c)
         unit = self.unit_s2[low] * (1 - weight) + self.unit_s2[high] * weight
         self.temp_weights = (temp_c, low, high, 1 - weight, weight, unit)
 

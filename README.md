@@ -337,8 +337,8 @@ ss_hot its only failing row and all four planted faults caught.
 | Bank track window at two crossings | 0.922 and 0.973 us against at least 1 | The slew reference follows the bias resistor |
 | Power-down floating nodes | 3 to 8 nodes between 20% and 80% of vdd | vcmon has no pd input |
 | Model's hold-low bank profile | from a run without the tank swing | A tank-running run of the step costs about 30 minutes of CPU a corner |
-| Bench run times | pump 215 to 278 s of CPU a sample, divider 46 to 82 s a sample, model 1221 to 1478 s a corner (noise decks 170 to 244 s), loop 1526 to 1701 s a corner, bank 203 to 214 s a corner in the CI run of 23d9f92, and each 10 ms logic ramp 49 to 82 s on a loaded machine | Against 90 s, 60 s, 10 minutes (2 minutes), 15 minutes, 2 minutes and 30 s aimed at. Device evaluation sets the pump and loop times, and every step change tried moved their figures by more than their tolerance. The pump decks of the model are still settling when read, and Icarus running the logic is about 60% of a ramp |
-| Filter C2 against the vctrl load | 0.197, 0.200 and 0.191 pF of pump and vcmon load at tt, ss_hot and ff_cold (replica bench, AC at 1 MHz), against the 0.14 pF that C2 was sized from | The old figure came from a sawtooth in the pump bench and read about 30% low. The model's filter deck measures the whole load on vctrl, so the bandwidth and phase margin rows already include it, but C2 is not yet checked against the new figure |
+| Bench run times | pump 215 to 278 s of CPU a sample, divider 46 to 82 s a sample, model 1221 to 1478 s a corner (noise decks 170 to 244 s), loop 1526 to 1701 s a corner, bank 203 to 214 s a corner and each 10 ms logic ramp 42 to 51 s, all in the CI run of 23d9f92 | Against 90 s, 60 s, 10 minutes (2 minutes), 15 minutes, 2 minutes and 30 s aimed at. Device evaluation sets the pump and loop times, and every step change tried moved their figures by more than their tolerance. The pump decks of the model are still settling when read, and Icarus running the logic is about 60% of a ramp |
+| Filter C2 against the vctrl load | 0.197, 0.200 and 0.191 pF of pump and vcmon load at tt, ss_hot and ff_cold (replica bench, AC at 1 MHz, CI run of 23d9f92), against the 0.14 pF that C2 was sized from | The old figure came from a sawtooth in the pump bench and read about 30% low. The model's filter deck measures the whole load on vctrl, so the bandwidth and phase margin rows already include it, but C2 is not yet checked against the new figure |
 | Tie pairs in the band search | none of 5 pairs at the measured hysteresis ends in two bands | The 1 us read after release still carries up to -22 to +4 mV of the release transient. Each run locks within one unit of the nearest band, which is what the search promises |
 | Relock with the full-search fallback (stretch row) | 19.7, 20.98 and 16.98 us at tt, ss_hot and ff_cold (model bench, CI run of 23d9f92) against 15 | The model bench now reports the worse of relock (6.61, 8.89, 8.89 us) and relock_far. The stretch row gates nothing |
 | Corner crossings | run on earlier circuits | To be run again on the present circuits |

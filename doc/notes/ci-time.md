@@ -4,7 +4,7 @@
 
 CI must finish within 60 minutes of wall time on 8 cores and take at most 240 minutes of CPU, faults included, so that a machine with 2 cores still finishes inside the 120 minutes that a run is allowed. Nearly all of its time is the sign-off's transistor benches. The pump bench runs 24 samples of three closed lock points with the extracted detector and pump, the loop bench runs the whole transistor loop at three corners, and the model bench measures every block of the loop at three corners and, before the deck cache, again under the planted R1 fault. With every bench at its aim (pump 90 s a sample, divider 60 s a sample, model 10 minutes and loop 15 minutes a corner, bank 2 minutes a corner) and the others as they are, the runs that the rows need add up to about 220 minutes of CPU. The benches are two to three times over those aims, and every change of step control that was tried on the pump and loop decks moved their figures by more than their tolerance.
 
-The CPU that `.ci/run` reports also depends on the load. With all 8 cores busy, a run takes up to twice the CPU that it takes alone, and CI keeps them busy for most of its length. A 4 ns oscillator point took 7.9 s of CPU alone, 8.7 to 9.4 s with four copies side by side and 9.1 to 11.6 s with eight on the idle machine, and 12.8 s beside a CI run, so the larger decks that CI runs together cost more than the cores alone explain.
+The CPU that `.ci/run` reports also depends on the load. A run takes more CPU beside others than alone, and CI keeps all 8 cores busy for most of its length. Two 4 ns transients of the oscillator bench's tt deck (the deck from the CI run of fe1169b, cut short and run by hand) took 7.9 s of CPU alone on the idle machine, 8.7 to 9.4 s with four copies side by side and 9.1 to 11.6 s with eight, and 12.8 s beside other benches at a load of about 6, 1.6 times its CPU alone.
 
 ## Attempts
 

@@ -15,6 +15,8 @@ The model bench and its noise decks keep each deck's results in `build/deck-cach
 
 A deck whose key is stored is not simulated. Its output files (named in wrdata, write, and echo or print redirections) and its log are copied back, and the bench logs the hit. A deck that writes a file that cannot be named ahead, or runs a shell command, is never cached. A failed run is never stored. Sign-off copies the build folder with the project for each fault, so the patched copy reads the results of the first run. The loop bench keeps no cache, because none of its decks repeats.
 
+The first version named a deck's outputs only from wrdata and write lines. The filter deck echoes its points into a file, so its entry held the log alone, and the second run on a copy stopped with "filter deck wrote no results". Redirections of echo and print now count as outputs, and a deck whose outputs are missing after its run is not stored.
+
 On a copy of the project, the patched filter changes the key of the filter deck only, so the rerun simulates that deck and runs the model, the noise sums and the logic cases again.
 
 ## Measured
