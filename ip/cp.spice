@@ -13,8 +13,8 @@ xpass1 ib_cp icp1 gate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xoff1 gate1 icp1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * down cell
-xdnon vctrl dn tailn vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=10.4 as=10.4 pd=75.4 ps=75.4 $ gate area close to the PMOS switch for even detector loads
-xdnoff dump dnb tailn vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=10.4 as=10.4 pd=75.4 ps=75.4
+xdnon vctrl dn tailn vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=10.4 as=10.4 pd=75.4 ps=75.4 $ gate area close to the PMOS switch for even detector loads
+xdnoff dump dnb tailn vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=10.4 as=10.4 pd=75.4 ps=75.4
 xdn3 tailn ib_cp vss vss sky130_fd_pr__nfet_01v8 w=54 l=2 nf=6 ad=15.7 as=15.7 pd=112 ps=112 $ three units of 110 uA, l=2 for matching to the replica tail
 xdn0 tailn gate0 vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=2 ad=5.22 as=5.22 pd=37.2 ps=37.2
 xdn1 tailn gate1 vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=4 ad=10.4 as=10.4 pd=74.3 ps=74.3
@@ -27,7 +27,7 @@ xupoff dump up tailp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=6.96 as
 * replica of one up and one down branch, both on
 xrsrc rtailp vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=32 ad=92.8 as=92.8 pd=660 ps=660
 xrup rep vss rtailp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=6.96 as=6.96 pd=51.4 ps=51.4
-xrdn rep vdd rtailn vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=10.4 as=10.4 pd=75.4 ps=75.4
+xrdn rep vdd rtailn vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=10.4 as=10.4 pd=75.4 ps=75.4
 xr3 rtailn ib_cp vss vss sky130_fd_pr__nfet_01v8 w=54 l=2 nf=6 ad=15.7 as=15.7 pd=112 ps=112
 xr0 rtailn gate0 vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=2 ad=5.22 as=5.22 pd=37.2 ps=37.2
 xr1 rtailn gate1 vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=4 ad=10.4 as=10.4 pd=74.3 ps=74.3

@@ -92,13 +92,15 @@ GATE_BAR = 0.155  # poly bar off the diffusion, its licon 0.235 from pdiff
 STRAP = 0.34     # met1 strap height, room for a via1
 
 
-def mosfet(cell, kind, x, y, w, l, nf=1, gate="top"):
+def mosfet(cell, kind, x, y, w, l, nf=1, gate="top", split=False):
     """Transistor of total width w in nf fingers, lower left diffusion corner at x, y.
 
     Sources are the even stripes, joined by a met1 strap below; drains are the odd ones,
     joined by a strap above. The gate is a poly bar at the top, bottom or both, brought
-    out on li to a met1 pad left of the first stripe. Returns the terminals as met1 boxes
-    and a suggested x for a vertical wire on each."""
+    out on li to a met1 pad left of the first stripe. With split, each stripe's met1 column
+    covers only the half of the finger next to its own strap, so that source and drain
+    columns never run side by side. Returns the terminals as met1 boxes and a suggested x
+    for a vertical wire on each."""
     polarity, vt = FET_KINDS[kind]
     finger = snap(w / nf)
     if finger < 0.42 - 1e-9:
@@ -127,11 +129,17 @@ def mosfet(cell, kind, x, y, w, l, nf=1, gate="top"):
     licons = cut_positions(y, y + finger, 0.17, 0.17, 0.06)
     li_low, li_high = licons[0] - 0.085 - 0.08, licons[-1] + 0.085 + 0.08
     columns = []
-    for sx in stripes:
+    li_mid = snap((li_low + li_high) / 2)
+    for k, sx in enumerate(stripes):
         for cy in licons:
             rect(cell, "licon", sx - 0.085, cy - 0.085, sx + 0.085, cy + 0.085)
         rect(cell, "li", sx - 0.085, li_low, sx + 0.085, li_high)
-        columns.append(mcon_column(cell, sx, li_low, li_high))
+        if not split:
+            columns.append(mcon_column(cell, sx, li_low, li_high))
+        elif k % 2 == 0:
+            columns.append(mcon_column(cell, sx, li_low, li_mid - 0.2))
+        else:
+            columns.append(mcon_column(cell, sx, li_mid + 0.2, li_high))
 
     # gate bars, li and pads
     pad_x = stripes[0] - 0.13 - 0.16 - 0.16
@@ -157,10 +165,10 @@ def mosfet(cell, kind, x, y, w, l, nf=1, gate="top"):
     s_low = y - (GATE_BAR + 0.33 + 0.2 if bottom else 0.2)
     d_high = y + finger + (GATE_BAR + 0.33 + 0.2 if top else 0.2)
     sources, drains = stripes[0::2], stripes[1::2]
-    for sx in sources:
-        rect(cell, "met1", sx - 0.13, s_low - STRAP, sx + 0.13, columns[0].top)
-    for sx in drains:
-        rect(cell, "met1", sx - 0.13, columns[0].bottom, sx + 0.13, d_high + STRAP)
+    for sx, column in zip(sources, columns[0::2]):
+        rect(cell, "met1", sx - 0.13, s_low - STRAP, sx + 0.13, column.top)
+    for sx, column in zip(drains, columns[1::2]):
+        rect(cell, "met1", sx - 0.13, column.bottom, sx + 0.13, d_high + STRAP)
     source = rect(cell, "met1", sources[0] - 0.13, s_low - STRAP, sources[-1] + 0.13, s_low)
     drain = rect(cell, "met1", drains[0] - 0.13, d_high, drains[-1] + 0.13, d_high + STRAP)
 
@@ -219,3 +227,56 @@ def cap_mim(cell, x, y, w, l):
             rect(cell, "via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
     top = rect(cell, "met4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
     return bottom, top
+
+
+def ring(cell, kind, x1, y1, x2, y2, width=0.5, crossings=((), ())):
+    """Tap ring whose inner edge is the box x1, y1, x2, y2.
+
+    Tap and li run all round. Met1 covers both sides, and the bottom and top except within
+    0.45 um of each x in crossings (bottom list, top list), where met1 wires pass over the
+    ring's li. Returns the left and right met1 sides."""
+    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+    sides = [
+        (outer[0], outer[1], x1, outer[3]), (x2, outer[1], outer[2], outer[3]),
+        (x1, outer[1], x2, y1), (x1, y2, x2, outer[3]),
+    ]
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    for side in sides:
+        rect(cell, "tap", *side)
+        rect(cell, implant, side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125)
+    if kind == "ntap":
+        rect(cell, "nwell", outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18)
+
+    # contacts and li all round
+    half = width / 2
+    for cx in (x1 - half, x2 + half):
+        for cy in cut_positions(outer[1], outer[3], 0.17, 0.17, 0.12):
+            rect(cell, "licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        rect(cell, "li", cx - 0.085, outer[1], cx + 0.085, outer[3])
+    for cy in (y1 - half, y2 + half):
+        for cx in cut_positions(x1, x2, 0.17, 0.17, 0.12):
+            rect(cell, "licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        rect(cell, "li", outer[0], cy - 0.085, outer[2], cy + 0.085)
+
+    # met1 on the sides, and on the bottom and top between crossings
+    metal = []
+    for cx in (x1 - half, x2 + half):
+        for cy in cut_positions(outer[1] + 0.1, outer[3] - 0.1, 0.17, 0.19, 0.0):
+            rect(cell, "mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        metal.append(rect(cell, "met1", cx - 0.15, outer[1] + 0.05, cx + 0.15, outer[3] - 0.05))
+    for cy, xs in zip((y1 - half, y2 + half), crossings):
+        blocked = sorted((x - 0.45, x + 0.45) for x in xs)
+        free = []
+        start = x1 - half + 0.15
+        for low, high in blocked:
+            if low > start:
+                free.append((start, low))
+            start = max(start, high)
+        free.append((start, x2 + half - 0.15))
+        for low, high in free:
+            if high - low < 0.7:
+                continue
+            rect(cell, "met1", low, cy - 0.15, high, cy + 0.15)
+            for cx in cut_positions(low + 0.2, high - 0.2, 0.17, 0.19, 0.0) if high - low > 0.6 else []:
+                rect(cell, "mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+    return metal
