@@ -1,27 +1,27 @@
 # Pump layout
 
-The pump is drawn by `layout/cp.py` on the shared device module and written to `build/gds/cp.gds` by `make gds`. The cell is 256.5 by 106.2 um (27,249 um2 as signoff reports it). It passes the kit's KLayout deck and Magic's full rules with no error, and netgen matches it to `ip/cp.spice` (62 devices and 32 nets after parallel units are merged).
+The pump is drawn by `layout/cp.py` on the shared device module and written to `build/gds/cp.gds` by `make gds`. The cell is 221.2 by 142.5 um (31,536 um2 as signoff reports it). It passes the kit's KLayout deck and Magic's full rules with no error, and netgen matches it to `ip/cp.spice` (52 devices and 10 ports after parallel units are merged). The note Pump layout redraw gives the reasons for this floorplan and its figures. The sections on net charge and the replica loop below were measured on the first drawing.
 
 ## Floorplan
 
-The devices sit in six rows. Between the rows are routing channels, with one met2 track for each net and met1 stubs that drop from the device straps onto the tracks. A net that appears in more than one channel is joined by a met3 trunk at the left edge of the cell.
+The devices sit in six rows. Between the rows are routing channels, with one met2 track for each net, set by hand in the table `CHANNELS`, and met1 stubs that drop from the device straps onto the tracks. A net that appears in more than one channel is joined by a met3 trunk at the left edge of the cell, in the order of the table `TRUNKS`.
 
 | Row | Devices | Arrangement |
 |---|---|---|
-| 1 | xupsrc, xrsrc | 32 units of two 10 um fingers in ABBA order, a dummy at each end |
-| 2 | xupoff, xupon, xrup | In a row with a dummy at each end, drains facing the switch channel |
-| 3 | xdnoff, xdnon, xrdn | Under their up partners, drains facing the same channel |
-| 4 | xdn3, xdn0, xdn1 and xr3, xr0, xr1 | 12 units of two 9 um fingers, output and replica interleaved, a dummy at each end |
+| 1 | xupsrc, xrsrc | Four units of sixteen 10 um fingers, xrsrc, xupsrc, xupsrc, xrsrc, a dummy at each end; gates and sources face up |
+| 2 | xupoff, xupon, xrup | One unit each, the up pair centred over the output tail |
+| 3 | xdnoff, xdnon, xrdn | One low-threshold unit each, the down pair centred over the output tail |
+| 4 | xdn3, xdn1, xdn0 and xr3, xr1, xr0 | Each device in two units mirrored about the centre, the output's in the middle and the replica's outside; gates and sources face down |
 | 5 | Amplifier NMOS, code gates, xdio | Pairs and mirrors split in two and placed ABBA |
 | 6 | Amplifier PMOS, code inverters, xclamp | As row 5, placed beside it |
 
-The switch channel between rows 2 and 3 holds vctrl, dump and rep. vctrl is a 1 um track, and the up and dn switch drains reach it from above and below. Every dummy has its gate, source and drain shorted to its rail by a met1 cover, so LVS drops it.
+The output tail's drain straps lie on one line in rows 1 and 4, and each is joined into one met1 strap, tailp and tailn. The switch sources drop onto those straps, and the replica tails keep a track of their own. The switch channel between rows 2 and 3 holds vss, dump, vctrl, rep and vdd. The switch gates up, upb, dn and dnb are ports on the switches' own gate pads. Every dummy has its gate, source and drain shorted to its rail by a met1 cover, so LVS drops it.
 
-The three MIM capacitors stand to the right of the switch rows, with the plates as the schematic orders them (xcbp top on vbpc, xcm top on repz, xcdump top on dump). Note that the schematic names repz first for xcm, so its top plate is on repz and its bottom plate on vbpc. The Miller resistor xrz stands between the switch channel and the tail channel.
+The capacitors xcbp and xcm stand above row 1, and xcdump and the Miller resistor xrz to the right of the NMOS rows. The plates are as the schematic orders them (xcbp top on vbpc, xcm top on repz, xcdump top on dump). Note that the schematic names repz first for xcm, so its top plate is on repz and its bottom plate on vbpc.
 
-Taps are placed inside every row at both ends and after every three to eight units, so each diffusion is within 15 um of a tap.
+Taps form a ring round rows 1 and 2 (n-tap), round rows 3 and 4 (p-tap) and round each amplifier row, with no tap inside a row. The ring's met1 is left open where a stub crosses it, and its li runs all round. The script fails if any matched pair's centroids differ by more than 0.01 um, or if two nets' stubs come closer than the met1 rules allow.
 
-## Net charge
+## Net charge of the first drawing
 
 The row `cp.net_charge_fc` (at most 4 fC) was run on the schematic with `signoff sim signoff/cp.toml cp --corner CORNER --schematic`, and on the extracted layout with `signoff run signoff/cp.toml -j 2`. Both schematic and layout are without the estimated wire loads, and every run uses the bench's 10 ps step (see the note on the charge bench time step).
 
@@ -44,7 +44,7 @@ At that crossing the charge at vmid and vc_hi follows the capacitance on tailn. 
 
 The charge bench takes the bias cell in as a schematic stimulus. When bias was listed as an undrawn cell of the configuration, signoff judged the whole row as a schematic figure, so the row could not be met on the layout.
 
-## Replica loop on the layout
+## Replica loop on the first drawing
 
 The replica bench (`bench/replica.sp`) was run once on the extracted pump, with bias, pfd, lpf and vcmon as schematics, from a configuration kept outside `signoff/` (`signoff sim CONFIG replica --corner CORNER`). The extraction adds 354 fF of wiring to vbpc beside its 1.8 pF MIM.
 
@@ -55,7 +55,7 @@ The replica bench (`bench/replica.sp`) was run once on the extracted pump, with 
 | ss_hot, extracted | 0.83 | 0.62 | -3.0 |
 | ff_cold, extracted | 6.2 | 0.45 | -2.5 |
 
-## DRC and LVS failures met
+## DRC and LVS failures met on the first drawing
 
 | Check | Cause | Fix |
 |---|---|---|
