@@ -73,3 +73,14 @@ The replica bench was run at tt on both drawings with `signoff sim signoff/ocoti
 | replica.pd_recovery_us (us) | 0.504 | 0.503 |
 | rep less vctrl (mV) | -2.65 | -2.63 |
 | vbpc wiring (fF) | 350.0 | 334.2 |
+
+The pump bench's nominal run (`signoff sim signoff/ocotillo.toml pump --corner tt --samples 0`, drawn detector and pump) took about 230 s of CPU on each drawing. Its figures move with the low-threshold down switches as well as with the drawing, and the two were not run apart.
+
+| Figure at tt, nominal | First drawing | Redraw |
+|---|---|---|
+| Static phase error, vc_lo / vmid / vc_hi (ps) | -0.48 / -16.92 / -21.48 | +3.37 / -12.69 / -20.03 |
+| pump.spe_ps, worst (ps) | 21.48 | 20.03 |
+| pump.spur_dbc (dBc) | -70.04 | -68.60 |
+| Pump power (mW) | 1.760 | 1.762 |
+
+The charge slope over +-20 ps against +-200 ps, which would show the pulse overshoot of tailp directly, was not measured.
