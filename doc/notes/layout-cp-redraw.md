@@ -4,7 +4,7 @@ The pump is drawn by `layout/cp.py` as six rows, from the top: the PMOS tails, t
 
 ## Cause
 
-The first drawing put 38 fF of wiring on tailn and 75 fF on tailp (see the design review, Review of the logic, model and drawn blocks, finding H10). At the slow and cold crossing (ss, 1.71 V, -40 C) its net charge reached +6.73 fC at vc_hi against the 4 fC of the cp_net_charge row. The tails ran on met2 tracks the length of their rows (77 um for tailn, 217 um for tailp), the tail gates faced the tailn channel, and the dn switches' source and drain met1 columns ran 0.18 um apart.
+The first drawing put 38 fF of wiring on tailn and 75 fF on tailp (Design review of the architecture plan, Review of the logic, model and drawn blocks, finding H10). At the slow and cold crossing (ss, 1.71 V, -40 C) its net charge reached +6.73 fC at vc_hi against the 4 fC of the cp_net_charge row. The tails ran on met2 tracks the length of their rows (77 um for tailn, 217 um for tailp), the tail gates faced the tailn channel, and the dn switches' source and drain met1 columns ran 0.18 um apart.
 
 The redraw showed a larger lever than tailn. The net charge at the crossing follows the wiring on the down switch gates much more steeply than the wiring on tailn. Capacitors were removed one net at a time from an extraction of an intermediate drawing (tailn 23.3 fF, tailp 46.8 fF, dn 3.6 fF, dnb 3.9 fF, each switch drawn as two units) and the crossing was run on each. The dn and dnb wiring, which slows the driver's edges and widens the gap in which neither down switch conducts, was worth about 0.6 fC per fF. The tailn wiring was worth about 0.1 fC per fF, and the wiring on tailp lowers the charge.
 
