@@ -157,9 +157,11 @@ signoff/ocotillo.toml pump --corner X --samples 0`) is 21.6, 24.6 and 22.5 ps at
 18.6, 22.1 and 19.0 ps on the schematic. In the CI runs of commits fe1169b and 23d9f92 the loop bench on the extracted blocks
 locked at every corner, with a model agreement of 9.18, 7.13 and 7.71 % and 16.18 mW at tt.
 
-![Detector layout, from build/gds/pfd.gds (python3 doc/layout_plot.py)](doc/layout_pfd.png)
+![Detector layout, from build/gds/pfd.gds (python3 doc/layout_plot.py)](doc/plots/layout_pfd.png)
 
-![Pump layout, from build/gds/cp.gds (python3 doc/layout_plot.py)](doc/layout_cp.png)
+![Pump layout, from build/gds/cp.gds (python3 doc/layout_plot.py)](doc/plots/layout_cp.png)
+
+![Pump switch pairs over their tails, from build/gds/cp.gds (python3 doc/layout_plot.py)](doc/plots/layout_cp_switches.png)
 
 ## Control logic
 

@@ -143,9 +143,11 @@ The detector's both-on pulse on the layout is 222, 264 and 192 ps at tt, ss_hot 
 crossing (ss, 1.71 V, -40 C) the extracted pump's net charge is 6.73 fC at vc_hi, over the 4 fC that the corners
 hold (see `signoff/pending`).
 
-![Detector layout (python3 doc/layout_plot.py, from build/gds/pfd.gds)](layout_pfd.png)
+![Detector layout (python3 doc/layout_plot.py, from build/gds/pfd.gds)](plots/layout_pfd.png)
 
-![Pump layout (python3 doc/layout_plot.py, from build/gds/cp.gds)](layout_cp.png)
+![Pump layout (python3 doc/layout_plot.py, from build/gds/cp.gds)](plots/layout_cp.png)
+
+![Pump switch pairs over their tails (python3 doc/layout_plot.py, from build/gds/cp.gds)](plots/layout_cp_switches.png)
 
 ## Loop
 
