@@ -97,6 +97,16 @@ def worst_magnitude(values):
     return max(abs(value) for value in values)
 
 
+def window_spread(values):
+    """Largest less smallest of the lock points' signed errors."""
+    values = list(values)
+    if len(values) != len(POINTS):
+        raise MeasureError(f"spread needs {len(POINTS)} lock points, got {len(values)}")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("spread of a lock point error that is not a number")
+    return max(values) - min(values)
+
+
 def measure(path):
     waves = read_wrdata(path)
     for name in ["time", "vdd", "kvco"] + [f"{kind}{index}" for _, index in POINTS for kind in ("ref", "fb", "vc")]:
@@ -124,6 +134,7 @@ def measure(path):
         figures[f"spur_{label}_dbc"] = spur
 
     figures["spe_ps"] = worst_magnitude(errors)
+    figures["window_spread_ps"] = window_spread(errors)
     figures["spur_dbc"] = max(spurs)
     return figures
 

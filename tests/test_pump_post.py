@@ -73,6 +73,32 @@ def test_worst_phase_error_in_either_order(tmp_path):
     assert last["spe_ps"] == pytest.approx(30, abs=0.2)
 
 
+def test_known_window_spread(tmp_path):
+    print("checking the spread of the signed errors across the window")
+    figures = pump_post.measure(write_case(tmp_path / "wave.txt", [12e-12, -25e-12, 5e-12], [1e-5] * 3))
+    assert figures["window_spread_ps"] == pytest.approx(37, abs=0.3)
+    same = pump_post.measure(write_case(tmp_path / "same.txt", [-8e-12, -3e-12, -6e-12], [1e-5] * 3))
+    assert same["window_spread_ps"] == pytest.approx(5, abs=0.3)
+
+
+def test_window_spread_in_either_order(tmp_path):
+    print("checking the spread with the extremes at either end of the window")
+    first = pump_post.measure(write_case(tmp_path / "a.txt", [-21e-12, 2e-12, 6e-12], [1e-5] * 3))
+    last = pump_post.measure(write_case(tmp_path / "b.txt", [6e-12, 2e-12, -21e-12], [1e-5] * 3))
+    assert first["window_spread_ps"] == pytest.approx(27, abs=0.3)
+    assert last["window_spread_ps"] == pytest.approx(27, abs=0.3)
+    assert pump_post.window_spread([3.0, -4.0, 1.0]) == pytest.approx(7.0)
+    assert pump_post.window_spread([-4.0, 1.0, 3.0]) == pytest.approx(7.0)
+
+
+def test_window_spread_missing_point_fails():
+    print("checking the spread with a lock point missing or not a number")
+    with pytest.raises(MeasureError):
+        pump_post.window_spread([3.0, -4.0])
+    with pytest.raises(MeasureError):
+        pump_post.window_spread([3.0, float("nan"), 1.0])
+
+
 def test_known_spur(tmp_path):
     print("checking the spur of a 1 mV ripple")
     figures = pump_post.measure(write_case(tmp_path / "wave.txt", [0, 0, 0], [1e-3, 1e-3, 1e-3]))
@@ -134,6 +160,7 @@ def test_script_prints_figures(tmp_path):
     result = subprocess.run([sys.executable, str(POST), str(wave), str(balance)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "spe_ps = 25" in result.stdout
+    assert "window_spread_ps = 37" in result.stdout
     assert "start_hi_ps = -11" in result.stdout
 
 
@@ -146,6 +173,7 @@ def test_missing_file_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "spe_ps" not in result.stdout
+    assert "window_spread_ps" not in result.stdout
 
 
 def test_garbled_file_fails(tmp_path):
