@@ -67,3 +67,5 @@ No change to the detector or the pump is kept. The slope is traced to the dn pai
 The comment beside the dn buffers in `ip/pfd.spice` said that the tail node barely dips. It dips by 0.2 to 0.25 V at vmid and vc_hi, and the comment now says so.
 
 The ss_hot figures in the first table come from the whole bench. The switch currents were traced at tt only.
+
+A longer reset, a low-threshold dn pair and cross-coupled output stages were tried next, and none is kept (see the note on the pump handover and the detector's reset).
