@@ -18,9 +18,10 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 from deckcache import project_cache  # noqa: E402
-from fit import (FitError, filter_values, holding_bands, inverse_square_table, kvco_referred,  # noqa: E402
-                 pump_currents, step_profile)
+from fit import (FitError, charge_table_check, chord_gain, filter_values, gain_ratio, holding_bands,  # noqa: E402
+                 inverse_square_table, kvco_referred, pump_currents, small_signal_gain, step_profile)
 from linear import loop_figures, worst_figures  # noqa: E402
+from lockmeas import ramp_capacitance  # noqa: E402
 from loop import Corner, fill, finish_deck, start_deck  # noqa: E402
 from osc_post import run_point  # noqa: E402
 from params import ParamsError, write_params  # noqa: E402
@@ -45,7 +46,18 @@ SETTLE_LIMIT_HZ = 1e6
 PUMP_FRACTIONS = (0.15, 0.2778, 0.5, 0.7222, 0.85)
 PUMP_SEGMENT_S = 80e-9
 PUMP_OFFSET_S = 200e-12
+LOCK_LABELS = ("vc_lo", "vmid", "vc_hi")
+GAIN_ERRORS_PS = (0, 10, -10, 20, -20, 50, -50, 100, -100, 200, -200)
+# After a step of phase the charge a cycle settled within 0.3 fC by the fifth cycle at tt
+GAIN_LEVEL_CYCLES = 6
+GAIN_REF_DELAY_S = 2e-9
+GAIN_SMALL_S = 20e-12
+GAIN_LARGE_S = 200e-12
+GAIN_SETTLE_C = 1.5e-15
 FILTER_FREQUENCIES = (1e5, 1e6, 1e7, 1e8)
+VARACTOR_SPAN_V = 0.02
+VARACTOR_RAMP_S = (8e-9, 16e-9, 24e-9)
+VARACTOR_GUARD_S = 0.5e-9
 COMPARATORS = ("vc_lo", "vc_mid", "vc_hi")
 # The monitor is read from slow ramps, because in DC sweeps ngspice fell back to gmin stepping near the
 # trips and lost the comparators' state.
@@ -170,7 +182,16 @@ def window_points(vdd, bands, guards=()):
 PUMP_PHASES = ("late", "early", "zero")
 
 
-def pump_decks(corner, voltages=None, name="pump_charge"):
+def temp_line(temp_c):
+    """A .temp card after the header for a temperature other than the corner's, which the header sets."""
+    return "" if temp_c is None else f".temp {temp_c:g}"
+
+
+def temp_suffix(temp_c):
+    return "" if temp_c is None else f"_t{int(round(temp_c + 100))}"
+
+
+def pump_decks(corner, voltages=None, name="pump_charge", temp_c=None):
     """Detector and pump decks with fb late, early and in phase, vctrl stepped through the table.
 
     The three phases run as separate decks so that they take three processes."""
@@ -190,14 +211,118 @@ def pump_decks(corner, voltages=None, name="pump_charge"):
         values = corner.common()
         values.update({
             "REF_DELAY": f"{ref_delay:.4e}",
-            "FB_DELAY": f"{delays[phase]:.4e}",
+            "FB_WAVE": f"pulse(0 {{vdd}} {delays[phase]:.4e} 50p 50p 4.95n 10n)",
             "VCTRL_WAVE": "pwl(" + " ".join(wave) + ")",
             "STOP": f"{stop:.4e}",
             "MAXSTEP": "50p",
             "OUT": os.path.join(corner.workdir, f"{name}_{phase}.txt"),
+            "TEMP_LINE": temp_line(temp_c),
         })
         jobs.append((f"{name}_{phase}", fill("../model/decks/pump_charge.sp", values)))
     return jobs
+
+
+def gain_schedule():
+    """(phase error, first cycle, end cycle) of each level of a pump gain deck."""
+    levels = []
+    cycle = 0
+    for error_ps in GAIN_ERRORS_PS:
+        levels.append((error_ps * 1e-12, cycle, cycle + GAIN_LEVEL_CYCLES))
+        cycle += GAIN_LEVEL_CYCLES
+    return levels
+
+
+def gain_fb_wave(vdd, levels, ref_delay_s=GAIN_REF_DELAY_S, period_s=1 / FREF_HZ):
+    """fb as a pwl with 50 ps edges, each cycle's rising edge moved from ref's by its level's phase error."""
+    points = ["0 0"]
+    for error, first, end in levels:
+        for cycle in range(first, end):
+            rise = ref_delay_s + cycle * period_s + error
+            points += [f"{rise:.5e} 0", f"{rise + 50e-12:.5e} {vdd:.4f}", f"{rise + 5e-9:.5e} {vdd:.4f}",
+                       f"{rise + 5.05e-9:.5e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def lock_points(vdd):
+    return list(zip(LOCK_LABELS, window_voltages(vdd)))
+
+
+def gain_decks(corner, points=None, prefix="pump_gain"):
+    """Detector and pump with vctrl held at each (label, vctrl) point, vc_lo, vmid and vc_hi unless given, and
+    fb stepped through the phase errors of the gain table, one deck a point."""
+    levels = gain_schedule()
+    stop = GAIN_REF_DELAY_S + levels[-1][2] / FREF_HZ
+    jobs = []
+    for label, vctrl in points or lock_points(corner.vdd):
+        name = f"{prefix}_{label}"
+        values = corner.common()
+        values.update({
+            "REF_DELAY": f"{GAIN_REF_DELAY_S:.4e}",
+            "FB_WAVE": gain_fb_wave(corner.vdd, levels),
+            "VCTRL_WAVE": f"dc {vctrl:.4f}",
+            "STOP": f"{stop:.4e}",
+            "MAXSTEP": "50p",
+            "OUT": os.path.join(corner.workdir, f"{name}.txt"),
+            "TEMP_LINE": "",
+        })
+        jobs.append((name, fill("../model/decks/pump_charge.sp", values)))
+    return jobs
+
+
+def level_charges(time, current, levels, ref_delay_s=GAIN_REF_DELAY_S, period_s=1 / FREF_HZ,
+                  settle_c=GAIN_SETTLE_C):
+    """Charge a cycle in the last two cycles of each level, each cycle read from 4 ns before its ref edge.
+
+    A level whose last two cycles differ by more than settle_c has not settled, and fails."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    charges = []
+    for error, first, end in levels:
+        if end - first < 2:
+            raise MeasureError("a gain level needs two cycles")
+        cycles = []
+        for cycle in (end - 2, end - 1):
+            start = ref_delay_s + cycle * period_s - 4e-9
+            stop = start + period_s
+            inside = (time > start) & (time < stop)
+            if np.count_nonzero(inside) < 10 or time[-1] < stop:
+                raise MeasureError(f"too few samples in the pump gain level at {error * 1e12:+.0f} ps")
+            grid = np.concatenate(([start], time[inside], [stop]))
+            cycles.append(float(np.trapezoid(np.interp(grid, time, current), grid)))
+        if abs(cycles[1] - cycles[0]) > settle_c:
+            raise MeasureError(f"the pump gain level at {error * 1e12:+.0f} ps moves {(cycles[1] - cycles[0]) * 1e15:+.2f} "
+                               f"fC between its last two cycles")
+        charges.append((error, 0.5 * (cycles[0] + cycles[1])))
+    return charges
+
+
+def gain_table(corner, points=None, prefix="pump_gain"):
+    """Charge a cycle against phase error at each (label, vctrl) point of gain_decks, and the slopes taken from it."""
+    levels = gain_schedule()
+    errors = sorted(error for error, _, _ in levels)
+    table = {"vctrl_v": [], "phase_error_s": errors, "charge_c": []}
+    gains = {}
+    points = points or lock_points(corner.vdd)
+    for label, vctrl in points:
+        wave = read_wrdata(os.path.join(corner.workdir, f"{prefix}_{label}.txt"))
+        for column in ("time", "i(vvc1)"):
+            if column not in wave:
+                raise MeasureError(f"pump gain deck at {label}: no column {column}")
+        measured = dict(level_charges(wave["time"], wave["i(vvc1)"], levels))
+        row = [measured[error] for error in errors]
+        charge_table_check(errors, [row])
+        table["vctrl_v"].append(round(vctrl, 4))
+        table["charge_c"].append(row)
+        gains[label] = {"small_a": small_signal_gain(errors, row, GAIN_SMALL_S),
+                        "chord_small_a": chord_gain(errors, row, GAIN_SMALL_S),
+                        "chord_large_a": chord_gain(errors, row, GAIN_LARGE_S)}
+        log(f"pump gain at {label} ({vctrl:.3f} V): " + ", ".join(
+            f"{error * 1e12:+.0f} ps {charge * 1e15:+.1f} fC" for error, charge in zip(errors, row)))
+        log(f"pump gain at {label}: {gains[label]['small_a'] * 1e6:.0f} uA within +-{GAIN_SMALL_S * 1e12:.0f} ps, "
+            f"{gains[label]['chord_large_a'] * 1e6:.0f} uA over +-{GAIN_LARGE_S * 1e12:.0f} ps")
+    ratio, worst = gain_ratio({label: (errors, row) for (label, _), row in zip(points, table["charge_c"])},
+                              GAIN_SMALL_S, GAIN_LARGE_S)
+    return table, gains, ratio, worst
 
 
 def cycle_charges(time, current, vctrl, segment_s, count):
@@ -237,13 +362,44 @@ def pump_table(corner, name="pump_charge", count=len(PUMP_FRACTIONS)):
     return table
 
 
-def filter_deck(corner, band):
+def filter_deck(corner, band, temp_c=None):
     vdd = corner.vdd
     sources, nodes = bank_sources(vdd, band)
+    name = "filter_ac" + temp_suffix(temp_c)
     values = corner.common()
     values.update({"VMID": f"{vdd / 2:.4f}", "BANK_SOURCES": sources, "BANK_NODES": nodes,
-                   "POINTS": ac_points(window_voltages(vdd), "filter_ac")})
-    return "filter_ac", fill("../model/decks/filter_ac.sp", values)
+                   "POINTS": ac_points(window_voltages(vdd), name, ("vctrl_vco",)), "TEMP_LINE": temp_line(temp_c)})
+    return name, fill("../model/decks/filter_ac.sp", values)
+
+
+def varactor_deck(corner, label, band, vctrl):
+    """Oscillator in band with vctrl ramped VARACTOR_SPAN_V either side of vctrl and back, the tank running."""
+    vdd = corner.vdd
+    sources, nodes = bank_sources(vdd, band)
+    low, high = vctrl - VARACTOR_SPAN_V, vctrl + VARACTOR_SPAN_V
+    start, top, stop = VARACTOR_RAMP_S
+    wave = f"pwl(0 {low:.4f} {start:.4e} {low:.4f} {top:.4e} {high:.4f} {stop:.4e} {low:.4f})"
+    name = f"filter_varactor_{label}"
+    values = corner.common()
+    values.update({"VCTRL_WAVE": wave, "BANK_SOURCES": sources, "BANK_NODES": nodes, "STOP": f"{stop:.4e}",
+                   "OUT": os.path.join(corner.workdir, f"{name}.txt")})
+    return name, fill("../model/decks/varactor_ramp.sp", values)
+
+
+def varactor_load(corner, label):
+    """Capacitance that the running oscillator puts on vctrl, from whole tank cycles of the rising and falling ramp."""
+    wave = read_wrdata(os.path.join(corner.workdir, f"filter_varactor_{label}.txt"))
+    for column in ("time", "vdiff", "v(vctrl)", "i(vctrl)"):
+        if column not in wave:
+            raise MeasureError(f"varactor run at {label}: no column {column}")
+    start, top, stop = VARACTOR_RAMP_S
+    marks = crossings(wave["time"], wave["vdiff"], 0.0, "rise")
+    load = ramp_capacitance(wave["time"], wave["v(vctrl)"], wave["i(vctrl)"], marks,
+                            (start + VARACTOR_GUARD_S, top - VARACTOR_GUARD_S),
+                            (top + VARACTOR_GUARD_S, stop - VARACTOR_GUARD_S))
+    if not 0 < load < 5e-12:
+        raise MeasureError(f"varactor load at {label} is {load * 1e15:.0f} fF")
+    return load
 
 
 def monitor_deck(corner):
@@ -334,11 +490,12 @@ def monitor_section(vdd, trips):
     return section
 
 
-def ac_points(voltages, name):
-    """One ac point at a time for each vctrl, echoed to a file."""
+def ac_points(voltages, name, copies=()):
+    """One ac point at a time for each vctrl, echoed to a file; each source in copies follows vctrl's level."""
     lines = []
     for index, vctrl in enumerate(voltages):
-        lines.append(f"alter vctrl dc = {vctrl:.4f}")
+        for source in ("vctrl",) + tuple(copies):
+            lines.append(f"alter {source} dc = {vctrl:.4f}")
         for frequency in FILTER_FREQUENCIES:
             lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
             lines.append("let yr = real(-i(vctrl))")
@@ -395,20 +552,23 @@ def bank_deck(corner, name, band, hold_wave, step_at_s, stop_s):
     return name, fill("../model/decks/bank_tank.sp", values)
 
 
-def slew_deck(corner, band):
+def slew_deck(corner, band, temp_c=None):
     """One bank unit switched on with hold low and the tank stopped, every node written."""
     vdd = corner.vdd
+    name = "bank_slew" + temp_suffix(temp_c)
     sources, nodes = bank_sources(vdd, band, stepping=band + 1)
     step_wave = f"pwl(0 0 {TRACK_STEP_S:.4e} 0 {TRACK_STEP_S + 1e-9:.4e} {vdd:.4f})"
     values = corner.common()
     values.update({"VMID": f"{vdd / 2:.4f}", "BANK_SOURCES": sources + f"\nvstepsrc stepsrc 0 {step_wave}\n"
                    f"rstep stepsrc bstep {BANK_DRIVE_OHM}", "BANK_NODES": nodes, "STOP": f"{TRACK_STOP_S:.4e}",
-                   "OUT": os.path.join(corner.workdir, "bank_slew.txt")})
-    return "bank_slew", fill("../model/decks/bank_slew.sp", values)
+                   "OUT": os.path.join(corner.workdir, f"{name}.txt"), "TEMP_LINE": temp_line(temp_c)})
+    return name, fill("../model/decks/bank_slew.sp", values)
 
 
 def switch_bias(wave, vdd, step_s):
-    """The oscillator node that falls from vdd to ground after the step: the switching unit's bias."""
+    """The oscillator node that falls from vdd through the turn-on window after the step: the switching unit's bias.
+
+    At -40 C the bias is still above 0.3 of vdd at the end of the run, well past the window."""
     time = wave["time"]
     before = time < step_s
     if not np.any(before):
@@ -417,9 +577,9 @@ def switch_bias(wave, vdd, step_s):
     # couples into the switch's own drain and source through the unit capacitors.
     found = [name for name, values in sorted(wave.items())
              if name.startswith("xvco.") and name.endswith(".s")
-             and np.min(values[before]) > 0.9 * vdd and values[-1] < 0.2 * vdd]
+             and np.min(values[before]) > 0.9 * vdd and values[-1] < TURN_ON_WINDOW[1] * vdd]
     if not found:
-        raise MeasureError("no oscillator node falls from vdd to ground after the bank step")
+        raise MeasureError("no oscillator node falls from vdd through the turn-on window after the bank step")
     return wave[found[0]]
 
 
@@ -443,8 +603,8 @@ def turn_on_profile(time, bias, vdd, step_s, window=TURN_ON_WINDOW):
     return {"time_s": result_times, "fraction": result_fractions}
 
 
-def slew_profile(corner):
-    wave = read_wrdata(os.path.join(corner.workdir, "bank_slew.txt"))
+def slew_profile(corner, name="bank_slew"):
+    wave = read_wrdata(os.path.join(corner.workdir, f"{name}.txt"))
     bias = switch_bias(wave, corner.vdd, TRACK_STEP_S)
     profile = turn_on_profile(wave["time"], bias, corner.vdd, TRACK_STEP_S)
     times, fractions = profile["time_s"], profile["fraction"]
@@ -531,6 +691,7 @@ class Bench:
         self.table = {}
         self.window = []
         self.paired = set()
+        self.varactor_bands = {}
         self.table_ready = threading.Event()
 
     def oscillator_name(self, temp_c):
@@ -544,13 +705,39 @@ class Bench:
         jobs.append(bank_deck(self.corner, "bank_hold", CURVE_BAND, f"pwl(0 0 {HOLD_RISE_S:.4e} 0 "
                               f"{HOLD_RISE_S + 100e-12:.4e} {self.vdd:.4f})", HOLD_STEP_S, HOLD_STOP_S))
         jobs += pump_decks(self.corner)
+        jobs += gain_decks(self.corner)
         jobs.append(slew_deck(self.corner, CURVE_BAND))
         for temp in self.temps:
             if temp != self.temp_c:
                 jobs.append(oscillator_deck(self.corner, self.oscillator_name(temp), temp, table_points(self.vdd)))
         jobs.append(filter_deck(self.corner, CURVE_BAND))
         jobs.append(monitor_deck(self.corner))
+
+        # pump, filter and slew at the ramps' ends
+        for temp in self.temps:
+            if temp != self.temp_c:
+                jobs += pump_decks(self.corner, name="pump_charge" + temp_suffix(temp), temp_c=temp)
+                jobs.append(slew_deck(self.corner, CURVE_BAND, temp))
+                jobs.append(filter_deck(self.corner, CURVE_BAND, temp))
         return jobs
+
+    def temperature_section(self, loads):
+        """Pump table, filter at vmid and hold-low unit profile at each temperature of the oscillator table.
+
+        The varactor load with the tank running is taken at the corner's temperature for all of them."""
+        section = {"temps_c": list(self.temps), "pump": [], "filter": [], "track": []}
+        for temp in self.temps:
+            suffix = "" if temp == self.temp_c else temp_suffix(temp)
+            log(f"blocks at {temp:g} C")
+            pump = pump_table(self.corner, "pump_charge" + suffix)
+            r1, c1, c2 = filter_table(self.corner, "filter_ac" + suffix)[1]
+            section["pump"].append({key: pump[key] for key in ("up_a", "dn_a", "offset_c")})
+            section["filter"].append({"r1_ohm": r1, "c1_f": c1, "c2_f": c2 + loads["vmid"]})
+            section["track"].append(slew_profile(self.corner, "bank_slew" + suffix))
+            if pump["vctrl_v"] != section.setdefault("vctrl_v", pump["vctrl_v"]):
+                raise MeasureError(f"pump decks at {temp:g} C ran other control voltages")
+        del section["vctrl_v"]
+        return section
 
     def follow(self, name):
         """Queue the window decks: the first once the corner's oscillator table is known, then more while
@@ -572,7 +759,7 @@ class Bench:
                 holding = [min(range(BANDS), key=lambda band: abs(sum(predicted[band]) / 2 - TARGET_HZ))]
             guards = [band for band in (holding[0] - 1, holding[-1] + 1) if 0 <= band < BANDS]
             log(f"bands predicted to hold {TARGET_HZ / 1e9:.1f} GHz: {holding}; their neighbours {guards} by their ends")
-            return self.window_deck(holding, guards)
+            return self.window_deck(holding, guards) + self.varactor_decks(row, unit, grid)
         if name.startswith("window"):
             ends, _ = self.window_results()
             holding = holding_bands(ends)
@@ -594,6 +781,24 @@ class Bench:
         band = min(range(BANDS), key=lambda number: abs(frequencies[number] - TARGET_HZ))
         log(f"noise decks in band {band}, {frequencies[band] / 1e9:.4f} GHz at vmid")
         return band, frequencies[band]
+
+    def varactor_decks(self, row, unit, grid):
+        """Varactor load decks at vc_lo, vmid and vc_hi, each in the band nearest 3.2 GHz there."""
+        jobs = []
+        for label, vctrl in zip(LOCK_LABELS, window_voltages(self.vdd)):
+            base = float(np.interp(vctrl, grid, row))
+            band = min(range(BANDS), key=lambda number: abs((base + number * unit) ** -0.5 - TARGET_HZ))
+            self.varactor_bands[label] = band
+            jobs.append(varactor_deck(self.corner, label, band, vctrl))
+        return jobs
+
+    def varactor_loads(self):
+        loads = {}
+        for label in LOCK_LABELS:
+            loads[label] = varactor_load(self.corner, label)
+            log(f"varactor load at {label} in band {self.varactor_bands[label]}: {loads[label] * 1e15:.0f} fF "
+                "with the tank running")
+        return loads
 
     def window_deck(self, bands, guards):
         name = f"window{len(self.window)}"
@@ -659,17 +864,13 @@ class Bench:
                 "hold_release_s": track_profile["time_s"][-1]}
 
 
-def loop_points(params, gains):
-    """Loop figures at vc_lo, vmid and vc_hi in every band that holds 3.2 GHz."""
-    pump = params["pump"]
+def loop_points(params, gains, pump_gains):
+    """Loop figures at vc_lo, vmid and vc_hi in every band that holds 3.2 GHz, with the pump's small-signal gain."""
     filters = params["filter_by_window"]
     points = []
     for band, band_gains in sorted(gains.items()):
-        for label, vctrl, gain, (r1, c1, c2) in zip(("vc_lo", "vmid", "vc_hi"), window_voltages(params["vdd_v"]),
-                                                    band_gains, filters):
-            up = float(np.interp(vctrl, pump["vctrl_v"], pump["up_a"]))
-            down = float(np.interp(vctrl, pump["vctrl_v"], pump["dn_a"]))
-            icp = 0.5 * (up + down)
+        for label, gain, (r1, c1, c2) in zip(LOCK_LABELS, band_gains, filters):
+            icp = pump_gains[label]["small_a"]
             figures = loop_figures(icp, r1, c1, c2, gain, DIVISION, FREF_HZ)
             figures.update({"band": band, "label": label, "icp_a": icp, "r1_ohm": r1, "c1_f": c1, "c2_f": c2,
                             "kvco_hz_per_v": gain})
@@ -825,11 +1026,13 @@ def main():
         temps.append(temp)
         rows.append(row)
         units.append(unit)
-    filters = filter_table(corner)
+    loads = bench.varactor_loads()
+    filters = [(r1, c1, c2 + loads[label]) for (r1, c1, c2), label in zip(filter_table(corner), LOCK_LABELS)]
     monitor = monitor_section(corner.vdd, monitor_table(corner))
     monitor_levels = window_voltages(corner.vdd)
+    charge_table, pump_gains, gain_ratio_worst, gain_ratio_at = gain_table(corner)
     params = {
-        "source": (f"model bench at {corner.name} (schematic, {bench.temp_c:g} C, {corner.vdd:g} V), oscillator also at "
+        "source": (f"model bench at {corner.name} (schematic, {bench.temp_c:g} C, {corner.vdd:g} V), oscillator, pump, filter and hold-low slew also at "
                    + ", ".join(f"{t:g}" for t in bench.temps) + " C; model/bench.py"),
         "corner": corner.name,
         "vdd_v": corner.vdd,
@@ -838,10 +1041,11 @@ def main():
         "division": DIVISION,
         "oscillator": {"temps_c": temps, "vctrl_v": grid, "band0_s2": rows, "unit_s2": units,
                        "kvco_hz_per_v": {str(band): values for band, values in gains.items()}},
-        "pump": pump_table(corner),
+        "pump": dict(pump_table(corner), charge_table=charge_table),
         "filter": {"r1_ohm": filters[1][0], "c1_f": filters[1][1], "c2_f": filters[1][2], "preset_ohm": 1.5e3},
         "monitor": monitor,
         "bank": bench.bank_section(),
+        "temperature": bench.temperature_section(loads),
     }
     params_path = os.path.join(corner.workdir, f"model_params_{corner.name}.json")
     try:
@@ -856,7 +1060,7 @@ def main():
         failures.append(f"logic cases: {problem}")
 
     # bandwidth and phase margin
-    points = loop_points(dict(params, filter_by_window=filters), gains)
+    points = loop_points(dict(params, filter_by_window=filters), gains, pump_gains)
     widest, weakest = worst_figures(points)
     bandwidths = [point["bandwidth_hz"] for point in points]
     print(f"holding_bands = {len(gains)}")
@@ -865,7 +1069,14 @@ def main():
     print(f"bw_mhz = {widest['bandwidth_hz'] / 1e6:.3f}")
     print(f"pm_deg = {weakest['phase_margin_deg']:.2f}")
     print(f"icp_vmid_ua = {float(np.interp(monitor_levels[1], params['pump']['vctrl_v'], params['pump']['up_a'])) * 1e6:.1f}")
+    for label in LOCK_LABELS:
+        print(f"pump_gain_{label}_ua = {pump_gains[label]['small_a'] * 1e6:.1f}")
+        print(f"pump_gain_large_{label}_ua = {pump_gains[label]['chord_large_a'] * 1e6:.1f}")
+    print(f"pump_gain_ratio = {gain_ratio_worst:.3f}")
+    log(f"the largest gain ratio is at {gain_ratio_at}")
     print(f"c2_pf = {params['filter']['c2_f'] * 1e12:.3f}")
+    for label in LOCK_LABELS:
+        print(f"varactor_{label}_ff = {loads[label] * 1e15:.1f}")
     print(f"hold_shift_mhz = {params['bank']['hold_shift_ratio'] * TARGET_HZ / 1e6:.2f}")
     for comparator in COMPARATORS:
         print(f"hysteresis_{comparator}_mv = {monitor[comparator + '_hysteresis_v'] * 1e3:.1f}")

@@ -158,3 +158,62 @@ def step_profile(times_s, frequencies_hz, start_s, before_hz, after_hz):
     times.append(max(times[-1], 0.0) + (times[-1] - times[-2] if len(times) > 2 else 1e-9))
     fractions.append(1.0)
     return {"time_s": times, "fraction": fractions}
+
+
+def _charge_at(errors_s, charges_c, error_s, tolerance_s=0.5e-12):
+    for error, charge in zip(errors_s, charges_c):
+        if abs(error - error_s) <= tolerance_s:
+            return charge
+    raise FitError(f"no pump charge at {error_s * 1e12:+.0f} ps")
+
+
+def chord_gain(errors_s, charges_c, span_s):
+    """Charge slope between fb early and fb late by span_s, in A."""
+    if not span_s > 0:
+        raise FitError("the span must be positive")
+    return (_charge_at(errors_s, charges_c, span_s) - _charge_at(errors_s, charges_c, -span_s)) / (2 * span_s)
+
+
+def small_signal_gain(errors_s, charges_c, span_s=20e-12):
+    """Least-squares charge slope over the phase errors within span_s either side of zero, in A.
+
+    Lock pulses are this short, so this is the pump gain that sets the loop's bandwidth."""
+    inside = [(error, charge) for error, charge in zip(errors_s, charges_c) if abs(error) <= span_s + 0.5e-12]
+    if not any(error > 0 for error, _ in inside) or not any(error < 0 for error, _ in inside) or len(inside) < 3:
+        raise FitError(f"too few pump charges within {span_s * 1e12:.0f} ps either side of zero")
+    mean_error = sum(error for error, _ in inside) / len(inside)
+    mean_charge = sum(charge for _, charge in inside) / len(inside)
+    numerator = sum((error - mean_error) * (charge - mean_charge) for error, charge in inside)
+    denominator = sum((error - mean_error) ** 2 for error, _ in inside)
+    return numerator / denominator
+
+
+def charge_table_check(errors_s, rows_c):
+    """Check a charge table: phase errors ascending through zero, and charge rising with the error in each row."""
+    if len(errors_s) < 3 or any(second <= first for first, second in zip(errors_s, errors_s[1:])):
+        raise FitError("the phase errors of the charge table are not ascending")
+    if not errors_s[0] < 0 < errors_s[-1] or min(abs(error) for error in errors_s) > 0.5e-12:
+        raise FitError("the charge table must run from fb early through zero to fb late")
+    for row in rows_c:
+        if len(row) != len(errors_s):
+            raise FitError(f"a charge row has {len(row)} values for {len(errors_s)} phase errors")
+        if any(not math.isfinite(charge) for charge in row):
+            raise FitError("a charge row holds a non-finite value")
+        if any(second <= first for first, second in zip(row, row[1:])):
+            raise FitError("the pump charge does not rise with the phase error")
+
+
+def gain_ratio(rows, small_s=20e-12, large_s=200e-12):
+    """Worst (largest) ratio of the charge slope over +-small_s to that over +-large_s.
+
+    rows maps a lock point's label to its (phase errors, charges); returns (ratio, label)."""
+    if not rows:
+        raise FitError("no charge rows for the gain ratio")
+    ratios = {}
+    for label, (errors, charges) in rows.items():
+        large = chord_gain(errors, charges, large_s)
+        if not large > 0:
+            raise FitError(f"the pump gain over +-{large_s * 1e12:.0f} ps at {label} is not positive")
+        ratios[label] = chord_gain(errors, charges, small_s) / large
+    label = max(ratios, key=lambda key: ratios[key])
+    return ratios[label], label

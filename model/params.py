@@ -64,6 +64,24 @@ def _profile(name, profile):
     _ascending(f"{name}.fraction", fractions)
 
 
+def _charge_table(table):
+    if not isinstance(table, dict):
+        raise ParamsError("pump.charge_table is not an object")
+    grid = _numbers("pump.charge_table.vctrl_v", table.get("vctrl_v"))
+    _ascending("pump.charge_table.vctrl_v", grid)
+    errors = _numbers("pump.charge_table.phase_error_s", table.get("phase_error_s"))
+    _ascending("pump.charge_table.phase_error_s", errors)
+    if len(errors) < 3 or not errors[0] < 0 < errors[-1] or min(abs(error) for error in errors) > 0.5e-12:
+        raise ParamsError("pump.charge_table.phase_error_s must run from fb early through zero to fb late")
+    rows = table.get("charge_c")
+    if not isinstance(rows, list) or len(rows) != len(grid):
+        raise ParamsError("pump.charge_table.charge_c needs one row a control voltage")
+    for index, row in enumerate(rows):
+        values = _numbers(f"pump.charge_table.charge_c[{index}]", row, len(errors))
+        if any(second <= first for first, second in zip(values, values[1:])):
+            raise ParamsError(f"pump.charge_table.charge_c[{index}] does not rise with the phase error")
+
+
 def validate(params):
     """Check a parameter dict against the schema and raise ParamsError on the first fault."""
     if not isinstance(params, dict):
@@ -116,6 +134,8 @@ def validate(params):
         if min(_numbers(f"pump.{key}", pump[key], len(grid))) < 0:
             raise ParamsError(f"pump.{key} must not be negative")
     _numbers("pump.offset_c", pump["offset_c"], len(grid))
+    if "charge_table" in pump:
+        _charge_table(pump["charge_table"])
 
     # filter, monitor and bank
     for key in SECTIONS["filter"]:
@@ -147,7 +167,30 @@ def validate(params):
     for key in ("hold_settle_s", "hold_release_s"):
         if _number(f"bank.{key}", bank[key]) <= 0:
             raise ParamsError(f"bank.{key} must be positive")
+    if "temperature" in params:
+        _temperature(params["temperature"], len(grid))
     return params
+
+
+def _temperature(section, pump_points):
+    if not isinstance(section, dict):
+        raise ParamsError("temperature is not an object")
+    temps = _numbers("temperature.temps_c", section.get("temps_c"))
+    _ascending("temperature.temps_c", temps)
+    for key in ("pump", "filter", "track"):
+        if not isinstance(section.get(key), list) or len(section[key]) != len(temps):
+            raise ParamsError(f"temperature.{key} needs one entry a temperature")
+    for index, (pump, values, track) in enumerate(zip(section["pump"], section["filter"], section["track"])):
+        if not isinstance(pump, dict) or not isinstance(values, dict):
+            raise ParamsError(f"temperature entry {index} is not an object")
+        for key in ("up_a", "dn_a"):
+            if min(_numbers(f"temperature.pump[{index}].{key}", pump.get(key), pump_points)) < 0:
+                raise ParamsError(f"temperature.pump[{index}].{key} must not be negative")
+        _numbers(f"temperature.pump[{index}].offset_c", pump.get("offset_c"), pump_points)
+        for key in ("r1_ohm", "c1_f", "c2_f"):
+            if _number(f"temperature.filter[{index}].{key}", values.get(key)) <= 0:
+                raise ParamsError(f"temperature.filter[{index}].{key} must be positive")
+        _profile(f"temperature.track[{index}]", track)
 
 
 def load_params(path):
@@ -177,6 +220,9 @@ def load_params(path):
         vctrl_v       control voltages of the table, ascending
         up_a, dn_a    up and down currents at each control voltage
         offset_c      net charge a cycle with ref and fb in phase, at each control voltage
+        charge_table  optional: {"vctrl_v": [...], "phase_error_s": [...], "charge_c": [[...], ...]}, the
+                      measured charge a cycle against phase error (ascending through zero) at each control
+                      voltage; the plant adds each pulse's departure from the chords to the table's ends
 
       filter
         r1_ohm        series resistor
@@ -191,6 +237,13 @@ def load_params(path):
                       optional: each comparator's own full width, which the model then takes
         trips_v       optional: {"vc_lo": [falling trip, rising trip], ...}, vctrl at which each
                       comparator changes state in the monitor's DC sweeps down and up
+
+      temperature     optional: the pump, filter and hold-low unit profile at several temperatures, which
+                      the model interpolates at each step's temperature in place of those above
+        temps_c       temperatures, ascending
+        pump          one {"up_a", "dn_a", "offset_c"} a temperature, on pump.vctrl_v
+        filter        one {"r1_ohm", "c1_f", "c2_f"} a temperature
+        track         one {"time_s", "fraction"} a temperature
 
       bank            a unit's capacitance against time after its code changes (0 to 1 of its swing)
         track         {"time_s": [...], "fraction": [...]}, hold low

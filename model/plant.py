@@ -8,6 +8,9 @@ BANK_UNITS = 40
 NEWTON_STEPS = 6
 EDGE_TOLERANCE = 1e-9
 IDLE, UP, DOWN = 0, 1, -1
+# The pump and filter are weighed again only once the temperature has moved this far, because weighing
+# them at every step of a ramp more than doubled the step's CPU
+BLOCKS_STEP_C = 0.01
 
 
 def interpolate(grid, values, x):
@@ -62,6 +65,33 @@ def pump_offset_c(pump, vctrl_v):
     return interpolate(pump["vctrl_v"], pump["offset_c"], vctrl_v)[0]
 
 
+def charge_departures(pump):
+    """Each row of the pump's charge table less its chords from zero to the table's ends, or None.
+
+    The plant's currents give a charge that is linear in the pulse, so the table's departure from that
+    line is added at the end of each pulse. It is zero at zero and at either end, and held at zero beyond."""
+    table = pump.get("charge_table")
+    if table is None:
+        return None
+    errors = table["phase_error_s"]
+    zero = min(range(len(errors)), key=lambda index: abs(errors[index]))
+    rows = []
+    for row in table["charge_c"]:
+        late = (row[-1] - row[zero]) / errors[-1]
+        early = (row[zero] - row[0]) / -errors[0]
+        rows.append([charge - row[zero] - (late if error > 0 else early) * error for error, charge in zip(errors, row)])
+    return table["vctrl_v"], errors, rows
+
+
+def charge_departure(departures, phase_error_s, vctrl_v):
+    """Departure of the pump's charge from its linear currents for one pulse, interpolated in error and vctrl."""
+    grid, errors, rows = departures
+    if not errors[0] < phase_error_s < errors[-1]:
+        return 0.0
+    values = [interpolate(errors, row, phase_error_s)[0] for row in rows]
+    return interpolate(grid, values, vctrl_v)[0] if len(grid) > 1 else values[0]
+
+
 def pump_charge(phase_error_s, up_a, dn_a, offset_c):
     """Charge a cycle into vctrl for fb late by phase_error_s (positive) or early (negative)."""
     if phase_error_s >= 0:
@@ -92,6 +122,19 @@ def temperature_rows(temps, temp_c):
         return len(temps) - 1, len(temps) - 1, 0.0
     low = bisect.bisect_right(temps, temp_c) - 1
     return low, low + 1, (temp_c - temps[low]) / (temps[low + 1] - temps[low])
+
+
+def blend(first, second, weight):
+    """Values of two rows weighed (1 - weight) and weight."""
+    return [a * (1 - weight) + b * weight for a, b in zip(first, second)]
+
+
+def blend_profiles(first, second, weight):
+    """Unit profile between two measured ones: the time to reach each fraction, weighed."""
+    fractions = sorted(set(first["fraction"]) | set(second["fraction"]))
+    times = blend([interpolate(first["fraction"], first["time_s"], value)[0] for value in fractions],
+                  [interpolate(second["fraction"], second["time_s"], value)[0] for value in fractions], weight)
+    return times, fractions
 
 
 def oscillator_inverse_square(oscillator, units_on, vctrl_v, temp_c):
@@ -136,8 +179,9 @@ class Plant:
         "params", "oscillator", "pump", "monitor", "bank", "vdd_v", "period_s", "division", "r1_ohm", "c1_f",
         "c2_f", "preset_ohm", "freq_scale", "freq_offset_hz", "vctrl_pin_v", "temps_c", "grid_v", "rows_s2",
         "row_slopes", "unit_s2", "temp_weights", "pump_grid_v", "up_a", "dn_a", "up_slopes", "dn_slopes",
-        "icp_code", "icp_scale", "total_f", "tau_s", "preset_decay", "settle_decay", "release_decay",
-        "track_time", "track_fraction", "hold_time", "hold_fraction", "hysteresis", "trips_v",
+        "departures", "pulse_start_s", "icp_code", "icp_scale", "total_f", "tau_s", "preset_decay", "settle_decay", "release_decay",
+        "track_time", "track_fraction", "hold_time", "hold_fraction", "hysteresis", "trips_v", "blocks",
+        "blocks_temp_c", "track_temp_c",
         # loop state
         "time_s", "vctrl_v", "zero_v", "state", "hold_shift", "units", "units_on", "band", "band_at_start",
         "moving", "frozen", "cycles_left", "last_fb_s", "vc_hi", "vc_mid", "vc_lo",
@@ -178,7 +222,9 @@ class Plant:
         self.dn_a = pump["dn_a"]
         self.up_slopes = segment_slopes(self.pump_grid_v, self.up_a)
         self.dn_slopes = segment_slopes(self.pump_grid_v, self.dn_a)
+        self.departures = charge_departures(pump)
         self.icp_code = None
+        self.icp_scale = icp_scale(1)
 
         # filter constants, and the decays over one period under hold
         self.total_f = self.c1_f + self.c2_f
@@ -193,11 +239,19 @@ class Plant:
         self.hold_time = self.bank["hold"]["time_s"]
         self.hold_fraction = self.bank["hold"]["fraction"]
 
+        # pump, filter and track profile at the step's temperature where the set has them at several
+        self.blocks = params.get("temperature")
+        self.blocks_temp_c = None
+        self.track_temp_c = None
+        if self.blocks is not None:
+            self.weigh_blocks(temp_c)
+
         # loop state
         self.time_s = 0.0
         self.vctrl_v = vctrl_pin_v if vctrl_pin_v is not None else vctrl_v
         self.zero_v = self.vctrl_v
         self.state = IDLE
+        self.pulse_start_s = 0.0
         self.hold_shift = 0.0
         self.units = [1.0 if unit <= band else 0.0 for unit in range(BANK_UNITS)]
         self.units_on = sum(self.units)
@@ -215,6 +269,7 @@ class Plant:
             self.cycles_left = self.division + phase_error_s * frequency
             self.last_fb_s = phase_error_s
             self.state = DOWN
+            self.pulse_start_s = phase_error_s
 
         # each comparator's own hysteresis where the set measured it, as falling and rising trips
         self.hysteresis = {name: self.monitor.get(f"{name}_hysteresis_v", self.monitor["hysteresis_v"])
@@ -238,6 +293,31 @@ class Plant:
         low, high, weight = temperature_rows(self.temps_c, temp_c)
         unit = self.unit_s2[low] * (1 - weight) + self.unit_s2[high] * weight
         self.temp_weights = (temp_c, low, high, 1 - weight, weight, unit)
+
+    def weigh_blocks(self, temp_c):
+        """Pump tables and filter values between the measured temperatures either side of temp_c."""
+        blocks = self.blocks
+        low, high, weight = temperature_rows(blocks["temps_c"], temp_c)
+        pumps, filters = blocks["pump"], blocks["filter"]
+        self.pump = {"vctrl_v": self.pump_grid_v}
+        for key in ("up_a", "dn_a", "offset_c"):
+            self.pump[key] = blend(pumps[low][key], pumps[high][key], weight)
+        self.up_a, self.dn_a = self.pump["up_a"], self.pump["dn_a"]
+        self.up_slopes = segment_slopes(self.pump_grid_v, self.up_a)
+        self.dn_slopes = segment_slopes(self.pump_grid_v, self.dn_a)
+        self.r1_ohm, self.c1_f, self.c2_f = blend([filters[low][key] for key in ("r1_ohm", "c1_f", "c2_f")],
+                                                  [filters[high][key] for key in ("r1_ohm", "c1_f", "c2_f")], weight)
+        self.total_f = self.c1_f + self.c2_f
+        self.tau_s = self.r1_ohm * self.c1_f * self.c2_f / self.total_f
+        self.preset_decay = math.exp(-self.period_s / ((self.r1_ohm + self.preset_ohm) * self.c1_f))
+        self.blocks_temp_c = temp_c
+
+    def weigh_track(self):
+        """Track profile at the temperature of the pump and filter, worked out only while a unit moves."""
+        blocks = self.blocks
+        low, high, weight = temperature_rows(blocks["temps_c"], self.blocks_temp_c)
+        self.track_time, self.track_fraction = blend_profiles(blocks["track"][low], blocks["track"][high], weight)
+        self.track_temp_c = self.blocks_temp_c
 
     def frequency_hz(self, vctrl_v, temp_c):
         """Frequency and gain with the bank, the hold shift, the scale and the offset."""
@@ -281,6 +361,8 @@ class Plant:
             self.band = band
         if not self.moving:
             return
+        if not hold and self.blocks is not None and self.track_temp_c != self.blocks_temp_c:
+            self.weigh_track()
         times, fractions = (self.hold_time, self.hold_fraction) if hold else (self.track_time, self.track_fraction)
         for unit in list(self.moving):
             target = self.moving[unit]
@@ -390,9 +472,15 @@ class Plant:
         return -(down * self.icp_scale)
 
     def reset_detector(self):
-        """End an up or down pulse: the both-on reset lands the pump's offset charge."""
+        """End an up or down pulse: the both-on reset lands the pump's offset charge, and the charge table's
+        departure from the linear currents for this pulse where the set has a table."""
         if self.vctrl_pin_v is None:
-            vctrl = self.vctrl_v + pump_offset_c(self.pump, self.vctrl_v) / self.c2_f
+            charge = pump_offset_c(self.pump, self.vctrl_v)
+            if self.departures is not None:
+                width = self.time_s - self.pulse_start_s
+                error = width if self.state == UP else -width
+                charge += charge_departure(self.departures, error, self.vctrl_v) * self.icp_scale
+            vctrl = self.vctrl_v + charge / self.c2_f
             self.vctrl_v = 0.0 if vctrl < 0.0 else self.vdd_v if vctrl > self.vdd_v else vctrl
         self.state = IDLE
 
@@ -411,6 +499,8 @@ class Plant:
         edges = []
 
         # oscillator at the start, and the drift of bank and hold shift over one period
+        if self.blocks is not None and not -BLOCKS_STEP_C < temp_c - self.blocks_temp_c < BLOCKS_STEP_C:
+            self.weigh_blocks(temp_c)
         self.base_v = self.vctrl_v
         self.base_hz, self.gain_hz_per_v = self.frequency_hz(self.vctrl_v, temp_c)
         shift = self.hold_shift
@@ -443,8 +533,9 @@ class Plant:
             # ref edge at the start of the step
             if self.state == DOWN:
                 self.reset_detector()
-            else:
+            elif self.state == IDLE:
                 self.state = UP
+                self.pulse_start_s = self.time_s
             end = start + self.period_s
             while True:
                 duration, edge = self.advance_to_edge(self.pump_current(icp_code), end - self.time_s)
@@ -457,11 +548,14 @@ class Plant:
                 self.cycles_left = float(self.division)
                 if self.state == UP:
                     self.reset_detector()
-                else:
+                elif self.state == IDLE:
                     self.state = DOWN
+                    self.pulse_start_s = self.time_s
         else:
             # no reference: dn held on up to the next fb edge
-            self.state = DOWN
+            if self.state != DOWN:
+                self.state = DOWN
+                self.pulse_start_s = self.time_s
             duration, edge = self.advance_to_edge(self.pump_current(icp_code), 100 * self.period_s)
             if not edge:
                 raise RuntimeError("no feedback edge within 100 reference periods")

@@ -70,6 +70,12 @@ def test_switch_bias_is_found_by_its_swing():
     wave = {"time": time, "xvco.tp": np.full_like(time, 0.65), "xvco.rise": 1.8 - falling,
             "xvco.xu21.a": kicked, "xvco.xu21.s": falling}
     assert model_bench.switch_bias(wave, 1.8, 0.2e-6) is falling
+
+    print("a bias that ends at 0.31 of vdd, past the window, is still picked, and one that stops at 0.6 is not")
+    slow = np.where(time < 1e-6, 1.8, 0.56)
+    assert model_bench.switch_bias(dict(wave, **{"xvco.xu21.s": slow}), 1.8, 0.2e-6) is slow
+    with pytest.raises(MeasureError):
+        model_bench.switch_bias(dict(wave, **{"xvco.xu21.s": np.where(time < 1e-6, 1.8, 1.08)}), 1.8, 0.2e-6)
     with pytest.raises(MeasureError):
         model_bench.switch_bias({"time": time, "xvco.tp": np.full_like(time, 0.65)}, 1.8, 0.2e-6)
 

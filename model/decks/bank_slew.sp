@@ -1,6 +1,7 @@
 * Bank unit slew with hold low, for the loop model
 .include @HEADER@
 .include @NETLIST@
+@TEMP_LINE@
 .option method=trap noopiter
 
 vdd vdd 0 {vdd}

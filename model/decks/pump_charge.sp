@@ -1,6 +1,7 @@
 * Pump charge a cycle for the loop model
 .include @HEADER@
 .include @NETLIST@
+@TEMP_LINE@
 .option method=trap trtol=1 noopiter
 
 vdd vdd 0 {vdd}
@@ -9,7 +10,7 @@ vhigh high 0 {vdd}
 
 * reference and one feedback phase, 50 ps edges through 50 ohm
 vref refsrc 0 pulse(0 {vdd} @REF_DELAY@ 50p 50p 4.95n 10n)
-vfb fbsrc 0 pulse(0 {vdd} @FB_DELAY@ 50p 50p 4.95n 10n)
+vfb fbsrc 0 @FB_WAVE@
 
 * detector and pump
 rref1 refsrc ref1 50

@@ -4,7 +4,7 @@ The loop model in `model/` is a sampled model of the PLL with one step per refer
 
 ## The step
 
-`Plant.step()` in `model/plant.py` advances the loop from one reference edge to the next. The detector is a tri-state state machine (idle, up, down) driven by the reference edge at the start of the step and by each feedback edge that falls inside it. While up or down is asserted, the pump's measured current at the present vctrl flows into the filter, and when a pulse ends the both-on reset lands the pump's measured offset charge. The filter (R1 in series with C1, C2 across) is advanced exactly over each interval of constant current (`filter_step`), and the oscillator's cycles are integrated over the same interval from f(band, vctrl, T), so a feedback edge that falls during a pulse already sees the pulse's effect on vctrl. Each feedback edge is found by Newton iteration on that integral.
+`Plant.step()` in `model/plant.py` advances the loop from one reference edge to the next. The detector is a tri-state state machine (idle, up, down) driven by the reference edge at the start of the step and by each feedback edge that falls inside it. While up or down is asserted, the pump's measured current at the present vctrl flows into the filter, and when a pulse ends the both-on reset lands the pump's measured offset charge. Where the parameter set holds the pump's charge table, the reset also lands that table's departure from the straight lines through its zero and its ±200 ps ends, interpolated at the pulse's width and vctrl, so a short lock pulse delivers the charge measured for it. The filter (R1 in series with C1, C2 across) is advanced exactly over each interval of constant current (`filter_step`), and the oscillator's cycles are integrated over the same interval from f(band, vctrl, T), so a feedback edge that falls during a pulse already sees the pulse's effect on vctrl. Each feedback edge is found by Newton iteration on that integral.
 
 The oscillator is held as 1/f^2 = band0(vctrl, T) + units x unit(T), which is L times the tank capacitance. Each bank unit is a fraction from 0 to 1 that follows its measured profile after its code changes, with hold low or high. With hold high, the detector is held in reset, vctrl is tied to vmid through the preset switch and C1 charges through R1, and the frequency carries the measured shift under hold. With no reference, each step runs to the model's own next feedback edge with dn held on, so clk_cnt keeps running while the loop falls away.
 
@@ -13,7 +13,7 @@ The oscillator is held as 1/f^2 = band0(vctrl, T) + units x unit(T), which is L 
 | band | Band code 0 to 39; band b turns on units 0 to b |
 | hold | Detector held in reset and vctrl preset to vmid |
 | ref_present | Reference edge at the start of the step |
-| temp_c | Temperature for this step (the ramps sweep it) |
+| temp_c | Temperature for this step (the ramps sweep it); the pump, filter and hold-low profile follow it where the set has them at several temperatures |
 | icp_code | icp[1:0]; codes 0 to 3 give 0.75 to 1.5 of the code 1 current |
 
 | Step output | Meaning |
@@ -36,7 +36,10 @@ The constructor also takes `freq_scale`, `freq_offset_hz`, `vctrl_pin_v` and `ph
 | 1/f^2 against vctrl in band 20 (12 points), bands 0, 13, 26 and 39 at vmid | `osc_points.sp`, one run at the corner's temperature and one each at -40 and 125 C |
 | Window ends (vc_lo and vc_hi) and Kvco (pairs 50 mV either side of vc_lo, vmid and vc_hi) in the bands that hold 3.2 GHz, and the ends of the band either side | `osc_points.sp` at the corner's temperature, after the table |
 | Up and down current and the both-on offset charge at five control voltages | `pump_charge.sp`: bias, detector and pump, fb 200 ps late, 200 ps early and in phase |
-| R1, C1 and C2 in all on vctrl at vc_lo, vmid and vc_hi | `filter_ac.sp`: AC admittance of the filter, idle pump, monitor and oscillator |
+| Charge a cycle against phase error (0, ±10, ±20, ±50, ±100 and ±200 ps) at vc_lo, vmid and vc_hi | `pump_charge.sp` with vctrl held at the point and fb stepped through the errors, six cycles each, read over the last two |
+| R1, C1 and C2 in all on vctrl at vc_lo, vmid and vc_hi | `filter_ac.sp`: AC admittance of the filter, idle pump and monitor, with the oscillator's vctrl on a copy of the level |
+| Varactor load on vctrl at vc_lo, vmid and vc_hi, added to C2 | `varactor_ramp.sp`: the band nearest 3.2 GHz at the point, tank running, vctrl ramped 20 mV either side and back over 16 ns, read over whole tank cycles |
+| Pump table, filter at vmid and hold-low profile at -40 and 125 C | The same decks with their own `.temp` |
 | Unit profile with hold high, and the frequency shift under hold | `bank_tank.sp`: one unit switched on with the tank running, frequency against time |
 | Unit profile with hold low | `bank_slew.sp`: the switch bias of one unit against time, mapped through the turn-on window (80% to 55% of vdd) |
 | Each comparator's hysteresis | `monitor_ramp.sp`: bias and monitor, vctrl ramped at 5 mV/us up and then down through 60 mV either side of vc_lo, vmid and vc_hi |
@@ -58,9 +61,12 @@ The hold-low profile comes from a run without the tank, because a tank-running t
 | ramp_error_ps, ramp_lock_held | Peak phase error and lock over the two 10 ms ramps across -40 to 125 C, from `tb/run.py` with the corner's parameter file |
 | relock_us | Relock after the reference returns, band search included, from `tb/run.py`: the worse of the relock case (the band plan unchanged) and relock_far (the band plan 3% faster, so the full search runs), also printed as relock_near_us and relock_far_us |
 | hysteresis_vc_lo_mv, hysteresis_vc_mid_mv, hysteresis_vc_hi_mv | Each comparator's measured hysteresis |
+| pump_gain_ratio | Charge slope over ±20 ps against that over ±200 ps, the largest of vc_lo, vmid and vc_hi |
+| pump_gain_LABEL_ua, pump_gain_large_LABEL_ua | Small-signal gain and the slope over ±200 ps at each lock point |
+| varactor_LABEL_ff | Varactor load with the tank running at each lock point |
 | cpu_PART_s | CPU seconds of each part: oscillator, pump, filter, bank and monitor decks, noise decks, and the logic runs |
 
-The open loop is L(z) = Icp Kvco / f0 x sum over k of h(kT) z^-k, where h(t) = (t + (tau_z - tau_p)(1 - exp(-t / tau_p))) / (C1 + C2) is the integral of vctrl after a unit charge, so the sampling and its delay are kept. Icp is the mean of the up and down currents at the point.
+The open loop is L(z) = Icp Kvco / f0 x sum over k of h(kT) z^-k, where h(t) = (t + (tau_z - tau_p)(1 - exp(-t / tau_p))) / (C1 + C2) is the integral of vctrl after a unit charge, so the sampling and its delay are kept. Icp is the pump's small-signal gain at the point, the least-squares slope of charge against phase error over ±20 ps, because lock pulses are that short and the pump delivers more charge for them than 200 ps pulses suggest (see the note on the pump's small-signal gain).
 
 The loop bench compares the model with the settling run on the 300 ps phase step and prints `step_mismatch_pct`, the largest difference between the two phase-error tracks as a share of the step. For that run the model takes the loop bench's own fitted Kvco, lock voltage and varactor load, and a short pump deck and filter deck at the lock voltage.
 
