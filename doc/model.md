@@ -74,19 +74,19 @@ The loop bench compares the model with the settling run on the 300 ps phase step
 
 Run the model bench at one corner. It prints the CPU seconds of each part, and `bench_cpu_s` for all of them. Each column below is one `signoff sim` run on the shared machine with `MODEL_BENCH_PROCESSES=2`, before and after the pump gain table, the running varactor load and the blocks at -40 and 125 C. The tt runs after read their unchanged decks back from the deck cache, so those parts, and the whole bench, are summed from the before run's figures and the new decks' own.
 
-| Part | tt before (s of CPU) | tt after (s of CPU) | ff_cold after (s of CPU) |
-|---|---|---|---|
-| Oscillator decks (table at three temperatures, one window deck) | 445 | 445 | 334 |
-| Bank decks (step under hold, slew at each temperature) | 366 | 380 | 240 |
-| Pump decks (table at each temperature, gain table) | 336 | 1341 | 853 |
-| Filter and varactor decks | 28 | 239 | 156 |
-| Monitor deck | 6 | 6 | 4 |
-| Noise decks | 185 | 185 | 209 |
-| Ramps and relock cases (`tb/run.py`) | 142 | 171 | 148 |
-| Whole bench | 1508 | 2767 | 1946 |
-| Load average | 7.2 to 7.5 | 6.4 to 8.6 | 5.3 to 7.6 |
+| Part | tt before (s of CPU) | tt after (s of CPU) | ff_cold after (s of CPU) | ss_hot after (s of CPU) |
+|---|---|---|---|---|
+| Oscillator decks (table at three temperatures, one window deck) | 445 | 445 | 334 | 230 |
+| Bank decks (step under hold, slew at each temperature) | 366 | 380 | 240 | 298 |
+| Pump decks (table at each temperature, gain table) | 336 | 1341 | 853 | 662 |
+| Filter and varactor decks | 28 | 239 | 156 | 117 |
+| Monitor deck | 6 | 6 | 4 | 4 |
+| Noise decks | 185 | 185 | 209 | 125 |
+| Ramps and relock cases (`tb/run.py`) | 142 | 171 | 148 | 100 |
+| Whole bench | 1508 | 2767 | 1946 | 1536 |
+| Load average | 7.2 to 7.5 | 6.4 to 8.6 | 5.3 to 7.6 | 3.5 to 4.8 |
 
-Of the pump decks at tt, the three gain decks took 447 s and the tables at -40 and 125 C 283 and 275 s. At ff_cold, whose own temperature is -40 C, only the 125 C decks are added.
+Of the pump decks at tt, the three gain decks took 447 s and the tables at -40 and 125 C 283 and 275 s. At ff_cold (-40 C) and ss_hot (125 C) only the other end's decks are added.
 
 ```
 signoff sim signoff/ocotillo.toml model --corner ss_hot

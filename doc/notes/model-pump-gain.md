@@ -43,3 +43,34 @@ The same change took the varactor load on vctrl from a run with the tank running
 | pump_gain_ratio | | 1.425 | 1.425 |
 
 The middle column was worked out from the runs' files with the stopped tank's filter values, and was not run as a bench. The running tank put 406, 289 and 185 fF on vctrl at vc_lo, vmid and vc_hi, against 444, 288 and 197 fF for the stopped tank, so it moved the phase margin by only 0.4 deg.
+
+At the other corners the gain table gave the following. The before figures are those of the CI run in "ocotillo-clock", section "Results", and each after figure is one `signoff sim` run of the model bench.
+
+| Model bench | ff_cold before | ff_cold after | ss_hot before | ss_hot after |
+|---|---|---|---|---|
+| Small-signal gain at vc_lo, vmid, vc_hi (uA) | | 742, 832, 828 | | 553, 613, 677 |
+| Slope over ±200 ps at vc_lo, vmid, vc_hi (uA) | | 553, 613, 612 | | 406, 453, 478 |
+| pump_gain_ratio | | 1.359 | | 1.413 |
+| Varactor load, tank running, at vc_lo, vmid, vc_hi (fF) | | 450, 349, 228 | | 371, 250, 159 |
+| bw_mhz (lowest to highest) | 4.18 | 5.678 (4.467 to 5.678) | 2.47 | 4.612 (3.381 to 4.612) |
+| pm_deg | 57.46 | 58.68 | 61.5 | 60.44 |
+| jitter_ps | 0.267 | 0.2033 | 0.210 | 0.1705 |
+| ramp_error_ps | 53.4 | 63.5 | 96.1 | 72.5 |
+| relock_us | 16.98 | 16.98 | 20.98 | 20.98 |
+
+The gain decks cost 447, 390 and 267 s of CPU at tt, ff_cold and ss_hot, the varactor ramps 159, 117 and 87 s, and the pump, filter and slew decks at the other temperatures 626, 251 and 228 s, so the bench went from 1508 s to about 2770 s at tt (see "Loop model", section "Running it", for the parts).
+
+## Recentring the loop
+
+With the small-signal gain the bandwidth leaves the 2 to 5 MHz window at tt (5.41 MHz) and ff_cold (5.68 MHz), and ss_hot has 7.8% to spare below 5 MHz. The figures below were worked out with the model's own loop equations from the three runs' tables, Kvco and filter values, and were not run as benches. Jitter was not worked out for them.
+
+| Change | tt (MHz, deg) | ff_cold (MHz, deg) | ss_hot (MHz, deg) | Least spare |
+|---|---|---|---|---|
+| None (icp code 1) | 4.33 to 5.41, 59.4 | 4.47 to 5.68, 58.7 | 3.38 to 4.61, 60.4 | -14% |
+| R1 x 0.9 | 3.92 to 4.86, 60.1 | 4.06 to 5.13, 58.4 | 3.05 to 4.15, 61.3 | -3% |
+| icp code 0 | 3.26 to 4.03, 60.2 | 3.39 to 4.26, 58.2 | 2.54 to 3.44, 61.4 | 14.8% |
+| icp code 0, R1 x 0.95 | 3.11 to 3.82, 60.1 | 3.25 to 4.06, 57.6 | 2.42 to 3.26, 61.2 | 18.8% |
+| icp code 0, R1 x 0.95, C1 x 1.1 | 3.08 to 3.80, 61.4 | 3.21 to 4.03, 59.2 | 2.40 to 3.24, 62.5 | 19.4% |
+| icp code 0, R1 x 0.9 | 2.96 to 3.63, 59.7 | 3.11 to 3.87, 56.8 | 2.30 to 3.09, 60.9 | 15.0% |
+
+The change that keeps the phase margin near 60 deg at every corner is icp code 0 with R1 at 0.95 of its value (about 16.8 kohm at tt) and C1 at 1.1 of its value (about 17.6 pF), which leaves 19% to spare at ff_cold's top and ss_hot's bottom. Code 0 alone leaves just under 15%. `ip/lpf.spice` and the pump were not changed.
