@@ -74,3 +74,15 @@ With the small-signal gain the bandwidth leaves the 2 to 5 MHz window at tt (5.4
 | icp code 0, R1 x 0.9 | 2.96 to 3.63, 59.7 | 3.11 to 3.87, 56.8 | 2.30 to 3.09, 60.9 | 15.0% |
 
 The change that keeps the phase margin near 60 deg at every corner is icp code 0 with R1 at 0.95 of its value (about 16.8 kohm at tt) and C1 at 1.1 of its value (about 17.6 pF), which leaves 19% to spare at ff_cold's top and ss_hot's bottom. Code 0 alone leaves just under 15%. `ip/lpf.spice` and the pump were not changed.
+
+## The comparison on a 30 ps step
+
+The loop bench still compares the model with the settling run on the 300 ps step only, and its model is still built from its own pump and filter decks at the lock voltage, not from the corner's parameter file. To size a second settling run, the loop bench was run once at tt with its step set to 30 ps in a working copy (the change was not kept). That settling run stopped on its own check at 0.505 us and took 274 s of CPU (the whole bench 1080 s, load average 2.3 to 4), against 521 to 712 s for the 300 ps run in the loop bench's CPU note.
+
+On that step the comparison as built gave 38.7% of the step, over the row's 20%. With the tt gain table put into the comparison model by hand it gave 47.2%. Both differences come from the first cycles: the transistor run's error grows from 34.6 to 39.0 ps in the first cycle after the step and only then falls, while the model's falls at once, so the model leads by one to two cycles. The settled errors were -23.4 ps (transistor), -29.0 ps (model as built) and -19.3 ps (model with the table). That lag must be traced before the 30 ps step can join the row.
+
+| 30 ps step at tt | Phase error at cycles 0 to 7 (ps) | Settled (ps) | Largest difference (% of step) |
+|---|---|---|---|
+| Settling run (transistor pump, detector and filter) | 34.6, 39.0, 36.4, 29.4, 20.8, 11.7, 3.5, -3.7 | -23.4 | |
+| Model as built by the loop bench | 34.6, 30.6, 24.8, 18.2, 11.5, 5.2, -0.5, -5.6 | -29.0 | 38.7 |
+| Model with the tt gain table | 34.6, 29.9, 22.9, 15.2, 7.8, 1.1, -4.7, -9.4 | -19.3 | 47.2 |
