@@ -46,6 +46,9 @@ CHECK_CYCLES = 5
 DRIFT_CYCLES = 10
 DRIFT_BOUND = 1.25e-12
 TAIL_ALLOWANCE = 4
+HELD_NODES = {"xpll.tp", "xpll.tn", "xpll.vctrl", "xpll.xlpf.zero"}
+SOURCE_NODES = {"vdd", "bon", "pd", "icp0", "icp1", "refsrc", "ref", "hold"}
+SAME_POINT = 1e-3
 
 # decks started with a cache, by log file, until they end
 PENDING = {}
@@ -321,9 +324,54 @@ def edge_steepness(rise_time, frequency):
     return 2 * math.atanh(0.6) / (2 * math.pi * frequency * rise_time)
 
 
-def loop_deck(corner, band, vctrl, ref_delay, hold_end, stop, out):
+def operating_point(logfile):
+    """Node voltages of the initial transient solution that ngspice printed in a log, without branch currents."""
+    try:
+        with open(logfile, errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as problem:
+        raise MeasureError(f"no operating point: {problem}") from None
+    start = next((index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution"), None)
+    if start is None or lines[start + 3:start + 4] == [] or lines[start + 3].split() != ["Node", "Voltage"]:
+        raise MeasureError(f"{logfile}: no operating point printed")
+    values = {}
+    for line in lines[start + 5:]:
+        if not line.strip():
+            break
+        try:
+            name, value = line.split()
+            values[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{logfile}: unreadable operating point line {line.strip()!r}") from None
+    values = {name: value for name, value in values.items() if "#" not in name}
+    if not values:
+        raise MeasureError(f"{logfile}: empty operating point")
+    return values
+
+
+def start_point(values):
+    """Nodeset card that starts the operating point of a loop deck at the given node voltages.
+
+    Nodes that the deck's sources and .ic already fix are left out."""
+    cards = [f"v({name})={value!r}" for name, value in values.items()
+             if name not in HELD_NODES and name not in SOURCE_NODES]
+    if not cards:
+        raise MeasureError("no node to start the operating point from")
+    rows = [" ".join(cards[index:index + 6]) for index in range(0, len(cards), 6)]
+    return "* start from the probe's operating point\n.nodeset " + "\n+ ".join(rows)
+
+
+def point_difference(first, second):
+    """Largest difference in volts between two operating points, which must hold the same nodes."""
+    if set(first) != set(second):
+        raise MeasureError(f"operating points differ in their nodes: {sorted(set(first) ^ set(second))[:5]}")
+    return max(abs(first[name] - second[name]) for name in first)
+
+
+def loop_deck(corner, band, vctrl, ref_delay, hold_end, stop, out, start=None):
     values = corner.common()
     values.update({
+        "START": start_point(start) if start else "",
         "BANK_NODES": bank_nodes(band),
         "VCTRL": f"{vctrl:.4f}",
         "FILTER_IC": f"v(xpll.xlpf.zero)={vctrl:.4f}",
@@ -381,11 +429,25 @@ def probe_edge(corner):
     return float(edges[0]), rise
 
 
+def probe_point(corner):
+    return operating_point(os.path.join(corner.workdir, "probe.log"))
+
+
 def cycles_deck(corner, band, vctrl, target_edge):
+    """Ten cycles from the lock point, the operating point started at the probe's, which solves the same circuit."""
     ref_edge = target_edge - STEP_ERROR
     stop = ref_edge + (CYCLES - 0.5) * REF_PERIOD
     out = os.path.join(corner.workdir, "cycles.txt")
-    return "cycles", loop_deck(corner, band, vctrl, ref_edge - 25e-12, target_edge - 3e-9, stop, out)
+    return "cycles", loop_deck(corner, band, vctrl, ref_edge - 25e-12, target_edge - 3e-9, stop, out,
+                               probe_point(corner))
+
+
+def check_same_point(corner, name):
+    """Fail a loop deck whose operating point moved away from the probe's."""
+    difference = point_difference(probe_point(corner), operating_point(os.path.join(corner.workdir, f"{name}.log")))
+    log(f"{name}: operating point within {difference * 1e6:.1f} uV of the probe's")
+    if difference > SAME_POINT:
+        raise MeasureError(f"{name}: operating point {difference * 1e3:.1f} mV away from the probe's")
 
 
 def cycles_figures(corner, target_edge):
@@ -593,6 +655,7 @@ def split_main(corner):
     setup = model_setup(corner, fit)
     cycles_cpu, settling_cpu = run_decks([cycles_deck(corner, band, vctrl, target_edge),
                                           settling_deck(corner, fit)], corner.workdir)
+    check_same_point(corner, "cycles")
     cycles = cycles_figures(corner, target_edge)
     log(f"ten cycles: ref {cycles['ref_count']}, fb {cycles['fb_count']} edges, error "
         f"{cycles['first_error'] * 1e12:.1f} to {cycles['last_error'] * 1e12:.1f} ps")

@@ -30,6 +30,7 @@ clo vc_lo 0 5f
 
 * start-up state: tank kicked, filter at the predicted control voltage
 .ic v(xpll.tp)=1.2 v(xpll.tn)=0.6 v(xpll.vctrl)=@VCTRL@ @FILTER_IC@
+@START@
 
 .control
 set num_threads=1

@@ -172,3 +172,110 @@ def test_deck_waiting_on_a_failed_deck_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "finish_deck", finish)
     with pytest.raises(MeasureError):
         loop.run_decks([("broken", ""), loop.Later([0], lambda: ("after", ""))], str(tmp_path))
+
+
+PRINTED_POINT = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Note: Starting source stepping
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+xpll.tp                                    1.2
+xpll.xbias.vbn                        0.751264
+xpll.refd                           2.8723e-07
+l.xpll.xcoil.lcoil#branch                 0.15
+vdd#branch                         -0.00752761
+
+
+No. of Data Rows : 3502
+"""
+
+
+def write_log(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_operating_point_reads_node_voltages_without_branch_currents(tmp_path):
+    point = loop.operating_point(write_log(tmp_path / "probe.log", PRINTED_POINT))
+    assert point == {"vdd": 1.8, "xpll.tp": 1.2, "xpll.xbias.vbn": 0.751264, "xpll.refd": 2.8723e-07}
+
+
+def test_log_without_an_operating_point_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        loop.operating_point(write_log(tmp_path / "probe.log", "Note: Starting source stepping\n"))
+
+
+def test_garbled_operating_point_line_fails(tmp_path):
+    text = PRINTED_POINT.replace("0.751264", "0.75x264")
+    with pytest.raises(MeasureError):
+        loop.operating_point(write_log(tmp_path / "probe.log", text))
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        loop.operating_point(str(tmp_path / "probe.log"))
+
+
+def test_start_point_leaves_out_held_and_driven_nodes():
+    card = loop.start_point({"vdd": 1.8, "xpll.tp": 1.2, "xpll.xbias.vbn": 0.751264, "xpll.refd": 2.8723e-07})
+    assert ".nodeset v(xpll.xbias.vbn)=0.751264 v(xpll.refd)=2.8723e-07" in card
+    assert "v(vdd)" not in card and "v(xpll.tp)" not in card
+
+
+def test_start_point_without_free_nodes_fails():
+    with pytest.raises(MeasureError):
+        loop.start_point({"vdd": 1.8, "xpll.tp": 1.2})
+
+
+def test_point_difference_is_the_largest_in_either_order():
+    first = {"a": 1.0, "b": 0.5, "c": 0.0}
+    second = {"a": 1.0 + 2e-6, "b": 0.5 - 7e-6, "c": 1e-6}
+    assert loop.point_difference(first, second) == pytest.approx(7e-6)
+    assert loop.point_difference(second, first) == pytest.approx(7e-6)
+
+
+def test_points_with_other_nodes_fail():
+    with pytest.raises(MeasureError):
+        loop.point_difference({"a": 1.0, "b": 0.5}, {"a": 1.0, "c": 0.5})
+
+
+class LoopCorner:
+    def __init__(self, workdir):
+        self.workdir = str(workdir)
+
+    def common(self):
+        return {"HEADER": "header.spice", "NETLIST": "cells.spice", "ROOT": "/project"}
+
+
+def test_cycles_deck_starts_at_the_probe_point(tmp_path):
+    write_log(tmp_path / "probe.log", PRINTED_POINT)
+    name, text = loop.cycles_deck(LoopCorner(tmp_path), 16, 1.0202, 10.643e-9)
+    assert name == "cycles"
+    assert "v(xpll.xbias.vbn)=0.751264" in text
+
+
+def test_probe_deck_has_no_start_point(tmp_path):
+    _, text = loop.probe_deck(LoopCorner(tmp_path), 16, 1.0202)
+    assert ".nodeset" not in text
+    assert "@START@" not in text
+
+
+def test_cycles_deck_without_a_probe_log_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        loop.cycles_deck(LoopCorner(tmp_path), 16, 1.0202, 10.643e-9)
+
+
+def test_cycles_point_that_moved_fails(tmp_path):
+    write_log(tmp_path / "probe.log", PRINTED_POINT)
+    write_log(tmp_path / "cycles.log", PRINTED_POINT.replace("0.751264", "0.749264"))
+    with pytest.raises(MeasureError):
+        loop.check_same_point(LoopCorner(tmp_path), "cycles")
+
+
+def test_cycles_point_within_a_few_microvolts_passes(tmp_path):
+    write_log(tmp_path / "probe.log", PRINTED_POINT)
+    write_log(tmp_path / "cycles.log", PRINTED_POINT.replace("0.751264", "0.751291"))
+    loop.check_same_point(LoopCorner(tmp_path), "cycles")
