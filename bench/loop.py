@@ -332,7 +332,8 @@ def operating_point(logfile):
     except OSError as problem:
         raise MeasureError(f"no operating point: {problem}") from None
     start = next((index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution"), None)
-    if start is None or lines[start + 3:start + 4] == [] or lines[start + 3].split() != ["Node", "Voltage"]:
+    header = lines[start + 3].split() if start is not None and start + 3 < len(lines) else []
+    if header != ["Node", "Voltage"]:
         raise MeasureError(f"{logfile}: no operating point printed")
     values = {}
     for line in lines[start + 5:]:

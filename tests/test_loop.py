@@ -208,6 +208,11 @@ def test_log_without_an_operating_point_fails(tmp_path):
         loop.operating_point(write_log(tmp_path / "probe.log", "Note: Starting source stepping\n"))
 
 
+def test_log_cut_off_after_the_title_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        loop.operating_point(write_log(tmp_path / "probe.log", "Initial Transient Solution\n-----\n"))
+
+
 def test_garbled_operating_point_line_fails(tmp_path):
     text = PRINTED_POINT.replace("0.751264", "0.75x264")
     with pytest.raises(MeasureError):

@@ -100,5 +100,5 @@ s at ff_cold.
 |---|---|
 | The lock point's oscillator runs as one ngspice process that steps band and vctrl with alter | Not tried. It would save the 2 to 3 s of expansion and operating point of each run, but it puts the runs in one queue, so the lock point's wall time would grow by about 100 s |
 | The probe and the ten cycles as two transients in one process | Not tried. It would save 3 s of expansion. The second operating point would start from the end of the probe's transient and could leave the dividers in another state than the probe had |
-| The ten cycles started from the probe's operating point as a nodeset | Not tried. It could save the 34 to 65 s of gmin stepping in the cycles deck, and wall time only where the cycles outlast the settling run (ff_cold) |
+| The ten cycles started from the probe's operating point as a nodeset | Kept since, with its measurements in the note "Loop bench operating points" |
 | The probe stopped after its first feedback edge | Read from the probe output at tt, not run. The probe takes the median rise time of the edges between 10 and 21 ns, 36.0 and 34.3 ps at tt, so fb_rise_ps would move from 35.1 to 36.0 ps |
