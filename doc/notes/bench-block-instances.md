@@ -4,9 +4,9 @@
 
 Three benches stood in for a neighbouring block with a copy or with nothing. The pump bench left vctrl without the oscillator's varactors, about 0.55 pF against the 0.8 pF that the loop puts there, and left the bias cell's ib_vco, ib_cml, ib_c2c and ib_clk outputs open. The charge bench (bench/cp.sp) drove the pump from a copy of the detector's output buffers, fed with equal 200 ps pulses through 1 kohm, so up and dn settled at the rails before each pulse ended. The detector bench (bench/pfd.sp) loaded the detector with a copy of the pump's switches and tails on an ideal 44 uA. Each copy had to follow the other block by hand, and the settled 200 ps pulses could not show how the dn switch pair hands its current over on the detector's own, shorter edges (Design review, case H1).
 
-## Fix
+## Benches with the blocks themselves
 
-Each bench now instances the block itself.
+Each of the three benches was built again with the neighbouring block itself.
 
 | Bench | Before | After |
 |---|---|---|
