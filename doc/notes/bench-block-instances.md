@@ -23,9 +23,9 @@ A copy of the varactor slices, ladder and well follower alone, with the tank sid
 
 `signoff/cp.toml` lists the detector in its library and `signoff/pfd.toml` lists the pump, so each bench runs both drawn blocks, and DRC and LVS now run on both cells in both configurations. The bias cell stays a schematic stimulus. The bias outputs that the pump does not use carry no part of its reference current. With their blocks on them, ib_cp at the operating point moved by under 0.001% at tt and ss_hot against the same outputs open or on the charge bench's diode loads. The detector bench therefore leaves them open, and the charge bench keeps its diode loads.
 
-## Reading the charge row
+## Reading the charge on the detector's pulses
 
-The charge row (cp_net_charge) is now the net charge into vctrl in one reference cycle, with ref and fb in phase and the pump driven by the detector's own both-on pulse. The pulses are not 200 ps wide. Timed where each switch pair hands over, they are:
+The detector-driven deck reads the net charge into vctrl in one reference cycle, with ref and fb in phase and the pump driven by the detector's own both-on pulse. The pulses are not 200 ps wide. Timed where each switch pair hands over, they are:
 
 | Both-on pulse, mean of the three lock points (ps) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -34,7 +34,7 @@ The charge row (cp_net_charge) is now the net charge into vctrl in one reference
 | Largest difference of up and dn at one lock point | 4.87 | 11.45 | 1.35 |
 | Lowest peak of dn (V) | 1.737 | 1.641 | 1.832 |
 
-The row still reads the pump's imbalance under equal pulses, but the pulses are equal only to within the detector's skew, which adds about 0.44 fC for each ps. The skew changes with vctrl through the pump's gate load, and at ss_hot it reaches 11.45 ps at one lock point against the 5 ps that the detector bench allows at mid-supply. The charge bench prints these figures (up_width_ps, dn_width_ps, pulse_skew_ps, dn_peak_v) beside the charges. At ss_hot the dn pulse peaks at 1.64 of 1.71 V and does not settle, as case H1 describes.
+It reads the pump's imbalance under nearly equal pulses, but the pulses are equal only to within the detector's skew, which adds about 0.44 fC for each ps. The skew changes with vctrl through the pump's gate load, and at ss_hot it reaches 11.45 ps at one lock point against the 5 ps that the detector bench allows at mid-supply. The charge bench prints these figures (up_width_ps, dn_width_ps, pulse_skew_ps, dn_peak_v) beside the charges. At ss_hot the dn pulse peaks at 1.64 of 1.71 V and does not settle, as case H1 describes.
 
 ## Measured
 
@@ -49,7 +49,7 @@ Runs were made with `signoff run signoff/cp.toml -j 1` and `signoff run signoff/
 | ff_cold, before | +1.23 | +3.75 | +3.23 | 3.75 |
 | ff_cold, after | +0.02 | +10.63 | +12.61 | 12.61 |
 
-On the detector's own pulses the pump leaves 7 to 12 fC more at vmid and vc_hi than at vc_lo, at every corner. That is the slope that the pump bench finds across the window. At tt its balance points are -2.0, -16.1 and -19.5 ps, about 0.5 fC for each ps of the charges above, while the old charges would have put them at about +2, -3 and -2 ps. The configuration now fails its row at every corner.
+On the detector's own pulses the pump leaves 7 to 12 fC more at vmid and vc_hi than at vc_lo, at every corner. That is the slope that the pump bench finds across the window. At tt its balance points are -2.0, -16.1 and -19.5 ps, about 0.5 fC for each ps of the charges above, while the old charges would have put them at about +2, -3 and -2 ps. Read against the 4 fC of the charge row, it misses at every corner.
 
 | Detector bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -58,7 +58,7 @@ On the detector's own pulses the pump leaves 7 to 12 fC more at vmid and vc_hi t
 | up and dn widths, before (ps) | 222.9, 221.2 | 264.2, 259.6 | 192.0, 192.0 |
 | up and dn widths, after (ps) | 222.7, 220.7 | 263.5, 258.4 | 192.1, 191.9 |
 
-With the drawn pump as their load both pulses narrowed slightly, dn more than up, and the skew rose by 0.12 to 0.53 ps. At ss_hot it is now over the row.
+With the drawn pump as their load both pulses narrowed slightly, dn more than up, and the skew rose by 0.12 to 0.53 ps. At ss_hot it is over the 5 ps of the skew row.
 
 | Pump bench at tt, no mismatch | vc_lo | vmid | vc_hi | Row figure |
 |---|---|---|---|---|
