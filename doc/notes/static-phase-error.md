@@ -24,6 +24,8 @@ Each of these was made to bring the nominal error towards zero, and each is desc
 | Up and down switches widened by half, for source headroom at vc_hi | Pump source headroom at vc_hi | +2.6 / -10.8 / -17.5 | +7.4 / -9.0 / -18.6 |
 | RC reset delay taken out of the drawn detector | Drawn phase-frequency detector | worst 25.3, 27.8 and 29.1 at tt, ss_hot and ff_cold | worst 21.6, 24.6 and 22.5 |
 | Six single changes of the detector's output buffers and the switch widths, on the extraction | Static phase error across the control window | -0.18 / -16.05 / -20.12 (the pump bench's pre-run balance) | the run across the window moved by at most 6 ps, the whole window by up to 7 ps |
+| A reset 100 ps longer with the dn pair and its replica on low-threshold devices, then cross-coupled output stages in the detector | Pump handover and the detector's reset | -0.48 / -16.92 / -21.48 on the extraction | +15.06 / -13.08 / -30.74 (longer reset and low-threshold pair), +2.40 / -9.10 / -10.19 (cross-coupled stages, pulse skew 15.1 and 31.7 ps at tt and ss_hot); neither kept |
+| Pump redrawn with its switches over their tails, short tail straps and low-threshold dn switches | Pump layout redraw | -0.48 / -16.92 / -21.48 | +3.37 / -12.69 / -20.03 |
 
 The first attempt removed the part of the error that came from the detector's inputs. The second and third showed that neither the dump offset nor the source headroom sets the slope. The fourth shortened the both-on pulse, which scales every difference between the up and down charge of a cycle, and moved the error by 3 to 7 ps, not enough at ss_hot. The fifth, after the trace, showed that resizing one buffer device or one switch pair at a time does not flatten the slope. What is left to try is keeping the down switches making before they break up to vc_hi (a dn and dnb crossing above about 1.6 V at tt, or a lower tailn there), giving the two edges of the dn pulse equal gaps, or drawing less than the 38 fF that the extraction puts on tailn.
 
