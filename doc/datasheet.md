@@ -117,7 +117,7 @@ right sign and the power. The model is compared with the settling run's phase-er
 | fb_drv | Driver of the fb pin, which also clocks the clk_cnt stage | 4 |
 | pfd | Tri-state NAND detector, both-on pulse 150 to 250 ps, complementary outputs skewed to the pump's switch gates, drawn | 74 |
 | cp | Zero-offset pump, current-steering up and down pairs, replica with its compensated amplifier, dump follower, drawn | 48 |
-| lpf | R1 17.6 kohm res_high_po with C1 16 pF, C2 MIM on vctrl | 0 |
+| lpf | R1 13.2 kohm res_high_po with C1 20.8 pF, C2 MIM on vctrl | 0 |
 | vcmon | Three comparators with hysteresis and the hold preset switch | 40 |
 | vco | Complementary cross-coupled core with a PMOS tail whose gate is low-passed, 40 thermometer bank units with slewed drivers, six varactor slices on distributed bias | 229 |
 | coil | Pi model, 2.0 nH, Q of 10 at 3.2 GHz, 50 fF at each end | model |
@@ -154,13 +154,15 @@ hold (see `signoff/pending`).
 | Value | Setting |
 |---|---|
 | Pump current | 440 uA at code 1 |
-| R1, C1, C2 | 17.6 kohm, 16 pF, 0.8 pF in all on vctrl |
+| R1, C1, C2 | 13.2 kohm, 20.8 pF, 0.8 pF in all on vctrl |
 | Division | 32 |
 | Control window | 0.5 to 1.3 V (vc_lo to vc_hi) |
 
 The loop is a type-II, third-order loop. The model bench judges bandwidth and phase margin from the sampled open
-loop in every band that holds 3.2 GHz, at vc_lo, vmid and vc_hi, with the pump current, Kvco and filter measured at
-the corner.
+loop in every band that holds 3.2 GHz, at vc_lo, vmid and vc_hi, with Kvco and the filter measured at the corner and
+the pump's small-signal gain, the slope of its charge against phase error over +-20 ps. A lock pulse is short, and
+the pump delivers 1.3 to 1.4 times more charge for each ps of phase error there than on 200 ps pulses, so R1 and C1
+are set for that gain. The sampled plant takes the pump's whole charge table, from +-10 to +-200 ps.
 
 ## Control logic
 
