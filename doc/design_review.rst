@@ -267,8 +267,10 @@ the part of the project that will cover it.
      - serious
      - A longer reset through two inverters, low-threshold dn switches and replica, the window recentred with the
        up driver's pull-ups, and a short strapped tailn in the drawing.
-     - open: the pump bench on the extracted pump at every corner, with a row of the project's own for the
-       nominal spread across the window.
+     - Pump bench static_phase_error met at every corner with 8 samples on the redrawn pump (worst 22.1, 24.5 and
+       24.4 ps) and the row pump_window_spread, in the CI run of commit a793bde. The spread is 23.0, 15.7 and 34.2 ps against 10 (pending
+       ``ocotillo:spec:pump_window_spread``). The longer reset and low-threshold dn pair made it wider and are not
+       kept (note "Pump handover and the detector's reset"); the low-threshold dn pair is kept in the redrawn pump.
    * - H2
      - The extracted pump overshoots to about 690 uA in the first 0.4 ns of a pulse, so the charge slope at the
        lock pulse is 40% above the slope over +-200 ps that the model uses, and the true bandwidth is 5.2 MHz at
@@ -276,14 +278,16 @@ the part of the project that will cover it.
      - serious
      - Remove the overshoot at the tail nodes, and let the model take the slope at the lock pulse from a charge
        table over +-10 to +-200 ps.
-     - open: the model's bandwidth and phase margin from the small-signal slope, and a row of the project's own
-       for the pump's gain ratio.
+     - Model rows bandwidth and phase_margin from the slope over +-20 ps, met after R1 and C1 were recentred (2.30
+       to 4.11 MHz, 59.6 deg or more), and the row pump_gain_ratio (1.327 to 1.371 against 1.1, pending
+       ``ocotillo:spec:pump_gain_ratio``), in the CI run of commit a793bde. The overshoot is not removed at its source.
    * - H3
      - The model comparison runs a parameter set built for it and a 300 ps step, and cannot tell plants of 520
        and 729 uA apart.
      - serious
      - Compare the model built from the corner's own parameter file, on a 30 ps step as well.
-     - open: row model_agreement on both steps.
+     - open: the comparison still uses its own parameter set and the 300 ps step (pending
+       ``model_small_step_comparison``); a 30 ps step at tt read 38.7%.
    * - H4
      - The wells of varactor slices 5 and 6 fall to about 0 V when vctrl is below 0.65 V, while slice 6's gate
        sits at vdd plus the swing, 2.28 V across thin oxide at ff_cold.
@@ -326,17 +330,18 @@ the part of the project that will cover it.
      - serious
      - Switch pairs over their tails, every track set by hand with shields, taps at the row ends, rings, and the
        centroids asserted.
-     - open: cp.toml's row at every corner and at the slow, cold crossing.
+     - cp.toml's row at every corner (1.07, 1.80 and 3.04 fC) in the CI run of commit a793bde, 3.06 fC at the slow, cold crossing by
+       hand, the centroid assertion in ``layout/cp.py`` and the planted fault cp_replica_tail_unit.
    * - H11
      - The model takes the varactor load with the tank stopped, about 2 deg of phase margin pessimistic.
      - moderate
      - Take the load from the running-tank ramp.
-     - open: model phase_margin.
+     - Model phase_margin with the running tank's load, in the CI run of commit a793bde; the load moved it by 0.4 deg.
    * - H12
      - The temperature ramp moves only the oscillator.
      - moderate
      - Run the pump, filter and bank-slew decks at -40 and 125 C too.
-     - open: model ramp rows.
+     - Model ramp rows with the pump, filter and slew decks at -40 and 125 C, in the CI run of commit a793bde.
    * - H13
      - The relock row reports only the narrow search, while the full-search fallback took 19.68 us.
      - moderate, stretch row
@@ -359,10 +364,13 @@ the part of the project that will cover it.
        handover gap, and the layout pictures are stale.
      - moderate
      - Load the pump bench as the loop does, drive the cp bench from the detector, regenerate the pictures.
-     - open: pump and cp benches, plots.
+     - The charge bench on the drawn detector and the skew bench under the drawn pump, own rows in the CI run of commit a793bde (both
+       missed and pending), and the labelled pictures in doc/plots. The pump bench with the oscillator on vctrl
+       doubled its CPU and is not kept (pending ``pump_vctrl_load``).
    * - H17
      - CI took 132 minutes, because the loop and model benches started last.
      - serious
      - Reorder the locked rows and cut each bench's CPU.
-     - CI wall and CPU time in the README, from the CI run of commit 23d9f92: 48.2 minutes, inside the 60, and
-       357.6 minutes of CPU, over the 240 (pending ``ci_time``, and the note on CI time).
+     - CI wall and CPU time in the README, from the CI run of commit a793bde: 69.6 minutes and 504.5 minutes of CPU, over the 60 and
+       the 240 (48.2 and 357.6 on commit 23d9f92, before the new model and pump measurements; pending ``ci_time``,
+       and the note on CI time).

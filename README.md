@@ -35,35 +35,48 @@ from the control logic in Icarus closed around it. `doc/results.md`, made by `do
 `signoff run`, gives every row at every corner with its source, and the datasheet repeats them. Rows that are not
 met yet, with their reasons, are listed in `signoff/pending`.
 
-Every figure below comes from the CI run of commit 23d9f92 in a fresh clone with an empty HOME, with 8 fixed-seed
-mismatch samples where the row asks for them. Its verdict was SIGNOFF OPEN, with SIGNOFF PASS for the detector and the pump. The static phase error misses at
-ss_hot with the drawn blocks, and is listed in `signoff/pending` with its traced cause.
+Every figure below comes from the CI run of commit a793bde in a fresh clone with an empty HOME, with 8 fixed-seed
+mismatch samples where the row asks for them. On the redrawn pump the static phase error is met at every corner. That
+run's verdict was SIGNOFF FAIL only because `signoff/pending` still listed that row, which was then taken out. Every
+other failing row is listed: the nominal spread across the window and the pump's gain ratio on the core, the
+detector-driven charge on the pump's configuration and the pump-loaded skew on the detector's (SIGNOFF OPEN on both).
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
 | Lowest / highest frequency in the window (GHz) | 2.878 / 3.482 | 2.732 / 3.348 | 3.011 / 3.584 | 3.12 / 3.28 covered | osc bench |
 | Worst overlap of adjacent bands (%) | 63.9 | 46.2 | 74.4 | at least 30 | osc bench |
-| Static phase error, worst of 8 mismatch samples (ps) | 25.9 | 34.8 | 27.1 | at most 30 | pump bench, pfd and cp extracted, missed at ss_hot |
-| Reference spur, worst of 8 samples (dBc) | -69.3 | -70.7 | -68.4 | at most -40 | pump bench, pfd and cp extracted |
+| Static phase error, worst of 8 mismatch samples (ps) | 22.1 | 24.5 | 24.4 | at most 30 | pump bench, pfd and cp extracted |
+| Nominal static phase error at vc_lo / vmid / vc_hi (ps) | +2.8 / -12.6 / -20.3 | -6.4 / -20.0 / -22.0 | +13.0 / -8.0 / -21.2 | spread at most 10 (own row, missed) | pump bench, no mismatch |
+| Reference spur, worst of 8 samples (dBc) | -67.6 | -68.9 | -66.5 | at most -40 | pump bench, pfd and cp extracted |
 | Core clock duty, worst of 8 samples (%) | 50.83 | 50.77 | 50.85 | 47.5 to 52.5 | clkdiv bench |
-| Integrated jitter, 10 kHz to 40 MHz (ps, estimate) | 0.212 | 0.210 | 0.267 | at most 1.5 (1.2 stretch) | model bench, noise estimate |
-| Closed-loop bandwidth, worst point (MHz) | 3.87 | 2.47 | 4.18 | 2 to 5 | model bench |
-| Smallest phase margin (deg) | 59.8 | 61.5 | 57.5 | at least 55 | model bench |
-| Peak phase error over both 10 ms ramps (ps) | 70.5 | 96.1 | 53.4 | at most 500 | model bench, logic around the model |
+| Integrated jitter, 10 kHz to 40 MHz (ps, estimate) | 0.212 | 0.199 | 0.288 | at most 1.5 (1.2 stretch) | model bench, noise estimate |
+| Closed-loop bandwidth, worst point (MHz) | 3.79 | 2.30 | 4.11 | 2 to 5 | model bench, with the pump's small-signal gain |
+| Pump charge slope over +-20 ps against +-200 ps | 1.371 | 1.346 | 1.327 | at most 1.1 (own row, missed) | model bench, pfd and cp extracted |
+| Smallest phase margin (deg) | 62.9 | 64.1 | 59.6 | at least 55 | model bench |
+| Peak phase error over both 10 ms ramps (ps) | 95.2 | 93.7 | 95.1 | at most 500 | model bench, logic around the model |
 | Lock held through both ramps | yes | yes | yes | yes | model bench, logic around the model |
 | Relock after the reference returns, worse of the narrow search and the full-search fallback (us) | 19.7 | 20.98 | 16.98 | at most 15 (stretch, missed) | model bench, logic around the model |
 | Loop locked after a 300 ps step | yes | yes | yes | locked | loop bench, both runs |
-| Model against the settling run after the step (% of the step) | 9.2 | 7.1 | 7.7 | at most 20 | loop bench |
+| Model against the settling run after the step (% of the step) | 6.0 | 5.1 | 5.7 | at most 20 | loop bench |
 | Power of the loop and core clock buffer (mW) | 16.18 | | | at most 35 at tt | loop bench, ten cycles |
 | Logic bench failures / cases / unknown outputs after reset | 0 / 11 / 0 | | | 0 / at least 5 / 0 | logic bench |
 | Routing violations / setup and hold slack, slow (worse of 100 C and -40 C) and fast (ns) | 0 / 0.416, 0.176, 3.760, 0.085 | | | 0 / at least 0 | flow bench, routed logic |
 | Bank track window / hold settling (us) | 1.93 / 0.10 | 1.91 / 0.18 | 1.79 / 0.06 | at least 1.0 / at most 0.5 | bank bench |
 | Bank shift under hold (bands) | 0.007 | 0.005 | 0.013 | at most 0.25 | bank bench, tank running |
-| Replica overshoot (%) / pd recovery (us) | 2.54 / 0.50 | 0.83 / 0.62 | 6.15 / 0.45 | at most 25 / at most 2 | replica bench, cp extracted |
-| Supply current with pd high (uA) | 0.16 | 6.7 | 30.2 | at most 100 | powerdown bench, hold high |
+| Replica overshoot (%) / pd recovery (us) | 1.84 / 0.50 | 0.47 / 0.62 | 5.02 / 0.45 | at most 25 / at most 2 | replica bench, cp extracted |
+| Supply current with pd high (uA) | 0.11 | 6.7 | 30.2 | at most 100 | powerdown bench, hold high |
 
 Jitter is an estimate from .noise and the oscillator's impulse sensitivity, integrated with each source shaped by
 the loop, with the reference taken as noiseless. It is never the jitter of a noiseless transient run.
+
+The model bench measures the pump's charge a cycle against phase error from +-10 to +-200 ps at each lock point, on
+the extracted detector and pump, and takes the slope over +-20 ps, which a lock pulse sees, for bandwidth, phase
+margin and jitter. That slope is 1.33 to 1.37 times the slope over +-200 ps, so with the old filter the bandwidth
+reached 5.41 MHz at tt and 5.68 MHz at ff_cold (model bench runs by hand, note "Pump gain at the lock pulse in the loop
+model"). R1 is now 13.2 kohm and C1 20.8 pF, which leaves at least 15% to spare inside 2 to 5 MHz at every corner
+with the phase margin at 59.6 deg or more. The sampled plant takes the whole charge table, the varactor load on
+vctrl comes from a run with the tank running, and the pump, filter and slew decks also run at -40 and 125 C for the
+temperature ramps.
 
 The model bench reads each oscillator point over 2 to 4 ns after the point starts, when the amplitude is within 1%
 of its final value. At four points run out to 36 to 40 ns by hand with the model bench's own deck on commit 683d975,
@@ -93,28 +106,31 @@ with vctrl at 0.806 V, 0.44 us after the step, at 16.0 mW. Before it, the same r
 
 Sign-off starts benches in the order of the rows of the limits file, and the locked rows put the loop, model and
 flow benches first, so the longest runs start at once. `.ci/run` prints its own wall and CPU time when it ends, its
-children's CPU included. The CI run of commit 23d9f92 in a fresh clone with an empty HOME on 8 cores took 48.2
-minutes of wall time and 357.6 minutes of CPU, with the spec check 44.5 minutes (2667 s) and the planted faults 2.6
-minutes (158 s). That meets the 60 minutes that CI must keep to, but not the 240 minutes of CPU nor the 30 minutes
-that it aims at, and the CPU is listed in `signoff/pending`. The load average on its 8 cores stood at 8 to 25 for the
-first 40 minutes, which makes every run's CPU larger than it is alone. Each bench's time a run in that CI run,
+children's CPU included. The CI run of commit a793bde in a fresh clone with an empty HOME on 8 cores took 69.6
+minutes of wall time and 504.5 minutes of CPU, with the spec check 64.2 minutes (3854 s) and the planted faults 3.3
+minutes (200 s). That misses both the 60 minutes that CI must keep to and the 240 minutes of CPU (the CI run of
+23d9f92 took 48.2 and 357.6 minutes, before the model's charge table and ramp-end decks, the pump's nominal runs and
+the drawn blocks' second benches), and both are listed in `signoff/pending`. The load average on its 8 cores stood at
+15 to 28 for the first 40 minutes, which makes every run's CPU larger than it is alone. After that run the drawn
+blocks' configurations run two at a time and the loop and model runs have a 60-minute time-out, which no whole CI
+run has timed yet. Each bench's time a run in that CI run,
 read from /proc by sampling every process of the clone every 2 s (the wall time is from the first to the last
 process of a run, and the command benches' own Python is left out):
 
-| Bench | Runs | Wall time a run (s) | CPU a run (s) | CPU in all (min) | CI run of fe1169b (CPU a run, s) |
+| Bench | Runs | Wall time a run (s) | CPU a run (s) | CPU in all (min) | CI run of 23d9f92 (CPU a run, s) |
 |---|---|---|---|---|---|
-| pump | 24 | 217 to 356 | 215 to 278 | 99 | 267 to 350 |
-| loop | 3 | 1638 to 1701 | 1526 to 1701 | 81 | 1969 to 2128 |
-| model | 3 | 1002 to 1093 | 1221 to 1478 | 68, and 6 under the planted R1 fault | 1662 to 1936, and 70 minutes under the fault |
-| clkdiv | 24 | 45 to 82 | 46 to 82 | 25 | 59 to 171 |
-| osc | 3 | 575 to 1185 | 430 to 512 | 24 | 498 to 636 |
-| flow | 1 | 1221 | 821 | 14 | 1111 |
-| cp (its own configuration) | 3 | 689 to 708 | 241 to 251 | 12 | 297 to 313 |
-| bank | 3 | 202 to 212 | 203 to 214 | 10 | 184 to 189 |
-| replica | 3 | 139 to 150 | 141 to 150 | 7 | 125 to 127 |
-| logic | 1 | 97 | 97 | 2, and 2 under its fault | 136 |
-| pfd (its own configuration) | 3 | 51 to 56 | 17 | 1 | 21 to 25 |
-| powerdown | 3 | 6 to 14 | 6 to 16 | 0.5 | 6 to 16 |
+| model | 3 | 2145 to 2389 | 2444 to 3026 | 139 | 1221 to 1478 |
+| pump | 27 | 221 to 324 | 221 to 296 | 117 | 215 to 278 (24 runs) |
+| loop | 3 | 2374 to 2452 | 1734 to 1925 | 92 | 1526 to 1701 |
+| cp (its own configuration, two benches) | 6 | 927 to 1391 | 275 to 456 | 36 | 241 to 251 (3 runs) |
+| clkdiv | 24 | 47 to 98 | 48 to 99 | 29 | 46 to 82 |
+| osc | 3 | 767 to 1726 | 480 to 596 | 28 | 430 to 512 |
+| flow | 1 | 1777 | 990 | 17 | 821 |
+| bank | 3 | 235 to 239 | 234 to 237 | 12 | 203 to 214 |
+| replica | 3 | 164 to 180 | 164 to 179 | 9 | 141 to 150 |
+| pfd (its own configuration, two benches) | 6 | 64 to 362 | 18 to 101 | 6 | 17 (3 runs) |
+| logic, and under its fault | 2 | 106 to 117 | 106 to 116 | 4 | 97 |
+| powerdown | 3 | 6 to 21 | 8 to 22 | 0.6 | 6 to 16 |
 
 No bench was timed alone on an idle machine. The model bench keeps each deck's results in `build/deck-cache`, by a
 key taken from the deck, the subcircuits and project files that it reaches, the kit files' size and time, and the
@@ -129,7 +145,7 @@ agreement within 1 point, power exact and settled error within 2 ps (loop, settl
 figure identical (loop, the lock point's shorter search), bandwidth, phase margin and ramp error identical and jitter
 within 5% (model, fewer oscillator points and the noise band from the oscillator table), every figure identical
 (model's deck cache, and the loop model's faster step), every bank figure within 0.05 MHz or 5 fs (bank, shorter
-tank run), and every replica figure identical (KLU solver). The design notes on each bench's run time give the
+tank run), and every replica figure identical (KLU solver), and every loop figure identical at tt and ss_hot, with two figures that set no row moving by 0.2 ps at ff_cold (loop, ten cycles started from the probe's operating point). The design notes on each bench's run time give the
 before and after figures and the cuts that were tried and dropped because they moved a figure.
 
 ## Drawn blocks
@@ -143,19 +159,28 @@ extraction, so the pump, replica, loop and model benches run the two extracted n
 
 | Block | Size (um) | Area (um2) | DRC | LVS | Row | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|---|---|---|
-| pfd | 78.9 x 19.7 | 1557.1 | clean | match | pulse skew (ps) | 1.65 | 4.65 | 0.01 | at most 5 |
-| cp | 256.5 x 106.2 | 27249 | clean | match | net charge (fC) | 1.23 | 3.58 | 3.75 | at most 4 |
+| pfd | 78.9 x 19.7 | 1557.1 | clean | match | pulse skew, pump switches' copy (ps) | 1.65 | 4.65 | 0.01 | at most 5 |
+| pfd | | | | | pulse skew, drawn pump (ps, own row) | 2.40 | 5.72 | 0.48 | at most 5, missed |
+| cp | 221.2 x 142.5 | 31536 | clean | match | net charge of equal 200 ps pulses (fC) | 1.07 | 1.80 | 3.04 | at most 4 |
+| cp | | | | | net charge on the drawn detector's pulses (fC, own row) | 7.48 | 6.11 | 11.77 | at most 4, missed |
 
-The pfd figures come from `signoff run signoff/pfd.toml` and the cp figures from `signoff run signoff/cp.toml` in the CI runs of commits 96e78e1, fe1169b and 23d9f92, which gave the same figures, each
-on the extracted layout (capacitance only). The detector's pulses are timed where each output crosses its
+The pfd figures come from `signoff run signoff/pfd.toml` and the cp figures from `signoff run signoff/cp.toml` in the CI run of commit a793bde, each
+on the extracted layout (capacitance only). Each configuration now lists both blocks, so DRC and LVS run on both in
+each. The second bench of each drives or loads the block with the other drawn block itself, and shows the dn pair's
+handover that the pump bench's window spread shows. The detector's pulses are timed where each output crosses its
 complement, because each pump switch pair steers its current there. The up and down paths of the detector are
 mirror images about the reset gate. The pump's output and replica sources and tails are interleaved in matched
-units with shorted dummies at the row ends, and its three MIM capacitors are drawn as in the schematic.
+units with shorted dummies at the row ends, each switch pair sits over its own tail with tailn and tailp strapped on
+the drain line (21.5 and 40.8 fF of wiring against 38.0 and 74.8 in the first drawing), every track is set by hand in
+a table with supply shields between vctrl and vbpc and between dump and its neighbours, taps form rings round the
+rows, and the script asserts that each matched pair's centroids coincide. The dn switches and their replica are
+low-threshold devices. At the slow, cold crossing (ss, 1.71 V, -40 C) the net charge is 3.06 fC at vc_hi, against
+6.73 fC on the first drawing (note "Pump layout redraw"). The planted fault `tests/faults/cp_replica_tail_unit.patch`
+leaves a replica tail unit out of the tail row, and LVS finds it.
 
-With both drawn blocks in the pump bench, the nominal static phase error (no mismatch, `signoff sim
-signoff/ocotillo.toml pump --corner X --samples 0`) is 21.6, 24.6 and 22.5 ps at tt, ss_hot and ff_cold, against
-18.6, 22.1 and 19.0 ps on the schematic. In the CI runs of commits fe1169b and 23d9f92 the loop bench on the extracted blocks
-locked at every corner, with a model agreement of 9.18, 7.13 and 7.71 % and 16.18 mW at tt.
+With both drawn blocks in the pump bench, the nominal static phase error at the worst lock point is 20.3, 22.0 and
+21.2 ps at tt, ss_hot and ff_cold in the CI run of commit a793bde. In that run the loop bench on the extracted blocks
+locked at every corner, with a model agreement of 6.01, 5.14 and 5.68 % and 16.18 mW at tt.
 
 ![Detector layout, from build/gds/pfd.gds (python3 doc/layout_plot.py)](doc/plots/layout_pfd.png)
 
@@ -324,27 +349,32 @@ far has a note in `doc/notes/`.
 
 `signoff run --release` applies the release bars, under which an open item fails. On commit df88faa it gave SIGNOFF
 PASS for `signoff/pfd.toml` and SIGNOFF PASS for `signoff/cp.toml`. It has not been run on
-`signoff/ocotillo.toml`, whose pending list is not empty. In the CI run of commit 23d9f92 both drawn blocks' own
-configurations gave SIGNOFF PASS, and `signoff/ocotillo.toml` gave SIGNOFF OPEN, with the static phase error at
-ss_hot its only failing row and all four planted faults caught.
+`signoff/ocotillo.toml`, whose pending list is not empty. In the CI run of commit a793bde both drawn blocks' own
+configurations gave SIGNOFF OPEN, each with its new second bench's row as the only failing row, and
+`signoff/ocotillo.toml` gave SIGNOFF FAIL, because the static phase error, still listed in `signoff/pending`, was met;
+that row was then taken out of the list. The window spread and the pump's gain ratio are its failing rows, both
+listed, and all five planted faults were caught.
 
 | Item | Best figure | Why |
 |---|---|---|
-| Static phase error at ss_hot | 34.82 ps against at most 30, worst of 8 samples | The nominal error runs from a few ps at vc_lo to -17 to -25 ps at vmid and vc_hi on the drawn blocks. Above vmid both down switches are off at the dn and dnb crossing, and the dn pulse's two edges lose unequal charge. Five attempts are recorded in the note on the static phase error on the drawn blocks, with no fix yet |
-| Detector input match | nominal -0.2, -16.9 and -21.6 ps at tt (vc_lo, vmid, vc_hi) against the 5 ps aimed at | The same slope as above |
-| Benches' copies of each other's blocks | | bench/cp.sp holds a copy of the detector's output buffers and bench/pfd.sp a copy of the pump's switches, to be kept in step by hand |
+| Nominal spread across the window | 23.0, 15.7 and 34.2 ps at tt, ss_hot and ff_cold against at most 10 | Above vmid both down switches are off at the dn and dnb crossing, and the dn pulse's two edges lose unequal charge. The longer reset with low-threshold dn switches and cross-coupled output stages were tried and not kept (note "Pump handover and the detector's reset") |
+| Pump gain ratio | 1.371, 1.346 and 1.327 against at most 1.1 | A lock pulse is too short for dn to settle. The loop filter is recentred for the small-signal gain, so the bandwidth and phase margin rows hold with it |
+| Pump charge on the detector's pulses | 7.48, 6.11 and 11.77 fC against 4 | The same handover gap as the spread |
+| Detector skew under the drawn pump | 5.72 ps at ss_hot against 5 | dn narrows more than up under the pump's gate load |
+| Detector input match | nominal +2.8, -12.6 and -20.3 ps at tt (vc_lo, vmid, vc_hi) against the 5 ps aimed at | The same slope as the spread |
+| Pump bench load on vctrl | the oscillator on vctrl moved the error by at most 2 ps and the spur by 1.7 to 3.4 dB, for twice the bench's CPU | Not kept, for CI's time |
+| Small-step model comparison | 38.7% of a 30 ps step at tt against 20 | The transistor run's error rises in the first cycle after the step, and that lag is not traced |
 | Detector both-on pulse | 264 ps at ss_hot against the 150 to 250 ps planned | The wiring of the drawn reset loop |
-| Pump charge at the slow, cold crossing | 6.73 fC at vc_hi against 4 at the corners | 38 fF of extracted capacitance on tailn |
 | Kvco flatness | 0.83 of mid-window at vc_lo (ss_hot), 1.255 at the slow, cold crossing | Against 0.85 to 1.15 planned; the bandwidth and phase margin rows are met |
 | Bank track window at two crossings | 0.922 and 0.973 us against at least 1 | The slew reference follows the bias resistor |
 | Power-down floating nodes | 3 to 8 nodes between 20% and 80% of vdd | vcmon has no pd input |
 | Model's hold-low bank profile | from a run without the tank swing | A tank-running run of the step costs about 30 minutes of CPU a corner |
-| Bench run times | pump 215 to 278 s of CPU a sample, divider 46 to 82 s a sample, model 1221 to 1478 s a corner (noise decks 170 to 244 s), loop 1526 to 1701 s a corner, bank 203 to 214 s a corner and each 10 ms logic ramp 42 to 51 s, all in the CI run of 23d9f92 | Against 90 s, 60 s, 10 minutes (2 minutes), 15 minutes, 2 minutes and 30 s aimed at. Device evaluation sets the pump and loop times, and every step change tried moved their figures by more than their tolerance. The pump decks of the model are still settling when read, and Icarus running the logic is about 60% of a ramp |
+| Bench run times | pump 221 to 296 s of CPU a sample, divider 48 to 99 s a sample, model 2452 to 3041 s a corner (noise decks 203 to 282 s), loop 1746 to 1935 s a corner, bank 234 to 237 s a corner, all in the CI run of a793bde, and each 10 ms logic ramp 42 to 51 s in the CI run of 23d9f92 | Against 90 s, 60 s, 10 minutes (2 minutes), 15 minutes, 2 minutes and 30 s aimed at. Device evaluation sets the pump and loop times, and every step change tried moved their figures by more than their tolerance. The model's charge table and ramp-end decks doubled its time, and Icarus running the logic is about 60% of a ramp |
 | Filter C2 against the vctrl load | 0.197, 0.200 and 0.191 pF of pump and vcmon load at tt, ss_hot and ff_cold (replica bench, AC at 1 MHz, CI run of 23d9f92), against the 0.14 pF that C2 was sized from | The old figure came from a sawtooth in the pump bench and read about 30% low. The model's filter deck measures the whole load on vctrl, so the bandwidth and phase margin rows already include it, but C2 is not yet checked against the new figure |
 | Tie pairs in the band search | none of 5 pairs at the measured hysteresis ends in two bands | The 1 us read after release still carries up to -22 to +4 mV of the release transient. Each run locks within one unit of the nearest band, which is what the search promises |
-| Relock with the full-search fallback (stretch row) | 19.7, 20.98 and 16.98 us at tt, ss_hot and ff_cold (model bench, CI run of 23d9f92) against 15 | The model bench now reports the worse of relock (6.61, 8.89, 8.89 us) and relock_far. The stretch row gates nothing |
+| Relock with the full-search fallback (stretch row) | 19.7, 20.98 and 16.98 us at tt, ss_hot and ff_cold (model bench, CI runs of 23d9f92 and a793bde) against 15 | The model bench now reports the worse of relock (6.61, 8.89, 8.89 us) and relock_far. The stretch row gates nothing |
 | Corner crossings | run on earlier circuits | To be run again on the present circuits |
-| CI time | 48.2 minutes and 357.6 minutes of CPU on 8 cores in the CI run of 23d9f92 | Meets the 60 minutes, but not the 240 minutes of CPU allowed nor the 30 minutes aimed at. The pump samples, the loop and the model bench take 248 of the 358 CPU minutes and are 1.5 to 2.5 times over their aims. Two attempts are recorded in the note on CI time |
+| CI time | 69.6 minutes and 504.5 minutes of CPU on 8 cores in the CI run of a793bde | Misses the 60 minutes and the 240 minutes of CPU. The pump samples, the loop and the model bench take 348 of the 504 CPU minutes. Three attempts are recorded in the note on CI time |
 
 ## Layout of the repository
 

@@ -18,6 +18,7 @@ The CPU that `.ci/run` reports also depends on the load. A run takes more CPU be
 The repeat of attempt 1 failed because `make plots` found no settling run of the loop bench at tt. That run's log was not kept, but the loop bench took 36 minutes of wall time a corner in the run of fe1169b beside a 45-minute time-out, so the slower machine most likely took it past the time-out.
 | 2 | cd62976 | the model bench's deck cache, so the planted R1 fault reruns only the filter deck; the idle pump out of the pump bench; four lock-point runs in two rounds in the loop bench; the loop model's step 2.2 times faster; the divider's exact trial averages; the drawn blocks' configurations at nice 10 | 53.5, failed | 392.6 |
 | 2, without the nice | 23d9f92 | as above, with the drawn blocks' configurations at normal priority | 48.2 | 357.6 |
+| 3 | a793bde | the loop bench's ten cycles started from the probe's operating point; in the same commit the model bench gained its charge table and decks at -40 and 125 C, the pump bench its nominal runs, and the drawn blocks two more benches | 69.6 | 504.5 |
 
 At nice 10 the pump's own configuration got about 120 s of CPU a corner in 30 minutes beside the core's benches, and its net charge runs reached their time-out, so that run failed. Without it, the whole CI passed with SIGNOFF OPEN on the core (the static phase error at ss_hot its only failing row), SIGNOFF PASS on the detector and the pump, and all four planted faults caught.
 
@@ -35,3 +36,37 @@ At nice 10 the pump's own configuration got about 120 s of CPU a corner in 30 mi
 | logic, and under its fault | 5 | 4 |
 
 The figures are read from /proc every 2 s during each run. The wall time now meets its 60 minutes. The CPU does not meet its 240 minutes, because the pump, loop and model benches, 248 of the 358 minutes, are still 1.5 to 2.5 times over their aims. Every change of their step control that was tried moved their figures by more than their tolerances, and the rest of their time is device evaluation of the transistors that their rows need.
+
+## Third attempt
+
+The ten transistor cycles of the loop bench now start from the start-up probe's operating point, which ngspice
+reaches in 7 iterations in place of about 3500 of gmin stepping (note "Loop bench operating point"). It saves 30 to
+49 s of CPU a corner with every row's figure unchanged. Beside it, the measurements that the pump's handover and gain
+need came in: the model bench's charge table from +-10 to +-200 ps at each lock point and its pump, filter and slew
+decks at -40 and 125 C, the pump bench's three nominal runs for the window spread, and the detector-driven charge and
+pump-loaded skew benches of the drawn blocks. The CI run of commit a793bde in a fresh clone with an empty HOME took
+69.6 minutes of wall time and 504.5 minutes of CPU, so the wall time no longer meets its 60 minutes either.
+
+| Bench, CPU in all (min) | 23d9f92 | a793bde |
+|---|---|---|
+| model | 68 | 139 |
+| pump | 99 | 117 |
+| loop | 81 | 92 |
+| cp configuration | 12 | 36 |
+| clkdiv | 25 | 29 |
+| osc | 24 | 28 |
+| flow | 14 | 17 |
+| bank | 10 | 12 |
+| replica | 7 | 9 |
+| pfd configuration | 1 | 6 |
+
+The drawn blocks' configurations ran six pump runs at once beside the core's benches at the start, and the load
+average stood at 15 to 28 for the first 40 minutes. The loop and model runs then took about 40 minutes of wall time
+a corner against a 45-minute time-out. The configurations now run two at a time and the loop and model runs have a
+60-minute time-out. That change came after the run and has not been timed in a whole CI run.
+
+The analysis stands as before. The pump, loop and model benches hold 348 of the 504 CPU minutes, their time is
+device evaluation at step limits that every tried change moved their figures past, and the model bench's new decks
+are what the pump's small-signal gain and the ramps' temperature need. The 240 minutes of CPU stay out of reach with
+these benches. The wall time can come back under 60 minutes only by cutting CPU, and the model bench's charge table
+(six cycles a level, of which four settle within 0.4 fC) and its decks at the ramps' ends are the first place to cut.
