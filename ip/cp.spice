@@ -14,7 +14,7 @@ xoff1 gate1 icp1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 
 * down cell
 xdnon vctrl dn tailn vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=10.4 as=10.4 pd=75.4 ps=75.4 $ gate area close to the PMOS switch for even detector loads
-xdnoff dump dnb tailn vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=10.4 as=10.4 pd=75.4 ps=75.4
+xdnoff dump dnb tailn vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=10.4 as=10.4 pd=75.4 ps=75.4 $ low threshold for headroom above vmid, where tailn sits near 0.9 V
 xdn3 tailn ib_cp vss vss sky130_fd_pr__nfet_01v8 w=54 l=2 nf=6 ad=15.7 as=15.7 pd=112 ps=112 $ three units of 110 uA, l=2 for matching to the replica tail
 xdn0 tailn gate0 vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=2 ad=5.22 as=5.22 pd=37.2 ps=37.2
 xdn1 tailn gate1 vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=4 ad=10.4 as=10.4 pd=74.3 ps=74.3
