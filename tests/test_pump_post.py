@@ -65,12 +65,17 @@ def test_known_phase_errors_and_signs(tmp_path):
     assert figures["spe_ps"] == pytest.approx(25, abs=0.2)
 
 
+def both_orders(tmp_path, errors):
+    """Figures of the three lock points as given and reversed."""
+    first = pump_post.measure(write_case(tmp_path / "a.txt", errors, [1e-5] * 3))
+    last = pump_post.measure(write_case(tmp_path / "b.txt", errors[::-1], [1e-5] * 3))
+    return first, last
+
+
 def test_worst_phase_error_in_either_order(tmp_path):
     print("checking the worst phase error with the large value first and last")
-    first = pump_post.measure(write_case(tmp_path / "a.txt", [-30e-12, 4e-12, 9e-12], [1e-5] * 3))
-    last = pump_post.measure(write_case(tmp_path / "b.txt", [9e-12, 4e-12, -30e-12], [1e-5] * 3))
-    assert first["spe_ps"] == pytest.approx(30, abs=0.2)
-    assert last["spe_ps"] == pytest.approx(30, abs=0.2)
+    for figures in both_orders(tmp_path, [-30e-12, 4e-12, 9e-12]):
+        assert figures["spe_ps"] == pytest.approx(30, abs=0.2)
 
 
 def test_known_window_spread(tmp_path):
@@ -83,10 +88,8 @@ def test_known_window_spread(tmp_path):
 
 def test_window_spread_in_either_order(tmp_path):
     print("checking the spread with the extremes at either end of the window")
-    first = pump_post.measure(write_case(tmp_path / "a.txt", [-21e-12, 2e-12, 6e-12], [1e-5] * 3))
-    last = pump_post.measure(write_case(tmp_path / "b.txt", [6e-12, 2e-12, -21e-12], [1e-5] * 3))
-    assert first["window_spread_ps"] == pytest.approx(27, abs=0.3)
-    assert last["window_spread_ps"] == pytest.approx(27, abs=0.3)
+    for figures in both_orders(tmp_path, [-21e-12, 2e-12, 6e-12]):
+        assert figures["window_spread_ps"] == pytest.approx(27, abs=0.3)
     assert pump_post.window_spread([3.0, -4.0, 1.0]) == pytest.approx(7.0)
     assert pump_post.window_spread([-4.0, 1.0, 3.0]) == pytest.approx(7.0)
 
