@@ -112,8 +112,10 @@ minutes (200 s). That misses both the 60 minutes that CI must keep to and the 24
 23d9f92 took 48.2 and 357.6 minutes, before the model's charge table and ramp-end decks, the pump's nominal runs and
 the drawn blocks' second benches), and both are listed in `signoff/pending`. The load average on its 8 cores stood at
 15 to 28 for the first 40 minutes, which makes every run's CPU larger than it is alone. After that run the drawn
-blocks' configurations run two at a time and the loop and model runs have a 60-minute time-out, which no whole CI
-run has timed yet. Each bench's time a run in that CI run,
+blocks' configurations run two at a time and the loop and model runs have a 60-minute time-out. The CI run of commit
+6df30f9 with those settings, in a fresh clone with an empty HOME, took 71.5 minutes of wall time and 519.0 minutes of
+CPU (spec check 3962 s, planted faults 221 s), with every value of the core configuration's values.csv but CPU the same as in the run of a793bde, so
+running them two at a time did not shorten CI. Each bench's time a run in the CI run of a793bde,
 read from /proc by sampling every process of the clone every 2 s (the wall time is from the first to the last
 process of a run, and the command benches' own Python is left out):
 
@@ -374,7 +376,7 @@ listed, and all five planted faults were caught.
 | Tie pairs in the band search | none of 5 pairs at the measured hysteresis ends in two bands | The 1 us read after release still carries up to -22 to +4 mV of the release transient. Each run locks within one unit of the nearest band, which is what the search promises |
 | Relock with the full-search fallback (stretch row) | 19.7, 20.98 and 16.98 us at tt, ss_hot and ff_cold (model bench, CI runs of 23d9f92 and a793bde) against 15 | The model bench now reports the worse of relock (6.61, 8.89, 8.89 us) and relock_far. The stretch row gates nothing |
 | Corner crossings | run on earlier circuits | To be run again on the present circuits |
-| CI time | 69.6 minutes and 504.5 minutes of CPU on 8 cores in the CI run of a793bde | Misses the 60 minutes and the 240 minutes of CPU. The pump samples, the loop and the model bench take 348 of the 504 CPU minutes. Three attempts are recorded in the note on CI time |
+| CI time | 71.5 minutes and 519.0 minutes of CPU on 8 cores in the CI run of 6df30f9 (69.6 and 504.5 in the CI run of a793bde) | Misses the 60 minutes and the 240 minutes of CPU. The pump samples, the loop and the model bench take 348 of the 504 CPU minutes. Three attempts are recorded in the note on CI time |
 
 ## Layout of the repository
 

@@ -73,6 +73,6 @@ these benches. The wall time can come back under 60 minutes only by cutting CPU,
 
 The CI run of commit 6df30f9, with the configurations two at a time and the 60-minute time-out, took 71.5 minutes
 of wall time and 519.0 minutes of CPU in a fresh clone with an empty HOME (spec check 3962 s; every configuration
-SIGNOFF OPEN). Two at a time moved the cp configuration's 2707 s spec check past the core's, so it did not help.
+SIGNOFF OPEN; the cp configuration's spec check took 2707 s beside it), so running them two at a time did not help.
 At tt in the CI run of 746d3a7 the model bench's pump decks at three temperatures took about 790 s of CPU
 (80 ns segments, five a phase) and its gain decks 423 s (six cycles a level); both are the next cut to try.
