@@ -1,7 +1,8 @@
 * Pump charge bench
 * Tighten the step control and keep the step under 10 ps, because 20 ps steps moved the charge of a
 * cycle by up to 1.3 fC at tt. Steps of 2.5 ps agree with this setting within 0.08 fC.
-.option method=trap trtol=1 reltol=1e-4
+* KLU printed the same charges as Sparse 1.3 to every digit at tt for a fifth less CPU.
+.option method=trap trtol=1 reltol=1e-4 klu
 
 .param vc1 = {vdd*0.5/1.8}
 .param vc2 = {vdd*0.9/1.8}

@@ -2,7 +2,8 @@
 * Tighten the step control and keep the step under 10 ps, because 20 ps steps moved the charge of a
 * cycle by up to 1.3 fC at tt. Steps of 2.5 ps agreed with this setting within 0.08 fC on equal
 * 200 ps pulses from a copy of the detector's buffers, and have not been rerun with the detector.
-.option method=trap trtol=1 reltol=1e-4
+* KLU moved the charges by at most 0.04 fC from Sparse 1.3 at tt for a quarter less CPU.
+.option method=trap trtol=1 reltol=1e-4 klu
 
 .param vc1 = {vdd*0.5/1.8}
 .param vc2 = {vdd*0.9/1.8}

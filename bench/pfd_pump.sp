@@ -1,6 +1,7 @@
 * Detector pulse skew under the drawn pump
 * Tighten the step control, because the widths are compared to a fraction of a picosecond.
-.option method=trap trtol=1
+* KLU printed the same edge times as Sparse 1.3 to every digit at tt.
+.option method=trap trtol=1 klu
 
 .param period = 10n
 .param tfirst = 11n
