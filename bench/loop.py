@@ -588,7 +588,7 @@ def model_setup(corner, fit):
     """Pump and filter at the lock voltage, with the settling run's varactor load, for the model."""
     bench = model_bench()
     vctrl = fit["vctrl"]
-    pump = bench.pump_table(corner, "cmp_pump", 1)
+    pump = bench.pump_table(corner, "cmp_pump", [vctrl])
     (r1, c1, c2), = bench.filter_table(corner, "cmp_filter_ac", [vctrl])
     temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not math.isfinite(temp):

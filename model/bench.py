@@ -43,9 +43,14 @@ KVCO_STEP_V = 0.05
 # the frequency after 40 ns. A point whose first and last three periods differ by over 1 MHz has not settled.
 SETTLE_PERIODS = 3
 SETTLE_LIMIT_HZ = 1e6
-PUMP_FRACTIONS = (0.15, 0.2778, 0.5, 0.7222, 0.85)
-PUMP_SEGMENT_S = 80e-9
+# vc_lo, vmid and vc_hi exactly, so that the corner's own table reads those three from the gain decks
+PUMP_FRACTIONS = (0.15, 0.5 / 1.8, 0.9 / 1.8, 1.3 / 1.8, 0.85)
 PUMP_OFFSET_S = 200e-12
+# fb late, in phase and early by PUMP_OFFSET_S with vctrl held; each level came within 1 fC of its reading by
+# its third cycle at tt, at 27, -40 and 125 C, where stepping vctrl under a fixed phase left the charge still
+# moving by up to 6 fC a cycle after eight
+PUMP_ERRORS_S = (PUMP_OFFSET_S, 0.0, -PUMP_OFFSET_S)
+PUMP_LEVEL_CYCLES = 5
 LOCK_LABELS = ("vc_lo", "vmid", "vc_hi")
 GAIN_ERRORS_PS = (0, 10, -10, 20, -20, 50, -50, 100, -100, 200, -200)
 # After a step of phase the charge a cycle settled within 0.3 fC by the fifth cycle at tt
@@ -179,9 +184,6 @@ def window_points(vdd, bands, guards=()):
     return points
 
 
-PUMP_PHASES = ("late", "early", "zero")
-
-
 def temp_line(temp_c):
     """A .temp card after the header for a temperature other than the corner's, which the header sets."""
     return "" if temp_c is None else f".temp {temp_c:g}"
@@ -191,45 +193,40 @@ def temp_suffix(temp_c):
     return "" if temp_c is None else f"_t{int(round(temp_c + 100))}"
 
 
-def pump_decks(corner, voltages=None, name="pump_charge", temp_c=None):
-    """Detector and pump decks with fb late, early and in phase, vctrl stepped through the table.
+def pump_voltages(vdd):
+    return [vdd * fraction for fraction in PUMP_FRACTIONS]
 
-    The three phases run as separate decks so that they take three processes."""
-    vdd = corner.vdd
-    voltages = voltages or [vdd * fraction for fraction in PUMP_FRACTIONS]
-    wave = ["0", f"{voltages[0]:.4f}"]
-    for index, vctrl in enumerate(voltages[1:], start=1):
-        start = index * PUMP_SEGMENT_S + 6e-9
-        wave += [f"{start:.4e}", wave[-1], f"{start + 1e-9:.4e}", f"{vctrl:.4f}"]
-    stop = len(voltages) * PUMP_SEGMENT_S
-    # fb's first edge must come before ref's in the early deck, or the detector pairs each fb edge with
-    # the ref edge before it
-    ref_delay = 2e-9
-    delays = {"late": ref_delay + PUMP_OFFSET_S, "early": ref_delay - PUMP_OFFSET_S, "zero": ref_delay}
+
+def shared_index(vdd, vctrl):
+    """Index of the lock point at vctrl, whose gain deck also serves the pump table, or None."""
+    for index, (_, point) in enumerate(lock_points(vdd)):
+        if abs(point - vctrl) < 1e-9:
+            return index
+    return None
+
+
+def pump_decks(corner, voltages=None, name="pump_charge", temp_c=None, shared=False):
+    """Detector and pump decks, one a control voltage held, with fb late, in phase and early in turn.
+
+    With shared, the lock points are left to the gain decks, which run the same three phases."""
+    voltages = pump_voltages(corner.vdd) if voltages is None else voltages
+    levels = level_schedule(PUMP_ERRORS_S, PUMP_LEVEL_CYCLES)
     jobs = []
-    for phase in PUMP_PHASES:
-        values = corner.common()
-        values.update({
-            "REF_DELAY": f"{ref_delay:.4e}",
-            "FB_WAVE": f"pulse(0 {{vdd}} {delays[phase]:.4e} 50p 50p 4.95n 10n)",
-            "VCTRL_WAVE": "pwl(" + " ".join(wave) + ")",
-            "STOP": f"{stop:.4e}",
-            "MAXSTEP": "50p",
-            "OUT": os.path.join(corner.workdir, f"{name}_{phase}.txt"),
-            "TEMP_LINE": temp_line(temp_c),
-        })
-        jobs.append((f"{name}_{phase}", fill("../model/decks/pump_charge.sp", values)))
+    for index, vctrl in enumerate(voltages):
+        if shared and shared_index(corner.vdd, vctrl) is not None:
+            continue
+        jobs.append(held_deck(corner, f"{name}_{index}", vctrl, levels, temp_c))
     return jobs
 
 
+def level_schedule(errors_s, cycles):
+    """(phase error, first cycle, end cycle) of each level of a deck that runs errors_s in turn, cycles each."""
+    return [(error, index * cycles, (index + 1) * cycles) for index, error in enumerate(errors_s)]
+
+
 def gain_schedule():
-    """(phase error, first cycle, end cycle) of each level of a pump gain deck."""
-    levels = []
-    cycle = 0
-    for error_ps in GAIN_ERRORS_PS:
-        levels.append((error_ps * 1e-12, cycle, cycle + GAIN_LEVEL_CYCLES))
-        cycle += GAIN_LEVEL_CYCLES
-    return levels
+    """Levels of a pump gain deck."""
+    return level_schedule([error_ps * 1e-12 for error_ps in GAIN_ERRORS_PS], GAIN_LEVEL_CYCLES)
 
 
 def gain_fb_wave(vdd, levels, ref_delay_s=GAIN_REF_DELAY_S, period_s=1 / FREF_HZ):
@@ -247,26 +244,26 @@ def lock_points(vdd):
     return list(zip(LOCK_LABELS, window_voltages(vdd)))
 
 
+def held_deck(corner, name, vctrl, levels, temp_c=None):
+    """Detector and pump with vctrl held and fb's edges moved from ref's by each level's error in turn."""
+    values = corner.common()
+    values.update({
+        "REF_DELAY": f"{GAIN_REF_DELAY_S:.4e}",
+        "FB_WAVE": gain_fb_wave(corner.vdd, levels),
+        "VCTRL_WAVE": f"dc {vctrl:.4f}",
+        "STOP": f"{GAIN_REF_DELAY_S + levels[-1][2] / FREF_HZ:.4e}",
+        "MAXSTEP": "50p",
+        "OUT": os.path.join(corner.workdir, f"{name}.txt"),
+        "TEMP_LINE": temp_line(temp_c),
+    })
+    return name, fill("../model/decks/pump_charge.sp", values)
+
+
 def gain_decks(corner, points=None, prefix="pump_gain"):
     """Detector and pump with vctrl held at each (label, vctrl) point, vc_lo, vmid and vc_hi unless given, and
     fb stepped through the phase errors of the gain table, one deck a point."""
     levels = gain_schedule()
-    stop = GAIN_REF_DELAY_S + levels[-1][2] / FREF_HZ
-    jobs = []
-    for label, vctrl in points or lock_points(corner.vdd):
-        name = f"{prefix}_{label}"
-        values = corner.common()
-        values.update({
-            "REF_DELAY": f"{GAIN_REF_DELAY_S:.4e}",
-            "FB_WAVE": gain_fb_wave(corner.vdd, levels),
-            "VCTRL_WAVE": f"dc {vctrl:.4f}",
-            "STOP": f"{stop:.4e}",
-            "MAXSTEP": "50p",
-            "OUT": os.path.join(corner.workdir, f"{name}.txt"),
-            "TEMP_LINE": "",
-        })
-        jobs.append((name, fill("../model/decks/pump_charge.sp", values)))
-    return jobs
+    return [held_deck(corner, f"{prefix}_{label}", vctrl, levels) for label, vctrl in points or lock_points(corner.vdd)]
 
 
 def level_charges(time, current, levels, ref_delay_s=GAIN_REF_DELAY_S, period_s=1 / FREF_HZ,
@@ -325,35 +322,29 @@ def gain_table(corner, points=None, prefix="pump_gain"):
     return table, gains, ratio, worst
 
 
-def cycle_charges(time, current, vctrl, segment_s, count):
-    """Charge into vctrl over the last two reference cycles of each segment, a cycle, and the segment's vctrl."""
-    time = np.asarray(time)
-    results = []
-    for index in range(count):
-        end = (index + 1) * segment_s - 4e-9
-        start = end - 20e-9
-        inside = (time >= start) & (time <= end)
-        if np.count_nonzero(inside) < 20:
-            raise MeasureError(f"too few samples in pump segment {index}")
-        grid = np.concatenate(([start], time[inside], [end]))
-        charge = np.trapezoid(np.interp(grid, time, current), grid) / 2
-        results.append((float(np.interp(end, time, vctrl)), float(charge)))
-    return results
+def held_charges(path, levels):
+    """Charge a cycle at each level's error from a held deck's output."""
+    wave = read_wrdata(path)
+    for column in ("time", "i(vvc1)"):
+        if column not in wave:
+            raise MeasureError(f"{os.path.basename(path)}: no column {column}")
+    # the pump drives current into the vctrl source, which ngspice counts as positive
+    return dict(level_charges(wave["time"], wave["i(vvc1)"], levels))
 
 
-def pump_table(corner, name="pump_charge", count=len(PUMP_FRACTIONS)):
-    """Up and down current and offset charge against vctrl from the three pump decks."""
-    charges = {}
-    for phase in PUMP_PHASES:
-        wave = read_wrdata(os.path.join(corner.workdir, f"{name}_{phase}.txt"))
-        for column in ("time", "i(vvc1)", "v(vc1)"):
-            if column not in wave:
-                raise MeasureError(f"pump deck {phase}: no column {column}")
-        # the pump drives current into the vctrl source, which ngspice counts as positive
-        charges[phase] = cycle_charges(wave["time"], wave["i(vvc1)"], wave["v(vc1)"], PUMP_SEGMENT_S, count)
+def pump_table(corner, name="pump_charge", voltages=None, shared=False):
+    """Up and down current and offset charge against vctrl from the held decks, and with shared from the gain
+    decks at the lock points."""
+    voltages = pump_voltages(corner.vdd) if voltages is None else voltages
     table = {"vctrl_v": [], "up_a": [], "dn_a": [], "offset_c": []}
-    for (vctrl, q_late), (_, q_early), (_, q_zero) in zip(charges["late"], charges["early"], charges["zero"]):
-        up, down, offset = pump_currents(q_late, q_early, q_zero, PUMP_OFFSET_S)
+    for index, vctrl in enumerate(voltages):
+        point = shared_index(corner.vdd, vctrl) if shared else None
+        if point is None:
+            charges = held_charges(os.path.join(corner.workdir, f"{name}_{index}.txt"),
+                                   level_schedule(PUMP_ERRORS_S, PUMP_LEVEL_CYCLES))
+        else:
+            charges = held_charges(os.path.join(corner.workdir, f"pump_gain_{LOCK_LABELS[point]}.txt"), gain_schedule())
+        up, down, offset = pump_currents(charges[PUMP_OFFSET_S], charges[-PUMP_OFFSET_S], charges[0.0], PUMP_OFFSET_S)
         table["vctrl_v"].append(round(vctrl, 4))
         table["up_a"].append(up)
         table["dn_a"].append(down)
@@ -704,8 +695,8 @@ class Bench:
         jobs = [oscillator_deck(self.corner, self.oscillator_name(self.temp_c), self.temp_c, table_points(self.vdd))]
         jobs.append(bank_deck(self.corner, "bank_hold", CURVE_BAND, f"pwl(0 0 {HOLD_RISE_S:.4e} 0 "
                               f"{HOLD_RISE_S + 100e-12:.4e} {self.vdd:.4f})", HOLD_STEP_S, HOLD_STOP_S))
-        jobs += pump_decks(self.corner)
         jobs += gain_decks(self.corner)
+        jobs += pump_decks(self.corner, shared=True)
         jobs.append(slew_deck(self.corner, CURVE_BAND))
         for temp in self.temps:
             if temp != self.temp_c:
@@ -729,7 +720,7 @@ class Bench:
         for temp in self.temps:
             suffix = "" if temp == self.temp_c else temp_suffix(temp)
             log(f"blocks at {temp:g} C")
-            pump = pump_table(self.corner, "pump_charge" + suffix)
+            pump = pump_table(self.corner, "pump_charge" + suffix, shared=temp == self.temp_c)
             r1, c1, c2 = filter_table(self.corner, "filter_ac" + suffix)[1]
             section["pump"].append({key: pump[key] for key in ("up_a", "dn_a", "offset_c")})
             section["filter"].append({"r1_ohm": r1, "c1_f": c1, "c2_f": c2 + loads["vmid"]})
@@ -1041,7 +1032,7 @@ def main():
         "division": DIVISION,
         "oscillator": {"temps_c": temps, "vctrl_v": grid, "band0_s2": rows, "unit_s2": units,
                        "kvco_hz_per_v": {str(band): values for band, values in gains.items()}},
-        "pump": dict(pump_table(corner), charge_table=charge_table),
+        "pump": dict(pump_table(corner, shared=True), charge_table=charge_table),
         "filter": {"r1_ohm": filters[1][0], "c1_f": filters[1][1], "c2_f": filters[1][2], "preset_ohm": 1.5e3},
         "monitor": monitor,
         "bank": bench.bank_section(),

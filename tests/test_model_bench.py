@@ -19,18 +19,56 @@ class FakeCorner:
         self.workdir = str(workdir)
         self.vdd = vdd
 
+    def common(self):
+        return {"HEADER": "header.spice", "NETLIST": "cells.spice", "ROOT": "/project"}
 
-def test_cycle_charges_of_a_known_current():
-    print("a 440 uA pulse of 200 ps each cycle gives 88 fC a cycle")
-    time = np.arange(0, 160e-9, 5e-12)
-    current = np.where(((time - 2e-9) % 10e-9) < 200e-12, 440e-6, 0.0)
-    vctrl = np.where(time < 80e-9, 0.5, 1.3)
-    charges = model_bench.cycle_charges(time, current, vctrl, 80e-9, 2)
-    assert [round(v, 3) for v, _ in charges] == [0.5, 1.3]
-    for _, charge in charges:
-        assert charge == pytest.approx(88e-15, rel=0.03)
+
+def write_held_run(path, levels, up, down, offset):
+    """A held deck's output: up times the error when fb is late, down times it when early, offset each cycle."""
+    time = np.arange(0.0, model_bench.GAIN_REF_DELAY_S + levels[-1][2] * 10e-9 + 1e-12, 2e-12)
+    current = np.zeros_like(time)
+    for error, first, end in levels:
+        charge = offset + (up if error > 0 else down) * error
+        for cycle in range(first, end):
+            edge = model_bench.GAIN_REF_DELAY_S + cycle * 10e-9
+            current[(time >= edge) & (time < edge + 1e-9)] = charge / 1e-9
+    with open(path, "w") as handle:
+        handle.write("time i(vvc1)\n")
+        for when, value in zip(time, current):
+            handle.write(f"{when:.6e} {value:.6e}\n")
+
+
+def test_pump_table_of_known_currents(tmp_path):
+    print("440 uA up, 400 uA down and +2 fC come back from the held decks, and from the gain decks at the lock points")
+    corner = FakeCorner(tmp_path)
+    held = model_bench.level_schedule(model_bench.PUMP_ERRORS_S, model_bench.PUMP_LEVEL_CYCLES)
+    voltages = model_bench.pump_voltages(corner.vdd)
+    for index in range(len(voltages)):
+        write_held_run(tmp_path / f"pump_charge_{index}.txt", held, 440e-6, 400e-6, 2e-15)
+    for label in model_bench.LOCK_LABELS:
+        write_held_run(tmp_path / f"pump_gain_{label}.txt", model_bench.gain_schedule(), 400e-6, 440e-6, -3e-15)
+    own = model_bench.pump_table(corner)
+    shared = model_bench.pump_table(corner, shared=True)
+    assert own["vctrl_v"] == shared["vctrl_v"] == [round(value, 4) for value in voltages]
+    assert own["up_a"] == pytest.approx([440e-6] * 5, rel=5e-3)
+    assert own["dn_a"] == pytest.approx([400e-6] * 5, rel=5e-3)
+    assert own["offset_c"] == pytest.approx([2e-15] * 5, abs=0.02e-15)
+    # the three lock points come from the gain decks, whose currents are the other way round
+    assert shared["up_a"] == pytest.approx([440e-6, 400e-6, 400e-6, 400e-6, 440e-6], rel=5e-3)
+    assert shared["dn_a"] == pytest.approx([400e-6, 440e-6, 440e-6, 440e-6, 400e-6], rel=5e-3)
+    assert shared["offset_c"][1] == pytest.approx(-3e-15, abs=0.02e-15)
+
+    # with shared the decks at the lock points are not made
+    names = [name for name, _ in model_bench.pump_decks(corner, shared=True)]
+    assert names == ["pump_charge_0", "pump_charge_4"]
+
+    os.remove(tmp_path / "pump_charge_4.txt")
     with pytest.raises(MeasureError):
-        model_bench.cycle_charges(time[:10], current[:10], vctrl[:10], 80e-9, 2)
+        model_bench.pump_table(corner)
+    with open(tmp_path / "pump_charge_0.txt", "w") as handle:
+        handle.write("time v(vc1)\n0 0.5\n1e-9 0.5\n")
+    with pytest.raises(MeasureError):
+        model_bench.pump_table(corner, shared=True)
 
 
 def test_frequency_track_of_a_chirp():

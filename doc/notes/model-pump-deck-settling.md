@@ -14,4 +14,35 @@ At 0.27 and 1.30 V the charge moves by under 1.5 fC a cycle.
 
 ## Fix
 
-None yet. Shorter levels, which would have cut the decks' CPU, were not tried for this reason. Longer levels, or a level order that starts each step nearer its settled state, would cost up to twice the pump decks' 200 s of CPU a corner. The figures of the model bench are unchanged by this note.
+The pump table no longer steps vctrl under a fixed phase. Each control voltage has its own deck with vctrl held by
+a source, and fb runs 200 ps late, in phase and 200 ps early in turn, five cycles each, read over the last two
+cycles of each level with the gain decks' check (the level fails if those two differ by more than 1.5 fC). The
+three lock points of the table (vc_lo, vmid and vc_hi, now exactly 0.5, 0.9 and 1.3 of 1.8 V scaled with vdd) are
+read at the corner's own temperature from the gain decks, which run the same three phase errors with vctrl held,
+so only 0.15 and 0.85 of vdd get decks of their own there. At -40 and 125 C all five points get decks.
+
+Charge a cycle in the new decks at tt (model bench, schematic of the bias cell, extracted detector and pump), cycles
+1 to 5 of each level:
+
+| vctrl, temperature | +200 ps | in phase | -200 ps |
+|---|---|---|---|
+| 0.27 V, 27 C | 43.1, 45.1, 45.3, 45.4, 44.7 | -14.3, -13.4, -12.9, -13.1, -12.7 | -80.8, -78.5, -78.3, -78.2, -77.9 |
+| 1.53 V, 27 C | 104.1, 107.4, 107.3, 107.5, 107.5 | -1.7, -2.3, -2.4, -2.4, -2.4 | -102.8, -103.3, -103.0, -103.5, -103.4 |
+| 0.90 V, 125 C | 27.4, 107.7, 106.1, 106.9, 107.4 | 5.5, 7.2, 6.8, 6.3, 6.0 | -97.1, -95.8, -95.7, -96.4, -96.7 |
+| 0.50 V, -40 C | 83.3, 80.1, 77.9, 78.5, 78.6 | -6.0, -0.9, -0.4, -0.5, -0.6 | -97.2, -92.9, -92.0, -92.1, -92.2 |
+
+Every level of the twelve decks came within about 1 fC of the mean of its last two cycles by its third cycle, and
+the slowest, in phase at 0.90 V and 125 C, still fell by 0.26 fC over its last cycle. The old table's offset at
+vmid and tt was +10.63 fC, against +5.89 fC now, and at 1.53 V -25.31 fC against -2.39 fC.
+
+| Model bench at tt (`signoff sim signoff/ocotillo.toml model --corner tt`) | Before | After |
+|---|---|---|
+| icp_vmid_ua | 517.9 | 513.7 |
+| ramp_error_ps | 95.2 | 74.1 |
+| Every other figure (bandwidth, phase margin, jitter, gain ratio, relock) | | unchanged |
+| Pump part of the decks, CPU (s) | 534 | about 315 |
+
+Both runs were made on a machine loaded to about 4 processes. Before, the pump part was the old decks and the gain
+decks together. After, the new decks took 171 s in a run that read the unchanged gain decks back from the deck
+cache, and the three gain decks took 144 s when run again by hand side by side at about the same load. The KLU
+solver was tried on these decks too and took 7% more CPU than Sparse 1.3, so it is not used.
