@@ -371,6 +371,7 @@ the part of the project that will cover it.
      - CI took 132 minutes, because the loop and model benches started last.
      - serious
      - Reorder the locked rows and cut each bench's CPU.
-     - CI wall and CPU time in the README, from the CI run of commit a793bde: 69.6 minutes and 504.5 minutes of CPU, over the 60 and
-       the 240 (48.2 and 357.6 on commit 23d9f92, before the new model and pump measurements; pending ``ci_time``,
-       and the note on CI time).
+     - CI wall and CPU time in the README, from the CI run of commit 2bc9e54: 48.8 minutes and 219.4 minutes of CPU on a
+       machine with 8 AMD EPYC cores, inside the 60 and the 240, with half as many of the core's runs as cores at once
+       and the pump table from held decks (69.6 and 504.5 on commit a793bde on the earlier machine; the note on CI
+       time).

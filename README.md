@@ -35,11 +35,11 @@ from the control logic in Icarus closed around it. `doc/results.md`, made by `do
 `signoff run`, gives every row at every corner with its source, and the datasheet repeats them. Rows that are not
 met yet, with their reasons, are listed in `signoff/pending`.
 
-Every figure below comes from the CI run of commit a793bde in a fresh clone with an empty HOME, with 8 fixed-seed
-mismatch samples where the row asks for them. On the redrawn pump the static phase error is met at every corner. That
-run's verdict was SIGNOFF FAIL only because `signoff/pending` still listed that row, which was then taken out. Every
-other failing row is listed: the nominal spread across the window and the pump's gain ratio on the core, the
-detector-driven charge on the pump's configuration and the pump-loaded skew on the detector's (SIGNOFF OPEN on both).
+Every figure below comes from the CI run of commit 2bc9e54 in a fresh clone with an empty HOME, with 8 fixed-seed
+mismatch samples where the row asks for them, and the verdict of each of the three configurations was SIGNOFF OPEN.
+On the redrawn pump the static phase error is met at every corner. Every failing row is listed: the nominal spread
+across the window and the pump's gain ratio on the core, the detector-driven charge on the pump's configuration and
+the pump-loaded skew on the detector's.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
@@ -53,11 +53,11 @@ detector-driven charge on the pump's configuration and the pump-loaded skew on t
 | Closed-loop bandwidth, worst point (MHz) | 3.79 | 2.30 | 4.11 | 2 to 5 | model bench, with the pump's small-signal gain |
 | Pump charge slope over +-20 ps against +-200 ps | 1.371 | 1.346 | 1.327 | at most 1.1 (own row, missed) | model bench, pfd and cp extracted |
 | Smallest phase margin (deg) | 62.9 | 64.1 | 59.6 | at least 55 | model bench |
-| Peak phase error over both 10 ms ramps (ps) | 95.2 | 93.7 | 95.1 | at most 500 | model bench, logic around the model |
+| Peak phase error over both 10 ms ramps (ps) | 74.1 | 82.8 | 67.2 | at most 500 | model bench, logic around the model |
 | Lock held through both ramps | yes | yes | yes | yes | model bench, logic around the model |
 | Relock after the reference returns, worse of the narrow search and the full-search fallback (us) | 19.7 | 20.98 | 16.98 | at most 15 (stretch, missed) | model bench, logic around the model |
 | Loop locked after a 300 ps step | yes | yes | yes | locked | loop bench, both runs |
-| Model against the settling run after the step (% of the step) | 6.0 | 5.1 | 5.7 | at most 20 | loop bench |
+| Model against the settling run after the step (% of the step) | 6.0 | 5.3 | 5.4 | at most 20 | loop bench |
 | Power of the loop and core clock buffer (mW) | 16.18 | | | at most 35 at tt | loop bench, ten cycles |
 | Logic bench failures / cases / unknown outputs after reset | 0 / 11 / 0 | | | 0 / at least 5 / 0 | logic bench |
 | Routing violations / setup and hold slack, slow (worse of 100 C and -40 C) and fast (ns) | 0 / 0.416, 0.176, 3.760, 0.085 | | | 0 / at least 0 | flow bench, routed logic |
@@ -106,33 +106,43 @@ with vctrl at 0.806 V, 0.44 us after the step, at 16.0 mW. Before it, the same r
 
 Sign-off starts benches in the order of the rows of the limits file, and the locked rows put the loop, model and
 flow benches first, so the longest runs start at once. `.ci/run` prints its own wall and CPU time when it ends, its
-children's CPU included. The CI run of commit a793bde in a fresh clone with an empty HOME on 8 cores took 69.6
-minutes of wall time and 504.5 minutes of CPU, with the spec check 64.2 minutes (3854 s) and the planted faults 3.3
-minutes (200 s). That misses both the 60 minutes that CI must keep to and the 240 minutes of CPU (the CI run of
-23d9f92 took 48.2 and 357.6 minutes, before the model's charge table and ramp-end decks, the pump's nominal runs and
-the drawn blocks' second benches), and both are listed in `signoff/pending`. The load average on its 8 cores stood at
-15 to 28 for the first 40 minutes, which makes every run's CPU larger than it is alone. After that run the drawn
-blocks' configurations run two at a time and the loop and model runs have a 60-minute time-out. The CI run of commit
-6df30f9 with those settings, in a fresh clone with an empty HOME, took 71.5 minutes of wall time and 519.0 minutes of
-CPU (spec check 3962 s, planted faults 221 s), with every value of the core configuration's values.csv but CPU the same as in the run of a793bde, so
-running them two at a time did not shorten CI. Each bench's time a run in the CI run of a793bde,
-read from /proc by sampling every process of the clone every 2 s (the wall time is from the first to the last
-process of a run, and the command benches' own Python is left out):
+children's CPU included. The CI run of commit 2bc9e54 in a fresh clone with an empty HOME on 8 cores took 48.8
+minutes of wall time and 219.4 minutes of CPU, inside the 60 minutes and the 240 minutes of CPU that CI must keep to
+(30 minutes and 200 minutes of CPU are aimed at), with the core's spec check 37.2 minutes (2234 s), its planted
+faults 3.4 minutes (204 s) and the drawn blocks' configurations the 7 minutes after it. That run and the one before
+it (commit eb18b34, 36.8 minutes and 266.9 minutes of CPU) ran on a machine with 8 AMD EPYC cores. The loop bench,
+whose decks the two commits changed only in the model's pump deck, took 1013 to 1092 s of CPU a corner in the run of
+eb18b34 against 1734 to 1925 s in the run of a793bde at about the same load, so this machine runs the same decks
+about 1.7 times as fast as the one that ran the earlier CI runs (69.6 minutes and 504.5 minutes of CPU on a793bde,
+71.5 and 519.0 on 6df30f9). On that machine the same CI would most likely have taken over 240 minutes of CPU.
 
-| Bench | Runs | Wall time a run (s) | CPU a run (s) | CPU in all (min) | CI run of 23d9f92 (CPU a run, s) |
+In the run of eb18b34 sign-off started every run at once and the drawn blocks' configurations ran beside the core's,
+so the load stood at about 20 on the 8 cores for the first 20 minutes, and the loop, model and oscillator runs,
+which ran in that time, took 1.3 to 1.9 times the CPU that they took in the next run. Since 2bc9e54 sign-off starts half as many of the core's runs as there are cores, and
+the drawn blocks' configurations follow the core's. The load then stayed at 8 to 9 while the loop and model benches
+ran and at 4 while the pump samples ran. Each bench's time a run, read from /proc by sampling every process of the
+clone every 2 s (the wall time is from the first to the last process of a run, processes shorter than 2 s are
+missed, and the command benches' own Python is left out):
+
+| Bench | Runs | Wall time a run (s) | CPU a run (s) | CPU in all (min) | CI run of eb18b34 (CPU a run, s) |
 |---|---|---|---|---|---|
-| model | 3 | 2145 to 2389 | 2444 to 3026 | 139 | 1221 to 1478 |
-| pump | 27 | 221 to 324 | 221 to 296 | 117 | 215 to 278 (24 runs) |
-| loop | 3 | 2374 to 2452 | 1734 to 1925 | 92 | 1526 to 1701 |
-| cp (its own configuration, two benches) | 6 | 927 to 1391 | 275 to 456 | 36 | 241 to 251 (3 runs) |
-| clkdiv | 24 | 47 to 98 | 48 to 99 | 29 | 46 to 82 |
-| osc | 3 | 767 to 1726 | 480 to 596 | 28 | 430 to 512 |
-| flow | 1 | 1777 | 990 | 17 | 821 |
-| bank | 3 | 235 to 239 | 234 to 237 | 12 | 203 to 214 |
-| replica | 3 | 164 to 180 | 164 to 179 | 9 | 141 to 150 |
-| pfd (its own configuration, two benches) | 6 | 64 to 362 | 18 to 101 | 6 | 17 (3 runs) |
-| logic, and under its fault | 2 | 106 to 117 | 106 to 116 | 4 | 97 |
-| powerdown | 3 | 6 to 21 | 8 to 22 | 0.6 | 6 to 16 |
+| pump | 27 | 88 to 213 | 90 to 214 | 72.1 | 122 to 177 |
+| model | 3 | 263 to 315 | 698 to 853 | 38.7 | 1281 to 1489 |
+| loop | 3 | 369 to 402 | 605 to 639 | 31.3 | 1013 to 1092 |
+| cp (its own configuration, two benches) | 6 | 166 to 277 | 167 to 276 | 21.1 | 117 to 227 |
+| clkdiv | 24 | 26 to 40 | 26 to 41 | 13.2 | 23 to 39 |
+| osc | 3 | 163 to 217 | 164 to 217 | 9.7 | 247 to 391 |
+| planted faults of the core | 3 | 22 to 199 | 19 to 338 | 7.2 | 19 to 253 |
+| flow | 1 | 288 | 384 | 6.4 | 572 |
+| bank | 3 | 87 to 101 | 88 to 101 | 4.7 | 81 to 94 |
+| replica | 3 | 62 to 64 | 62 to 65 | 3.2 | 48 to 49 |
+| pfd (its own configuration, two benches) | 6 | 8 to 57 | 9 to 57 | 2.6 | 9 to 46 |
+| logic | 1 | 58 | 59 | 1.0 | 63 |
+| powerdown | 3 | 2 to 8 | 4 to 9 | 0.3 | 3 to 10 |
+
+The pump samples ran four at a time in the run of 2bc9e54 and eight at a time in the run before it, beside the
+drawn blocks' pump runs, and their CPU a run spread from 90 to 214 s in the later run, so this table does not show
+what sets a pump sample's time.
 
 No bench was timed alone on an idle machine. The model bench keeps each deck's results in `build/deck-cache`, by a
 key taken from the deck, the subcircuits and project files that it reaches, the kit files' size and time, and the
@@ -147,8 +157,16 @@ agreement within 1 point, power exact and settled error within 2 ps (loop, settl
 figure identical (loop, the lock point's shorter search), bandwidth, phase margin and ramp error identical and jitter
 within 5% (model, fewer oscillator points and the noise band from the oscillator table), every figure identical
 (model's deck cache, and the loop model's faster step), every bank figure within 0.05 MHz or 5 fs (bank, shorter
-tank run), and every replica figure identical (KLU solver), and every loop figure identical at tt and ss_hot, with two figures that set no row moving by 0.2 ps at ff_cold (loop, ten cycles started from the probe's operating point). The design notes on each bench's run time give the
-before and after figures and the cuts that were tried and dropped because they moved a figure.
+tank run), and every replica figure identical (KLU solver), and every loop figure identical at tt and ss_hot, with
+two figures that set no row moving by 0.2 ps at ff_cold (loop, ten cycles started from the probe's operating point),
+and net charge within 0.04 fC and edge times identical (the drawn blocks' pump decks, KLU solver). One cut also
+mended a reading, so its figures moved by more: the model's pump table now comes from decks that hold vctrl, with
+the lock points from the gain decks, because the old decks stepped vctrl and were read before they settled (note
+"Pump charge decks not settled at their reading"). The ramp phase error moved from 95.2, 93.7 and 95.1 ps to 74.1,
+82.8 and 67.2 ps at tt, ss_hot and ff_cold, the loop bench's model agreement, whose model takes the same pump deck,
+from 6.01, 5.14 and 5.68% to 6.00, 5.34 and 5.40%, and every other row of the model bench is unchanged. The design
+notes on each bench's run time give the before and after figures and the cuts that were tried and dropped because
+they moved a figure.
 
 ## Drawn blocks
 
@@ -164,9 +182,9 @@ extraction, so the pump, replica, loop and model benches run the two extracted n
 | pfd | 78.9 x 19.7 | 1557.1 | clean | match | pulse skew, pump switches' copy (ps) | 1.65 | 4.65 | 0.01 | at most 5 |
 | pfd | | | | | pulse skew, drawn pump (ps, own row) | 2.40 | 5.72 | 0.48 | at most 5, missed |
 | cp | 221.2 x 142.5 | 31536 | clean | match | net charge of equal 200 ps pulses (fC) | 1.07 | 1.80 | 3.04 | at most 4 |
-| cp | | | | | net charge on the drawn detector's pulses (fC, own row) | 7.48 | 6.11 | 11.77 | at most 4, missed |
+| cp | | | | | net charge on the drawn detector's pulses (fC, own row) | 7.50 | 6.11 | 11.77 | at most 4, missed |
 
-The pfd figures come from `signoff run signoff/pfd.toml` and the cp figures from `signoff run signoff/cp.toml` in the CI run of commit a793bde, each
+The pfd figures come from `signoff run signoff/pfd.toml` and the cp figures from `signoff run signoff/cp.toml` in the CI run of commit 2bc9e54, each
 on the extracted layout (capacitance only). Each configuration now lists both blocks, so DRC and LVS run on both in
 each. The second bench of each drives or loads the block with the other drawn block itself, and shows the dn pair's
 handover that the pump bench's window spread shows. The detector's pulses are timed where each output crosses its
@@ -181,8 +199,8 @@ low-threshold devices. At the slow, cold crossing (ss, 1.71 V, -40 C) the net ch
 leaves a replica tail unit out of the tail row, and LVS finds it.
 
 With both drawn blocks in the pump bench, the nominal static phase error at the worst lock point is 20.3, 22.0 and
-21.2 ps at tt, ss_hot and ff_cold in the CI run of commit a793bde. In that run the loop bench on the extracted blocks
-locked at every corner, with a model agreement of 6.01, 5.14 and 5.68 % and 16.18 mW at tt.
+21.2 ps at tt, ss_hot and ff_cold in the CI runs of commits a793bde and 2bc9e54. In the run of 2bc9e54 the loop bench
+on the extracted blocks locked at every corner, with a model agreement of 6.00, 5.34 and 5.40 % and 16.18 mW at tt.
 
 ![Detector layout, from build/gds/pfd.gds (python3 doc/layout_plot.py)](doc/plots/layout_pfd.png)
 
@@ -351,10 +369,9 @@ far has a note in `doc/notes/`.
 
 `signoff run --release` applies the release bars, under which an open item fails. On commit df88faa it gave SIGNOFF
 PASS for `signoff/pfd.toml` and SIGNOFF PASS for `signoff/cp.toml`. It has not been run on
-`signoff/ocotillo.toml`, whose pending list is not empty. In the CI run of commit a793bde both drawn blocks' own
-configurations gave SIGNOFF OPEN, each with its new second bench's row as the only failing row, and
-`signoff/ocotillo.toml` gave SIGNOFF FAIL, because the static phase error, still listed in `signoff/pending`, was met;
-that row was then taken out of the list. The window spread and the pump's gain ratio are its failing rows, both
+`signoff/ocotillo.toml`, whose pending list is not empty. In the CI run of commit 2bc9e54 both drawn blocks' own
+configurations gave SIGNOFF OPEN, each with its second bench's row as the only failing row, and
+`signoff/ocotillo.toml` gave SIGNOFF OPEN, with the window spread and the pump's gain ratio as its failing rows, both
 listed, and all five planted faults were caught.
 
 | Item | Best figure | Why |
@@ -371,12 +388,11 @@ listed, and all five planted faults were caught.
 | Bank track window at two crossings | 0.922 and 0.973 us against at least 1 | The slew reference follows the bias resistor |
 | Power-down floating nodes | 3 to 8 nodes between 20% and 80% of vdd | vcmon has no pd input |
 | Model's hold-low bank profile | from a run without the tank swing | A tank-running run of the step costs about 30 minutes of CPU a corner |
-| Bench run times | pump 221 to 296 s of CPU a sample, divider 48 to 99 s a sample, model 2452 to 3041 s a corner (noise decks 203 to 282 s), loop 1746 to 1935 s a corner, bank 234 to 237 s a corner, all in the CI run of a793bde, and each 10 ms logic ramp 42 to 51 s in the CI run of 23d9f92 | Against 90 s, 60 s, 10 minutes (2 minutes), 15 minutes, 2 minutes and 30 s aimed at. Device evaluation sets the pump and loop times, and every step change tried moved their figures by more than their tolerance. The model's charge table and ramp-end decks doubled its time, and Icarus running the logic is about 60% of a ramp |
+| Bench run times | pump 90 to 214 s of CPU a sample, model 698 to 853 s a corner and each 10 ms logic ramp 26.4 to 30.1 s, in the CI run of 2bc9e54 | Against 90 s, 10 minutes and 30 s aimed at. Device evaluation sets the pump time, and every step change tried moved its figures by more than their tolerance. The model's pump, oscillator and bank decks hold most of its time, and Icarus running the logic is about 60% of a ramp. The divider (26 to 41 s a sample), loop (605 to 639 s a corner), bank (88 to 101 s a corner) and noise decks (67 to 93 s a corner) meet their aims in that run |
 | Filter C2 against the vctrl load | 0.197, 0.200 and 0.191 pF of pump and vcmon load at tt, ss_hot and ff_cold (replica bench, AC at 1 MHz, CI run of 23d9f92), against the 0.14 pF that C2 was sized from | The old figure came from a sawtooth in the pump bench and read about 30% low. The model's filter deck measures the whole load on vctrl, so the bandwidth and phase margin rows already include it, but C2 is not yet checked against the new figure |
 | Tie pairs in the band search | none of 5 pairs at the measured hysteresis ends in two bands | The 1 us read after release still carries up to -22 to +4 mV of the release transient. Each run locks within one unit of the nearest band, which is what the search promises |
 | Relock with the full-search fallback (stretch row) | 19.7, 20.98 and 16.98 us at tt, ss_hot and ff_cold (model bench, CI runs of 23d9f92 and a793bde) against 15 | The model bench now reports the worse of relock (6.61, 8.89, 8.89 us) and relock_far. The stretch row gates nothing |
 | Corner crossings | run on earlier circuits | To be run again on the present circuits |
-| CI time | 71.5 minutes and 519.0 minutes of CPU on 8 cores in the CI run of 6df30f9 (69.6 and 504.5 in the CI run of a793bde) | Misses the 60 minutes and the 240 minutes of CPU. The pump samples, the loop and the model bench take 348 of the 504 CPU minutes. Three attempts are recorded in the note on CI time |
 
 ## Layout of the repository
 

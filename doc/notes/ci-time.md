@@ -76,3 +76,34 @@ of wall time and 519.0 minutes of CPU in a fresh clone with an empty HOME (spec 
 SIGNOFF OPEN; the cp configuration's spec check took 2707 s beside it), so running them two at a time did not help.
 At tt in the CI run of 746d3a7 the model bench's pump decks at three temperatures took about 790 s of CPU
 (80 ns segments, five a phase) and its gain decks 423 s (six cycles a level); both are the next cut to try.
+
+## Fourth attempt
+
+Three changes, on a machine with 8 AMD EPYC cores that runs the same decks about 1.7 times as fast as the earlier
+one (the loop bench, unchanged but for the model's pump deck, took 1013 to 1092 s of CPU a corner in the run of
+eb18b34 against 1734 to 1925 s in the run of a793bde, both with every run started at once):
+
+- The drawn blocks' pump decks solve with KLU, which took a fifth to a quarter off their CPU at tt with the net
+  charge within 0.04 fC and the detector's edge times identical (run by hand side by side at tt: cp 135 to 107 s,
+  cp_detector 254 to 191 s, pfd_pump 32 to 30 s). KLU on the model's pump decks took 7% more CPU and is not used.
+- The model's pump table comes from decks that hold vctrl and step fb's phase, with the lock points read from the
+  gain decks (note "Pump charge decks not settled at their reading"). The pump part of the model bench fell from
+  534 s to about 315 s of CPU at tt, and the ramp phase error moved because the old decks were read unsettled.
+- Sign-off starts half as many of the core's runs as there are cores, and the drawn blocks' configurations follow
+  the core's. The loop and model benches run two to four decks each, so with every run started at once the load
+  stood at about 20 on the 8 cores for the first 20 minutes, and the loop, model and oscillator runs took 1.3 to 1.9
+  times the CPU that they took at a load of 4 to 9. Run side by side on the idle machine, copies of one pump deck
+  took 18.4 s of CPU alone, 19.7 s eight at a time and 27.2 s 24 at a time, when the 24 took 85 s of wall time
+  against 23 s for the eight.
+
+| Attempt | Commit | Cuts | Wall (min) | CPU (min) |
+|---|---|---|---|---|
+| 4, first two changes | eb18b34 | KLU in the drawn blocks' pump decks, the model's pump table from held decks | 36.8 | 266.9 |
+| 4 | 2bc9e54 | and half as many of the core's runs as cores at once, the drawn blocks after the core | 48.8 | 219.4 |
+
+Both runs were in a fresh clone with an empty HOME, with SIGNOFF OPEN on every configuration and every planted
+fault caught. The run of 2bc9e54 meets the 60 minutes and the 240 minutes of CPU, but not the 30 minutes and 200
+minutes of CPU aimed at: its core's spec check took 37.2 minutes, the faults 3.4 and the drawn blocks 7. The loop
+runs ended 7.7 minutes into the run and the model runs 11.7, and the pump samples then ran four at a time until 38.2
+minutes, from 15 to 29 minutes with nothing beside them, so the drawn blocks' configurations could run in that gap.
+On the earlier machine the same CI would most likely have taken over 240 minutes of CPU.
