@@ -373,5 +373,5 @@ the part of the project that will cover it.
      - Reorder the locked rows and cut each bench's CPU.
      - CI wall and CPU time in the README, from the CI run of commit 2bc9e54: 48.8 minutes and 219.4 minutes of CPU on a
        machine with 8 AMD EPYC cores, inside the 60 and the 240, with half as many of the core's runs as cores at once
-       and the pump table from held decks (69.6 and 504.5 on commit a793bde on the earlier machine; the note on CI
-       time).
+       and the pump table from held decks, and 45.2 and 215.3 in a repeat on commit 4c43a2a (69.6 and 504.5 on
+       commit a793bde on the earlier machine; the note on CI time).

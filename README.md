@@ -109,7 +109,9 @@ flow benches first, so the longest runs start at once. `.ci/run` prints its own 
 children's CPU included. The CI run of commit 2bc9e54 in a fresh clone with an empty HOME on 8 cores took 48.8
 minutes of wall time and 219.4 minutes of CPU, inside the 60 minutes and the 240 minutes of CPU that CI must keep to
 (30 minutes and 200 minutes of CPU are aimed at), with the core's spec check 37.2 minutes (2234 s), its planted
-faults 3.4 minutes (204 s) and the drawn blocks' configurations the 7 minutes after it. That run and the one before
+faults 3.4 minutes (204 s) and the drawn blocks' configurations the 7 minutes after it. A repeat in a fresh clone
+on commit 4c43a2a, which changed only documents, took 45.2 minutes and 215.3 minutes of CPU, with every figure of
+the three configurations the same. That run and the one before
 it (commit eb18b34, 36.8 minutes and 266.9 minutes of CPU) ran on a machine with 8 AMD EPYC cores. The loop bench,
 whose decks the two commits changed only in the model's pump deck, took 1013 to 1092 s of CPU a corner in the run of
 eb18b34 against 1734 to 1925 s in the run of a793bde at about the same load, so this machine runs the same decks
@@ -124,27 +126,35 @@ ran and at 4 while the pump samples ran. Each bench's time a run, read from /pro
 clone every 2 s (the wall time is from the first to the last process of a run, processes shorter than 2 s are
 missed, and the command benches' own Python is left out):
 
-| Bench | Runs | Wall time a run (s) | CPU a run (s) | CPU in all (min) | CI run of eb18b34 (CPU a run, s) |
-|---|---|---|---|---|---|
-| pump | 27 | 88 to 213 | 90 to 214 | 72.1 | 122 to 177 |
-| model | 3 | 263 to 315 | 698 to 853 | 38.7 | 1281 to 1489 |
-| loop | 3 | 369 to 402 | 605 to 639 | 31.3 | 1013 to 1092 |
-| cp (its own configuration, two benches) | 6 | 166 to 277 | 167 to 276 | 21.1 | 117 to 227 |
-| clkdiv | 24 | 26 to 40 | 26 to 41 | 13.2 | 23 to 39 |
-| osc | 3 | 163 to 217 | 164 to 217 | 9.7 | 247 to 391 |
-| planted faults of the core | 3 | 22 to 199 | 19 to 338 | 7.2 | 19 to 253 |
-| flow | 1 | 288 | 384 | 6.4 | 572 |
-| bank | 3 | 87 to 101 | 88 to 101 | 4.7 | 81 to 94 |
-| replica | 3 | 62 to 64 | 62 to 65 | 3.2 | 48 to 49 |
-| pfd (its own configuration, two benches) | 6 | 8 to 57 | 9 to 57 | 2.6 | 9 to 46 |
-| logic | 1 | 58 | 59 | 1.0 | 63 |
-| powerdown | 3 | 2 to 8 | 4 to 9 | 0.3 | 3 to 10 |
+| Bench | Runs | Wall time a run (s) | CPU a run (s) | CPU in all (min) | CI run of eb18b34 (CPU a run, s) | Alone (CPU a run, s) |
+|---|---|---|---|---|---|---|
+| pump | 27 | 88 to 213 | 90 to 214 | 72.1 | 122 to 177 | 128 to 248 |
+| model | 3 | 263 to 315 | 698 to 853 | 38.7 | 1281 to 1489 | 869 to 1369 |
+| loop | 3 | 369 to 402 | 605 to 639 | 31.3 | 1013 to 1092 | 878 to 961 |
+| cp (its own configuration, two benches) | 6 | 166 to 277 | 167 to 276 | 21.1 | 117 to 227 | 106 to 194 |
+| clkdiv | 24 | 26 to 40 | 26 to 41 | 13.2 | 23 to 39 | 28 to 44 |
+| osc | 3 | 163 to 217 | 164 to 217 | 9.7 | 247 to 391 | 224 to 263 |
+| planted faults of the core | 3 | 22 to 199 | 19 to 338 | 7.2 | 19 to 253 | not run |
+| flow | 1 | 288 | 384 | 6.4 | 572 | 386 |
+| bank | 3 | 87 to 101 | 88 to 101 | 4.7 | 81 to 94 | 99 to 106 |
+| replica | 3 | 62 to 64 | 62 to 65 | 3.2 | 48 to 49 | 49 to 53 |
+| pfd (its own configuration, two benches) | 6 | 8 to 57 | 9 to 57 | 2.6 | 9 to 46 | 8 to 33 |
+| logic | 1 | 58 | 59 | 1.0 | 63 | 52 |
+| powerdown | 3 | 2 to 8 | 4 to 9 | 0.3 | 3 to 10 | 3 to 7 |
 
 The pump samples ran four at a time in the run of 2bc9e54 and eight at a time in the run before it, beside the
 drawn blocks' pump runs, and their CPU a run spread from 90 to 214 s in the later run, so this table does not show
 what sets a pump sample's time.
 
-No bench was timed alone on an idle machine. The model bench keeps each deck's results in `build/deck-cache`, by a
+Each bench was then timed alone once, on commit 2bc9e54 in a fresh clone, by `signoff sim signoff/ocotillo.toml
+BENCH` (and the same on `signoff/cp.toml` and `signoff/pfd.toml`) one bench after the other with nothing else
+running: the model bench one corner at a time, the loop bench its three corners at once, and every other bench eight
+runs at once. That took 246 minutes of CPU in all (by `time`, sign-off's own included), more than the whole CI run
+of 2bc9e54, because the machine ran slower in those hours: a shortened pump deck of the model bench, kept as a
+reference, took 18.4 s of CPU on the idle machine before the CI runs, 20.1 s after the timing and 21.0 to 23.0 s
+beside its runs, and the loop bench took 878 to 961 s a corner alone against 605 to 639 s in the CI run and 641 s
+at tt run by hand before it. The figures of one machine thus moved by up to half
+from hour to hour, which the 48.8 minutes and 219.4 minutes of CPU of the run of record do not show. The model bench keeps each deck's results in `build/deck-cache`, by a
 key taken from the deck, the subcircuits and project files that it reaches, the kit files' size and time, and the
 simulator. Sign-off copies the build folder with the project for each planted fault, so under the R1 fault only
 the filter deck, which reaches R1, is simulated again (`make clean` empties the cache). Each cut was checked
@@ -351,7 +361,7 @@ configurations, and prints `signoff/pending`.
 | `make build` | Lints the logic with Verilator and Yosys, draws the layouts (`make gds`) and parses every netlist with the PDK models |
 | `make test` | pytest for the measurement code in `bench/`, `model/`, `tb/`, `flow/` and `doc/` |
 | `make sim BENCH=osc CORNER=ss_hot` | One bench at one corner (`model`, `loop`, `osc`, `pump`, `clkdiv`, `bank`, `replica`, `powerdown`) |
-| `make loop CORNER=tt` | The loop bench at one corner, about 23 to 31 minutes of CPU |
+| `make loop CORNER=tt` | The loop bench at one corner, about 10 to 16 minutes of CPU (CI runs of 2bc9e54 and 4c43a2a, and the bench timed alone) |
 | `make logic-bench` | The Icarus reset test and every cocotb case against the nominal model |
 | `make mutations` | The logic bench on a copy with each of the five slips in `tests/mutations/`, about 20 minutes of CPU; rewrites the README's mutation table |
 | `make flow` | The logic through OpenROAD on sky130hd, about 13 to 27 minutes on 2 threads, depending on load |

@@ -100,6 +100,7 @@ eb18b34 against 1734 to 1925 s in the run of a793bde, both with every run starte
 |---|---|---|---|---|
 | 4, first two changes | eb18b34 | KLU in the drawn blocks' pump decks, the model's pump table from held decks | 36.8 | 266.9 |
 | 4 | 2bc9e54 | and half as many of the core's runs as cores at once, the drawn blocks after the core | 48.8 | 219.4 |
+| 4, repeated | 4c43a2a | as 2bc9e54, documents only, every figure the same | 45.2 | 215.3 |
 
 Both runs were in a fresh clone with an empty HOME, with SIGNOFF OPEN on every configuration and every planted
 fault caught. The run of 2bc9e54 meets the 60 minutes and the 240 minutes of CPU, but not the 30 minutes and 200
@@ -107,3 +108,11 @@ minutes of CPU aimed at: its core's spec check took 37.2 minutes, the faults 3.4
 runs ended 7.7 minutes into the run and the model runs 11.7, and the pump samples then ran four at a time until 38.2
 minutes, from 15 to 29 minutes with nothing beside them, so the drawn blocks' configurations could run in that gap.
 On the earlier machine the same CI would most likely have taken over 240 minutes of CPU.
+
+Each bench was then timed alone once on commit 2bc9e54 (README, bench table), one bench after the other with
+nothing else running. The benches took 246 minutes of CPU in all, against 219.4 for the whole CI run of 2bc9e54,
+because the machine ran slower in those hours: the loop bench took 878 to 961 s of CPU a corner alone against 605
+to 639 s in that CI run, and a shortened pump deck kept as a reference took 18.4 s of CPU on the idle machine before
+the CI runs and 20.1 s after the timing. The margins of the run of record, 11 minutes of wall time and 21 minutes of
+CPU, are smaller than that drift. The repeat on 4c43a2a, run after the timing, took 45.2 minutes and 215.3
+minutes of CPU.
