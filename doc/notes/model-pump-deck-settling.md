@@ -46,3 +46,11 @@ Both runs were made on a machine loaded to about 4 processes. Before, the pump p
 decks together. After, the new decks took 171 s in a run that read the unchanged gain decks back from the deck
 cache, and the three gain decks took 144 s when run again by hand side by side at about the same load. The KLU
 solver was tried on these decks too and took 7% more CPU than Sparse 1.3, so it is not used.
+
+The CI runs of 2bc9e54 and 4c43a2a gave the same ramp errors and model agreement as above at every corner. Read
+back from the 78 levels of the new decks in the run of 4c43a2a, the other corners settle more slowly than tt: the
+third cycle of a level lay up to 2.6 fC from the mean of the last two (ff_cold, 125 C, vmid, +200 ps), the last two
+differed by up to 1.2 fC against the 1.5 fC that fails a level, and at ss_hot, -40 C and 0.15 of vdd the -200 ps
+level still fell by 1.0 fC a cycle (-61.1, -62.1, -63.1 fC), so that point's offset may read about 1 fC off. The first
+cycle of a deck can take the wrong sign (-77.4 fC on the +200 ps level at ff_cold and 125 C) while the detector
+leaves its starting state; it is never read.
