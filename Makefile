@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 RTL := $(sort $(wildcard rtl/*.sv))
-LOGIC_PARAMS ?= tests/cases/model_params_nominal.json
+LOGIC_PARAMS ?= tests/cases/plan_plant.json
 LOGIC_BUILD ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build)/logic
 
 .PHONY: all build gds lint test signoff sim flow loop loop-whole osc pump clkdiv bank logic logic-bench reset-test noise noise-plot powerdown crossings plots results clean
@@ -62,7 +62,7 @@ bank:
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
-# every cocotb case against the nominal model, then the reset test
+# every cocotb case against the plant typed in from the plan, then the reset test
 logic-bench: reset-test
 	$(PYTHON) tb/run.py --params $(LOGIC_PARAMS) --build $(LOGIC_BUILD) --results $(LOGIC_BUILD)/results.json --summary
 

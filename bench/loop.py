@@ -17,7 +17,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from lockmeas import (correction_sign, edge_counts, lock_state, mean_power, phase_errors,  # noqa: E402
                       ramp_capacitance, settle_time, tail_decided, track_mismatch, window_drift)
-from deckcache import CacheError  # noqa: E402
 from waves import MeasureError, crossings, mean_frequency, read_wrdata, transition_time  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -50,10 +49,6 @@ HELD_NODES = {"xpll.tp", "xpll.tn", "xpll.vctrl", "xpll.xlpf.zero"}
 SOURCE_NODES = {"vdd", "bon", "pd", "icp0", "icp1", "refsrc", "ref", "hold"}
 SAME_POINT = 1e-3
 
-# decks started with a cache, by log file, until they end
-PENDING = {}
-
-
 def log(message):
     print(f"loop: {message}", file=sys.stderr, flush=True)
 
@@ -73,22 +68,13 @@ def fill(template, values):
     return text
 
 
-def start_deck(name, text, workdir, cache=None):
-    """Start ngspice on a deck, or, on a hit in cache, a no-op process after its results are copied back."""
+def start_deck(name, text, workdir):
+    """Start ngspice on a deck."""
     deck = os.path.join(workdir, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)
     logfile = os.path.join(workdir, f"{name}.log")
     command = ["ngspice", "-b", "-o", logfile, deck]
-    if cache is not None:
-        try:
-            if cache.restore(name, text, workdir):
-                log(f"{name}: results read back from the deck cache")
-                command = ["true"]
-            else:
-                PENDING[logfile] = cache
-        except (CacheError, OSError) as problem:
-            raise MeasureError(f"deck cache on {name}: {problem}") from None
     process = subprocess.Popen(command, cwd=workdir,
                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     return name, process, logfile
@@ -121,16 +107,8 @@ def finish_deck(job):
     with open(logfile, errors="replace") as handle:
         output = handle.read()
     errors = log_errors(output)
-    cache = PENDING.pop(logfile, None)
     if process.returncode != 0 or errors:
-        if cache is not None:
-            cache.forget(logfile)
         raise MeasureError(f"ngspice failed on {name}: rc {process.returncode}: {errors[:3]}")
-    if cache is not None:
-        try:
-            cache.store(logfile)
-        except OSError as problem:
-            log(f"{name}: results not kept in the deck cache: {problem}")
     log(f"{name} took {seconds:.0f} s")
     return seconds
 
@@ -143,7 +121,7 @@ class Later:
         self.make = make
 
 
-def run_decks(decks, workdir, processes=PROCESSES, cache=None):
+def run_decks(decks, workdir, processes=PROCESSES):
     """Run decks, at most processes at once, and return their CPU seconds in the order given."""
     waiting = list(enumerate(decks))
     running = {}
@@ -165,7 +143,7 @@ def run_decks(decks, workdir, processes=PROCESSES, cache=None):
                     waiting.remove(item)
                     continue
             waiting.remove(item)
-            job = start_deck(*deck, workdir) if cache is None else start_deck(*deck, workdir, cache)
+            job = start_deck(*deck, workdir)
             running[job[1].pid] = (index, job)
         if not running:
             break

@@ -1,26 +1,27 @@
 #!/usr/bin/env python3
-# Results table from a sign-off run
+# Results tables from sign-off's values
 
-import glob
+import csv
 import json
 import os
-import re
 import subprocess
 import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["tt", "ss_hot", "ff_cold"]
+CONFIGS = ["ocotillo", "pfd", "cp"]
+HEADER = ["row", "where", "value", "unit", "netlist"]
 RUNS = {
     "loop.locked": "settling run on the fitted oscillator and dividers, and ten cycles on transistors",
     "loop.power_mw": "ten cycles on transistors",
 }
 SOURCES = {
     "model": "model, with parameters from the model bench's decks at the corner",
-    "logic": "logic bench, RTL in Icarus around the nominal model",
+    "logic": "logic bench, RTL in Icarus around a plant typed in from the plan",
     "flow": "routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty",
 }
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+NETLISTS = {"schematic": "schematic", "layout": "extracted layout"}
 
 
 class ResultsError(Exception):
@@ -37,6 +38,9 @@ def load_config(config):
     rows += data.get("spec", [])
     benches.update({bench["name"]: bench for bench in data.get("bench", [])})
     drawn += [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    library = data.get("library", {})
+    if library.get("layout"):
+        drawn += [cell for cell in library.get("cells", []) if cell not in drawn]
     return rows, benches, drawn
 
 
@@ -71,34 +75,44 @@ def drawn_text(cells, drawn):
     return f", {' and '.join(used)} extracted"
 
 
-def read_figures(path):
-    """Every 'name = number' line of a run log; the last value of a name wins."""
-    figures = {}
-    with open(path, errors="replace") as handle:
-        for line in handle:
-            match = FIGURE_LINE.match(line)
-            if match:
-                try:
-                    figures[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    continue
-    return figures
-
-
-def corner_values(build, bench, name, corner):
-    """Values of one figure over the runs (samples) of one bench at one corner."""
+def read_values(path):
+    """Rows of sign-off's values.csv as (row, where, value, netlist); a missing, empty or garbled file fails."""
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except OSError:
+        raise ResultsError(f"no values file {path}") from None
+    if not lines or [field.strip() for field in lines[0]] != HEADER:
+        raise ResultsError(f"{path}: the first line is not {','.join(HEADER)}")
     values = []
-    base = os.path.join(build, "spec", bench)
-    folders = glob.glob(os.path.join(base, corner)) + glob.glob(os.path.join(base, f"{corner}_sample_*"))
-    for folder in sorted(folders):
-        found = {}
-        for log in ("run.log", "post.log", "command.log"):
-            path = os.path.join(folder, log)
-            if os.path.isfile(path):
-                found.update(read_figures(path))
-        if name in found:
-            values.append(found[name])
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(HEADER):
+            raise ResultsError(f"{path}:{number}: {len(fields)} fields, not {len(HEADER)}")
+        row, where, value, _, netlist = fields
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise ResultsError(f"{path}:{number}: value {value!r} is not a number") from None
+        if not row or not where:
+            raise ResultsError(f"{path}:{number}: no row or no corner")
+        values.append((row, where, number_value, netlist))
+    if not values:
+        raise ResultsError(f"{path} holds no values")
     return values
+
+
+def corner_of(where, corners=CORNERS):
+    """Corner named by a values.csv place (tt, or tt sample 3), or None."""
+    for corner in corners:
+        if where == corner or where.startswith(corner + " "):
+            return corner
+    return None
+
+
+def row_values(values, row, corner):
+    """Values judged for one row at one corner, and the netlists that gave them."""
+    found = [(value, netlist) for name, where, value, netlist in values if name == row and corner_of(where) == corner]
+    return [value for value, _ in found], {netlist for _, netlist in found}
 
 
 def worst(values, low, high):
@@ -124,33 +138,56 @@ def limit_text(row):
     return f"at most {row['max']}{unit}"
 
 
-def table(config, build, about=False):
-    lines = [
-        "| Row | Limit | tt | ss_hot | ff_cold | Source |",
-        "|---|---|---|---|---|---|",
-    ]
-    if about:
-        lines = ["| Row | What it is | Limit | tt | ss_hot | ff_cold | Source |", "|---|---|---|---|---|---|---|"]
+def row_verdicts(report):
+    """Sign-off's status of each spec row in a report.json, by row name."""
+    try:
+        items = report["checks"]["spec"]["items"]
+    except (KeyError, TypeError):
+        raise ResultsError("the report has no spec check") from None
+    verdicts = {}
+    for item in items:
+        if not isinstance(item, dict) or "name" not in item or "status" not in item:
+            raise ResultsError("a spec item of the report has no name or status")
+        verdicts[item["name"]] = (item["status"], "pending" in item)
+    return verdicts
+
+
+def verdict_text(row, verdicts):
+    if row["name"] not in verdicts:
+        return "not judged"
+    status, pending = verdicts[row["name"]]
+    if status == "pass":
+        return "met"
+    if row.get("stretch"):
+        return "missed, stretch"
+    return "missed, listed as pending" if pending else "missed"
+
+
+def table(config, values, verdicts, about=False):
+    head = "| Row | What it is | Limit | tt | ss_hot | ff_cold | Source | Verdict |" if about else \
+        "| Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |"
+    lines = [head, "|" + "---|" * (head.count("|") - 1)]
     rows, benches, drawn = load_config(config)
     for row in rows:
-        bench, name = row["figure"].split(".", 1)
+        bench, _ = row["figure"].split(".", 1)
         corners = row.get("corners", CORNERS)
-        cells = []
-        measured = False
+        cells, netlists = [], set()
         for corner in CORNERS:
             if corner not in corners:
                 cells.append("")
                 continue
-            values = corner_values(build, bench, name, corner)
-            value = worst(values, row.get("min"), row.get("max"))
+            found, kinds = row_values(values, row["name"], corner)
+            netlists |= kinds
+            value = worst(found, row.get("min"), row.get("max"))
             if value is None:
-                cells.append("not run")
+                cells.append("no value")
             else:
-                measured = True
-                samples = f" ({len(values)} samples)" if len(values) > 1 else ""
+                samples = f" ({len(found)} samples)" if len(found) > 1 else ""
                 cells.append(f"{value:.4g}{samples}")
-        if measured:
-            source = SOURCES.get(bench, f"schematic, {bench} bench")
+        if netlists:
+            source = SOURCES.get(bench, f"{bench} bench")
+            if bench not in SOURCES:
+                source = " and ".join(NETLISTS.get(kind, kind) for kind in sorted(netlists)) + ", " + source
             if bench in benches:
                 source += drawn_text(bench_cells(benches[bench]), drawn)
             if row["figure"] in RUNS:
@@ -162,7 +199,8 @@ def table(config, build, about=False):
         if row.get("stretch"):
             source += ", stretch"
         described = f" {row.get('about', '')} |" if about else ""
-        lines.append(f"| {row['name']} |{described} {limit_text(row)} | " + " | ".join(cells) + f" | {source} |")
+        lines.append(f"| {row['name']} |{described} {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {source} | {verdict_text(row, verdicts)} |")
     return "\n".join(lines)
 
 
@@ -179,14 +217,20 @@ def replace_section(text, section):
     return f"{head}{BEGIN}\n\n{section}\n\n{END}{tail}"
 
 
-def run_name(build):
-    """The commit and verdict of the whole sign-off run in a build folder."""
+def read_report(build):
     path = os.path.join(build, "report.json")
     try:
         with open(path) as handle:
-            verdict = json.load(handle)["verdict"]
-    except (OSError, ValueError, KeyError):
+            report = json.load(handle)
+        report["verdict"]
+    except (OSError, ValueError, KeyError, TypeError):
         raise ResultsError(f"no verdict in {path}, so the folder holds no whole sign-off run") from None
+    return report
+
+
+def run_name(build):
+    """The commit and verdict of the whole sign-off run in a build folder."""
+    verdict = read_report(build)["verdict"]
     tree = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(build))))
     try:
         commit = subprocess.run(["git", "-C", tree, "rev-parse", "--short", "HEAD"], capture_output=True,
@@ -202,41 +246,50 @@ def run_name(build):
     return f"the sign-off run of commit {commit}{changed}, verdict SIGNOFF {verdict}"
 
 
+def config_tables(builds, about=False):
+    """One titled table a configuration, each from its own run's values.csv and report.json."""
+    parts = []
+    for name in CONFIGS:
+        build = builds[name]
+        report = read_report(build)
+        values = read_values(os.path.join(build, "spec", "values.csv"))
+        config = os.path.join(ROOT, "signoff", f"{name}.toml")
+        parts.append(f"### {name}\n\nFigures from {run_name(build)}.\n\n"
+                     + table(config, values, row_verdicts(report), about))
+    return "\n\n".join(parts)
+
+
 def main():
-    config = os.path.join(ROOT, "signoff", "ocotillo.toml")
-    build = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "ocotillo")
-    if not os.path.isdir(os.path.join(build, "spec")):
-        print(f"results: no sign-off run in {build}")
-        return 1
+    top = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff")
+    builds = {name: os.path.join(top, name) for name in CONFIGS}
     try:
-        run = run_name(build)
+        tables = config_tables(builds)
+        sheet_tables = config_tables(builds, about=True)
     except ResultsError as problem:
         print(f"results: {problem}")
         return 1
     text = (
-        "<!-- Generated by doc/results.py from a sign-off run; do not edit. -->\n\n"
-        f"Figures from {run}. "
-        "Each is the worst value at its corner over its runs (mismatch samples where the row has them). "
-        "The verdict on each row is the sign-off's own.\n\n" + table(config, build) + "\n"
+        "<!-- Generated by doc/results.py from sign-off's values.csv and report.json; do not edit. -->\n\n"
+        "Each figure is the worst value that sign-off judged at its corner (over the mismatch samples where the row "
+        "has them), and each verdict is sign-off's own.\n\n" + tables + "\n"
     )
     out = os.path.join(ROOT, "doc", "results.md")
     with open(out, "w") as handle:
         handle.write(text)
-    print(f"results: wrote {out} from {build}")
+    print(f"results: wrote {out} from {top}")
 
-    # the same table, with each row's meaning, in the datasheet
+    # the same tables, with each row's meaning, in the datasheet
     datasheet = os.path.join(ROOT, "doc", "datasheet.md")
     with open(datasheet) as handle:
         sheet = handle.read()
-    section = f"Figures from {run}.\n\n" + table(config, build, about=True)
     try:
-        sheet = replace_section(sheet, section)
+        sheet = replace_section(sheet, sheet_tables)
     except ResultsError as problem:
         print(f"results: {datasheet}: {problem}")
         return 1
     with open(datasheet, "w") as handle:
         handle.write(sheet)
-    print(f"results: rewrote the results table of {datasheet}")
+    print(f"results: rewrote the results tables of {datasheet}")
     return 0
 
 

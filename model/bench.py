@@ -17,8 +17,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
-from deckcache import project_cache  # noqa: E402
-from fit import (FitError, charge_table_check, chord_gain, filter_values, gain_ratio, holding_bands,  # noqa: E402
+from fit import (FitError, charge_table_check, chord_gain, filter_values, gain_ratio_range, holding_bands,  # noqa: E402
                  inverse_square_table, kvco_referred, pump_currents, small_signal_gain, step_profile)
 from linear import loop_figures, worst_figures  # noqa: E402
 from lockmeas import ramp_capacitance  # noqa: E402
@@ -33,7 +32,6 @@ DIVISION = 32
 FREF_HZ = 100e6
 ICP_CODE = 1
 PROCESSES = int(os.environ.get("MODEL_BENCH_PROCESSES", "4"))
-DECKS = project_cache(ROOT)
 TEMPERATURES = (-40.0, 125.0)
 SPAN_BANDS = (0, 13, 26, 39)
 CURVE_BAND = 20
@@ -79,8 +77,10 @@ TRACK_STEP_S = 0.2e-6
 TRACK_STOP_S = 8e-6
 TURN_ON_WINDOW = (0.8, 0.55)
 WINDOW_ROUNDS = 4
-CASE_GROUPS = ("ramp_cold,relock,relock_far", "ramp_hot")
+# The cases whose outcome rests on the plant run here on the corner's own parameters, in two runs side by side.
+CASE_GROUPS = ("ramp_cold,relock,relock_far,cold_start", "ramp_hot,band_search,cal_fail")
 RELOCK_CASES = ("relock", "relock_far")
+LOGIC_CASES = tuple(name for group in CASE_GROUPS for name in group.split(","))
 DECK_PARTS = (("oscillator", ("osc_", "window")), ("pump", ("pump_",)), ("filter", ("filter_",)),
               ("bank", ("bank_",)), ("monitor", ("monitor_",)))
 
@@ -317,9 +317,9 @@ def gain_table(corner, points=None, prefix="pump_gain"):
             f"{error * 1e12:+.0f} ps {charge * 1e15:+.1f} fC" for error, charge in zip(errors, row)))
         log(f"pump gain at {label}: {gains[label]['small_a'] * 1e6:.0f} uA within +-{GAIN_SMALL_S * 1e12:.0f} ps, "
             f"{gains[label]['chord_large_a'] * 1e6:.0f} uA over +-{GAIN_LARGE_S * 1e12:.0f} ps")
-    ratio, worst = gain_ratio({label: (errors, row) for (label, _), row in zip(points, table["charge_c"])},
+    ratios = gain_ratio_range({label: (errors, row) for (label, _), row in zip(points, table["charge_c"])},
                               GAIN_SMALL_S, GAIN_LARGE_S)
-    return table, gains, ratio, worst
+    return table, gains, ratios
 
 
 def held_charges(path, levels):
@@ -633,7 +633,7 @@ def run_queue(jobs, workdir, follow=None, processes=PROCESSES):
     while queue or running:
         while queue and len(running) < processes and failure is None:
             name, text = queue.pop(0)
-            job = start_deck(name, text, workdir, DECKS)
+            job = start_deck(name, text, workdir)
             running[job[1].pid] = job
         if not running:
             break
@@ -915,7 +915,7 @@ class NoiseRun(threading.Thread):
 
 
 def start_logic(corner, params_path):
-    """Start the ramp and relock cases of the logic bench around the model, the two ramps side by side."""
+    """Start the logic bench's plant-set cases around the model, the two ramps side by side."""
     runner = os.path.join(ROOT, "tb", "run.py")
     if not os.path.isfile(runner):
         raise MeasureError("tb/run.py is not there, so the ramp and relock cases cannot run")
@@ -942,8 +942,9 @@ def logic_number(key, value):
 
 
 def combine_logic(parts):
-    """Worst ramp error, lock held only if held in every ramp, and the worse of the two relock cases."""
-    errors, held, relocks = [], [], {}
+    """Worst ramp error, lock held only if held in every ramp, the worse of the two relock cases, and the
+    count of failed cases, each case given exactly once."""
+    errors, held, relocks, passed = [], [], {}, {}
     for figures in parts:
         if "ramp_error_ps" in figures:
             errors.append(logic_number("ramp_error_ps", figures["ramp_error_ps"]))
@@ -952,15 +953,22 @@ def combine_logic(parts):
         cases = figures.get("cases", {})
         if not isinstance(cases, dict):
             raise MeasureError("logic results hold no case table")
-        for name in RELOCK_CASES:
-            if name in cases:
-                if name in relocks or not isinstance(cases[name], dict):
-                    raise MeasureError(f"logic case {name} given twice or garbled")
-                relocks[name] = logic_number(f"{name}.relock_us", cases[name].get("relock_us"))
+        for name, case in cases.items():
+            if name in passed or not isinstance(case, dict) or not isinstance(case.get("passed"), bool):
+                raise MeasureError(f"logic case {name} given twice or garbled")
+            passed[name] = case["passed"]
+            if name in RELOCK_CASES:
+                relocks[name] = logic_number(f"{name}.relock_us", case.get("relock_us"))
     if len(errors) != 2 or len(held) != 2 or sorted(relocks) != sorted(RELOCK_CASES):
         raise MeasureError("the logic runs did not give both ramps and both relock cases")
+    if sorted(passed) != sorted(LOGIC_CASES):
+        raise MeasureError(f"the logic runs gave cases {sorted(passed)}, not {sorted(LOGIC_CASES)}")
+    failed = sorted(name for name, ok in passed.items() if not ok)
+    if failed:
+        log(f"logic cases failed: {', '.join(failed)}")
     return {"ramp_error_ps": max(errors), "ramp_lock_held": min(held), "relock_us": max(relocks.values()),
-            "relock_near_us": relocks["relock"], "relock_far_us": relocks["relock_far"]}
+            "relock_near_us": relocks["relock"], "relock_far_us": relocks["relock_far"],
+            "logic_failures": len(failed), "logic_cases": len(passed)}
 
 
 def logic_figures(runs):
@@ -1021,7 +1029,7 @@ def main():
     filters = [(r1, c1, c2 + loads[label]) for (r1, c1, c2), label in zip(filter_table(corner), LOCK_LABELS)]
     monitor = monitor_section(corner.vdd, monitor_table(corner))
     monitor_levels = window_voltages(corner.vdd)
-    charge_table, pump_gains, gain_ratio_worst, gain_ratio_at = gain_table(corner)
+    charge_table, pump_gains, gain_ratios = gain_table(corner)
     params = {
         "source": (f"model bench at {corner.name} (schematic, {bench.temp_c:g} C, {corner.vdd:g} V), oscillator, pump, filter and hold-low slew also at "
                    + ", ".join(f"{t:g}" for t in bench.temps) + " C; model/bench.py"),
@@ -1063,8 +1071,13 @@ def main():
     for label in LOCK_LABELS:
         print(f"pump_gain_{label}_ua = {pump_gains[label]['small_a'] * 1e6:.1f}")
         print(f"pump_gain_large_{label}_ua = {pump_gains[label]['chord_large_a'] * 1e6:.1f}")
-    print(f"pump_gain_ratio = {gain_ratio_worst:.3f}")
-    log(f"the largest gain ratio is at {gain_ratio_at}")
+    # the row judges every value printed under its name, so both ends of the range are printed
+    (lowest, lowest_at), (highest, highest_at) = gain_ratios
+    print(f"pump_gain_ratio = {highest:.3f}")
+    print(f"pump_gain_ratio = {lowest:.3f}")
+    print(f"pump_gain_ratio_high = {highest:.3f}")
+    print(f"pump_gain_ratio_low = {lowest:.3f}")
+    log(f"the gain ratio is highest at {highest_at} and lowest at {lowest_at}")
     print(f"c2_pf = {params['filter']['c2_f'] * 1e12:.3f}")
     for label in LOCK_LABELS:
         print(f"varactor_{label}_ff = {loads[label] * 1e15:.1f}")

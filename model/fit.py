@@ -203,10 +203,10 @@ def charge_table_check(errors_s, rows_c):
             raise FitError("the pump charge does not rise with the phase error")
 
 
-def gain_ratio(rows, small_s=20e-12, large_s=200e-12):
-    """Worst (largest) ratio of the charge slope over +-small_s to that over +-large_s.
+def gain_ratios(rows, small_s=20e-12, large_s=200e-12):
+    """Ratio of the charge slope over +-small_s to that over +-large_s at each lock point.
 
-    rows maps a lock point's label to its (phase errors, charges); returns (ratio, label)."""
+    rows maps a lock point's label to its (phase errors, charges); returns {label: ratio}."""
     if not rows:
         raise FitError("no charge rows for the gain ratio")
     ratios = {}
@@ -215,5 +215,12 @@ def gain_ratio(rows, small_s=20e-12, large_s=200e-12):
         if not large > 0:
             raise FitError(f"the pump gain over +-{large_s * 1e12:.0f} ps at {label} is not positive")
         ratios[label] = chord_gain(errors, charges, small_s) / large
-    label = max(ratios, key=lambda key: ratios[key])
-    return ratios[label], label
+    return ratios
+
+
+def gain_ratio_range(rows, small_s=20e-12, large_s=200e-12):
+    """Lowest and highest gain ratio over the lock points, each as (ratio, label)."""
+    ratios = gain_ratios(rows, small_s, large_s)
+    low = min(ratios, key=lambda key: ratios[key])
+    high = max(ratios, key=lambda key: ratios[key])
+    return (ratios[low], low), (ratios[high], high)

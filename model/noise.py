@@ -14,11 +14,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-from deckcache import project_cache  # noqa: E402
 from loop import Corner, bank_nodes, fill, run_decks  # noqa: E402
 from waves import MeasureError, crossings, mean_frequency, read_wrdata, transition_time  # noqa: E402
-
-DECKS = project_cache(ROOT)
 
 BOLTZMANN = 1.380649e-23
 TARGET_HZ = 3.2e9
@@ -281,7 +278,7 @@ def probe_band(corner, workdir):
         values.update({"VCTRL_WAVE": f"dc {vmid:.4f}", "BANK_NODES": bank_nodes(band), "STOP": PROBE_STOP,
                        "OUT": os.path.join(workdir, f"noise_probe_b{band}.txt")})
         decks.append((f"noise_probe_b{band}", fill("lockpoint.sp", values)))
-    seconds = sum(run_decks([job], workdir, cache=DECKS)[0] for job in decks)
+    seconds = sum(run_decks([job], workdir)[0] for job in decks)
     frequencies = []
     for band in PROBE_BANDS:
         wave = read_wrdata(os.path.join(workdir, f"noise_probe_b{band}.txt"))
@@ -579,8 +576,8 @@ def measure_noise(corner, workdir, band_at=None):
     os.makedirs(workdir, exist_ok=True)
 
     # one ngspice process at a time, the decks that need no band first
-    seconds = run_decks([edge_deck(corner, workdir)], workdir, cache=DECKS)[0]
-    seconds += run_decks([static_deck(corner, workdir)], workdir, cache=DECKS)[0]
+    seconds = run_decks([edge_deck(corner, workdir)], workdir)[0]
+    seconds += run_decks([static_deck(corner, workdir)], workdir)[0]
     if band_at is None:
         band, estimate, probes = probe_band(corner, workdir)
         seconds += probes
@@ -588,13 +585,13 @@ def measure_noise(corner, workdir, band_at=None):
         band, estimate = band_at()
     kicks, step = kick_schedule(1 / estimate)
     stop = step + TAIL_STEP_SETTLE + TAIL_STEP_WINDOW
-    seconds += run_decks([isf_deck(corner, workdir, band, kicks, step, stop)], workdir, cache=DECKS)[0]
+    seconds += run_decks([isf_deck(corner, workdir, band, kicks, step, stop)], workdir)[0]
 
     wave = read_wrdata(os.path.join(workdir, "noise_isf.txt"))
     isf = impulse_sensitivity(wave, kicks, step)
     frequency = 1 / isf["period_s"]
     points = bias_points(wave, BIAS_POINTS, kicks[0]["time_s"] - 50e-12)
-    seconds += run_decks([oscillator_noise_deck(corner, workdir, band, points, frequency)], workdir, cache=DECKS)[0]
+    seconds += run_decks([oscillator_noise_deck(corner, workdir, band, points, frequency)], workdir)[0]
 
     sources = oscillator_sources(isf, points, workdir, frequency)
 

@@ -1,7 +1,7 @@
 * Divider and detector edges
 .include @HEADER@
 .include @NETLIST@
-.option method=trap
+.option method=trap klu
 
 vdd vdd 0 {vdd}
 vpd pd 0 0

@@ -24,7 +24,11 @@ SLIP_HZ = 25e6
 SEARCH_RUNS = 50
 RELOCK_LIMIT_S = 10e-6
 RELOCK_CODES = 3
-RAIL_SCALES = (0.915, 1.1125)
+SCALE_SPAN = (0.93, 1.07)
+# vctrl, as a share of vdd, at which the end codes phase-lock in the cal_fail case, beyond vc_hi and vc_lo
+# and inside the pump's output range (1.458 and 0.358 V at 1.8 V)
+RAIL_LOCK_FRACTIONS = (0.81, 0.199)
+OUTER_SCALES = (0.85, 1.20)
 PHASE_LOCK_PS = 100.0
 SWEEP_OFFSET_C = 3e-15
 SWEEP_WINDOWS = 20
@@ -97,6 +101,31 @@ async def cold_start(loop, limit=LOCK_LIMIT):
     return loop.time_s - began
 
 
+def code_frequency(params, code, vctrl_v, temp_c):
+    """Oscillator frequency with bank code code, whose units 0 to code are on."""
+    return oscillator_frequency(params["oscillator"], code + 1, vctrl_v, temp_c)[0]
+
+
+def search_span(params, temp_c):
+    """Band plan scales at which codes 1 to 38 hold 3.2 GHz at vc_mid, inside 0.93 to 1.07.
+
+    The scales follow the plant, because the bank's range moves with the corner."""
+    vc_mid = params["monitor"]["vc_mid_v"]
+    low = max(SCALE_SPAN[0], TARGET_HZ / code_frequency(params, 1, vc_mid, temp_c))
+    high = min(SCALE_SPAN[1], TARGET_HZ / code_frequency(params, 38, vc_mid, temp_c))
+    if not high > low:
+        raise BenchError(f"no band plan scale between {SCALE_SPAN[0]} and {SCALE_SPAN[1]} puts 3.2 GHz inside the bank")
+    return low, high
+
+
+def rail_scales(params, temp_c):
+    """Scales at which code 0 phase-locks above vc_hi and code 39 below vc_lo, so only the rail check refuses lock."""
+    vdd = params["vdd_v"]
+    slow = TARGET_HZ / code_frequency(params, 0, RAIL_LOCK_FRACTIONS[0] * vdd, temp_c)
+    fast = TARGET_HZ / code_frequency(params, 39, RAIL_LOCK_FRACTIONS[1] * vdd, temp_c)
+    return round(slow, 4), round(fast, 4)
+
+
 def tie_pairs(params, temp_c, count):
     """Band plan scales either side of a tie, with 3.2 GHz at a band's vc_mid plus and minus the hysteresis.
 
@@ -107,14 +136,15 @@ def tie_pairs(params, temp_c, count):
     offset = monitor["hysteresis_v"]
     if not offset > 0:
         raise BenchError(f"comparator hysteresis {offset!r} V in the parameters")
+    low, high = search_span(params, temp_c)
     pairs = []
     for band in range(40):
-        above = TARGET_HZ / oscillator_frequency(params["oscillator"], band + 1, monitor["vc_mid_v"] + offset, temp_c)[0]
-        below = TARGET_HZ / oscillator_frequency(params["oscillator"], band + 1, monitor["vc_mid_v"] - offset, temp_c)[0]
-        if 0.93 <= above and below <= 1.07:
+        above = TARGET_HZ / code_frequency(params, band, monitor["vc_mid_v"] + offset, temp_c)
+        below = TARGET_HZ / code_frequency(params, band, monitor["vc_mid_v"] - offset, temp_c)
+        if low <= above and below <= high:
             pairs.append((band, above, below))
     if len(pairs) < count:
-        raise BenchError(f"only {len(pairs)} bands tie inside the 0.93 to 1.07 scale")
+        raise BenchError(f"only {len(pairs)} bands tie inside the {low:.4f} to {high:.4f} scale")
     step = len(pairs) / count
     return [pairs[int(index * step)] for index in range(count)]
 
@@ -172,7 +202,8 @@ async def test_band_search(dut):
     for _, above, below in ties:
         runs += [above, below]
     spread = SEARCH_RUNS - len(runs)
-    runs += [0.93 + 0.14 * index / (spread - 1) for index in range(spread)]
+    low, high = search_span(params, temp)
+    runs += [low + (high - low) * index / (spread - 1) for index in range(spread)]
 
     locked_runs = 0
     worst_s = 0.0
@@ -226,7 +257,11 @@ async def test_cal_fail(dut):
     params = parameters()
     misses = []
     figures = {}
-    for scale in (0.85, *RAIL_SCALES, 1.20):
+    rails = rail_scales(params, params["temp_c"])
+    outer = (min(OUTER_SCALES[0], rails[0] - 0.03), max(OUTER_SCALES[1], rails[1] + 0.03))
+    dut._log.info("rail scales %g and %g, outer scales %g and %g", *rails, *outer)
+    for label, scale in (("slow_outer", outer[0]), ("slow_rail", rails[0]), ("fast_rail", rails[1]),
+                         ("fast_outer", outer[1])):
         loop = ClosedLoop(dut, params, temp_c=params["temp_c"], label=f"scale {scale:g}", freq_scale=scale)
         loop.record = True
         dut._log.info("target outside the bank, band plan scaled by %g", scale)
@@ -235,8 +270,8 @@ async def test_cal_fail(dut):
         claims = sum(loop.locked)
         settled = [error for error in loop.errors[-2 * WINDOW:] if error is not None]
         worst_ps = max(abs(error) for error in settled) * 1e12 if settled else math.inf
-        name = f"scale_{scale:.2f}" if round(scale, 2) == scale else f"scale_{scale:g}"
-        name = name.replace(".", "p")
+        name = label
+        figures[f"{name}_scale"] = scale
         figures[f"{name}_cal_fail_us"] = round(loop_s * 1e6, 2)
         figures[f"{name}_lock_claims"] = claims
         figures[f"{name}_band"] = loop.band
@@ -246,7 +281,7 @@ async def test_cal_fail(dut):
             misses.append(f"scale {scale}: lock claimed in {claims} cycles")
 
         # the loop must phase-lock at these scales, so that only the rail check can refuse lock
-        if scale in RAIL_SCALES:
+        if label.endswith("rail"):
             figures[f"{name}_vctrl_v"] = round(loop.last["vctrl_v"], 3)
             figures[f"{name}_phase_error_ps"] = round(worst_ps, 1)
             dut._log.info("scale %g: vctrl %.3f V, phase error within %.1f ps", scale, loop.last["vctrl_v"],

@@ -216,28 +216,39 @@ def test_window_decks_follow_the_bands_that_hold(monkeypatch, tmp_path):
 
 
 def test_combine_logic_takes_the_worst_ramp_and_relock_in_either_order():
-    print("worst ramp error, lock and relock from two runs, in either order; a missing case fails")
+    print("worst ramp error, lock and relock and the failed cases from two runs, in either order; "
+          "a missing, doubled or garbled case fails")
     cold = {"ramp_error_ps": 120.0, "ramp_lock_held": 1, "relock_us": 6.6,
-            "cases": {"ramp_cold": {}, "relock": {"relock_us": 6.6}, "relock_far": {"relock_us": 19.7}}}
-    hot = {"ramp_error_ps": 180.0, "ramp_lock_held": 0, "cases": {"ramp_hot": {}}}
+            "cases": {"ramp_cold": {"passed": True}, "relock": {"relock_us": 6.6, "passed": True},
+                      "relock_far": {"relock_us": 19.7, "passed": True}, "cold_start": {"passed": False}}}
+    hot = {"ramp_error_ps": 180.0, "ramp_lock_held": 0,
+           "cases": {"ramp_hot": {"passed": False}, "band_search": {"passed": True}, "cal_fail": {"passed": True}}}
     for parts in ([cold, hot], [hot, cold]):
         figures = model_bench.combine_logic(parts)
         assert figures == {"ramp_error_ps": 180.0, "ramp_lock_held": 0, "relock_us": 19.7,
-                           "relock_near_us": 6.6, "relock_far_us": 19.7}
-    near_worse = dict(cold, cases={"relock": {"relock_us": 21.0}, "relock_far": {"relock_us": 19.7}})
+                           "relock_near_us": 6.6, "relock_far_us": 19.7, "logic_failures": 2, "logic_cases": 7}
+    near_worse = dict(cold, cases=dict(cold["cases"], relock={"relock_us": 21.0, "passed": True}))
     assert model_bench.combine_logic([hot, near_worse])["relock_us"] == 21.0
+    fixed = dict(cold, cases=dict(cold["cases"], cold_start={"passed": True}))
+    assert model_bench.combine_logic([fixed, hot])["logic_failures"] == 1
     with pytest.raises(MeasureError):
         model_bench.combine_logic([cold])
     with pytest.raises(MeasureError):
         model_bench.combine_logic([cold, dict(hot, ramp_error_ps="lots")])
     with pytest.raises(MeasureError):
         model_bench.combine_logic([cold, dict(hot, ramp_error_ps=float("nan"))])
+    without_far = {name: case for name, case in cold["cases"].items() if name != "relock_far"}
     with pytest.raises(MeasureError):
-        model_bench.combine_logic([dict(cold, cases={"relock": {"relock_us": 6.6}}), hot])
+        model_bench.combine_logic([dict(cold, cases=without_far), hot])
     with pytest.raises(MeasureError):
-        model_bench.combine_logic([dict(cold, cases={"relock": {"relock_us": 6.6}, "relock_far": {}}), hot])
+        model_bench.combine_logic([dict(cold, cases=dict(cold["cases"], relock_far={"passed": True})), hot])
     with pytest.raises(MeasureError):
-        model_bench.combine_logic([cold, dict(hot, cases={"relock": {"relock_us": 6.6}})])
+        model_bench.combine_logic([cold, dict(hot, cases=dict(hot["cases"], relock={"relock_us": 6.6, "passed": True}))])
+    without_cal = {name: case for name, case in hot["cases"].items() if name != "cal_fail"}
+    with pytest.raises(MeasureError):
+        model_bench.combine_logic([cold, dict(hot, cases=without_cal)])
+    with pytest.raises(MeasureError):
+        model_bench.combine_logic([cold, dict(hot, cases=dict(hot["cases"], cal_fail={"passed": "yes"}))])
 
 
 def monitor_run(tmp_path, trips, vdd=1.8, drop=None):

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 sys.path.insert(0, os.path.dirname(__file__))
 
 import bench as model_bench  # noqa: E402
-from fit import FitError, charge_table_check, chord_gain, gain_ratio, small_signal_gain  # noqa: E402
+from fit import FitError, charge_table_check, chord_gain, gain_ratio_range, gain_ratios, small_signal_gain  # noqa: E402
 from model_cases import simple_params  # noqa: E402
 from params import ParamsError, validate  # noqa: E402
 from plant import Plant, charge_departure, charge_departures  # noqa: E402
@@ -34,22 +34,29 @@ def test_slopes_of_a_known_table():
     assert chord_gain(ERRORS, charges, 20e-12) == pytest.approx(730e-6, rel=1e-9)
     large = (730e-6 * 20e-12 + 520e-6 * 180e-12) / 200e-12
     assert chord_gain(ERRORS, charges, 200e-12) == pytest.approx(large, rel=1e-9)
-    ratio, label = gain_ratio({"vmid": (ERRORS, charges)})
-    assert ratio == pytest.approx(730e-6 / large, rel=1e-9) and label == "vmid"
+    (low, low_at), (high, high_at) = gain_ratio_range({"vmid": (ERRORS, charges)})
+    assert high == pytest.approx(730e-6 / large, rel=1e-9) and high_at == "vmid"
+    assert low == high and low_at == "vmid"
 
     # a falling table gives a negative slope, not a positive one
     assert small_signal_gain(ERRORS, [-charge for charge in charges]) == pytest.approx(-730e-6, rel=1e-9)
 
 
-def test_gain_ratio_takes_the_largest_in_either_order():
-    print("the worst lock point is the one with the largest ratio, in either order")
+def test_gain_ratio_range_takes_both_ends_in_either_order():
+    print("the range runs from the lock point with the smallest ratio to the one with the largest, in either order")
     flat = [overshoot_charge(error, 520e-6, 520e-6) for error in ERRORS]
     steep = [overshoot_charge(error, 1040e-6, 520e-6) for error in ERRORS]
-    for rows in ({"vc_lo": (ERRORS, flat), "vc_hi": (ERRORS, steep)},
-                 {"vc_hi": (ERRORS, steep), "vc_lo": (ERRORS, flat)}):
-        ratio, label = gain_ratio(rows)
-        assert label == "vc_hi"
-        assert ratio == pytest.approx(1040 / ((1040 * 20 + 520 * 180) / 200), rel=1e-9)
+    # half the tail current within +-20 ps, as a pump in deep triode gives
+    weak = [overshoot_charge(error, 260e-6, 520e-6) for error in ERRORS]
+    tables = [("vc_lo", weak), ("vmid", flat), ("vc_hi", steep)]
+    for order in (tables, tables[::-1], [tables[1], tables[2], tables[0]]):
+        (low, low_at), (high, high_at) = gain_ratio_range({label: (ERRORS, row) for label, row in order})
+        assert high_at == "vc_hi" and low_at == "vc_lo"
+        assert high == pytest.approx(1040 / ((1040 * 20 + 520 * 180) / 200), rel=1e-9)
+        assert low == pytest.approx(260 / ((260 * 20 + 520 * 180) / 200), rel=1e-9)
+        assert low < 0.9 < 1.1 < high
+    ratios = gain_ratios({"vmid": (ERRORS, flat)})
+    assert ratios == {"vmid": pytest.approx(1.0, rel=1e-9)}
 
 
 def test_slopes_need_their_points():
@@ -61,9 +68,9 @@ def test_slopes_need_their_points():
     with pytest.raises(FitError):
         small_signal_gain(ERRORS[5:], charges[5:])
     with pytest.raises(FitError):
-        gain_ratio({})
+        gain_ratio_range({})
     with pytest.raises(FitError):
-        gain_ratio({"vmid": (ERRORS, [0.0] * len(ERRORS))})
+        gain_ratio_range({"vmid": (ERRORS, [0.0] * len(ERRORS))})
 
 
 def test_garbled_charge_tables_fail():
@@ -160,14 +167,15 @@ class FakeCorner:
 
 
 def test_gain_table_from_runs(tmp_path):
-    print("the gain table reads each lock point's run, and the ratio is the worst point's")
-    write_gain_runs(tmp_path, {"vc_lo": (600e-6, 500e-6), "vmid": (730e-6, 520e-6), "vc_hi": (520e-6, 520e-6)})
-    table, gains, ratio, worst = model_bench.gain_table(FakeCorner(tmp_path))
+    print("the gain table reads each lock point's run, and gives the lowest and highest ratio with their points")
+    write_gain_runs(tmp_path, {"vc_lo": (600e-6, 500e-6), "vmid": (730e-6, 520e-6), "vc_hi": (260e-6, 520e-6)})
+    table, gains, ((low, low_at), (ratio, worst)) = model_bench.gain_table(FakeCorner(tmp_path))
     assert table["phase_error_s"] == sorted(table["phase_error_s"]) and len(table["charge_c"]) == 3
     assert gains["vmid"]["small_a"] == pytest.approx(730e-6, rel=2e-3)
     assert gains["vc_lo"]["small_a"] == pytest.approx(600e-6, rel=2e-3)
     assert gains["vmid"]["chord_large_a"] == pytest.approx((730 * 20 + 520 * 180) / 200 * 1e-6, rel=2e-3)
     assert worst == "vmid" and ratio == pytest.approx(730 / ((730 * 20 + 520 * 180) / 200), rel=3e-3)
+    assert low_at == "vc_hi" and low == pytest.approx(260 / ((260 * 20 + 520 * 180) / 200), rel=3e-3)
     validate(dict(simple_params(), pump=dict(simple_params()["pump"], charge_table=table)))
 
     os.remove(tmp_path / "pump_gain_vc_hi.txt")

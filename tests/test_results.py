@@ -8,8 +8,16 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
 
-from results import (BEGIN, END, ResultsError, corner_values, deck_cells, drawn_text, read_figures,  # noqa: E402
-                     replace_section, run_name, worst)
+from results import (BEGIN, END, ResultsError, corner_of, deck_cells, drawn_text, read_values,  # noqa: E402
+                     replace_section, row_values, row_verdicts, run_name, table, worst)
+
+VALUES = """row,where,value,unit,netlist
+static_phase_error,tt sample 1,12.5,ps,layout
+static_phase_error,tt sample 2,24.0,ps,layout
+static_phase_error,ss_hot sample 1,28.0,ps,layout
+core_clock_duty,tt,48.1,%,schematic
+core_clock_duty,ss_hot,52.0,%,schematic
+"""
 
 
 def test_worst_of_a_maximum_is_the_largest_in_either_order():
@@ -36,19 +44,86 @@ def test_row_without_limit_fails():
         worst([1.0], None, None)
 
 
-def test_figures_are_read_and_garbage_skipped(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("spe_ps = 21.5\nnoise here\nspur_dbc = -70\nspe_ps = nonsense\n")
-    assert read_figures(str(log)) == {"spe_ps": 21.5, "spur_dbc": -70.0}
+def test_values_are_read_with_their_corner_and_netlist(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    values = read_values(str(path))
+    assert values[0] == ("static_phase_error", "tt sample 1", 12.5, "layout")
+    assert len(values) == 5
+    assert row_values(values, "static_phase_error", "tt") == ([12.5, 24.0], {"layout"})
+    assert row_values(values, "static_phase_error", "ss_hot") == ([28.0], {"layout"})
+    assert row_values(values, "static_phase_error", "ff_cold") == ([], set())
+    assert row_values(values, "core_clock_duty", "tt") == ([48.1], {"schematic"})
 
 
-def test_samples_are_gathered_per_corner(tmp_path):
-    for folder, value in (("tt_sample_1", 10.0), ("tt_sample_2", 25.0), ("ss_hot_sample_1", 40.0)):
-        path = tmp_path / "spec" / "pump" / folder
-        path.mkdir(parents=True)
-        (path / "post.log").write_text(f"spe_ps = {value}\n")
-    assert sorted(corner_values(str(tmp_path), "pump", "spe_ps", "tt")) == [10.0, 25.0]
-    assert corner_values(str(tmp_path), "pump", "spe_ps", "ff_cold") == []
+def test_corner_is_read_from_the_place():
+    assert corner_of("tt") == "tt"
+    assert corner_of("ss_hot sample 8") == "ss_hot"
+    assert corner_of("ff_cold") == "ff_cold"
+    assert corner_of("ttx") is None
+    assert corner_of("ss") is None
+
+
+def test_missing_or_garbled_values_fail(tmp_path):
+    with pytest.raises(ResultsError):
+        read_values(str(tmp_path / "nothing.csv"))
+    cases = {
+        "empty": "",
+        "header only": "row,where,value,unit,netlist\n",
+        "other header": "name,corner,value,unit,netlist\nrow,tt,1,ps,layout\n",
+        "short line": "row,where,value,unit,netlist\nrow,tt,1\n",
+        "not a number": "row,where,value,unit,netlist\nrow,tt,twelve,ps,layout\n",
+        "no corner": "row,where,value,unit,netlist\nrow,,1,ps,layout\n",
+    }
+    for name, text in cases.items():
+        path = tmp_path / f"{name.replace(' ', '_')}.csv"
+        path.write_text(text)
+        with pytest.raises(ResultsError):
+            read_values(str(path))
+
+
+def test_verdicts_come_from_the_spec_check():
+    report = {"checks": {"spec": {"items": [
+        {"name": "static_phase_error", "status": "pass", "text": "24 ps"},
+        {"name": "pump_window_spread", "status": "fail", "text": "34 ps", "pending": "reason"}]}}}
+    assert row_verdicts(report) == {"static_phase_error": ("pass", False), "pump_window_spread": ("fail", True)}
+    with pytest.raises(ResultsError):
+        row_verdicts({"checks": {}})
+    with pytest.raises(ResultsError):
+        row_verdicts({"checks": {"spec": {"items": [{"status": "pass"}]}}})
+
+
+def test_table_takes_the_worst_judged_value_in_either_order(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('''
+[[bench]]
+name = "pump"
+deck = "bench/pump.sp"
+
+[[spec]]
+name = "static_phase_error"
+figure = "pump.spe_ps"
+max = 30
+unit = "ps"
+
+[[spec]]
+name = "core_clock_duty"
+figure = "clkdiv.duty_pct"
+min = 47.5
+max = 52.5
+unit = "%"
+corners = ["tt", "ss_hot"]
+''')
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    values = read_values(str(path))
+    verdicts = {"static_phase_error": ("pass", False), "core_clock_duty": ("fail", True)}
+    for ordered in (values, values[::-1]):
+        lines = table(str(config), ordered, verdicts).splitlines()
+        spe = next(line for line in lines if line.startswith("| static_phase_error "))
+        assert "| 24 (2 samples) | 28 | no value |" in spe and "extracted layout" in spe and spe.endswith("| met |")
+        duty = next(line for line in lines if line.startswith("| core_clock_duty "))
+        assert "| 48.1 | 52 |  |" in duty and duty.endswith("| missed, listed as pending |")
 
 
 def test_deck_cells_are_its_instances():

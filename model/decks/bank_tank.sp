@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/ip/coil.spice
-.option method=trap noopiter
+.option method=trap noopiter klu
 
 vdd vdd 0 {vdd}
 vpd pd 0 0

@@ -1,7 +1,7 @@
 * Monitor trip points for the loop model
 .include @HEADER@
 .include @NETLIST@
-.option noopiter
+.option noopiter klu
 
 vdd vdd 0 {vdd}
 vpd pd 0 0

@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 @TEMP_LINE@
-.option method=trap trtol=1 noopiter
+.option method=trap trtol=1 noopiter klu
 
 vdd vdd 0 {vdd}
 vlow low 0 0

@@ -154,10 +154,10 @@ of 2bc9e54, because the machine ran slower in those hours: a shortened pump deck
 reference, took 18.4 s of CPU on the idle machine before the CI runs, 20.1 s after the timing and 21.0 to 23.0 s
 beside its runs, and the loop bench took 878 to 961 s a corner alone against 605 to 639 s in the CI run and 641 s
 at tt run by hand before it. The figures of one machine thus moved by up to half
-from hour to hour, which the 48.8 minutes and 219.4 minutes of CPU of the run of record do not show. The model bench keeps each deck's results in `build/deck-cache`, by a
-key taken from the deck, the subcircuits and project files that it reaches, the kit files' size and time, and the
-simulator. Sign-off copies the build folder with the project for each planted fault, so under the R1 fault only
-the filter deck, which reaches R1, is simulated again (`make clean` empties the cache). Each cut was checked
+from hour to hour, which the 48.8 minutes and 219.4 minutes of CPU of the run of record do not show. Those two runs
+kept the model bench's deck results in the build folder, which sign-off copies into each planted fault's copy, so
+under the R1 fault only the filter deck was simulated again. That cache is gone, and every bench simulates every
+deck in its own run, faults included (note "Model bench under the planted R1 fault"). Each cut was checked
 against the bench's own figures before and after, run side by side on a machine shared with other runs, and held
 to these tolerances: static phase error within 1 ps a lock point and spur within 1 dB (pump, KLU solver, and the
 idle pump taken out, which moved them by at most 0.42 ps and 0.71 dB), duty within 0.05 points, edges within
@@ -166,7 +166,7 @@ reading had settled (clkdiv, whose old reading at ss_hot had not, so its duty ro
 agreement within 1 point, power exact and settled error within 2 ps (loop, settling run stopped once decided), every
 figure identical (loop, the lock point's shorter search), bandwidth, phase margin and ramp error identical and jitter
 within 5% (model, fewer oscillator points and the noise band from the oscillator table), every figure identical
-(model's deck cache, and the loop model's faster step), every bank figure within 0.05 MHz or 5 fs (bank, shorter
+(the loop model's faster step), every bank figure within 0.05 MHz or 5 fs (bank, shorter
 tank run), and every replica figure identical (KLU solver), and every loop figure identical at tt and ss_hot, with
 two figures that set no row moving by 0.2 ps at ff_cold (loop, ten cycles started from the probe's operating point),
 and net charge within 0.04 fC and edge times identical (the drawn blocks' pump decks, KLU solver). One cut also
@@ -259,7 +259,7 @@ Bits not listed read as 0 and ignore writes. The override takes effect when the 
 
 ### Logic bench
 
-`make build` lints `rtl/` with Verilator (`--lint-only -Wall`), synthesises it with Yosys and runs the netlist check, and any warning fails (`make lint` runs this step alone). `make logic-bench` runs the Icarus reset test and then every cocotb case in `tb/test_pll_ctrl.py` against the nominal loop model (`tests/cases/model_params_nominal.json`, written by `model/nominal.py` from the model bench at tt). The reset test releases rst_ni at 0, 0.3, 2.5, 4.9, 5.0, 7.5 and 9.9 ns after a ref edge. Each time it counts output bits left x or z at assertion, in reset and after release at every register address, and checks that pd falls on the third ref edge and that the bank first moves exactly 503 edges later, one unit a step. The model is stepped once a reference cycle, and clk_cnt toggles at each feedback edge that it returns, so in lock the clk_cnt edges fall where the model puts them, within a few ps of the ref edges. A small Verilog harness (`tb/harness.sv`) plays up to 64 steps back through the logic between wake-ups of Python and stops after any step that changes the logic's outputs, so every step sees the outputs that it would see alone. A failing case is printed as a failure and does not stop the others.
+`make build` lints `rtl/` with Verilator (`--lint-only -Wall`), synthesises it with Yosys and runs the netlist check, and any warning fails (`make lint` runs this step alone). `make logic-bench` runs the Icarus reset test and then every cocotb case in `tb/test_pll_ctrl.py` against a plant typed in from the plan (`tests/cases/plan_plant.json`, written by `model/plan_plant.py`): the band plan of 2.85 to 3.60 GHz in 40 units with Kvco 57 MHz/V, 440 uA of pump current, the filter of `ip/lpf.spice`, 10 mV of comparator hysteresis and the bank's slew, with the drift over temperature typed in from one oscillator table. A test measures `ip/lpf.spice` in ngspice and fails when a committed plant's R1 or C1 differs from it by over 3%. The cases whose outcome rests on the plant are judged on the measured plant at every corner by the model bench (below), so no row rests on a plant that an earlier run wrote. The reset test releases rst_ni at 0, 0.3, 2.5, 4.9, 5.0, 7.5 and 9.9 ns after a ref edge. Each time it counts output bits left x or z at assertion, in reset and after release at every register address, and checks that pd falls on the third ref edge and that the bank first moves exactly 503 edges later, one unit a step. The model is stepped once a reference cycle, and clk_cnt toggles at each feedback edge that it returns, so in lock the clk_cnt edges fall where the model puts them, within a few ps of the ref edges. A small Verilog harness (`tb/harness.sv`) plays up to 64 steps back through the logic between wake-ups of Python and stops after any step that changes the logic's outputs, so every step sees the outputs that it would see alone. A failing case is printed as a failure and does not stop the others.
 
 Every case also checks the mechanisms that the design relies on, on every loop that it runs:
 
@@ -267,24 +267,24 @@ Every case also checks the mechanisms that the design relies on, on every loop t
 - hold rises only under power-down, after a lock drop or at the end of a 1 us search read, and each code under hold lasts at least the 1 us bank settle;
 - every lock comes at least two windows (2.56 us) after the last fall of hold, with the band unchanged since then.
 
-| Case | What is checked | Result on the nominal model | CPU (s) |
+| Case | What is checked | Result on the plan plant | CPU (s) |
 |---|---|---|---|
-| cold_start | Locks from reset at 27 C and holds lock for 20 windows with vctrl inside the window | Lock after 19.69 us in band 15 at 0.786 V, settled phase error -19.5 ps, no drop | 0.4 |
-| band_search | 50 runs with the band plan scaled 0.93 to 1.07, each from its own start phase, five of them pairs placed the measured hysteresis (10.2 mV) above and below a tie between two bands; each run must lock within one unit of the band nearest 3.2 GHz | 50 of 50 lock within one unit, in bands 0 to 31, the slowest after 21.97 us; none of the 5 tie pairs ends in two bands | 10.9 |
-| cal_fail | Band plan scaled by 0.85 and 1.20, which put 3.2 GHz outside the bank, and by 0.915 and 1.1125, where the loop phase-locks at a rail and only the rail check refuses lock | cal_fail after 59.06 us (band 0) and 54.06 us (band 39), lock never claimed; at 0.915 and 1.1125 the loop held vctrl at 1.455 and 0.359 V | 2.7 |
-| ramp_cold | Banded at -40 C, then 10 ms (1,000,000 reference cycles) to 125 C | Peak phase error 70.5 ps, lock held, band 19 to 12 | 76.8 |
-| ramp_hot | Banded at 125 C, then 10 ms to -40 C | Peak phase error 42.9 ps, lock held, band 11 to 18 | 74.5 |
-| relock | The reference stops for 20 us, with the model stepping on its own feedback edges and dn held on, then returns; relock must take at most two search trials and 10 us | Lock status cleared 203.3 ns after the stop, relock 8.91 us after the return, 3 codes under hold | 0.8 |
-| relock_far | As relock, with the band plan made 3% faster while the reference is away, so the search around the held band ends on its edge and falls back to the full search | Relock 19.7 us after the return, band 15 to 22 | 0.9 |
-| lock_slip | After lock, vctrl is pinned 20 mV below vc_hi with the oscillator 25 MHz slow (one feedback cycle a window) | Lock dropped after 3 windows (3.84 us) and was not claimed again | 0.7 |
-| edge_after_ref | Pump offset of -3 fC, so the feedback edge settles just after ref, held for 20 windows | Feedback edge 5.8 ps after ref, no drop | 0.4 |
-| edge_crossing | Pump offset swept +3, -3 and +3 fC, so the feedback edge crosses ref twice, with one clk_cnt cycle left out first (a plain sweep cannot catch a count read on the wrong edge, because the carried difference cancels a one-count misread) | Feedback edge from -5.9 to +5.8 ps, two crossings, no drop | 0.8 |
-| registers | Reset values, power-down with enable low, band override with icp code 2, and a restart 300 cycles into a search | All as in the register table, lock 19.69 us after the restart in band 15 | 0.4 |
+| cold_start | Locks from reset at 27 C and holds lock for 20 windows with vctrl inside the window | Lock after 19.69 us in band 17 at 0.818 V, settled phase error 0.0 ps, no drop | 0.2 |
+| band_search | 50 runs with the band plan scaled over the span in which codes 1 to 38 hold 3.2 GHz at vc_mid, kept within 0.93 to 1.07, each from its own start phase, five of them pairs placed the plant's hysteresis above and below a tie between two bands; each run must lock within one unit of the band nearest 3.2 GHz | 50 of 50 lock within one unit, in bands 5 to 30, the slowest after 21.97 us; 1 of the 5 tie pairs ends in two bands | 4.7 |
+| cal_fail | Band plan scaled by 0.85 and 1.20, which put 3.2 GHz outside the bank, and by the two scales at which code 0 phase-locks at 0.81 of vdd and code 39 at 0.199 of vdd, so that only the rail check refuses lock | cal_fail after 59.06 us (band 0) and 54.06 us (band 39), lock never claimed; at 0.8857 and 1.1251 the loop held vctrl at 1.459 and 0.355 V | 1.3 |
+| ramp_cold | Banded at -40 C, then 10 ms (1,000,000 reference cycles) to 125 C | Peak phase error 64.8 ps, lock held, band 20 to 15 | 27.9 |
+| ramp_hot | Banded at 125 C, then 10 ms to -40 C | Peak phase error 64.9 ps, lock held, band 14 to 19 | 26.1 |
+| relock | The reference stops for 20 us, with the model stepping on its own feedback edges and dn held on, then returns; relock must take at most two search trials and 10 us | Lock status cleared 205.0 ns after the stop, relock 8.91 us after the return, 3 codes under hold | 0.3 |
+| relock_far | As relock, with the band plan made 3% faster while the reference is away, so the search around the held band ends on its edge and falls back to the full search | Relock 20.98 us after the return, band 17 to 22 | 0.3 |
+| lock_slip | After lock, vctrl is pinned 20 mV below vc_hi with the oscillator 25 MHz slow (one feedback cycle a window) | Lock dropped after 3 windows (3.84 us) and was not claimed again | 0.2 |
+| edge_after_ref | Pump offset of -3 fC, so the feedback edge settles just after ref, held for 20 windows | Feedback edge 6.8 ps after ref, no drop | 0.1 |
+| edge_crossing | Pump offset swept +3, -3 and +3 fC, so the feedback edge crosses ref twice, with one clk_cnt cycle left out first (a plain sweep cannot catch a count read on the wrong edge, because the carried difference cancels a one-count misread) | Feedback edge from -6.8 to +6.8 ps, two crossings, no drop | 0.3 |
+| registers | Reset values, power-down with enable low, band override with icp code 2, and a restart 300 cycles into a search | All as in the register table, lock 19.69 us after the restart in band 17 | 0.1 |
 
-These results come from `make logic-bench` on commit b8a3d7d, which took 170 s of CPU in all with the machine loaded to 4 to 7 processes, and gave the same figures as on commit 4983a99 before the model's step was made faster. relock takes three codes under hold, two trials and the final code, because hold cannot tell a trial from the final settle. Its 8.91 us leaves 1.09 us to the 10 us check. The bench prints `failures`, `cases` and `reset_x` for sign-off. The planted fault in `tests/faults/` makes the watchdog sample ref itself, and on a patched copy run with every case but the two ramps, cold_start, band_search, relock, relock_far, lock_slip, edge_after_ref, edge_crossing and registers fail, and only cal_fail passes. The model bench runs the ramps and relock at each corner through the same cases:
+These results come from `make logic-bench` on the plan plant, run by hand on commit PLANRUN, which took 62 s of CPU for the cases. relock takes three codes under hold, two trials and the final code, because hold cannot tell a trial from the final settle. Its 8.91 us leaves 1.09 us to the 10 us check. The bench prints `failures`, `cases` and `reset_x` for sign-off. The planted fault in `tests/faults/` makes the watchdog sample ref itself, which sign-off's fault check reruns on this bench. The model bench runs cold_start, band_search, cal_fail, both ramps, relock and relock_far at each corner on that corner's own parameter file, two runs side by side, and prints the count of failed cases as `logic_failures` for the row `model_logic_failures`. Its band_search and cal_fail scales follow the plant, because the bank's range moves with the corner:
 
 ```
-python3 tb/run.py --params FILE.json --cases ramp_cold,ramp_hot,relock,relock_far --build DIR --results OUT.json
+python3 tb/run.py --params FILE.json --cases ramp_cold,relock,relock_far,cold_start --build DIR --results OUT.json
 ```
 
 It writes each case's figures with `ramp_error_ps`, `ramp_lock_held` and `relock_us` (the whole 100 us watched when lock did not return, with `relocked` 0 in the case's figures), and exits non-zero only when a case could not run. The model bench's relock figure is the worse of relock and relock_far.
@@ -362,7 +362,7 @@ configurations, and prints `signoff/pending`.
 | `make test` | pytest for the measurement code in `bench/`, `model/`, `tb/`, `flow/` and `doc/` |
 | `make sim BENCH=osc CORNER=ss_hot` | One bench at one corner (`model`, `loop`, `osc`, `pump`, `clkdiv`, `bank`, `replica`, `powerdown`) |
 | `make loop CORNER=tt` | The loop bench at one corner, about 10 to 16 minutes of CPU (CI runs of 2bc9e54 and 4c43a2a, and the bench timed alone) |
-| `make logic-bench` | The Icarus reset test and every cocotb case against the nominal model |
+| `make logic-bench` | The Icarus reset test and every cocotb case against the plant typed in from the plan |
 | `make mutations` | The logic bench on a copy with each of the five slips in `tests/mutations/`, about 20 minutes of CPU; rewrites the README's mutation table |
 | `make flow` | The logic through OpenROAD on sky130hd, about 13 to 27 minutes on 2 threads, depending on load |
 | `make noise CORNER=tt` | The noise sources and jitter estimate alone, on the plan's loop values |

@@ -2,31 +2,29 @@
 
 ## Cause
 
-The planted fault that puts R1 on the wrong resistor body must take the phase margin row below its limit, so sign-off runs the model bench again at every corner on a patched copy of the project and its build. That rerun cost as much as the bench itself, 1400 to 2000 s of CPU a corner, about 70 CPU minutes of every CI run, although the patch changes only the filter. The oscillator, bank, pump, monitor and noise decks do not reach the filter, so they simulated the same circuits again.
+The planted fault that puts R1 on the wrong resistor body must take the phase margin row below its limit, so sign-off runs the model bench again at every corner on a patched copy of the project and its build. To save that rerun's CPU, the model bench and its noise decks kept each deck's results in `build/deck-cache`, under a key taken from the deck text, the subcircuits and project files that it reached, the kit files' size and time, and the simulator. Sign-off copies the build folder into each fault's copy, so under the R1 fault 14 of the bench's 15 decks were read back from the clean run and only the filter deck was simulated. The fault's rerun therefore judged the patched filter against an oscillator, pump and bank that it never simulated, and CI met its 240 minutes of CPU only through the cache (design review K1 and K2).
 
 ## Fix
 
-The model bench and its noise decks keep each deck's results in `build/deck-cache` (bench/deckcache.py), under a key taken from what sets them:
+The cache and its tests are removed. Every deck of every bench is simulated in its own run, and the R1 fault's rerun simulates every deck of the model bench at each corner. No bench writes anything that a later run reads.
 
-- the deck text, with the project and work folder names taken out,
-- the subcircuits that the deck reaches through its instances, and the rest of every project file that it includes, so a change to a cell that the deck does not use leaves the key alone,
-- the size and time of every kit file that it includes,
-- the simulator binary and the init files that it reads.
-
-A deck whose key is stored is not simulated. Its output files (named in wrdata, write, and echo or print redirections) and its log are copied back, and the bench logs the hit. A deck that writes a file that cannot be named ahead, or runs a shell command, is never cached. A failed run is never stored. Sign-off copies the build folder with the project for each fault, so the patched copy reads the results of the first run. The loop bench keeps no cache, because none of its decks repeats.
-
-The first version named a deck's outputs only from wrdata and write lines. The filter deck echoes its points into a file, so its entry held the log alone, and the second run on a copy stopped with "filter deck wrote no results". Redirections of echo and print now count as outputs, and a deck whose outputs are missing after its run is not stored.
-
-On a copy of the project, the patched filter changes the key of the filter deck only, so the rerun simulates that deck and runs the model, the noise sums and the logic cases again.
+To win back part of the CPU, the model bench's transient decks (pump charge, oscillator points, bank step and slew, varactor ramps, monitor ramp, and the detector edge and impulse-sensitivity noise decks) use the KLU solver. The loop bench's decks stay on the default solver: with KLU its probe deck stopped on the varactor model's cosh overflow after the operating point was found.
 
 ## Measured
 
-Each run is `signoff sim signoff/ocotillo.toml model --corner ff_cold` with `MODEL_BENCH_PROCESSES=2` for the first, on a machine loaded to about 6 processes.
+Each column is one `signoff sim signoff/ocotillo.toml model --corner tt`, the two run side by side on an otherwise idle machine with 8 cores, before and after KLU, each without a cache.
 
-| Run | Decks simulated | CPU (s) | Wall (s) | pm_deg | bw_mhz | jitter_ps |
-|---|---|---|---|---|---|---|
-| First run, empty cache | 15 | 2083 | 1680 | 57.46 | 4.182 | 0.2665 |
-| Copy of the project and its build | 1 (filter, whose earlier entry was removed) | 269 | 166 | 57.46 | 4.182 | 0.2665 |
-| Copy with the R1 fault patched in | 1 (filter) | 210 | 136 | 38.86 | 2.272 | 0.3359 |
+| Figure | Default solver | KLU |
+|---|---|---|
+| Bench CPU (s) | 927 | 854 |
+| Oscillator decks (s) | 195 | 174 |
+| Pump decks (s) | 347 | 321 |
+| Bank decks (s) | 134 | 128 |
+| Bandwidth (MHz) / phase margin (deg) | 3.787 / 62.94 | 3.787 / 62.94 |
+| Jitter (ps) | 0.2116 | 0.2116 |
+| Pump gain ratio | 1.371 | 1.369 |
+| Pump current at vmid (uA) | 513.7 | 514.2 |
+| Ramp phase error (ps) | 74.1 | 73.9 |
+| Relock (us) | 19.7 | 19.7 |
 
-The second run printed every figure of the first exactly, the CPU figures aside. The faulted run read 38.86 degrees of phase margin at ff_cold, the figure that the CI run of commit fe1169b read under the same fault without the cache.
+Every other figure of the bench was identical, except the vc_hi comparator's hysteresis (9.5 against 9.6 mV). The pump's charges a cycle moved by up to 0.3% (the chord gains over +-200 ps by 0.1 to 0.4%).
