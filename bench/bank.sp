@@ -1,6 +1,6 @@
 * Bank under hold and one-unit steps
 .include ../ip/coil.spice
-.option method=trap klu
+.option method=trap
 
 * supplies and references
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 * Closed loop with behavioural oscillator and dividers
 .include @HEADER@
 .include @NETLIST@
-.option method=trap chgtol=1e-16
+.option method=trap chgtol=1e-16 klu
 
 vdd vdd 0 {vdd}
 vpd pd 0 0

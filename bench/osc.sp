@@ -3,7 +3,7 @@
 .include ../ip/bias.spice
 .include ../ip/cml_div2.spice
 .include ../ip/vco.spice
-.option method=trap klu
+.option method=trap
 
 * supplies and references
 vdd vdd 0 {vdd}

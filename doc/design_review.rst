@@ -375,3 +375,54 @@ the part of the project that will cover it.
        machine with 8 AMD EPYC cores, inside the 60 and the 240, with half as many of the core's runs as cores at once
        and the pump table from held decks, and 45.2 and 215.3 in a repeat on commit 4c43a2a (69.6 and 504.5 on
        commit a793bde on the earlier machine; the note on CI time).
+
+The sign-off's own figures were reviewed next, by reading each bench, the sign-off configuration and the
+documents against the run folders of one CI run. The findings on the sign-off's figures follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The model bench kept each deck's results in the build folder, which sign-off copies into each planted
+       fault's copy, so under the R1 fault 14 of its 15 decks were read back from the clean run and only the
+       filter deck was simulated.
+     - serious
+     - No cache. Every deck of every bench is simulated in its own run.
+     - The R1 fault's rerun of the model bench at every corner, every deck simulated, in the CI run of commit
+       CIRUN.
+   * - K2
+     - CI met its 240 minutes of CPU (219.4) only with the cache.
+     - serious
+     - ``ci_time`` back in pending until met without the cache. KLU in the model bench's transient decks and in
+       the oscillator and bank benches.
+     - CI wall and CPU time of the CI run of commit CIRUN, in the README and the note on CI time.
+   * - K3
+     - The logic bench ran on a parameter file that the model bench wrote 86 commits earlier (R1 17.66 kohm,
+       C1 16.03 pF, no charge table), so its rows judged a loop that no longer exists.
+     - serious
+     - The cases that the plant sets (cold start, band search, calibration failure, both ramps and both relock
+       cases) run in the model bench on each corner's own parameters, with the own row
+       ``model_logic_failures``. The logic bench runs on a plant typed in from the plan, and a test fails when a
+       committed plant's R1 or C1 differs from ``ip/lpf.spice`` by over 3%.
+     - Row ``model_logic_failures`` at every corner and the logic bench's rows, in the CI run of commit CIRUN;
+       ``tests/test_plant_filter.py``.
+   * - K4
+     - ``doc/results.py`` read the run folders and took the worst over every sample folder, the nominal run
+       included, so the datasheet gave the window spread as 30.03, 24.85 and 42.72 ps where sign-off judged
+       23.0, 15.7 and 34.2 ps.
+     - serious
+     - The tables take each row's figure and verdict from sign-off's ``values.csv`` and ``report.json`` only.
+     - The README's, datasheet's and results tables, written from the CI run of commit CIRUN.
+   * - K5
+     - ``pump_gain_ratio`` had only its upper bound, so a pump whose small-signal gain falls to half its tail
+       current at vc_lo passed.
+     - serious
+     - Lower bound of 0.9 beside the 1.1, with the bench printing the lowest and the highest ratio of the three
+       lock points under the row's figure.
+     - Row ``pump_gain_ratio`` at every corner in the CI run of commit CIRUN; ``tests/test_model_gain.py``.

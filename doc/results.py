@@ -211,7 +211,7 @@ END = "<!-- End of the generated results table -->"
 def replace_section(text, section):
     """Text with the part between the generated table's markers replaced."""
     if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise ResultsError("the datasheet must hold the results table's two markers once each, in order")
+        raise ResultsError("the file must hold the results table's two markers once each, in order")
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
     return f"{head}{BEGIN}\n\n{section}\n\n{END}{tail}"
@@ -278,18 +278,19 @@ def main():
         handle.write(text)
     print(f"results: wrote {out} from {top}")
 
-    # the same tables, with each row's meaning, in the datasheet
-    datasheet = os.path.join(ROOT, "doc", "datasheet.md")
-    with open(datasheet) as handle:
-        sheet = handle.read()
-    try:
-        sheet = replace_section(sheet, sheet_tables)
-    except ResultsError as problem:
-        print(f"results: {datasheet}: {problem}")
-        return 1
-    with open(datasheet, "w") as handle:
-        handle.write(sheet)
-    print(f"results: rewrote the results tables of {datasheet}")
+    # the same tables in the README, and with each row's meaning in the datasheet
+    for path, section in ((os.path.join(ROOT, "README.md"), tables),
+                          (os.path.join(ROOT, "doc", "datasheet.md"), sheet_tables)):
+        with open(path) as handle:
+            text = handle.read()
+        try:
+            text = replace_section(text, section)
+        except ResultsError as problem:
+            print(f"results: {path}: {problem}")
+            return 1
+        with open(path, "w") as handle:
+            handle.write(text)
+        print(f"results: rewrote the results tables of {path}")
     return 0
 
 

@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/ip/coil.spice
-.option method=trap chgtol=1e-16 klu
+.option method=trap chgtol=1e-16
 
 vdd vdd 0 {vdd}
 vctrl vctrl 0 dc @VCTRL@

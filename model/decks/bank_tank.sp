@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/ip/coil.spice
-.option method=trap noopiter klu
+.option method=trap noopiter
 
 vdd vdd 0 {vdd}
 vpd pd 0 0

@@ -3,7 +3,7 @@
 .include @NETLIST@
 .include @ROOT@/ip/coil.spice
 .temp @TEMP@
-.option method=trap noopiter klu
+.option method=trap noopiter
 
 vdd vdd 0 {vdd}
 vpd pd 0 0

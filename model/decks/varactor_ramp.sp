@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/ip/coil.spice
-.option method=trap chgtol=1e-16 noopiter klu
+.option method=trap chgtol=1e-16 noopiter
 
 vdd vdd 0 {vdd}
 vpd pd 0 0

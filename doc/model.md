@@ -72,7 +72,7 @@ The loop bench compares the model with the settling run on the 300 ps phase step
 
 ## Running it
 
-Run the model bench at one corner. It prints the CPU seconds of each part, and `bench_cpu_s` for all of them. Each column below is one `signoff sim` run on the shared machine with `MODEL_BENCH_PROCESSES=2`, before and after the pump gain table, the running varactor load and the blocks at -40 and 125 C. The tt runs after read their unchanged decks back from the deck cache, so those parts, and the whole bench, are summed from the before run's figures and the new decks' own.
+Run the model bench at one corner. It prints the CPU seconds of each part, and `bench_cpu_s` for all of them. Each column below is one `signoff sim` run on the shared machine with `MODEL_BENCH_PROCESSES=2`, before and after the pump gain table, the running varactor load and the blocks at -40 and 125 C. The tt runs after read their unchanged decks back from the deck cache, which has since been removed (note "Model bench under the planted R1 fault"), so those parts, and the whole bench, are summed from the before run's figures and the new decks' own.
 
 | Part | tt before (s of CPU) | tt after (s of CPU) | ff_cold after (s of CPU) | ss_hot after (s of CPU) |
 |---|---|---|---|---|

@@ -8,23 +8,18 @@ The planted fault that puts R1 on the wrong resistor body must take the phase ma
 
 The cache and its tests are removed. Every deck of every bench is simulated in its own run, and the R1 fault's rerun simulates every deck of the model bench at each corner. No bench writes anything that a later run reads.
 
-To win back part of the CPU, the model bench's transient decks (pump charge, oscillator points, bank step and slew, varactor ramps, monitor ramp, and the detector edge and impulse-sensitivity noise decks) use the KLU solver. The loop bench's decks stay on the default solver: with KLU its probe deck stopped on the varactor model's cosh overflow after the operating point was found.
+To win back part of the CPU, the decks that hold no oscillator use the KLU solver: the model bench's pump charge, monitor and detector-edge noise decks, and the loop bench's settling run, whose oscillator is a phase integrator. KLU was tried on every transient deck with the oscillator too, and ngspice then stopped on the kit varactor's cosh overflow after the operating point was found: the model bench's oscillator table at 125 C at ss_hot and the bank bench at ff_cold in the CI run of commit 3c11442, and the loop bench's probe deck at tt run by hand. Those decks stay on Sparse 1.3.
 
 ## Measured
 
-Each column is one `signoff sim signoff/ocotillo.toml model --corner tt`, the two run side by side on an otherwise idle machine with 8 cores, before and after KLU, each without a cache.
+The model bench at tt, `signoff sim signoff/ocotillo.toml model --corner tt`, run twice side by side on an otherwise idle machine with 8 cores, without the cache, with Sparse 1.3 throughout and with KLU in every transient deck. The oscillator and bank columns of the KLU run are not kept, for the reason above.
 
-| Figure | Default solver | KLU |
+| Figure | Sparse 1.3 | KLU |
 |---|---|---|
-| Bench CPU (s) | 927 | 854 |
-| Oscillator decks (s) | 195 | 174 |
-| Pump decks (s) | 347 | 321 |
-| Bank decks (s) | 134 | 128 |
-| Bandwidth (MHz) / phase margin (deg) | 3.787 / 62.94 | 3.787 / 62.94 |
-| Jitter (ps) | 0.2116 | 0.2116 |
+| Pump decks (s of CPU) | 347 | 321 |
 | Pump gain ratio | 1.371 | 1.369 |
 | Pump current at vmid (uA) | 513.7 | 514.2 |
+| Chord gains over +-200 ps at vc_lo, vmid and vc_hi (uA) | 432.2, 516.2, 526.3 | 433.8, 516.0, 527.0 |
 | Ramp phase error (ps) | 74.1 | 73.9 |
-| Relock (us) | 19.7 | 19.7 |
 
-Every other figure of the bench was identical, except the vc_hi comparator's hysteresis (9.5 against 9.6 mV). The pump's charges a cycle moved by up to 0.3% (the chord gains over +-200 ps by 0.1 to 0.4%).
+The bandwidth, phase margin, jitter and relock figures were identical. The loop bench's settling deck from the CI run of 3c11442 at tt, cut to its first 0.6 us and run twice side by side, took 109.7 s of CPU with Sparse 1.3 and 100.5 s with KLU, and every feedback edge of the two runs lay within 0.4 ps.

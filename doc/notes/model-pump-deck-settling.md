@@ -45,7 +45,10 @@ vmid and tt was +10.63 fC, against +5.89 fC now, and at 1.53 V -25.31 fC against
 Both runs were made on a machine loaded to about 4 processes. Before, the pump part was the old decks and the gain
 decks together. After, the new decks took 171 s in a run that read the unchanged gain decks back from the deck
 cache, and the three gain decks took 144 s when run again by hand side by side at about the same load. The KLU
-solver was tried on these decks too and took 7% more CPU than Sparse 1.3, so it is not used.
+solver was tried on these decks too and took 7% more CPU than Sparse 1.3, so it was not used then. Run again side by
+side with Sparse 1.3 on an idle machine, once the deck cache was removed, the pump decks took 321 s with KLU against
+347 s, with the charges within 0.3%, so the model bench's transient decks now use KLU (note "Model bench under the
+planted R1 fault").
 
 The CI runs of 2bc9e54 and 4c43a2a gave the same ramp errors and model agreement as above at every corner. Read
 back from the 78 levels of the new decks in the run of 4c43a2a, the other corners settle more slowly than tt: the
