@@ -305,19 +305,19 @@ Every case also checks the mechanisms that the design relies on, on every loop t
 
 | Case | What is checked | Result on the plan plant | CPU (s) |
 |---|---|---|---|
-| cold_start | Locks from reset at 27 C and holds lock for 20 windows with vctrl inside the window | Lock after 19.69 us in band 17 at 0.818 V, settled phase error 0.0 ps, no drop | 0.2 |
-| band_search | 50 runs with the band plan scaled over the span in which codes 1 to 38 hold 3.2 GHz at vc_mid, kept within 0.93 to 1.07, each from its own start phase, five of them pairs placed the plant's hysteresis above and below a tie between two bands; each run must lock within one unit of the band nearest 3.2 GHz | 50 of 50 lock within one unit, in bands 5 to 30, the slowest after 21.97 us; 1 of the 5 tie pairs ends in two bands | 4.7 |
-| cal_fail | Band plan scaled by 0.85 and 1.20, which put 3.2 GHz outside the bank, and by the two scales at which code 0 phase-locks at 0.81 of vdd and code 39 at 0.199 of vdd, so that only the rail check refuses lock | cal_fail after 59.06 us (band 0) and 54.06 us (band 39), lock never claimed; at 0.8857 and 1.1251 the loop held vctrl at 1.459 and 0.355 V | 1.3 |
-| ramp_cold | Banded at -40 C, then 10 ms (1,000,000 reference cycles) to 125 C | Peak phase error 64.8 ps, lock held, band 20 to 15 | 27.9 |
-| ramp_hot | Banded at 125 C, then 10 ms to -40 C | Peak phase error 64.9 ps, lock held, band 14 to 19 | 26.1 |
-| relock | The reference stops for 20 us, with the model stepping on its own feedback edges and dn held on, then returns; relock must take at most two search trials and 10 us | Lock status cleared 205.0 ns after the stop, relock 8.91 us after the return, 3 codes under hold | 0.3 |
+| cold_start | Locks from reset at 27 C and holds lock for 20 windows with vctrl inside the window | Lock after 19.69 us in band 17 at 0.818 V, settled phase error 0.0 ps, no drop | 0.1 |
+| band_search | 50 runs with the band plan scaled over the span in which codes 1 to 38 hold 3.2 GHz at vc_mid, kept within 0.93 to 1.07, each from its own start phase, five of them pairs placed the plant's hysteresis above and below a tie between two bands; each run must lock within one unit of the band nearest 3.2 GHz | 50 of 50 lock within one unit, in bands 5 to 30, the slowest after 21.97 us; 1 of the 5 tie pairs ends in two bands | 4.5 |
+| cal_fail | Band plan scaled by 0.85 and 1.20, which put 3.2 GHz outside the bank, and by the two scales at which code 0 phase-locks at 0.81 of vdd and code 39 at 0.199 of vdd, so that only the rail check refuses lock | cal_fail after 59.06 us (band 0) and 54.06 us (band 39), lock never claimed; at 0.8857 and 1.1251 the loop held vctrl at 1.459 and 0.355 V | 0.9 |
+| ramp_cold | Banded at -40 C, then 10 ms (1,000,000 reference cycles) to 125 C | Peak phase error 64.8 ps, lock held, band 20 to 15 | 24.9 |
+| ramp_hot | Banded at 125 C, then 10 ms to -40 C | Peak phase error 64.9 ps, lock held, band 14 to 19 | 28.4 |
+| relock | The reference stops for 20 us, with the model stepping on its own feedback edges and dn held on, then returns; relock must take at most two search trials and 10 us | Lock status cleared 205.0 ns after the stop, relock 8.91 us after the return, 3 codes under hold | 0.2 |
 | relock_far | As relock, with the band plan made 3% faster while the reference is away, so the search around the held band ends on its edge and falls back to the full search | Relock 20.98 us after the return, band 17 to 22 | 0.3 |
 | lock_slip | After lock, vctrl is pinned 20 mV below vc_hi with the oscillator 25 MHz slow (one feedback cycle a window) | Lock dropped after 3 windows (3.84 us) and was not claimed again | 0.2 |
 | edge_after_ref | Pump offset of -3 fC, so the feedback edge settles just after ref, held for 20 windows | Feedback edge 6.8 ps after ref, no drop | 0.1 |
 | edge_crossing | Pump offset swept +3, -3 and +3 fC, so the feedback edge crosses ref twice, with one clk_cnt cycle left out first (a plain sweep cannot catch a count read on the wrong edge, because the carried difference cancels a one-count misread) | Feedback edge from -6.8 to +6.8 ps, two crossings, no drop | 0.3 |
 | registers | Reset values, power-down with enable low, band override with icp code 2, and a restart 300 cycles into a search | All as in the register table, lock 19.69 us after the restart in band 17 | 0.1 |
 
-These results come from `make logic-bench` on the plan plant, run by hand on commit PLANRUN, which took 62 s of CPU for the cases. relock takes three codes under hold, two trials and the final code, because hold cannot tell a trial from the final settle. Its 8.91 us leaves 1.09 us to the 10 us check. The bench prints `failures`, `cases` and `reset_x` for sign-off. The planted fault in `tests/faults/` makes the watchdog sample ref itself, which sign-off's fault check reruns on this bench. The model bench runs cold_start, band_search, cal_fail, both ramps, relock and relock_far at each corner on that corner's own parameter file, two runs side by side, and prints the count of failed cases as `logic_failures` for the row `model_logic_failures`. Its band_search and cal_fail scales follow the plant, because the bank's range moves with the corner:
+These results come from `make logic-bench` on the plan plant, run by hand on commit 3c11442, which took 60 s of CPU for the cases. relock takes three codes under hold, two trials and the final code, because hold cannot tell a trial from the final settle. Its 8.91 us leaves 1.09 us to the 10 us check. The bench prints `failures`, `cases` and `reset_x` for sign-off. The planted fault in `tests/faults/` makes the watchdog sample ref itself, which sign-off's fault check reruns on this bench. The model bench runs cold_start, band_search, cal_fail, both ramps, relock and relock_far at each corner on that corner's own parameter file, two runs side by side, and prints the count of failed cases as `logic_failures` for the row `model_logic_failures`. Its band_search and cal_fail scales follow the plant, because the bank's range moves with the corner:
 
 ```
 python3 tb/run.py --params FILE.json --cases ramp_cold,relock,relock_far,cold_start --build DIR --results OUT.json
@@ -328,13 +328,13 @@ It writes each case's figures with `ramp_error_ps`, `ramp_lock_held` and `relock
 `make mutations` keeps the five slips of the logic that the design review found passing the earlier bench, each as a patch in `tests/mutations/` that opens with the line that it is a deliberate test bug. It applies each to a copy of the project, runs the whole bench and writes the table below. It is not part of CI.
 
 <!-- mutations begin -->
-Generated by `make mutations` (tb/mutations.py), which ran every case of the logic bench on a copy of commit fd378e7 against `tests/cases/model_params_nominal.json`.
+Generated by `make mutations` (tb/mutations.py), which ran every case of the logic bench on a copy of commit b6935e8 against `tests/cases/plan_plant.json`.
 
 | Slip | Patch | Caught | Cases that failed |
 |---|---|---|---|
 | full search on every relock | `tests/mutations/1_full_search_on_relock.patch` | yes | relock |
-| no release blank in tracking | `tests/mutations/2_no_release_blank.patch` | yes | band_search, relock |
-| lock after one window | `tests/mutations/3_lock_after_one_window.patch` | yes | cold_start, band_search, ramp_cold, ramp_hot, relock, relock_far, lock_slip, edge_after_ref, edge_crossing, registers |
+| no release blank in tracking | `tests/mutations/2_no_release_blank.patch` | yes | band_search, ramp_cold, ramp_hot, relock, relock_far |
+| lock after one window | `tests/mutations/3_lock_after_one_window.patch` | yes | cold_start, band_search, relock, relock_far, lock_slip, edge_after_ref, edge_crossing, registers |
 | the count sampled on the rising ref edge | `tests/mutations/4_count_on_rising_edge.patch` | yes | edge_crossing |
 | the rail check dropped from lock | `tests/mutations/5_no_rail_check.patch` | yes | cal_fail |
 <!-- mutations end -->
