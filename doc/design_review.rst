@@ -393,15 +393,15 @@ documents against the run folders of one CI run. The findings on the sign-off's 
        fault's copy, so under the R1 fault 14 of its 15 decks were read back from the clean run and only the
        filter deck was simulated.
      - serious
-     - No cache. Every deck of every bench is simulated in its own run.
+     - No stored deck results. Every deck of every bench is simulated in its own run.
      - The R1 fault's rerun of the model bench at every corner, every deck simulated, in the CI run of commit
-       CIRUN.
+       e295f64.
    * - K2
-     - CI met its 240 minutes of CPU (219.4) only with the cache.
+     - CI met its 240 minutes of CPU (219.4) only by reading those stored results back.
      - serious
-     - ``ci_time`` back in pending until met without the cache. KLU in the model bench's transient decks and in
-       the oscillator and bank benches.
-     - CI wall and CPU time of the CI run of commit CIRUN, in the README and the note on CI time.
+     - ``ci_time`` back in pending until met with every deck simulated. KLU in the decks that hold no
+       oscillator.
+     - CI wall and CPU time of the CI run of commit e295f64, in the README and the note on CI time.
    * - K3
      - The logic bench ran on a parameter file that the model bench wrote 86 commits earlier (R1 17.66 kohm,
        C1 16.03 pF, no charge table), so its rows judged a loop that no longer exists.
@@ -410,7 +410,7 @@ documents against the run folders of one CI run. The findings on the sign-off's 
        cases) run in the model bench on each corner's own parameters, with the own row
        ``model_logic_failures``. The logic bench runs on a plant typed in from the plan, and a test fails when a
        committed plant's R1 or C1 differs from ``ip/lpf.spice`` by over 3%.
-     - Row ``model_logic_failures`` at every corner and the logic bench's rows, in the CI run of commit CIRUN;
+     - Row ``model_logic_failures`` at every corner and the logic bench's rows, in the CI run of commit e295f64;
        ``tests/test_plant_filter.py``.
    * - K4
      - ``doc/results.py`` read the run folders and took the worst over every sample folder, the nominal run
@@ -418,11 +418,11 @@ documents against the run folders of one CI run. The findings on the sign-off's 
        23.0, 15.7 and 34.2 ps.
      - serious
      - The tables take each row's figure and verdict from sign-off's ``values.csv`` and ``report.json`` only.
-     - The README's, datasheet's and results tables, written from the CI run of commit CIRUN.
+     - The README's, datasheet's and results tables, written from the CI run of commit e295f64.
    * - K5
      - ``pump_gain_ratio`` had only its upper bound, so a pump whose small-signal gain falls to half its tail
        current at vc_lo passed.
      - serious
      - Lower bound of 0.9 beside the 1.1, with the bench printing the lowest and the highest ratio of the three
        lock points under the row's figure.
-     - Row ``pump_gain_ratio`` at every corner in the CI run of commit CIRUN; ``tests/test_model_gain.py``.
+     - Row ``pump_gain_ratio`` at every corner in the CI run of commit e295f64; ``tests/test_model_gain.py``.

@@ -110,9 +110,11 @@ def corner_of(where, corners=CORNERS):
 
 
 def row_values(values, row, corner):
-    """Values judged for one row at one corner, and the netlists that gave them."""
-    found = [(value, netlist) for name, where, value, netlist in values if name == row and corner_of(where) == corner]
-    return [value for value, _ in found], {netlist for _, netlist in found}
+    """Values judged for one row at one corner, the netlists that gave them, and whether they are mismatch samples."""
+    found = [(value, netlist, where) for name, where, value, netlist in values
+             if name == row and corner_of(where) == corner]
+    samples = any(" sample " in f"{where} " for _, _, where in found)
+    return [value for value, _, _ in found], {netlist for _, netlist, _ in found}, samples
 
 
 def worst(values, low, high):
@@ -154,7 +156,7 @@ def row_verdicts(report):
 
 def verdict_text(row, verdicts):
     if row["name"] not in verdicts:
-        return "not judged"
+        return "stretch row, gates nothing" if row.get("stretch") else "not judged"
     status, pending = verdicts[row["name"]]
     if status == "pass":
         return "met"
@@ -176,14 +178,16 @@ def table(config, values, verdicts, about=False):
             if corner not in corners:
                 cells.append("")
                 continue
-            found, kinds = row_values(values, row["name"], corner)
+            found, kinds, sampled = row_values(values, row["name"], corner)
             netlists |= kinds
             value = worst(found, row.get("min"), row.get("max"))
             if value is None:
                 cells.append("no value")
             else:
-                samples = f" ({len(found)} samples)" if len(found) > 1 else ""
-                cells.append(f"{value:.4g}{samples}")
+                count = ""
+                if len(found) > 1:
+                    count = f" ({len(found)} samples)" if sampled else f" (worst of {len(found)})"
+                cells.append(f"{value:.4g}{count}")
         if netlists:
             source = SOURCES.get(bench, f"{bench} bench")
             if bench not in SOURCES:
@@ -235,9 +239,9 @@ def run_name(build):
     try:
         commit = subprocess.run(["git", "-C", tree, "rev-parse", "--short", "HEAD"], capture_output=True,
                                 text=True, check=True).stdout.strip()
-        # doc/ is left out, because the plots and this table are rewritten after the run
+        # doc/ and the README are left out, because the plots and these tables are rewritten after the run
         dirty = subprocess.run(["git", "-C", tree, "status", "--porcelain", "--untracked-files=no", "--", ".",
-                                ":!doc"], capture_output=True, text=True, check=True).stdout.strip()
+                                ":!doc", ":!README.md"], capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         raise ResultsError(f"{tree} is not a git checkout, so the run's commit is unknown") from None
     if not commit:

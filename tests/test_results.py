@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
 
 from results import (BEGIN, END, ResultsError, corner_of, deck_cells, drawn_text, read_values,  # noqa: E402
-                     replace_section, row_values, row_verdicts, run_name, table, worst)
+                     replace_section, row_values, row_verdicts, run_name, table, verdict_text, worst)
 
 VALUES = """row,where,value,unit,netlist
 static_phase_error,tt sample 1,12.5,ps,layout
@@ -17,6 +17,7 @@ static_phase_error,tt sample 2,24.0,ps,layout
 static_phase_error,ss_hot sample 1,28.0,ps,layout
 core_clock_duty,tt,48.1,%,schematic
 core_clock_duty,ss_hot,52.0,%,schematic
+core_clock_duty,ss_hot,51.0,%,schematic
 """
 
 
@@ -49,11 +50,11 @@ def test_values_are_read_with_their_corner_and_netlist(tmp_path):
     path.write_text(VALUES)
     values = read_values(str(path))
     assert values[0] == ("static_phase_error", "tt sample 1", 12.5, "layout")
-    assert len(values) == 5
-    assert row_values(values, "static_phase_error", "tt") == ([12.5, 24.0], {"layout"})
-    assert row_values(values, "static_phase_error", "ss_hot") == ([28.0], {"layout"})
-    assert row_values(values, "static_phase_error", "ff_cold") == ([], set())
-    assert row_values(values, "core_clock_duty", "tt") == ([48.1], {"schematic"})
+    assert len(values) == 6
+    assert row_values(values, "static_phase_error", "tt") == ([12.5, 24.0], {"layout"}, True)
+    assert row_values(values, "static_phase_error", "ss_hot") == ([28.0], {"layout"}, True)
+    assert row_values(values, "static_phase_error", "ff_cold") == ([], set(), False)
+    assert row_values(values, "core_clock_duty", "tt") == ([48.1], {"schematic"}, False)
 
 
 def test_corner_is_read_from_the_place():
@@ -118,12 +119,14 @@ corners = ["tt", "ss_hot"]
     path.write_text(VALUES)
     values = read_values(str(path))
     verdicts = {"static_phase_error": ("pass", False), "core_clock_duty": ("fail", True)}
+    assert verdict_text({"name": "jitter_stretch", "stretch": True}, verdicts) == "stretch row, gates nothing"
+    assert verdict_text({"name": "jitter"}, verdicts) == "not judged"
     for ordered in (values, values[::-1]):
         lines = table(str(config), ordered, verdicts).splitlines()
         spe = next(line for line in lines if line.startswith("| static_phase_error "))
         assert "| 24 (2 samples) | 28 | no value |" in spe and "extracted layout" in spe and spe.endswith("| met |")
         duty = next(line for line in lines if line.startswith("| core_clock_duty "))
-        assert "| 48.1 | 52 |  |" in duty and duty.endswith("| missed, listed as pending |")
+        assert "| 48.1 | 52 (worst of 2) |  |" in duty and duty.endswith("| missed, listed as pending |")
 
 
 def test_deck_cells_are_its_instances():
@@ -182,9 +185,11 @@ def test_rewritten_docs_do_not_mark_the_run_changed(tmp_path):
     (tree / "doc" / "results.md").write_text("old\n")
     subprocess.run(["git", "init", "-q", str(tree)], check=True)
     git = ["git", "-C", str(tree), "-c", "user.name=t", "-c", "user.email=t@example.com"]
-    subprocess.run(git + ["add", "doc"], check=True)
+    (tree / "README.md").write_text("old\n")
+    subprocess.run(git + ["add", "doc", "README.md"], check=True)
     subprocess.run(git + ["commit", "-qm", "a"], check=True)
     (tree / "doc" / "results.md").write_text("new\n")
+    (tree / "README.md").write_text("new\n")
     assert run_name(str(build)).endswith("verdict SIGNOFF FAIL")
     assert "uncommitted" not in run_name(str(build))
 

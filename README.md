@@ -43,7 +43,7 @@ at its corner, over the 8 fixed-seed mismatch samples where the row has them, an
 
 ### ocotillo
 
-Figures from the sign-off run of commit 3c11442, verdict SIGNOFF FAIL.
+Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|
@@ -51,13 +51,13 @@ Figures from the sign-off run of commit 3c11442, verdict SIGNOFF FAIL.
 | lock_corners | at least 1 | 1 | 1 | 1 | schematic, loop bench, pfd and cp extracted (settling run on the fitted oscillator and dividers, and ten cycles on transistors) | met |
 | model_agreement | at most 20 % | 6.01 | 5.42 | 5.28 | schematic, loop bench, pfd and cp extracted | met |
 | power | at most 35 mW | 16.18 |  |  | schematic, loop bench, pfd and cp extracted (ten cycles on transistors) | met |
-| jitter | at most 1.5 ps | no value | no value | no value | model bench gave no value in this run | missed |
-| jitter_stretch | at most 1.2 ps | no value | no value | no value | model bench gave no value in this run, stretch | not judged |
-| bandwidth | 2.0 to 5.0 MHz | no value | no value | no value | model bench gave no value in this run | missed |
-| phase_margin | at least 55 deg | no value | no value | no value | model bench gave no value in this run | missed |
-| ramp_phase_error | at most 500 ps | no value | no value | no value | model bench gave no value in this run | missed |
-| ramp_lock_held | at least 1 | no value | no value | no value | model bench gave no value in this run | missed |
-| relock_time | at most 15 us | no value | no value | no value | model bench gave no value in this run, stretch | not judged |
+| jitter | at most 1.5 ps | 0.2116 | 0.199 | 0.2861 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| jitter_stretch | at most 1.2 ps | 0.2116 | 0.199 | 0.2861 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted, stretch | stretch row, gates nothing |
+| bandwidth | 2.0 to 5.0 MHz | 3.787 | 2.301 | 4.09 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| phase_margin | at least 55 deg | 62.94 | 64.08 | 59.68 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| ramp_phase_error | at most 500 ps | 73.9 | 82.8 | 67.1 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| ramp_lock_held | at least 1 | 1 | 1 | 1 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| relock_time | at most 15 us | 19.7 | 20.98 | 16.98 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted, stretch | stretch row, gates nothing |
 | route_violations | at most 0 | 0 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
 | setup_slack_slow | at least 0 ns | 0.4163 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
 | hold_slack_slow | at least 0 ns | 0.1762 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
@@ -72,19 +72,19 @@ Figures from the sign-off run of commit 3c11442, verdict SIGNOFF FAIL.
 | logic_cases | at least 5 | 11 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
 | reset_unknowns | at most 0 | 0 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
 | core_clock_duty | 47.5 to 52.5 % | 50.83 (8 samples) | 50.77 (8 samples) | 50.85 (8 samples) | schematic, clkdiv bench | met |
-| bank_track_window | at least 1.0 us | no value | no value | no value | bank bench gave no value in this run | missed |
-| bank_hold_settle | at most 0.5 us | no value | no value | no value | bank bench gave no value in this run | missed |
-| bank_hold_shift | at most 0.25 bands | no value | no value | no value | bank bench gave no value in this run | missed |
+| bank_track_window | at least 1.0 us | 1.931 | 1.915 | 1.793 | schematic, bank bench | met |
+| bank_hold_settle | at most 0.5 us | 0.1024 | 0.1777 | 0.05516 | schematic, bank bench | met |
+| bank_hold_shift | at most 0.25 bands | 0.007194 | 0.00523 | 0.01338 | schematic, bank bench | met |
 | powerdown_current | at most 100 uA | 0.1104 | 6.708 | 30.16 | schematic, powerdown bench, pfd and cp extracted | met |
 | replica_overshoot | at most 25 % | 1.836 | 0.469 | 5.021 | schematic, replica bench, pfd and cp extracted | met |
 | replica_pd_recovery | at most 2.0 us | 0.5026 | 0.6153 | 0.4493 | schematic, replica bench, pfd and cp extracted | met |
 | pump_window_spread | at most 10 ps | 23.04 | 15.65 | 34.21 | schematic, pump bench, pfd and cp extracted | missed, listed as pending |
-| pump_gain_ratio | 0.9 to 1.1 | no value | no value | no value | model bench gave no value in this run | missed, listed as pending |
-| model_logic_failures | at most 0 | no value | no value | no value | model bench gave no value in this run | missed |
+| pump_gain_ratio | 0.9 to 1.1 | 1.369 (worst of 2) | 1.347 (worst of 2) | 1.332 (worst of 2) | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | missed, listed as pending |
+| model_logic_failures | at most 0 | 0 | 0 | 0 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 
 ### pfd
 
-Figures from the sign-off run of commit 3c11442, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|
@@ -93,7 +93,7 @@ Figures from the sign-off run of commit 3c11442, verdict SIGNOFF OPEN.
 
 ### cp
 
-Figures from the sign-off run of commit 3c11442, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|
@@ -107,7 +107,7 @@ the loop, with the reference taken as noiseless. It is never the jitter of a noi
 
 The model bench measures the pump's charge a cycle against phase error from +-10 to +-200 ps at each lock point, on
 the extracted detector and pump, and takes the slope over +-20 ps, which a lock pulse sees, for bandwidth, phase
-margin and jitter. That slope is 1.33 to 1.37 times the slope over +-200 ps, so with the old filter the bandwidth
+margin and jitter. That slope is 1.27 to 1.37 times the slope over +-200 ps over the three lock points (CI run of e295f64), so with the old filter the bandwidth
 reached 5.41 MHz at tt and 5.68 MHz at ff_cold (model bench runs by hand, note "Pump gain at the lock pulse in the loop
 model"). R1 is now 13.2 kohm and C1 20.8 pF, which leaves at least 15% to spare inside 2 to 5 MHz at every corner
 with the phase margin at 59.6 deg or more. The sampled plant takes the whole charge table, the varactor load on
@@ -141,78 +141,36 @@ ref through 50 ohm with 50 ps edges, which is the reference that every figure as
 with vctrl at 0.806 V, 0.44 us after the step, at 16.0 mW. Before it, the same run settled at -19.7 ps.
 
 Sign-off starts benches in the order of the rows of the limits file, and the locked rows put the loop, model and
-flow benches first, so the longest runs start at once. `.ci/run` prints its own wall and CPU time when it ends, its
-children's CPU included. The CI run of commit 2bc9e54 in a fresh clone with an empty HOME on 8 cores took 48.8
-minutes of wall time and 219.4 minutes of CPU, inside the 60 minutes and the 240 minutes of CPU that CI must keep to
-(30 minutes and 200 minutes of CPU are aimed at), with the core's spec check 37.2 minutes (2234 s), its planted
-faults 3.4 minutes (204 s) and the drawn blocks' configurations the 7 minutes after it. A repeat in a fresh clone
-on commit 4c43a2a, which changed only documents, took 45.2 minutes and 215.3 minutes of CPU, with every figure of
-the three configurations the same. That run and the one before
-it (commit eb18b34, 36.8 minutes and 266.9 minutes of CPU) ran on a machine with 8 AMD EPYC cores. The loop bench,
-whose decks the two commits changed only in the model's pump deck, took 1013 to 1092 s of CPU a corner in the run of
-eb18b34 against 1734 to 1925 s in the run of a793bde at about the same load, so this machine runs the same decks
-about 1.7 times as fast as the one that ran the earlier CI runs (69.6 minutes and 504.5 minutes of CPU on a793bde,
-71.5 and 519.0 on 6df30f9). On that machine the same CI would most likely have taken over 240 minutes of CPU.
+flow benches first, so the longest runs start at once. `.ci/run` starts half as many of the core's runs as there
+are cores, runs the drawn blocks' configurations after the core's, and prints its own wall and CPU time when it
+ends, its children's CPU included. No bench keeps or reads another run's results, so the planted R1 fault's rerun
+simulates every deck of the model bench at each corner. The CI run of commit e295f64 in a fresh clone with an empty
+HOME on 8 AMD EPYC cores took 48.5 minutes of wall time and 214.7 minutes of CPU, inside the 60 minutes and the 240
+minutes of CPU that CI must keep to (30 minutes and 200 minutes of CPU are aimed at), with the core's spec check
+31.8 minutes, its planted faults 12.4 minutes and the drawn blocks' configurations the 3.4 minutes after them. Each
+bench's CPU in that run, read from /proc by sampling every process of the clone every 2 s (processes shorter than
+2 s are missed, and the command benches' own Python is left out):
 
-In the run of eb18b34 sign-off started every run at once and the drawn blocks' configurations ran beside the core's,
-so the load stood at about 20 on the 8 cores for the first 20 minutes, and the loop, model and oscillator runs,
-which ran in that time, took 1.3 to 1.9 times the CPU that they took in the next run. Since 2bc9e54 sign-off starts half as many of the core's runs as there are cores, and
-the drawn blocks' configurations follow the core's. The load then stayed at 8 to 9 while the loop and model benches
-ran and at 4 while the pump samples ran. Each bench's time a run, read from /proc by sampling every process of the
-clone every 2 s (the wall time is from the first to the last process of a run, processes shorter than 2 s are
-missed, and the command benches' own Python is left out):
+| Bench | Runs | CPU a run (s) | CPU in all (min) |
+|---|---|---|---|
+| pump | 27 | 89 to 137 | 51.6 |
+| model | 3 | 687 to 768 | 37.0 |
+| model under the planted R1 fault | 3 | up to 764 | 36.3 |
+| loop | 3 | 524 to 593 | 28.2 |
+| clkdiv | 24 | 25 to 47 | 14.3 |
+| osc | 3 | 186 to 240 | 10.5 |
+| cp (its own configuration, two benches) | 6 | 66 to 153 | 10.0 |
+| flow | 1 | | 6.9 |
+| bank | 3 | 84 to 91 | 4.4 |
+| replica | 3 | 54 to 65 | 2.9 |
+| pfd (its own configuration, two benches) | 6 | 6 to 22 | 1.4 |
+| logic, and under its planted fault | 2 | 65 and 70 | 2.3 |
+| powerdown, and under its planted fault | 8 | 1 to 15 | 0.7 |
 
-| Bench | Runs | Wall time a run (s) | CPU a run (s) | CPU in all (min) | CI run of eb18b34 (CPU a run, s) | Alone (CPU a run, s) |
-|---|---|---|---|---|---|---|
-| pump | 27 | 88 to 213 | 90 to 214 | 72.1 | 122 to 177 | 128 to 248 |
-| model | 3 | 263 to 315 | 698 to 853 | 38.7 | 1281 to 1489 | 869 to 1369 |
-| loop | 3 | 369 to 402 | 605 to 639 | 31.3 | 1013 to 1092 | 878 to 961 |
-| cp (its own configuration, two benches) | 6 | 166 to 277 | 167 to 276 | 21.1 | 117 to 227 | 106 to 194 |
-| clkdiv | 24 | 26 to 40 | 26 to 41 | 13.2 | 23 to 39 | 28 to 44 |
-| osc | 3 | 163 to 217 | 164 to 217 | 9.7 | 247 to 391 | 224 to 263 |
-| planted faults of the core | 3 | 22 to 199 | 19 to 338 | 7.2 | 19 to 253 | not run |
-| flow | 1 | 288 | 384 | 6.4 | 572 | 386 |
-| bank | 3 | 87 to 101 | 88 to 101 | 4.7 | 81 to 94 | 99 to 106 |
-| replica | 3 | 62 to 64 | 62 to 65 | 3.2 | 48 to 49 | 49 to 53 |
-| pfd (its own configuration, two benches) | 6 | 8 to 57 | 9 to 57 | 2.6 | 9 to 46 | 8 to 33 |
-| logic | 1 | 58 | 59 | 1.0 | 63 | 52 |
-| powerdown | 3 | 2 to 8 | 4 to 9 | 0.3 | 3 to 10 | 3 to 7 |
-
-The pump samples ran four at a time in the run of 2bc9e54 and eight at a time in the run before it, beside the
-drawn blocks' pump runs, and their CPU a run spread from 90 to 214 s in the later run, so this table does not show
-what sets a pump sample's time.
-
-Each bench was then timed alone once, on commit 2bc9e54 in a fresh clone, by `signoff sim signoff/ocotillo.toml
-BENCH` (and the same on `signoff/cp.toml` and `signoff/pfd.toml`) one bench after the other with nothing else
-running: the model bench one corner at a time, the loop bench its three corners at once, and every other bench eight
-runs at once. That took 246 minutes of CPU in all (by `time`, sign-off's own included), more than the whole CI run
-of 2bc9e54, because the machine ran slower in those hours: a shortened pump deck of the model bench, kept as a
-reference, took 18.4 s of CPU on the idle machine before the CI runs, 20.1 s after the timing and 21.0 to 23.0 s
-beside its runs, and the loop bench took 878 to 961 s a corner alone against 605 to 639 s in the CI run and 641 s
-at tt run by hand before it. The figures of one machine thus moved by up to half
-from hour to hour, which the 48.8 minutes and 219.4 minutes of CPU of the run of record do not show. Those two runs
-kept the model bench's deck results in the build folder, which sign-off copies into each planted fault's copy, so
-under the R1 fault only the filter deck was simulated again. That cache is gone, and every bench simulates every
-deck in its own run, faults included (note "Model bench under the planted R1 fault"). Each cut was checked
-against the bench's own figures before and after, run side by side on a machine shared with other runs, and held
-to these tolerances: static phase error within 1 ps a lock point and spur within 1 dB (pump, KLU solver, and the
-idle pump taken out, which moved them by at most 0.42 ps and 0.71 dB), duty within 0.05 points, edges within
-0.5 ps and power within 0.5% (clkdiv, exact trial averages), and before those duty within 0.01 points where the old
-reading had settled (clkdiv, whose old reading at ss_hot had not, so its duty rose by 0.14 to 0.18 points), model
-agreement within 1 point, power exact and settled error within 2 ps (loop, settling run stopped once decided), every
-figure identical (loop, the lock point's shorter search), bandwidth, phase margin and ramp error identical and jitter
-within 5% (model, fewer oscillator points and the noise band from the oscillator table), every figure identical
-(the loop model's faster step), every bank figure within 0.05 MHz or 5 fs (bank, shorter
-tank run), and every replica figure identical (KLU solver), and every loop figure identical at tt and ss_hot, with
-two figures that set no row moving by 0.2 ps at ff_cold (loop, ten cycles started from the probe's operating point),
-and net charge within 0.04 fC and edge times identical (the drawn blocks' pump decks, KLU solver), the model's pump charges within 0.3% and its other rows identical (the model bench's pump, monitor and detector-edge decks, KLU solver), and feedback edges within 0.4 ps over 0.6 us (the loop's settling run, KLU solver). One cut also
-mended a reading, so its figures moved by more: the model's pump table now comes from decks that hold vctrl, with
-the lock points from the gain decks, because the old decks stepped vctrl and were read before they settled (note
-"Pump charge decks not settled at their reading"). The ramp phase error moved from 95.2, 93.7 and 95.1 ps to 74.1,
-82.8 and 67.2 ps at tt, ss_hot and ff_cold, the loop bench's model agreement, whose model takes the same pump deck,
-from 6.01, 5.14 and 5.68% to 6.00, 5.34 and 5.40%, and every other row of the model bench is unchanged. The design
-notes on each bench's run time give the before and after figures and the cuts that were tried and dropped because
-they moved a figure.
+The same machine's speed has moved by up to half from hour to hour in earlier timings, so the 25 minutes of CPU to
+spare are not a wide margin. Each cut of a bench's CPU was checked against the bench's own figures before and
+after, and the note on CI time gives every attempt, the tolerances each cut was held to and the cuts that were
+dropped because they moved a figure.
 
 ## Drawn blocks
 
@@ -231,7 +189,7 @@ extraction, so the pump, replica, loop and model benches run the two extracted n
 | cp | | | | | net charge on the drawn detector's pulses (fC, own row) | 7.50 | 6.11 | 11.77 | at most 4, missed |
 
 The pfd figures come from `signoff run signoff/pfd.toml` and the cp figures from `signoff run signoff/cp.toml` in the CI run of commit 2bc9e54, each
-on the extracted layout (capacitance only). Each configuration now lists both blocks, so DRC and LVS run on both in
+on the extracted layout (capacitance only), with the same figures in the CI run of commit e295f64. Each configuration now lists both blocks, so DRC and LVS run on both in
 each. The second bench of each drives or loads the block with the other drawn block itself, and shows the dn pair's
 handover that the pump bench's window spread shows. The detector's pulses are timed where each output crosses its
 complement, because each pump switch pair steers its current there. The up and down paths of the detector are
@@ -245,8 +203,9 @@ low-threshold devices. At the slow, cold crossing (ss, 1.71 V, -40 C) the net ch
 leaves a replica tail unit out of the tail row, and LVS finds it.
 
 With both drawn blocks in the pump bench, the nominal static phase error at the worst lock point is 20.3, 22.0 and
-21.2 ps at tt, ss_hot and ff_cold in the CI runs of commits a793bde and 2bc9e54. In the run of 2bc9e54 the loop bench
-on the extracted blocks locked at every corner, with a model agreement of 6.00, 5.34 and 5.40 % and 16.18 mW at tt.
+21.2 ps at tt, ss_hot and ff_cold in the CI runs of commits a793bde, 2bc9e54 and e295f64 (the bench's nominal run,
+which sets no row of its own). In the run of e295f64 the loop bench on the extracted blocks locked at every corner,
+with a model agreement of 6.01, 5.42 and 5.28 % and 16.18 mW at tt.
 
 ![Detector layout, from build/gds/pfd.gds (python3 doc/layout_plot.py)](doc/plots/layout_pfd.png)
 
@@ -397,7 +356,7 @@ configurations, and prints `signoff/pending`.
 | `make build` | Lints the logic with Verilator and Yosys, draws the layouts (`make gds`) and parses every netlist with the PDK models |
 | `make test` | pytest for the measurement code in `bench/`, `model/`, `tb/`, `flow/` and `doc/` |
 | `make sim BENCH=osc CORNER=ss_hot` | One bench at one corner (`model`, `loop`, `osc`, `pump`, `clkdiv`, `bank`, `replica`, `powerdown`) |
-| `make loop CORNER=tt` | The loop bench at one corner, about 10 to 16 minutes of CPU (CI runs of 2bc9e54 and 4c43a2a, and the bench timed alone) |
+| `make loop CORNER=tt` | The loop bench at one corner, about 9 to 16 minutes of CPU (CI runs of 2bc9e54, 4c43a2a and e295f64, and the bench timed alone) |
 | `make logic-bench` | The Icarus reset test and every cocotb case against the plant typed in from the plan |
 | `make mutations` | The logic bench on a copy with each of the five slips in `tests/mutations/`, about 20 minutes of CPU; rewrites the README's mutation table |
 | `make flow` | The logic through OpenROAD on sky130hd, about 13 to 27 minutes on 2 threads, depending on load |
@@ -415,7 +374,7 @@ far has a note in `doc/notes/`.
 
 `signoff run --release` applies the release bars, under which an open item fails. On commit df88faa it gave SIGNOFF
 PASS for `signoff/pfd.toml` and SIGNOFF PASS for `signoff/cp.toml`. It has not been run on
-`signoff/ocotillo.toml`, whose pending list is not empty. In the CI run of commit 2bc9e54 both drawn blocks' own
+`signoff/ocotillo.toml`, whose pending list is not empty. In the CI run of commit e295f64 both drawn blocks' own
 configurations gave SIGNOFF OPEN, each with its second bench's row as the only failing row, and
 `signoff/ocotillo.toml` gave SIGNOFF OPEN, with the window spread and the pump's gain ratio as its failing rows, both
 listed, and all five planted faults were caught.
@@ -423,8 +382,8 @@ listed, and all five planted faults were caught.
 | Item | Best figure | Why |
 |---|---|---|
 | Nominal spread across the window | 23.0, 15.7 and 34.2 ps at tt, ss_hot and ff_cold against at most 10 | Above vmid both down switches are off at the dn and dnb crossing, and the dn pulse's two edges lose unequal charge. The longer reset with low-threshold dn switches and cross-coupled output stages were tried and not kept (note "Pump handover and the detector's reset") |
-| Pump gain ratio | 1.371, 1.346 and 1.327 against at most 1.1 | A lock pulse is too short for dn to settle. The loop filter is recentred for the small-signal gain, so the bandwidth and phase margin rows hold with it |
-| Pump charge on the detector's pulses | 7.48, 6.11 and 11.77 fC against 4 | The same handover gap as the spread |
+| Pump gain ratio | 1.318 to 1.369, 1.273 to 1.347 and 1.309 to 1.332 over the three lock points, against 0.9 to 1.1 | A lock pulse is too short for dn to settle. The loop filter is recentred for the small-signal gain, so the bandwidth and phase margin rows hold with it |
+| Pump charge on the detector's pulses | 7.50, 6.11 and 11.77 fC against 4 | The same handover gap as the spread |
 | Detector skew under the drawn pump | 5.72 ps at ss_hot against 5 | dn narrows more than up under the pump's gate load |
 | Detector input match | nominal +2.8, -12.6 and -20.3 ps at tt (vc_lo, vmid, vc_hi) against the 5 ps aimed at | The same slope as the spread |
 | Pump bench load on vctrl | the oscillator on vctrl moved the error by at most 2 ps and the spur by 1.7 to 3.4 dB, for twice the bench's CPU | Not kept, for CI's time |
@@ -434,10 +393,10 @@ listed, and all five planted faults were caught.
 | Bank track window at two crossings | 0.922 and 0.973 us against at least 1 | The slew reference follows the bias resistor |
 | Power-down floating nodes | 3 to 8 nodes between 20% and 80% of vdd | vcmon has no pd input |
 | Model's hold-low bank profile | from a run without the tank swing | A tank-running run of the step costs about 30 minutes of CPU a corner |
-| Bench run times | pump 90 to 214 s of CPU a sample, model 698 to 853 s a corner and each 10 ms logic ramp 26.4 to 30.1 s, in the CI run of 2bc9e54 | Against 90 s, 10 minutes and 30 s aimed at. Device evaluation sets the pump time, and every step change tried moved its figures by more than their tolerance. The model's pump, oscillator and bank decks hold most of its time, and Icarus running the logic is about 60% of a ramp. The divider (26 to 41 s a sample), loop (605 to 639 s a corner), bank (88 to 101 s a corner) and noise decks (67 to 93 s a corner) meet their aims in that run |
+| Bench run times | pump 89 to 137 s of CPU a sample, model 687 to 768 s a corner and each 10 ms logic ramp 27.9 to 31.5 s, in the CI run of e295f64 | Against 90 s, 10 minutes and 30 s aimed at. Device evaluation sets the pump time, and every step change tried moved its figures by more than their tolerance. The model's pump, oscillator and bank decks hold most of its time, and Icarus running the logic is about 60% of a ramp. The divider (25 to 47 s a sample), loop (524 to 593 s a corner), bank (84 to 91 s a corner) and noise decks (66 to 98 s a corner) meet their aims in that run |
 | Filter C2 against the vctrl load | 0.197, 0.200 and 0.191 pF of pump and vcmon load at tt, ss_hot and ff_cold (replica bench, AC at 1 MHz, CI run of 23d9f92), against the 0.14 pF that C2 was sized from | The old figure came from a sawtooth in the pump bench and read about 30% low. The model's filter deck measures the whole load on vctrl, so the bandwidth and phase margin rows already include it, but C2 is not yet checked against the new figure |
-| Tie pairs in the band search | none of 5 pairs at the measured hysteresis ends in two bands | The 1 us read after release still carries up to -22 to +4 mV of the release transient. Each run locks within one unit of the nearest band, which is what the search promises |
-| Relock with the full-search fallback (stretch row) | 19.7, 20.98 and 16.98 us at tt, ss_hot and ff_cold (model bench, CI runs of 23d9f92 and a793bde) against 15 | The model bench now reports the worse of relock (6.61, 8.89, 8.89 us) and relock_far. The stretch row gates nothing |
+| Tie pairs in the band search | 2, 0 and 5 of 5 pairs at the measured hysteresis end in two bands at tt, ss_hot and ff_cold (model bench, CI run of e295f64), and 1 of 5 on the plan plant | The 1 us read after release still carries up to -22 to +4 mV of the release transient. Each run locks within one unit of the nearest band, which is what the search promises |
+| Relock with the full-search fallback (stretch row) | 19.7, 20.98 and 16.98 us at tt, ss_hot and ff_cold (model bench, CI runs of a793bde and e295f64) against 15 | The model bench reports the worse of relock (8.91 us at every corner in the run of e295f64) and relock_far. The stretch row gates nothing |
 | Corner crossings | run on earlier circuits | To be run again on the present circuits |
 
 ## Layout of the repository

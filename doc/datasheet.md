@@ -49,7 +49,7 @@ reason in `signoff/pending`.
 
 ### ocotillo
 
-Figures from the sign-off run of commit 3c11442, verdict SIGNOFF FAIL.
+Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
 
 | Row | What it is | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -57,13 +57,13 @@ Figures from the sign-off run of commit 3c11442, verdict SIGNOFF FAIL.
 | lock_corners | 1 when the transistor loop reaches and holds lock | at least 1 | 1 | 1 | 1 | schematic, loop bench, pfd and cp extracted (settling run on the fitted oscillator and dividers, and ten cycles on transistors) | met |
 | model_agreement | Largest difference between model and transistor responses to one phase step, as a share of the step | at most 20 % | 6.01 | 5.42 | 5.28 | schematic, loop bench, pfd and cp extracted | met |
 | power | Supply power of the locked loop and core clock buffer | at most 35 mW | 16.18 |  |  | schematic, loop bench, pfd and cp extracted (ten cycles on transistors) | met |
-| jitter | Integrated jitter, 10 kHz to 40 MHz, estimated from .noise and sensitivities | at most 1.5 ps | no value | no value | no value | model bench gave no value in this run | missed |
-| jitter_stretch | Integrated jitter, 10 kHz to 40 MHz (stretch) | at most 1.2 ps | no value | no value | no value | model bench gave no value in this run, stretch | not judged |
-| bandwidth | Closed-loop bandwidth in every band, over the tracking window | 2.0 to 5.0 MHz | no value | no value | no value | model bench gave no value in this run | missed |
-| phase_margin | Phase margin in every band, over the tracking window | at least 55 deg | no value | no value | no value | model bench gave no value in this run | missed |
-| ramp_phase_error | Peak phase error while banded at either temperature end and ramped across -40 to 125 C in 10 ms | at most 500 ps | no value | no value | no value | model bench gave no value in this run | missed |
-| ramp_lock_held | 1 when lock is never lost during either temperature ramp | at least 1 | no value | no value | no value | model bench gave no value in this run | missed |
-| relock_time | Relock after the reference returns, band search included (stretch) | at most 15 us | no value | no value | no value | model bench gave no value in this run, stretch | not judged |
+| jitter | Integrated jitter, 10 kHz to 40 MHz, estimated from .noise and sensitivities | at most 1.5 ps | 0.2116 | 0.199 | 0.2861 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| jitter_stretch | Integrated jitter, 10 kHz to 40 MHz (stretch) | at most 1.2 ps | 0.2116 | 0.199 | 0.2861 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted, stretch | stretch row, gates nothing |
+| bandwidth | Closed-loop bandwidth in every band, over the tracking window | 2.0 to 5.0 MHz | 3.787 | 2.301 | 4.09 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| phase_margin | Phase margin in every band, over the tracking window | at least 55 deg | 62.94 | 64.08 | 59.68 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| ramp_phase_error | Peak phase error while banded at either temperature end and ramped across -40 to 125 C in 10 ms | at most 500 ps | 73.9 | 82.8 | 67.1 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| ramp_lock_held | 1 when lock is never lost during either temperature ramp | at least 1 | 1 | 1 | 1 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| relock_time | Relock after the reference returns, band search included (stretch) | at most 15 us | 19.7 | 20.98 | 16.98 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted, stretch | stretch row, gates nothing |
 | route_violations | Routing violations after detailed routing | at most 0 | 0 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
 | setup_slack_slow | Worst setup slack at the slow corner, 5% derate | at least 0 ns | 0.4163 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
 | hold_slack_slow | Worst hold slack at the slow corner, 5% derate | at least 0 ns | 0.1762 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
@@ -78,19 +78,19 @@ Figures from the sign-off run of commit 3c11442, verdict SIGNOFF FAIL.
 | logic_cases | Cases run: cold start, band search, tracking, relock, calibration failure | at least 5 | 11 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
 | reset_unknowns | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
 | core_clock_duty | Duty cycle of the 800 MHz core clock at the buffer output | 47.5 to 52.5 % | 50.83 (8 samples) | 50.77 (8 samples) | 50.85 (8 samples) | schematic, clkdiv bench | met |
-| bank_track_window | Time a bank unit's switch bias takes to cross the switch's turn-on window (80% to 55% of vdd) with hold low, tank stopped | at least 1.0 us | no value | no value | no value | bank bench gave no value in this run | missed |
-| bank_hold_settle | Time a bank unit takes to settle within 10% of its swing with hold high, tank stopped, so a search bit read 1 us later sees its code | at most 0.5 us | no value | no value | no value | bank bench gave no value in this run | missed |
-| bank_hold_shift | Frequency shift of the bank between hold high and hold low with the tank running, in one-unit steps at that point | at most 0.25 bands | no value | no value | no value | bank bench gave no value in this run | missed |
+| bank_track_window | Time a bank unit's switch bias takes to cross the switch's turn-on window (80% to 55% of vdd) with hold low, tank stopped | at least 1.0 us | 1.931 | 1.915 | 1.793 | schematic, bank bench | met |
+| bank_hold_settle | Time a bank unit takes to settle within 10% of its swing with hold high, tank stopped, so a search bit read 1 us later sees its code | at most 0.5 us | 0.1024 | 0.1777 | 0.05516 | schematic, bank bench | met |
+| bank_hold_shift | Frequency shift of the bank between hold high and hold low with the tank running, in one-unit steps at that point | at most 0.25 bands | 0.007194 | 0.00523 | 0.01338 | schematic, bank bench | met |
 | powerdown_current | Supply current of the whole core with pd high and the reference held low | at most 100 uA | 0.1104 | 6.708 | 30.16 | schematic, powerdown bench, pfd and cp extracted | met |
 | replica_overshoot | Overshoot of the pump's replica midpoint after a 50 mV step of vctrl at vc_lo, vmid and vc_hi, worst of both directions | at most 25 % | 1.836 | 0.469 | 5.021 | schematic, replica bench, pfd and cp extracted | met |
 | replica_pd_recovery | Time from pd falling until vbpc stays within 2 mV (about 1.5% of the pump current) of its final value | at most 2.0 us | 0.5026 | 0.6153 | 0.4493 | schematic, replica bench, pfd and cp extracted | met |
 | pump_window_spread | Largest less smallest of the nominal static phase errors at vc_lo, vmid and vc_hi in one run, extracted detector and pump | at most 10 ps | 23.04 | 15.65 | 34.21 | schematic, pump bench, pfd and cp extracted | missed, listed as pending |
-| pump_gain_ratio | Charge slope of the pump over +-20 ps of phase error against that over +-200 ps at vc_lo, vmid and vc_hi; within 10% either way | 0.9 to 1.1 | no value | no value | no value | model bench gave no value in this run | missed, listed as pending |
-| model_logic_failures | Failed cases among cold start, band search, calibration failure, both temperature ramps and both relock cases, the logic in Icarus around the model on this corner's own parameters | at most 0 | no value | no value | no value | model bench gave no value in this run | missed |
+| pump_gain_ratio | Charge slope of the pump over +-20 ps of phase error against that over +-200 ps at vc_lo, vmid and vc_hi; within 10% either way | 0.9 to 1.1 | 1.369 (worst of 2) | 1.347 (worst of 2) | 1.332 (worst of 2) | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | missed, listed as pending |
+| model_logic_failures | Failed cases among cold start, band search, calibration failure, both temperature ramps and both relock cases, the logic in Icarus around the model on this corner's own parameters | at most 0 | 0 | 0 | 0 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 
 ### pfd
 
-Figures from the sign-off run of commit 3c11442, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
 
 | Row | What it is | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ Figures from the sign-off run of commit 3c11442, verdict SIGNOFF OPEN.
 
 ### cp
 
-Figures from the sign-off run of commit 3c11442, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
 
 | Row | What it is | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -127,9 +127,9 @@ right sign and the power. The model is compared with the settling run's phase-er
 
 ![Phase noise at tt by source, estimated from .noise and the impulse sensitivity on the plan's loop values (make noise CORNER=tt, schematic)](plots/phase_noise_tt.png)
 
-![Loop at tt after a 300 ps step, settling run and ten transistor cycles, with the extracted detector and redrawn pump and the recentred filter, from the CI runs of commits a793bde and 2bc9e54, which drew the same plot](plots/lock_transient_tt.png)
+![Loop at tt after a 300 ps step, settling run and ten transistor cycles, with the extracted detector and redrawn pump and the recentred filter, from the CI run of commit e295f64](plots/lock_transient_tt.png)
 
-![Oscillator bands at tt, schematic, from the CI runs of commits fe1169b, 23d9f92, a793bde and 2bc9e54, which drew the same plot](plots/tuning_curves_tt.png)
+![Oscillator bands at tt, schematic, from the CI runs of commits fe1169b, 23d9f92, a793bde, 2bc9e54 and e295f64, which drew the same plot](plots/tuning_curves_tt.png)
 
 ## Blocks
 
@@ -164,7 +164,7 @@ bench that holds them. Every other block is simulated from its schematic.
 | cp | | | | | net charge on the drawn detector's pulses (fC, own row) | 7.50 | 6.11 | 11.77 | at most 4, missed |
 
 These figures come from the extracted layouts, by `signoff run signoff/pfd.toml` and `signoff run signoff/cp.toml` in
-the CI run of commit 2bc9e54. The detector's both-on pulse on the layout is 222, 264 and 192 ps at tt, ss_hot and
+the CI runs of commits 2bc9e54 and e295f64. The detector's both-on pulse on the layout is 222, 264 and 192 ps at tt, ss_hot and
 ff_cold. At the slow, cold crossing (ss, 1.71 V, -40 C) the redrawn pump's net charge on equal pulses is 3.06 fC at
 vc_hi (`signoff sim` by hand on the redrawn layout), against 6.73 fC on the first drawing. On the detector's own
 pulses the pump leaves up to 12 fC, because the dn switch pair hands its current over with both switches off above

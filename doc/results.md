@@ -4,7 +4,7 @@ Each figure is the worst value that sign-off judged at its corner (over the mism
 
 ### ocotillo
 
-Figures from the sign-off run of commit 3c11442, verdict SIGNOFF FAIL.
+Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|
@@ -12,13 +12,13 @@ Figures from the sign-off run of commit 3c11442, verdict SIGNOFF FAIL.
 | lock_corners | at least 1 | 1 | 1 | 1 | schematic, loop bench, pfd and cp extracted (settling run on the fitted oscillator and dividers, and ten cycles on transistors) | met |
 | model_agreement | at most 20 % | 6.01 | 5.42 | 5.28 | schematic, loop bench, pfd and cp extracted | met |
 | power | at most 35 mW | 16.18 |  |  | schematic, loop bench, pfd and cp extracted (ten cycles on transistors) | met |
-| jitter | at most 1.5 ps | no value | no value | no value | model bench gave no value in this run | missed |
-| jitter_stretch | at most 1.2 ps | no value | no value | no value | model bench gave no value in this run, stretch | not judged |
-| bandwidth | 2.0 to 5.0 MHz | no value | no value | no value | model bench gave no value in this run | missed |
-| phase_margin | at least 55 deg | no value | no value | no value | model bench gave no value in this run | missed |
-| ramp_phase_error | at most 500 ps | no value | no value | no value | model bench gave no value in this run | missed |
-| ramp_lock_held | at least 1 | no value | no value | no value | model bench gave no value in this run | missed |
-| relock_time | at most 15 us | no value | no value | no value | model bench gave no value in this run, stretch | not judged |
+| jitter | at most 1.5 ps | 0.2116 | 0.199 | 0.2861 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| jitter_stretch | at most 1.2 ps | 0.2116 | 0.199 | 0.2861 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted, stretch | stretch row, gates nothing |
+| bandwidth | 2.0 to 5.0 MHz | 3.787 | 2.301 | 4.09 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| phase_margin | at least 55 deg | 62.94 | 64.08 | 59.68 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| ramp_phase_error | at most 500 ps | 73.9 | 82.8 | 67.1 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| ramp_lock_held | at least 1 | 1 | 1 | 1 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| relock_time | at most 15 us | 19.7 | 20.98 | 16.98 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted, stretch | stretch row, gates nothing |
 | route_violations | at most 0 | 0 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
 | setup_slack_slow | at least 0 ns | 0.4163 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
 | hold_slack_slow | at least 0 ns | 0.1762 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
@@ -33,19 +33,19 @@ Figures from the sign-off run of commit 3c11442, verdict SIGNOFF FAIL.
 | logic_cases | at least 5 | 11 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
 | reset_unknowns | at most 0 | 0 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
 | core_clock_duty | 47.5 to 52.5 % | 50.83 (8 samples) | 50.77 (8 samples) | 50.85 (8 samples) | schematic, clkdiv bench | met |
-| bank_track_window | at least 1.0 us | no value | no value | no value | bank bench gave no value in this run | missed |
-| bank_hold_settle | at most 0.5 us | no value | no value | no value | bank bench gave no value in this run | missed |
-| bank_hold_shift | at most 0.25 bands | no value | no value | no value | bank bench gave no value in this run | missed |
+| bank_track_window | at least 1.0 us | 1.931 | 1.915 | 1.793 | schematic, bank bench | met |
+| bank_hold_settle | at most 0.5 us | 0.1024 | 0.1777 | 0.05516 | schematic, bank bench | met |
+| bank_hold_shift | at most 0.25 bands | 0.007194 | 0.00523 | 0.01338 | schematic, bank bench | met |
 | powerdown_current | at most 100 uA | 0.1104 | 6.708 | 30.16 | schematic, powerdown bench, pfd and cp extracted | met |
 | replica_overshoot | at most 25 % | 1.836 | 0.469 | 5.021 | schematic, replica bench, pfd and cp extracted | met |
 | replica_pd_recovery | at most 2.0 us | 0.5026 | 0.6153 | 0.4493 | schematic, replica bench, pfd and cp extracted | met |
 | pump_window_spread | at most 10 ps | 23.04 | 15.65 | 34.21 | schematic, pump bench, pfd and cp extracted | missed, listed as pending |
-| pump_gain_ratio | 0.9 to 1.1 | no value | no value | no value | model bench gave no value in this run | missed, listed as pending |
-| model_logic_failures | at most 0 | no value | no value | no value | model bench gave no value in this run | missed |
+| pump_gain_ratio | 0.9 to 1.1 | 1.369 (worst of 2) | 1.347 (worst of 2) | 1.332 (worst of 2) | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | missed, listed as pending |
+| model_logic_failures | at most 0 | 0 | 0 | 0 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 
 ### pfd
 
-Figures from the sign-off run of commit 3c11442, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Figures from the sign-off run of commit 3c11442, verdict SIGNOFF OPEN.
 
 ### cp
 
-Figures from the sign-off run of commit 3c11442, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|

@@ -116,3 +116,118 @@ to 639 s in that CI run, and a shortened pump deck kept as a reference took 18.4
 the CI runs and 20.1 s after the timing. The margins of the run of record, 11 minutes of wall time and 21 minutes of
 CPU, are smaller than that drift. The repeat on 4c43a2a, run after the timing, took 45.2 minutes and 215.3
 minutes of CPU.
+
+### The account of the runs of 2bc9e54 and 4c43a2a
+
+This account stood in the README until the deck cache was removed.
+
+Sign-off starts benches in the order of the rows of the limits file, and the locked rows put the loop, model and
+flow benches first, so the longest runs start at once. `.ci/run` prints its own wall and CPU time when it ends, its
+children's CPU included. The CI run of commit 2bc9e54 in a fresh clone with an empty HOME on 8 cores took 48.8
+minutes of wall time and 219.4 minutes of CPU, inside the 60 minutes and the 240 minutes of CPU that CI must keep to
+(30 minutes and 200 minutes of CPU are aimed at), with the core's spec check 37.2 minutes (2234 s), its planted
+faults 3.4 minutes (204 s) and the drawn blocks' configurations the 7 minutes after it. A repeat in a fresh clone
+on commit 4c43a2a, which changed only documents, took 45.2 minutes and 215.3 minutes of CPU, with every figure of
+the three configurations the same. That run and the one before
+it (commit eb18b34, 36.8 minutes and 266.9 minutes of CPU) ran on a machine with 8 AMD EPYC cores. The loop bench,
+whose decks the two commits changed only in the model's pump deck, took 1013 to 1092 s of CPU a corner in the run of
+eb18b34 against 1734 to 1925 s in the run of a793bde at about the same load, so this machine runs the same decks
+about 1.7 times as fast as the one that ran the earlier CI runs (69.6 minutes and 504.5 minutes of CPU on a793bde,
+71.5 and 519.0 on 6df30f9). On that machine the same CI would most likely have taken over 240 minutes of CPU.
+
+In the run of eb18b34 sign-off started every run at once and the drawn blocks' configurations ran beside the core's,
+so the load stood at about 20 on the 8 cores for the first 20 minutes, and the loop, model and oscillator runs,
+which ran in that time, took 1.3 to 1.9 times the CPU that they took in the next run. Since 2bc9e54 sign-off starts half as many of the core's runs as there are cores, and
+the drawn blocks' configurations follow the core's. The load then stayed at 8 to 9 while the loop and model benches
+ran and at 4 while the pump samples ran. Each bench's time a run, read from /proc by sampling every process of the
+clone every 2 s (the wall time is from the first to the last process of a run, processes shorter than 2 s are
+missed, and the command benches' own Python is left out):
+
+| Bench | Runs | Wall time a run (s) | CPU a run (s) | CPU in all (min) | CI run of eb18b34 (CPU a run, s) | Alone (CPU a run, s) |
+|---|---|---|---|---|---|---|
+| pump | 27 | 88 to 213 | 90 to 214 | 72.1 | 122 to 177 | 128 to 248 |
+| model | 3 | 263 to 315 | 698 to 853 | 38.7 | 1281 to 1489 | 869 to 1369 |
+| loop | 3 | 369 to 402 | 605 to 639 | 31.3 | 1013 to 1092 | 878 to 961 |
+| cp (its own configuration, two benches) | 6 | 166 to 277 | 167 to 276 | 21.1 | 117 to 227 | 106 to 194 |
+| clkdiv | 24 | 26 to 40 | 26 to 41 | 13.2 | 23 to 39 | 28 to 44 |
+| osc | 3 | 163 to 217 | 164 to 217 | 9.7 | 247 to 391 | 224 to 263 |
+| planted faults of the core | 3 | 22 to 199 | 19 to 338 | 7.2 | 19 to 253 | not run |
+| flow | 1 | 288 | 384 | 6.4 | 572 | 386 |
+| bank | 3 | 87 to 101 | 88 to 101 | 4.7 | 81 to 94 | 99 to 106 |
+| replica | 3 | 62 to 64 | 62 to 65 | 3.2 | 48 to 49 | 49 to 53 |
+| pfd (its own configuration, two benches) | 6 | 8 to 57 | 9 to 57 | 2.6 | 9 to 46 | 8 to 33 |
+| logic | 1 | 58 | 59 | 1.0 | 63 | 52 |
+| powerdown | 3 | 2 to 8 | 4 to 9 | 0.3 | 3 to 10 | 3 to 7 |
+
+The pump samples ran four at a time in the run of 2bc9e54 and eight at a time in the run before it, beside the
+drawn blocks' pump runs, and their CPU a run spread from 90 to 214 s in the later run, so this table does not show
+what sets a pump sample's time.
+
+Each bench was then timed alone once, on commit 2bc9e54 in a fresh clone, by `signoff sim signoff/ocotillo.toml
+BENCH` (and the same on `signoff/cp.toml` and `signoff/pfd.toml`) one bench after the other with nothing else
+running: the model bench one corner at a time, the loop bench its three corners at once, and every other bench eight
+runs at once. That took 246 minutes of CPU in all (by `time`, sign-off's own included), more than the whole CI run
+of 2bc9e54, because the machine ran slower in those hours: a shortened pump deck of the model bench, kept as a
+reference, took 18.4 s of CPU on the idle machine before the CI runs, 20.1 s after the timing and 21.0 to 23.0 s
+beside its runs, and the loop bench took 878 to 961 s a corner alone against 605 to 639 s in the CI run and 641 s
+at tt run by hand before it. The figures of one machine thus moved by up to half
+from hour to hour, which the 48.8 minutes and 219.4 minutes of CPU of the run of record do not show. Those two runs
+kept the model bench's deck results in the build folder, which sign-off copies into each planted fault's copy, so
+under the R1 fault only the filter deck was simulated again. That cache is gone, and every bench simulates every
+deck in its own run, faults included (note "Model bench under the planted R1 fault"). Each cut was checked
+against the bench's own figures before and after, run side by side on a machine shared with other runs, and held
+to these tolerances: static phase error within 1 ps a lock point and spur within 1 dB (pump, KLU solver, and the
+idle pump taken out, which moved them by at most 0.42 ps and 0.71 dB), duty within 0.05 points, edges within
+0.5 ps and power within 0.5% (clkdiv, exact trial averages), and before those duty within 0.01 points where the old
+reading had settled (clkdiv, whose old reading at ss_hot had not, so its duty rose by 0.14 to 0.18 points), model
+agreement within 1 point, power exact and settled error within 2 ps (loop, settling run stopped once decided), every
+figure identical (loop, the lock point's shorter search), bandwidth, phase margin and ramp error identical and jitter
+within 5% (model, fewer oscillator points and the noise band from the oscillator table), every figure identical
+(the loop model's faster step), every bank figure within 0.05 MHz or 5 fs (bank, shorter
+tank run), and every replica figure identical (KLU solver), and every loop figure identical at tt and ss_hot, with
+two figures that set no row moving by 0.2 ps at ff_cold (loop, ten cycles started from the probe's operating point),
+and net charge within 0.04 fC and edge times identical (the drawn blocks' pump decks, KLU solver), the model's pump charges within 0.3% and its other rows identical (the model bench's pump, monitor and detector-edge decks, KLU solver), and feedback edges within 0.4 ps over 0.6 us (the loop's settling run, KLU solver). One cut also
+mended a reading, so its figures moved by more: the model's pump table now comes from decks that hold vctrl, with
+the lock points from the gain decks, because the old decks stepped vctrl and were read before they settled (note
+"Pump charge decks not settled at their reading"). The ramp phase error moved from 95.2, 93.7 and 95.1 ps to 74.1,
+82.8 and 67.2 ps at tt, ss_hot and ff_cold, the loop bench's model agreement, whose model takes the same pump deck,
+from 6.01, 5.14 and 5.68% to 6.00, 5.34 and 5.40%, and every other row of the model bench is unchanged. The design
+notes on each bench's run time give the before and after figures and the cuts that were tried and dropped because
+they moved a figure.
+
+## Fifth attempt
+
+The model bench's deck cache is removed (design review K1 and K2, note "Model bench under the planted R1 fault"),
+so the planted R1 fault's rerun simulates every deck of the model bench at each corner again, about 36 minutes of
+CPU, where the three planted faults of the core took 7.2 minutes together in the run of 2bc9e54. The model bench also runs the logic's cold start, band search and
+calibration failure cases on each corner's own parameters (design review K3), about 6 s of CPU a corner. To win
+back CPU, the decks that hold no oscillator use KLU: the model bench's pump charge, monitor and detector-edge
+noise decks and the loop bench's settling run. KLU was also put on every deck that holds the oscillator, and the
+first CI run stopped on the varactor model's cosh overflow in two of them, so those decks stay on Sparse 1.3.
+
+| Attempt | Commit | Cuts | Wall (min) | CPU (min) |
+|---|---|---|---|---|
+| 5, first run | 3c11442 | no cache; KLU in every transient deck of the model bench and in the oscillator and bank benches | 48.3, failed | 210.2 |
+| 5 | e295f64 | no cache; KLU only where no oscillator is simulated, and in the loop's settling run | 48.5 | 214.7 |
+
+The first run failed because the model bench at ss_hot (its oscillator table at 125 C) and the bank bench at
+ff_cold stopped on the cosh overflow under KLU, so its CPU is short of a whole run by the rest of those runs. The
+run of e295f64 passed in a fresh clone with an empty HOME, with SIGNOFF OPEN on every configuration and every
+planted fault caught. It meets the 60 minutes and the 240 minutes of CPU without the cache, but not the 30
+minutes and 200 minutes of CPU aimed at. Its core's spec check took 31.8 minutes, the faults 12.4 (the R1 fault's
+three model runs side by side) and the drawn blocks' configurations 3.4. Its pump samples took 89 to 137 s of CPU
+each against 90 to 214 s in the run of 2bc9e54, with the same decks, which shows how far this machine's speed
+moves between runs.
+
+| Bench, CPU in all (min) | 2bc9e54 | e295f64 |
+|---|---|---|
+| pump | 72.1 | 51.6 |
+| model | 38.7 | 37.0 |
+| planted faults of the core | 7.2, the model's decks read from the cache | 37.8 |
+| loop | 31.3 | 28.2 |
+| cp configuration | 21.1 | 10.0 |
+| clkdiv | 13.2 | 14.3 |
+| osc | 9.7 | 10.5 |
+| flow | 6.4 | 6.9 |
+| bank | 4.7 | 4.4 |
+
