@@ -147,7 +147,9 @@ ends, its children's CPU included. No bench keeps or reads another run's results
 simulates every deck of the model bench at each corner. The CI run of commit e295f64 in a fresh clone with an empty
 HOME on 8 AMD EPYC cores took 48.5 minutes of wall time and 214.7 minutes of CPU, inside the 60 minutes and the 240
 minutes of CPU that CI must keep to (30 minutes and 200 minutes of CPU are aimed at), with the core's spec check
-31.8 minutes, its planted faults 12.4 minutes and the drawn blocks' configurations the 3.4 minutes after them. Each
+31.8 minutes, its planted faults 12.4 minutes and the drawn blocks' configurations the 3.4 minutes after them. A
+repeat in a fresh clone on commit 410cfa4, which changed only the documents, the results script and its tests, took
+51.7 minutes and 224.3 minutes of CPU, with every value in the three configurations' `values.csv` the same. Each
 bench's CPU in that run, read from /proc by sampling every process of the clone every 2 s (processes shorter than
 2 s are missed, and the command benches' own Python is left out):
 

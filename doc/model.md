@@ -29,7 +29,7 @@ The constructor also takes `freq_scale`, `freq_offset_hz`, `vctrl_pin_v` and `ph
 
 ## Parameters
 
-`model/params.py` reads and checks a parameter file, and the schema is in the docstring of `load_params`. The model bench writes one file a corner (`model_params_CORNER.json` in its run folder). `tests/cases/model_params_nominal.json` is the nominal set that the logic bench uses, made by `model/nominal.py` from oscillator bench runs at tt, and its `source` key names them.
+`model/params.py` reads and checks a parameter file, and the schema is in the docstring of `load_params`. The model bench writes one file a corner (`model_params_CORNER.json` in its run folder). `tests/cases/plan_plant.json` is the plant that the logic bench uses, typed in from the plan by `model/plan_plant.py`, and its `source` key says where each figure comes from. The cases whose outcome rests on the plant run in the model bench on each corner's own file.
 
 | Parameter | Deck of the model bench |
 |---|---|

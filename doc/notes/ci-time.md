@@ -209,12 +209,13 @@ first CI run stopped on the varactor model's cosh overflow in two of them, so th
 |---|---|---|---|---|
 | 5, first run | 3c11442 | no cache; KLU in every transient deck of the model bench and in the oscillator and bank benches | 48.3, failed | 210.2 |
 | 5 | e295f64 | no cache; KLU only where no oscillator is simulated, and in the loop's settling run | 48.5 | 214.7 |
+| 5, repeated | 410cfa4 | as e295f64, with documents, the results script and its tests changed; every judged value the same | 51.7 | 224.3 |
 
 The first run failed because the model bench at ss_hot (its oscillator table at 125 C) and the bank bench at
 ff_cold stopped on the cosh overflow under KLU, so its CPU is short of a whole run by the rest of those runs. The
 run of e295f64 passed in a fresh clone with an empty HOME, with SIGNOFF OPEN on every configuration and every
 planted fault caught. It meets the 60 minutes and the 240 minutes of CPU without the cache, but not the 30
-minutes and 200 minutes of CPU aimed at. Its core's spec check took 31.8 minutes, the faults 12.4 (the R1 fault's
+minutes and 200 minutes of CPU aimed at. The repeat on 410cfa4 used 9.6 minutes more CPU for the same figures. Its core's spec check took 31.8 minutes, the faults 12.4 (the R1 fault's
 three model runs side by side) and the drawn blocks' configurations 3.4. Its pump samples took 89 to 137 s of CPU
 each against 90 to 214 s in the run of 2bc9e54, with the same decks, which shows how far this machine's speed
 moves between runs.
