@@ -23,6 +23,13 @@ export SLOW_HOT_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export SLOW_COLD_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# Extraction rules of each corner, from the kit's OpenRCX decks
+# The decks carry no temperature, so both slow corners take the max deck.
+KIT_RCX_DIR = $(PDK_ROOT)/sky130A/libs.tech/openlane
+export SLOW_HOT_RCX_RULES = $(KIT_RCX_DIR)/rules.openrcx.sky130A.max.calibre
+export SLOW_COLD_RCX_RULES = $(KIT_RCX_DIR)/rules.openrcx.sky130A.max.calibre
+export FAST_RCX_RULES = $(KIT_RCX_DIR)/rules.openrcx.sky130A.min.calibre
+
 # At 35% the router spent 12 minutes clearing 7 met1 violations, so leave it more room
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55

@@ -3,6 +3,7 @@
 import json
 import math
 import re
+from dataclasses import dataclass
 
 CHECKS = ("setup", "hold")
 CORNERS = ("slow_hot", "slow_cold", "fast")
@@ -64,36 +65,114 @@ def drc_violations(metrics_path, drc_report_path):
     return int(count)
 
 
-LINE = re.compile(r"^(\S+) (\S+) (\S+)$")
+SLACK_LINE = re.compile(r"^(shared|own) (\S+) (\S+)$")
+FILE_LINE = re.compile(r"^(corner|rules|parasitics) (\S+)$")
+FILE_KEYS = ("rules", "parasitics")
+PARASITICS = ("shared", "own")
+
+
+@dataclass
+class CornerReport:
+    """Each corner's rules, SPEF and slacks, own slacks first."""
+    slacks: dict
+    shared: dict
+    rules: dict
+    parasitics: dict
+
+
+def slack_value(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReportError(f"{where}: slack '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise ReportError(f"{where}: no constrained path ({text})")
+    return value
+
+
+def corner_report(path):
+    """Sections of the per-corner report, one for each timed corner, in ns."""
+    sections = {}
+    corner = None
+    for number, raw in enumerate(read_text(path).splitlines(), start=1):
+        line = raw.strip()
+        where = f"{path}:{number}"
+        if not line:
+            continue
+
+        # Open a corner's section
+        file_match = FILE_LINE.match(line)
+        if file_match and file_match.group(1) == "corner":
+            corner = file_match.group(2)
+            if corner not in CORNERS:
+                raise ReportError(f"{where}: unknown corner in '{line}'")
+            if corner in sections:
+                raise ReportError(f"{where}: section {corner} given twice")
+            sections[corner] = {}
+            continue
+        if corner is None:
+            raise ReportError(f"{where}: '{line}' comes before the first corner section")
+        section = sections[corner]
+
+        # Keep the rules and SPEF named for the corner
+        if file_match:
+            key = file_match.group(1)
+            if key in section:
+                raise ReportError(f"{where}: {corner} {key} given twice")
+            section[key] = file_match.group(2)
+            continue
+
+        # Keep each slack under its parasitics
+        slack_match = SLACK_LINE.match(line)
+        if not slack_match:
+            raise ReportError(f"{where}: cannot parse '{line}'")
+        parasitics, check, text = slack_match.groups()
+        if check not in CHECKS:
+            raise ReportError(f"{where}: unknown check in '{line}'")
+        if (parasitics, check) in section:
+            raise ReportError(f"{where}: {corner} {parasitics} {check} given twice")
+        section[(parasitics, check)] = slack_value(text, where)
+
+    # Check every section is whole
+    missing = [corner for corner in CORNERS if corner not in sections]
+    if missing:
+        raise ReportError(f"{path} has no section for {', '.join(missing)}")
+    for corner, section in sections.items():
+        wanted = list(FILE_KEYS) + [(parasitics, check) for parasitics in PARASITICS for check in CHECKS]
+        absent = [key if isinstance(key, str) else " ".join(key) for key in wanted if key not in section]
+        if absent:
+            raise ReportError(f"{path}: section {corner} has no {', '.join(absent)}")
+
+    # Refuse a SPEF that serves two corners
+    owners = {}
+    for corner in CORNERS:
+        spef = sections[corner]["parasitics"]
+        if spef in owners:
+            raise ReportError(f"{path}: {corner} and {owners[spef]} read the same SPEF {spef}")
+        owners[spef] = corner
+
+    return CornerReport(
+        slacks={(corner, check): sections[corner][("own", check)] for corner in CORNERS for check in CHECKS},
+        shared={(corner, check): sections[corner][("shared", check)] for corner in CORNERS for check in CHECKS},
+        rules={corner: sections[corner]["rules"] for corner in CORNERS},
+        parasitics={corner: sections[corner]["parasitics"] for corner in CORNERS},
+    )
 
 
 def corner_slacks(path):
-    """Worst setup and hold slack of each corner, in ns, from the per-corner report."""
-    slacks = {}
-    for number, raw in enumerate(read_text(path).splitlines(), start=1):
-        line = raw.strip()
-        if not line:
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise ReportError(f"{path}:{number}: cannot parse '{line}'")
-        corner, check, text = match.groups()
-        if corner not in CORNERS or check not in CHECKS:
-            raise ReportError(f"{path}:{number}: unknown corner or check in '{line}'")
-        if (corner, check) in slacks:
-            raise ReportError(f"{path}:{number}: {corner} {check} given twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ReportError(f"{path}:{number}: slack '{text}' is not a number") from None
-        if not math.isfinite(value):
-            raise ReportError(f"{path}:{number}: no constrained path ({text})")
-        slacks[(corner, check)] = value
+    """Worst setup and hold slack of each corner with its own parasitics, in ns."""
+    return corner_report(path).slacks
 
-    missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS if (corner, check) not in slacks]
-    if missing:
-        raise ReportError(f"{path} has no slack for {', '.join(missing)}")
-    return slacks
+
+def check_parasitics(report, design):
+    """Each corner's SPEF must exist, name the design and hold its nets."""
+    for corner in CORNERS:
+        path = report.parasitics[corner]
+        text = read_text(path)
+        if not re.search(rf'^\*DESIGN "{re.escape(design)}"', text, re.MULTILINE):
+            raise ReportError(f"{path}, the SPEF of {corner}, does not name the design {design}")
+        if not re.search(r"^\*D_NET ", text, re.MULTILINE):
+            raise ReportError(f"{path}, the SPEF of {corner}, holds no nets")
 
 
 def reported_slacks(slacks):
@@ -106,7 +185,7 @@ def reported_slacks(slacks):
 
 
 def check_against_metrics(slacks, metrics_path):
-    """The worse corner of each check must be the flow's own worst slack."""
+    """With the final report's shared SPEF, the worse corner of each check must be the flow's own worst slack."""
     metrics = read_metrics(metrics_path)
     for check in CHECKS:
         flow_worst = metric_number(metrics, WORST_METRICS[check], metrics_path)

@@ -14,8 +14,8 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, FLOW_DIR)
 
 from report import (  # noqa: E402
-    CHECKS, CORNERS, REPORTED, ReportError, check_against_metrics, corner_slacks, design_size, drc_violations,
-    reported_slacks,
+    CHECKS, CORNERS, REPORTED, ReportError, check_against_metrics, check_parasitics, corner_report, design_size,
+    drc_violations, reported_slacks,
 )
 
 WORK = os.path.join(ROOT, "build", "flow")
@@ -78,13 +78,22 @@ def main():
     final_metrics = os.path.join(logs, "6_report.json")
     try:
         violations = drc_violations(os.path.join(logs, "5_2_route.json"), os.path.join(reports, "5_route_drc.rpt"))
-        slacks = corner_slacks(os.path.join(reports, "6_corner_slack.rpt"))
-        check_against_metrics(slacks, final_metrics)
+        report = corner_report(os.path.join(reports, "6_corner_slack.rpt"))
+        check_against_metrics(report.shared, final_metrics)
+        check_parasitics(report, "pll_ctrl")
         cells, area = design_size(final_metrics)
     except ReportError as error:
         fail(str(error))
+    slacks = report.slacks
 
     print(f"flow: {cells} standard cells with well taps, {area:.0f} um2")
+    for corner in CORNERS:
+        print(
+            f"flow: {corner} extracted with {os.path.basename(report.rules[corner])}, "
+            f"setup {slacks[(corner, 'setup')]:.4f} ns and hold {slacks[(corner, 'hold')]:.4f} ns, "
+            f"against {report.shared[(corner, 'setup')]:.4f} and {report.shared[(corner, 'hold')]:.4f} ns "
+            "with the final report's shared SPEF"
+        )
     print(f"drc_violations = {violations}")
     for corner in CORNERS:
         for check in CHECKS:

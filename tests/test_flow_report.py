@@ -9,7 +9,8 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "flow"))
 
 from report import (  # noqa: E402
-    ReportError, check_against_metrics, corner_slacks, design_size, drc_violations, reported_slacks,
+    ReportError, check_against_metrics, check_parasitics, corner_report, corner_slacks, design_size, drc_violations,
+    reported_slacks,
 )
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -27,22 +28,32 @@ def write_json(path, table):
 def test_corner_slacks_keep_each_corner_and_check_apart():
     slacks = corner_slacks(case("flow_corner_slack.rpt"))
     assert slacks == {
-        ("slow_hot", "setup"): pytest.approx(0.1423),
-        ("slow_hot", "hold"): pytest.approx(0.3511),
-        ("slow_cold", "setup"): pytest.approx(0.0871),
-        ("slow_cold", "hold"): pytest.approx(0.4102),
-        ("fast", "setup"): pytest.approx(4.8820),
-        ("fast", "hold"): pytest.approx(0.1074),
+        ("slow_hot", "setup"): pytest.approx(0.1296),
+        ("slow_hot", "hold"): pytest.approx(0.3570),
+        ("slow_cold", "setup"): pytest.approx(0.1204),
+        ("slow_cold", "hold"): pytest.approx(0.4169),
+        ("fast", "setup"): pytest.approx(4.8791),
+        ("fast", "hold"): pytest.approx(0.1158),
     }
+
+
+def test_shared_slacks_rules_and_spef_are_kept_apart_from_own():
+    report = corner_report(case("flow_corner_slack.rpt"))
+    assert report.shared[("slow_cold", "setup")] == pytest.approx(0.0871)
+    assert report.shared[("fast", "hold")] == pytest.approx(0.1074)
+    assert report.rules["fast"].endswith("rules.openrcx.sky130A.min.calibre")
+    assert report.rules["slow_cold"].endswith("rules.openrcx.sky130A.max.calibre")
+    assert report.parasitics["slow_hot"].endswith("6_final_slow_hot.spef")
+    assert len(set(report.parasitics.values())) == 3
 
 
 def test_slow_figures_take_the_worse_temperature():
     reported = reported_slacks(corner_slacks(case("flow_corner_slack.rpt")))
     assert reported == {
-        ("slow", "setup"): pytest.approx(0.0871),
-        ("slow", "hold"): pytest.approx(0.3511),
-        ("fast", "setup"): pytest.approx(4.8820),
-        ("fast", "hold"): pytest.approx(0.1074),
+        ("slow", "setup"): pytest.approx(0.1204),
+        ("slow", "hold"): pytest.approx(0.3570),
+        ("fast", "setup"): pytest.approx(4.8791),
+        ("fast", "hold"): pytest.approx(0.1158),
     }
 
 
@@ -60,43 +71,89 @@ def test_slow_figures_in_both_orders(hot, cold):
 
 
 def test_negative_slack_keeps_its_sign(tmp_path):
-    text = open(case("flow_corner_slack.rpt")).read().replace("setup 0.1423", "setup -0.1423")
+    text = open(case("flow_corner_slack.rpt")).read().replace("own setup 0.1296", "own setup -0.1296")
     report = tmp_path / "negative.rpt"
     report.write_text(text)
-    assert corner_slacks(str(report))[("slow_hot", "setup")] == pytest.approx(-0.1423)
+    assert corner_slacks(str(report))[("slow_hot", "setup")] == pytest.approx(-0.1296)
 
 
-@pytest.mark.parametrize("name", ["flow_corner_slack_garbled.rpt", "flow_corner_slack_cut.rpt", "missing.rpt"])
+@pytest.mark.parametrize("name", [
+    "flow_corner_slack_garbled.rpt", "flow_corner_slack_cut.rpt", "flow_corner_slack_no_fast.rpt",
+    "flow_corner_slack_shared_spef.rpt", "missing.rpt",
+])
 def test_bad_corner_report_raises(name):
     with pytest.raises(ReportError):
         corner_slacks(case(name))
 
 
-def test_repeated_or_unknown_entry_raises(tmp_path):
+def test_repeated_unknown_or_missing_entry_raises(tmp_path):
     text = open(case("flow_corner_slack.rpt")).read()
     changes = (
-        ("repeated", text.replace("fast hold", "slow_hot hold")),
-        ("unknown", text.replace("fast", "typical")),
+        ("repeated section", text.replace("corner fast", "corner slow_hot")),
+        ("repeated slack", text.replace("own setup 4.8791", "own hold 4.8791")),
+        ("unknown corner", text.replace("fast", "typical")),
         ("old name", text.replace("slow_hot", "slow")),
+        ("unknown parasitics", text.replace("own setup 0.1204", "nominal setup 0.1204")),
+        ("no rules", "\n".join(line for line in text.splitlines() if not line.endswith("min.calibre"))),
+        ("no spef", "\n".join(line for line in text.splitlines() if not line.endswith("6_final_fast.spef"))),
+        ("no shared figure", text.replace("shared hold 0.4102\n", "")),
+        ("before a section", "own setup 0.1\n" + text),
+        ("old format", "slow_hot setup 0.1423\n" + text),
     )
     for name, changed in changes:
-        report = tmp_path / f"{name}.rpt"
+        report = tmp_path / "changed.rpt"
         report.write_text(changed)
         with pytest.raises(ReportError):
             corner_slacks(str(report))
 
 
 def test_unconstrained_corner_raises(tmp_path):
-    text = open(case("flow_corner_slack.rpt")).read().replace("hold 0.1074", "hold INF")
+    text = open(case("flow_corner_slack.rpt")).read().replace("own hold 0.1158", "own hold INF")
     report = tmp_path / "unconstrained.rpt"
     report.write_text(text)
     with pytest.raises(ReportError):
         corner_slacks(str(report))
 
 
-def test_metrics_agree_with_the_worse_corner():
-    slacks = corner_slacks(case("flow_corner_slack.rpt"))
-    check_against_metrics(slacks, case("flow_finish.json"))
+def spef_report(tmp_path, texts):
+    lines = []
+    for corner, text in texts.items():
+        spef = tmp_path / f"6_final_{corner}.spef"
+        if text is not None:
+            spef.write_text(text)
+        lines += [f"corner {corner}", "rules /pdk/rules", f"parasitics {spef}",
+                  "shared setup 1.0", "shared hold 1.0", "own setup 1.0", "own hold 1.0"]
+    report = tmp_path / "corner_slack.rpt"
+    report.write_text("\n".join(lines) + "\n")
+    return corner_report(str(report))
+
+
+SPEF = '*SPEF "ieee 1481-1999"\n*DESIGN "pll_ctrl"\n*D_NET *1 0.0012\n*END\n'
+
+
+def test_each_corner_spef_is_checked(tmp_path):
+    check_parasitics(spef_report(tmp_path, {"slow_hot": SPEF, "slow_cold": SPEF, "fast": SPEF}), "pll_ctrl")
+
+    bad = (
+        ("missing", None),
+        ("other design", SPEF.replace("pll_ctrl", "pll_core")),
+        ("no nets", SPEF.replace("*D_NET *1 0.0012\n", "")),
+    )
+    for name, text in bad:
+        report = spef_report(tmp_path, {"slow_hot": SPEF, "slow_cold": SPEF, "fast": text})
+        if text is None:
+            (tmp_path / "6_final_fast.spef").unlink(missing_ok=True)
+        with pytest.raises(ReportError):
+            check_parasitics(report, "pll_ctrl")
+
+
+def test_metrics_agree_with_the_worse_shared_corner():
+    report = corner_report(case("flow_corner_slack.rpt"))
+    check_against_metrics(report.shared, case("flow_finish.json"))
+
+    # Own parasitics move the slacks away from the metrics
+    with pytest.raises(ReportError):
+        check_against_metrics(report.slacks, case("flow_finish.json"))
 
 
 @pytest.mark.parametrize("hot, cold, fast", [(0.1423, 0.9000, 0.9500), (0.9000, 0.1423, 0.9500), (0.9000, 0.9500, 0.1423)])
@@ -115,7 +172,7 @@ def test_metrics_check_picks_the_worst_corner_in_every_order(tmp_path, hot, cold
 
 
 def test_metrics_without_worst_slack_raise(tmp_path):
-    slacks = corner_slacks(case("flow_corner_slack.rpt"))
+    slacks = corner_report(case("flow_corner_slack.rpt")).shared
     metrics = write_json(tmp_path / "finish.json", {"finish__timing__setup__ws": 0.142318})
     with pytest.raises(ReportError):
         check_against_metrics(slacks, metrics)

@@ -8,6 +8,8 @@ The flow times both Liberty corners in one OpenSTA session, and its metrics give
 
 The hook (flow/corner_slack.tcl) now asks each scene for its worst slack with sta::worst_slack_scene and writes one line for each corner and check to 6_corner_slack.rpt. The flow script checks that the worse corner of each check equals the flow's own metric within 1 ps, so a scene that is not the corner it names can't pass unseen.
 
+The hook now also extracts each corner with its own rules, and the report has one section for each corner with both sets of slacks. The comparison with the metrics uses the slacks with the final report's shared SPEF, because the metrics come from that SPEF. The note on corner parasitics gives the rules and the figures.
+
 | Final report step | Result |
 |---|---|
 | Before, report_worst_slack -corner | Stopped with STA-0562, no figures |
