@@ -22,8 +22,8 @@ gds:
 	$(PYTHON_EXE) layout/pfd.py
 	$(PYTHON_EXE) layout/cp.py
 
-# lint the logic and check its netlist, failing on any warning, a flop on rst_ni past its synchroniser
-# or a bank, hold or power-down bit not on a flop
+# lint the logic and check its netlist, failing on any warning, a flop reset from outside its own clock's
+# synchroniser, or a bank, hold or power-down bit not on a flop
 lint:
 	verilator --lint-only -Wall --top-module pll_ctrl $(RTL)
 	mkdir -p build/lint
@@ -101,8 +101,3 @@ results:
 
 clean:
 	rm -rf build
-
-# each planted slip in tests/mutations/ on its own copy of the project, outside CI; rewrites the README's table
-.PHONY: mutations
-mutations:
-	$(PYTHON) tb/mutations.py --params $(LOGIC_PARAMS) --work $(LOGIC_BUILD)/mutations --jobs 2

@@ -158,11 +158,25 @@ def oscillator_frequency(oscillator, units_on, vctrl_v, temp_c):
     return frequency, -0.5 * slope * frequency ** 3
 
 
-def comparator(state, level, threshold, hysteresis):
-    """Comparator output with its hysteresis centred on the threshold."""
-    if state:
-        return level > threshold - hysteresis / 2
-    return level > threshold + hysteresis / 2
+def comparator_trips(monitor):
+    """Falling and rising trip of each comparator in vctrl.
+
+    The measured trips are taken where the set has them. Otherwise the comparator's own hysteresis, or the
+    common one, is centred on its threshold."""
+    measured = monitor.get("trips_v", {})
+    trips = {}
+    for name in ("vc_lo", "vc_mid", "vc_hi"):
+        if name in measured:
+            trips[name] = tuple(measured[name])
+        else:
+            width = monitor.get(f"{name}_hysteresis_v", monitor["hysteresis_v"])
+            trips[name] = (monitor[f"{name}_v"] - width / 2, monitor[f"{name}_v"] + width / 2)
+    return trips
+
+
+def comparator(state, level, trips):
+    """Whether level is above a comparator with falling and rising trips, holding state between them."""
+    return level > trips[0 if state else 1]
 
 
 class Plant:
@@ -180,7 +194,7 @@ class Plant:
         "c2_f", "preset_ohm", "freq_scale", "freq_offset_hz", "vctrl_pin_v", "temps_c", "grid_v", "rows_s2",
         "row_slopes", "unit_s2", "temp_weights", "pump_grid_v", "up_a", "dn_a", "up_slopes", "dn_slopes",
         "departures", "pulse_start_s", "icp_code", "icp_scale", "total_f", "tau_s", "preset_decay", "settle_decay", "release_decay",
-        "track_time", "track_fraction", "hold_time", "hold_fraction", "hysteresis", "trips_v", "blocks",
+        "track_time", "track_fraction", "hold_time", "hold_fraction", "trips_v", "blocks",
         "blocks_temp_c", "track_temp_c",
         # loop state
         "time_s", "vctrl_v", "zero_v", "state", "hold_shift", "units", "units_on", "band", "band_at_start",
@@ -190,7 +204,7 @@ class Plant:
     )
 
     def __init__(self, params, band, vctrl_v, temp_c, freq_scale=1.0, freq_offset_hz=0.0, vctrl_pin_v=None,
-                 phase_error_s=0.0):
+                 phase_error_s=0.0, zero_v=None):
         self.params = params
         self.oscillator = params["oscillator"]
         self.pump = params["pump"]
@@ -249,7 +263,7 @@ class Plant:
         # loop state
         self.time_s = 0.0
         self.vctrl_v = vctrl_pin_v if vctrl_pin_v is not None else vctrl_v
-        self.zero_v = self.vctrl_v
+        self.zero_v = self.vctrl_v if zero_v is None else zero_v
         self.state = IDLE
         self.pulse_start_s = 0.0
         self.hold_shift = 0.0
@@ -271,11 +285,8 @@ class Plant:
             self.state = DOWN
             self.pulse_start_s = phase_error_s
 
-        # each comparator's own hysteresis where the set measured it, as falling and rising trips
-        self.hysteresis = {name: self.monitor.get(f"{name}_hysteresis_v", self.monitor["hysteresis_v"])
-                           for name in ("vc_lo", "vc_mid", "vc_hi")}
-        self.trips_v = {name: (self.monitor[f"{name}_v"] - width / 2, self.monitor[f"{name}_v"] + width / 2)
-                        for name, width in self.hysteresis.items()}
+        # comparators at their falling and rising trips
+        self.trips_v = comparator_trips(self.monitor)
         self.vc_hi = self.vctrl_v > self.monitor["vc_hi_v"]
         self.vc_mid = self.vctrl_v > self.monitor["vc_mid_v"]
         self.vc_lo = self.vctrl_v < self.monitor["vc_lo_v"]

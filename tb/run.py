@@ -8,8 +8,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ["cold_start", "band_search", "cal_fail", "ramp_cold", "ramp_hot", "relock", "relock_far", "lock_slip",
-         "edge_after_ref", "edge_crossing", "registers"]
+CASES = ["cold_start", "band_search", "cal_fail", "ramp_cold", "ramp_hot", "relock", "relock_far", "relock_far_low",
+         "relock_low_edge", "relock_high_edge", "lock_slip", "edge_after_ref", "edge_crossing", "registers"]
 RAMPS = ["ramp_cold", "ramp_hot"]
 
 

@@ -13,7 +13,7 @@ from closed_loop import (ADDR_SHIFT, CAL_FAIL_BIT, ClosedLoop, HOLD_BIT, LOCKED_
                          BenchError, cpu_seconds)
 from measure import MeasureError, first_lock_s, hold_rises, lock_drops, peak_phase_error_s, relock_time_s
 from model.params import load_params
-from model.plant import Plant, oscillator_frequency
+from model.plant import Plant, comparator_trips, oscillator_frequency
 
 TARGET_HZ = 3.2e9
 LOCK_LIMIT = 10000
@@ -126,27 +126,46 @@ def rail_scales(params, temp_c):
     return round(slow, 4), round(fast, 4)
 
 
-def tie_pairs(params, temp_c, count):
-    """Band plan scales either side of a tie, with 3.2 GHz at a band's vc_mid plus and minus the hysteresis.
+def tie_points(params):
+    """Lock points of a tie pair in vctrl, half vc_mid's hysteresis above its rising trip and below its falling trip.
 
-    The comparator trips half its hysteresis either side of vc_mid, so each scale leaves the band's
-    lock point half the hysteresis beyond the trip point and the two scales of a pair give opposite reads.
-    """
-    monitor = params["monitor"]
-    offset = monitor["hysteresis_v"]
-    if not offset > 0:
-        raise BenchError(f"comparator hysteresis {offset!r} V in the parameters")
+    The plant's comparator switches at the measured trips where the set has them, which need not be centred on
+    vc_mid, so the points are placed from the trips and not from the threshold."""
+    falling, rising = comparator_trips(params["monitor"])["vc_mid"]
+    width = rising - falling
+    if not width > 0:
+        raise BenchError(f"vc_mid trips at {falling!r} and {rising!r} V leave no hysteresis")
+    return rising + width / 2, falling - width / 2
+
+
+def tie_pairs(params, temp_c, count):
+    """Band plan scales either side of a tie, with 3.2 GHz at a band's two tie points.
+
+    Each lock point lies half the hysteresis outside a trip, so the two scales of a pair give opposite
+    reads of vc_mid unless the read still carries the release transient."""
+    above_v, below_v = tie_points(params)
     low, high = search_span(params, temp_c)
     pairs = []
     for band in range(40):
-        above = TARGET_HZ / code_frequency(params, band, monitor["vc_mid_v"] + offset, temp_c)
-        below = TARGET_HZ / code_frequency(params, band, monitor["vc_mid_v"] - offset, temp_c)
+        above = TARGET_HZ / code_frequency(params, band, above_v, temp_c)
+        below = TARGET_HZ / code_frequency(params, band, below_v, temp_c)
         if low <= above and below <= high:
             pairs.append((band, above, below))
     if len(pairs) < count:
         raise BenchError(f"only {len(pairs)} bands tie inside the {low:.4f} to {high:.4f} scale")
     step = len(pairs) / count
     return [pairs[int(index * step)] for index in range(count)]
+
+
+def answer_scale(params, code, temp_c):
+    """Band plan scale that puts 3.2 GHz a quarter of a band step below code's vc_mid frequency.
+
+    A search trial of code then reads fast and one of the code above reads slow, each by a quarter or
+    three quarters of a step in vctrl, far beyond the release transient, so the search must end on code."""
+    vc_mid = params["monitor"]["vc_mid_v"]
+    lower = min(code, 38)
+    step = code_frequency(params, lower, vc_mid, temp_c) - code_frequency(params, lower + 1, vc_mid, temp_c)
+    return TARGET_HZ / (code_frequency(params, code, vc_mid, temp_c) - step / 4)
 
 
 def nearest_band(params, scale, temp_c):
@@ -235,14 +254,18 @@ async def test_band_search(dut):
     # A pair may end in one band, because the read 1 us after release still carries the release
     # transient, and a search may end one unit from the nearest band.
     split = sum(1 for index in range(len(ties)) if bands[2 * index] != bands[2 * index + 1])
-    dut._log.info("%d of %d tie pairs end in different bands", split, len(ties))
+    above_v, below_v = tie_points(params)
+    vc_mid = params["monitor"]["vc_mid_v"]
+    dut._log.info("%d of %d tie pairs, locking %+.1f and %+.1f mV from vc_mid, end in different bands", split,
+                  len(ties), (above_v - vc_mid) * 1e3, (below_v - vc_mid) * 1e3)
     bands = [band for band in bands if band is not None]
     finish(dut, "band_search", misses, {
         "runs": len(runs),
         "locked_runs": locked_runs,
         "tie_pairs": len(ties),
         "tie_pairs_split": split,
-        "tie_offset_mv": round(params["monitor"]["hysteresis_v"] * 1e3, 1),
+        "tie_above_mv": round((above_v - vc_mid) * 1e3, 1),
+        "tie_below_mv": round((below_v - vc_mid) * 1e3, 1),
         "worst_units_from_nearest": worst_units,
         "worst_lock_us": round(worst_s * 1e6, 2),
         "lowest_band": min(bands) if bands else -1,
@@ -395,9 +418,24 @@ async def test_relock(dut):
 @cocotb.test()
 @recorded
 async def test_relock_far(dut):
+    await relock_beyond_window(dut, "relock_far", 1.03)
+
+
+@cocotb.test()
+@recorded
+async def test_relock_far_low(dut):
+    await relock_beyond_window(dut, "relock_far_low", 1 / 1.03)
+
+
+async def relock_beyond_window(dut, name, scale):
+    """Relock after the band plan moves by scale while the reference is away, beyond band - 2 to band + 1.
+
+    A faster plan needs a higher band, so the two-bit search ends on the window's top code, and a slower one
+    ends on its bottom code. Either end must fall back to the full search."""
     started = begin_case()
     params = parameters()
-    loop = ClosedLoop(dut, params, temp_c=params["temp_c"])
+    temp = params["temp_c"]
+    loop = ClosedLoop(dut, params, temp_c=temp)
     lock_s = await cold_start(loop)
     misses = []
     if not loop.is_locked:
@@ -406,32 +444,105 @@ async def test_relock_far(dut):
     await loop.run(3 * WINDOW)
     held = loop.band
 
-    # move the band plan 3 % up while the reference is away, beyond band - 2 to band + 1
+    # move the band plan while the reference is away
     stopped = loop.time_s
     while loop.time_s - stopped < OUTAGE_S:
         await loop.run(1, ref_present=False)
-    loop.replace_plant(freq_scale=1.03)
+    loop.replace_plant(freq_scale=scale)
     back = loop.time_s
-    dut._log.info("reference back with the band plan 3 %% faster, band %d held", held)
+    dut._log.info("reference back with the band plan scaled by %.4f, band %d held", scale, held)
     await loop.run(LOCK_LIMIT, stop=lambda state: state & LOCKED_BIT)
     await loop.run(2)
+
+    # judge the fallback by where it ends
     drops = lock_drops(loop.times, loop.locked, stopped, back)
     relock = relock_time_s(loop.times, loop.locked, back) if drops else None
     watched = loop.time_s - back
+    nearest = nearest_band(params, scale, temp)
     if not drops:
         misses.append("lock held through the reference outage")
     if relock is None:
         misses.append(f"no relock within {watched * 1e6:.1f} us of the return")
-    if abs(loop.band - held) < 3:
-        misses.append(f"band moved from {held} to {loop.band} only, so the full search was not needed")
+    if abs(nearest - held) < 3:
+        misses.append(f"the nearest band moved from {held} to {nearest} only, so the full search was not needed")
+    if abs(loop.band - nearest) > 1:
+        misses.append(f"relocked in band {loop.band}, {abs(loop.band - nearest)} units from band {nearest}")
     if loop.cal_fail:
         misses.append("cal_fail set on relock")
-    finish(dut, "relock_far", misses, {
+    finish(dut, name, misses, {
         "relock_us": round((relock if relock is not None else watched) * 1e6, 2),
         "relocked": int(relock is not None),
         "band_before": held,
         "band_after": loop.band,
+        "nearest_band": nearest,
     }, started)
+
+
+async def relock_at_bank_end(dut, name, held_band, answer_band):
+    """Relock from held_band, whose window reaches the end of the bank, after the answer moves to answer_band.
+
+    The window's end code is also the bank's, so the search must settle there without falling back to the
+    full search, as it does at a window end inside the bank."""
+    started = begin_case()
+    params = parameters()
+    temp = params["temp_c"]
+    loop = ClosedLoop(dut, params, temp_c=temp, freq_scale=answer_scale(params, held_band, temp))
+    lock_s = await cold_start(loop)
+    misses = []
+    if not loop.is_locked:
+        misses.append(f"no lock within {lock_s * 1e6:.1f} us")
+    loop.record = True
+    await loop.run(3 * WINDOW)
+    held = loop.band
+    if held != held_band:
+        misses.append(f"cold start ended in band {held}, not {held_band}, so the window is not the intended one")
+
+    # stop the reference and move the answer to the window's end while it is away
+    stopped = loop.time_s
+    while loop.time_s - stopped < OUTAGE_S:
+        await loop.run(1, ref_present=False)
+    loop.replace_plant(freq_scale=answer_scale(params, answer_band, temp))
+    back = loop.time_s
+    dut._log.info("reference back with 3.2 GHz in band %d, band %d held", answer_band, held)
+    await loop.run(LOCK_LIMIT, stop=lambda state: state & LOCKED_BIT)
+    await loop.run(2)
+
+    # judge the relock as the relock case does, and its band
+    drops = lock_drops(loop.times, loop.locked, stopped, back)
+    relock = relock_time_s(loop.times, loop.locked, back) if drops else None
+    watched = loop.time_s - back
+    codes = hold_rises(loop.outputs(), back, back + (relock if relock is not None else watched))
+    if not drops:
+        misses.append("lock held through the reference outage")
+    if relock is None:
+        misses.append(f"no relock within {watched * 1e6:.1f} us of the return")
+    elif relock > RELOCK_LIMIT_S:
+        misses.append(f"relock {relock * 1e6:.2f} us after the return, over {RELOCK_LIMIT_S * 1e6:.0f} us")
+    if codes > RELOCK_CODES:
+        misses.append(f"relock applied {codes} codes under hold, more than the {RELOCK_CODES} of a two-bit search")
+    if loop.band != answer_band:
+        misses.append(f"relocked in band {loop.band}, not {answer_band}")
+    if loop.cal_fail:
+        misses.append("cal_fail set on relock")
+    finish(dut, name, misses, {
+        "relock_us": round((relock if relock is not None else watched) * 1e6, 2),
+        "relocked": int(relock is not None),
+        "codes_under_hold": codes,
+        "band_before": held,
+        "band_after": loop.band,
+    }, started)
+
+
+@cocotb.test()
+@recorded
+async def test_relock_low_edge(dut):
+    await relock_at_bank_end(dut, "relock_low_edge", 1, 0)
+
+
+@cocotb.test()
+@recorded
+async def test_relock_high_edge(dut):
+    await relock_at_bank_end(dut, "relock_high_edge", 38, 39)
 
 
 @cocotb.test()

@@ -12,7 +12,8 @@ sys.path[:0] = [ROOT, os.path.join(ROOT, "tb"), HERE]
 
 from closed_loop import BenchError  # noqa: E402
 from model_cases import simple_params  # noqa: E402
-from test_pll_ctrl import TARGET_HZ, code_frequency, rail_scales, search_span  # noqa: E402
+from test_pll_ctrl import (TARGET_HZ, answer_scale, code_frequency, nearest_band, rail_scales,  # noqa: E402
+                           search_span, tie_pairs, tie_points)
 
 
 def shifted(params, factor):
@@ -54,3 +55,38 @@ def test_search_span_fails_when_no_scale_reaches_the_target():
     print("a bank that no scale within 0.93 to 1.07 brings to 3.2 GHz fails")
     with pytest.raises(BenchError):
         search_span(shifted(simple_params(), 1.4), 27.0)
+
+
+def test_tie_points_sit_half_the_width_outside_the_measured_trips():
+    print("asymmetric vc_mid trips at 0.8902 and 0.8996 V put the tie points at 0.9043 and 0.8855 V")
+    params = simple_params()
+    params["monitor"].update({"hysteresis_v": 0.0102, "trips_v": {
+        "vc_lo": [0.495, 0.505], "vc_mid": [0.8902, 0.8996], "vc_hi": [1.295, 1.305]}})
+    above, below = tie_points(params)
+    assert above == pytest.approx(0.8996 + 0.0047, abs=1e-9)
+    assert below == pytest.approx(0.8902 - 0.0047, abs=1e-9)
+    for band, high, low in tie_pairs(params, 27.0, 5):
+        assert high * code_frequency(params, band, above, 27.0) == pytest.approx(TARGET_HZ, rel=1e-12)
+        assert low * code_frequency(params, band, below, 27.0) == pytest.approx(TARGET_HZ, rel=1e-12)
+
+
+def test_tie_points_without_measured_trips_are_centred():
+    print("a monitor without trips_v puts the tie points at vc_mid plus and minus its own hysteresis")
+    params = simple_params()
+    assert tie_points(params) == pytest.approx((0.91, 0.89), abs=1e-12)
+    params["monitor"]["vc_mid_hysteresis_v"] = 0.006
+    assert tie_points(params) == pytest.approx((0.906, 0.894), abs=1e-12)
+    params["monitor"]["vc_mid_hysteresis_v"] = 0.0
+    with pytest.raises(BenchError):
+        tie_points(params)
+
+
+@pytest.mark.parametrize("code", [0, 1, 20, 38, 39])
+def test_answer_scale_puts_the_target_a_quarter_step_below_the_code(code):
+    print(f"code {code} reads fast at vc_mid by a quarter of a band step and is the nearest band")
+    params = simple_params()
+    scale = answer_scale(params, code, 27.0)
+    lower = min(code, 38)
+    step = code_frequency(params, lower, 0.9, 27.0) - code_frequency(params, lower + 1, 0.9, 27.0)
+    assert scale * code_frequency(params, code, 0.9, 27.0) - TARGET_HZ == pytest.approx(scale * step / 4, rel=1e-9)
+    assert nearest_band(params, scale, 27.0) == code

@@ -10,8 +10,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 sys.path.insert(0, os.path.dirname(__file__))
 
 from model_cases import simple_params  # noqa: E402
-from plant import (DOWN, IDLE, UP, Plant, comparator, filter_step, icp_scale, oscillator_frequency,  # noqa: E402
-                   pump_charge, pump_currents_a)
+from plant import (DOWN, IDLE, UP, Plant, comparator, comparator_trips, filter_step, icp_scale,  # noqa: E402
+                   oscillator_frequency, pump_charge, pump_currents_a)
 
 
 def euler_filter(vctrl, zero, current, duration, r1, c1, c2, steps=200000):
@@ -82,11 +82,58 @@ def test_oscillator_frequency_and_gain():
 
 
 def test_comparator_hysteresis():
-    print("comparator holds its state inside the hysteresis")
-    assert comparator(False, 1.304, 1.3, 0.01) is False
-    assert comparator(False, 1.306, 1.3, 0.01) is True
-    assert comparator(True, 1.296, 1.3, 0.01) is True
-    assert comparator(True, 1.294, 1.3, 0.01) is False
+    print("comparator holds its state between its falling and rising trips")
+    trips = (1.295, 1.305)
+    assert comparator(False, 1.304, trips) is False
+    assert comparator(False, 1.306, trips) is True
+    assert comparator(True, 1.296, trips) is True
+    assert comparator(True, 1.294, trips) is False
+
+
+MEASURED_TRIPS = {"vc_lo": [0.4950, 0.5210], "vc_mid": [0.8902, 0.8996], "vc_hi": [1.2930, 1.3010]}
+
+
+def test_measured_trips_replace_the_centred_ones():
+    print("a monitor with trips_v keeps them as measured, one without centres each width on its threshold")
+    params = simple_params()
+    params["monitor"].update({"vc_mid_hysteresis_v": 0.02, "trips_v": MEASURED_TRIPS})
+    assert comparator_trips(params["monitor"]) == {name: tuple(pair) for name, pair in MEASURED_TRIPS.items()}
+    del params["monitor"]["trips_v"]
+    centred = comparator_trips(params["monitor"])
+    assert centred["vc_mid"] == pytest.approx((0.89, 0.91))
+    assert centred["vc_lo"] == pytest.approx((0.495, 0.505)) and centred["vc_hi"] == pytest.approx((1.295, 1.305))
+
+
+def test_plant_switches_at_the_measured_trips():
+    print("each comparator of a plant with asymmetric measured trips switches at them, rising and falling")
+    params = simple_params()
+    params["monitor"]["trips_v"] = MEASURED_TRIPS
+    plant = Plant(params, 20, 0.9, 27.0, vctrl_pin_v=0.3)
+    margin = 1e-5
+
+    def at(level):
+        plant.vctrl_pin_v = plant.vctrl_v = level
+        return plant.step(20, False, True, 27.0)
+
+    # rising: vc_lo releases at its rising trip, vc_mid and vc_hi assert at theirs
+    for name, asserted in (("vc_lo", False), ("vc_mid", True), ("vc_hi", True)):
+        falling, rising = MEASURED_TRIPS[name]
+        assert at(rising - margin)[name] is not asserted, name
+        assert at(rising + margin)[name] is asserted, name
+
+    # falling: vc_hi and vc_mid release at their falling trips, vc_lo asserts at its own
+    for name, asserted in (("vc_hi", False), ("vc_mid", False), ("vc_lo", True)):
+        falling, rising = MEASURED_TRIPS[name]
+        assert at(falling + margin)[name] is not asserted, name
+        assert at(falling - margin)[name] is asserted, name
+
+    # the plant and comparator() agree across each hysteresis in both directions
+    for name in ("vc_mid", "vc_hi"):
+        trips = plant.trips_v[name]
+        state = False
+        for level in (trips[0] - margin, trips[1] - margin, trips[1] + margin, trips[0] + margin, trips[0] - margin):
+            state = comparator(state, level, trips)
+            assert at(level)[name] is state, (name, level)
 
 
 def test_each_comparator_takes_its_own_hysteresis():
