@@ -140,19 +140,21 @@ def window_drift(errors, window, lag):
     return float(np.mean(errors[-window:]) - np.mean(errors[-window - lag:-lag]))
 
 
-def tail_decided(model, measured, drift, allowance):
+def tail_decided(model, measured, drift, allowance, extra=0.0):
     """1 when the cycles still to come cannot raise the largest model difference.
 
-    The measured track is taken to stay within allowance times its last window drift of the mean of its
-    last five errors, while the model track is known for every cycle to come."""
+    The measured track is taken to stay within allowance times its last window drift, plus extra, of the
+    mean of its last five errors, while the model track is known for every cycle to come."""
     model = np.asarray(model, dtype=float)
     measured = np.asarray(measured, dtype=float)
     count = len(measured)
     if count < 5 or len(model) < count or not np.all(np.isfinite(model)) or not np.all(np.isfinite(measured)):
         raise MeasureError("the tracks to compare are too short or not finite")
+    if not extra >= 0:
+        raise MeasureError("the extra allowance must not be negative")
     so_far = float(np.max(np.abs(model[:count] - measured)))
     if len(model) == count:
         return 1
     settled = float(np.mean(measured[-5:]))
-    rest = float(np.max(np.abs(model[count:] - settled))) + allowance * abs(drift)
+    rest = float(np.max(np.abs(model[count:] - settled))) + allowance * abs(drift) + extra
     return int(so_far >= rest)

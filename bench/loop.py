@@ -27,6 +27,8 @@ DIVISION = 32
 REF_PERIOD = 10e-9
 BANDS = 40
 STEP_ERROR = 300e-12
+# The model is compared on a large and a small step, each in its own settling run
+STEPS = (("settling", 300e-12), ("settling_small", 30e-12))
 CYCLES = 10
 RUN_AFTER_STEP = 1.2e-6
 SETTLING_REF_EDGE = 10e-9
@@ -40,10 +42,15 @@ RAMP_MV = 40
 FIRST_BANDS = {"tt": 15, "ss_hot": 7, "ff_cold": 24}
 SEARCH_PAIRS = 8
 PROCESSES = 2
-SETTLING_MAX_STEP = "20p"
+# 40 ps moved a 30 ps step's track by under 0.1 ps and its fb rise by 0.5 ps at tt against 20 ps, for about
+# two thirds of the time points; at 100 ps the fitted fb edge fell inside single steps
+SETTLING_MAX_STEP = "40p"
 CHECK_CYCLES = 5
 DRIFT_CYCLES = 10
 DRIFT_BOUND = 1.25e-12
+# C1's charge a cycle over the last DRIFT_CYCLES, as a phase error at the pump's gain, must also fall within
+# DRIFT_BOUND, because the window mean can stand still while the zero node is still being charged
+ZERO_BOUND = 1.25e-12
 TAIL_ALLOWANCE = 4
 HELD_NODES = {"xpll.tp", "xpll.tn", "xpll.vctrl", "xpll.xlpf.zero"}
 SOURCE_NODES = {"vdd", "bon", "pd", "icp0", "icp1", "refsrc", "ref", "hold"}
@@ -364,9 +371,9 @@ def loop_deck(corner, band, vctrl, ref_delay, hold_end, stop, out, start=None):
     return fill("loop_tran.sp", values)
 
 
-def behavioural_deck(corner, fit, ref_delay, stop, out):
+def behavioural_deck(corner, fit, ref_delay, stop, out, step, name):
     values = corner.common()
-    first_fb = ref_delay + 25e-12 + STEP_ERROR
+    first_fb = ref_delay + 25e-12 + step
     workdir = corner.workdir
     values.update({
         "KVCO": f"{fit['kvco']:.6e}",
@@ -383,9 +390,9 @@ def behavioural_deck(corner, fit, ref_delay, stop, out):
         "MAXSTEP": SETTLING_MAX_STEP,
         "OUT": out,
         "FIRST_CHECK": f"{first_check():.6e}",
-        "PARTIAL": os.path.join(workdir, "settling_part.txt"),
-        "VERDICT": os.path.join(workdir, "settling_check.cmd"),
-        "CHECK": f"{sys.executable} {os.path.abspath(__file__)} --check {workdir}",
+        "PARTIAL": os.path.join(workdir, f"{name}_part.txt"),
+        "VERDICT": os.path.join(workdir, f"{name}_check.cmd"),
+        "CHECK": f"{sys.executable} {os.path.abspath(__file__)} --check {workdir} {name}",
     })
     return fill("loop_behav.sp", values)
 
@@ -460,10 +467,10 @@ def cycles_figures(corner, target_edge):
     }
 
 
-def settling_deck(corner, fit):
-    out = os.path.join(corner.workdir, "settling.txt")
+def settling_deck(corner, fit, name, step):
+    out = os.path.join(corner.workdir, f"{name}.txt")
     ref_edge = SETTLING_REF_EDGE
-    return "settling", behavioural_deck(corner, fit, ref_edge - 25e-12, settling_stop(), out)
+    return name, behavioural_deck(corner, fit, ref_edge - 25e-12, settling_stop(), out, step, name)
 
 
 def settling_stop():
@@ -484,6 +491,30 @@ def settling_errors(time, ref, fb, level):
     return times, errors, errors[after]
 
 
+def start_state(wave, level):
+    """vctrl and the filter's zero node at the first ref edge after the step, where the model starts."""
+    times, _, _ = settling_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], level)
+    first = times[times >= SETTLING_REF_EDGE - 1e-9]
+    if len(first) == 0:
+        raise MeasureError("no ref edge after the step")
+    for column in ("v(vctrl)", "v(xlpf.zero)"):
+        if column not in wave:
+            raise MeasureError(f"the settling run wrote no {column}")
+    return (float(np.interp(first[0], wave["time"], wave["v(vctrl)"])),
+            float(np.interp(first[0], wave["time"], wave["v(xlpf.zero)"])))
+
+
+def zero_drift(wave, level, c1_f, gain_a, lag):
+    """Charge into C1 a cycle over the last lag ref edges, as a phase error at the pump's gain in seconds."""
+    if not c1_f > 0 or not gain_a > 0:
+        raise MeasureError("C1 and the pump gain must be positive")
+    times, _, _ = settling_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], level)
+    if len(times) < lag + 1:
+        return None
+    zero = np.interp(times[[-lag - 1, -1]], wave["time"], wave["v(xlpf.zero)"])
+    return float((zero[1] - zero[0]) * c1_f / lag / gain_a)
+
+
 def settling_decision(wave, level, model_setup):
     """Whether the settling run has decided its lock, its settled error and the model comparison."""
     t = wave["time"]
@@ -496,21 +527,30 @@ def settling_decision(wave, level, model_setup):
     drift = window_drift(measured, LOCK_WINDOW, DRIFT_CYCLES)
     if drift is None or abs(drift) > DRIFT_BOUND:
         return {"decided": 0, "reason": f"window mean still moving ({drift})"}
-    model = comparison_track(model_setup, measured[0], int(round(RUN_AFTER_STEP / REF_PERIOD)))
-    if not tail_decided(model, measured, drift, TAIL_ALLOWANCE):
+    zero = zero_drift(wave, level, model_setup["c1_f"], pump_gain(model_setup), DRIFT_CYCLES)
+    if zero is None or abs(zero) > ZERO_BOUND:
+        return {"decided": 0, "reason": f"zero node still charging ({zero})"}
+    vctrl, zero_v = start_state(wave, level)
+    model = comparison_track(model_setup, measured[0], int(round(RUN_AFTER_STEP / REF_PERIOD)), vctrl, zero_v)
+    if not tail_decided(model, measured, drift, TAIL_ALLOWANCE, abs(zero)):
         return {"decided": 0, "reason": "model difference may still grow"}
-    return {"decided": 1, "reason": f"locked, mean moved {drift * 1e12:.2f} ps over {DRIFT_CYCLES} cycles"}
+    return {"decided": 1, "reason": f"locked, mean moved {drift * 1e12:.2f} ps and the zero node "
+                                    f"{zero * 1e12:.2f} ps over {DRIFT_CYCLES} cycles"}
 
 
-def check_main(workdir):
-    """One check of the settling run from its control block, written back as commands for it to source."""
-    verdict = os.path.join(workdir, "settling_check.cmd")
+def pump_gain(setup):
+    return 0.5 * (setup["up_a"] + setup["dn_a"])
+
+
+def check_main(workdir, name):
+    """One check of a settling run from its control block, written back as commands for it to source."""
+    verdict = os.path.join(workdir, f"{name}_check.cmd")
     with open(os.path.join(workdir, "settling_model.json")) as handle:
         setup = json.load(handle)
-    wave = read_wrdata(os.path.join(workdir, "settling_part.txt"))
+    wave = read_wrdata(os.path.join(workdir, f"{name}_part.txt"))
     decision = settling_decision(wave, setup["vdd_v"] / 2, setup)
     stop = float(wave["time"][-1])
-    with open(os.path.join(workdir, "settling_checks.txt"), "a") as handle:
+    with open(os.path.join(workdir, f"{name}_checks.txt"), "a") as handle:
         handle.write(f"{stop:.6e} {decision['decided']} {decision['reason']}\n")
     with open(verdict, "w") as handle:
         handle.write("*ng_script\n.control\n")
@@ -519,11 +559,11 @@ def check_main(workdir):
         handle.write(".endc\n")
 
 
-def settling_figures(corner):
-    """Lock, settled phase error and settling time of the 300 ps step with the oscillator and dividers fitted."""
+def settling_figures(corner, name):
+    """Lock, settled phase error and settling time of a step with the oscillator and dividers fitted."""
     level = corner.vdd / 2
     ref_edge = SETTLING_REF_EDGE
-    wave = read_wrdata(os.path.join(corner.workdir, "settling.txt"))
+    wave = read_wrdata(os.path.join(corner.workdir, f"{name}.txt"))
     t = wave["time"]
 
     # the run may end early only where its own check would stop it
@@ -531,15 +571,17 @@ def settling_figures(corner):
         setup = json.load(handle)
     decision = settling_decision(wave, level, setup)
     if not decision["decided"]:
-        raise MeasureError(f"settling run ended at {t[-1] * 1e6:.3f} us undecided: {decision['reason']}")
-    log(f"settling run ended at {t[-1] * 1e6:.3f} us: {decision['reason']}")
+        raise MeasureError(f"{name} run ended at {t[-1] * 1e6:.3f} us undecided: {decision['reason']}")
+    log(f"{name} run ended at {t[-1] * 1e6:.3f} us: {decision['reason']}")
 
     times, errors, after = settling_errors(t, wave["v(ref)"], wave["v(fb)"], level)
     state = lock_state(t, wave["v(ref)"], wave["v(fb)"], level, LOCK_WINDOW, LOCK_BOUND)
     settled = settle_time(times, errors - state["final_error"], SETTLE_BOUND, ref_edge - 1e-9)
     rise = transition_time(t, wave["v(fb)"], 0.2 * corner.vdd, 0.8 * corner.vdd, "rise", start=ref_edge)
-    write_track(os.path.join(corner.workdir, "phase_error.txt"), times, errors)
+    write_track(os.path.join(corner.workdir, f"{name}_error.txt"), times, errors)
     return {
+        "name": name,
+        "start": start_state(wave, level),
         "errors": after,
         "initial_error": float(after[0]),
         "state": state,
@@ -562,40 +604,164 @@ def comparison_model():
     return compare
 
 
+def late_wave(levels, ref_delay, period):
+    """fb's delay in ps for each level of a charge deck, stepped 2.5 ns before each level's first ref edge."""
+    points = [f"0 {levels[0][0] * 1e12:.1f}"]
+    for (before, _, _), (error, first, _) in zip(levels, levels[1:]):
+        step = ref_delay + first * period - 2.5e-9
+        points += [f"{step:.5e} {before * 1e12:.1f}", f"{step + 1e-12:.5e} {error * 1e12:.1f}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def comparison_pump_deck(corner, fit):
+    """The pump's charge table at the lock voltage with the settling run's detector inputs and fb edge.
+
+    The model bench's charge decks drive both detector inputs with 50 ps ramps, while the settling run's fb
+    has the fitted edge of the fb pin and both inputs pass through pfd_tap, which moves the charge at a given
+    pin error by several fC at ss_hot, so the comparison takes its table from the settling run's own inputs."""
+    bench = model_bench()
+    levels = bench.gain_schedule()
+    ref_delay = bench.GAIN_REF_DELAY_S
+    values = corner.common()
+    values.update({
+        "REF_DELAY": f"{ref_delay:.4e}",
+        "REF_MID": f"{ref_delay + 25e-12:.4e}",
+        "LATE_WAVE": late_wave(levels, ref_delay, REF_PERIOD),
+        "STEEPNESS": f"{fit['steepness']:.3f}",
+        "FREF": f"{1 / REF_PERIOD:.6e}",
+        "VCTRL": f"{fit['vctrl']:.4f}",
+        "STOP": f"{ref_delay + levels[-1][2] * REF_PERIOD:.4e}",
+        "MAXSTEP": "50p",
+        "OUT": os.path.join(corner.workdir, "cmp_charge.txt"),
+    })
+    return "cmp_charge", fill("loop_charge.sp", values)
+
+
+def pin_offset(wave, level, levels, ref_delay):
+    """Mean of the pin error less the set delay over every cycle of a charge deck, and its spread."""
+    times, errors = phase_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], level)
+    offsets = []
+    for error, first, end in levels:
+        for cycle in range(first, end):
+            edge = ref_delay + 25e-12 + cycle * REF_PERIOD
+            near = np.abs(times - edge) < 1e-9
+            if np.count_nonzero(near) != 1:
+                raise MeasureError(f"charge deck: no single ref edge near {edge * 1e9:.3f} ns")
+            offsets.append(float(errors[near][0]) - error)
+    return float(np.mean(offsets)), float(np.max(offsets) - np.min(offsets))
+
+
+def cycle_charge(time, current, start, period):
+    """Charge that current carries over one period from start."""
+    stop = start + period
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 10 or time[-1] < stop:
+        raise MeasureError(f"too few samples in the cycle from {start * 1e9:.2f} ns")
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, current), grid))
+
+
+def paired_charges(time, current, levels, ref_delay, period=REF_PERIOD, settle_c=1.5e-15):
+    """Charge a cycle of each level, the mean of its last four cycles, each read from 4 ns before its ref edge.
+
+    With fb's load on clk_cnt the charge moves by up to 2 fC from cycle to cycle at ff_cold, so each level is
+    read as two pairs of cycles, and a level whose pairs differ by more than settle_c has not settled."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    charges = []
+    for error, first, end in levels:
+        if end - first < 4:
+            raise MeasureError("a charge level needs four cycles")
+        cycles = [cycle_charge(time, current, ref_delay + cycle * period - 4e-9, period)
+                  for cycle in range(end - 4, end)]
+        earlier, later = np.mean(cycles[:2]), np.mean(cycles[2:])
+        if abs(later - earlier) > settle_c:
+            raise MeasureError(f"the charge level at {error * 1e12:+.0f} ps moves {(later - earlier) * 1e15:+.2f} fC "
+                               f"between its last two pairs of cycles")
+        charges.append((error, float(np.mean(cycles))))
+    return charges
+
+
+def comparison_pump(corner, vctrl):
+    """Charge table at the pin errors of the gain table, and its chord currents and offset over +-200 ps."""
+    bench = model_bench()
+    levels = bench.gain_schedule()
+    wave = read_wrdata(os.path.join(corner.workdir, "cmp_charge.txt"))
+    for column in ("time", "i(vvc1)", "v(ref)", "v(fb)"):
+        if column not in wave:
+            raise MeasureError(f"comparison charge deck: no column {column}")
+    measured = dict(paired_charges(wave["time"], wave["i(vvc1)"], levels, bench.GAIN_REF_DELAY_S))
+    set_errors = sorted(measured)
+    row = [measured[error] for error in set_errors]
+
+    # refer the table to the pins' error, as the settling run measures it
+    offset, spread = pin_offset(wave, corner.vdd / 2, levels, bench.GAIN_REF_DELAY_S)
+    if spread > 1e-12:
+        raise MeasureError(f"comparison charge deck: the pins' offset spreads by {spread * 1e12:.2f} ps")
+    pins = [error + offset for error in set_errors]
+    errors = set_errors
+    charges = [float(np.interp(error, pins, row)) for error in errors]
+    for end in (0, -1):
+        inner = 1 if end == 0 else -2
+        slope = (row[end] - row[inner]) / (pins[end] - pins[inner])
+        charges[end] = row[end] + slope * (errors[end] - pins[end])
+    try:
+        bench.charge_table_check(errors, [charges])
+    except bench.FitError as problem:
+        raise MeasureError(f"comparison charge deck: {problem}") from None
+    log(f"comparison charge at {vctrl:.3f} V, fb pin {offset * 1e12:+.2f} ps from its set delay: " + ", ".join(
+        f"{error * 1e12:+.0f} ps {charge * 1e15:+.1f} fC" for error, charge in zip(errors, charges)))
+
+    large = bench.GAIN_LARGE_S
+    table = dict(zip(errors, charges))
+    if large not in table or -large not in table or 0.0 not in table:
+        raise MeasureError("the charge table has no +-200 ps or in-phase level")
+    try:
+        up, down, offset_c = bench.pump_currents(table[large], table[-large], table[0.0], large)
+    except bench.FitError as problem:
+        raise MeasureError(f"comparison pump: {problem}") from None
+    log(f"comparison pump at {vctrl:.3f} V: up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA, "
+        f"offset {offset_c * 1e15:+.2f} fC")
+    return {"up_a": up, "dn_a": down, "offset_c": offset_c, "phase_error_s": list(errors), "charge_c": charges,
+            "pin_offset_s": offset}
+
+
 def model_setup(corner, fit):
-    """Pump and filter at the lock voltage, with the settling run's varactor load, for the model."""
+    """Pump charge table and filter at the lock voltage, with the settling run's varactor load, for the model."""
     bench = model_bench()
     vctrl = fit["vctrl"]
-    pump = bench.pump_table(corner, "cmp_pump", [vctrl])
+    pump = comparison_pump(corner, vctrl)
     (r1, c1, c2), = bench.filter_table(corner, "cmp_filter_ac", [vctrl])
     temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not math.isfinite(temp):
         raise MeasureError("SIGNOFF_TEMP is not set")
-    setup = {"kvco_hz_per_v": fit["kvco"], "lock_v": vctrl, "up_a": pump["up_a"][0], "dn_a": pump["dn_a"][0],
-             "offset_c": pump["offset_c"][0], "r1_ohm": r1, "c1_f": c1, "c2_f": c2,
-             "vdd_v": corner.vdd, "temp_c": temp}
+    setup = dict(pump, kvco_hz_per_v=fit["kvco"], lock_v=vctrl, r1_ohm=r1, c1_f=c1, c2_f=c2,
+                 vdd_v=corner.vdd, temp_c=temp)
     with open(os.path.join(corner.workdir, "settling_model.json"), "w") as handle:
         json.dump(setup, handle, indent=1)
     return setup
 
 
-def comparison_track(setup, initial_error, count):
+def comparison_track(setup, initial_error, count, vctrl_v, zero_v):
     compare = comparison_model()
-    params = compare.step_params(setup, setup["vdd_v"], setup["temp_c"])
-    return compare.model_track(params, setup["lock_v"], initial_error, count)
+    try:
+        params = compare.step_params(setup, setup["vdd_v"], setup["temp_c"])
+    except ValueError as problem:
+        raise MeasureError(f"model comparison: {problem}") from None
+    return compare.model_track(params, setup["lock_v"], initial_error, count, vctrl_v, zero_v)
 
 
-def model_comparison(corner, setup, settling):
-    """Largest difference between the model's and the settling run's tracks after the step, in % of the step."""
+def model_comparison(corner, setup, settling, step):
+    """Largest difference between the model's and a settling run's tracks after its step, in % of the step."""
     compare = comparison_model()
 
-    # the model from the settling run's first error
+    # the model from the settling run's first error, vctrl and zero node
     measured = [float(error) for error in settling["errors"]]
-    track = comparison_track(setup, measured[0], len(measured))
-    write_track(os.path.join(corner.workdir, "model_error.txt"),
+    track = comparison_track(setup, measured[0], len(measured), *settling["start"])
+    write_track(os.path.join(corner.workdir, f"{settling['name']}_model.txt"),
                 [index * REF_PERIOD for index in range(len(track))], track)
     try:
-        return 100 * compare.step_mismatch(track, measured, STEP_ERROR)
+        return 100 * compare.step_mismatch(track, measured, step)
     except ValueError as problem:
         raise MeasureError(f"model comparison: {problem}") from None
 
@@ -620,25 +786,29 @@ def split_main(corner):
     # start-up probe, varactor load, and the pump and filter for the model, two at a time
     bench = model_bench()
     decks = [probe_deck(corner, band, vctrl), varactor_deck(corner, band, vctrl)]
-    decks += bench.pump_decks(corner, [vctrl], "cmp_pump")
     decks.append(Later([1], lambda: bench.behavioural_filter_deck(corner, vctrl, varactor_capacitance(corner))))
+    decks.append(Later([0], lambda: comparison_pump_deck(corner, {
+        "vctrl": vctrl, "steepness": edge_steepness(probe_edge(corner)[1], TARGET_HZ / DIVISION)})))
     seconds = run_decks(decks, corner.workdir)
     probe_cpu, varactor_cpu, model_cpu = seconds[0], seconds[1], sum(seconds[2:])
     varactor = varactor_capacitance(corner)
     log(f"varactor load on vctrl {varactor * 1e15:.0f} fF")
     target_edge, fb_rise = probe_edge(corner)
 
-    # ten transistor cycles from the lock point, and the settling run on the fitted oscillator and dividers
+    # ten transistor cycles from the lock point, and both settling runs on the fitted oscillator and dividers
     fit = {"kvco": kvco, "vctrl": vctrl, "varactor": varactor,
            "steepness": edge_steepness(fb_rise, TARGET_HZ / DIVISION)}
     setup = model_setup(corner, fit)
-    cycles_cpu, settling_cpu = run_decks([cycles_deck(corner, band, vctrl, target_edge),
-                                          settling_deck(corner, fit)], corner.workdir)
+    seconds = run_decks([cycles_deck(corner, band, vctrl, target_edge)]
+                        + [settling_deck(corner, fit, name, step) for name, step in STEPS], corner.workdir,
+                        processes=1 + len(STEPS))
+    cycles_cpu, settling_cpu = seconds[0], seconds[1:]
     check_same_point(corner, "cycles")
     cycles = cycles_figures(corner, target_edge)
     log(f"ten cycles: ref {cycles['ref_count']}, fb {cycles['fb_count']} edges, error "
         f"{cycles['first_error'] * 1e12:.1f} to {cycles['last_error'] * 1e12:.1f} ps")
-    settling = settling_figures(corner)
+    runs = {name: settling_figures(corner, name) for name, _ in STEPS}
+    settling = runs[STEPS[0][0]]
     state = settling["state"]
     mismatch = track_mismatch(cycles["errors"], settling["errors"], CYCLES)
 
@@ -665,7 +835,21 @@ def split_main(corner):
     print(f"settling_settle_us = {settled * 1e6:.3f}" if settled is not None else "settling_settle_us = 999")
     print(f"settling_locked = {state['locked']}")
     print(f"settling_stop_us = {(settling['stop'] - SETTLING_REF_EDGE) * 1e6:.3f}")
-    print(f"step_mismatch_pct = {model_comparison(corner, setup, settling):.2f}")
+    print(f"settling_start_vctrl_mv = {(settling['start'][0] - vctrl) * 1e3:.1f}")
+    print(f"comparison_pin_offset_ps = {setup['pin_offset_s'] * 1e12:.2f}")
+    print(f"comparison_offset_fc = {setup['offset_c'] * 1e15:.2f}")
+
+    # model against each step; the row takes the worse
+    mismatches = []
+    for name, step in STEPS:
+        run = runs[name]
+        label = f"{step * 1e12:.0f}ps"
+        mismatch = model_comparison(corner, setup, run, step)
+        mismatches.append(mismatch)
+        print(f"step_{label}_initial_error_ps = {run['initial_error'] * 1e12:.1f}")
+        print(f"step_{label}_stop_us = {(run['stop'] - SETTLING_REF_EDGE) * 1e6:.3f}")
+        print(f"step_{label}_mismatch_pct = {mismatch:.2f}")
+    print(f"step_mismatch_pct = {max(mismatches):.2f}")
 
     # CPU of each stage
     print(f"lock_point_cpu_s = {lock_cpu:.0f}")
@@ -673,7 +857,8 @@ def split_main(corner):
     print(f"probe_cpu_s = {probe_cpu:.0f}")
     print(f"model_decks_cpu_s = {model_cpu:.0f}")
     print(f"cycles_cpu_s = {cycles_cpu:.0f}")
-    print(f"settling_cpu_s = {settling_cpu:.0f}")
+    for (name, _), seconds in zip(STEPS, settling_cpu):
+        print(f"{name}_cpu_s = {seconds:.0f}")
     print(f"bench_cpu_s = {child_cpu() - start:.0f}")
 
     # locked needs both runs
@@ -713,8 +898,8 @@ def whole_main(corner):
 
 
 def main():
-    if sys.argv[1:2] == ["--check"] and len(sys.argv) == 3:
-        check_main(sys.argv[2])
+    if sys.argv[1:2] == ["--check"] and len(sys.argv) == 4:
+        check_main(sys.argv[2], sys.argv[3])
         return
     corner = Corner()
     if sys.argv[1:] == ["--whole"]:

@@ -68,7 +68,7 @@ stop when time > @FIRST_CHECK@
 tran 5p @STOP@ 0 @MAXSTEP@
 let decided = 0
 while decided = 0
-  wrdata @PARTIAL@ v(ref) v(fb)
+  wrdata @PARTIAL@ v(ref) v(fb) v(vctrl) v(xlpf.zero)
   shell rm -f @VERDICT@
   shell @CHECK@
   let decided = 2

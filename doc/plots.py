@@ -29,7 +29,8 @@ def lock_transient(corner="tt"):
     folder = os.path.dirname(newest(f"loop/{corner}/settling.txt"))
     settling = read_wrdata(os.path.join(folder, "settling.txt"))
     cycles = read_wrdata(os.path.join(folder, "cycles.txt"))
-    settling_errors = read_wrdata(os.path.join(folder, "phase_error.txt"))
+    settling_errors = read_wrdata(os.path.join(folder, "settling_error.txt"))
+    model_errors = read_wrdata(os.path.join(folder, "settling_model.txt"))
     cycles_errors = read_wrdata(os.path.join(folder, "cycles_error.txt"))
 
     # align both runs on their first reference edge after the step
@@ -45,10 +46,13 @@ def lock_transient(corner="tt"):
     top.set_title(f"Loop at {corner} after a 300 ps phase step (schematic, loop bench)", fontsize=10)
     top.legend(fontsize=7, loc="upper right")
     bottom.plot((settling_errors["time"] - settling_start) * 1e6, settling_errors["error"] * 1e12, ".-",
-                markersize=2, linewidth=0.6)
+                markersize=2, linewidth=0.6, label="settling run")
+    bottom.plot(model_errors["time"] * 1e6, model_errors["error"] * 1e12, linewidth=0.8,
+                label="loop model from the same start")
     bottom.plot((cycles_errors["time"] - cycles_start) * 1e6, cycles_errors["error"] * 1e12, "o",
-                markersize=3, fillstyle="none")
+                markersize=3, fillstyle="none", label="ten cycles")
     bottom.set_ylabel("fb - ref (ps)")
+    bottom.legend(fontsize=7, loc="upper right")
     bottom.set_xlabel("time after the step (us)")
     for axis in (top, bottom):
         axis.grid(True, linewidth=0.3)

@@ -232,6 +232,16 @@ def test_tail_allowance_follows_the_drift():
     assert tail_decided(model, measured, 8e-12, 4) == 0
 
 
+def test_tail_allowance_takes_the_extra():
+    print("30 ps apart so far: an extra 20 ps leaves the tail decided, 28 ps does not")
+    model = [300e-12, 100e-12] + [-20e-12] * 98
+    measured = [300e-12, 130e-12] + [-21e-12] * 58
+    assert tail_decided(model, measured, 0.5e-12, 4, 20e-12) == 1
+    assert tail_decided(model, measured, 0.5e-12, 4, 28e-12) == 0
+    with pytest.raises(MeasureError):
+        tail_decided(model, measured, 0.5e-12, 4, -1e-12)
+
+
 def test_tail_of_a_whole_track_is_decided():
     track = [300e-12, 100e-12, 50e-12, 20e-12, 10e-12]
     assert tail_decided(track, track, 0.0, 4) == 1

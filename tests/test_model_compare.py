@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 
-from compare import linear_oscillator, model_track, step_mismatch, step_params  # noqa: E402
+from compare import charge_row, linear_oscillator, model_track, step_mismatch, step_params  # noqa: E402
 from plant import oscillator_frequency  # noqa: E402
 
 FIT = {"kvco_hz_per_v": 55e6, "lock_v": 0.8, "up_a": 440e-6, "dn_a": 440e-6, "offset_c": 0.0,
@@ -63,3 +63,45 @@ def test_step_track_does_not_depend_on_the_monitor():
     wide = step_params(FIT, 1.8, 27.0)
     wide["monitor"] = dict(wide["monitor"], hysteresis_v=0.035)
     assert model_track(narrow, FIT["lock_v"], 300e-12, 40) == model_track(wide, FIT["lock_v"], 300e-12, 40)
+
+
+ERRORS = [-200e-12, -20e-12, 0.0, 20e-12, 200e-12]
+
+
+def test_charge_table_joins_the_pump():
+    print("a charge table in the fit becomes the pump's one-row table at the lock voltage")
+    charges = [-88e-15, -12e-15, 0.0, 12e-15, 88e-15]
+    params = step_params(dict(FIT, phase_error_s=ERRORS, charge_c=charges), 1.8, 27.0)
+    assert params["pump"]["charge_table"] == {"vctrl_v": [0.8], "phase_error_s": ERRORS, "charge_c": [charges]}
+    assert "charge_table" not in step_params(FIT, 1.8, 27.0)["pump"]
+
+
+def test_charge_table_gain_shows_in_the_track():
+    print("a pump 1.5 times as steep within +-20 ps corrects a 30 ps step faster than its chord")
+    steep = [-88e-15, -13.2e-15, 0.0, 13.2e-15, 88e-15]
+    flat = step_params(FIT, 1.8, 27.0)
+    table = step_params(dict(FIT, phase_error_s=ERRORS, charge_c=steep), 1.8, 27.0)
+    assert model_track(table, 0.8, 30e-12, 3)[1] < model_track(flat, 0.8, 30e-12, 3)[1]
+
+
+def test_bad_charge_tables_fail():
+    print("a table with uneven lengths, no zero crossing or a non-finite charge fails")
+    with pytest.raises(ValueError):
+        charge_row(dict(FIT, phase_error_s=ERRORS, charge_c=[0.0] * 4))
+    with pytest.raises(ValueError):
+        charge_row(dict(FIT, phase_error_s=[20e-12, 200e-12], charge_c=[1e-15, 2e-15]))
+    with pytest.raises(ValueError):
+        charge_row(dict(FIT, phase_error_s=ERRORS, charge_c=[0.0, 0.0, float("nan"), 0.0, 0.0]))
+    with pytest.raises(ValueError):
+        charge_row(dict(FIT, charge_c=[0.0] * 5))
+
+
+def test_track_starts_from_the_given_filter_state():
+    print("vctrl 80 mV below the zero node pulls fb later over the first cycle than a start in lock")
+    params = step_params(FIT, 1.8, 27.0)
+    in_lock = model_track(params, 0.8, 30e-12, 5)
+    low = model_track(params, 0.8, 30e-12, 5, vctrl_v=0.72, zero_v=0.8)
+    assert low[0] == pytest.approx(in_lock[0], abs=0.01e-12)
+    assert low[1] > in_lock[1]
+    high = model_track(params, 0.8, 30e-12, 5, vctrl_v=0.88, zero_v=0.8)
+    assert high[1] < in_lock[1]

@@ -120,10 +120,11 @@ points. Each source is shaped by the loop and integrated from 10 kHz to 40 MHz. 
 noiseless. The bias generator's flicker, mirrored into the oscillator tail, is still the largest source after the
 tail gate's low-pass.
 
-The loop is judged at every corner by two runs from the same lock point and 300 ps step. The settling run has the
-oscillator and dividers as a phase integrator fitted at the corner, and the detector, pump, filter, bias and monitor
-on transistors. Ten reference cycles with every block on transistors show the right edge count, a correction of the
-right sign and the power. The model is compared with the settling run's phase-error track after the step.
+The loop is judged at every corner from one lock point. Two settling runs follow a 300 ps and a 30 ps phase step
+with the oscillator and dividers as a phase integrator fitted at the corner, and the detector, pump, filter, bias and
+monitor on transistors. Ten reference cycles with every block on transistors, from the 300 ps step, show the right
+edge count, a correction of the right sign and the power. The model starts from each settling run's own filter
+state at its first ref edge and is compared with its phase-error track, and model_agreement takes the worse step.
 
 ![Phase noise at tt by source, estimated from .noise and the impulse sensitivity on the plan's loop values (make noise CORNER=tt, schematic)](plots/phase_noise_tt.png)
 

@@ -68,7 +68,7 @@ The hold-low profile comes from a run without the tank, because a tank-running t
 
 The open loop is L(z) = Icp Kvco / f0 x sum over k of h(kT) z^-k, where h(t) = (t + (tau_z - tau_p)(1 - exp(-t / tau_p))) / (C1 + C2) is the integral of vctrl after a unit charge, so the sampling and its delay are kept. Icp is the pump's small-signal gain at the point, the least-squares slope of charge against phase error over ±20 ps, because lock pulses are that short and the pump delivers more charge for them than 200 ps pulses suggest (see the note on the pump's small-signal gain).
 
-The loop bench compares the model with the settling run on the 300 ps phase step and prints `step_mismatch_pct`, the largest difference between the two phase-error tracks as a share of the step. For that run the model takes the loop bench's own fitted Kvco, lock voltage and varactor load, and a short pump deck and filter deck at the lock voltage.
+The loop bench compares the model with two settling runs, a 300 ps and a 30 ps phase step, and prints `step_mismatch_pct`, the worse of the two largest differences between the phase-error tracks, each as a share of its step. The model starts from the settling run's own vctrl and zero-node voltages at its first ref edge, with the loop bench's fitted Kvco, lock voltage and varactor load, a filter deck at the lock voltage, and a charge table from +-10 to +-200 ps at the lock voltage. That table is measured with the settling run's own detector inputs (pfd_tap on both pins, fb's fitted edge and its clk_cnt load), because the model bench's charge decks drive the detector straight from 50 ps ramps, which at ss_hot leaves about 5 fC less charge a cycle at a given pin error (note "Model comparison on a small step").
 
 ## Running it
 
