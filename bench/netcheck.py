@@ -11,7 +11,11 @@ CELLS = ["bias", "pfd_tap", "fb_drv", "pfd", "cp", "lpf", "vco", "cml_div2", "cm
 
 
 def main():
-    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        print("netcheck: PDK_ROOT is not set")
+        return 1
+    pdk = os.path.join(root, os.environ.get("PDK", "sky130A"))
     library = os.path.join(pdk, "libs.tech", "combined", "sky130.lib.spice")
     if not os.path.isfile(library):
         print(f"netcheck: no model library {library}")

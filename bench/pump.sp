@@ -3,9 +3,10 @@
 * Solve with KLU, which took about a quarter off the CPU time of Sparse 1.3 on this deck.
 .option method=trap trtol=1 klu
 
-* oscillator gain at 3.2 GHz and mid-window, typed in from the osc bench of each corner (schematic)
+* oscillator gain at 3.2 GHz and mid-window, typed in from the osc bench's kvco_mid_mhz_v at ss_hot, ff_cold
+* and tt (48.50, 61.87 and 57.02 MHz/V, schematic, signoff sim on commit c61e0ab)
 * Benches share no results, so the value is picked by the corner's supply.
-.param kvco = {vdd < 1.75 ? 48.3e6 : (vdd > 1.85 ? 61.8e6 : 56.8e6)}
+.param kvco = {vdd < 1.75 ? 48.5e6 : (vdd > 1.85 ? 61.9e6 : 57.0e6)}
 .param fref = 100e6
 .param f0 = 3.2e9
 .param tedge = 1.025n
@@ -27,11 +28,13 @@
 
 * charge of the first detector cycle beyond its phase error, taken off the filter's start
 * The pump leaves its operating point on that cycle, and the step it puts on vctrl would drive the
-* phase integrators through the whole run. ctotal is the filter and pump capacitance on vctrl.
+* phase integrators through the whole run. ctotal is the capacitance on vctrl at tt: C1 and C2 of ip/lpf.spice
+* (20.88 and 0.51 pF, as tests/test_plant_filter.py measures them) and the pump and vcmon (0.178 pF, the replica
+* bench's cp_vcmon_load_pf, signoff sim on commit c61e0ab).
 .param kick1 = 0
 .param kick2 = 0
 .param kick3 = 0
-.param ctotal = 16.8p
+.param ctotal = 21.6p
 
 vdd vdd 0 {vdd}
 vlow low 0 0
