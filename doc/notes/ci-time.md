@@ -215,10 +215,10 @@ The first run failed because the model bench at ss_hot (its oscillator table at 
 ff_cold stopped on the cosh overflow under KLU, so its CPU is short of a whole run by the rest of those runs. The
 run of e295f64 passed in a fresh clone with an empty HOME, with SIGNOFF OPEN on every configuration and every
 planted fault caught. It meets the 60 minutes and the 240 minutes of CPU without the cache, but not the 30
-minutes and 200 minutes of CPU aimed at. The repeat on 410cfa4 used 9.6 minutes more CPU for the same figures. Its core's spec check took 31.8 minutes, the faults 12.4 (the R1 fault's
+minutes and 200 minutes of CPU aimed at. Its core's spec check took 31.8 minutes, the faults 12.4 (the R1 fault's
 three model runs side by side) and the drawn blocks' configurations 3.4. Its pump samples took 89 to 137 s of CPU
 each against 90 to 214 s in the run of 2bc9e54, with the same decks, which shows how far this machine's speed
-moves between runs.
+moves between runs. The repeat on 410cfa4 used 9.6 minutes more CPU for the same figures.
 
 | Bench, CPU in all (min) | 2bc9e54 | e295f64 |
 |---|---|---|
@@ -232,3 +232,46 @@ moves between runs.
 | flow | 6.4 | 6.9 |
 | bank | 4.7 | 4.4 |
 
+## CI run of e295f64 and its repeat
+
+Sign-off starts benches in the order of the rows of the limits file, and the locked rows put the loop, model and
+flow benches first, so the longest runs start at once. `.ci/run` starts half as many of the core's runs as there
+are cores, runs the drawn blocks' configurations after the core's, and prints its own wall and CPU time when it
+ends, its children's CPU included. No bench keeps or reads another run's results, so the planted R1 fault's rerun
+simulates every deck of the model bench at each corner.
+
+The CI run of commit e295f64 in a fresh clone with an empty HOME on 8 AMD EPYC cores took 48.5 minutes of wall time
+and 214.7 minutes of CPU, inside the 60 minutes and 240 minutes of CPU that CI must keep to (30 minutes and 200
+minutes of CPU are aimed at). The core's spec check took 31.8 minutes, its planted faults 12.4 minutes and the drawn
+blocks' configurations the 3.4 minutes after them. A repeat in a fresh clone on commit 410cfa4, which changed only
+the documents, the results script and its tests, took 51.7 minutes and 224.3 minutes of CPU, with every value in
+the three configurations' `values.csv` the same.
+
+Each bench's CPU in the run of e295f64 was read from /proc by sampling every process of the clone every 2 s.
+Processes shorter than 2 s are missed, and the command benches' own Python is left out.
+
+| Bench | Runs | CPU a run (s) | CPU in all (min) |
+|---|---|---|---|
+| pump | 27 | 89 to 137 | 51.6 |
+| model | 3 | 687 to 768 | 37.0 |
+| model under the planted R1 fault | 3 | up to 764 | 36.3 |
+| loop | 3 | 524 to 593 | 28.2 |
+| clkdiv | 24 | 25 to 47 | 14.3 |
+| osc | 3 | 186 to 240 | 10.5 |
+| cp (its own configuration, two benches) | 6 | 66 to 153 | 10.0 |
+| flow | 1 | | 6.9 |
+| bank | 3 | 84 to 91 | 4.4 |
+| replica | 3 | 54 to 65 | 2.9 |
+| pfd (its own configuration, two benches) | 6 | 6 to 22 | 1.4 |
+| logic, and under its planted fault | 2 | 65 and 70 | 2.3 |
+| powerdown, and under its planted fault | 8 | 1 to 15 | 0.7 |
+
+The same machine's speed has moved by up to half from hour to hour in earlier timings (section "The account of the
+runs of 2bc9e54 and 4c43a2a"), so the 25 minutes of CPU to spare in the run of e295f64, and the 16 in its repeat,
+are not a wide margin. Each cut of a bench's CPU was checked against the bench's own figures before and after, and
+held to the tolerances listed in that section. The design notes on each bench's run time give the cuts that were
+dropped because they moved a figure.
+
+These runs came before the logic's five slips joined the core's planted faults, before the loop bench's second
+settling run on a 30 ps step, and before the flow's extraction at each corner, and none of those changes has been
+timed in a whole CI run.
