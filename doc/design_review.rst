@@ -318,7 +318,8 @@ the part of the project that will cover it.
      - Assert the mechanisms (relock bits and time, band held from search to lock, no early lock), add the
        cal_fail scales 0.915 and 1.1125, an fb edge crossing ref and ties beyond the hysteresis, and keep the
        slips as patches.
-     - Logic bench in the CI runs of commits fe1169b and 23d9f92; the README's mutation table, with all five slips caught. The tie pairs at the measured hysteresis do not split (pending ``logic_tie_split``).
+     - Logic bench in the CI runs of commits fe1169b and 23d9f92. The five slips are planted faults of sign-off on
+       the logic bench since commit 52cdc68 (K11). The tie pairs do not always split (pending ``logic_tie_split``).
    * - H9
      - At ss, 1.60 V and -40 C the routed logic has -1.32 ns of setup slack on the window arithmetic.
      - serious
@@ -426,3 +427,65 @@ documents against the run folders of one CI run. The findings on the sign-off's 
      - Lower bound of 0.9 beside the 1.1, with the bench printing the lowest and the highest ratio of the three
        lock points under the row's figure.
      - Row ``pump_gain_ratio`` at every corner in the CI run of commit e295f64; ``tests/test_model_gain.py``.
+
+The same review read the model comparison, the logic bench's planted slips, the flow and the README. Its findings
+follow. K6, K7 and K10 are the pump's, and are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K8
+     - While hold was high in the settling run, vcmon's preset pulled vctrl 82 mV below the lock voltage, so the
+       transistor run started off lock and the model on it. A 30 ps step read 38.7% at tt.
+     - serious
+     - The model starts from the settling run's own vctrl and zero node at its first ref edge.
+     - Row ``model_agreement`` at every corner in the CI run of commit 849d1bc; ``tests/test_loop.py``.
+   * - K9
+     - The comparison model took the pump's 200 ps figure, not a charge table, and the stop rule ended while the
+       zero node still moved 2.3 fC a cycle.
+     - serious
+     - A charge table from -200 to +200 ps at the lock voltage, taken with the settling run's own detector
+       inputs, because the model bench's decks drive the detector from 50 ps ramps and leave 5 fC less a cycle at
+       ss_hot (pending ``model_detector_inputs``). C1's charge a cycle joins the stop rule.
+       ``step_mismatch_pct`` is the worse of a 300 ps and a 30 ps step.
+     - Row ``model_agreement`` at every corner in the CI run of commit 849d1bc; note "Model comparison on a
+       small step".
+   * - K11
+     - The logic's five slips ran through the project's own patch runner, the relock's fallback from the
+       window's bottom code had no case, and the plant's comparators ignored the measured trips.
+     - moderate
+     - The five slips are ``[[fault]]`` entries on ``spec:logic_failures``, and the runner is gone.
+       relock_far_low covers the bottom code's fallback beside relock_far, and relock_low_edge and
+       relock_high_edge the window ends that are the bank's own. The plant switches at ``monitor.trips_v``, and
+       each tie point lies half the hysteresis beyond a trip.
+     - The six planted faults on the logic bench in the CI run of commit 849d1bc;
+       ``tests/test_model_plant.py``, ``tests/test_logic_scales.py``.
+   * - K12
+     - The flow read one SPEF for every corner.
+     - minor
+     - Each corner is extracted with its own OpenRCX rules and read with ``read_spef -corner``.
+     - Flow rows in the CI run of commit 849d1bc; ``tests/test_flow_report.py``.
+   * - K13
+     - The netlist check looked only for rst_ni itself.
+     - minor
+     - Each flop's reset is traced to a synchroniser of its own clock and edge. Another domain's synchroniser, a
+       gate of two resets, rst_ni itself or a trace that cannot be resolved fails.
+     - ``make lint`` in the CI run of commit 849d1bc; ``tests/test_netlist_check.py``.
+   * - K14
+     - The model and loop time-outs stood at 60 minutes, the netlist check fell back to a fixed kit path, and the
+       pump bench typed in a 16.8 pF filter total and an old Kvco.
+     - minor
+     - Time-outs of 25 and 20 minutes, about twice the longest run. The check fails without PDK_ROOT. The pump
+       bench takes 21.6 pF and the osc bench's Kvco of c61e0ab, each with its source.
+     - The CI run of commit 849d1bc; ``tests/test_netcheck.py``.
+   * - K15
+     - The README ran to 418 lines, with the set-up commands at line 341.
+     - minor
+     - A user guide of about 250 lines, set-up after the results, the CI account in the note on CI time.
+     - Reading.

@@ -29,33 +29,33 @@ Every analog block is a hand-written SPICE subcircuit on the SKY130 PDK in `ip/`
 
 ### ocotillo
 
-Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|
 | lock_typical | at least 1 | 1 |  |  | schematic, loop bench, pfd and cp extracted (settling run on the fitted oscillator and dividers, and ten cycles on transistors) | met |
 | lock_corners | at least 1 | 1 | 1 | 1 | schematic, loop bench, pfd and cp extracted (settling run on the fitted oscillator and dividers, and ten cycles on transistors) | met |
-| model_agreement | at most 20 % | 6.01 | 5.42 | 5.28 | schematic, loop bench, pfd and cp extracted | met |
+| model_agreement | at most 20 % | 3.19 | 7.38 | 5.3 | schematic, loop bench, pfd and cp extracted | met |
 | power | at most 35 mW | 16.18 |  |  | schematic, loop bench, pfd and cp extracted (ten cycles on transistors) | met |
 | jitter | at most 1.5 ps | 0.2116 | 0.199 | 0.2861 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 | jitter_stretch | at most 1.2 ps | 0.2116 | 0.199 | 0.2861 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted, stretch | stretch row, gates nothing |
 | bandwidth | 2.0 to 5.0 MHz | 3.787 | 2.301 | 4.09 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 | phase_margin | at least 55 deg | 62.94 | 64.08 | 59.68 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
-| ramp_phase_error | at most 500 ps | 73.9 | 82.8 | 67.1 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| ramp_phase_error | at most 500 ps | 73.8 | 82.7 | 67.2 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 | ramp_lock_held | at least 1 | 1 | 1 | 1 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 | relock_time | at most 15 us | 19.7 | 20.98 | 16.98 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted, stretch | stretch row, gates nothing |
 | route_violations | at most 0 | 0 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
-| setup_slack_slow | at least 0 ns | 0.4163 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
-| hold_slack_slow | at least 0 ns | 0.1762 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
-| setup_slack_fast | at least 0 ns | 3.76 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
-| hold_slack_fast | at least 0 ns | 0.0853 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
+| setup_slack_slow | at least 0 ns | 0.4495 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
+| hold_slack_slow | at least 0 ns | 0.1829 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
+| setup_slack_fast | at least 0 ns | 3.756 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
+| hold_slack_fast | at least 0 ns | 0.0937 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
 | coverage_low | at most 3.12 GHz | 2.878 | 2.732 | 3.011 | schematic, osc bench | met |
 | coverage_high | at least 3.28 GHz | 3.482 | 3.348 | 3.584 | schematic, osc bench | met |
 | band_overlap | at least 30 % | 63.9 | 46.2 | 74.4 | schematic, osc bench | met |
-| static_phase_error | at most 30 ps | 22.06 (8 samples) | 24.5 (8 samples) | 24.42 (8 samples) | schematic, pump bench, pfd and cp extracted | met |
-| reference_spur | at most -40 dBc | -67.55 (8 samples) | -68.85 (8 samples) | -66.52 (8 samples) | schematic, pump bench, pfd and cp extracted | met |
+| static_phase_error | at most 30 ps | 22.21 (8 samples) | 24.31 (8 samples) | 24.51 (8 samples) | schematic, pump bench, pfd and cp extracted | met |
+| reference_spur | at most -40 dBc | -67.53 (8 samples) | -68.82 (8 samples) | -66.47 (8 samples) | schematic, pump bench, pfd and cp extracted | met |
 | logic_failures | at most 0 | 0 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
-| logic_cases | at least 5 | 11 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
+| logic_cases | at least 5 | 14 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
 | reset_unknowns | at most 0 | 0 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
 | core_clock_duty | 47.5 to 52.5 % | 50.83 (8 samples) | 50.77 (8 samples) | 50.85 (8 samples) | schematic, clkdiv bench | met |
 | bank_track_window | at least 1.0 us | 1.931 | 1.915 | 1.793 | schematic, bank bench | met |
@@ -64,13 +64,13 @@ Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
 | powerdown_current | at most 100 uA | 0.1104 | 6.708 | 30.16 | schematic, powerdown bench, pfd and cp extracted | met |
 | replica_overshoot | at most 25 % | 1.836 | 0.469 | 5.021 | schematic, replica bench, pfd and cp extracted | met |
 | replica_pd_recovery | at most 2.0 us | 0.5026 | 0.6153 | 0.4493 | schematic, replica bench, pfd and cp extracted | met |
-| pump_window_spread | at most 10 ps | 23.04 | 15.65 | 34.21 | schematic, pump bench, pfd and cp extracted | missed, listed as pending |
+| pump_window_spread | at most 10 ps | 23.05 | 15.63 | 34.06 | schematic, pump bench, pfd and cp extracted | missed, listed as pending |
 | pump_gain_ratio | 0.9 to 1.1 | 1.369 (worst of 2) | 1.347 (worst of 2) | 1.332 (worst of 2) | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | missed, listed as pending |
 | model_logic_failures | at most 0 | 0 | 0 | 0 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 
 ### pfd
 
-Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
 
 ### cp
 
-Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
 
 <!-- End of the generated results table -->
 
-Jitter and phase noise are estimates from simulated sensitivities and device noise (.noise and the oscillator's impulse sensitivity), with each source shaped by the loop and the reference taken as noiseless. Since the run of e295f64 the loop bench has added a 30 ps step to model_agreement, the logic bench has grown to 14 cases and the flow times each corner on its own parasitics, so the table's rows for them come from the earlier benches.
+Jitter and phase noise are estimates from simulated sensitivities and device noise (.noise and the oscillator's impulse sensitivity), with each source shaped by the loop and the reference taken as noiseless.
 
 ## Setting up and running
 
@@ -209,15 +209,14 @@ DRC was clean and LVS matched in the CI runs of commits 2bc9e54 and e295f64. The
 
 ## What is not met
 
-`signoff/pending` lists every item that is not met, with its reason, and the table follows it. In the CI run of commit e295f64 every configuration gave SIGNOFF OPEN with only listed rows failing, and every planted fault of that run was caught. The stretch rows gate nothing.
+`signoff/pending` lists every item that is not met, with its reason, and the table follows it. In the CI run of commit 849d1bc every configuration gave SIGNOFF OPEN with only listed rows failing, and all ten planted faults were caught (eight of the core, one of each drawn block). The stretch rows gate nothing.
 
 | Item | Best figure | Why |
 |---|---|---|
-| pump_window_spread | 23.0, 15.7 and 34.2 ps at tt, ss_hot and ff_cold (e295f64, extracted), against 10 | The dn switch pair hands its current over with both switches off above vmid (`doc/notes/cp-window-slope.md`) |
-| pump_gain_ratio | 1.369, 1.347 and 1.332 (e295f64, model), against 0.9 to 1.1 | A lock pulse is too short for dn to settle, so the filter is set for the small-signal gain |
-| cp_net_charge_detector | 7.50, 6.11 and 11.77 fC (e295f64, extracted), against 4 | The same dn handover |
-| pfd_pulse_skew_pump | 5.72 ps at ss_hot (e295f64, extracted), against 5 | dn narrows more than up under the pump's gate load |
-| Model comparison on the 30 ps step (model_small_step_comparison) | 38.7% of the step at tt in a trial by hand, before the model took the settling run's start state and charge table, against 20 | The transistor run's error rises in the first cycle after the step while the model's falls at once |
+| pump_window_spread | 23.1, 15.6 and 34.1 ps at tt, ss_hot and ff_cold (849d1bc, extracted), against 10 | The dn switch pair hands its current over with both switches off above vmid (`doc/notes/cp-window-slope.md`) |
+| pump_gain_ratio | 1.369, 1.347 and 1.332 (849d1bc, model), against 0.9 to 1.1 | A lock pulse is too short for dn to settle, so the filter is set for the small-signal gain |
+| cp_net_charge_detector | 7.50, 6.11 and 11.77 fC (849d1bc, extracted), against 4 | The same dn handover |
+| pfd_pulse_skew_pump | 5.72 ps at ss_hot (849d1bc, extracted), against 5 | dn narrows more than up under the pump's gate load |
 | detector_input_match | +2.8, -12.6 and -20.3 ps nominal at tt (a793bde, extracted), against 5 aimed at | The same dn handover sets the slope across the window |
 | vco_kvco_flatness | 0.83 of mid-window at vc_lo (ss_hot, schematic), 1.255 at the slow, cold crossing | Against 0.85 to 1.15 planned. The bandwidth and phase margin rows are met |
 | powerdown_floating_nodes | 3, 8 and 6 nodes between 20% and 80% of vdd (powerdown bench) | vcmon has no pd input |
@@ -227,11 +226,12 @@ DRC was clean and LVS matched in the CI runs of commits 2bc9e54 and e295f64. The
 | bench_block_copies | no figure | The locked rows keep their stimuli from copies of the other block's buffers or switches |
 | pump_vctrl_load | the oscillator on vctrl moved the error by at most 2.0 ps at tt | That deck about doubles a pump run's CPU, so it is not kept |
 | model_track_without_tank | hold-low profile from a run without the tank swing | A tank-running run costs about 30 minutes of CPU a corner, so the ramp figures are optimistic |
-| logic_tie_split | 2, 0 and 5 of 5 tie pairs in two bands (e295f64, model), 1 of 5 on the plan plant | The 1 us read after release still carries the release transient |
+| logic_tie_split | 2, 0 and 5 of 5 tie pairs in two bands (849d1bc, model), 1 of 5 on the plan plant (849d1bc, logic bench) | The 1 us read after release still carries the release transient |
 | pump_reading_settling | the 10-cycle mean can still move by about 1 ps (fe1169b) | A longer run adds to the pump samples' CPU |
-| pump_bench_runtime | 89 to 137 s of CPU a sample (e295f64), against 90 aimed at | Device evaluation, and every faster step setting moved the figures |
-| model_bench_runtime | 687 to 768 s of CPU a corner (e295f64), against 10 minutes aimed at | Its pump, oscillator and bank decks |
-| bench_runtime_aims | 27.9 to 31.5 s of CPU a 10 ms logic ramp (e295f64), against 30 aimed at | Icarus running the logic is about 60% of a ramp |
+| pump_bench_runtime | 68 to 105 s of CPU a sample (849d1bc), against 90 aimed at | Device evaluation, and every faster step setting moved the figures |
+| model_bench_runtime | 567 to 687 s of CPU a corner (849d1bc), against 10 minutes aimed at | Its pump, oscillator and bank decks |
+| bench_runtime_aims | 25.7 to 28.9 s of CPU a 10 ms logic ramp (849d1bc), 27.9 to 31.5 s (e295f64), against 30 aimed at | Icarus running the logic is about 60% of a ramp, and the machine's speed moves between hours |
+| model_detector_inputs | +7.94 against +10.86 fC with fb in phase at tt, +5.82 against +11.06 fC at ss_hot (c61e0ab, loop bench) | The model bench's charge decks drive the detector from 50 ps ramps without pfd_tap or fb's slower edge, so the model's static phase error lies 4 to 10 ps nearer zero. The loop bench's comparison takes its own table |
 
 ## Layout of the repository
 

@@ -49,33 +49,33 @@ reason in `signoff/pending`.
 
 ### ocotillo
 
-Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
 
 | Row | What it is | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|---|
 | lock_typical | 1 when the transistor loop reaches and holds lock | at least 1 | 1 |  |  | schematic, loop bench, pfd and cp extracted (settling run on the fitted oscillator and dividers, and ten cycles on transistors) | met |
 | lock_corners | 1 when the transistor loop reaches and holds lock | at least 1 | 1 | 1 | 1 | schematic, loop bench, pfd and cp extracted (settling run on the fitted oscillator and dividers, and ten cycles on transistors) | met |
-| model_agreement | Largest difference between model and transistor responses to one phase step, as a share of the step | at most 20 % | 6.01 | 5.42 | 5.28 | schematic, loop bench, pfd and cp extracted | met |
+| model_agreement | Largest difference between model and transistor responses to one phase step, as a share of the step | at most 20 % | 3.19 | 7.38 | 5.3 | schematic, loop bench, pfd and cp extracted | met |
 | power | Supply power of the locked loop and core clock buffer | at most 35 mW | 16.18 |  |  | schematic, loop bench, pfd and cp extracted (ten cycles on transistors) | met |
 | jitter | Integrated jitter, 10 kHz to 40 MHz, estimated from .noise and sensitivities | at most 1.5 ps | 0.2116 | 0.199 | 0.2861 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 | jitter_stretch | Integrated jitter, 10 kHz to 40 MHz (stretch) | at most 1.2 ps | 0.2116 | 0.199 | 0.2861 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted, stretch | stretch row, gates nothing |
 | bandwidth | Closed-loop bandwidth in every band, over the tracking window | 2.0 to 5.0 MHz | 3.787 | 2.301 | 4.09 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 | phase_margin | Phase margin in every band, over the tracking window | at least 55 deg | 62.94 | 64.08 | 59.68 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
-| ramp_phase_error | Peak phase error while banded at either temperature end and ramped across -40 to 125 C in 10 ms | at most 500 ps | 73.9 | 82.8 | 67.1 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| ramp_phase_error | Peak phase error while banded at either temperature end and ramped across -40 to 125 C in 10 ms | at most 500 ps | 73.8 | 82.7 | 67.2 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 | ramp_lock_held | 1 when lock is never lost during either temperature ramp | at least 1 | 1 | 1 | 1 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 | relock_time | Relock after the reference returns, band search included (stretch) | at most 15 us | 19.7 | 20.98 | 16.98 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted, stretch | stretch row, gates nothing |
 | route_violations | Routing violations after detailed routing | at most 0 | 0 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
-| setup_slack_slow | Worst setup slack at the slow corner, 5% derate | at least 0 ns | 0.4163 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
-| hold_slack_slow | Worst hold slack at the slow corner, 5% derate | at least 0 ns | 0.1762 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
-| setup_slack_fast | Worst setup slack at the fast corner, 5% derate | at least 0 ns | 3.76 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
-| hold_slack_fast | Worst hold slack at the fast corner, 5% derate | at least 0 ns | 0.0853 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
+| setup_slack_slow | Worst setup slack at the slow corner, 5% derate | at least 0 ns | 0.4495 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
+| hold_slack_slow | Worst hold slack at the slow corner, 5% derate | at least 0 ns | 0.1829 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
+| setup_slack_fast | Worst setup slack at the fast corner, 5% derate | at least 0 ns | 3.756 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
+| hold_slack_fast | Worst hold slack at the fast corner, 5% derate | at least 0 ns | 0.0937 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
 | coverage_low | Lowest frequency reached by any band inside the tracking window | at most 3.12 GHz | 2.878 | 2.732 | 3.011 | schematic, osc bench | met |
 | coverage_high | Highest frequency reached by any band inside the tracking window | at least 3.28 GHz | 3.482 | 3.348 | 3.584 | schematic, osc bench | met |
 | band_overlap | Overlap of each pair of adjacent bands, as a share of the narrower band | at least 30 % | 63.9 | 46.2 | 74.4 | schematic, osc bench | met |
-| static_phase_error | Magnitude of the static phase error in lock, worst over the tracking window, no trim | at most 30 ps | 22.06 (8 samples) | 24.5 (8 samples) | 24.42 (8 samples) | schematic, pump bench, pfd and cp extracted | met |
-| reference_spur | Reference spur at the oscillator output, from the control-voltage ripple and the oscillator gain | at most -40 dBc | -67.55 (8 samples) | -68.85 (8 samples) | -66.52 (8 samples) | schematic, pump bench, pfd and cp extracted | met |
+| static_phase_error | Magnitude of the static phase error in lock, worst over the tracking window, no trim | at most 30 ps | 22.21 (8 samples) | 24.31 (8 samples) | 24.51 (8 samples) | schematic, pump bench, pfd and cp extracted | met |
+| reference_spur | Reference spur at the oscillator output, from the control-voltage ripple and the oscillator gain | at most -40 dBc | -67.53 (8 samples) | -68.82 (8 samples) | -66.47 (8 samples) | schematic, pump bench, pfd and cp extracted | met |
 | logic_failures | Failed checks in the self-checking logic bench | at most 0 | 0 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
-| logic_cases | Cases run: cold start, band search, tracking, relock, calibration failure | at least 5 | 11 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
+| logic_cases | Cases run: cold start, band search, tracking, relock, calibration failure | at least 5 | 14 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
 | reset_unknowns | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
 | core_clock_duty | Duty cycle of the 800 MHz core clock at the buffer output | 47.5 to 52.5 % | 50.83 (8 samples) | 50.77 (8 samples) | 50.85 (8 samples) | schematic, clkdiv bench | met |
 | bank_track_window | Time a bank unit's switch bias takes to cross the switch's turn-on window (80% to 55% of vdd) with hold low, tank stopped | at least 1.0 us | 1.931 | 1.915 | 1.793 | schematic, bank bench | met |
@@ -84,13 +84,13 @@ Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
 | powerdown_current | Supply current of the whole core with pd high and the reference held low | at most 100 uA | 0.1104 | 6.708 | 30.16 | schematic, powerdown bench, pfd and cp extracted | met |
 | replica_overshoot | Overshoot of the pump's replica midpoint after a 50 mV step of vctrl at vc_lo, vmid and vc_hi, worst of both directions | at most 25 % | 1.836 | 0.469 | 5.021 | schematic, replica bench, pfd and cp extracted | met |
 | replica_pd_recovery | Time from pd falling until vbpc stays within 2 mV (about 1.5% of the pump current) of its final value | at most 2.0 us | 0.5026 | 0.6153 | 0.4493 | schematic, replica bench, pfd and cp extracted | met |
-| pump_window_spread | Largest less smallest of the nominal static phase errors at vc_lo, vmid and vc_hi in one run, extracted detector and pump | at most 10 ps | 23.04 | 15.65 | 34.21 | schematic, pump bench, pfd and cp extracted | missed, listed as pending |
+| pump_window_spread | Largest less smallest of the nominal static phase errors at vc_lo, vmid and vc_hi in one run, extracted detector and pump | at most 10 ps | 23.05 | 15.63 | 34.06 | schematic, pump bench, pfd and cp extracted | missed, listed as pending |
 | pump_gain_ratio | Charge slope of the pump over +-20 ps of phase error against that over +-200 ps at vc_lo, vmid and vc_hi; within 10% either way | 0.9 to 1.1 | 1.369 (worst of 2) | 1.347 (worst of 2) | 1.332 (worst of 2) | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | missed, listed as pending |
 | model_logic_failures | Failed cases among cold start, band search, calibration failure, both temperature ramps and both relock cases, the logic in Icarus around the model on this corner's own parameters | at most 0 | 0 | 0 | 0 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 
 ### pfd
 
-Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
 
 | Row | What it is | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
 
 ### cp
 
-Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
 
 | Row | What it is | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -128,7 +128,7 @@ state at its first ref edge and is compared with its phase-error track, and mode
 
 ![Phase noise at tt by source, estimated from .noise and the impulse sensitivity on the plan's loop values (make noise CORNER=tt, schematic)](plots/phase_noise_tt.png)
 
-![Loop at tt after a 300 ps step, settling run and ten transistor cycles, with the extracted detector and redrawn pump and the recentred filter, from the CI run of commit e295f64](plots/lock_transient_tt.png)
+![Loop at tt after a 300 ps step, settling run, the loop model started from its state and ten transistor cycles, with the extracted detector and redrawn pump, from the CI run of commit 849d1bc](plots/lock_transient_tt.png)
 
 ![Oscillator bands at tt, schematic, from the CI runs of commits fe1169b, 23d9f92, a793bde, 2bc9e54 and e295f64, which drew the same plot](plots/tuning_curves_tt.png)
 

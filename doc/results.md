@@ -4,33 +4,33 @@ Each figure is the worst value that sign-off judged at its corner (over the mism
 
 ### ocotillo
 
-Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|
 | lock_typical | at least 1 | 1 |  |  | schematic, loop bench, pfd and cp extracted (settling run on the fitted oscillator and dividers, and ten cycles on transistors) | met |
 | lock_corners | at least 1 | 1 | 1 | 1 | schematic, loop bench, pfd and cp extracted (settling run on the fitted oscillator and dividers, and ten cycles on transistors) | met |
-| model_agreement | at most 20 % | 6.01 | 5.42 | 5.28 | schematic, loop bench, pfd and cp extracted | met |
+| model_agreement | at most 20 % | 3.19 | 7.38 | 5.3 | schematic, loop bench, pfd and cp extracted | met |
 | power | at most 35 mW | 16.18 |  |  | schematic, loop bench, pfd and cp extracted (ten cycles on transistors) | met |
 | jitter | at most 1.5 ps | 0.2116 | 0.199 | 0.2861 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 | jitter_stretch | at most 1.2 ps | 0.2116 | 0.199 | 0.2861 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted, stretch | stretch row, gates nothing |
 | bandwidth | 2.0 to 5.0 MHz | 3.787 | 2.301 | 4.09 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 | phase_margin | at least 55 deg | 62.94 | 64.08 | 59.68 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
-| ramp_phase_error | at most 500 ps | 73.9 | 82.8 | 67.1 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
+| ramp_phase_error | at most 500 ps | 73.8 | 82.7 | 67.2 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 | ramp_lock_held | at least 1 | 1 | 1 | 1 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 | relock_time | at most 15 us | 19.7 | 20.98 | 16.98 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted, stretch | stretch row, gates nothing |
 | route_violations | at most 0 | 0 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
-| setup_slack_slow | at least 0 ns | 0.4163 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
-| hold_slack_slow | at least 0 ns | 0.1762 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
-| setup_slack_fast | at least 0 ns | 3.76 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
-| hold_slack_fast | at least 0 ns | 0.0853 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
+| setup_slack_slow | at least 0 ns | 0.4495 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
+| hold_slack_slow | at least 0 ns | 0.1829 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
+| setup_slack_fast | at least 0 ns | 3.756 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
+| hold_slack_fast | at least 0 ns | 0.0937 |  |  | routed logic, OpenROAD on sky130hd at the slow Liberty at 100 C and -40 C and the fast Liberty | met |
 | coverage_low | at most 3.12 GHz | 2.878 | 2.732 | 3.011 | schematic, osc bench | met |
 | coverage_high | at least 3.28 GHz | 3.482 | 3.348 | 3.584 | schematic, osc bench | met |
 | band_overlap | at least 30 % | 63.9 | 46.2 | 74.4 | schematic, osc bench | met |
-| static_phase_error | at most 30 ps | 22.06 (8 samples) | 24.5 (8 samples) | 24.42 (8 samples) | schematic, pump bench, pfd and cp extracted | met |
-| reference_spur | at most -40 dBc | -67.55 (8 samples) | -68.85 (8 samples) | -66.52 (8 samples) | schematic, pump bench, pfd and cp extracted | met |
+| static_phase_error | at most 30 ps | 22.21 (8 samples) | 24.31 (8 samples) | 24.51 (8 samples) | schematic, pump bench, pfd and cp extracted | met |
+| reference_spur | at most -40 dBc | -67.53 (8 samples) | -68.82 (8 samples) | -66.47 (8 samples) | schematic, pump bench, pfd and cp extracted | met |
 | logic_failures | at most 0 | 0 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
-| logic_cases | at least 5 | 11 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
+| logic_cases | at least 5 | 14 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
 | reset_unknowns | at most 0 | 0 |  |  | logic bench, RTL in Icarus around a plant typed in from the plan | met |
 | core_clock_duty | 47.5 to 52.5 % | 50.83 (8 samples) | 50.77 (8 samples) | 50.85 (8 samples) | schematic, clkdiv bench | met |
 | bank_track_window | at least 1.0 us | 1.931 | 1.915 | 1.793 | schematic, bank bench | met |
@@ -39,13 +39,13 @@ Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
 | powerdown_current | at most 100 uA | 0.1104 | 6.708 | 30.16 | schematic, powerdown bench, pfd and cp extracted | met |
 | replica_overshoot | at most 25 % | 1.836 | 0.469 | 5.021 | schematic, replica bench, pfd and cp extracted | met |
 | replica_pd_recovery | at most 2.0 us | 0.5026 | 0.6153 | 0.4493 | schematic, replica bench, pfd and cp extracted | met |
-| pump_window_spread | at most 10 ps | 23.04 | 15.65 | 34.21 | schematic, pump bench, pfd and cp extracted | missed, listed as pending |
+| pump_window_spread | at most 10 ps | 23.05 | 15.63 | 34.06 | schematic, pump bench, pfd and cp extracted | missed, listed as pending |
 | pump_gain_ratio | 0.9 to 1.1 | 1.369 (worst of 2) | 1.347 (worst of 2) | 1.332 (worst of 2) | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | missed, listed as pending |
 | model_logic_failures | at most 0 | 0 | 0 | 0 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 
 ### pfd
 
-Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
 
 ### cp
 
-Figures from the sign-off run of commit e295f64, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|

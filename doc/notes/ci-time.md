@@ -272,6 +272,40 @@ are not a wide margin. Each cut of a bench's CPU was checked against the bench's
 held to the tolerances listed in that section. The design notes on each bench's run time give the cuts that were
 dropped because they moved a figure.
 
-These runs came before the logic's five slips joined the core's planted faults, before the loop bench's second
-settling run on a 30 ps step, and before the flow's extraction at each corner, and none of those changes has been
-timed in a whole CI run.
+## Sixth attempt: the small-step comparison and the logic's slips
+
+The logic's five slips joined the core's planted faults (about 50 s of CPU each), the loop bench gained a second
+settling run on a 30 ps step and a charge deck at the lock voltage, and the flow now extracts each corner. To pay
+for part of it, both settling runs take a 40 ps step limit in place of 20 ps, which cut their time points by about
+a third (note "Model comparison on a small step").
+
+The CI run of commit 849d1bc in a fresh clone with an empty HOME on 8 AMD EPYC cores took 41.5 minutes of wall time
+and 185.1 minutes of CPU, with SIGNOFF OPEN on every configuration and all ten planted faults caught. The core's
+spec check took 1564 s and its faults 655 s. The machine ran faster in this run than in that of e295f64: a pump
+sample, whose deck changed only in two typed-in values, took 68 to 105 s of CPU against 89 to 137 s. Each bench's
+CPU, read from /proc as before:
+
+| Bench | Runs | CPU a run (s) | CPU in all (min) |
+|---|---|---|---|
+| pump | 27 | 68 to 105 | 39.1 |
+| model under the planted R1 fault | 3 | 1907 for the three | 31.8 |
+| model | 3 | 541 to 655 | 30.2 |
+| loop | 3 | 510 to 567 | 26.9 |
+| clkdiv | 24 | 22 to 32 | 10.7 |
+| osc | 3 | 162 to 198 | 8.9 |
+| cp (its own configuration, two benches) | 6 | 64 to 138 | 9.3 |
+| flow | 1 | 353 | 5.9 |
+| bank | 3 | 71 to 76 | 3.7 |
+| replica | 3 | 43 to 46 | 2.2 |
+| pfd (its own configuration, two benches) | 6 | 7 to 25 | 1.6 |
+| logic, and under its six planted faults | 7 | 50 to 54 | 5.7 |
+| powerdown, and under its planted fault | 4 | 2 to 7 | 0.3 |
+
+The loop bench took 510 to 567 s a corner against 524 to 593 s in the run of e295f64, with its two settling runs
+and charge deck, so on the same machine hour it would most likely have taken about 60 to 90 s more a corner. Against
+the machine's drift, the 55 minutes of CPU to spare in this run are not a guarantee that a slower hour keeps within
+240.
+
+| Attempt | Commit | Cuts | Wall (min) | CPU (min) |
+|---|---|---|---|---|
+| 6 | 849d1bc | as e295f64, with 40 ps steps in the settling runs; the 30 ps settling run, its charge deck and five more planted faults added | 41.5 | 185.1 |

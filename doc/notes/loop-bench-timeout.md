@@ -44,3 +44,5 @@ and ff_cold (cycles_fit_mismatch_ps). At tt and ff_cold the transistors correct 
 slowly than the fit, as an oscillator that starts slightly slow would. The whole run at tt settled at vctrl
 0.806 V, where the lock point predicts 0.768 V, so the transistor oscillator does start about 2 MHz slow. Its
 settled phase error, -19.7 ps, lies 3.9 ps from the settling run's.
+
+The limit is now 20 minutes a corner, about twice the loop bench's longest run with both settling runs (note "Model bench past its time-out in CI").

@@ -14,3 +14,5 @@ In the CI run of commit 04b1560 the model bench started about 70 minutes in, bes
 ## Fix
 
 The window decks now go to the front of the queue as soon as the oscillator table allows, the bank step under hold, the longest deck, starts right after that table, and the bench runs four decks at once (three while the noise decks run). The total CPU is unchanged. The bench's limit is now 45 minutes, the loop bench's, because on a fully loaded machine it runs at about half speed.
+
+Both limits later rose to 60 minutes, which let a hung run hold CI for an hour. They are now about twice the longest run in CI: 25 minutes for the model bench, whose longest runs are the planted R1 fault's three corners side by side at about 12 minutes, and 20 minutes for the loop bench, whose runs took 6 to 7 minutes a corner before its second settling run and about 10 minutes with it beside other benches.

@@ -79,7 +79,7 @@ The change that keeps the phase margin near 60 deg at every corner is icp code 0
 
 The loop bench still compares the model with the settling run on the 300 ps step only, and its model is still built from its own pump and filter decks at the lock voltage, not from the corner's parameter file. To size a second settling run, the loop bench was run once at tt with its step set to 30 ps in a working copy (the change was not kept). That settling run stopped on its own check at 0.505 us and took 274 s of CPU (the whole bench 1080 s, load average 2.3 to 4), against 521 to 712 s for the 300 ps run in "Loop bench CPU".
 
-On that step the comparison as built gave 38.7% of the step, over the row's 20%. With the tt gain table put into the comparison model by hand it gave 47.2%. Both differences come from the first cycles: the transistor run's error grows from 34.6 to 39.0 ps in the first cycle after the step and only then falls, while the model's falls at once, so the model leads by one to two cycles. The settled errors were -23.4 ps (transistor), -29.0 ps (model as built) and -19.3 ps (model with the table). That lag must be traced before the 30 ps step can join the row.
+On that step the comparison as built gave 38.7% of the step, over the row's 20%. With the tt gain table put into the comparison model by hand it gave 47.2%. Both differences come from the first cycles: the transistor run's error grows from 34.6 to 39.0 ps in the first cycle after the step and only then falls, while the model's falls at once, so the model leads by one to two cycles. The settled errors were -23.4 ps (transistor), -29.0 ps (model as built) and -19.3 ps (model with the table). That lag must be traced before the 30 ps step can join the row. The lag was the comparison's own: the transistor run starts with vctrl off the lock voltage after vcmon's preset, and the model now starts from that state on a charge table taken with the settling run's detector inputs, so the 30 ps step has joined the row (note "Model comparison on a small step").
 
 | 30 ps step at tt | Phase error at cycles 0 to 7 (ps) | Settled (ps) | Largest difference (% of step) |
 |---|---|---|---|
