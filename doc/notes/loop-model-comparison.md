@@ -34,7 +34,7 @@ The model bench's own charge table is unchanged. Its offset is listed in pending
 
 ## Measured
 
-Loop bench, `signoff sim signoff/ocotillo.toml loop` at each corner with the bench as committed in bcfac02, on the schematics of every block.
+Loop bench, `signoff sim signoff/ocotillo.toml loop` at each corner with the bench as committed in bcfac02, with the detector and pump from their extraction and every other block from its schematic.
 
 | Corner | 300 ps step (%) | 30 ps step (%) | Settling runs stopped at (us) | Bench CPU (s) |
 |---|---|---|---|---|
@@ -42,4 +42,4 @@ Loop bench, `signoff sim signoff/ocotillo.toml loop` at each corner with the ben
 | ss_hot | 3.84 | 7.38 | 1.2 | 578 |
 | ff_cold | 2.36 | 5.30 | 1.005 | 629 |
 
-The CI run of commit 849d1bc, with the detector and pump from their extraction, gave the same row figures, 3.19, 7.38 and 5.30%. Before the fix the row read 6.01, 5.42 and 5.28% on the 300 ps step alone (CI run of commit e295f64). The charge deck takes 47 to 55 s of CPU a corner and each settling run 121 to 136 s, with three benches side by side on the machine.
+The CI run of commit 849d1bc gave the same row figures, 3.19, 7.38 and 5.30%. Before the fix the row read 6.01, 5.42 and 5.28% on the 300 ps step alone (CI run of commit e295f64). The charge deck takes 47 to 55 s of CPU a corner and each settling run 121 to 136 s, with three benches side by side on the machine.
