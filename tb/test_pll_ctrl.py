@@ -427,6 +427,28 @@ async def test_relock_far_low(dut):
     await relock_beyond_window(dut, "relock_far_low", 1 / 1.03)
 
 
+async def outage_and_return(dut, loop, scale, misses):
+    """Stop the reference for the outage, rescale the band plan meanwhile and run until lock returns.
+
+    Returns the return time, the relock time after it or None, and the time watched after the return."""
+    stopped = loop.time_s
+    while loop.time_s - stopped < OUTAGE_S:
+        await loop.run(1, ref_present=False)
+    loop.replace_plant(freq_scale=scale)
+    back = loop.time_s
+    dut._log.info("reference back")
+    await loop.run(LOCK_LIMIT, stop=lambda state: state & LOCKED_BIT)
+    await loop.run(2)
+    drops = lock_drops(loop.times, loop.locked, stopped, back)
+    relock = relock_time_s(loop.times, loop.locked, back) if drops else None
+    watched = loop.time_s - back
+    if not drops:
+        misses.append("lock held through the reference outage")
+    if relock is None:
+        misses.append(f"no relock within {watched * 1e6:.1f} us of the return")
+    return back, relock, watched
+
+
 async def relock_beyond_window(dut, name, scale):
     """Relock after the band plan moves by scale while the reference is away, beyond band - 2 to band + 1.
 
@@ -445,24 +467,11 @@ async def relock_beyond_window(dut, name, scale):
     held = loop.band
 
     # move the band plan while the reference is away
-    stopped = loop.time_s
-    while loop.time_s - stopped < OUTAGE_S:
-        await loop.run(1, ref_present=False)
-    loop.replace_plant(freq_scale=scale)
-    back = loop.time_s
-    dut._log.info("reference back with the band plan scaled by %.4f, band %d held", scale, held)
-    await loop.run(LOCK_LIMIT, stop=lambda state: state & LOCKED_BIT)
-    await loop.run(2)
+    back, relock, watched = await outage_and_return(dut, loop, scale, misses)
+    dut._log.info("band plan scaled by %.4f, band %d held", scale, held)
 
     # judge the fallback by where it ends
-    drops = lock_drops(loop.times, loop.locked, stopped, back)
-    relock = relock_time_s(loop.times, loop.locked, back) if drops else None
-    watched = loop.time_s - back
     nearest = nearest_band(params, scale, temp)
-    if not drops:
-        misses.append("lock held through the reference outage")
-    if relock is None:
-        misses.append(f"no relock within {watched * 1e6:.1f} us of the return")
     if abs(nearest - held) < 3:
         misses.append(f"the nearest band moved from {held} to {nearest} only, so the full search was not needed")
     if abs(loop.band - nearest) > 1:
@@ -497,26 +506,13 @@ async def relock_at_bank_end(dut, name, held_band, answer_band):
     if held != held_band:
         misses.append(f"cold start ended in band {held}, not {held_band}, so the window is not the intended one")
 
-    # stop the reference and move the answer to the window's end while it is away
-    stopped = loop.time_s
-    while loop.time_s - stopped < OUTAGE_S:
-        await loop.run(1, ref_present=False)
-    loop.replace_plant(freq_scale=answer_scale(params, answer_band, temp))
-    back = loop.time_s
-    dut._log.info("reference back with 3.2 GHz in band %d, band %d held", answer_band, held)
-    await loop.run(LOCK_LIMIT, stop=lambda state: state & LOCKED_BIT)
-    await loop.run(2)
+    # move the answer to the window's end while the reference is away
+    back, relock, watched = await outage_and_return(dut, loop, answer_scale(params, answer_band, temp), misses)
+    dut._log.info("3.2 GHz moved to band %d, band %d held", answer_band, held)
 
     # judge the relock as the relock case does, and its band
-    drops = lock_drops(loop.times, loop.locked, stopped, back)
-    relock = relock_time_s(loop.times, loop.locked, back) if drops else None
-    watched = loop.time_s - back
     codes = hold_rises(loop.outputs(), back, back + (relock if relock is not None else watched))
-    if not drops:
-        misses.append("lock held through the reference outage")
-    if relock is None:
-        misses.append(f"no relock within {watched * 1e6:.1f} us of the return")
-    elif relock > RELOCK_LIMIT_S:
+    if relock is not None and relock > RELOCK_LIMIT_S:
         misses.append(f"relock {relock * 1e6:.2f} us after the return, over {RELOCK_LIMIT_S * 1e6:.0f} us")
     if codes > RELOCK_CODES:
         misses.append(f"relock applied {codes} codes under hold, more than the {RELOCK_CODES} of a two-bit search")
