@@ -304,8 +304,9 @@ CPU, read from /proc as before:
 The loop bench took 510 to 567 s a corner against 524 to 593 s in the run of e295f64, with its two settling runs
 and charge deck, so on the same machine hour it would most likely have taken about 60 to 90 s more a corner. Against
 the machine's drift, the 55 minutes of CPU to spare in this run are not a guarantee that a slower hour keeps within
-240.
+240. The repeat on 3fe2b0e took 17 minutes more CPU for the same figures.
 
 | Attempt | Commit | Cuts | Wall (min) | CPU (min) |
 |---|---|---|---|---|
 | 6 | 849d1bc | as e295f64, with 40 ps steps in the settling runs; the 30 ps settling run, its charge deck and five more planted faults added | 41.5 | 185.1 |
+| 6, repeated | 3fe2b0e | as 849d1bc, with the relock cases' shared outage step in the logic bench; every value in the three `values.csv` the same | 44.8 | 202.2 |
