@@ -107,7 +107,7 @@ python3 -m pip install -r requirements.txt && make build test
 make signoff
 ```
 
-The last line of `signoff` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. `bash .ci/run` does both commands, runs the detector's and pump's own configurations (`signoff/pfd.toml`, `signoff/cp.toml`) and prints `signoff/pending`. CI must finish within 60 minutes and 240 minutes of CPU on 8 cores, and `doc/notes/ci-time.md` gives the account.
+The last line of `signoff` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. `bash .ci/run` does both commands, runs the detector's and pump's own configurations (`signoff/pfd.toml`, `signoff/cp.toml`) and prints `signoff/pending`. CI must finish within 60 minutes and 240 minutes of CPU on 8 cores. In a fresh clone with an empty HOME the CI run of commit 3fe2b0e took 44.8 minutes and 202.2 minutes of CPU, and that of 849d1bc 41.5 and 185.1, and `doc/notes/ci-time.md` gives the account.
 
 | Target | What it runs |
 |---|---|
@@ -178,7 +178,7 @@ The datasheet gives the register map (enable, override, icp and band, with locke
 | edge_crossing | The feedback edge swept across ref both ways, after one clk_cnt cycle is left out | -6.8 to +6.8 ps, no drop |
 | registers | Reset values, power-down, band override and a restart during a search | Lock 19.69 us after the restart |
 
-These results come from `make -s logic-bench` on commit c61e0ab with uncommitted changes, with 0 failures and 51 to 54 s of CPU. Six planted faults in `tests/faults/` must fail the row logic_failures: the watchdog sampling ref, and the five slips `relock_full_search.patch`, `track_no_release_blank.patch`, `lock_after_one_window.patch`, `count_on_rising_edge.patch` and `lock_without_rail_check.patch`. Sign-off's fault check runs the bench on a copy of the project with each. The model bench runs cold_start, band_search, cal_fail, both ramps, relock and relock_far on each corner's own parameter file for model_logic_failures, and `python3 tb/run.py --params FILE.json --cases relock,cold_start --build DIR --results OUT.json` runs chosen cases on any parameter file.
+These results come from the logic bench in the CI run of commit 849d1bc, with 0 failures and about 50 s of CPU, the same as `make -s logic-bench` by hand before it. Six planted faults in `tests/faults/` must fail the row logic_failures: the watchdog sampling ref, and the five slips `relock_full_search.patch`, `track_no_release_blank.patch`, `lock_after_one_window.patch`, `count_on_rising_edge.patch` and `lock_without_rail_check.patch`. Sign-off's fault check runs the bench on a copy of the project with each. The model bench runs cold_start, band_search, cal_fail, both ramps, relock and relock_far on each corner's own parameter file for model_logic_failures, and `python3 tb/run.py --params FILE.json --cases relock,cold_start --build DIR --results OUT.json` runs chosen cases on any parameter file.
 
 ### Logic through OpenROAD
 
@@ -186,13 +186,14 @@ These results come from `make -s logic-bench` on commit c61e0ab with uncommitted
 
 `make lint` runs `flow/netlist_check.py` on the Yosys netlist. It traces each flop's asynchronous reset back to its synchroniser and fails when a flop is reset from another clock domain's synchroniser, from a gate of two resets or from rst_ni directly, or when the trace cannot be resolved (`doc/notes/flow-reset-tracing.md`). It also fails when a bit of bank_o, hold_o or pd_o is not driven straight from a flop.
 
-| Figure, `make flow` on commit c61e0ab with uncommitted changes | Value |
+| Figure, flow bench in the CI runs of commits 849d1bc and 3fe2b0e | Value |
 |---|---|
 | Routing violations | 0 |
 | Setup slack, slow 100 C / slow -40 C / fast (ns) | 1.1565 / 0.4495 / 3.7565 |
 | Hold slack, slow 100 C / slow -40 C / fast (ns) | 0.2822 / 0.1829 / 0.0937 |
 | Standard cells | 1907 |
-| Run time on 2 threads | 4.2 minutes of wall time, 6.6 minutes of CPU |
+| Cell area | 15,464 um2 |
+| Run time on 2 threads | 5.9 minutes of CPU in the run of 849d1bc, read from /proc |
 
 The run on commit 03c94aa also routed 1907 cells, 243 of them flip-flops, in 15,464 um2 of cell area on a 43,504 um2 die.
 
@@ -229,9 +230,8 @@ DRC was clean and LVS matched in the CI runs of commits 2bc9e54 and e295f64. The
 | logic_tie_split | 2, 0 and 5 of 5 tie pairs in two bands (849d1bc, model), 1 of 5 on the plan plant (849d1bc, logic bench) | The 1 us read after release still carries the release transient |
 | pump_reading_settling | the 10-cycle mean can still move by about 1 ps (fe1169b) | A longer run adds to the pump samples' CPU |
 | pump_bench_runtime | 68 to 105 s of CPU a sample (849d1bc), against 90 aimed at | Device evaluation, and every faster step setting moved the figures |
-| model_bench_runtime | 567 to 687 s of CPU a corner (849d1bc), against 10 minutes aimed at | Its pump, oscillator and bank decks |
-| bench_runtime_aims | 25.7 to 28.9 s of CPU a 10 ms logic ramp (849d1bc), 27.9 to 31.5 s (e295f64), against 30 aimed at | Icarus running the logic is about 60% of a ramp, and the machine's speed moves between hours |
-| model_detector_inputs | +7.94 against +10.86 fC with fb in phase at tt, +5.82 against +11.06 fC at ss_hot (c61e0ab, loop bench) | The model bench's charge decks drive the detector from 50 ps ramps without pfd_tap or fb's slower edge, so the model's static phase error lies 4 to 10 ps nearer zero. The loop bench's comparison takes its own table |
+| model_bench_runtime | 567 to 687 s of CPU a corner (849d1bc), 656 to 750 s (3fe2b0e), against 10 minutes aimed at | Its pump, oscillator and bank decks |
+| model_detector_inputs | +7.94 and +5.82 fC with fb in phase at tt and ss_hot from the model bench's deck (c61e0ab, by hand), against +10.91 and +11.05 fC with the loop's inputs (849d1bc) | The model bench's charge decks drive the detector from 50 ps ramps without pfd_tap or fb's slower edge, so the model's static phase error lies 4 to 10 ps nearer zero. The loop bench's comparison takes its own table |
 
 ## Layout of the repository
 

@@ -304,7 +304,7 @@ CPU, read from /proc as before:
 The loop bench took 510 to 567 s a corner against 524 to 593 s in the run of e295f64, with its two settling runs
 and charge deck, so on the same machine hour it would most likely have taken about 60 to 90 s more a corner. Against
 the machine's drift, the 55 minutes of CPU to spare in this run are not a guarantee that a slower hour keeps within
-240. The repeat on 3fe2b0e took 17 minutes more CPU for the same figures.
+240. The repeat on 3fe2b0e took 17 minutes more CPU for the same figures. The model bench's 10 ms logic ramps took 25.7 to 28.9 s of CPU in the run of 849d1bc and 27.1 to 29.7 s in its repeat, inside the 30 s aimed at, where they took up to 31.5 s in the run of e295f64, so the ramp aim is no longer listed in pending, and the divider and bank benches met theirs in both runs.
 
 | Attempt | Commit | Cuts | Wall (min) | CPU (min) |
 |---|---|---|---|---|
