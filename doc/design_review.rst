@@ -489,3 +489,21 @@ follow. K6, K7 and K10 are the pump's, and are still open.
      - minor
      - A user guide of about 250 lines, set-up after the results, the CI account in the note on CI time.
      - Reading.
+
+A finding on the pump bench after the reviews follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The nominal error at vc_hi lies within one sigma of 30 ps, so a second draw reads 32.63 and 36.67 ps at tt
+       and ss_hot.
+     - serious
+     - None kept (note "Static phase error against the mismatch draw").
+     - Row ``static_phase_error_3sigma``, pending.

@@ -102,11 +102,17 @@ def read_values(path):
 
 
 def corner_of(where, corners=CORNERS):
-    """Corner named by a values.csv place (tt, or tt sample 3), or None."""
+    """Corner named by a values.csv place (tt, tt sample 3, or tt, 3sigma of 8 samples), or None."""
     for corner in corners:
-        if where == corner or where.startswith(corner + " "):
+        if where == corner or where.startswith(corner + " ") or where.startswith(corner + ","):
             return corner
     return None
+
+
+def statistic_of(where):
+    """The statistic that sign-off took over the samples at a place (3sigma of 8 samples), or None."""
+    corner, comma, rest = where.partition(",")
+    return rest.strip() or None if comma else None
 
 
 def row_values(values, row, corner):
@@ -185,7 +191,11 @@ def table(config, values, verdicts, about=False):
                 cells.append("no value")
             else:
                 count = ""
-                if len(found) > 1:
+                statistics = {statistic_of(where) for name, where, _, _ in values
+                              if name == row["name"] and corner_of(where) == corner}
+                if len(statistics) == 1 and None not in statistics:
+                    count = f" ({statistics.pop()})"
+                elif len(found) > 1:
                     count = f" ({len(found)} samples)" if sampled else f" (worst of {len(found)})"
                 cells.append(f"{value:.4g}{count}")
         if netlists:

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
 
 from results import (BEGIN, END, ResultsError, corner_of, deck_cells, drawn_text, read_values,  # noqa: E402
-                     replace_section, row_values, row_verdicts, run_name, table, verdict_text, worst)
+                     replace_section, row_values, row_verdicts, run_name, statistic_of, table, verdict_text, worst)
 
 VALUES = """row,where,value,unit,netlist
 static_phase_error,tt sample 1,12.5,ps,layout
@@ -63,6 +63,15 @@ def test_corner_is_read_from_the_place():
     assert corner_of("ff_cold") == "ff_cold"
     assert corner_of("ttx") is None
     assert corner_of("ss") is None
+    assert corner_of("ss_hot, 3sigma of 8 samples") == "ss_hot"
+    assert corner_of("ttx, 3sigma of 8 samples") is None
+
+
+def test_statistic_is_read_from_the_place():
+    assert statistic_of("tt, 3sigma of 8 samples") == "3sigma of 8 samples"
+    assert statistic_of("tt sample 3") is None
+    assert statistic_of("tt") is None
+    assert statistic_of("tt,") is None
 
 
 def test_missing_or_garbled_values_fail(tmp_path):
@@ -127,6 +136,36 @@ corners = ["tt", "ss_hot"]
         assert "| 24 (2 samples) | 28 | no value |" in spe and "extracted layout" in spe and spe.endswith("| met |")
         duty = next(line for line in lines if line.startswith("| core_clock_duty "))
         assert "| 48.1 | 52 (worst of 2) |  |" in duty and duty.endswith("| missed, listed as pending |")
+
+
+def test_statistic_row_shows_the_bound_that_binds_in_either_order(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('''
+[[bench]]
+name = "pump"
+deck = "bench/pump.sp"
+
+[[spec]]
+name = "static_phase_error_3sigma"
+figure = "pump.spe_ps"
+max = 30
+unit = "ps"
+samples = 8
+statistic = "3sigma"
+''')
+    path = tmp_path / "values.csv"
+    path.write_text("""row,where,value,unit,netlist
+static_phase_error_3sigma,"tt, 3sigma of 8 samples",6.5,ps,layout
+static_phase_error_3sigma,"tt, 3sigma of 8 samples",34.96,ps,layout
+static_phase_error_3sigma,"ss_hot, 3sigma of 8 samples",21.0,ps,layout
+static_phase_error_3sigma,"ss_hot, 3sigma of 8 samples",2.0,ps,layout
+""")
+    values = read_values(str(path))
+    verdicts = {"static_phase_error_3sigma": ("fail", True)}
+    for ordered in (values, values[::-1]):
+        line = table(str(config), ordered, verdicts).splitlines()[-1]
+        assert "| 34.96 (3sigma of 8 samples) | 21 (3sigma of 8 samples) | no value |" in line
+        assert line.endswith("| missed, listed as pending |")
 
 
 def test_deck_cells_are_its_instances():

@@ -26,6 +26,7 @@ Each of these was made to bring the nominal error towards zero, and each is desc
 | Six single changes of the detector's output buffers and the switch widths, on the extraction | Static phase error across the control window | -0.18 / -16.05 / -20.12 (the pump bench's pre-run balance) | the run across the window moved by at most 6 ps, the whole window by up to 7 ps |
 | A reset 100 ps longer with the dn pair and its replica on low-threshold devices, then cross-coupled output stages in the detector | Pump handover and the detector's reset | -0.48 / -16.92 / -21.48 on the extraction | +15.06 / -13.08 / -30.74 (longer reset and low-threshold pair), +2.40 / -9.10 / -10.19 (cross-coupled stages, pulse skew 15.1 and 31.7 ps at tt and ss_hot); neither kept |
 | Pump redrawn with its switches over their tails, short tail straps and low-threshold dn switches | Pump layout redraw | -0.48 / -16.92 / -21.48 | +3.37 / -12.69 / -20.03 |
+| Reduced-swing gate drive for both switch pairs from replica-referenced on-levels, and larger detector input buffers | Static phase error against the mismatch draw | +5.1 / -7.3 / -15.2 (schematic, pump bench's pre-run balance) | +1.6 / +1.7 / +2.8 (skewed drivers, schematic), but the mismatch margin still missed at ss_hot on the schematic and no block was redrawn; not kept |
 
 The first attempt removed the part of the error that came from the detector's inputs. The second and third showed that neither the dump offset nor the source headroom sets the slope. The fourth shortened the both-on pulse, which scales every difference between the up and down charge of a cycle, and moved the error by 3 to 7 ps, not enough at ss_hot. The fifth, after the trace, showed that resizing one buffer device or one switch pair at a time does not flatten the slope. What is left to try is keeping the down switches making before they break up to vc_hi (a dn and dnb crossing above about 1.6 V at tt, or a lower tailn there), giving the two edges of the dn pulse equal gaps, or drawing less than the 38 fF that the extraction puts on tailn.
 
