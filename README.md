@@ -226,7 +226,7 @@ DRC was clean and LVS matched in the CI runs of commits 2bc9e54 and e295f64. The
 | crossings_rerun | run on earlier circuits | To be run again on the present circuits |
 | pfd_both_on_pulse | 264 ps at ss_hot (extracted), against 150 to 250 planned | The wiring of the drawn reset loop |
 | bench_block_copies | no figure | The locked rows keep their stimuli from copies of the other block's buffers or switches |
-| pump_vctrl_load | the oscillator on vctrl moved the error by at most 2.0 ps at tt | That deck about doubles a pump run's CPU, so it is not kept |
+| pump_vctrl_load | the stopped oscillator on vctrl moved the error by at most 2.0 ps at tt | That deck about doubles a pump run's CPU, so it is not kept |
 | model_track_without_tank | hold-low profile from a run without the tank swing | A tank-running run costs about 30 minutes of CPU a corner, so the ramp figures are optimistic |
 | logic_tie_split | 2, 0 and 5 of 5 tie pairs in two bands (849d1bc, model), 1 of 5 on the plan plant (849d1bc, logic bench) | The 1 us read after release still carries the release transient |
 | pump_reading_settling | the 10-cycle mean can still move by about 1 ps (fe1169b) | A longer run adds to the pump samples' CPU |

@@ -17,7 +17,7 @@ therefore equal at whatever control voltage the loop settles on, with no trim.
 | vdd, vss | supply | 1.8 V supply and ground |
 | ref | in | 100 MHz reference, CMOS levels. The figures assume 50 ps edges through 50 ohm |
 | clk_core | out | 800 MHz core clock, drives 0.5 pF |
-| fb | out | 100 MHz feedback clock, driven by its own buffer; the detector sees it through a buffer matched to the one on ref |
+| fb | out | 100 MHz feedback clock, driven by its own buffer; the detector sees it through a buffer matched to the one on ref. The figures assume no load on fb beyond its own wire. Leave it unconnected, or buffer it, because a load on fb moves the static phase error |
 | clk_cnt | out | fb/2 for the control logic's counter |
 | bank0 to bank39 | in | Oscillator bank, thermometer code. Band b sets bank0 to bankb, and a unit that is on lowers the frequency |
 | icp0, icp1 | in | Pump current 440 uA times 0.75, 1.0, 1.25 or 1.5 for codes 0 to 3 (code 1 in normal use) |
