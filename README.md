@@ -29,7 +29,7 @@ Every analog block is a hand-written SPICE subcircuit on the SKY130 PDK in `ip/`
 
 ### ocotillo
 
-Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit ef2d008, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|
@@ -65,12 +65,13 @@ Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
 | replica_overshoot | at most 25 % | 1.836 | 0.469 | 5.021 | schematic, replica bench, pfd and cp extracted | met |
 | replica_pd_recovery | at most 2.0 us | 0.5026 | 0.6153 | 0.4493 | schematic, replica bench, pfd and cp extracted | met |
 | pump_window_spread | at most 10 ps | 23.05 | 15.63 | 34.06 | schematic, pump bench, pfd and cp extracted | missed, listed as pending |
+| static_phase_error_3sigma | at most 30 ps | 32.04 (3sigma of 8 samples) | 34.96 (3sigma of 8 samples) | 30.55 (3sigma of 8 samples) | schematic, pump bench, pfd and cp extracted | missed, listed as pending |
 | pump_gain_ratio | 0.9 to 1.1 | 1.369 (worst of 2) | 1.347 (worst of 2) | 1.332 (worst of 2) | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | missed, listed as pending |
 | model_logic_failures | at most 0 | 0 | 0 | 0 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 
 ### pfd
 
-Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit ef2d008, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|
@@ -79,7 +80,7 @@ Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
 
 ### cp
 
-Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit ef2d008, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|
@@ -107,7 +108,7 @@ python3 -m pip install -r requirements.txt && make build test
 make signoff
 ```
 
-The last line of `signoff` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. `bash .ci/run` does both commands, runs the detector's and pump's own configurations (`signoff/pfd.toml`, `signoff/cp.toml`) and prints `signoff/pending`. CI must finish within 60 minutes and 240 minutes of CPU on 8 cores. In a fresh clone with an empty HOME the CI run of commit 3fe2b0e took 44.8 minutes and 202.2 minutes of CPU, and that of 849d1bc 41.5 and 185.1, and `doc/notes/ci-time.md` gives the account.
+The last line of `signoff` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. `bash .ci/run` does both commands, runs the detector's and pump's own configurations (`signoff/pfd.toml`, `signoff/cp.toml`) and prints `signoff/pending`. CI must finish within 60 minutes and 240 minutes of CPU on 8 cores. In a fresh clone with an empty HOME the CI run of commit ef2d008 took 47.0 minutes and 214.4 minutes of CPU, and those of 3fe2b0e and 849d1bc 44.8 and 202.2 and 41.5 and 185.1, and `doc/notes/ci-time.md` gives the account.
 
 | Target | What it runs |
 |---|---|
@@ -210,11 +211,11 @@ DRC was clean and LVS matched in the CI runs of commits 2bc9e54 and e295f64. The
 
 ## What is not met
 
-`signoff/pending` lists every item that is not met, with its reason, and the table follows it. In the CI run of commit 849d1bc every configuration gave SIGNOFF OPEN with only listed rows failing, and all ten planted faults were caught (eight of the core, one of each drawn block). The stretch rows gate nothing.
+`signoff/pending` lists every item that is not met, with its reason, and the table follows it. In the CI run of commit ef2d008 every configuration gave SIGNOFF OPEN with only listed rows failing, and all ten planted faults were caught (eight of the core, one of each drawn block). The stretch rows gate nothing.
 
 | Item | Best figure | Why |
 |---|---|---|
-| static_phase_error_3sigma | 32.04, 34.96 and 30.55 ps at tt, ss_hot and ff_cold (419785b, by hand, extracted), against 30 | The nominal error at vc_hi leaves about one sigma of the mismatch spread to the limit. static_phase_error itself fails at tt and ss_hot under a second draw of 8 samples, with 32.63 and 36.67 ps (`--seed 1`). None of the repairs tried is kept (`doc/notes/static-phase-error-margin.md`) |
+| static_phase_error_3sigma | 32.04, 34.96 and 30.55 ps at tt, ss_hot and ff_cold (ef2d008, extracted), against 30 | The nominal error at vc_hi leaves about one sigma of the mismatch spread to the limit. static_phase_error itself fails at tt and ss_hot under a second draw of 8 samples, with 32.63 and 36.67 ps (`--seed 1`). None of the repairs tried is kept (`doc/notes/static-phase-error-margin.md`) |
 | pump_window_spread | 23.1, 15.6 and 34.1 ps at tt, ss_hot and ff_cold (849d1bc, extracted), against 10 | The dn switch pair hands its current over with both switches off above vmid (`doc/notes/cp-window-slope.md`) |
 | pump_gain_ratio | 1.369, 1.347 and 1.332 (849d1bc, model), against 0.9 to 1.1 | A lock pulse is too short for dn to settle, so the filter is set for the small-signal gain |
 | cp_net_charge_detector | 7.50, 6.11 and 11.77 fC (849d1bc, extracted), against 4 | The same dn handover |

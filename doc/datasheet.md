@@ -49,7 +49,7 @@ reason in `signoff/pending`.
 
 ### ocotillo
 
-Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit ef2d008, verdict SIGNOFF OPEN.
 
 | Row | What it is | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -85,12 +85,13 @@ Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
 | replica_overshoot | Overshoot of the pump's replica midpoint after a 50 mV step of vctrl at vc_lo, vmid and vc_hi, worst of both directions | at most 25 % | 1.836 | 0.469 | 5.021 | schematic, replica bench, pfd and cp extracted | met |
 | replica_pd_recovery | Time from pd falling until vbpc stays within 2 mV (about 1.5% of the pump current) of its final value | at most 2.0 us | 0.5026 | 0.6153 | 0.4493 | schematic, replica bench, pfd and cp extracted | met |
 | pump_window_spread | Largest less smallest of the nominal static phase errors at vc_lo, vmid and vc_hi in one run, extracted detector and pump | at most 10 ps | 23.05 | 15.63 | 34.06 | schematic, pump bench, pfd and cp extracted | missed, listed as pending |
+| static_phase_error_3sigma | Mean plus three sigma of the static phase error's magnitude, worst over the tracking window, over the mismatch samples | at most 30 ps | 32.04 (3sigma of 8 samples) | 34.96 (3sigma of 8 samples) | 30.55 (3sigma of 8 samples) | schematic, pump bench, pfd and cp extracted | missed, listed as pending |
 | pump_gain_ratio | Charge slope of the pump over +-20 ps of phase error against that over +-200 ps at vc_lo, vmid and vc_hi; within 10% either way | 0.9 to 1.1 | 1.369 (worst of 2) | 1.347 (worst of 2) | 1.332 (worst of 2) | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | missed, listed as pending |
 | model_logic_failures | Failed cases among cold start, band search, calibration failure, both temperature ramps and both relock cases, the logic in Icarus around the model on this corner's own parameters | at most 0 | 0 | 0 | 0 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 
 ### pfd
 
-Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit ef2d008, verdict SIGNOFF OPEN.
 
 | Row | What it is | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -99,7 +100,7 @@ Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
 
 ### cp
 
-Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit ef2d008, verdict SIGNOFF OPEN.
 
 | Row | What it is | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|---|

@@ -4,7 +4,7 @@ Each figure is the worst value that sign-off judged at its corner (over the mism
 
 ### ocotillo
 
-Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit ef2d008, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|
@@ -40,12 +40,13 @@ Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
 | replica_overshoot | at most 25 % | 1.836 | 0.469 | 5.021 | schematic, replica bench, pfd and cp extracted | met |
 | replica_pd_recovery | at most 2.0 us | 0.5026 | 0.6153 | 0.4493 | schematic, replica bench, pfd and cp extracted | met |
 | pump_window_spread | at most 10 ps | 23.05 | 15.63 | 34.06 | schematic, pump bench, pfd and cp extracted | missed, listed as pending |
+| static_phase_error_3sigma | at most 30 ps | 32.04 (3sigma of 8 samples) | 34.96 (3sigma of 8 samples) | 30.55 (3sigma of 8 samples) | schematic, pump bench, pfd and cp extracted | missed, listed as pending |
 | pump_gain_ratio | 0.9 to 1.1 | 1.369 (worst of 2) | 1.347 (worst of 2) | 1.332 (worst of 2) | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | missed, listed as pending |
 | model_logic_failures | at most 0 | 0 | 0 | 0 | model, with parameters from the model bench's decks at the corner, pfd and cp extracted | met |
 
 ### pfd
 
-Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit ef2d008, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|
@@ -54,7 +55,7 @@ Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
 
 ### cp
 
-Figures from the sign-off run of commit 849d1bc, verdict SIGNOFF OPEN.
+Figures from the sign-off run of commit ef2d008, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Verdict |
 |---|---|---|---|---|---|---|

@@ -310,3 +310,4 @@ the machine's drift, the 55 minutes of CPU to spare in this run are not a guaran
 |---|---|---|---|---|
 | 6 | 849d1bc | as e295f64, with 40 ps steps in the settling runs; the 30 ps settling run, its charge deck and five more planted faults added | 41.5 | 185.1 |
 | 6, repeated | 3fe2b0e | as 849d1bc, with the relock cases' shared outage step in the logic bench; every value in the three `values.csv` the same | 44.8 | 202.2 |
+| 6, repeated | ef2d008 | as 3fe2b0e, with the row static_phase_error_3sigma judged on the pump bench's existing samples and no bench changed | 47.0 | 214.4 |
