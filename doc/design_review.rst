@@ -502,8 +502,8 @@ A finding on the pump bench after the reviews follows.
      - Fix
      - Covered by
    * - N1
-     - The nominal error at vc_hi lies within one sigma of 30 ps, so a second draw reads 32.63 and 36.67 ps at tt
-       and ss_hot.
+     - The nominal error at vc_hi lies within one sigma of 30 ps, so a second draw (by hand, 419785b) reads 32.63
+       and 36.67 ps at tt and ss_hot.
      - serious
      - None kept (note "Static phase error against the mismatch draw").
      - Row ``static_phase_error_3sigma``, pending.

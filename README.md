@@ -215,7 +215,7 @@ DRC was clean and LVS matched in the CI runs of commits 2bc9e54 and e295f64. The
 
 | Item | Best figure | Why |
 |---|---|---|
-| static_phase_error_3sigma | 32.04, 34.96 and 30.55 ps at tt, ss_hot and ff_cold (ef2d008, extracted), against 30 | The nominal error at vc_hi leaves about one sigma of the mismatch spread to the limit. static_phase_error itself fails at tt and ss_hot under a second draw of 8 samples, with 32.63 and 36.67 ps (`--seed 1`). None of the repairs tried is kept (`doc/notes/static-phase-error-margin.md`) |
+| static_phase_error_3sigma | 32.04, 34.96 and 30.55 ps at tt, ss_hot and ff_cold (ef2d008, extracted), against 30 | The nominal error at vc_hi leaves about one sigma of the mismatch spread to the limit. static_phase_error itself fails at tt and ss_hot under a second draw of 8 samples, with 32.63 and 36.67 ps (`signoff sim ... --seed 1` by hand on 419785b, whose circuits and benches are those of ef2d008). None of the repairs tried is kept (`doc/notes/static-phase-error-margin.md`) |
 | pump_window_spread | 23.1, 15.6 and 34.1 ps at tt, ss_hot and ff_cold (849d1bc, extracted), against 10 | The dn switch pair hands its current over with both switches off above vmid (`doc/notes/cp-window-slope.md`) |
 | pump_gain_ratio | 1.369, 1.347 and 1.332 (849d1bc, model), against 0.9 to 1.1 | A lock pulse is too short for dn to settle, so the filter is set for the small-signal gain |
 | cp_net_charge_detector | 7.50, 6.11 and 11.77 fC (849d1bc, extracted), against 4 | The same dn handover |

@@ -10,7 +10,7 @@ The pump bench judges the static phase error on 8 fixed mismatch samples at each
 | Worst sample, second draw, `--seed 1` (ps) | 32.63 (sample 10004, vc_hi) | 36.67 (sample 10004, vc_hi) | 29.82 (sample 10004, vc_hi) |
 | Mean plus three sigma, default draw (ps) | 32.04 | 34.96 | 30.55 |
 
-The row `static_phase_error_3sigma` in `signoff/ocotillo.toml` holds the mean plus three sigma of the same 8 samples to 30 ps, so the margin is judged without more runs. It fails at every corner on the present blocks and is listed in `signoff/pending`. The figures above come from `signoff sim signoff/ocotillo.toml pump` by hand on commit 419785b.
+The row `static_phase_error_3sigma` in `signoff/ocotillo.toml` holds the mean plus three sigma of the same 8 samples to 30 ps, so the margin is judged without more runs. It fails at every corner on the present blocks and is listed in `signoff/pending`. The figures above come from `signoff sim signoff/ocotillo.toml pump` by hand on commit 419785b, and the CI run of commit ef2d008, with the same circuits and benches, gives the same three default-draw figures.
 
 ## Where the spread comes from
 
